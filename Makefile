@@ -1,0 +1,41 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+BUILD := build
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
+CORNER ?= tt_27C_1v80
+
+.PHONY: all netlist channel rtl lane pi test signoff plots clean
+
+all: netlist channel rtl
+
+netlist: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o ../$(BUILD)/xschem $*.sch > ../$(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+	$(PYTHON) -m model.netlist $@
+
+channel:
+	$(PYTHON) -m model.channel --out $(BUILD)/channel
+
+rtl:
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $(BUILD)/rtl/sernap_rtl.vvp $(wildcard rtl/*.sv)
+
+lane: all
+	signoff sim signoff/sernap.toml lane --corner $(CORNER)
+
+pi: netlist
+	signoff sim signoff/sernap.toml pi --corner $(CORNER)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/sernap.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,200 @@
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bench.stimulus import (CLOCK_DELAY, CLOCK_EDGE, LEVELS, ROOT, TX_START, UI, LaneError, clock_lines,
+                            control_lines, corner, front_end_lines, printed_figures, receiver_instance,
+                            run_deck, signal, simulate, transmitter_lines)
+from model import channel, measure, prbs
+
+SETTLE_WORDS = 4
+
+
+def pi_table(setup):
+    figures = run_deck(setup, "pi", "bench/pi.sp")
+    table = []
+    for code in range(32):
+        key = f"phase_c{code}"
+        if key not in figures:
+            raise LaneError(f"the pi deck printed no {key}")
+        table.append(figures[key] * 1e-12)
+    return np.array(table), figures
+
+
+def aperture(setup):
+    figures = run_deck(setup, "aperture", "bench/slicer_aperture.sp")
+    if "aperture_ps" not in figures:
+        raise LaneError("the aperture deck printed no aperture_ps")
+    return figures["aperture_ps"] * 1e-12
+
+
+def rtl_cycles():
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-s", "tests/test_rtl.py"],
+                            cwd=ROOT, capture_output=True, text=True)
+    figures = printed_figures(result.stdout)
+    if result.returncode != 0 or "rtl_latency_cycles" not in figures:
+        raise LaneError("the 8:16 stage test failed or printed no rtl_latency_cycles:\n" + result.stdout[-2000:])
+    if figures.get("rtl_word_errors", 1) != 0:
+        raise LaneError("the 8:16 stage test reported word errors")
+    return int(figures["rtl_latency_cycles"])
+
+
+def pulse_response(setup, channel_netlist):
+    pulse_at = 40
+    lead = [0] * 60
+    with_pulse = list(lead)
+    with_pulse[pulse_at] = 1
+    stop = TX_START + len(lead) * UI
+    vectors = ["sp", "sn"]
+    levels = LEVELS[:2]
+
+    def one(name, bits):
+        body = transmitter_lines(bits) + front_end_lines(setup)
+        return simulate(setup, name, body, stop, vectors, levels, (channel_netlist,))
+
+    with ThreadPoolExecutor(2) as pool:
+        single, baseline = pool.map(lambda args: one(*args), (("pulse", with_pulse), ("baseline", lead)))
+    grid = np.arange(TX_START, stop, 2e-12)
+    response = (np.interp(grid, single["time"], signal(single, "sp") - signal(single, "sn"))
+                - np.interp(grid, baseline["time"], signal(baseline, "sp") - signal(baseline, "sn")))
+    return grid - (TX_START + pulse_at * UI), response / 2
+
+
+def eye_centre(offsets, response):
+    """Peak-distortion estimate: the sampling offset with the widest worst-case opening."""
+    peak = offsets[int(np.argmax(response))]
+    best = None
+    for offset in np.arange(peak - UI / 2, peak + UI / 2, 2e-12):
+        main = np.interp(offset, offsets, response)
+        others = np.interp(offset + UI * np.arange(-8, 40), offsets, response, left=0.0, right=0.0)
+        opening = main - (np.sum(np.abs(others)) - abs(main))
+        if best is None or opening > best[1]:
+            best = (offset, opening)
+    return best
+
+
+def choose_code(table, aperture_delay, centre):
+    clock_rise = CLOCK_DELAY + CLOCK_EDGE / 2
+    target = TX_START + centre
+    distance = ((clock_rise + table + aperture_delay - target + UI / 2) % UI) - UI / 2
+    code = int(np.argmin(np.abs(distance)))
+    return code, float(distance[code])
+
+
+def lane_run(setup, channel_netlist, code, level, bit_count):
+    period = prbs.prbs7(127)
+    bits = [period[k % 127] for k in range(bit_count)]
+    stop = TX_START + bit_count * UI + 12e-9
+    data_nodes = [f"data[{i}]" for i in range(8)]
+    vectors = ["inp", "inn", "xrx.sp", "xrx.sn", "xrx.ck0", "clk250", "clk125", "i(vvdd)", "i(vvddclk)"] + data_nodes
+    body = transmitter_lines(bits) + clock_lines(setup) + control_lines(setup, code, level) + receiver_instance()
+    return bits, simulate(setup, "lane", body, stop, vectors, extra=(channel_netlist,))
+
+
+def lane(args):
+    setup = corner()
+    folder = setup["dir"]
+    channel_netlist = Path(channel.write(folder))
+    loss = channel.loss_db(folder)
+    print(f"channel_loss_db = {loss:.3f}")
+    print(f"ui_ps = {UI * 1e12:.1f}")
+
+    with ThreadPoolExecutor(3) as pool:
+        table_job = pool.submit(pi_table, setup)
+        aperture_job = pool.submit(aperture, setup)
+        pulse_job = pool.submit(pulse_response, setup, channel_netlist)
+        cycles = rtl_cycles()
+        table, pi_figures = table_job.result()
+        aperture_delay = aperture_job.result()
+        offsets, response = pulse_job.result()
+
+    peak = int(np.argmax(response))
+    h0 = response[peak]
+    pre = np.interp(offsets[peak] - UI, offsets, response)
+    post = np.interp(offsets[peak] + UI, offsets, response)
+    centre, opening = eye_centre(offsets, response)
+    print(f"pulse_h0_mv = {h0 * 1e3:.1f}")
+    print(f"pulse_pre_mv = {pre * 1e3:.1f}")
+    print(f"pulse_post_mv = {post * 1e3:.1f}")
+    print(f"pulse_peak_ps = {offsets[peak] * 1e12:.1f}")
+    print(f"estimate_centre_ps = {centre * 1e12:.1f}")
+    print(f"estimate_eye_mv = {2 * opening * 1e3:.1f}")
+    print(f"aperture_ps = {aperture_delay * 1e12:.1f}")
+    code, residual = choose_code(table, aperture_delay, centre)
+    print(f"code = {code}")
+    print(f"code_residual_ps = {residual * 1e12:.1f}")
+
+    level = args.level
+    bits, data = lane_run(setup, channel_netlist, code, level, args.bits)
+    time = data["time"]
+
+    pads = signal(data, "inp") - signal(data, "inn")
+    pad_delay = measure.find_delay(time, pads, UI, bits)
+    high, low, asymmetry = measure.pad_symmetry(time, pads, UI, pad_delay, bits)
+    print(f"pad_high_mv = {high * 1e3:.1f}")
+    print(f"pad_low_mv = {low * 1e3:.1f}")
+    print(f"pad_asymmetry_pct = {asymmetry * 100:.2f}")
+
+    vdd = setup["vdd"]
+    words = measure.sample_bus(time, [signal(data, f"data[{i}]") for i in range(8)], signal(data, "clk250"), vdd / 2)
+    edges = measure.crossings(time, signal(data, "clk250"), vdd / 2, "rise")
+    if len(words) != len(edges):
+        raise LaneError("bus words and clk250 edges disagree")
+    words, edges = words[SETTLE_WORDS:], edges[SETTLE_WORDS:]
+    received = [bit for word in words for bit in word]
+    offset, errors, compared = measure.align_and_count(received, prbs.prbs7(127))
+    print(f"bits = {compared}")
+    print(f"errors = {errors}")
+
+    slicer = signal(data, "xrx.sp") - signal(data, "xrx.sn")
+    slicer_delay = measure.find_delay(time, slicer, UI, bits)
+    clock_edges = measure.crossings(time, signal(data, "xrx.ck0"), setup["vddclk"] / 2, "rise")
+    sample_times = clock_edges[clock_edges > TX_START + 20e-9] + aperture_delay
+    phase = float(np.median((sample_times - slicer_delay) % UI))
+    eye = measure.eye(time, slicer, UI, slicer_delay, bits, 5e-12, sample_phase=phase)
+    print(f"eye_height_mv = {eye['height'] * 1e3:.1f}")
+    print(f"eye_height_at_sample_mv = {eye['height_at_sample'] * 1e3:.1f}")
+    print(f"eye_width_ui = {eye['width_ui']:.3f}")
+    print(f"margin_early_ui = {eye['margin_left_ui']:.3f}")
+    print(f"margin_late_ui = {eye['margin_right_ui']:.3f}")
+
+    start, stop = edges[0], edges[-1]
+    supplies = [(np.full_like(time, vdd), -signal(data, "i(vvdd)")),
+                (np.full_like(time, setup["vddclk"]), -signal(data, "i(vvddclk)"))]
+    energy = measure.energy_pj_per_bit(time, supplies, start, stop, 1 / UI)
+    print(f"energy_pj_per_bit = {energy:.3f}")
+
+    first_index = offset
+    first_bit_at_pad = pad_delay + first_index * UI
+    while first_bit_at_pad > edges[0]:
+        first_bit_at_pad -= 127 * UI
+    while first_bit_at_pad + 127 * UI < edges[0]:
+        first_bit_at_pad += 127 * UI
+    transistor_ui = (edges[0] - first_bit_at_pad) / UI
+    print(f"latency_transistor_ui = {transistor_ui:.2f}")
+    print(f"rtl_latency_cycles = {cycles}")
+    print(f"latency_ui = {transistor_ui + cycles * 8:.2f}")
+
+    if asymmetry > 0.05:
+        raise LaneError(f"pad levels are not symmetric about zero: {asymmetry * 100:.1f}% > 5%")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bits", type=int, default=330)
+    parser.add_argument("--level", type=int, default=32)
+    args = parser.parse_args()
+    try:
+        lane(args)
+    except (LaneError, ValueError, KeyError, OSError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

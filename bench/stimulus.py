@@ -1,0 +1,213 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from model import rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+
+UI = 500e-12
+CLOCK_PERIOD = 1e-9
+TX_START = 5e-9
+TX_EDGE = 100e-12
+CLOCK_DELAY = 2e-9
+CLOCK_EDGE = 50e-12
+LEVELS = ["spice/front_end.spice", "spice/slicer_bank.spice", "spice/clock_path.spice", "spice/sernap_rx.spice"]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def bus(name, width):
+    return " ".join(f"{name}[{i}]" for i in reversed(range(width)))
+
+
+def pi_controls(code):
+    quadrant, fine = divmod(code % 32, 8)
+    odd_units = fine if quadrant % 2 == 0 else 8 - fine
+    select_even = quadrant in (1, 2)
+    select_odd = quadrant in (2, 3)
+    therm = [1 if k < odd_units else 0 for k in range(8)]
+    return {"pi_sel": [int(select_odd), int(select_even)], "therm": therm}
+
+
+def corner():
+    env = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not env.get(key):
+            raise LaneError(f"{key} is not set; run through signoff")
+    return {
+        "header": Path(env["SIGNOFF_HEADER"]),
+        "netlist": Path(env["SIGNOFF_NETLIST"]),
+        "dir": Path(env["SIGNOFF_DIR"]),
+        "vdd": float(env["SIGNOFF_VDD"]),
+        "vddclk": float(env.get("SIGNOFF_VDDCLK", env["SIGNOFF_VDD"])),
+        "name": env.get("SIGNOFF_CORNER", "unknown"),
+    }
+
+
+def preamble(setup, title, levels=LEVELS, extra=()):
+    lines = [f"* {title}", f".include {setup['header']}", f".include {setup['netlist']}"]
+    lines += [f".include {ROOT / level}" for level in levels]
+    lines += [f".include {path}" for path in extra]
+    return lines
+
+
+def run_ngspice(deck_path, log_path):
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise LaneError(f"ngspice failed on {deck_path.name} (exit {result.returncode}), see {log_path}")
+    fatal = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", result.stdout + result.stderr)
+    if fatal and "no error" not in fatal.group(0).lower():
+        raise LaneError(f"ngspice reported '{fatal.group(0).strip()}' on {deck_path.name}")
+    return result.stdout
+
+
+def printed_figures(text):
+    figures = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def transmitter_pwl(bits, start, amplitude, common):
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for k, bit in enumerate(bits):
+        target = amplitude if bit else -amplitude
+        edge = start + k * UI
+        if target != level:
+            points.append((edge, level))
+            points.append((edge + TX_EDGE, target))
+            level = target
+    positive = " ".join(f"{t:.6e} {common + v / 2:.6f}" for t, v in points)
+    negative = " ".join(f"{t:.6e} {common - v / 2:.6f}" for t, v in points)
+    return positive, negative
+
+
+def transmitter_lines(bits, start=TX_START, amplitude=2.0):
+    positive, negative = transmitter_pwl(bits, start, amplitude=amplitude, common=0.9)
+    return [
+        f"vtxp txp_source 0 pwl({positive})",
+        f"vtxn txn_source 0 pwl({negative})",
+        "rtxp txp_source txp 50",
+        "rtxn txn_source txn 50",
+        "xchannel txp txn inp inn channel",
+    ]
+
+
+def clock_lines(setup):
+    high = setup["vddclk"]
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines = []
+    for name, delay in (("cki", 0.0), ("ckq", 0.25e-9), ("ckib", 0.5e-9), ("ckqb", 0.75e-9)):
+        start = CLOCK_DELAY + delay
+        lines.append(f"v{name} {name}_source 0 pulse(0 {high} {start:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {CLOCK_PERIOD:.4e})")
+        lines.append(f"r{name} {name}_source {name} 50")
+    return lines
+
+
+def control_lines(setup, code, level, pd=0, cal=0, ck_en=1, vcm_fast=0):
+    vdd, vddclk = setup["vdd"], setup["vddclk"]
+    controls = pi_controls(code)
+    lines = []
+
+    def drive(node, bit, high):
+        lines.append(f"v_{node.replace('[', '_').replace(']', '')} {node} 0 {high if bit else 0}")
+
+    for i, bit in zip((1, 0), controls["pi_sel"]):
+        drive(f"pi_sel[{i}]", bit, vddclk)
+        drive(f"pi_sel_b[{i}]", 1 - bit, vddclk)
+    for k, bit in enumerate(controls["therm"]):
+        drive(f"pi_therm[{k}]", bit, vddclk)
+        drive(f"pi_therm_b[{k}]", 1 - bit, vddclk)
+    for i in range(6):
+        drive(f"level[{i}]", (level >> i) & 1, vdd)
+        for trim in ("trim_de", "trim_do", "trim_ee", "trim_eo"):
+            drive(f"{trim}[{i}]", 0, vdd)
+    drive("pd", pd, vdd)
+    drive("cal", cal, vdd)
+    drive("ck_en", ck_en, vdd)
+    drive("vcm_fast", vcm_fast, vdd)
+    lines.append(f"vrst rst_source 0 pwl(0 0 {CLOCK_DELAY + 3e-9:.4e} 0 {CLOCK_DELAY + 3.1e-9:.4e} {vdd})")
+    lines.append("rrst rst_source rst_n 1k")
+    lines.append("ibias 0 iref 20u")
+    return lines
+
+
+def receiver_instance():
+    return [
+        "xrx inp inn cki ckq ckib ckqb iref vdd vddclk 0",
+        "+ " + bus("pi_sel", 2) + " " + bus("pi_sel_b", 2),
+        "+ " + bus("pi_therm", 8) + " " + bus("pi_therm_b", 8),
+        "+ " + bus("level", 6) + " " + bus("trim_de", 6) + " " + bus("trim_do", 6),
+        "+ " + bus("trim_ee", 6) + " " + bus("trim_eo", 6),
+        "+ pd cal ck_en vcm_fast rst_n",
+        "+ " + bus("data", 8) + " " + bus("err", 8) + " clk250 clk125 sernap_rx",
+        "vvdd vdd 0 {vdd}",
+        "vvddclk vddclk 0 {vddclk}",
+    ]
+
+
+def control_block(raw, stop, vectors, step="1p", max_step="5p"):
+    return [
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {' '.join(vectors)}",
+        f"tran {step} {stop:.4e} 0 {max_step}",
+        f"write {raw} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+
+
+def simulate(setup, name, body, stop, vectors, levels=LEVELS, extra=()):
+    folder = setup["dir"]
+    raw = folder / f"{name}.raw"
+    deck = folder / f"{name}.sp"
+    lines = preamble(setup, f"sernap {name}", levels, extra) + body + control_block(raw, stop, vectors)
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, folder / f"{name}.log")
+    if not raw.exists():
+        raise LaneError(f"{name}: ngspice wrote no waveforms")
+    data, _ = rawfile.read(raw)
+    if data["time"][-1] < stop * 0.999:
+        raise LaneError(f"{name}: transient stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
+    return data
+
+
+def signal(data, name):
+    for key in (name, f"v({name})", name.lower(), f"v({name.lower()})"):
+        if key in data:
+            return data[key]
+    raise LaneError(f"vector {name} missing from the waveforms")
+
+
+def run_deck(setup, name, deck_file, substitutions=None):
+    text = (ROOT / deck_file).read_text().replace("$ROOT", str(ROOT))
+    for key, value in (substitutions or {}).items():
+        text = text.replace(key, value)
+    title, _, body = text.partition("\n")
+    folder = setup["dir"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(preamble(setup, title.lstrip("* "), levels=())) + "\n" + body)
+    output = run_ngspice(deck, folder / f"{name}.log")
+    return printed_figures(output)
+
+
+def front_end_lines(setup, cal="0"):
+    return [
+        f"xfront inp inn sp sn iref vbn_pi 0 {cal} 0 vdd 0 front_end",
+        "xslicers sp sn ck0 ck180 " + " ".join(["0"] * 30) + " de do ee eo vdd 0 slicer_bank",
+        "vvdd vdd 0 {vdd}",
+        "ibias 0 iref 20u",
+    ] + [
+        f"vck0 ck0_source 0 pulse(0 {setup['vdd']} 0.2n {CLOCK_EDGE} {CLOCK_EDGE} 0.45n 1n)",
+        "rck0 ck0_source ck0 50",
+        f"vck180 ck180_source 0 pulse(0 {setup['vdd']} 0.7n {CLOCK_EDGE} {CLOCK_EDGE} 0.45n 1n)",
+        "rck180 ck180_source ck180 50",
+    ]

@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan followed.
+Each finding below held when it was worked through by hand. The table gives the failing
+case, its severity, the fix taken into the design, and the run or test that covers it. A
+cover named as pending is listed in ``signoff/pending`` until its part is built.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The operating point charges the 100 nF board capacitors to the first bit, so the pads
+       sit at 0 V and -1.0 V and every bit of one polarity rides on the threshold.
+     - serious
+     - The bench transmitter stays at zero differential through the operating point and the
+       first 5 ns.
+     - ``lane`` fails when the long-run pad levels are asymmetric by more than 5%
+       (``lane.pad_asymmetry_pct``)
+   * - R2
+     - Power-up while the host sends: the board capacitors charge through the 10 kohm VCM
+       divider with a 2 ms time constant, and acquisition times out.
+     - minor
+     - ``vcm_fast`` adds a 2 x 400 ohm divider during settling (about 25 us), and the settle
+       step lasts 125 us.
+     - pending: termination deck from discharged capacitors, logic case for the settle time
+   * - R3
+     - Offset calibration while the host sends PRBS7: a shorting switch at stage 1 leaks 25
+       to 40% of the data, so the ones count is flat and the trim is wrong by 13 to 20 mV.
+     - serious
+     - Stage 1 has a calibration pair with its gates at VCM, and ``cal`` steers the tail
+       current to it.
+     - ``cal`` bench: feedthrough peak and mean with PRBS7 at the pads, row
+       ``cal_data_feedthrough`` (mean within 1 mV of the quiet run); pending: cocotb case
+   * - R4
+     - The stage-1 offset lay outside the trim loop.
+     - minor
+     - The calibration pair shares the stage-1 loads, so load and stage-2 offsets are
+       trimmed and only the pair's own offset remains.
+     - pending: model and lane offset budget
+   * - R5
+     - Supply-induced jitter at ss, -40 C, 1.71 V: a 600 to 800 ps clock path at 1.5 to
+       2%/10 mV gives 42 to 56 ps pp against 30 ps.
+     - serious
+     - Interpolator core on the filtered ``vddpi`` rail, current-starved slew stages whose
+       delay rises with supply, two inverting stages after the summing node, even count.
+     - pending: ``psij`` bench at both slow corners
+   * - R6
+     - The one-input-per-stage jitter model cannot describe the mixer, where eight units
+       driven 250 ps apart fight on one node, and misses about 30% of the jitter.
+     - serious
+     - Mixer modelled as k and 8 - k Thevenin sources switching at their own times, gates
+       as resistors, ramp-input thresholds from DC sweeps, worst code compared.
+     - pending: ``psij_model`` row
+   * - R7
+     - Mueller-Muller lock lies 0.19 to 0.34 UI from the eye centre, so with a 0.45 UI eye
+       the sampling point can leave the eye.
+     - serious
+     - ``PHASE_OFFSET`` is trained after lock (see S1 and S2 for the training itself).
+     - ``lane`` prints its margin to each eye edge at the code used; pending: lane at every
+       corner with trained codes
+   * - R8
+     - The level DAC range of 300 mV lay below the main cursor (0.34 to 0.56 V), so the
+       phase detector went blind.
+     - serious
+     - CTLE gain keeps h0 within 150 to 400 mV, the DAC spans at least 500 mV with an LSB of
+       at most 8 mV, and a status bit flags an end code.
+     - ``lane`` prints h0 (``lane.pulse_h0_mv``); ``bench/level_dac.sp``; pending: model
+       bench and logic case with the level pinned
+   * - R9
+     - Idle: the SR latches hold stale decisions that the running deserialiser delivers, so
+       the level runs to a rail, the detector votes on frozen bytes and the checker counts
+       stale words.
+     - serious
+     - From ``ck_en`` falling until 8 words after it rises, votes, level LMS and checker are
+       frozen, and the accumulator advances by the held frequency.
+     - pending: cocotb idle case and wake row
+   * - R10
+     - A 5.10 accumulator dithers by 16 LSB of 3.8 ppm, leaving about 20 steps after 10 us
+       of idle.
+     - serious
+     - At least 14 fraction bits, and the held frequency is the integrator averaged over
+       64 words.
+     - pending: wake row
+   * - R11
+     - Reset deadlock: ``clk125`` comes from the interpolator, whose controls are logic
+       flops, and a reset that holds the divider stops ``clk125``.
+     - serious
+     - ``rst_n`` is a chip input resetting every logic flop asynchronously and the
+       interpolator to code 0; the divider is released through two flops on the ungated
+       CK0; ``clk125`` is ``clk250`` divided by two.
+     - ``divider`` deck with swept release instants, row ``divider_release``; pending:
+       Icarus reset test
+   * - R12
+     - A write of ``PI_CODE`` or the release of ``force_pi`` flips the clock by up to 180
+       degrees, so the divider counts a runt and the word framing moves.
+     - serious
+     - Writes and releases set a target that the code walks to at one step per word.
+     - pending: cocotb case
+   * - R13
+     - A parallel register clocked by the divider output loads inside the setup window of
+       the shift registers, and the bus changes just after the ``clk250`` edge.
+     - serious
+     - The parallel register runs on the deserialiser-branch CK0 with a one-in-four load
+       enable, two CK0 cycles from the ``clk250`` edge, so the bus is centred on it.
+     - ``deser`` deck (setup and hold margins), ``lane`` errors at typical; pending: every
+       corner and flow slack
+   * - R14
+     - One-hot quadrant selects need 24 more devices than the budget allows.
+     - minor
+     - Ports ``pi_sel[1:0]`` and complements, each select moving only at zero weight.
+     - ``pi`` bench over all codes and the wrap
+   * - R15
+     - The clock-path count left out the deserialiser branches.
+     - minor
+     - A budget of 146 devices after the parallel merge, printed by the bench.
+     - ``pi`` bench prints the count; pending: ``clock_path_devices`` row in ``psij``
+   * - R16
+     - About 6 words of loop latency at one step per word overshoot by about 5 steps.
+     - minor
+     - Loop gain times latency below 2 steps.
+     - pending: wake row and logic acquisition cases
+   * - R17
+     - Stage-1 clipping after long runs is not linear, so a linear model eye is optimistic;
+       CI time was understated; the trim step window was too narrow across corners.
+     - minor
+     - Stage 1 sized for +-0.5 V transitions, the model also fitted to a transient PRBS run,
+       faults aimed at short benches, trim step 2 to 3.5 mV with at least +-60 mV range.
+     - pending: model agreement rows, ``slicer_offset`` row
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - ``PHASE_OFFSET`` is added inside the CDR loop. The data and error slicers share
+       clocks, so after training the phase detector sees the offset phase and the loop
+       walks the accumulator back until the sampling point is at the Mueller-Muller lock
+       again, 0.2 to 0.3 UI from the eye centre.
+     - serious
+     - The offset moves the detector's balance point instead of the code: the level
+       alternates between L + d and L - d, 0,1,1 votes count only at the first and 1,1,0
+       votes only at the second, and d is trained. The phase is checked long after
+       training.
+     - pending: logic and cocotb case with the phase read long after training
+   * - S2
+     - Phase training at 3/4 of the locked level finds no zero count in an eye that meets
+       the 60 mV limit, because the weakest ones (+30 mV) lie below a level of at least
+       112 mV at every offset.
+     - serious
+     - Training uses a fixed level of about 20 mV, below half the smallest legal eye, and a
+       status flag is set when the scan finds no zero count.
+     - pending: logic and cocotb case at the smallest eye
+   * - S3
+     - A held frequency error of 25 ppm over 10 us of idle (20,000 UI) leaves 0.5 UI, or
+       8 interpolator steps, not 4, near the detector's unstable balance point, so the loop
+       can settle on the neighbouring bit and the host's words slip by one bit.
+     - serious
+     - The held frequency error is limited to 12.5 ppm (4 steps), and the wake bench applies
+       it with both signs and checks that no bit has slipped.
+     - pending: wake row with both signs and a slip check

@@ -1,0 +1,4 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix.

@@ -16,6 +16,9 @@ CLOCK_EDGE = 50e-12
 LEVELS = ["spice/front_end.spice", "spice/slicer_bank.spice", "spice/clock_path.spice", "spice/sernap_rx.spice"]
 
 
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
 class LaneError(RuntimeError):
     pass
 
@@ -56,7 +59,9 @@ def preamble(setup, title, levels=LEVELS, extra=()):
 
 
 def run_ngspice(deck_path, log_path):
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True)
+    # the same compatibility mode as the sign-off tool's own deck runs
+    (deck_path.parent / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], capture_output=True, text=True, cwd=deck_path.parent)
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise LaneError(f"ngspice failed on {deck_path.name} (exit {result.returncode}), see {log_path}")

@@ -11,9 +11,9 @@ BITS = 160
 SETTLE = 10e-9
 
 
-def calibration_run(setup, channel_netlist, name, bits, amplitude):
+def calibration_run(setup, channel_netlist, name, bits, level_v):
     stop = TX_START + SETTLE + 128 * UI
-    body = transmitter_lines(bits, amplitude=amplitude) + front_end_lines(setup, cal="cal")
+    body = transmitter_lines(bits, level_v=level_v) + front_end_lines(setup, cal="cal")
     body.append(f"vcal cal 0 {setup['vdd']}")
     data = simulate(setup, name, body, stop, ["sp", "sn"], levels=["spice/front_end.spice", "spice/slicer_bank.spice"],
                     extra=(channel_netlist,))
@@ -34,7 +34,7 @@ def main():
         period = prbs.prbs7(127)
         data_bits = [period[k % 127] for k in range(BITS)]
         with ThreadPoolExecutor(2) as pool:
-            with_data = pool.submit(calibration_run, setup, channel_netlist, "cal_data", data_bits, 2.0)
+            with_data = pool.submit(calibration_run, setup, channel_netlist, "cal_data", data_bits, 1.0)
             without = pool.submit(calibration_run, setup, channel_netlist, "cal_quiet", data_bits, 0.0)
             peak, mean = with_data.result()
             quiet_peak, quiet_mean = without.result()

@@ -11,7 +11,7 @@ from bench.stimulus import (CLOCK_DELAY, CLOCK_EDGE, LEVELS, ROOT, TX_START, UI,
                             run_deck, signal, simulate, transmitter_lines)
 from model import channel, measure, prbs
 
-SETTLE_WORDS = 4
+SETTLE_TIME = 20e-9
 
 
 def pi_table(setup):
@@ -26,15 +26,14 @@ def pi_table(setup):
 
 
 def aperture(setup):
-    figures = run_deck(setup, "aperture", "bench/slicer_aperture.sp")
+    figures = run_deck(setup, "aperture", "bench/aperture.sp")
     if "aperture_ps" not in figures:
         raise LaneError("the aperture deck printed no aperture_ps")
     return figures["aperture_ps"] * 1e-12
 
 
 def rtl_cycles():
-    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-s", "tests/test_rtl.py"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["bash", "tests/rtl/run_deser16.sh"], cwd=ROOT, capture_output=True, text=True)
     figures = printed_figures(result.stdout)
     if result.returncode != 0 or "rtl_latency_cycles" not in figures:
         raise LaneError("the 8:16 stage test failed or printed no rtl_latency_cycles:\n" + result.stdout[-2000:])
@@ -140,11 +139,18 @@ def lane(args):
     print(f"pad_asymmetry_pct = {asymmetry * 100:.2f}")
 
     vdd = setup["vdd"]
-    words = measure.sample_bus(time, [signal(data, f"data[{i}]") for i in range(8)], signal(data, "clk250"), vdd / 2)
-    edges = measure.crossings(time, signal(data, "clk250"), vdd / 2, "rise")
+    settled = TX_START + SETTLE_TIME
+    clk250 = signal(data, "clk250")
+    words = measure.sample_bus(time, [signal(data, f"data[{i}]") for i in range(8)], clk250, vdd / 2, start=settled)
+    edges = measure.crossings(time, clk250, vdd / 2, "rise")
+    edges = edges[edges >= settled]
     if len(words) != len(edges):
         raise LaneError("bus words and clk250 edges disagree")
-    words, edges = words[SETTLE_WORDS:], edges[SETTLE_WORDS:]
+
+    # words after the transmitter stops carry its held last bit, not the pattern
+    sent_until = TX_START + len(bits) * UI
+    keep = edges <= sent_until
+    words, edges = [word for word, kept in zip(words, keep) if kept], edges[keep]
     received = [bit for word in words for bit in word]
     offset, errors, compared = measure.align_and_count(received, prbs.prbs7(127))
     print(f"bits = {compared}")
@@ -153,9 +159,10 @@ def lane(args):
     slicer = signal(data, "xrx.sp") - signal(data, "xrx.sn")
     slicer_delay = measure.find_delay(time, slicer, UI, bits)
     clock_edges = measure.crossings(time, signal(data, "xrx.ck0"), setup["vddclk"] / 2, "rise")
-    sample_times = clock_edges[clock_edges > TX_START + 20e-9] + aperture_delay
+    sample_times = clock_edges[clock_edges > settled] + aperture_delay
     phase = float(np.median((sample_times - slicer_delay) % UI))
-    eye = measure.eye(time, slicer, UI, slicer_delay, bits, 5e-12, sample_phase=phase)
+    window = time >= settled
+    eye = measure.eye(time[window], slicer[window], UI, slicer_delay, bits, 2e-12, sample_phase=phase)
     print(f"eye_height_mv = {eye['height'] * 1e3:.1f}")
     print(f"eye_height_at_sample_mv = {eye['height_at_sample'] * 1e3:.1f}")
     print(f"eye_width_ui = {eye['width_ui']:.3f}")

@@ -78,11 +78,11 @@ def printed_figures(text):
     return figures
 
 
-def transmitter_pwl(bits, start, amplitude, common):
+def transmitter_pwl(bits, start, level_v, common):
     points = [(0.0, 0.0)]
     level = 0.0
     for k, bit in enumerate(bits):
-        target = amplitude if bit else -amplitude
+        target = level_v if bit else -level_v
         edge = start + k * UI
         if target != level:
             points.append((edge, level))
@@ -93,8 +93,9 @@ def transmitter_pwl(bits, start, amplitude, common):
     return positive, negative
 
 
-def transmitter_lines(bits, start=TX_START, amplitude=2.0):
-    positive, negative = transmitter_pwl(bits, start, amplitude=amplitude, common=0.9)
+def transmitter_lines(bits, start=TX_START, level_v=1.0):
+    # +-1.0 V differential open circuit is 1.0 Vppd into the matched 100 ohm
+    positive, negative = transmitter_pwl(bits, start, level_v=level_v, common=0.9)
     return [
         f"vtxp txp_source 0 pwl({positive})",
         f"vtxn txn_source 0 pwl({negative})",
@@ -157,14 +158,18 @@ def receiver_instance():
     ]
 
 
-def control_block(raw, stop, vectors, step="1p", max_step="5p"):
+def control_block(raw, stop, vectors, step="5p", max_step="5p"):
+    # ngspice reads data[0] as an index unless the name is quoted
+    names = " ".join(f'"{name}"' if "[" in name else name for name in vectors)
+    # klu and bypass halve the run time of the whole receiver
     return [
+        ".options klu bypass=1",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"save {' '.join(vectors)}",
+        f"save {names}",
         f"tran {step} {stop:.4e} 0 {max_step}",
-        f"write {raw} {' '.join(vectors)}",
+        f"write {raw} {names}",
         ".endc",
         ".end",
     ]
@@ -186,9 +191,8 @@ def simulate(setup, name, body, stop, vectors, levels=LEVELS, extra=()):
 
 
 def signal(data, name):
-    for key in (name, f"v({name})", name.lower(), f"v({name.lower()})"):
-        if key in data:
-            return data[key]
+    if name.lower() in data:
+        return data[name.lower()]
     raise LaneError(f"vector {name} missing from the waveforms")
 
 

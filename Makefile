@@ -6,11 +6,18 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt_27C_1v80
 
-.PHONY: all netlist channel rtl lane pi test signoff plots clean
+.PHONY: all deps netlist channel rtl lane pi test signoff clean
 
-all: netlist channel rtl
+all: deps netlist channel rtl
 
-netlist: $(NETLISTS)
+deps: $(BUILD)/deps.stamp
+
+$(BUILD)/deps.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlist: deps $(NETLISTS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
@@ -18,7 +25,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	$(PYTHON) -m model.netlist $@
 
-channel:
+channel: deps
 	$(PYTHON) -m model.channel --out $(BUILD)/channel
 
 rtl:

@@ -39,34 +39,43 @@ xdut de do ee eo ck0d ck180d rst_n ck_en ck_en_rt
 + clk250 clk125 vdd vss deser
 
 * next stages: logic inputs and the two gating inputs of the clock path
-xlogic_clk250 clk250 vdd_logic vss vss vdd_logic vdd_logic clk250_logic sky130_fd_sc_hd__and2_1
-xlogic_clk125 clk125 vdd_logic vss vss vdd_logic vdd_logic clk125_logic sky130_fd_sc_hd__and2_1
-xgate0 ck_en_rt vdd_logic vss vss vdd_logic vdd_logic gate0 sky130_fd_sc_hd__and2_1
-xgate180 ck_en_rt vdd_logic vss vss vdd_logic vdd_logic gate180 sky130_fd_sc_hd__and2_1
+.subckt logic_input line vdd vss
+xn output line vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xp output line vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+.ends
+.subckt bus_input line vdd vss
+xgate line vdd vss logic_input
+croute line vss 10f
+.ends
+.subckt gate_input line vdd vss
+xn output line vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15
+xp output line vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
+.ends
+xlogic_clk250 clk250 vdd_logic vss logic_input
+xlogic_clk125 clk125 vdd_logic vss logic_input
+xgate0 ck_en_rt vdd_logic vss gate_input
+xgate180 ck_en_rt vdd_logic vss gate_input
 croute_enable ck_en_rt vss 20f
 croute_clk250 clk250 vss 20f
 croute_clk125 clk125 vss 20f
-.subckt logic_input line vdd vss
-xgate line vdd vss vss vdd vdd output sky130_fd_sc_hd__and2_1
-croute line vss 10f
-.ends
-xdata0_load data0 vdd_logic vss logic_input
-xdata1_load data1 vdd_logic vss logic_input
-xdata2_load data2 vdd_logic vss logic_input
-xdata3_load data3 vdd_logic vss logic_input
-xdata4_load data4 vdd_logic vss logic_input
-xdata5_load data5 vdd_logic vss logic_input
-xdata6_load data6 vdd_logic vss logic_input
-xdata7_load data7 vdd_logic vss logic_input
-xerr0_load err0 vdd_logic vss logic_input
-xerr1_load err1 vdd_logic vss logic_input
-xerr2_load err2 vdd_logic vss logic_input
-xerr3_load err3 vdd_logic vss logic_input
-xerr4_load err4 vdd_logic vss logic_input
-xerr5_load err5 vdd_logic vss logic_input
-xerr6_load err6 vdd_logic vss logic_input
-xerr7_load err7 vdd_logic vss logic_input
+xdata0_load data0 vdd_logic vss bus_input
+xdata1_load data1 vdd_logic vss bus_input
+xdata2_load data2 vdd_logic vss bus_input
+xdata3_load data3 vdd_logic vss bus_input
+xdata4_load data4 vdd_logic vss bus_input
+xdata5_load data5 vdd_logic vss bus_input
+xdata6_load data6 vdd_logic vss bus_input
+xdata7_load data7 vdd_logic vss bus_input
+xerr0_load err0 vdd_logic vss bus_input
+xerr1_load err1 vdd_logic vss bus_input
+xerr2_load err2 vdd_logic vss bus_input
+xerr3_load err3 vdd_logic vss bus_input
+xerr4_load err4 vdd_logic vss bus_input
+xerr5_load err5 vdd_logic vss bus_input
+xerr6_load err6 vdd_logic vss bus_input
+xerr7_load err7 vdd_logic vss bus_input
 
+.options klu bypass=1
 .control
 set num_threads=1
 tran 10p 72n 0 50p

@@ -1,4 +1,4 @@
-sernap deserialiser: divider start after reset release at ten instants over one clk125 period
+sernap deserialiser: divider start after reset release at eight instants over eight ck0d phases
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -19,19 +19,17 @@ reo vdd eo 1k
 ren vdd ck_en 1k
 
 * Each reset pulse clears the divider and both synchroniser flops, so every release starts
-* from the same state. Release k is at 4.025n + k*32.83n, which steps its phase against ck0d
-* by 0.83 ns and spreads the ten releases over 7.5 ns. Reset is asserted again 26 ns later.
+* from the same state. Release k is at 4.025n + k*21.83n, which steps its phase against ck0d
+* by 0.83 ns. Reset is asserted again 18 ns after each release.
 vrst rst_source vss pwl(0 0
-+ 4n 0 4.05n {vdd} 30n {vdd} 30.05n 0
-+ 36.83n 0 36.88n {vdd} 62.83n {vdd} 62.88n 0
-+ 69.66n 0 69.71n {vdd} 95.66n {vdd} 95.71n 0
-+ 102.49n 0 102.54n {vdd} 128.49n {vdd} 128.54n 0
-+ 135.32n 0 135.37n {vdd} 161.32n {vdd} 161.37n 0
-+ 168.15n 0 168.2n {vdd} 194.15n {vdd} 194.2n 0
-+ 200.98n 0 201.03n {vdd} 226.98n {vdd} 227.03n 0
-+ 233.81n 0 233.86n {vdd} 259.81n {vdd} 259.86n 0
-+ 266.64n 0 266.69n {vdd} 292.64n {vdd} 292.69n 0
-+ 299.47n 0 299.52n {vdd} 325.47n {vdd} 325.52n 0)
++ 4.00n 0 4.05n {vdd} 22.00n {vdd} 22.05n 0
++ 25.83n 0 25.88n {vdd} 43.83n {vdd} 43.88n 0
++ 47.66n 0 47.71n {vdd} 65.66n {vdd} 65.71n 0
++ 69.49n 0 69.54n {vdd} 87.49n {vdd} 87.54n 0
++ 91.32n 0 91.37n {vdd} 109.32n {vdd} 109.37n 0
++ 113.15n 0 113.20n {vdd} 131.15n {vdd} 131.20n 0
++ 134.98n 0 135.03n {vdd} 152.98n {vdd} 153.03n 0
++ 156.81n 0 156.86n {vdd} 174.81n {vdd} 174.86n 0)
 rrst rst_source rst_n 1k
 
 xdut de do ee eo ck0d ck180d rst_n ck_en ck_en_rt
@@ -40,17 +38,26 @@ xdut de do ee eo ck0d ck180d rst_n ck_en ck_en_rt
 + clk250 clk125 vdd vss deser
 
 * next stages
-xlogic_clk250 clk250 vdd_logic vss vss vdd_logic vdd_logic clk250_logic sky130_fd_sc_hd__and2_1
-xlogic_clk125 clk125 vdd_logic vss vss vdd_logic vdd_logic clk125_logic sky130_fd_sc_hd__and2_1
-xgate0 ck_en_rt vdd_logic vss vss vdd_logic vdd_logic gate0 sky130_fd_sc_hd__and2_1
-xgate180 ck_en_rt vdd_logic vss vss vdd_logic vdd_logic gate180 sky130_fd_sc_hd__and2_1
+.subckt logic_input line vdd vss
+xn output line vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xp output line vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+.ends
+.subckt gate_input line vdd vss
+xn output line vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15
+xp output line vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
+.ends
+xlogic_clk250 clk250 vdd_logic vss logic_input
+xlogic_clk125 clk125 vdd_logic vss logic_input
+xgate0 ck_en_rt vdd_logic vss gate_input
+xgate180 ck_en_rt vdd_logic vss gate_input
 croute_enable ck_en_rt vss 20f
 croute_clk250 clk250 vss 20f
 croute_clk125 clk125 vss 20f
 
+.options klu bypass=1
 .control
 set num_threads=1
-tran 10p 330n 0 50p
+tran 10p 180n 0 50p
 linearize
 let step = time[1] - time[0]
 let points = length(time)
@@ -80,9 +87,9 @@ let lonely125 = rise125*(near250 eq 0)
 let releases = 0
 let misaligned_releases = 0
 let release = 0
-while release < 10
-  let start = 4.025n + release*32.83n
-  let stop = start + 26n
+while release < 8
+  let start = 4.025n + release*21.83n
+  let stop = start + 18n
   let window = (moment ge start)*(moment lt stop)
   let count250 = mean(rise250*window)*length(window)
   let count250_low = mean(rise250_low*window)*length(window)

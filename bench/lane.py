@@ -63,19 +63,6 @@ def pulse_response(setup, channel_netlist):
     return grid - (TX_START + pulse_at * UI), response / 2
 
 
-def eye_centre(offsets, response):
-    """Peak-distortion estimate: the sampling offset with the widest worst-case opening."""
-    peak = offsets[int(np.argmax(response))]
-    best = None
-    for offset in np.arange(peak - UI / 2, peak + UI / 2, 2e-12):
-        main = np.interp(offset, offsets, response)
-        others = np.interp(offset + UI * np.arange(-8, 40), offsets, response, left=0.0, right=0.0)
-        opening = main - (np.sum(np.abs(others)) - abs(main))
-        if best is None or opening > best[1]:
-            best = (offset, opening)
-    return best
-
-
 def choose_code(table, aperture_delay, centre):
     clock_rise = CLOCK_DELAY + CLOCK_EDGE / 2
     target = TX_START + centre
@@ -87,7 +74,7 @@ def choose_code(table, aperture_delay, centre):
 def lane_run(setup, channel_netlist, code, level, bit_count):
     period = prbs.prbs7(127)
     bits = [period[k % 127] for k in range(bit_count)]
-    stop = TX_START + bit_count * UI + 12e-9
+    stop = TX_START + bit_count * UI + 3e-9
     data_nodes = [f"data[{i}]" for i in range(8)]
     vectors = ["inp", "inn", "xrx.sp", "xrx.sn", "xrx.ck0", "clk250", "clk125", "i(vvdd)", "i(vvddclk)"] + data_nodes
     body = transmitter_lines(bits) + clock_lines(setup) + control_lines(setup, code, level) + receiver_instance()
@@ -115,7 +102,7 @@ def lane(args):
     h0 = response[peak]
     pre = np.interp(offsets[peak] - UI, offsets, response)
     post = np.interp(offsets[peak] + UI, offsets, response)
-    centre, opening = eye_centre(offsets, response)
+    centre, opening = measure.peak_distortion_centre(offsets, response, UI)
     print(f"pulse_h0_mv = {h0 * 1e3:.1f}")
     print(f"pulse_pre_mv = {pre * 1e3:.1f}")
     print(f"pulse_post_mv = {post * 1e3:.1f}")
@@ -175,13 +162,7 @@ def lane(args):
     energy = measure.energy_pj_per_bit(time, supplies, start, stop, 1 / UI)
     print(f"energy_pj_per_bit = {energy:.3f}")
 
-    first_index = offset
-    first_bit_at_pad = pad_delay + first_index * UI
-    while first_bit_at_pad > edges[0]:
-        first_bit_at_pad -= 127 * UI
-    while first_bit_at_pad + 127 * UI < edges[0]:
-        first_bit_at_pad += 127 * UI
-    transistor_ui = (edges[0] - first_bit_at_pad) / UI
+    transistor_ui = measure.latency_ui(edges[0], pad_delay, offset, UI)
     print(f"latency_transistor_ui = {transistor_ui:.2f}")
     print(f"rtl_latency_cycles = {cycles}")
     print(f"latency_ui = {transistor_ui + cycles * 8:.2f}")
@@ -192,7 +173,7 @@ def lane(args):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--bits", type=int, default=330)
+    parser.add_argument("--bits", type=int, default=310)
     parser.add_argument("--level", type=int, default=32)
     args = parser.parse_args()
     try:

@@ -40,6 +40,7 @@ xlp4 load_eo eo vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
 xln4 load_eo eo 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 
 .control
+option klu
 set num_threads=1
 
 * dac output at every code

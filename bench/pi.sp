@@ -147,6 +147,7 @@ cload_ck0d ck0d 0 60f
 cload_ck180d ck180d 0 60f
 
 .control
+option klu
 set num_threads=1
 tran 5p 270n
 

@@ -26,6 +26,7 @@ xlp qload q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
 xln qload q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 
 .control
+option klu
 set num_threads=1
 
 * clock to q at 10 mV, both output edges, and the clock charge

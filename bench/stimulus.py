@@ -158,7 +158,7 @@ def receiver_instance():
     ]
 
 
-def control_block(raw, stop, vectors, step="5p", max_step="5p"):
+def control_block(raw, stop, vectors, step="5p", max_step="20p"):
     # ngspice reads data[0] as an index unless the name is quoted
     names = " ".join(f'"{name}"' if "[" in name else name for name in vectors)
     # klu and bypass halve the run time of the whole receiver

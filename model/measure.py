@@ -261,3 +261,46 @@ def pad_symmetry(t, v, ui, t_first, bits, min_run=5):
     if high <= low:
         raise ValueError(f"high level {high:.3f} V is not above low level {low:.3f} V")
     return high, low, abs(high + low) / (high - low)
+
+
+def latency_ui(edge, pad_first, offset, ui, period=127):
+    """Pad-to-bus latency of the bit that a word edge delivers first, in UI.
+
+    The first bit of the word at ``edge`` is pattern bit ``offset`` modulo the
+    period; its slot at the pads starts at pad_first + k ui for some k of that
+    residue. The latency is taken to the latest such slot that starts before
+    the edge, so it lies between 0 and one period.
+    """
+    if ui <= 0 or period < 1:
+        raise ValueError("ui and period must be positive")
+    if not 0 <= offset < period:
+        raise ValueError(f"offset {offset} lies outside the period {period}")
+    slots = np.floor((edge - pad_first - offset * ui) / (period * ui))
+    start = pad_first + (offset + slots * period) * ui
+    if start < pad_first:
+        raise ValueError("the word edge comes before its first bit reached the pads")
+    return float((edge - start) / ui)
+
+
+def peak_distortion_centre(offsets, response, ui, cursors=(-8, 40)):
+    """Sampling offset of the widest worst-case opening of a pulse response.
+
+    The pulse response is the node's answer to one symbol against its baseline,
+    at the given time offsets from the symbol's start. At each offset within
+    half a UI of the peak, the opening is the main cursor less the sum of the
+    magnitudes of the other cursors (peak distortion). Returns (offset, opening).
+    """
+    offsets, response = _waveform(offsets, response)
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    peak = offsets[int(np.argmax(response))]
+    steps = np.arange(cursors[0], cursors[1])
+    others = steps[steps != 0]
+    best = None
+    for offset in np.arange(peak - ui / 2, peak + ui / 2, ui / 250):
+        main = np.interp(offset, offsets, response)
+        tails = np.interp(offset + ui * others, offsets, response, left=0.0, right=0.0)
+        opening = main - np.sum(np.abs(tails))
+        if best is None or opening > best[1]:
+            best = (float(offset), float(opening))
+    return best

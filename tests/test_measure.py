@@ -306,3 +306,61 @@ def test_pad_symmetry_bad_input_raises():
         measure.pad_symmetry(time, wave, UI, UI, RUN_BITS, min_run=8)
     with pytest.raises(ValueError):
         measure.pad_symmetry(time, wave[:-1], UI, UI, RUN_BITS)
+
+
+def test_latency_of_a_known_word():
+    from model.measure import latency_ui
+    ui = 500e-12
+    pad_first = 6.4e-9
+    edge = pad_first + 30 * ui + 13.5 * ui
+    assert latency_ui(edge, pad_first, 30, ui) == pytest.approx(13.5)
+    assert latency_ui(edge + 127 * ui, pad_first, 30, ui) == pytest.approx(13.5)
+    assert latency_ui(edge, pad_first, 31, ui) == pytest.approx(12.5)
+
+
+def test_latency_rejects_an_edge_before_its_bit_and_a_bad_offset():
+    from model.measure import latency_ui
+    with pytest.raises(ValueError):
+        latency_ui(1e-9, 6e-9, 0, 500e-12)
+    with pytest.raises(ValueError):
+        latency_ui(80e-9, 6e-9, 127, 500e-12)
+
+
+def gaussian(offsets, centre, sigma, amplitude=1.0):
+    return amplitude * np.exp(-0.5 * ((offsets - centre) / sigma) ** 2)
+
+
+def test_peak_distortion_centre_of_a_clean_pulse():
+    from model.measure import peak_distortion_centre
+    offsets = np.arange(0, 20e-9, 1e-12)
+    response = gaussian(offsets, 1.4e-9, 80e-12, 0.3)
+    offset, opening = peak_distortion_centre(offsets, response, 500e-12)
+    assert offset == pytest.approx(1.4e-9, abs=3e-12)
+    assert opening == pytest.approx(0.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_peak_distortion_counts_a_post_cursor_of_either_sign(sign):
+    from model.measure import peak_distortion_centre
+    offsets = np.arange(0, 20e-9, 1e-12)
+    response = gaussian(offsets, 1.4e-9, 80e-12, 0.3) + gaussian(offsets, 1.9e-9, 80e-12, sign * 0.06)
+    offset, opening = peak_distortion_centre(offsets, response, 500e-12)
+    assert opening == pytest.approx(0.24, abs=0.01)
+    assert offset < 1.4e-9 + 1e-12
+
+
+def test_peak_distortion_centre_moves_away_from_the_larger_tail():
+    from model.measure import peak_distortion_centre
+    offsets = np.arange(0, 20e-9, 1e-12)
+    main = gaussian(offsets, 1.4e-9, 150e-12, 0.3)
+    early, _ = peak_distortion_centre(offsets, main + gaussian(offsets, 2.0e-9, 150e-12, 0.1), 500e-12)
+    late, _ = peak_distortion_centre(offsets, main + gaussian(offsets, 0.8e-9, 150e-12, 0.1), 500e-12)
+    assert early < 1.4e-9 < late
+
+
+def test_peak_distortion_rejects_garbled_input():
+    from model.measure import peak_distortion_centre
+    with pytest.raises(ValueError):
+        peak_distortion_centre(np.arange(10.0), np.arange(9.0), 500e-12)
+    with pytest.raises(ValueError):
+        peak_distortion_centre(np.arange(10.0), np.full(10, np.nan), 500e-12)

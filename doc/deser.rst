@@ -3,42 +3,56 @@ Deserialiser
 
 The deserialiser turns the four slicer outputs into a 16-bit bus at 250 MHz (``data[7:0]`` and
 ``err[7:0]``) and divides the deserialiser clock into ``clk250`` and ``clk125``. It is one
-xschem leaf, ``deser``, built from sky130_fd_sc_hd standard cells and running on ``vdd``. The
+xschem leaf, ``deser``, running on ``vdd``. The data path is drawn in transistors, with dynamic
+flops that are clocked every ``ck0d`` cycle and static latches for the parallel register. The
+divider, the reset synchroniser and the ``ck_en`` retime are sky130_fd_sc_hd static flops. The
 8:16 stage that pairs two bytes into a word is RTL (``rtl/sernap_deser16.sv``) and runs in the
 logic.
 
 Data path
 ---------
 
-Each slicer output first enters a retiming flop clocked by the next rising edge of the slicer's
-own deserialiser clock, ``ck0d`` for ``de`` and ``ee`` and ``ck180d`` for ``do`` and ``eo``. The
-SR latch of the slicer holds its decision until a slicer delay after that edge, so the hold
-margin of the retiming flop is the least slicer delay less the flop's hold time. The four
-retiming flops are clocked straight from the input pins, because any buffer delay would be taken
-from that margin.
+Each slicer output is first retimed on the next rising edge of the slicer's own deserialiser
+clock, ``ck0d`` for ``de`` and ``ee`` and ``ck180d`` for ``do`` and ``eo``. The SR latch of the
+slicer holds its decision until a slicer delay after that edge, so the hold margin of the
+retiming stage is the least slicer delay less the stage's own hold time. The retiming stages are
+clocked straight from the input pins, because any buffer delay would be taken from that margin.
+Their input transistors are drawn with L = 0.8 µm, which slows the first node enough that a
+decision changing at the very clock edge is not captured.
 
-Three more flops per slicer form the 1:4 shift. All of them run on ``ck0b``, a ``clkbuf_8`` copy
-of ``ck0d``, so only the odd retiming flops run on ``ck180d``. The odd retiming flop is read by
-the shift and the parallel register half a cycle later, and this half-cycle path gains the
-insertion delay of ``ck0b`` because it starts on the unbuffered ``ck180d``.
+The even streams are retimed by a single-clock latch (six transistors) that is transparent while
+``ck0d`` is low and closes on its rising edge. During the low phase its output already shows the
+decision that the next edge will capture, so the first shift flop, which runs on the buffered
+clock ``ck0b``, sees a value that is stable for half a cycle on either side of its edge. This
+removes the hold race between the pin clock and ``ck0b``, at the cost of one more shift stage
+on each even stream. The odd streams are retimed by a TSPC flop on ``ck180d``, read half a
+cycle later on ``ck0b``.
 
-The parallel register is 16 ``edfxtp_1`` flops on ``ck0b`` with a common load enable. It loads
-once every four ``ck0d`` cycles, two cycles before a ``clk250`` rising edge, so the bus holds
-still for 2 ns on either side of that edge. The mapping from shift stages to the bus puts the
-earliest sample in bit 0.
+The shifts are clocked-inverter (C²MOS) master-slave flops of eight transistors on ``ck0b`` and
+its complement ``ck0bn``. This flop cannot race through while both clocks are briefly high or
+briefly low, so the two clock phases need no matching. Every node of a retiming stage or shift
+flop is refreshed each cycle and holds for at most 500 ps. The streams are carried inverted
+from the retiming stage onwards, and the latches of the parallel register invert them back.
 
-======  =========================  ======  =========================
-bit     ``data`` source            bit     ``err`` source
-======  =========================  ======  =========================
-0       ``de4`` (even sample k)    0       ``ee4``
-1       ``do4`` (odd sample k)     1       ``eo4``
-2       ``de3`` (even k + 1)       2       ``ee3``
-3       ``do3`` (odd k + 1)        3       ``eo3``
-4       ``de2`` (even k + 2)       4       ``ee2``
-5       ``do2`` (odd k + 2)        5       ``eo2``
-6       ``de1`` (even k + 3)       6       ``ee1``
-7       ``do1`` (odd k + 3)        7       ``eo1``
-======  =========================  ======  =========================
+The parallel register is 16 static latches (a transmission gate in, an output inverter and a
+clocked feedback inverter). They are open during the load window, the high phase of ``ck0b``
+that starts two cycles before a ``clk250`` rising edge, and read the shift flops just after
+these have moved on that edge. The bus therefore changes once about 2 ns before each ``clk250``
+rising edge and holds still for 2 ns on either side of it. The mapping from shift stages to the
+bus puts the earliest sample in bit 0.
+
+======  ==========================  ======  =====================
+bit     ``data`` source             bit     ``err`` source
+======  ==========================  ======  =====================
+0       ``de6`` (even sample k)     0       ``ee6``
+1       ``do5`` (odd sample k)      1       ``eo5``
+2       ``de5`` (even k + 1)        2       ``ee5``
+3       ``do4`` (odd k + 1)         3       ``eo4``
+4       ``de4`` (even k + 2)        4       ``ee4``
+5       ``do3`` (odd k + 2)         5       ``eo3``
+6       ``de3`` (even k + 3)        6       ``ee3``
+7       ``do2`` (odd k + 3)         7       ``eo2``
+======  ==========================  ======  =====================
 
 Odd sample k is taken 500 ps after even sample k. The first bit of a byte is sampled 7 ``ck0d``
 cycles before the ``ck0d`` edge that launches the ``clk250`` rising edge at which the byte is
@@ -50,8 +64,12 @@ Divider and reset
 The divider is a two-flop Johnson counter on ``ck0b`` (``count_a``, ``count_b``), which steps
 through 00, 10, 11, 01. ``count_b`` is ``clk250``. A third flop (``word``) toggles whenever
 ``count_b`` is about to rise, which makes it ``clk250`` divided by 2 with its rising edges on the
-same ``ck0b`` edges. Both outputs leave through equal ``clkbuf_4`` buffers. The load enable is
-``count_a`` and ``count_b`` registered in a ``dfxtp_4``, which drives the 16 enable pins.
+same ``ck0b`` edges. Both outputs leave through equal two-inverter buffers.
+
+The load window is decoded from state 01 and held in a clocked-inverter latch that is
+transparent while ``ck0b`` is low. A NAND of ``ck0b`` and the held decode gives ``window_b``, and
+an inverter gives ``window``. The divider state changes during the ``ck0b`` high phase, so the
+decode must not reach the NAND directly.
 
 ``rst_n`` clears the two synchroniser flops at once. They pass its release on to the divider
 flops after two ``ck0b`` edges, and until then the divider holds at 00 with both clocks low.
@@ -63,15 +81,19 @@ Slicer clock enable
 -------------------
 
 ``ck_en`` comes from a ``clk125`` flop of the logic, whose phase against ``ck0d`` is unknown. It
-passes one flop on ``ck0b`` to settle and a ``dfxtp_2`` on the unbuffered ``ck0d``, whose output
-``ck_en_rt`` drives the NAND gates of both slicer clock branches. A NAND holds its clock high
-while ``ck_en_rt`` is low, so the stop edge must fall while ``ck0`` is high, within about 450 ps
-of the ``ck0d`` rising edge. A late start edge only shortens the first low phase of ``ck0``.
+passes one static flop on ``ck0b`` to settle and a ``dfxtp_2`` on the unbuffered ``ck0d``,
+whose output ``ck_en_rt`` drives the NAND gates of both slicer clock branches. A NAND holds its
+clock high while ``ck_en_rt`` is low, so the stop edge must fall while ``ck0`` is high, within
+about 450 ps of the ``ck0d`` rising edge. A late start edge only shortens the first low phase of
+``ck0``.
 
 Note that the ``ck180`` branch sees the same edges in its own low phase. Stopping gives one
 ``ck180`` rising edge about 200 ps early, and starting can give a short low pulse before the
 first ``ck180`` rising edge. The decisions made there fall in the words that the logic ignores
-after ``ck_en`` changes.
+after ``ck_en`` changes. A clean start and stop of both branches would need an enable for each
+branch, retimed on its own clock, because ``ck0`` and ``ck180`` are never high together. That
+needs a second output and a second enable input on ``clock_path``, so it is not done in this
+cell.
 
 Ports
 -----
@@ -91,10 +113,12 @@ port                                   dir     meaning
 ``vdd vss``                            supply
 =====================================  ======  ===============================================
 
-The cell contains 46 standard cells (1216 transistors). The ``ck0d`` pin is loaded by three flop
-clock pins, the ``clkbuf_8`` input and a 10 fF wire estimate. The ``ck180d`` pin is loaded by two
-flop clock pins and 10 fF. The ``cwire*`` estimates are 40 fF on ``ck0b``, 15 fF on the load
-enable, 20 fF on ``clk250``, ``clk125`` and ``ck_en_rt``.
+The cell contains 330 drawn transistors and 9 standard cells (218 transistors), 548 in all. The
+``ck0d`` pin is loaded by the two retiming latches, the first ``ck0b`` inverter, the
+``dfxtp_2`` clock pin and a 10 fF wire estimate, about 24 fF by gate area. The ``ck180d`` pin is
+loaded by two TSPC flops and 10 fF, about 17 fF. The ``cwire*`` estimates are 30 fF on ``ck0b``,
+20 fF on ``ck0bn``, 15 fF on ``window`` and ``window_b``, and 20 fF on ``clk250``, ``clk125``
+and ``ck_en_rt``.
 
 8:16 stage
 ----------
@@ -129,16 +153,19 @@ Verification
 ``bench/deser.sp`` drives ``ck0d`` and ``ck180d`` from 1 GHz pulse sources through 50 ohm with
 50 ps edges. Each slicer output comes from a source through 1 kohm that changes 80 ps after the
 50% point of its own clock, with a repeating sequence of a different length on each slicer (31,
-15, 7 and 13 bits). Every output is loaded by a standard-cell input and 10 to 20 fF of route.
-After reset the deck samples the bus at 14 ``clk250`` rising edges, compares all 16 bits of each
-word with the sequences sent and prints the words in error. Its figures are:
+15, 7 and 13 bits). Every bus output and both clocks are loaded by the gate of a logic input
+(W = 0.42 µm each side) and 10 to 20 fF of route, and ``ck_en_rt`` by the two enable gates of
+the clock path (W = 4 µm each side) and 20 fF. After reset the deck samples the bus at 14
+``clk250`` rising edges, compares all 16 bits of each word with the sequences sent and prints
+the words in error. Both decks run with ``.options klu bypass=1``, which left every figure of
+``bench/deser.sp`` unchanged at the typical corner. The figures are:
 
 ======================  ================================================================
 figure                  definition
 ======================  ================================================================
 ``word_errors``         words with any bit in error, out of ``bus_words``
 ``clk_to_bus_ps``       from the ``ck0d`` edge at which the first bit of a byte enters its
-                        retiming flop to the ``clk250`` rising edge at which the byte is
+                        retiming stage to the ``clk250`` rising edge at which the byte is
                         centred
 ``setup_margin_ps``     least time from a bus transition to the next ``clk250`` rising edge
 ``hold_margin_ps``      least time from a ``clk250`` rising edge to the next bus transition
@@ -148,11 +175,11 @@ figure                  definition
 ======================  ================================================================
 
 The setup and hold margins must both be at least 1500 ps. ``bench/divider.sp`` releases
-``rst_n`` at ten instants spread over 7.5 ns, which steps the release by 0.83 ns against
-``ck0d`` each time. After each release it counts the ``clk250`` and ``clk125`` rising edges at
-30%, 50% and 70% of ``vdd`` and requires every ``clk125`` rising edge to lie within 100 ps of a
-``clk250`` rising edge, the counts at the three levels to agree and the counts to match
-periods of 4 ns and 8 ns. A release that fails any of these counts as misaligned.
+``rst_n`` at eight instants 21.83 ns apart, which steps the release by 0.83 ns against ``ck0d``
+each time. After each release it counts the ``clk250`` and ``clk125`` rising edges at 30%, 50%
+and 70% of ``vdd`` over 18 ns and requires every ``clk125`` rising edge to lie within 100 ps of a
+``clk250`` rising edge, the counts at the three levels to agree and the counts to match periods
+of 4 ns and 8 ns. A release that fails any of these counts as misaligned.
 
 ``tests/rtl/run_deser16.sh`` runs ``tests/rtl/tb_sernap_deser16.sv`` in Icarus. The testbench
 holds both clocks low during reset, as the divider does, and feeds two maximal-length byte
@@ -166,8 +193,8 @@ bit that must fail.
 Results
 -------
 
-The decks were run on the schematic netlist with the corner's model header, outside the sign-off
-tool.
+The decks were run in ngspice on the schematic netlist with the corner's model header, outside
+the sign-off tool.
 
 ``bench/deser.sp`` (14 words, 224 bits each corner):
 
@@ -175,36 +202,48 @@ tool.
 corner           word    clk to bus,  setup,     hold, ps   vdd, mA  enable on,  enable off,
                  errors  ps           ps                             ps          ps
 ===============  ======  ===========  =========  =========  =======  ==========  ===========
-tt_27C_1v80      0       6591         2097       1833       0.867    349         259
-ss_n40C_1v71     0       6831         2107       1783       0.778    507         356
-ss_105C_1v71     0       6814         2109       1781       0.813    460         361
-ff_n40C_1v89     0       6474         2090       1870       0.925    293         204
+tt_27C_1v80      0       6581         2047       1903       0.562    420         289
+ss_n40C_1v71     0       6777         2013       1917       0.513    611         379
+ss_105C_1v71     0       6761         2047       1893       0.539    539         397
+ff_n40C_1v89     0       6461         2057       1903       0.585    362         224
 ===============  ======  ===========  =========  =========  =======  ==========  ===========
 
-At the typical corner the deserialiser draws 1.56 mW from ``vdd`` with these sequences.
+At the typical corner the deserialiser draws 1.01 mW from ``vdd`` with these sequences. The deck
+took 48 to 77 CPU s a corner.
 
-``bench/divider.sp`` gave ``releases = 10`` and ``misaligned_releases = 0`` at tt_27C_1v80 and
-at ss_n40C_1v71. The first ``clk250`` rising edge came 3.4 to 4.3 ns after the release at the
-typical corner and 3.5 to 4.4 ns after it at ss_n40C_1v71.
+``bench/divider.sp`` gave ``releases = 8`` and ``misaligned_releases = 0`` at all four corners,
+in 87 to 98 CPU s a corner. The first ``clk250`` rising edge came 3.4 to 4.3 ns after the
+release at the typical corner and 3.5 to 4.3 ns after it at ss_n40C_1v71.
 
 With the slicer outputs changing at the 50% point of their clocks instead of 80 ps after it,
-``bench/deser.sp`` still gave no word errors and the same ``clk_to_bus_ps`` at tt_27C_1v80 and
-ff_n40C_1v89, so the retiming flops keep a hold margin of at least the 80 ps of the deck. A
-retiming flop that captures the new decision moves ``clk_to_bus_ps`` by 1000 ps.
+``bench/deser.sp`` gave no word errors at all four corners, with ``clk_to_bus_ps`` within 6 ps
+of the values above, so the retiming stages keep a hold margin of at least the
+80 ps of the deck. A retiming stage that captures the new decision moves ``clk_to_bus_ps`` by
+1000 ps.
 
-Both decks were also run on copies of the netlist with a planted fault at the typical corner.
-With bits 2 and 3 of ``data`` swapped, ``bench/deser.sp`` gave ``word_errors = 6``. With the
-``clk125`` toggle moved to the ``clk250`` falling edge, ``bench/divider.sp`` gave
-``misaligned_releases = 10``.
+Simulation cost was measured on the stimulus and loads of ``bench/deser.sp`` over 20 ns at
+tt_27C_1v80 with ``.options klu bypass=1`` and one thread, as the ``Total analysis time`` of
+ngspice's ``rusage``, which leaves out the model and netlist parsing. The previous
+standard-cell netlist of this cell (1216 transistors) was run with the same deck on the same
+machine. Run times on this shared machine varied by up to 30% between repeats.
+
+=================  =================  ===================  ===================
+largest time step  ``deser``, s/ns    standard cells, s/ns  parsing, s (both)
+=================  =================  ===================  ===================
+50 ps              0.52 to 0.69       1.24 to 2.03          5 to 10, 36 to 45
+5 ps               1.23               4.95                  5, 38
+=================  =================  ===================  ===================
+
+The 5 ps step is the one the lane uses.
 
 The Icarus test gives ``rtl_latency_cycles = 1`` and ``rtl_word_errors = 0`` over 126 words.
 From the sampling edge of the first bit of a word, the first byte is centred on ``clk250`` after
-7.59 ns and the word register holds the word 4 ns later, 11.59 ns (23.2 UI) in all at the
+7.58 ns and the word register holds the word 4 ns later, 11.58 ns (23.2 UI) in all at the
 typical corner.
 
 Not yet done
 ------------
 
-``bench/divider.sp`` was not run at ss_105C_1v71 and ff_n40C_1v89. The deserialiser has not
-been simulated together with the clock path and the slicer bank, so the ``ck180`` start and stop
-edges described above come from analysis alone.
+The deserialiser has not been simulated together with the clock path and the slicer bank, so the
+``ck180`` start and stop edges described above come from analysis alone, and its cost inside
+the lane has not been measured. The decks were not run through the sign-off tool.

@@ -92,6 +92,38 @@ One enable for two clock phases
   ``ck0`` gate needs the enable to change while ``ck0`` is high and the ``ck180`` gate while
   ``ck180`` is high. This is open (found by analysis, not simulated with the clock path).
 
+Weak-keeper latch
+  A latch with a weak keeper (L = 1 um) behind a TSPC output was never written, because the
+  keeper beat the transmission gate, and it dragged the flop's floating output down after the
+  clock fell. The latches now have clocked feedback.
+
+Slow clock buffer
+  The first ``ck0b`` buffer (3/6 um) gave 170 ps of delay and 250 ps edges. It was resized.
+
+TSPC retiming hold race
+  A TSPC retiming flop on ``ck0d`` (150 ps clock to output) raced the first shift flop on
+  ``ck0b`` 120 ps later. The even retiming stage is now a latch that is transparent while ``ck0d``
+  is low.
+
+Even chain one stage early
+  The transparent-low retiming latch shows the next sample during the low phase, so the even
+  chain ran one stage ahead and gave 14 word errors. A fifth even shift stage was added and the
+  even bus taps moved one stage on.
+
+Retiming stages and a change at the clock edge
+  With minimum-length input devices the retiming stages captured a decision that changed right at
+  the clock's 50% point (14 errors at tt), and L = 0.6 um still gave 8 errors at ff. The input
+  devices are L = 0.8 um.
+
+Slow C2MOS flops at ss_n40C_1v71
+  C2MOS flops with 0.42 um PMOS stacks stalled at 1.3 V within one 500 ps phase, and the load
+  window closed only 30 ps before the next ``ck0b`` edge (14 errors). The PMOS devices are
+  0.84 um, the ``ck0b`` buffers are stronger and the window gate is larger.
+
+Slow load window
+  A kit clock-gate cell and two inverters delayed the load window by about 300 ps after ``ck0b``,
+  so it closed only 100 to 150 ps before the next edge. A custom hold latch and NAND replace them.
+
 Channel
 -------
 
@@ -120,6 +152,8 @@ Transmitter swing twice too large
   +-1.0 V open circuit.
 
 Lane run time
-  The first lane run did not finish within 25 minutes. ngspice used its default sparse solver,
-  and the deserialiser of 46 standard cells took about 90% of the transient time. KLU and device
-  bypass halve the run time.
+  The first lane run did not finish within 25 minutes. ngspice used its default sparse solver
+  with a 5 ps largest step, and the deserialiser of 46 standard cells (1216 transistors) took
+  about 90% of the transient time. KLU, device bypass and a 20 ps largest step halve the run
+  time, and the deserialiser's own flops and latches (548 transistors) cut its share about
+  fourfold. The lane now costs about 8 CPU minutes at the typical corner.

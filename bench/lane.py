@@ -11,7 +11,7 @@ from bench.stimulus import (CLOCK_DELAY, CLOCK_EDGE, LEVELS, ROOT, TX_START, UI,
                             run_deck, signal, simulate, transmitter_lines)
 from model import channel, measure, prbs
 
-SETTLE_TIME = 20e-9
+SETTLE_TIME = 30e-9
 
 
 def pi_table(setup):
@@ -67,7 +67,8 @@ def choose_code(table, aperture_delay, centre):
     clock_rise = CLOCK_DELAY + CLOCK_EDGE / 2
     target = TX_START + centre
     distance = ((clock_rise + table + aperture_delay - target + UI / 2) % UI) - UI / 2
-    code = int(np.argmin(np.abs(distance)))
+    # codes 16 apart sample the same phase; rounding to 1 ps makes the lower code win a near tie
+    code = int(np.argmin(np.round(np.abs(distance), 12)))
     return code, float(distance[code])
 
 
@@ -162,7 +163,9 @@ def lane(args):
     energy = measure.energy_pj_per_bit(time, supplies, start, stop, 1 / UI)
     print(f"energy_pj_per_bit = {energy:.3f}")
 
-    transistor_ui = measure.latency_ui(edges[0], pad_delay, offset, UI)
+    # the word's first bit counts from its leading crossing at the pads
+    pad_boundary = measure.bit_boundary(time[window], pads[window], UI, pad_delay, bits)
+    transistor_ui = measure.latency_ui(edges[0], pad_boundary, offset, UI)
     print(f"latency_transistor_ui = {transistor_ui:.2f}")
     print(f"rtl_latency_cycles = {cycles}")
     print(f"latency_ui = {transistor_ui + cycles * 8:.2f}")
@@ -173,7 +176,7 @@ def lane(args):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--bits", type=int, default=310)
+    parser.add_argument("--bits", type=int, default=320)
     parser.add_argument("--level", type=int, default=32)
     args = parser.parse_args()
     try:

@@ -11,14 +11,14 @@ import numpy as np  # noqa: E402
 from bench.stimulus import TX_START, UI  # noqa: E402
 from model import measure, prbs, rawfile  # noqa: E402
 
-SETTLE_TIME = 20e-9
+SETTLE_TIME = 30e-9
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="run folder of the lane bench, holding lane.raw")
     parser.add_argument("output", type=Path)
-    parser.add_argument("--bits", type=int, default=310)
+    parser.add_argument("--bits", type=int, default=320)
     parser.add_argument("--label", default="")
     args = parser.parse_args()
 

@@ -151,6 +151,14 @@ Transmitter swing twice too large
   of the bench transmitter, and the pulse response read twice too high. The source now swings
   +-1.0 V open circuit.
 
+One error in the first word at ss_n40C_1v71
+  With code 13 at ``ss_n40C_1v71`` one bit of the first compared word was wrong, although the
+  slicer input at its sampling instant was +283 mV. The word was sampled about 8 ns after the
+  slicer clocks started, while the clock period was still settling from 979 ps towards 1000 ps
+  (the interpolator's rail and bias settle after the bench clocks start at 2 ns). Code 29, the
+  same phase on the other slicer pair, gave no error. The lane now compares words from 30 ns
+  after the pattern starts. The start-up of the clock path is not yet understood.
+
 Lane run time
   The first lane run did not finish within 25 minutes. ngspice used its default sparse solver
   with a 5 ps largest step, and the deserialiser of 46 standard cells (1216 transistors) took

@@ -304,3 +304,16 @@ def peak_distortion_centre(offsets, response, ui, cursors=(-8, 40)):
         if best is None or opening > best[1]:
             best = (float(offset), float(opening))
     return best
+
+
+def bit_boundary(t, v, ui, t_first, bits, phase_step=2e-12):
+    """Time at which bit 0 begins at a node, from the middle of the data crossings.
+
+    The eye centre found by ``eye`` lies half a UI after the crossings, so the
+    boundary is t_first plus the centre phase (reduced to one UI) less half a UI.
+    """
+    result = eye(t, v, ui, t_first, bits, phase_step)
+    if result["width_ui"] <= 0:
+        raise ValueError("the eye is closed, so the crossings are not defined")
+    centre = ((result["left_edge"] + result["right_edge"]) / 2) % ui
+    return float(t_first + centre - ui / 2)

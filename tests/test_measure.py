@@ -364,3 +364,21 @@ def test_peak_distortion_rejects_garbled_input():
         peak_distortion_centre(np.arange(10.0), np.arange(9.0), 500e-12)
     with pytest.raises(ValueError):
         peak_distortion_centre(np.arange(10.0), np.full(10, np.nan), 500e-12)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3 * UI, -0.4 * UI])
+def test_bit_boundary_finds_the_crossings(offset):
+    bits = prbs7(127)
+    t_first = 3e-9
+    time = np.arange(0, t_first + 130 * UI, 1e-12)
+    wave = nrz(time, bits, t_first, 40e-12)
+    boundary = measure.bit_boundary(time, wave, UI, t_first + offset, bits)
+    assert boundary == pytest.approx(t_first, abs=3e-12)
+
+
+def test_bit_boundary_of_a_closed_eye_fails():
+    bits = prbs7(127)
+    time = np.arange(0, 3e-9 + 130 * UI, 1e-12)
+    noise = np.random.default_rng(1).normal(0, 1, len(time))
+    with pytest.raises(ValueError):
+        measure.bit_boundary(time, noise, UI, 3e-9, bits)

@@ -17,14 +17,24 @@ def calibration_run(setup, channel_netlist, name, bits, level_v):
     body.append(f"vcal cal 0 {setup['vdd']}")
     data = simulate(setup, name, body, stop, ["sp", "sn"], levels=["spice/front_end.spice", "spice/slicer_bank.spice"],
                     extra=(channel_netlist,))
-    time = data["time"]
-    if np.count_nonzero(time >= TX_START + SETTLE) < 100:
-        raise LaneError(f"{name}: too few points after settling")
     differential = signal(data, "sp") - signal(data, "sn")
     # one whole PRBS7 period, so the data itself averages to a known mean
-    grid = np.arange(TX_START + SETTLE, TX_START + SETTLE + 127 * UI, 1e-12)
-    values = np.interp(grid, time, differential)
-    return float(np.max(np.abs(values))), float(np.mean(values))
+    return window_stats(data["time"], differential, TX_START + SETTLE, TX_START + SETTLE + 127 * UI)
+
+
+def window_stats(time, values, start, stop, step=1e-12):
+    """Peak magnitude and mean of a signal over [start, stop], on a uniform grid."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or len(time) < 2:
+        raise LaneError("time and signal must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(values)) and np.all(np.diff(time) > 0)):
+        raise LaneError("signal has non-finite values or time does not increase")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise LaneError("the averaging window lies outside the waveform")
+    grid = np.arange(start, stop, step)
+    sampled = np.interp(grid, time, values)
+    return float(np.max(np.abs(sampled))), float(np.mean(sampled))
 
 
 def main():

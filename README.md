@@ -28,10 +28,9 @@ Results
 -------
 
 Every figure below is from the schematic netlists (no block is drawn yet) at the typical
-corner `tt_27C_1v80`, made by the bench named, through `signoff sim signoff/sernap.toml BENCH
---corner tt_27C_1v80`. The lane bench sends 310 bits of PRBS7 and compares the bits of every
-word after the first 20 ns, bit for bit. Figures at the other corners are in the report of
-`signoff run` (`build/signoff/sernap/report.json`), and what is not met is in `signoff/pending`.
+corner `tt_27C_1v80`, made by the bench named in `signoff run signoff/sernap.toml`. The lane
+bench sends 320 bits of PRBS7 and compares every word from 30 ns after the pattern starts, bit
+for bit. What is not met is in `signoff/pending`.
 
 | figure | value | limit | bench | source |
 |---|---|---|---|---|
@@ -40,32 +39,34 @@ word after the first 20 ns, bit for bit. Figures at the other corners are in the
 | channel loss at 1 GHz, differential, pads excluded | 14.12 dB | at least 14 dB | `lane` | channel model netlist (ngspice `.ac`) |
 | eye height at the data slicer inputs | 377 mV | at least 60 mV (slow corners) | `lane` | schematic |
 | eye width at the data slicer inputs | 0.93 UI | at least 0.45 UI (slow corners) | `lane` | schematic |
-| sampling point to early and late eye edge (code 16) | 0.58 UI, 0.35 UI | inside the eye | `lane` | schematic |
+| sampling point to early and late eye edge (code 0) | 0.58 UI, 0.35 UI | inside the eye | `lane` | schematic |
 | main cursor h0 at the slicer inputs | 314 mV | 150 to 400 mV (plan) | `lane` | schematic |
 | energy per bit, vdd and vddclk | 5.74 pJ/bit | at most 30 pJ/bit | `lane` | schematic |
-| latency, pad to registered word | 23.2 UI (15.2 transistors + 8 RTL) | at most 48 UI | `lane` | schematic and RTL |
-| long-run pad levels, asymmetry | +311 mV, −309 mV, 0.3% | at most 5% | `lane` | schematic |
+| latency, pad crossing of a word's first bit to the registered word | 23.1 UI (15.1 transistors + 8 RTL) | at most 48 UI | `lane` | schematic and RTL |
+| long-run pad levels, asymmetry | +304 mV, −303 mV, 0.3% | at most 5% | `lane` | schematic |
 | interpolator step, smallest and largest, 32 codes and the wrap | 19.4 ps, 36.7 ps | 10 to 55 ps | `pi` | schematic |
 | data feedthrough at the slicer inputs with `cal`, peak and mean shift | 7.2 mV, 0.012 mV | mean shift at most 1 mV | `cal` | schematic |
 | slicer trim step and range | 2.56 mV, +79.5 mV, −79.2 mV | 2 to 3.5 mV, at least ±60 mV | `slicer_trim` | schematic |
-| slicer aperture delay, clock to output | 70 ps, 338 ps | | `slicer_aperture` | schematic |
+| slicer aperture delay, clock to output | 70 ps, 338 ps | | `slicer_aperture` (through `signoff sim`) | schematic |
 | level DAC step and full scale | 7.95 mV, 501 mV | at most 8 mV, at least 500 mV | `level_dac` | schematic |
 | deserialiser word errors, bus setup and hold at `clk250` | 0, 2046 ps, 1904 ps | 0, at least 1500 ps | `deser` | schematic |
 | reset releases with `clk125` misaligned | 0 of 8 | 0 | `divider` | schematic |
-| CTLE peaking at 1 GHz, stage 1 and stage 2 | 7.5 dB, 7.2 dB | at least 7 dB (plan) | `ctle` | schematic |
+| CTLE peaking at 1 GHz, stage 1 and stage 2 | 7.5 dB, 7.2 dB | at least 7 dB (plan) | `ctle` (through `signoff sim`) | schematic |
 | 8:16 stage latency | 1 `clk250` cycle | | `tests/rtl` | RTL (Icarus) |
 
-The lane at every corner, from the same bench through `signoff sim` at each corner (schematic):
+The lane at every corner, from the same `signoff run` (schematic):
 
 | corner | code | bits, errors | eye height | eye width | early, late margin | h0 | energy | latency |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 16 | 264, 0 | 377 mV | 0.93 UI | 0.58, 0.35 UI | 314 mV | 5.74 pJ/bit | 23.2 UI |
-| ss_105C_1v71 | 30 | 272, 0 | 540 mV | 0.87 UI | 0.57, 0.30 UI | 530 mV | 5.28 pJ/bit | 23.5 UI |
-| ss_n40C_1v71 | 29 | 272, 0 | 487 mV | 0.89 UI | 0.58, 0.31 UI | 478 mV | 5.11 pJ/bit | 23.5 UI |
+| tt_27C_1v80 | 0 | 264, 0 | 377 mV | 0.93 UI | 0.58, 0.35 UI | 314 mV | 5.74 pJ/bit | 23.1 UI |
+| ss_105C_1v71 | 14 | 264, 0 | 540 mV | 0.88 UI | 0.57, 0.30 UI | 530 mV | 5.28 pJ/bit | 23.5 UI |
+| ss_n40C_1v71 | 13 | 256, 0 | 585 mV | 0.91 UI | 0.56, 0.35 UI | 478 mV | 4.96 pJ/bit | 23.5 UI |
 | ff_n40C_1v89 | 1 | 264, 0 | 295 mV | 0.95 UI | 0.55, 0.41 UI | 212 mV | 6.45 pJ/bit | 22.9 UI |
 
 Note that h0 at both slow corners lies above the planned 400 mV, and that the first-cut code
-puts the sampling point about 0.1 UI late of the eye centre at every corner.
+puts the sampling point about 0.1 UI late of the eye centre at every corner. The block decks
+miss some of their own rows at the slow or fast corners (level DAC full scale, trim step and
+range, level step, CTLE restart), as listed with their figures in `signoff/pending`.
 
 The model, the logic, the supply-induced jitter bench, the slicer mismatch bench and the drawn
 clock path are not built yet, so no figure here comes from the model or from an extracted

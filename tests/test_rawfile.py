@@ -1,12 +1,10 @@
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import rawfile
 
-CASES = Path(__file__).parent / "cases"
 
 DECK = """* rc raw reader
 .subckt cell a b
@@ -129,8 +127,32 @@ def test_missing_file_raises(tmp_path):
         rawfile.read(tmp_path / "absent.raw")
 
 
-def test_hand_written_file_names():
-    data, plotname = rawfile.read(CASES / "branch_ascii.raw")
+HAND_WRITTEN = """Title: * hand-written divider
+Date: none
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	time	time
+	1	V(Out)	voltage
+	2	vdd#branch	current
+Values:
+ 0	0.0e+00
+	7.5e-01
+	-2.5e-04
+
+ 1	1.0e-09
+	9.0e-01
+	-3.0e-04
+
+"""
+
+
+def test_hand_written_file_names(tmp_path):
+    path = tmp_path / "branch_ascii.raw"
+    path.write_text(HAND_WRITTEN)
+    data, plotname = rawfile.read(path)
     assert plotname == "Transient Analysis"
     assert list(data) == ["time", "out", "i(vdd)"]
     assert data["out"].tolist() == [0.75, 0.9]

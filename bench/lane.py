@@ -26,7 +26,7 @@ def pi_table(setup):
 
 
 def aperture(setup):
-    figures = run_deck(setup, "aperture", "bench/aperture.sp")
+    figures = run_deck(setup, "aperture", "bench/slicer_aperture.sp")
     if "aperture_ps" not in figures:
         raise LaneError("the aperture deck printed no aperture_ps")
     return figures["aperture_ps"] * 1e-12

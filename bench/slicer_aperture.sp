@@ -15,9 +15,11 @@ vip inp_src inp_drive dc 0 ac 1
 rip inp_drive inp 350
 rin inn_src inn 350
 
-* aux inputs from the level dac at code 0, as on a data slicer
+* aux inputs at the level dac's centre tap through its output resistance, as on a data slicer
 vl l0 0 0
-xdac l0 l0 l0 l0 l0 l0 lvl lvl_ref vdd 0 level_dac
+vref ref_source 0 1.443
+rref ref_source lvl_ref 1k
+cref lvl_ref 0 50f
 
 xdut clk inp inn lvl_ref lvl_ref l0 l0 l0 l0 l0 l0 q qb vdd 0 slicer
 

@@ -91,7 +91,8 @@ Figures
 All figures are from the schematic netlists at tt_27C_1v80, with junction areas and the
 ``cwire`` estimates. The inputs are driven through 350 ohm per side at 1.45 V common mode, the
 clocks through 50 ohm with 50 ps edges, and each ``q`` is loaded by an inverter standing for the
-retiming flop.
+retiming flop. In ``slicer_aperture`` the aux inputs sit at the DAC's centre tap (1.443 V) through
+1 kohm, which keeps the deck short enough for the lane bench to run it at every corner.
 
 ==========================  ==========  =================  ================================
 figure                      value       deck               condition
@@ -101,7 +102,7 @@ figure                      value       deck               condition
 ``trim_range_neg_mv``       79.2 mV     slicer_trim        code -31 against code 0
 ``aperture_ps``             70 ps       slicer_aperture    5 mV step, after clock 50%
 ``clk_to_q_ps``             338 ps      slicer_aperture    10 mV, slower output edge
-``sensitivity_mv``          0.34 mV     slicer_aperture    alternating input, read 1 ns later
+``sensitivity_mv``          0.35 mV     slicer_aperture    alternating input, read 1 ns later
 ``clk_cap_ff``              10.5 fF     slicer_aperture    charge of one rising clock edge
 ``input_cap_ff``            2.9 fF      slicer_aperture    per side, clock high or low
 ``level_lsb_mv``            7.95 mV     level_dac          largest step, at the slicer input

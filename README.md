@@ -97,7 +97,7 @@ Codes used by the lane
 The interpolator code of the lane is a first-cut estimate made in the same run from block
 simulations at the corner: the interpolator's code-to-phase table at the slicer clocks (the
 `pi` deck), the channel and CTLE pulse response (peak-distortion centre of the eye), and the
-slicer's aperture delay (`bench/aperture.sp`). The slicer trims are at zero and the level code
+slicer's aperture delay (`bench/slicer_aperture.sp`). The slicer trims are at zero and the level code
 is fixed. The logic that trains these codes is not built yet.
 
 Documents

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 from model import rawfile
@@ -58,13 +59,27 @@ def preamble(setup, title, levels=LEVELS, extra=()):
     return lines
 
 
+def write_spiceinit(folder):
+    # runs start in parallel from one folder; a plain rewrite let one ngspice read an empty file,
+    # so the file is replaced whole and only when it differs
+    target = folder / ".spiceinit"
+    if target.exists() and target.read_text() == SPICEINIT:
+        return
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".spiceinit.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(SPICEINIT)
+    os.replace(temporary, target)
+
+
 def run_ngspice(deck_path, log_path):
     # the same compatibility mode as the sign-off tool's own deck runs
-    (deck_path.parent / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(deck_path.parent)
     result = subprocess.run(["ngspice", "-b", deck_path.name], capture_output=True, text=True, cwd=deck_path.parent)
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise LaneError(f"ngspice failed on {deck_path.name} (exit {result.returncode}), see {log_path}")
+    if "Compatibility modes selected: hs a" not in result.stdout + result.stderr:
+        raise LaneError(f"ngspice ran {deck_path.name} without the hsa compatibility mode, see {log_path}")
     fatal = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", result.stdout + result.stderr)
     if fatal and "no error" not in fatal.group(0).lower():
         raise LaneError(f"ngspice reported '{fatal.group(0).strip()}' on {deck_path.name}")

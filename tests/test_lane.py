@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench.lane import choose_code
-from bench.stimulus import CLOCK_DELAY, CLOCK_EDGE, TX_START, UI, pi_controls, transmitter_pwl
+from bench.stimulus import CLOCK_DELAY, CLOCK_EDGE, SPICEINIT, TX_START, UI, LaneError, pi_controls, run_ngspice, transmitter_pwl, write_spiceinit
 
 
 def weights(code):
@@ -66,3 +66,23 @@ def test_transmitter_swing_and_edges():
     assert points[1, 0] == pytest.approx(5e-9)
     rise = points[2, 0] - points[1, 0]
     assert rise * 0.6 == pytest.approx(60e-12)
+
+
+def test_spiceinit_replaces_a_truncated_file_and_leaves_no_temporary(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == SPICEINIT
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_run_without_the_compatibility_mode_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    assert "v(b) = 5.0000000000e-01" in run_ngspice(deck, tmp_path / "divider.log")
+
+    # without the mode in .spiceinit the run is refused
+    import bench.stimulus as stimulus
+    monkeypatch.setattr(stimulus, "SPICEINIT", SPICEINIT.replace("set ngbehavior=hsa\n", ""))
+    (tmp_path / ".spiceinit").unlink()
+    with pytest.raises(LaneError, match="compatibility mode"):
+        run_ngspice(deck, tmp_path / "divider.log")

@@ -16,8 +16,9 @@ rip inp_drive inp 350
 rin inn_src inn 350
 
 * aux inputs at the level dac's centre tap through its output resistance, as on a data slicer
+* the string divides vdd, so the tap follows the supply
 vl l0 0 0
-vref ref_source 0 1.443
+vref ref_source 0 {1.443 * vdd / 1.8}
 rref ref_source lvl_ref 1k
 cref lvl_ref 0 50f
 
@@ -38,7 +39,7 @@ meas tran delay_fall trig v(clk) val=0.9 rise=3 targ v(q) val=0.9 fall=1
 let clock_current = -i(vck)
 meas tran clock_charge integ clock_current from=1.2n to=1.6n
 let clk_to_q_ps = 1e12 * max(delay_rise, delay_fall)
-let clk_cap_ff = 1e15 * clock_charge / 1.8
+let clk_cap_ff = 1e15 * clock_charge / v(vdd)[0]
 set clk_to_q = "$&clk_to_q_ps"
 set clk_cap = "$&clk_cap_ff"
 destroy all
@@ -66,7 +67,8 @@ while step < 12
 end
 let aperture_ps = 1e12 * (($early + $late) / 2 + 15p - 2.325n)
 
-* sensitivity: least alternating input decided correctly by the next rising edge
+* sensitivity: least input decided correctly at two edges in a row after the opposite decision,
+* with both signs; memory that flips or repeats the last decision, or an offset, fails one of them
 alter @vstep[pulse] = [ 0 0 10n 30p 30p 10n 20n ]
 set small = -3
 set large = 1.3
@@ -79,12 +81,22 @@ while step < 14
   set step_value = "$&step"
   set plus = "$&amplitude"
   set minus = "$&negative"
-  alter @vpattern[pwl] = [ 0 $minus 0.95n $minus 1n $plus 1.95n $plus 2n $minus 3.3n $minus ]
+  alter @vpattern[pwl] = [ 0 $minus 0.95n $minus 1n $plus 3.3n $plus ]
   tran 2p 3.3n
   let difference = v(q) - v(qb)
-  meas tran second find difference at=2.275n
-  meas tran third find difference at=3.275n
-  if second > 0 & third < 0
+  meas tran rise_second find difference at=2.275n
+  meas tran rise_third find difference at=3.275n
+  set rising_ok = 0
+  if rise_second > 0 & rise_third > 0
+    set rising_ok = 1
+  end
+  destroy all
+  alter @vpattern[pwl] = [ 0 $plus 0.95n $plus 1n $minus 3.3n $minus ]
+  tran 2p 3.3n
+  let difference = v(q) - v(qb)
+  meas tran fall_second find difference at=2.275n
+  meas tran fall_third find difference at=3.275n
+  if $rising_ok = 1 & fall_second < 0 & fall_third < 0
     set large = $middle_value
   else
     set small = $middle_value

@@ -52,6 +52,15 @@ Level DAC settling
   12 x 12 um decoupling capacitors gave a time constant of about 4 ns, so the level had not
   settled within 20 ns. They are now 7 x 7 um.
 
+Sensitivity read from the slicer's memory
+  The sensitivity bisection passed when an alternating input gave alternating decisions, so at
+  ss_105C_1v71 it reported 0.001 mV, the floor of the search: a slicer that flips its last
+  decision passes that test with no input at all. The bench now asks for two like decisions in
+  a row after an unlike one, with both signs, and reads 0.42 mV there. The aperture deck's
+  reference tap was also a fixed 1.443 V, which sat 72 mV above the DAC's tap at 1.71 V. It
+  now follows ``vdd`` as the string does, which moved the aperture at ss_n40C_1v71 from 92.2 ps
+  to 94.7 ps.
+
 Clock path
 ----------
 
@@ -165,3 +174,10 @@ Lane run time
   about 90% of the transient time. KLU, device bypass and a 20 ps largest step halve the run
   time, and the deserialiser's own flops and latches (548 transistors) cut its share about
   fourfold. The lane now costs about 8 CPU minutes at the typical corner.
+
+Compatibility mode lost in parallel runs
+  The lane runs its block decks in parallel from one folder, and each run rewrote
+  ``.spiceinit`` just before it started. At ss_n40C_1v71 one rewrite emptied the file while
+  another ngspice read it, so the pulse and aperture decks ran without its settings (no
+  ``hsa`` mode), and h0 read 469.4 mV instead of 477.5 mV. The file is now replaced whole and only
+  when it differs, and a run whose log lacks the ``hsa`` mode fails.

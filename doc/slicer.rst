@@ -91,8 +91,9 @@ Figures
 All figures are from the schematic netlists at tt_27C_1v80, with junction areas and the
 ``cwire`` estimates. The inputs are driven through 350 ohm per side at 1.45 V common mode, the
 clocks through 50 ohm with 50 ps edges, and each ``q`` is loaded by an inverter standing for the
-retiming flop. In ``slicer_aperture`` the aux inputs sit at the DAC's centre tap (1.443 V) through
-1 kohm, which keeps the deck short enough for the lane bench to run it at every corner.
+retiming flop. In ``slicer_aperture`` the aux inputs sit at the DAC's centre tap (1.443 V at
+1.80 V, a fixed fraction of ``vdd``) through 1 kohm, which keeps the deck short enough for the
+lane bench to run it at every corner.
 
 ==========================  ==========  =================  ================================
 figure                      value       deck               condition
@@ -102,7 +103,7 @@ figure                      value       deck               condition
 ``trim_range_neg_mv``       79.2 mV     slicer_trim        code -31 against code 0
 ``aperture_ps``             70 ps       slicer_aperture    5 mV step, after clock 50%
 ``clk_to_q_ps``             338 ps      slicer_aperture    10 mV, slower output edge
-``sensitivity_mv``          0.35 mV     slicer_aperture    alternating input, read 1 ns later
+``sensitivity_mv``          0.35 mV     slicer_aperture    two like bits after an unlike one
 ``clk_cap_ff``              10.5 fF     slicer_aperture    charge of one rising clock edge
 ``input_cap_ff``            2.9 fF      slicer_aperture    per side, clock high or low
 ``level_lsb_mv``            7.95 mV     level_dac          largest step, at the slicer input
@@ -117,3 +118,8 @@ operating point landed about 10 mV higher at full trim. The level settling is re
 level sampled at each ``ck0`` sampling instant with all four slicers running, since the
 kickback ripple between decisions exceeds half a step. One slicer draws 167 uA from vdd at
 1 GHz with alternating decisions, and the DAC draws 59 uA.
+
+The sensitivity is the least input that is decided correctly at two clock edges in a row after a
+decision of the other sign, with both signs. A systematic offset, or a memory that repeats or
+flips the last decision, therefore counts against it. Run through ``signoff sim`` on the
+schematic, it is 0.42 mV at ss_105C_1v71, 0.98 mV at ss_n40C_1v71 and 0.91 mV at ff_n40C_1v89.

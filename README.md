@@ -61,8 +61,8 @@ The lane at every corner, from the same `signoff run` (schematic):
 | corner | code | bits, errors | eye height | eye width | early, late margin | h0 | energy | latency |
 |---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | 0 | 264, 0 | 377 mV | 0.93 UI | 0.58, 0.35 UI | 314 mV | 5.74 pJ/bit | 23.1 UI |
-| ss_105C_1v71 | 14 | 264, 0 | 540 mV | 0.88 UI | 0.58, 0.29 UI | 530 mV | 5.28 pJ/bit | 23.5 UI |
-| ss_n40C_1v71 | 13 | 256, 0 | 585 mV | 0.91 UI | 0.56, 0.35 UI | 478 mV | 4.96 pJ/bit | 23.5 UI |
+| ss_105C_1v71 | 14 | 264, 0 | 540 mV | 0.88 UI | 0.59, 0.29 UI | 530 mV | 5.28 pJ/bit | 23.5 UI |
+| ss_n40C_1v71 | 13 | 256, 0 | 585 mV | 0.91 UI | 0.57, 0.34 UI | 478 mV | 4.96 pJ/bit | 23.5 UI |
 | ff_n40C_1v89 | 1 | 264, 0 | 295 mV | 0.95 UI | 0.55, 0.41 UI | 212 mV | 6.45 pJ/bit | 22.9 UI |
 
 Note that h0 at both slow corners lies above the planned 400 mV, and that the first-cut code

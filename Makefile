@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt_27C_1v80
 
-.PHONY: all deps netlist channel rtl lane pi test signoff clean
+.PHONY: all deps netlist channel rtl lane model logic pi test signoff clean
 
 all: deps netlist channel rtl
 
@@ -34,6 +34,12 @@ rtl:
 
 lane: all
 	signoff sim signoff/sernap.toml lane --corner $(CORNER)
+
+model: all
+	signoff sim signoff/sernap.toml model --corner $(CORNER)
+
+logic: deps rtl
+	signoff sim signoff/sernap.toml logic --corner tt_27C_1v80
 
 pi: netlist
 	signoff sim signoff/sernap.toml pi --corner $(CORNER)

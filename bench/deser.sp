@@ -33,12 +33,12 @@ rrst rst_source rst_n 1k
 ven en_source vss pwl(0 0 30.3n 0 30.35n {vdd} 50.7n {vdd} 50.75n 0)
 ren en_source ck_en 1k
 
-xdut de do ee eo ck0d ck180d rst_n ck_en ck_en_rt
+xdut de do ee eo ck0d ck180d rst_n ck_en ck_en0 ck_en180
 + data7 data6 data5 data4 data3 data2 data1 data0
 + err7 err6 err5 err4 err3 err2 err1 err0
 + clk250 clk125 vdd vss deser
 
-* next stages: logic inputs and the two gating inputs of the clock path
+* next stages: logic inputs and the gating input of each slicer clock branch
 .subckt logic_input line vdd vss
 xn output line vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 xp output line vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
@@ -53,9 +53,8 @@ xp output line vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
 .ends
 xlogic_clk250 clk250 vdd_logic vss logic_input
 xlogic_clk125 clk125 vdd_logic vss logic_input
-xgate0 ck_en_rt vdd_logic vss gate_input
-xgate180 ck_en_rt vdd_logic vss gate_input
-croute_enable ck_en_rt vss 20f
+xgate0 ck_en0 vdd_logic vss gate_input
+xgate180 ck_en180 vdd_logic vss gate_input
 croute_clk250 clk250 vss 20f
 croute_clk125 clk125 vss 20f
 xdata0_load data0 vdd_logic vss bus_input
@@ -87,8 +86,11 @@ let points = length(time)
 let half = v(vdd)[0]/2
 meas tran ck0d_first when v(ck0d)=$&half rise=1
 meas tran clk250_first when v(clk250)=$&half rise=1
-meas tran enable_on when v(ck_en_rt)=$&half rise=1 from=25n
-meas tran enable_off when v(ck_en_rt)=$&half fall=1 from=45n
+meas tran ck180d_first when v(ck180d)=$&half rise=1
+meas tran enable_on when v(ck_en0)=$&half rise=1 from=25n
+meas tran enable_off when v(ck_en0)=$&half fall=1 from=45n
+meas tran enable180_on when v(ck_en180)=$&half rise=1 from=25n
+meas tran enable180_off when v(ck_en180)=$&half fall=1 from=45n
 
 * streams as sent, first bit of each at index 0
 compose pattern_de values 1 1 1 1 1 0 0 0 1 1 0 1 1 1 0 1 0 1 0 0 0 0 1 0 0 1 0 1 1 0 0
@@ -102,9 +104,11 @@ let first_word = clk250_first + 4n
 let last_word = first_word + (words - 1)*4n
 meas tran ivdd avg i(vvdd) from=$&first_word to=$&last_word
 
-* ck_en_rt edges after the last ck0d rising edge
+* enable edges after the last rising edge of their own deserialiser clock
 let enable_on_ps = (enable_on - ck0d_first - 1n*floor((enable_on - ck0d_first)/1n))*1e12
 let enable_off_ps = (enable_off - ck0d_first - 1n*floor((enable_off - ck0d_first)/1n))*1e12
+let enable180_on_ps = (enable180_on - ck180d_first - 1n*floor((enable180_on - ck180d_first)/1n))*1e12
+let enable180_off_ps = (enable180_off - ck180d_first - 1n*floor((enable180_off - ck180d_first)/1n))*1e12
 
 * bits against the streams sent, for first-bit offsets around the design value of 7 ck0d cycles
 let best_errors = 1000
@@ -185,7 +189,7 @@ let setup_margin_ps = setup_gap_least*1e12
 let hold_margin_ps = hold_gap_least*1e12
 let vdd_ma = -ivdd*1e3
 let bus_words = words
-print bus_words word_errors clk_to_bus_ps setup_margin_ps hold_margin_ps vdd_ma enable_on_ps enable_off_ps
+print bus_words word_errors clk_to_bus_ps setup_margin_ps hold_margin_ps vdd_ma enable_on_ps enable_off_ps enable180_on_ps enable180_off_ps
 .endc
 
 .end

@@ -32,7 +32,7 @@ vrst rst_source vss pwl(0 0
 + 156.81n 0 156.86n {vdd} 174.81n {vdd} 174.86n 0)
 rrst rst_source rst_n 1k
 
-xdut de do ee eo ck0d ck180d rst_n ck_en ck_en_rt
+xdut de do ee eo ck0d ck180d rst_n ck_en ck_en0 ck_en180
 + data7 data6 data5 data4 data3 data2 data1 data0
 + err7 err6 err5 err4 err3 err2 err1 err0
 + clk250 clk125 vdd vss deser
@@ -48,9 +48,8 @@ xp output line vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
 .ends
 xlogic_clk250 clk250 vdd_logic vss logic_input
 xlogic_clk125 clk125 vdd_logic vss logic_input
-xgate0 ck_en_rt vdd_logic vss gate_input
-xgate180 ck_en_rt vdd_logic vss gate_input
-croute_enable ck_en_rt vss 20f
+xgate0 ck_en0 vdd_logic vss gate_input
+xgate180 ck_en180 vdd_logic vss gate_input
 croute_clk250 clk250 vss 20f
 croute_clk125 clk125 vss 20f
 

@@ -1,4 +1,5 @@
 import argparse
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -6,30 +7,71 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.stimulus import (CLOCK_DELAY, CLOCK_EDGE, LEVELS, ROOT, TX_START, UI, LaneError, clock_lines,
-                            control_lines, corner, front_end_lines, printed_figures, receiver_instance,
-                            run_deck, signal, simulate, transmitter_lines)
-from model import channel, measure, prbs
+from bench import pulse as pulse_bench
+from bench.stimulus import (ROOT, TX_START, UI, LaneError, clock_lines, control_lines, corner, preamble,
+                            printed_figures, receiver_instance, run_ngspice, signal, simulate, transmitter_lines)
+from model import blocks, channel, measure, prbs, pulse
+from model.link import CODES, LEVEL_CODES, SLICERS, Link
 
 SETTLE_TIME = 30e-9
+WORKERS = 3
+
+# jitter assumed until the supply-induced jitter model exists
+RJ_RMS_PS = 1.0
+DJ_PP_PS = 30.0
+
+# the first run starts where the transistor lane starts, so its codes go to the transistors
+TRAINING = ((0.0, 0.0, 1), (200.0, 0.3, 2), (-200.0, 0.7, 3))
+
+
+# the model needs the rising sweep of the pi deck only, which halves its run
+PI_RISING_ONLY = (("tran 5p 270n", "tran 5p 142n"), ("let states = 65", "let states = 32"), ("to=270n", "to=142n"))
+
+
+def deck_output(setup, name, deck_file, substitutions=()):
+    text = (ROOT / deck_file).read_text().replace("$ROOT", str(ROOT))
+    for old, new in substitutions:
+        if old not in text:
+            raise LaneError(f"{deck_file} no longer holds '{old}', so it cannot be shortened")
+        text = text.replace(old, new)
+    title, _, body = text.partition("\n")
+    folder = setup["dir"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(preamble(setup, title.lstrip("* "), levels=())) + "\n" + body)
+    return run_ngspice(deck, folder / f"{name}.log")
+
+
+def need(figures, key, deck):
+    if key not in figures:
+        raise LaneError(f"the {deck} deck printed no {key}")
+    return figures[key]
 
 
 def pi_table(setup):
-    figures = run_deck(setup, "pi", "bench/pi.sp")
-    table = []
-    for code in range(32):
-        key = f"phase_c{code}"
-        if key not in figures:
-            raise LaneError(f"the pi deck printed no {key}")
-        table.append(figures[key] * 1e-12)
-    return np.array(table), figures
+    figures = printed_figures(deck_output(setup, "pi", "bench/pi.sp", PI_RISING_ONLY))
+    return np.array([need(figures, f"phase_c{code}", "pi") for code in range(CODES)]), figures
 
 
 def aperture(setup):
-    figures = run_deck(setup, "aperture", "bench/slicer_aperture.sp")
-    if "aperture_ps" not in figures:
-        raise LaneError("the aperture deck printed no aperture_ps")
-    return figures["aperture_ps"] * 1e-12
+    figures = printed_figures(deck_output(setup, "aperture", "bench/slicer_aperture.sp"))
+    return need(figures, "aperture_ps", "aperture") * 1e-12
+
+
+def level_table(setup):
+    figures = printed_figures(deck_output(setup, "model_levels", "bench/model_levels.sp"))
+    dac = [need(figures, f"dac_e_c{code}", "model_levels") for code in range(LEVEL_CODES)]
+    thresholds = {code: need(figures, f"threshold_e_c{code}", "model_levels") for code in (0, 64, LEVEL_CODES - 1)}
+    levels = blocks.level_table(blocks.levels_from_thresholds(dac, thresholds))
+
+    # the odd data slicer is taken to match the even one, whose aux inputs both sit on the reference
+    data = need(figures, "threshold_data_c0", "model_levels")
+    offsets = {"de": data, "do": data, "ee": thresholds[0], "eo": need(figures, "threshold_o_c0", "model_levels")}
+    return levels, offsets, need(figures, "trim_step_pos_mv", "model_levels")
+
+
+def slicer_noise(setup):
+    figures = printed_figures(deck_output(setup, "slicer_noise", "bench/slicer_noise.sp"))
+    return need(figures, "slicer_noise_mv", "slicer_noise")
 
 
 def rtl_cycles():
@@ -42,81 +84,144 @@ def rtl_cycles():
     return int(figures["rtl_latency_cycles"])
 
 
-def pulse_response(setup, channel_netlist):
-    pulse_at = 40
-    lead = [0] * 60
-    with_pulse = list(lead)
-    with_pulse[pulse_at] = 1
-    stop = TX_START + len(lead) * UI
-    vectors = ["sp", "sn"]
-    levels = LEVELS[:2]
+def build_model(setup, channel_netlist):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {
+            "pi": pool.submit(pi_table, setup),
+            "aperture": pool.submit(aperture, setup),
+            "levels": pool.submit(level_table, setup),
+            "slicer_noise": pool.submit(slicer_noise, setup),
+            "front": pool.submit(blocks.pulse_limits, setup, channel_netlist),
+            "front_noise": pool.submit(blocks.noise_mv, setup, channel_netlist),
+        }
+        results = {name: job.result() for name, job in jobs.items()}
 
-    def one(name, bits):
-        body = transmitter_lines(bits) + front_end_lines(setup)
-        return simulate(setup, name, body, stop, vectors, levels, (channel_netlist,))
+    phases_ps, pi_figures = results["pi"]
+    levels, offsets, trim_step_mv = results["levels"]
+    front = results["front"]
+    parameters = blocks.parameters(
+        front, blocks.pi_phases(phases_ps, results["aperture"]), levels, offsets, trim_step_mv,
+        results["slicer_noise"], results["front_noise"], RJ_RMS_PS * 1e-12 / UI, DJ_PP_PS * 1e-12 / UI,
+        setup["name"])
+    print(f"model_stage1_gain = {front['dc_gain']:.3f}")
+    print(f"model_stage1_limit_mv = {front['limit'] * 1e3:.1f}")
+    print(f"model_stage1_sharpness = {front['sharpness']:.2f}")
+    print(f"model_stage2_limit_mv = {front['output_limit'] * 1e3:.1f}")
+    print(f"model_stage2_sharpness = {front['output_sharpness']:.2f}")
+    print(f"model_cal_feedthrough = {front['cal_feedthrough']:.4f}")
+    print(f"aperture_ps = {results['aperture'] * 1e12:.1f}")
+    print(f"pi_skew_ps = {need(pi_figures, 'skew_ps', 'pi'):.1f}")
+    print(f"slicer_offset_even_mv = {offsets['de']:.2f}")
+    print(f"slicer_offset_odd_mv = {offsets['do']:.2f}")
+    print(f"level_full_scale_mv = {levels[-1]:.1f}")
+    print(f"trim_step_mv = {trim_step_mv:.3f}")
+    print(f"slicer_noise_mv = {results['slicer_noise']:.3f}")
+    print(f"front_noise_mv = {results['front_noise']:.3f}")
+    print(f"rj_rms_ps = {RJ_RMS_PS:.2f}")
+    print(f"dj_pp_ps = {DJ_PP_PS:.2f}")
+    return parameters
 
-    with ThreadPoolExecutor(2) as pool:
-        single, baseline = pool.map(lambda args: one(*args), (("pulse", with_pulse), ("baseline", lead)))
-    grid = np.arange(TX_START, stop, 2e-12)
-    response = (np.interp(grid, single["time"], signal(single, "sp") - signal(single, "sn"))
-                - np.interp(grid, baseline["time"], signal(baseline, "sp") - signal(baseline, "sn")))
-    return grid - (TX_START + pulse_at * UI), response / 2
+
+def run_training(parameters, folder):
+    from model.train import train
+
+    results = []
+    for ppm, start, seed in TRAINING:
+        result = train(parameters, folder / f"train_{seed}", ppm=ppm, start_phase_ui=start, seed=seed)
+        link = Link(parameters, ppm=ppm, start_phase_ui=start, seed=seed)
+        link.advance(result["words"])
+        error = link.phase_error_ui(result["pi_code"])
+        print(f"training {seed}: {ppm:+.0f} ppm from {start:.2f} UI, {result['words']} words, state {result['state']}, "
+              f"code {result['pi_code']}, levels {result['level_e']}/{result['level_o']}, n {result['phase_offset']}, "
+              f"trims {result['trims']}, checker {result['errors']} errors in {result['checked_words']} words, "
+              f"centre error {error:+.3f} UI")
+        # a raised flag is a figure of the design, not a failed simulation
+        flags = [key for key in ("cal_fail", "level_at_end", "phase_fail", "timeout", "errors") if result[key]]
+        if not result["locked"]:
+            flags.append("unlocked")
+        if flags:
+            print(f"training {seed} ended with {', '.join(flags)}")
+        results.append((result, error, len(flags)))
+    print(f"training_flags = {sum(count for _, _, count in results)}")
+    return [(result, error) for result, error, _ in results]
 
 
-def choose_code(table, aperture_delay, centre):
-    clock_rise = CLOCK_DELAY + CLOCK_EDGE / 2
-    target = TX_START + centre
-    distance = ((clock_rise + table + aperture_delay - target + UI / 2) % UI) - UI / 2
-    # codes 16 apart sample the same phase; rounding to 1 ps makes the lower code win a near tie
-    code = int(np.argmin(np.round(np.abs(distance), 12)))
-    return code, float(distance[code])
+def error_rate_exponent(parameters, code, trims):
+    """-log10 of the estimated error rate of the worse data slicer at a code and its trims."""
+    exponents = []
+    for name, odd in (("de", False), ("do", True)):
+        phase = parameters.sample_phase_ui(code, odd) - (1.0 if odd else 0.0)
+        threshold = parameters.offset_mv[name] + trims[name] * parameters.trim_step_mv[name]
+        exponents.append(parameters.error_rate_exponent(phase, threshold))
+    return min(exponents)
 
 
-def lane_run(setup, channel_netlist, code, level, bit_count):
+def print_check(check):
+    print(f"model_check_rms_mv = {check['rms_error_mv']:.2f}")
+    print(f"model_check_peak_mv = {check['peak_error_mv']:.2f}")
+    print(f"model_check_lag_ui = {-check['best_shift_ui']:.3f}")
+
+
+def model_stage(setup, channel_netlist, stage):
+    parameters = build_model(setup, channel_netlist)
+    parameters.save(setup["dir"] / "link.json")
+
+    # the lane checks the model on its own transistor run instead
+    if stage == "model":
+        print_check(blocks.check_transient(setup, channel_netlist, parameters))
+
+    # the lane prints its transistor eye under the plain names
+    eye = parameters.eye()
+    prefix = "" if stage == "model" else "model_"
+    print(f"{prefix}eye_height_mv = {eye['height']:.1f}")
+    print(f"{prefix}eye_width_ui = {eye['width_ui']:.3f}")
+
+    trained = run_training(parameters, setup["dir"])
+    worst = max(abs(error) for _, error in trained)
+    print(f"model_centre_error_ui = {worst:.3f}")
+
+    first, _ = trained[0]
+    print(f"error_rate_exponent = {error_rate_exponent(parameters, first['pi_code'], first['trims']):.2f}")
+    return parameters, first, eye
+
+
+def lane_run(setup, channel_netlist, controls, bit_count):
     period = prbs.prbs7(127)
     bits = [period[k % 127] for k in range(bit_count)]
     stop = TX_START + bit_count * UI + 3e-9
     data_nodes = [f"data[{i}]" for i in range(8)]
     vectors = ["inp", "inn", "xrx.sp", "xrx.sn", "xrx.ck0", "clk250", "clk125", "i(vvdd)", "i(vvddclk)"] + data_nodes
-    body = transmitter_lines(bits) + clock_lines(setup) + control_lines(setup, code, level) + receiver_instance()
+    trims = {f"trim_{name}": controls["trims"][name] for name in SLICERS}
+    body = (transmitter_lines(bits) + clock_lines(setup)
+            + control_lines(setup, controls["pi_code"], controls["level_e"], controls["level_o"], trims)
+            + receiver_instance())
     return bits, simulate(setup, "lane", body, stop, vectors, extra=(channel_netlist,))
 
 
-def lane(args):
-    setup = corner()
-    folder = setup["dir"]
-    channel_netlist = Path(channel.write(folder))
-    loss = channel.loss_db(folder)
-    print(f"channel_loss_db = {loss:.3f}")
-    print(f"ui_ps = {UI * 1e12:.1f}")
+def centre_error_ui(eye):
+    """Distance of the sampling phase from the middle of the open eye, UI."""
+    return abs(eye["margin_left_ui"] - eye["margin_right_ui"]) / 2
 
-    with ThreadPoolExecutor(3) as pool:
-        table_job = pool.submit(pi_table, setup)
-        aperture_job = pool.submit(aperture, setup)
-        pulse_job = pool.submit(pulse_response, setup, channel_netlist)
+
+def agreement(model_eye, transistor_eye):
+    height = abs(model_eye["height"] - transistor_eye["height"]) / abs(transistor_eye["height"]) * 100
+    width = abs(model_eye["width_ui"] - transistor_eye["width_ui"])
+    return height, width
+
+
+def lane_stage(setup, channel_netlist, parameters, trained, model_eye, args):
+    with ThreadPoolExecutor(2) as pool:
+        pulse_job = pool.submit(pulse_bench.pulse_response, setup, channel_netlist)
         cycles = rtl_cycles()
-        table, pi_figures = table_job.result()
-        aperture_delay = aperture_job.result()
         offsets, response = pulse_job.result()
+    centre = pulse.eye_centre(offsets, response, UI)
+    cursors = pulse.cursors(offsets, response, UI, centre)
+    print(f"pulse_h0_mv = {cursors.main * 1e3:.1f}")
+    print(f"pulse_h1_ratio = {cursors.post / cursors.main:.4f}")
+    print(f"mm_offset_ui = {pulse.mm_lock_offset(offsets, response, UI, centre):.3f}")
+    print(f"level_headroom = {parameters.level_mv[-1] / (cursors.main * 1e3):.3f}")
 
-    peak = int(np.argmax(response))
-    h0 = response[peak]
-    pre = np.interp(offsets[peak] - UI, offsets, response)
-    post = np.interp(offsets[peak] + UI, offsets, response)
-    centre, opening = measure.peak_distortion_centre(offsets, response, UI)
-    print(f"pulse_h0_mv = {h0 * 1e3:.1f}")
-    print(f"pulse_pre_mv = {pre * 1e3:.1f}")
-    print(f"pulse_post_mv = {post * 1e3:.1f}")
-    print(f"pulse_peak_ps = {offsets[peak] * 1e12:.1f}")
-    print(f"estimate_centre_ps = {centre * 1e12:.1f}")
-    print(f"estimate_eye_mv = {2 * opening * 1e3:.1f}")
-    print(f"aperture_ps = {aperture_delay * 1e12:.1f}")
-    code, residual = choose_code(table, aperture_delay, centre)
-    print(f"code = {code}")
-    print(f"code_residual_ps = {residual * 1e12:.1f}")
-
-    level = args.level
-    bits, data = lane_run(setup, channel_netlist, code, level, args.bits)
+    bits, data = lane_run(setup, channel_netlist, trained, args.bits)
     time = data["time"]
 
     pads = signal(data, "inp") - signal(data, "inn")
@@ -147,15 +252,21 @@ def lane(args):
     slicer = signal(data, "xrx.sp") - signal(data, "xrx.sn")
     slicer_delay = measure.find_delay(time, slicer, UI, bits)
     clock_edges = measure.crossings(time, signal(data, "xrx.ck0"), setup["vddclk"] / 2, "rise")
+    aperture_delay = aperture_from_log(setup)
     sample_times = clock_edges[clock_edges > settled] + aperture_delay
     phase = float(np.median((sample_times - slicer_delay) % UI))
     window = time >= settled
-    eye = measure.eye(time[window], slicer[window], UI, slicer_delay, bits, 2e-12, sample_phase=phase)
-    print(f"eye_height_mv = {eye['height'] * 1e3:.1f}")
-    print(f"eye_height_at_sample_mv = {eye['height_at_sample'] * 1e3:.1f}")
+    eye = measure.eye(time[window], slicer[window] * 1e3, UI, slicer_delay, bits, 2e-12, sample_phase=phase)
+    print(f"eye_height_mv = {eye['height']:.1f}")
+    print(f"eye_height_at_sample_mv = {eye['height_at_sample']:.1f}")
     print(f"eye_width_ui = {eye['width_ui']:.3f}")
     print(f"margin_early_ui = {eye['margin_left_ui']:.3f}")
     print(f"margin_late_ui = {eye['margin_right_ui']:.3f}")
+    print(f"centre_error_ui = {centre_error_ui(eye):.3f}")
+    print_check(blocks.compare(parameters, time, slicer * 1e3, settled, sent_until))
+    height_error, width_error = agreement(model_eye, eye)
+    print(f"model_eye_height_error_pct = {height_error:.2f}")
+    print(f"model_eye_width_error_ui = {width_error:.3f}")
 
     start, stop = edges[0], edges[-1]
     supplies = [(np.full_like(time, vdd), -signal(data, "i(vvdd)")),
@@ -174,15 +285,38 @@ def lane(args):
         raise LaneError(f"pad levels are not symmetric about zero: {asymmetry * 100:.1f}% > 5%")
 
 
+def aperture_from_log(setup):
+    figures = printed_figures((setup["dir"] / "aperture.log").read_text())
+    return need(figures, "aperture_ps", "aperture") * 1e-12
+
+
+def run(args):
+    setup = corner()
+    channel_netlist = Path(channel.write(setup["dir"]))
+    if args.stage == "lane":
+        print(f"channel_loss_db = {channel.loss_db(setup['dir']):.3f}")
+        print(f"ui_ps = {UI * 1e12:.1f}")
+    parameters, trained, model_eye = model_stage(setup, channel_netlist, args.stage)
+    print(f"code = {trained['pi_code']}")
+    print(f"level_e = {trained['level_e']}")
+    print(f"level_o = {trained['level_o']}")
+    for name in SLICERS:
+        print(f"trim_{name} = {trained['trims'][name]}")
+    if args.stage == "lane":
+        lane_stage(setup, channel_netlist, parameters, trained, model_eye, args)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_minutes = {sum(item.ru_utime + item.ru_stime for item in used) / 60:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("stage", choices=("model", "lane"))
     parser.add_argument("--bits", type=int, default=320)
-    parser.add_argument("--level", type=int, default=32)
     args = parser.parse_args()
     try:
-        lane(args)
+        run(args)
     except (LaneError, ValueError, KeyError, OSError) as error:
-        print(f"lane failed: {error}", file=sys.stderr)
+        print(f"{args.stage} failed: {error}", file=sys.stderr)
         return 1
     return 0
 

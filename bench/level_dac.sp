@@ -1,4 +1,4 @@
-level_dac: level step, full scale at the error slicer input and settling under slicer load
+level_dac: both taps at the error slicer inputs, step, full scale, settling and cross-talk
 .include $ROOT/spice/slicer_bank.spice
 
 vvdd vdd 0 {vdd}
@@ -10,21 +10,43 @@ rck0 ck0_src ck0 50
 rck180 ck180_src ck180 50
 
 * input at the ctle output common mode through the ctle source resistance
-vip inp_src 0 dc 1.45
-vin inn_src 0 dc 1.45
+vip inp_src 0 dc {vdd - 0.35} pwl(0 {vdd - 0.35})
+vin inn_src 0 dc {vdd - 0.35} pwl(0 {vdd - 0.35})
 rip inp_src inp 350
 rin inn_src inn 350
 
-* level code from the register, 100 ps edges
-vl5 l5 0 dc 0 pwl(0 0)
-vl4 l4 0 dc 0 pwl(0 0)
-vl3 l3 0 dc 0 pwl(0 0)
-vl2 l2 0 dc 0 pwl(0 0)
-vl1 l1 0 dc 0 pwl(0 0)
-vl0 l0 0 dc 0 pwl(0 0)
+* level codes from the register through its output resistance, 100 ps edges
+ve6 e6_src 0 dc 0 pwl(0 0)
+ve5 e5_src 0 dc 0 pwl(0 0)
+ve4 e4_src 0 dc 0 pwl(0 0)
+ve3 e3_src 0 dc 0 pwl(0 0)
+ve2 e2_src 0 dc 0 pwl(0 0)
+ve1 e1_src 0 dc 0 pwl(0 0)
+ve0 e0_src 0 dc 0 pwl(0 0)
+vo6 o6_src 0 dc 0 pwl(0 0)
+vo5 o5_src 0 dc 0 pwl(0 0)
+vo4 o4_src 0 dc 0 pwl(0 0)
+vo3 o3_src 0 dc 0 pwl(0 0)
+vo2 o2_src 0 dc 0 pwl(0 0)
+vo1 o1_src 0 dc 0 pwl(0 0)
+vo0 o0_src 0 dc 0 pwl(0 0)
+re6 e6_src e6 1k
+re5 e5_src e5 1k
+re4 e4_src e4 1k
+re3 e3_src e3 1k
+re2 e2_src e2 1k
+re1 e1_src e1 1k
+re0 e0_src e0 1k
+ro6 o6_src o6 1k
+ro5 o5_src o5 1k
+ro4 o4_src o4 1k
+ro3 o3_src o3 1k
+ro2 o2_src o2 1k
+ro1 o1_src o1 1k
+ro0 o0_src o0 1k
 vzero zero 0 0
 
-xbank inp inn ck0 ck180 l5 l4 l3 l2 l1 l0
+xbank inp inn ck0 ck180 e6 e5 e4 e3 e2 e1 e0 o6 o5 o4 o3 o2 o1 o0
 + zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero
 + de do ee eo vdd 0 slicer_bank
@@ -42,146 +64,301 @@ xln4 load_eo eo 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .control
 option klu
 set num_threads=1
+op
+let vcm = v(inp_src)
+let high = v(vdd)
+set vcm_value = "$&vcm"
+set high_value = "$&high"
+destroy all
+save ee eo xbank.ee_b xbank.eo_b xbank.lvl_e xbank.lvl_o xbank.lvl_ref
+set taps = ( e o )
 
-* dac output at every code
+* results survive each run in the constants plot
+setplot const
+let dac_e = vector(128)
+let dac_o = vector(128)
+let level_e = vector(128)
+let level_o = vector(128)
+let ratio_e = vector(5)
+let ratio_o = vector(5)
+let threshold_e = vector(5)
+let threshold_o = vector(5)
+let kickback_e = 0
+let kickback_o = 0
+let ref_level = 0
+let level_settle_ns = 0
+let level_cross_kick_mv = 0
+
+* dac output of both taps at every code
 let code = 0
-let level = vector(64)
-while code < 64
+while code < 128
   let remainder = code
   let k = 0
-  while k < 6
+  while k < 7
     let bit = remainder - 2 * floor(remainder / 2)
     let remainder = floor(remainder / 2)
-    let value = 1.8 * bit
-    alter vl$&k dc = $&value
+    let value = $high_value * bit
+    alter ve$&k dc = $&value
+    alter vo$&k dc = $&value
     let k = k + 1
   end
   op
-  let level[code] = v(xbank.lvl) - v(xbank.lvl_ref)
+  let dac_e[code] = v(xbank.lvl_e) - v(xbank.lvl_ref)
+  let dac_o[code] = v(xbank.lvl_o) - v(xbank.lvl_ref)
+  let ref_level[0] = v(xbank.lvl_ref)
+  destroy all
   let code = code + 1
 end
-let steps = vector(63)
-let k = 0
-while k < 63
-  let steps[k] = level[k + 1] - level[k]
-  let k = k + 1
+let dac_step_max = 0
+let dac_step_min = 1
+let code = 0
+while code < 127
+  let dac_step_max = max(dac_step_max, max(dac_e[code + 1] - dac_e[code], dac_o[code + 1] - dac_o[code]))
+  let dac_step_min = min(dac_step_min, min(dac_e[code + 1] - dac_e[code], dac_o[code + 1] - dac_o[code]))
+  let code = code + 1
 end
-let step_max = maximum(steps)
-let step_min = minimum(steps)
-let full_scale = level[63]
-set dac_step_max = "$&step_max"
-set dac_step_min = "$&step_min"
-set dac_full_scale = "$&full_scale"
-destroy all
+let dac_step_max_mv = 1000 * dac_step_max
+let dac_step_min_mv = 1000 * dac_step_min
+let dac_full_scale_mv = 1000 * min(dac_e[127], dac_o[127])
+echo "level_ref_v = $&ref_level"
+echo "level_dac_step_max_mv = $&dac_step_max_mv"
+echo "level_dac_step_min_mv = $&dac_step_min_mv"
+echo "level_dac_full_scale_mv = $&dac_full_scale_mv"
 
-* error slicer threshold at codes 0 and 63, one decision per run on the third ck0 edge
-set codes = ( 0 63 )
+* error slicer thresholds at five codes, one decision of each error slicer per run, read after
+* the second edge of its clock; the input holds the even slicer's trial value around ck0 edges
+* and the odd one's around ck180 edges, so both taps are searched in the same runs
+set points = ( 0 32 64 96 127 )
 let index = 0
-foreach code $codes
-  let value = 1.8 * $code / 63
-  let centre = 0.008 * $code
-  set bit_value = "$&value"
-  alter vl5 dc = $bit_value
-  alter @vl5[pwl] = [ 0 $bit_value ]
-  alter vl4 dc = $bit_value
-  alter @vl4[pwl] = [ 0 $bit_value ]
-  alter vl3 dc = $bit_value
-  alter @vl3[pwl] = [ 0 $bit_value ]
-  alter vl2 dc = $bit_value
-  alter @vl2[pwl] = [ 0 $bit_value ]
-  alter vl1 dc = $bit_value
-  alter @vl1[pwl] = [ 0 $bit_value ]
-  alter vl0 dc = $bit_value
-  alter @vl0[pwl] = [ 0 $bit_value ]
-  set index_value = "$&index"
-  let low_start = centre - 0.05
-  let high_start = centre + 0.05
-  set low = "$&low_start"
-  set high = "$&high_start"
+foreach code $points
+  let remainder = $code
+  let k = 0
+  while k < 7
+    let bit = remainder - 2 * floor(remainder / 2)
+    let remainder = floor(remainder / 2)
+    let value = $high_value * bit
+    alter ve{$&k} dc = $&value
+    alter @ve{$&k}[pwl] = [ 0 $&value ]
+    alter vo{$&k} dc = $&value
+    alter @vo{$&k}[pwl] = [ 0 $&value ]
+    let k = k + 1
+  end
+  let low_e_start = 0.5 * dac_e[$code] - 0.03
+  let high_e_start = 2.5 * dac_e[$code] + 0.03
+  let low_o_start = 0.5 * dac_o[$code] - 0.03
+  let high_o_start = 2.5 * dac_o[$code] + 0.03
+  set low_e = "$&low_e_start"
+  set high_e = "$&high_e_start"
+  set low_o = "$&low_o_start"
+  set high_o = "$&high_o_start"
   let step = 0
-  while step < 11
-    let middle = ($low + $high) / 2
-    let positive = 1.45 + middle / 2
-    let negative = 1.45 - middle / 2
-    set middle_value = "$&middle"
-    set step_value = "$&step"
-    alter vip dc = $&positive
-    alter vin dc = $&negative
-    tran 5p 3n
-    let difference = v(ee) - v(xbank.ee_b)
-    meas tran decision find difference at=2.95n
-    if decision > 0
-      set high = $middle_value
+  while step < 12
+    let middle_e = ($low_e + $high_e) / 2
+    let middle_o = ($low_o + $high_o) / 2
+    set middle_e_value = "$&middle_e"
+    set middle_o_value = "$&middle_o"
+    let pe = $vcm_value + middle_e / 2
+    let ne = $vcm_value - middle_e / 2
+    let po = $vcm_value + middle_o / 2
+    let no = $vcm_value - middle_o / 2
+    set pe = "$&pe"
+    set ne = "$&ne"
+    set po = "$&po"
+    set no = "$&no"
+    alter @vip[pwl] = [ 0 $pe 0.55n $pe 0.6n $po 1.05n $po 1.1n $pe 1.55n $pe 1.6n $po 2.5n $po ]
+    alter @vin[pwl] = [ 0 $ne 0.55n $ne 0.6n $no 1.05n $no 1.1n $ne 1.55n $ne 1.6n $no 2.5n $no ]
+    tran 5p 2.5n
+    let difference_e = v(ee) - v(xbank.ee_b)
+    let difference_o = v(eo) - v(xbank.eo_b)
+    meas tran decision_e find difference_e at=1.95n
+    meas tran decision_o find difference_o at=2.45n
+    if decision_e > 0
+      set high_e = $middle_e_value
     else
-      set low = $middle_value
+      set low_e = $middle_e_value
+    end
+    if decision_o > 0
+      set high_o = $middle_o_value
+    else
+      set low_o = $middle_o_value
     end
     destroy all
-    let step = $step_value + 1
+    let step = step + 1
   end
-  let threshold = ($low + $high) / 2
-  set threshold_$index_value = "$&threshold"
-  echo "error threshold at code $code: $&threshold V"
-  let index = $index_value + 1
+  let threshold_e[index] = ($low_e + $high_e) / 2
+  let threshold_o[index] = ($low_o + $high_o) / 2
+  if $code > 0
+    let ratio_e[index] = (threshold_e[index] - threshold_e[0]) / dac_e[$code]
+    let ratio_o[index] = (threshold_o[index] - threshold_o[0]) / dac_o[$code]
+  end
+  let threshold_e_mv = 1000 * threshold_e[index]
+  let threshold_o_mv = 1000 * threshold_o[index]
+  echo "threshold at code $code: $&threshold_e_mv mV even, $&threshold_o_mv mV odd"
+  let index = index + 1
+end
+let ratio_e[0] = ratio_e[1]
+let ratio_o[0] = ratio_o[1]
+alter @vip[pwl] = [ 0 $vcm_value ]
+alter @vin[pwl] = [ 0 $vcm_value ]
+
+* input-referred level of every code
+foreach tap $taps
+  let code = 0
+  while code < 128
+    let segment = floor(code / 32)
+    if segment > 3
+      let segment = 3
+    end
+    let start = 32 * segment
+    let stop = 32 * segment + 32
+    if segment = 3
+      let stop = 127
+    end
+    let ratio = ratio_{$tap}[segment] + (code - start) / (stop - start) * (ratio_{$tap}[segment + 1] - ratio_{$tap}[segment])
+    let level_{$tap}[code] = ratio * dac_{$tap}[code]
+    let code = code + 1
+  end
+end
+let code = 0
+while code < 128
+  let level_mv = 1000 * level_e[code]
+  if code < 10
+    echo "level_e_c00{$&code}_mv = $&level_mv"
+  else
+    if code < 100
+      echo "level_e_c0{$&code}_mv = $&level_mv"
+    else
+      echo "level_e_c{$&code}_mv = $&level_mv"
+    end
+  end
+  let code = code + 1
+end
+let lsb = 0
+let least_step = 1
+let code = 0
+while code < 127
+  let lsb = max(lsb, max(level_e[code + 1] - level_e[code], level_o[code + 1] - level_o[code]))
+  let least_step = min(least_step, min(level_e[code + 1] - level_e[code], level_o[code + 1] - level_o[code]))
+  let code = code + 1
+end
+let level_full_scale_e_mv = 1000 * (threshold_e[4] - threshold_e[0])
+let level_full_scale_o_mv = 1000 * (threshold_o[4] - threshold_o[0])
+let level_full_scale_mv = min(level_full_scale_e_mv, level_full_scale_o_mv)
+let level_lsb_mv = 1000 * lsb
+let level_min_step_mv = 1000 * least_step
+let level_offset_e_mv = 1000 * threshold_e[0]
+let level_offset_o_mv = 1000 * threshold_o[0]
+echo "level_full_scale_e_mv = $&level_full_scale_e_mv"
+echo "level_full_scale_o_mv = $&level_full_scale_o_mv"
+echo "level_offset_e_mv = $&level_offset_e_mv"
+echo "level_offset_o_mv = $&level_offset_o_mv"
+
+* settling under slicer kickback, one tap from code 0 to 127 at 5 ns and back at 25 ns while
+* the other holds code 64, read at each sampling instant of the tap's own slicer because the
+* kickback ripple between decisions is larger than half a step
+let tolerance = dac_step_max / 2
+let pass = 0
+foreach tap $taps
+  if pass = 0
+    set other = o
+    set first = 0.395e-9
+  else
+    set other = e
+    set first = 0.895e-9
+  end
+  let k = 0
+  while k < 7
+    alter v{$tap}$&k dc = 0
+    alter @v{$tap}{$&k}[pwl] = [ 0 0 5n 0 5.1n $high_value 25n $high_value 25.1n 0 ]
+    alter v{$other}$&k dc = 0
+    alter @v{$other}{$&k}[pwl] = [ 0 0 ]
+    let k = k + 1
+  end
+  alter v{$other}6 dc = $high_value
+  alter @v{$other}6[pwl] = [ 0 $high_value ]
+  tran 10p 45n
+  let moving = v(xbank.lvl_{$tap}) - v(xbank.lvl_ref)
+  let held = v(xbank.lvl_{$other}) - v(xbank.lvl_ref)
+  let sampled = vector(45)
+  let held_sampled = vector(45)
+  let cycle = 0
+  while cycle < 45
+    let instant = cycle * 1e-9 + $first
+    meas tran sample find moving at=$&instant
+    meas tran held_sample find held at=$&instant
+    let sampled[cycle] = sample
+    let held_sampled[cycle] = held_sample
+    let cycle = cycle + 1
+  end
+  let final_high = mean(sampled[22,24])
+  let final_low = mean(sampled[42,44])
+  let held_before = mean(held_sampled[2,4])
+  let cycle = 5
+  while cycle < 45
+    if cycle < 25
+      if abs(sampled[cycle] - final_high) > tolerance
+        let level_settle_ns[0] = max(level_settle_ns, cycle + 1 - 5)
+      end
+    else
+      if abs(sampled[cycle] - final_low) > tolerance
+        let level_settle_ns[0] = max(level_settle_ns, cycle + 1 - 25)
+      end
+    end
+    let level_cross_kick_mv[0] = max(level_cross_kick_mv, 1000 * abs(held_sampled[cycle] - held_before))
+    let cycle = cycle + 1
+  end
+  let kickback_{$tap}[0] = 1000 * final_low
+  destroy all
+  let pass = pass + 1
 end
 
-* settling under slicer kickback, code 0 to 63 at 5 ns and back at 25 ns
-* the level is read at each ck0 sampling instant, 70 ps after the clock edge,
-* because the kickback ripple between decisions is larger than half a step
-alter vip dc = 1.45
-alter vin dc = 1.45
-alter vl5 dc = 0
-alter @vl5[pwl] = [ 0 0 5n 0 5.1n 1.8 25n 1.8 25.1n 0 ]
-alter vl4 dc = 0
-alter @vl4[pwl] = [ 0 0 5n 0 5.1n 1.8 25n 1.8 25.1n 0 ]
-alter vl3 dc = 0
-alter @vl3[pwl] = [ 0 0 5n 0 5.1n 1.8 25n 1.8 25.1n 0 ]
-alter vl2 dc = 0
-alter @vl2[pwl] = [ 0 0 5n 0 5.1n 1.8 25n 1.8 25.1n 0 ]
-alter vl1 dc = 0
-alter @vl1[pwl] = [ 0 0 5n 0 5.1n 1.8 25n 1.8 25.1n 0 ]
-alter vl0 dc = 0
-alter @vl0[pwl] = [ 0 0 5n 0 5.1n 1.8 25n 1.8 25.1n 0 ]
-tran 10p 45n
-let level = v(xbank.lvl) - v(xbank.lvl_ref)
-let sampled = vector(45)
-let cycle = 0
-while cycle < 45
-  let instant = cycle * 1n + 0.395n
-  meas tran sample find level at=$&instant
-  let sampled[cycle] = sample
-  let cycle = cycle + 1
-end
-let tolerance = $dac_step_max / 2
-let final_high = mean(sampled[22,24])
-let final_low = mean(sampled[42,44])
-let settle_high = 0
-let settle_low = 0
-let cycle = 5
-while cycle < 25
-  if abs(sampled[cycle] - final_high) > tolerance
-    let settle_high = cycle + 1.395 - 5
+* cross-talk of a one-code change across the major carry, 63 to 64 and back, which toggles
+* every select line of the moving tree
+let level_cross_kick_carry_mv = 0
+let pass = 0
+foreach tap $taps
+  if pass = 0
+    set other = o
+    set first = 0.395e-9
+  else
+    set other = e
+    set first = 0.895e-9
   end
-  let cycle = cycle + 1
-end
-let cycle = 25
-while cycle < 45
-  if abs(sampled[cycle] - final_low) > tolerance
-    let settle_low = cycle + 1.395 - 25
+  let k = 0
+  while k < 6
+    alter @v{$tap}{$&k}[pwl] = [ 0 $high_value 5n $high_value 5.1n 0 25n 0 25.1n $high_value ]
+    alter @v{$other}{$&k}[pwl] = [ 0 0 ]
+    let k = k + 1
   end
-  let cycle = cycle + 1
+  alter @v{$tap}6[pwl] = [ 0 0 5n 0 5.1n $high_value 25n $high_value 25.1n 0 ]
+  alter @v{$other}6[pwl] = [ 0 $high_value ]
+  tran 10p 45n
+  let held = v(xbank.lvl_{$other}) - v(xbank.lvl_ref)
+  let held_sampled = vector(45)
+  let cycle = 0
+  while cycle < 45
+    let instant = cycle * 1e-9 + $first
+    meas tran held_sample find held at=$&instant
+    let held_sampled[cycle] = held_sample
+    let cycle = cycle + 1
+  end
+  let held_before = mean(held_sampled[2,4])
+  let cycle = 5
+  while cycle < 45
+    let level_cross_kick_carry_mv[0] = max(level_cross_kick_carry_mv, 1000 * abs(held_sampled[cycle] - held_before))
+    let cycle = cycle + 1
+  end
+  destroy all
+  let pass = pass + 1
 end
-let level_settle_ns = max(settle_high, settle_low)
-let kickback_mv = 1000 * final_low
 
-let gain = ($threshold_1 - $threshold_0) / $dac_full_scale
-let level_full_scale_mv = 1000 * ($threshold_1 - $threshold_0)
-let level_lsb_mv = 1000 * gain * $dac_step_max
-let level_min_step_mv = 1000 * gain * $dac_step_min
 echo "level_lsb_mv = $&level_lsb_mv"
 echo "level_min_step_mv = $&level_min_step_mv"
 echo "level_full_scale_mv = $&level_full_scale_mv"
 echo "level_settle_ns = $&level_settle_ns"
-echo "level_gain = $&gain"
-echo "level_kickback_mv = $&kickback_mv"
+echo "level_cross_kick_mv = $&level_cross_kick_mv"
+echo "level_cross_kick_carry_mv = $&level_cross_kick_carry_mv"
+echo "level_kickback_e_mv = $&kickback_e"
+echo "level_kickback_o_mv = $&kickback_o"
 .endc
 .end

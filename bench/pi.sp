@@ -138,13 +138,22 @@ ven ck_en 0 {vdd}
 xdut cki ckq ckib ckqb pi_sel[1] pi_sel[0] pi_sel_b[1] pi_sel_b[0]
 + pi_therm[7] pi_therm[6] pi_therm[5] pi_therm[4] pi_therm[3] pi_therm[2] pi_therm[1] pi_therm[0]
 + pi_therm_b[7] pi_therm_b[6] pi_therm_b[5] pi_therm_b[4] pi_therm_b[3] pi_therm_b[2] pi_therm_b[1] pi_therm_b[0]
-+ ck_en vbn_pi ck0 ck180 ck0d ck180d vddclk 0 clock_path
++ ck_en ck_en vbn_pi ck0 ck180 ck0d ck180d vddclk 0 clock_path
 
-* two slicer clock inputs and the deserialiser clock pins
-cload_ck0 ck0 0 30f
-cload_ck180 ck180 0 30f
-cload_ck0d ck0d 0 60f
-cload_ck180d ck180d 0 60f
+* four slicers on the slicer clocks, inputs at the ctle output common mode
+vvdd vdd 0 {vdd}
+vinp inp 0 {vdd - 0.35 + 0.05}
+vinn inn 0 {vdd - 0.35 - 0.05}
+vref lvl_ref 0 {1.443 * vdd / 1.8}
+xde ck0 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 de de_b vdd 0 slicer
+xee ck0 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 ee ee_b vdd 0 slicer
+xdo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 do do_b vdd 0 slicer
+xeo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 eo eo_b vdd 0 slicer
+
+* deserialiser clock pins, about 35 fF of gate each. The ungated branch does not load mid, so
+* these set no phase in the table.
+cload_ck0d ck0d 0 35f
+cload_ck180d ck180d 0 35f
 
 .control
 option klu
@@ -155,6 +164,8 @@ let half = 0.5*v(vddclk)[0]
 let states = 65
 let phase = vector(states)
 let skew = vector(states)
+let high = vector(2*states)
+let low = vector(2*states)
 let missing = 0
 let j = 0
 while j < states
@@ -162,11 +173,35 @@ while j < states
   let tcki = 0
   let tck0 = 0
   let tck180 = 0
+  let tfall0 = 0
+  let tnext0 = 0
+  let tfall180 = 0
+  let tnext180 = 0
   meas tran tcki when v(cki)=$&half rise=1 from=$&tref > /dev/null
   let tfrom = tcki - 1n
   meas tran tck0 when v(ck0)=$&half rise=1 from=$&tfrom > /dev/null
   let tfrom = tck0 - 750p
   meas tran tck180 when v(ck180)=$&half rise=1 from=$&tfrom > /dev/null
+  meas tran tfall0 when v(ck0)=$&half fall=1 from=$&tck0 > /dev/null
+  meas tran tnext0 when v(ck0)=$&half rise=1 from=$&tfall0 > /dev/null
+  meas tran tfall180 when v(ck180)=$&half fall=1 from=$&tck180 > /dev/null
+  meas tran tnext180 when v(ck180)=$&half rise=1 from=$&tfall180 > /dev/null
+  if tfall0 < tck0
+    let missing = missing + 1
+  end
+  if tnext0 < tfall0
+    let missing = missing + 1
+  end
+  if tfall180 < tck180
+    let missing = missing + 1
+  end
+  if tnext180 < tfall180
+    let missing = missing + 1
+  end
+  let high[2*j] = (tfall0 - tck0)*1e12
+  let low[2*j] = (tnext0 - tfall0)*1e12
+  let high[2*j + 1] = (tfall180 - tck180)*1e12
+  let low[2*j + 1] = (tnext180 - tfall180)*1e12
   if tcki < tref
     let missing = missing + 1
   end
@@ -222,6 +257,12 @@ else
     let c = c + 1
   end
   echo "skew_ps = $&skew_ps"
+  let high_min_ps = vecmin(high)
+  let high_max_ps = vecmax(high)
+  let low_min_ps = vecmin(low)
+  echo "high_min_ps = $&high_min_ps"
+  echo "high_max_ps = $&high_max_ps"
+  echo "low_min_ps = $&low_min_ps"
 end
 
 meas tran iclk avg i(vclk) from=10n to=270n > /dev/null

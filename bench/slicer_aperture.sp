@@ -9,18 +9,18 @@ rck ck_src clk 50
 * differential test pattern at the ctle output common mode, 350 ohm per side
 vpattern pattern 0 dc 0 pwl(0 -10m 0.95n -10m 1n 10m 1.95n 10m 2n -10m)
 vstep step 0 dc 0 pulse(0 0 10n 30p 30p 10n 20n)
-eip inp_src 0 value={1.45 + (v(pattern) + v(step)) / 2}
-ein inn_src 0 value={1.45 - (v(pattern) + v(step)) / 2}
+eip inp_src 0 value={vdd - 0.35 + (v(pattern) + v(step)) / 2}
+ein inn_src 0 value={vdd - 0.35 - (v(pattern) + v(step)) / 2}
 vip inp_src inp_drive dc 0 ac 1
 rip inp_drive inp 350
 rin inn_src inn 350
 
-* aux inputs at the level dac's centre tap through its output resistance, as on a data slicer
+* aux inputs at the level dac reference through its output resistance, as on a data slicer
 * the string divides vdd, so the tap follows the supply
 vl l0 0 0
-vref ref_source 0 {1.443 * vdd / 1.8}
-rref ref_source lvl_ref 1k
-cref lvl_ref 0 50f
+vref ref_source 0 {vdd * 334 / 462}
+rref ref_source lvl_ref 3.5k
+cref lvl_ref 0 220f
 
 xdut clk inp inn lvl_ref lvl_ref l0 l0 l0 l0 l0 l0 q qb vdd 0 slicer
 
@@ -31,6 +31,10 @@ xln qload q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .control
 option klu
 set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+destroy all
 
 * clock to q at 10 mV, both output edges, and the clock charge
 tran 2p 3.3n
@@ -111,7 +115,7 @@ alter @vpattern[pwl] = [ 0 0 3.3n 0 ]
 ac lin 1 1e9 1e9
 let input_low = imag(i(vip)) / (2 * pi * 1e9 * mag(v(inp)))
 set input_low_ff = "$&input_low"
-alter vck dc = 1.8
+alter vck dc = $supply
 ac lin 1 1e9 1e9
 let input_high = imag(i(vip)) / (2 * pi * 1e9 * mag(v(inp)))
 let input_cap_ff = 1e15 * max(abs($input_low_ff), abs(input_high))

@@ -7,8 +7,8 @@ vck ck_src 0 pulse(0 {vdd} 0.3n 50p 50p 450p 1n)
 rck ck_src clk 50
 
 * input at the ctle output common mode through the ctle source resistance
-vip inp_src 0 dc 1.45
-vin inn_src 0 dc 1.45
+vip inp_src 0 dc {vdd - 0.35}
+vin inn_src 0 dc {vdd - 0.35}
 rip inp_src inp 350
 rin inn_src inn 350
 
@@ -20,9 +20,10 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* aux inputs from the level dac at code 0, as on a data slicer
-vl l0 0 0
-xdac l0 l0 l0 l0 l0 l0 lvl lvl_ref vdd 0 level_dac
+* aux inputs at the level dac reference through its output resistance, as on a data slicer
+vref ref_source 0 {vdd * 334 / 462}
+rref ref_source lvl_ref 3.5k
+cref lvl_ref 0 220f
 
 xdut clk inp inn lvl_ref lvl_ref t5 t4 t3 t2 t1 t0 q qb vdd 0 slicer
 
@@ -33,7 +34,12 @@ xln qload q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .control
 option klu
 set num_threads=1
-set vcm = 1.45
+op
+let vcm = v(inp_src)
+let supply = v(vdd)
+set vcm = "$&vcm"
+set supply = "$&supply"
+destroy all
 set results = ( 0 0 0 )
 set codes = ( 0 31 -31 )
 let index = 0
@@ -45,12 +51,12 @@ foreach code $codes
   if $code < 0
     let sign = 1
   end
-  let level5 = sign * 1.8
+  let level5 = sign * $supply
   alter vt5 dc = $&level5
   let k = 0
   while k < 5
     let bit = floor(magnitude / 2^k) - 2 * floor(magnitude / 2^(k + 1))
-    let level = bit * 1.8
+    let level = bit * $supply
     alter vt$&k dc = $&level
     let k = k + 1
   end

@@ -131,9 +131,17 @@ def clock_lines(setup):
     return lines
 
 
-def control_lines(setup, code, level, pd=0, cal=0, ck_en=1, vcm_fast=0):
+def sign_magnitude(value, width=6):
+    magnitude = abs(int(value))
+    if magnitude >= 1 << (width - 1):
+        raise LaneError(f"trim {value} is outside the {width}-bit sign-magnitude range")
+    return (1 << (width - 1) if value < 0 else 0) | magnitude
+
+
+def control_lines(setup, code, level_e, level_o, trims=None, pd=0, cal=0, ck_en=1, vcm_fast=0):
     vdd, vddclk = setup["vdd"], setup["vddclk"]
     controls = pi_controls(code)
+    trims = trims or {}
     lines = []
 
     def drive(node, bit, high):
@@ -145,10 +153,15 @@ def control_lines(setup, code, level, pd=0, cal=0, ck_en=1, vcm_fast=0):
     for k, bit in enumerate(controls["therm"]):
         drive(f"pi_therm[{k}]", bit, vddclk)
         drive(f"pi_therm_b[{k}]", 1 - bit, vddclk)
-    for i in range(6):
-        drive(f"level[{i}]", (level >> i) & 1, vdd)
-        for trim in ("trim_de", "trim_do", "trim_ee", "trim_eo"):
-            drive(f"{trim}[{i}]", 0, vdd)
+    for name, level in (("level_e", level_e), ("level_o", level_o)):
+        if not 0 <= level < 128:
+            raise LaneError(f"{name} code {level} is outside 0 to 127")
+        for i in range(7):
+            drive(f"{name}[{i}]", (level >> i) & 1, vdd)
+    for trim in ("trim_de", "trim_do", "trim_ee", "trim_eo"):
+        word = sign_magnitude(trims.get(trim, 0))
+        for i in range(6):
+            drive(f"{trim}[{i}]", (word >> i) & 1, vdd)
     drive("pd", pd, vdd)
     drive("cal", cal, vdd)
     drive("ck_en", ck_en, vdd)
@@ -164,7 +177,8 @@ def receiver_instance():
         "xrx inp inn cki ckq ckib ckqb iref vdd vddclk 0",
         "+ " + bus("pi_sel", 2) + " " + bus("pi_sel_b", 2),
         "+ " + bus("pi_therm", 8) + " " + bus("pi_therm_b", 8),
-        "+ " + bus("level", 6) + " " + bus("trim_de", 6) + " " + bus("trim_do", 6),
+        "+ " + bus("level_e", 7) + " " + bus("level_o", 7),
+        "+ " + bus("trim_de", 6) + " " + bus("trim_do", 6),
         "+ " + bus("trim_ee", 6) + " " + bus("trim_eo", 6),
         "+ pd cal ck_en vcm_fast rst_n",
         "+ " + bus("data", 8) + " " + bus("err", 8) + " clk250 clk125 sernap_rx",
@@ -190,11 +204,37 @@ def control_block(raw, stop, vectors, step="5p", max_step="20p"):
     ]
 
 
+def operating_point(setup, name, head):
+    # klu's gmin stepping can settle on a false operating point of the whole receiver (about 0.3 A
+    # from vdd, board capacitors uncharged) without a message, so the point is found with the
+    # default solver first and handed to the klu transient as nodesets
+    folder = setup["dir"]
+    raw = folder / f"{name}_op.raw"
+    deck = folder / f"{name}_op.sp"
+    control = [".options bypass=1", ".control", "set num_threads=1", "set filetype=binary", "op",
+               f"write {raw} all", ".endc", ".end"]
+    deck.write_text("\n".join(head + control) + "\n")
+    run_ngspice(deck, folder / f"{name}_op.log")
+    if not raw.exists():
+        raise LaneError(f"{name}: ngspice wrote no operating point")
+    data, _ = rawfile.read(raw)
+    nodes = [(node, float(values[0])) for node, values in data.items()
+             if not node.startswith(("i(", "@")) and "#" not in node and "{" not in node]
+    if not nodes:
+        raise LaneError(f"{name}: the operating point holds no node voltage")
+    lines = []
+    for start in range(0, len(nodes), 20):
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodes[start:start + 20]))
+    return lines, data
+
+
 def simulate(setup, name, body, stop, vectors, levels=LEVELS, extra=()):
     folder = setup["dir"]
     raw = folder / f"{name}.raw"
     deck = folder / f"{name}.sp"
-    lines = preamble(setup, f"sernap {name}", levels, extra) + body + control_block(raw, stop, vectors)
+    head = preamble(setup, f"sernap {name}", levels, extra) + body
+    nodesets, point = operating_point(setup, name, head)
+    lines = head + nodesets + control_block(raw, stop, vectors)
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, folder / f"{name}.log")
     if not raw.exists():
@@ -202,6 +242,12 @@ def simulate(setup, name, body, stop, vectors, levels=LEVELS, extra=()):
     data, _ = rawfile.read(raw)
     if data["time"][-1] < stop * 0.999:
         raise LaneError(f"{name}: transient stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
+    for supply in ("i(vvdd)", "i(vvddclk)"):
+        if supply in data and supply in point:
+            expected, found = float(point[supply][0]), float(data[supply][0])
+            if abs(found - expected) > 0.1 * abs(expected) + 1e-4:
+                raise LaneError(f"{name}: the transient started from another operating point "
+                                f"({supply} {found * 1e3:.2f} mA against {expected * 1e3:.2f} mA)")
     return data
 
 
@@ -226,7 +272,7 @@ def run_deck(setup, name, deck_file, substitutions=None):
 def front_end_lines(setup, cal="0"):
     return [
         f"xfront inp inn sp sn iref vbn_pi 0 {cal} 0 vdd 0 front_end",
-        "xslicers sp sn ck0 ck180 " + " ".join(["0"] * 30) + " de do ee eo vdd 0 slicer_bank",
+        "xslicers sp sn ck0 ck180 " + " ".join(["0"] * 38) + " de do ee eo vdd 0 slicer_bank",
         "vvdd vdd 0 {vdd}",
         "ibias 0 iref 20u",
     ] + [

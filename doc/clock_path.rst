@@ -5,8 +5,9 @@ The clock path turns the four 1 GHz bench clocks into the slicer clocks ``ck0`` 
 the deserialiser clocks ``ck0d`` and ``ck180d``, with a phase set by a 5-bit code. It is made of
 three leaf cells, ``pi_slice``, ``clk_chain`` and ``clk_couple``, joined in
 ``spice/clock_path.spice``. Slice A mixes I and Q and gives ``ck0``. Slice B takes the inverted
-clocks on the same controls, so its output is ``ck0`` delayed by 500 ps. The size of every device
-and the reason for it are given beside the device in its schematic.
+clocks on the same controls, so its output is ``ck0`` delayed by 500 ps. Each slicer clock has its
+own enable, ``ck_en0`` for ``ck0`` and ``ck_en180`` for ``ck180``, retimed in the deserialiser.
+The size of every device and the reason for it are given beside the device in its schematic.
 
 Interpolator slice
 ------------------
@@ -23,8 +24,8 @@ The two ramps feed eight unit cells. Each unit is a transmission-gate 2:1 mux an
 whose output joins the summing node ``mix``. Unit k takes the odd ramp when ``pi_therm[k]`` is
 asserted and the even ramp otherwise. The rising edge of ``mix`` follows the falling ramps, and it
 is this edge that sets the phase of the slicer clocks. The falling edge of ``mix`` follows the
-fast rising ramps and is not interpolated, so the high time of ``ck0`` varies with the code
-(405 ps to 442 ps at the typical corner).
+fast rising ramps and is not interpolated. It comes 60 to 150 ps early at the typical and fast
+corners and moves with the code, so the buffer chain does not use it.
 
 The muxes, slew stages and units of both slices run on ``vddpi``.
 
@@ -48,10 +49,29 @@ included, moves one unit.
 Buffer chain
 ------------
 
-Each ``clk_chain`` runs on ``vddclk``. One inverter on ``mix`` drives two branches. The slicer
-branch is a NAND with ``ck_en``, which holds the slicer clock high while ``ck_en`` is low. The
-deserialiser branch is an inverter. Both outputs therefore pass an even number of inversions from
-the bench clock. Each branch carries a 20 fF wire estimate (``cwire*``).
+Each ``clk_chain`` runs on ``vddclk``. Its first stage is an inverter on ``mix`` whose output
+``mid`` drives two branches. An NMOS from ``mid`` to ground (W = 3 um) is gated by the ``mid`` of
+the other chain. While the other slice is in its low phase, this device holds ``mid`` low against
+the inverter's PMOS (W = 3 um) when ``mix`` falls early, and ``mid`` rises only when the other
+slice's ``mix`` rises and its ``mid`` falls. Both edges of a slicer clock therefore follow
+interpolated rising edges of ``mix``, one from each slice, and the high time stays within 501 to
+514 ps over every code at the four corners. The hold device conducts against the PMOS between the
+early fall of ``mix`` and the other slice's edge (84 ps at ss_n40C_1v71, with ``mid`` below 0.2 V),
+which adds about 0.1 mA to the ``vddclk`` current at the typical corner. The first stage of one
+chain loads the ``mid`` of the other with 3 um of gate only, so the phase at code 0 moved by 15 ps
+at the typical corner. With 50 mVpp at 243 MHz on ``vddclk`` at ss_n40C_1v71 (code 0, clock path
+alone with capacitor loads) ``ck0`` showed 17.4 ps of peak-to-peak jitter over 68 edges, with this
+chain and with the chain before the hold device alike.
+
+The slicer branch is a NAND of ``mid`` and the branch's enable, which holds the slicer clock high
+while the enable is low. The deserialiser branch is an inverter and is never gated. Both
+outputs pass an even number of inversions from the bench clock. Each branch carries a 20 fF
+wire estimate (``cwire*``).
+
+The enables come from ``deser``. Each one changes only while its own ``mid`` is low, which is
+while the NAND output is held high whatever the enable, so a slicer clock stops high after a
+full high phase and starts with a full low phase. ``ck_en180`` follows ``ck_en0`` half a period
+later, so the odd slicers start and stop one bit after the even ones.
 
 Coupling and supply filter
 --------------------------
@@ -75,8 +95,8 @@ port                                        dir     meaning
 ``cki ckq ckib ckqb``                       in      1 GHz bench clocks, Q trails I by 250 ps
 ``pi_sel[1:0]``, ``pi_sel_b[1:0]``          in      quadrant selects and complements
 ``pi_therm[7:0]``, ``pi_therm_b[7:0]``      in      units on the odd input and complements
-``ck_en``                                   in      slicer clock enable, retimed in the
-                                                    deserialiser
+``ck_en0 ck_en180``                         in      enables of the ``ck0`` and ``ck180``
+                                                    slicer branches, from the deserialiser
 ``vbn_pi``                                  in      tail bias, gates only
 ``ck0 ck180``                               out     slicer clocks, two slicer clock inputs each
 ``ck0d ck180d``                             out     deserialiser clocks, ungated
@@ -90,7 +110,7 @@ cell            ports, in order
 ==============  ===========================================================================
 ``pi_slice``    ``ck_i ck_ib ck_q ck_qb pi_sel[1] pi_sel[0] pi_sel_b[1] pi_sel_b[0]
                 pi_therm[7..0] pi_therm_b[7..0] vbn_pi mix vddpi vss``
-``clk_chain``   ``mix ck_en ck ckd vddclk vss``
+``clk_chain``   ``mix mid_other ck_en ck ckd mid vddclk vss``
 ``clk_couple``  ``mix_a mix_b vddclk vddpi vss``
 ==============  ===========================================================================
 
@@ -101,9 +121,9 @@ Device count
 part                       per cell   total
 =========================  =========  =====
 ``pi_slice`` x2            62         124
-``clk_chain`` x2           8          16
+``clk_chain`` x2           9          18
 ``clk_couple``             6          6
-clock path                            146
+clock path                            148
 =========================  =========  =====
 
 No two devices share all their terminals, so netgen's merge of parallel devices leaves the count
@@ -115,34 +135,145 @@ Results
 The ``pi`` testbench (``bench/pi.sp``) drives the clock path from the bench clocks through 50 ohm
 with 50 ps edges, biases ``vbn_pi`` from a diode-connected ``nfet_01v8`` (W = 2 um, L = 1 um) at
 20 uA and steps the code up from 0 to 31 and across the wrap to 0, then down across the wrap to
-31 and on to 0, 4 ns a code. The
-slicer and deserialiser clock pins are 30 fF and 60 fF capacitors on each output. A step is the
-move of the ``ck0`` rising edge (50% of vddclk) from code c to c + 1, taken on both legs of the
-sweep.
+31 and on to 0, 4 ns a code. Each slicer clock drives two ``slicer`` cells, and each deserialiser
+clock a 35 fF capacitor, which sets no phase because the ungated branch does not load ``mid``. A
+step is the move of the ``ck0`` rising edge (50% of vddclk) from code c to c + 1, taken on both
+legs of the sweep. The high and low times are taken at 50% on both slicer clocks at every code,
+so the low time includes the cycle in which the code steps.
 
-The typical row comes from ``signoff sim`` on the schematic. The other corners were run with the
-same deck and the corner's model header outside the sign-off tool.
+Results from ngspice on the schematic with the corner's model header, outside the sign-off tool.
+Through ``signoff sim`` the step, high time and low time rows came within 1 ps of these figures
+at every corner.
 
-===============  ============  ============  ============  ==========  ============  ===========
-corner           step min, ps  step max, ps  code 0, ps    skew, ps    vddclk, mA    vddpi drop,
-                                                                                     mV
-===============  ============  ============  ============  ==========  ============  ===========
-tt_27C_1v80      19.4          36.7          450           0.2         1.05          21.0
-ss_n40C_1v71     22.3          36.7          555           0.3         0.91          17.4
-ss_105C_1v71     17.3          38.3          541           0.1         0.95          21.8
-ff_n40C_1v89     23.5          34.3          403           0.2         1.16          20.2
-===============  ============  ============  ============  ==========  ============  ===========
+===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
+corner           step min,   step max,   code 0, ps  skew, ps   high time,   low time,  vddclk, mA  vddpi drop,
+                 ps          ps                                 ps           least, ps              mV
+===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
+tt_27C_1v80      19.9        36.4        455         0.1        507 to 508   479        1.04        21.0
+ss_n40C_1v71     22.4        36.9        557         0.4        501 to 511   489        0.86        17.4
+ss_105C_1v71     17.3        38.6        548         0.2        512 to 514   486        0.91        21.7
+ff_n40C_1v89     24.2        33.7        406         0.2        503 to 505   468        1.19        20.2
+===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
+
+The rows on the high and low times are at least 450 ps each.
 
 The phase rises monotonically over all 32 codes and the wrap at every corner, and the smallest
-step is always the first of a quadrant. Skew is the largest
-deviation of ``ck180`` from ``ck0`` plus 500 ps, which is zero by symmetry on the schematic.
+step is always the first of a quadrant. Skew is the largest deviation of ``ck180`` from ``ck0``
+plus 500 ps, which is zero by symmetry on the schematic.
 
 The filter alone, with a 0.42 mA load, attenuates a ``vddclk`` ripple at 243 MHz by 12.8 dB at the
 typical corner, 13.5 dB and 14.5 dB at the two slow corners and 11.2 dB at the fast corner.
 
+Start and gating
+----------------
+
+``bench/clock_gate.sp`` runs the clock path at code 0 with the deserialiser and four ``slicer``
+cells on the slicer clocks, and biases ``vbn_pi`` from ``rx_bias`` with 20 uA, as in the lane. The
+four bench clocks are low until they start at 2 ns. ``ck_en`` comes from a source through 1 kohm
+and is high from the start, and the enable latches are preset to the enabled state with ``.ic``,
+which is the state they hold when the bench clocks stop with ``ck_en`` high. From 40 ns ``ck_en``
+falls and rises in turn every 6.0625 ns, so its 16 edges land 62.5 ps apart over a ``ck0``
+period, eight falling and eight rising. A last fall leaves both slicer clocks stopped at the end
+of the run.
+
+=======================  ====================================================================
+figure                   definition
+=======================  ====================================================================
+``start_edge_ps``        first rising edge of ``ck0`` after the first rising edge of ``cki``,
+                         or of ``ck180`` after ``ckib``, the later of the two
+``settle_ns``            first ``cki`` edge to the ``ck0`` or ``ck180`` rising edge from which
+                         every edge up to 40 ns lies within 5 ps of the last one, the later of
+                         the two. No figure is printed when the phase still moves by more than
+                         2.5 ps over the last 10 ns before the toggles
+``narrowest_pulse_ps``   shortest high or low time at 50% of ``ck0`` or ``ck180`` from 0.2 ns
+                         after the first bench edge to the end
+``runt_crossings``       rising crossings at 25% or 75% of vddclk that have no matching
+                         crossing at 50%, both clocks
+``gated_stops``          high times over 2 ns, the fewer of the two clocks
+``enable_margin_ps``     least time from an edge of ``ck_en0`` or ``ck_en180`` (50% of vdd) to
+                         the nearest edge of the ``mid`` of its own chain, which must lie on
+                         either side of it while ``mid`` is low
+=======================  ====================================================================
+
+The rows are ``narrowest_pulse_ps`` at least 450 ps, ``runt_crossings`` 0, ``gated_stops`` at
+least 8, ``start_edge_ps`` at most 2000 ps and ``settle_ns`` at most 10 ns. Results from
+``signoff sim`` on the schematic:
+
+===============  ==========  =========  ==========  =====  =====  ==========
+corner           start edge  settle,    narrowest   runts  stops  enable
+                 ps          ns         pulse, ps                 margin, ps
+===============  ==========  =========  ==========  =====  =====  ==========
+tt_27C_1v80      1462        1.46       489         0      8      210
+ss_n40C_1v71     1578        2.08       476         0      8      227
+ss_105C_1v71     1552        2.05       486         0      8      220
+ff_n40C_1v89     1418        1.42       496         0      8      165
+===============  ==========  =========  ==========  =====  =====  ==========
+
+All 34 enable edges fell inside the low phase of their ``mid`` at every corner. The narrowest
+pulse is the first high time after the start from rest at ss_n40C_1v71, the first low time after
+``ck_en`` rises at tt_27C_1v80 and ss_105C_1v71, and a low time of the running clock at
+ff_n40C_1v89. No stop gave a short pulse.
+
+With all bench clocks low, the two ``mid`` nodes form a bistable pair, and the operating point
+leaves one slicer clock high. Its first rising edge then comes one period later, which is why
+``start_edge_ps`` is about 1.5 ns. The other clock starts on its first bench edge (420 to 606 ps).
+
+Start margin
+------------
+
+The first lane saw no ``ck0`` edge for 9 ns after the bench clocks started at ss_n40C_1v71, and
+then a phase that walked 112 ps over 25 ns. The clock path alone (with ``rx_bias``, capacitor
+loads and code 13) was started from rest at that corner with the reference current lowered step
+by step:
+
+=========  =====================  ==================  =======================
+iref, uA   first ``ck0`` edge     phase at 10 ns      least ``ramp_even``, V
+           after ``cki``, ps      and 28 ns, ps
+=========  =====================  ==================  =======================
+20         982                    980.0, 980.5        -0.05
+14         1025                   20.5, 21.9          -0.01
+12         1068                   59.1, 62.9          0.07
+10         2202                   224.9, 266.6        0.24
+8          none                   none                0.46
+=========  =====================  ==================  =======================
+
+The late start and the walking phase appear only near half the nominal tail current, where the
+even ramp no longer reaches ground within half a period and each cycle starts from the level
+that the one before left. At the nominal current the ramp reaches ground and the phase settles
+within 2.1 ns at every corner (``settle_ns`` above).
+
+In a run of the front end, the slicer bank, the clock path and the deserialiser at the same
+corner and code, with ``ck_en`` high, the cells of the first lane gave the first ``ck0`` edge
+2.94 ns after the first ``cki`` edge, because both ``ck_en`` flops sat at 0 in the operating
+point and needed the running clock to pass ``ck_en``. The phase then stayed within 5.3 ps over
+35 ns. The 9 ns without an edge and the 112 ps walk of the lane were not reproduced with those
+cells or with the present ones.
+
+Crossed corners
+---------------
+
+The ``pi`` and ``clock_gate`` decks were run once in ngspice, outside the sign-off tool, at the
+crossings that the specification's ranges allow beyond the four corners: fast devices hot at low
+supply (ff, 105 C, 1.71 V, low resistors and capacitors), and slow devices with low resistors and
+capacitors or fast devices with high ones, at 27 C and 1.8 V. Slow and cold at 1.71 V is the
+corner ss_n40C_1v71 itself.
+
+====================  ==========  ==========  ===========  =========  ==========  =====  ==========
+crossing              step min,   step max,   high time,   low time,  narrowest   runts  settle, ns
+                      ps          ps          ps           least, ps  pulse, ps
+====================  ==========  ==========  ===========  =========  ==========  =====  ==========
+ff, 105 C, 1.71 V     21.7        42.4        517 to 519   462        481         0      1.42
+ss, low R and C       18.3        36.7        506 to 508   491        493         0      2.02
+ff, high R and C      22.1        40.8        509 to 511   470        489         0      1.42
+====================  ==========  ==========  ===========  =========  ==========  =====  ==========
+
+Every row holds at the three crossings. The first slicer clock edge came within 1.53 ns, eight
+stops were counted on each clock and every enable edge fell inside the low phase of its ``mid``.
+
 Not yet done
 ------------
 
-The slicer and deserialiser clock loads are capacitors until those cells are connected. The
-``pi`` deck does not print the device count, because ngspice offers no way to count instances
-inside a deck. The supply-induced jitter and the drawn layout are not yet simulated.
+The ``pi`` deck does not print the device count, because ngspice offers no way to count
+instances inside a deck. The supply-induced jitter and the drawn layout are not yet simulated.
+The lane has not been run with the present cells. The slew stages are unchanged, so their
+current margin at ss_n40C_1v71 stays about two.

@@ -5,7 +5,7 @@ The deserialiser turns the four slicer outputs into a 16-bit bus at 250 MHz (``d
 ``err[7:0]``) and divides the deserialiser clock into ``clk250`` and ``clk125``. It is one
 xschem leaf, ``deser``, running on ``vdd``. The data path is drawn in transistors, with dynamic
 flops that are clocked every ``ck0d`` cycle and static latches for the parallel register. The
-divider, the reset synchroniser and the ``ck_en`` retime are sky130_fd_sc_hd static flops. The
+divider, the reset synchroniser and the first ``ck_en`` flop are sky130_fd_sc_hd static flops. The
 8:16 stage that pairs two bytes into a word is RTL (``rtl/sernap_deser16.sv``) and runs in the
 logic.
 
@@ -81,19 +81,35 @@ Slicer clock enable
 -------------------
 
 ``ck_en`` comes from a ``clk125`` flop of the logic, whose phase against ``ck0d`` is unknown. It
-passes one static flop on ``ck0b`` to settle and a ``dfxtp_2`` on the unbuffered ``ck0d``,
-whose output ``ck_en_rt`` drives the NAND gates of both slicer clock branches. A NAND holds its
-clock high while ``ck_en_rt`` is low, so the stop edge must fall while ``ck0`` is high, within
-about 450 ps of the ``ck0d`` rising edge. A late start edge only shortens the first low phase of
-``ck0``.
+passes one static flop on ``ck0b`` (``enable_settle``), which may go metastable and has a full
+cycle to settle. Two static latches on the ``ck0d`` pin follow, the first transparent while
+``ck0d`` is low and the second while it is high. The second drives ``ck_en0``. Two more latches on
+the ``ck180d`` pin, in the same order, take ``ck_en0`` and drive ``ck_en180``.
 
-Note that the ``ck180`` branch sees the same edges in its own low phase. Stopping gives one
-``ck180`` rising edge about 200 ps early, and starting can give a short low pulse before the
-first ``ck180`` rising edge. The decisions made there fall in the words that the logic ignores
-after ``ck_en`` changes. A clean start and stop of both branches would need an enable for each
-branch, retimed on its own clock, because ``ck0`` and ``ck180`` are never high together. That
-needs a second output and a second enable input on ``clock_path``, so it is not done in this
-cell.
+The NAND of each slicer branch in ``clk_chain`` gates ``mid``, which is low while the branch's
+deserialiser clock is high. An enable that changes only while its own deserialiser clock is high
+therefore changes only while the NAND output is held high, and the slicer clock stops after a
+full high phase and starts with a full low phase. The second latch of each pair is transparent
+only while its deserialiser clock is high, and its input comes from a latch that is closed then,
+so the enable moves once, one latch delay after the rising edge of ``ck0d`` or ``ck180d``. The
+latches are clocked from the pins, and each pair has its own inverter for the complement clock.
+
+``ck_en180`` is taken from ``ck_en0`` and not from ``enable_settle``, so both enables carry the
+same decision and the odd clock follows the even one half a period later. The first ``ck180d``
+latch is transparent in the same half period as the second ``ck0d`` latch, so ``ck_en0`` has half
+a period to settle before it is captured.
+
+A single kit flop on ``ck0d`` cannot serve here, because its clock to output (about 0.6 ns at the
+slow corners) is longer than the 450 to 500 ps for which the NAND input is low, and one enable
+cannot gate both branches without a runt, because the two branches are held high in opposite
+half periods.
+
+The latches hold their state while the clocks are stopped. With the bench clocks stopped and
+``ck_en`` high, the operating point may leave them in either state, so after a power-up with
+``ck_en`` already high the slicer clocks can stop again for a few cycles until the enable has
+been clocked through. In a schematic run of the front end, the slicer bank, the clock path and
+this cell at ss_n40C_1v71 with code 13, ``ck0`` gave one edge and then none for two periods. In
+the product the logic holds ``ck_en`` low until long after the clocks run.
 
 Ports
 -----
@@ -106,19 +122,22 @@ port                                   dir     meaning
 ``ck0d ck180d``                        in      ungated deserialiser clocks, 1 GHz
 ``rst_n``                              in      asynchronous reset, low holds the divider
 ``ck_en``                              in      slicer clock enable from the logic
-``ck_en_rt``                           out     ``ck_en`` retimed on ``ck0d``, to the clock path
+``ck_en0``                             out     ``ck_en`` retimed on ``ck0d``, to the ``ck0``
+                                               branch of the clock path
+``ck_en180``                           out     ``ck_en0`` retimed on ``ck180d``, to the
+                                               ``ck180`` branch of the clock path
 ``data[7] ... data[0]``                out     data slicer byte, bit 0 earliest
 ``err[7] ... err[0]``                  out     error slicer byte, bit 0 earliest
 ``clk250 clk125``                      out     byte and word clocks, rising edges aligned
 ``vdd vss``                            supply
 =====================================  ======  ===============================================
 
-The cell contains 330 drawn transistors and 9 standard cells (218 transistors), 548 in all. The
-``ck0d`` pin is loaded by the two retiming latches, the first ``ck0b`` inverter, the
-``dfxtp_2`` clock pin and a 10 fF wire estimate, about 24 fF by gate area. The ``ck180d`` pin is
-loaded by two TSPC flops and 10 fF, about 17 fF. The ``cwire*`` estimates are 30 fF on ``ck0b``,
-20 fF on ``ck0bn``, 15 fF on ``window`` and ``window_b``, and 20 fF on ``clk250``, ``clk125``
-and ``ck_en_rt``.
+The cell contains 366 drawn transistors and 9 standard cells (192 transistors), 558 in all. The
+``ck0d`` pin is loaded by the two retiming latches, the first ``ck0b`` inverter, the enable
+latches with their clock inverter and a 10 fF wire estimate. The ``ck180d`` pin is loaded by two
+TSPC flops, the ``ck_en180`` latches with their clock inverter and 10 fF. The ``cwire*``
+estimates are 30 fF on ``ck0b``, 20 fF on ``ck0bn``, 15 fF on ``window`` and ``window_b``, and
+20 fF on ``clk250``, ``clk125``, ``ck_en0`` and ``ck_en180``.
 
 8:16 stage
 ----------
@@ -154,8 +173,8 @@ Verification
 50 ps edges. Each slicer output comes from a source through 1 kohm that changes 80 ps after the
 50% point of its own clock, with a repeating sequence of a different length on each slicer (31,
 15, 7 and 13 bits). Every bus output and both clocks are loaded by the gate of a logic input
-(W = 0.42 µm each side) and 10 to 20 fF of route, and ``ck_en_rt`` by the two enable gates of
-the clock path (W = 4 µm each side) and 20 fF. After reset the deck samples the bus at 14
+(W = 0.42 µm each side) and 10 to 20 fF of route, and each enable by the enable gates of its
+NAND in the clock path (W = 4 µm each side). After reset the deck samples the bus at 14
 ``clk250`` rising edges, compares all 16 bits of each word with the sequences sent and prints
 the words in error. Both decks run with ``.options klu bypass=1``, which left every figure of
 ``bench/deser.sp`` unchanged at the typical corner. The figures are:
@@ -170,8 +189,10 @@ figure                  definition
 ``setup_margin_ps``     least time from a bus transition to the next ``clk250`` rising edge
 ``hold_margin_ps``      least time from a ``clk250`` rising edge to the next bus transition
 ``vdd_ma``              mean ``vdd`` current over the checked words
-``enable_on_ps``        ``ck_en_rt`` rising edge after the ``ck0d`` rising edge
-``enable_off_ps``       ``ck_en_rt`` falling edge after the ``ck0d`` rising edge
+``enable_on_ps``        ``ck_en0`` rising edge after the ``ck0d`` rising edge
+``enable_off_ps``       ``ck_en0`` falling edge after the ``ck0d`` rising edge
+``enable180_on_ps``     ``ck_en180`` rising edge after the ``ck180d`` rising edge
+``enable180_off_ps``    ``ck_en180`` falling edge after the ``ck180d`` rising edge
 ======================  ================================================================
 
 The setup and hold margins must both be at least 1500 ps. ``bench/divider.sp`` releases
@@ -193,27 +214,31 @@ bit that must fail.
 Results
 -------
 
-The decks were run in ngspice on the schematic netlist with the corner's model header, outside
-the sign-off tool.
+The figures below come from ``signoff sim`` on the schematic netlist.
 
 ``bench/deser.sp`` (14 words, 224 bits each corner):
 
-===============  ======  ===========  =========  =========  =======  ==========  ===========
-corner           word    clk to bus,  setup,     hold, ps   vdd, mA  enable on,  enable off,
-                 errors  ps           ps                             ps          ps
-===============  ======  ===========  =========  =========  =======  ==========  ===========
-tt_27C_1v80      0       6581         2047       1903       0.562    420         289
-ss_n40C_1v71     0       6777         2013       1917       0.513    611         379
-ss_105C_1v71     0       6761         2047       1893       0.539    539         397
-ff_n40C_1v89     0       6461         2057       1903       0.585    362         224
-===============  ======  ===========  =========  =========  =======  ==========  ===========
+===============  ======  ===========  =========  =========  =======  ===========  ===========
+corner           word    clk to bus,  setup,     hold, ps   vdd, mA  ``ck_en0``   ``ck_en180``
+                 errors  ps           ps                             on, off, ps  on, off, ps
+===============  ======  ===========  =========  =========  =======  ===========  ===========
+tt_27C_1v80      0       6579         2045       1905       0.574    128, 152     122, 146
+ss_n40C_1v71     0       6782         2038       1912       0.525    158, 188     153, 184
+ss_105C_1v71     0       6765         2051       1889       0.552    162, 197     157, 188
+ff_n40C_1v89     0       6469         2065       1895       0.598    102, 120     97, 114
+===============  ======  ===========  =========  =========  =======  ===========  ===========
 
-At the typical corner the deserialiser draws 1.01 mW from ``vdd`` with these sequences. The deck
-took 48 to 77 CPU s a corner.
+Each enable moves 100 to 200 ps after the rising edge of its own deserialiser clock, well inside
+the 450 ps high phase of the deck's clocks. The first cut of the enable latches, with 0.84 um pass
+devices and a 2/1 um output inverter, moved them 245 to 293 ps after the edge at ss_105C_1v71.
 
-``bench/divider.sp`` gave ``releases = 8`` and ``misaligned_releases = 0`` at all four corners,
-in 87 to 98 CPU s a corner. The first ``clk250`` rising edge came 3.4 to 4.3 ns after the
-release at the typical corner and 3.5 to 4.3 ns after it at ss_n40C_1v71.
+At the typical corner the deserialiser draws 1.03 mW from ``vdd`` with these sequences.
+
+``bench/divider.sp`` gave ``releases = 8`` and ``misaligned_releases = 0`` at all four corners. At
+the crossed corners of the clock path document (ff at 105 C and 1.71 V, ss with low resistors and
+capacitors, ff with high ones), run once outside the sign-off tool, ``bench/deser.sp`` gave no word
+errors with setup margins of 2053 to 2066 ps and hold margins of 1887 to 1894 ps, the enables moved
+105 to 174 ps after their clock edges, and ``bench/divider.sp`` gave no misaligned release.
 
 With the slicer outputs changing at the 50% point of their clocks instead of 80 ps after it,
 ``bench/deser.sp`` gave no word errors at all four corners, with ``clk_to_bus_ps`` within 6 ps
@@ -227,12 +252,12 @@ ngspice's ``rusage``, which leaves out the model and netlist parsing. The previo
 standard-cell netlist of this cell (1216 transistors) was run with the same deck on the same
 machine. Run times on this shared machine varied by up to 30% between repeats.
 
-=================  =================  ===================  ===================
+=================  =================  ====================  ===================
 largest time step  ``deser``, s/ns    standard cells, s/ns  parsing, s (both)
-=================  =================  ===================  ===================
+=================  =================  ====================  ===================
 50 ps              0.52 to 0.69       1.24 to 2.03          5 to 10, 36 to 45
 5 ps               1.23               4.95                  5, 38
-=================  =================  ===================  ===================
+=================  =================  ====================  ===================
 
 The 5 ps step is the one the lane uses.
 
@@ -244,6 +269,7 @@ typical corner.
 Not yet done
 ------------
 
-The deserialiser has not been simulated together with the clock path and the slicer bank, so the
-``ck180`` start and stop edges described above come from analysis alone, and its cost inside
-the lane has not been measured. The decks were not run through the sign-off tool.
+The enable path is simulated with the clock path and four slicers in ``bench/clock_gate.sp``
+(see the clock path document), but not inside the lane, and its cost inside the lane has not
+been measured. The hold check with slicer outputs changing at the clock edge and the cost table
+above were not repeated, because the change of the enable path left the data path as it was.

@@ -137,6 +137,91 @@ Plan review
        faults aimed at short benches, trim step 2 to 3.5 mV with at least +-60 mV range.
      - pending: model agreement rows, ``slicer_offset`` row
 
+Review of the first lane
+------------------------
+
+The first lane on schematics was reviewed in the same way, with its measured figures as input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - The CTLE over-equalises. At the eye centre h1 is -0.13 to -0.33 h0 with h-1 near
+       zero, so the plain Mueller-Muller balance (h-1 = h1) lies on the pulse's rising edge,
+       0.42 to 0.51 UI before the eye centre at every corner. The lane passed only because
+       its code was not chosen by the loop.
+     - serious
+     - Peaking matched to the channel, with \|h1\| at most 0.15 h0 at the eye centre at
+       every corner, so the balance shift d = n L/64 (up to 0.23 L) reaches the centre.
+     - ``pulse`` rows ``pulse_h1_ratio``; the lane prints ``mm_offset_ui``; ``centre_error``
+       row of the lane at every corner
+   * - R19
+     - h0 spans 212 to 530 mV over the corners, and the level DAC reaches only 445 and
+       454 mV at the slow corners, below h0 there. Every d = 1 sample reads above the
+       level, L sits at its end code and the detector is blind. Six bits cannot hold both
+       a 500 mV full scale and an 8 mV step.
+     - serious
+     - Seven-bit DAC with a full scale of at least 1.25 h0 at the same corner. h0 is held by
+       the ratio of load to degeneration and a replica bias of the CTLE tail.
+     - ``pulse_h0_min`` and ``pulse_h0_max`` (150 to 400 mV), ``level_full_scale``,
+       ``level_lsb`` and the lane's ``level_headroom`` at every corner
+   * - R20
+     - One shared level alternated between L + d and L - d every word settles with a 2 to
+       3.6 ns time constant, so only 0.3 to 0.5 of d acts and the model trains a code that
+       the circuit does not hold.
+     - serious
+     - One string with two tap selectors. The even error slicer sits at L + d and casts the
+       0,1,1 votes, the odd one at L - d casts the 1,1,0 votes, and both levels are static
+       in run.
+     - ``logic`` training cases with the phase read long after training; model agreement
+       rows of the lane
+   * - R21
+     - d counted in DAC steps moves the balance by a fraction of the pulse that differs by
+       a factor of two between ss_n40C and ff, so no step gives both reach and resolution.
+     - serious
+     - d = n L/64, scaled by the adapted level in the logic.
+     - training on the model at all four corners (``model`` and ``lane`` benches)
+   * - R22
+     - Training by zero counts at a fixed 20 mV: in an open eye the run of zero counts is
+       cut off by the scan's reach and its centre lies 0.07 to 0.21 UI off, and at the
+       60 mV limit only one to five steps remain. A frozen accumulator drifts 0.2 UI in 64
+       words at 200 ppm.
+     - serious
+     - Vertical-margin scan: for each n the highest level with no d = 1 sample below it is
+       found by bisection, the largest margin wins, and ``phase_fail`` is set below 10 mV.
+       The accumulator keeps advancing by the integrator while the votes are frozen.
+     - ``logic`` cases on an open eye and on an eye at the 60 mV and 0.45 UI limit;
+       ``centre_error`` at every corner
+   * - R23
+     - The kit's poly spread explains only part of the h0 spread. With tail current times
+       load held, h0 would still span about 258 to 433 mV.
+     - minor
+     - Mid-band gain set by the ratio of load to degeneration, both of the same poly.
+     - ``pulse_h0_min`` and ``pulse_h0_max`` at every corner
+   * - R24
+     - One retiming flop on the slicer-clock enable: the kit flop's clock to output is about
+       610 ps at ss_n40C and 540 ps at ss_105C while the NAND's clock input is low for about
+       450 ps, so the first slicer-clock low phase shrinks to 340 to 410 ps.
+     - serious
+     - ``ck_en`` is retimed into one enable for each slicer-clock branch, each passed
+       through a latch transparent only while its own NAND's clock input is low.
+     - ``clock_gate`` deck, narrowest pulse on CK0 and CK180 at every corner
+   * - R25
+     - At ss_n40C_1v71 ``ck0`` gives no edge for 9 ns after the bench clocks start and its
+       phase then walks 112 ps in 25 ns.
+     - serious
+     - The cause was a false operating point of the lane deck under KLU, not the clock path
+       (``doc/failures.rst``). Every transistor run now takes its operating point from the
+       default solver. The slicer clocks must start within two periods and settle within 5 ps
+       in 10 ns at every corner.
+     - ``clock_gate`` deck, start rows at every corner
+
 Second review
 -------------
 

@@ -23,12 +23,80 @@ Fast-charge divider ratio
   proportion on both legs.
 
 Fast-charge time constant
-  The board capacitors charge in common mode through the transmitter, the termination legs and
-  the fast divider in series, 250 ohm in all, so the time constant with 2 x 400 ohm is 43 us and
-  not 25 us. This is open: the settle step must become about 215 us or the divider about 75 ohm.
+  The board capacitors charged in common mode through the transmitter, the termination legs and
+  the 2 x 400 ohm fast divider in series, 250 ohm in all, so the time constant was 43 us and not
+  25 us. The divider is now 32 ohm Thevenin (40 ohm poly and a 480 um PMOS above, 80 ohm poly of
+  half the width and a 60 um NMOS below, so the ratio holds over corners) and the worst time
+  constant is 14.5 us at ss_105C_1v71.
+
+CTLE over-equalised
+  h1 at the eye centre was -0.13 to -0.33 h0, because the boost sat above the channel and the
+  Rs Cs zero moves about 30% with the resistor and capacitor corners. Rs of 370 ohm and Cs of
+  0.8 pF put the most over- and under-equalised corners equally far from the limit, and
+  \|h1/h0\| is at most 0.108.
+
+h0 spread over corners
+  The tail was a fixed mirror of ``iref``, so h0 spanned 212 to 530 mV. A replica loop now holds
+  tail current times load resistance at vdd/7 (a PMOS into 16 load-identical poly units, held at
+  2/7 vdd by an amplifier), and h0 spans 210 to 336 mV.
+
+Slow restart at ss_n40C_1v71
+  The 8 um tail-gate switches lost their drive at the slow cold corner (source near 0.85 V, with
+  body effect) and the 160 uA bias diode recovered slowly, so the CTLE took 15.4 ns to restart.
+  40 um switches and a four-times copy into the tail diode give 3.0 ns.
+
+Output common mode high with the lower tail current
+  The lower tail current lifted the output common mode to vdd - 0.30 V. A shared resistor of six
+  load units brings it to vdd - 0.36 V.
+
+False operating point under KLU
+  With KLU, gmin stepping can report a completed operating point that is false (about 0.37 A of
+  supply current, the board capacitors uncharged) with no error message. It was met with both an
+  ideal and a transistor amplifier in the replica loop and with the first-cut front end too, at
+  ss_n40C_1v71 and ff_n40C_1v89. A ``.nodeset`` reduced it but did not remove it, so the pulse
+  bench starts from rest with the board capacitors charged and checks that the slicer-input
+  common mode has settled before the pattern starts.
+
+Bias decoupling too slow for the pulse bench
+  A 5 pF bias decoupling capacitor charged by 125 uA had not settled when the pattern started
+  after 80 ns at the slow corners. It is 2 pF, and the pattern starts at 150 ns.
 
 Slicers and level DAC
 ---------------------
+
+Trim step spread over corners
+  The plain input pair with a 1 um tail gave a trim step of 1.71 mV at ss_n40C_1v71 and 3.08 mV
+  at ff_n40C_1v89 (a factor of 1.8) with the input common mode at vdd - 0.35 V, because the step
+  follows the integration current over the pair's gm. A tail-limited pair gave a factor of 1.48
+  but broke the level range. Split tails with a degeneration resistor across each pair's
+  sources give 2.10 to 3.29 mV.
+
+Level range with a common reference
+  At full scale the aux gates sit 0.5 V apart, and the plain aux pair steered its whole current:
+  400 and 450 mV of aux input gave thresholds of 461 and 626 mV at ss_n40C_1v71. An aux pair 1.5
+  times wider on a larger tail ran away above 300 mV at every corner. Degenerating both pairs
+  keeps the level gain at 1.11 to 1.21.
+
+Slicer memory at large levels
+  At ss_n40C_1v71 with level code 127 the slicer alternated on a constant input 28 mV above its
+  threshold, because after precharge the tail nodes left the integration nodes 45 to 52 mV below
+  vdd and 8 mV apart. A 1 um PMOS equaliser between the integration nodes brings them within 2 mV
+  and the decisions hold.
+
+Level search window of the DAC deck
+  A bisection window of 0.8 to 1.25 times the DAC output clipped at a level gain of 1.5 and
+  returned the window edge, the same for both taps. The window is now 0.5 to 2.5 times the DAC
+  output, +-30 mV.
+
+Cross-talk between the level taps (open)
+  A code change that toggles many select lines kicks the whole string in common mode, and
+  ``lvl_ref`` moves by up to 116 mV at tt_27C_1v80. The held tap sees 37 to 44 mV at one or two
+  sampling instants. Smaller output capacitors, a lower-impedance string and balanced select
+  buffers did not reduce it, and the mechanism is inferred from the common-mode swing.
+
+Trim step at a crossed corner (open)
+  At ff, 27 C, 1.8 V with high resistors and capacitors the trim step is 3.51 mV against 3.5 mV.
+  A 4.3 um fixed load gives 3.40 mV there but 2.01 mV at ss_n40C_1v71, too close to its limit.
 
 SR latch hysteresis
   With the feedback input at the bottom of each NAND stack, the latch output load depended on
@@ -85,6 +153,31 @@ vddpi filter too small
   A 0.8 pF capacitor gave far less than 10 dB at 243 MHz, and with 58 ohm the drop at
   ``ss_105C_1v71`` reached 24.6 mV against 25 mV. The filter is 48 ohm and 60 pF.
 
+Slicer clock high time short and code-dependent
+  The high time of ``ck0`` followed the early, uninterpolated fall of ``mix``: 405 to 442 ps at
+  tt_27C_1v80 and 350 to 402 ps at ff_n40C_1v89 over the 32 codes, below 450 ps. An NMOS in each
+  chain now holds ``mid`` low until the other chain's ``mid`` falls, so each slicer clock falls on
+  the other slice's interpolated edge. The high time is 501 to 514 ps at every code and corner.
+
+Set-reset first stage too slow
+  A NOR latch of ``mix`` and the other chain's ``mid`` gave high times of 534 to 557 ps and
+  delayed the code-0 edge at tt_27C_1v80 by 93 ps, because the series PMOS and wide gates slowed
+  ``mid`` on the unfiltered rail. The ratioed hold NMOS replaced it.
+
+Clock start at ss_n40C_1v71
+  The first lane gave no ``ck0`` edge for 9 ns after the bench clocks started, and its phase then
+  walked 112 ps. The cause was the lane's operating point, not the clock path. Under KLU, gmin
+  stepping settled on a false point of the whole receiver (307 mA from vdd, ``vddpi`` at
+  0.65 V, the CTLE bias at 0.23 V) without a message, and the transient spent its first 30 ns
+  recovering from it. The default solver finds the true point (3.2 mA, ``vddpi`` at 1.709 V).
+  Every lane and pulse run now finds its operating point with the default solver first and
+  hands it to the KLU transient as nodesets, and a run whose starting supply current differs
+  from that point fails. At ss_n40C_1v71 with code 13 the first ``ck0`` edge now follows the
+  first bench-clock edge by 1.99 ns and the phase stays within 1.6 ps of its final value from
+  the first edge. Alone, the clock path keeps a margin of about two on its tail current (a phase
+  walk of 42 ps appears at 10 uA of ``iref``, no clock at 8 uA), so the slew stages are
+  unchanged.
+
 Deserialiser
 ------------
 
@@ -99,7 +192,17 @@ Buffered clock on the retiming flops
 One enable for two clock phases
   A single ``ck_en_rt`` cannot start and stop both slicer clock gates without a runt, because the
   ``ck0`` gate needs the enable to change while ``ck0`` is high and the ``ck180`` gate while
-  ``ck180`` is high. This is open (found by analysis, not simulated with the clock path).
+  ``ck180`` is high. ``ck_en`` is now retimed into ``ck_en0`` on ``ck0d`` and ``ck_en180`` on
+  ``ck180d``, each through a latch transparent only while its NAND's clock input is low. Sixteen
+  toggles over a ``ck0`` period gave no pulse under 476 ps.
+
+Slow enable latches
+  0.84 um pass devices and a 2/1 um output moved the enables 245 to 293 ps after the clock edge at
+  ss_105C_1v71. Doubled sizes give 157 to 197 ps.
+
+Edge cut off at the end of a run
+  ``clock_gate`` counted a rising edge cut off by the end of the run as a runt at ff_n40C_1v89.
+  The run now ends with both slicer clocks stopped.
 
 Weak-keeper latch
   A latch with a weak keeper (L = 1 um) behind a TSPC output was never written, because the
@@ -132,6 +235,106 @@ Slow C2MOS flops at ss_n40C_1v71
 Slow load window
   A kit clock-gate cell and two inverters delayed the load window by about 300 ps after ``ck0b``,
   so it closed only 100 to 150 ps before the next edge. A custom hold latch and NAND replace them.
+
+Logic
+-----
+
+These were met on the bit-by-bit model with the logic in Icarus, closed by cocotb.
+
+Integrator wound up during training
+  While n was scanned with the integrator running, an out-of-reach balance point let the loop
+  slip, the integrator ran to its 16-bit limit, and the loop spun at half a code a word without
+  relocking (8004 bit errors in 1049 words, open eye, +200 ppm). The integrator is held during
+  training, with its 64-word average standing in for it, and it is limited to about 305 ppm.
+
+Phase walked off during margin probes
+  Votes were held for a whole bisection (about 500 words) while the accumulator advanced by the
+  live integrator, whose dither reached 30% of the 200 ppm value. Probes now advance by the
+  64-word average, and most offsets need two probes instead of seven.
+
+Acquisition ran away on a one-sided detector
+  On a link with h1 of about -0.33 h0 the detector votes late over most of the UI. From a start
+  phase of 0.6 UI the integrator wound up and the loop never locked. With the integrator limited
+  to about 305 ppm, both start phases locked within 577 words.
+
+Calibration on a flat count
+  With 2% of the data leaking through the calibration pair, the ones count stays near half over
+  about +-5 mV, and the code nearest to half was picked at random in that run (3.0 mV left on a
+  12 mV offset). The trim is now the middle of the codes whose count lies between a quarter and
+  three quarters of the total (0.5 mV left).
+
+Noise-free slicers never near half
+  A count that jumps from 512 to 0 leaves every code 256 away from half, so the first code of the
+  sweep was kept. A change of side between two codes now marks the crossing, and the nearer code
+  of the pair is kept.
+
+Training trusted a slipping offset
+  The loop slipped at n = -8, and a count taken during the slip steered the choice to n = 12,
+  0.15 UI late. An offset whose votes over its last 32 settling words sum beyond +-24 now counts
+  as failed.
+
+Trained phase early on the open eye
+  Keeping the single best n put the sampling point 0.09 to 0.19 UI early, because the vertical
+  margin of this eye peaks 0.09 UI early of its horizontal centre. A second pass over n = -15 to
+  15 at 1/16 below the best margin, with probes started from the mean phase, keeps the middle of
+  the widest passing run and gives 0.037 to 0.092 UI early.
+
+Dead zone of the sign-sign detector
+  A 0,1,1 vote sees h0 + h-1 - h1 +- h2, so the samples of each vote pattern split 2 h2 apart
+  around their tap, and the sign votes have no slope wherever \|h-1 - h1 - d\| < h2. On an eye
+  at the 60 mV and 0.45 UI limit with h2 = 0.25 h0 this covered most of the UI. The loop wandered
+  in the dead zone as its frequency error pushed it, and training ended 0.19 UI late with 72 bit
+  errors in 1049 words. Slip detection in training changed nothing. Filtering the votes on a
+  fourth bit (1,0,1,1 and 0,1,1,0) centred this eye at -0.046 UI but moved the other eye at the
+  limit to n = -15 and -0.246 UI, and was taken back. A triangular dither of +-0.36 L over 64
+  words, common to both taps, now gives the detector a slope, and because it is common the
+  balance point stays at h-1 - h1 = d. The detector has less gain near lock with the dither, so
+  the reset kp is 4 instead of 5 (with 5 the open-eye cases reached -0.114 UI). The long-tail eye
+  trains to +0.083 UI. Letting the integrator run during training's settling windows was also
+  tried and gave 17 failed cases from wind-up.
+
+Model
+-----
+
+These were met while fitting the bit-by-bit model to the block runs.
+
+Limiter shape
+  A tanh limiter fitted over +-0.6 V gave a 1.5 V limit, because stage 1 is linear to 0.5 V and
+  then clips hard at 0.64 V. A soft clip with a fitted sharpness over +-1.2 V follows the DC
+  sweep within 4.8 mV.
+
+Stage 2 taken as linear
+  With only stage 1 limited, the model read 46 mV rms from the transistor transient at
+  ss_n40C_1v71 (peaks of 500 mV against 404 mV). Stage 2 limits at its own output (473 mV),
+  and its own DC sweep and limiter bring the difference to 27.5 mV.
+
+DC sweep with the slicers attached
+  The sweep took 145 s because the latches needed gmin stepping at every point. It now sweeps
+  the front end alone.
+
+Data slicer offset taken from an error slicer
+  At level code 0 the error slicers show -6 to -15 mV of offset from kickback on their own tap,
+  while the data slicer shows about 0.1 mV. The data slicer is now bisected on its own.
+
+Deck title read as a failure
+  The word "error" in the title of ``model_levels.sp`` tripped the log scan of the lane. The
+  title was reworded.
+
+Error-rate bit alignment
+  The estimate compared each sample with the wrong bit index. This happened to agree on the
+  corner parameters but read 0.3 decades off on a synthetic pulse. It is fixed and covered by a
+  test.
+
+Interpolator deck cost
+  With four slicer loads the ``pi`` deck took 3.5 CPU minutes. The model runs its rising sweep
+  only.
+
+Trained phase far from the eye centre (open)
+  On the models of the four corners the logic trains the sampling point 0.18 to 0.34 UI from
+  the eye centre, and the transistor lane confirms each figure within 0.02 UI. Over +-0.2 UI
+  around the centre these open eyes lose only 6.2 mV of height at tt_27C_1v80, 14.0 mV at
+  ss_105C_1v71, 18.5 mV at ss_n40C_1v71 and 28.1 mV at ff_n40C_1v89, against a level step of
+  4.5 to 6.2 mV, so a search for the largest vertical margin cannot fix the phase to 0.1 UI.
 
 Channel
 -------
@@ -166,7 +369,8 @@ One error in the first word at ss_n40C_1v71
   slicer clocks started, while the clock period was still settling from 979 ps towards 1000 ps
   (the interpolator's rail and bias settle after the bench clocks start at 2 ns). Code 29, the
   same phase on the other slicer pair, gave no error. The lane now compares words from 30 ns
-  after the pattern starts. The start-up of the clock path is not yet understood.
+  after the pattern starts. The slow start was later traced to a false operating point under
+  KLU (see Clock start at ss_n40C_1v71).
 
 Lane run time
   The first lane run did not finish within 25 minutes. ngspice used its default sparse solver

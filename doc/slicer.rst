@@ -5,24 +5,36 @@ The slicer bank (``spice/slicer_bank.spice``) holds four identical ``slicer`` ce
 ``level_dac``. The even data and error slicers are clocked by ``ck0`` and the odd ones by
 ``ck180``. Every slicer decides on the rising edge of its clock and holds the decision on ``q``
 until its next decision has regenerated. The data slicers have both aux inputs tied to
-``lvl_ref``, so their threshold is zero. The error slicers take ``lvl`` on ``auxp`` and ``lvl_ref``
-on ``auxn``, so that ``ee`` and ``eo`` are 1 when (inp - inn) is above the level.
+``lvl_ref``, so their threshold is zero. The even error slicer takes ``lvl_e`` on ``auxp`` and
+the odd one ``lvl_o``, both with ``lvl_ref`` on ``auxn``, so that ``ee`` and ``eo`` are 1 when
+(inp - inn) lies above the slicer's own level.
 
 Slicer
 ------
 
-The slicer is a StrongARM latch. The input pair and an auxiliary pair of the same size drive the
-integration nodes ``xn`` and ``xp`` with opposite signs, and each pair has its own clocked tail.
-The decision is therefore sign((inp - inn) - k (auxp - auxn)). When both pairs sit at the same
-common mode and (inp - inn) equals (auxp - auxn), the two pairs carry mirrored currents, so k is 1
-at the threshold even though each pair is far from linear at a few hundred mV. The level DAC
-keeps ``lvl`` and ``lvl_ref`` centred on the common mode of the CTLE output for this reason.
+The slicer is a StrongARM latch with a NAND SR latch behind it. The input pair and an aux pair
+of the same size (``nfet_01v8_lvt``, W = 4 um) drive the integration nodes ``xn`` and ``xp``
+with opposite signs. Each pair has a split clocked tail of two 0.5 um switches, and a
+``res_generic_po`` resistor joins the two sources of the pair (``RM`` for the input pair,
+``RA`` for the aux pair). The decision is sign((inp - inn) - k (auxp - auxn)), and k is set
+mainly by the ratio of the two resistors. ``RA`` is shorter than ``RM``, which gives k of about
+1.1, so the level DAC needs only 0.9 of the level and its reference can sit higher.
+
+The degeneration is needed because the aux pair does not share the input common mode. At full
+scale ``auxn`` sits at ``lvl_ref`` and ``auxp`` about 0.5 V above it, close to vdd. Without
+degeneration the aux pair steered its whole current at such levels, and at ss_n40C_1v71 an aux
+input of 400 mV and 450 mV gave thresholds of 461 mV and 626 mV. With it, k stays between 1.11
+and 1.21 over every measured code and corner.
 
 The input pair, the aux pair and the cross-coupled NMOS are ``nfet_01v8_lvt``. All other devices
 are ``nfet_01v8`` and ``pfet_01v8``. Both integration nodes are precharged by 2 um PMOS devices,
-because a weaker precharge left a residue of the previous decision on the loaded nodes and the
-slicer then alternated around its threshold. The NAND SR latch has the input device at the
-bottom of each NMOS stack, so the load on ``outp`` and ``outn`` does not depend on the held state.
+and a 1 um PMOS equalises them while the clock is low. Without the equaliser the error slicer
+alternated on a constant input 28 mV above its threshold at level code 127 and ss_n40C_1v71,
+because the input and aux devices with their gates near vdd recharged the floating tail nodes
+through the integration nodes and left them 8 mV apart at the end of precharge. With the
+equaliser they end the precharge 2 mV apart, and the slicer holds its decision. The NAND SR
+latch has the input device at the bottom of each NMOS stack, so the load on ``outp`` and
+``outn`` does not depend on the held state.
 
 =======================  =========  ==========================================================
 port                     direction  function
@@ -39,87 +51,191 @@ Offset trim
 ~~~~~~~~~~~
 
 The trim adds capacitance to one integration node. Each node carries a fixed MOS load
-(W = 5 um, L = 0.5 um) and a bank of 31 unit MOS capacitors (W = 0.42 um, L = 0.15 um) in binary
+(W = 4 um, L = 0.5 um) and a bank of 31 unit MOS capacitors (W = 0.42 um, L = 0.15 um) in binary
 groups, with the gates on the node and the source and drain on a control line. A unit is
 inverted and adds its gate capacitance when its control line is low, and is off when the line
 is high. A positive code loads ``xn`` and moves the threshold up, a negative code loads ``xp``.
 Each control line is driven by a NAND of the magnitude bit and the sign (or its complement), so
-``trim[4:0]`` = 0 leaves both banks off whatever the sign.
+``trim[4:0]`` = 0 leaves both banks off whatever the sign. The control lines are held high by
+PMOS devices of 2 um and more, scaled with the bit, because each unit couples the falling
+integration node into its control line.
 
-The control lines must be stiff in the high state. Each unit couples the falling integration
-node into its control line, and a NAND holds its output high through one or two PMOS depending
-on the sign. With minimum PMOS devices this gave a threshold step of 13 mV between codes +0 and
--0. The PMOS devices are 2 um wide and scale with the upper bits, which brings the difference
-to below 1 mV.
-
-The least unit is the smallest MOS gate that the PDK allows, about 0.5 fF, and 0.5 fF moved the
-threshold by 44 mV on the bare integration node. The fixed load and the smaller tail
-(W = 1 um) bring the step to 2.6 mV at the cost of clock-to-output delay.
+The step is the capacitance ratio times the integration current over the effective
+transconductance of the input pair. With a plain pair and a 1 um tail this quantity rose by a
+factor of 1.8 from ss_n40C_1v71 to ff_n40C_1v89, wider than the 2 to 3.5 mV window allows. The
+split tails and the degeneration bring the factor to 1.57, and the fixed load centres the step
+in the window.
 
 Level DAC
 ---------
 
-The DAC is a resistor string of 126 ``res_generic_po`` units (W = 1 um, L = 1.33 um) between a
-``res_generic_po`` top resistor and a ``res_high_po`` bottom resistor, carrying 59 uA. Each unit
-drops half a level step. ``lvl`` is taken from the upper half of the string through a binary
-tree of PMOS switches, at 63 + code units above the centre tap, and ``lvl_ref`` from the lower
-half through a second tree, at 63 - code units. At code 0 both trees select the centre tap, so
-the level is exactly zero, and the common mode stays at the centre tap (1.443 V) for every code.
-The string is monotonic by construction. The switches are 4 um PMOS devices, six in series, and
-each output has a 7 um x 7 um MIM capacitor against slicer kickback. The DAC is always on.
+The DAC is one resistor string of 462 identical ``res_generic_po`` units (W = 4 um, L = 1 um,
+contact heads included) from vdd to ground, which draws 101 uA at tt_27C_1v80. ``lvl_ref`` is
+the tap 128 units below vdd, at 0.723 of vdd. The 128 taps from ``lvl_ref`` upwards feed two tap
+selectors, each a binary tree of seven levels of 2:1 PMOS muxes (W = 4 um). ``level_e`` selects
+the tap for ``lvl_e`` and ``level_o`` the tap for ``lvl_o``, so code c puts the tap c units
+above ``lvl_ref`` on the output. Two kit inverters (``inv_2``) for every code bit drive both
+select polarities, so the register outputs do not carry the 127 switch gates of a bit. The
+string is monotonic by construction, and because every resistor is the same unit, the step is
+an exact fraction of vdd (vdd / 462) at every corner. The string, the trees and the muxes are
+drawn as unit cells in arrays (``level_dac_tree`` and ``level_dac_mux``).
+
+``lvl_e`` and ``lvl_o`` each carry a 5 um x 5 um MIM capacitor against slicer kickback, and
+``lvl_ref``, which feeds ten aux gates and has no tree in series, a 10 um x 10 um one. The DAC
+is always on.
 
 =======================  =========  ==========================================================
 port                     direction  function
 =======================  =========  ==========================================================
-``level[5:0]``           in         level code, binary
-``lvl``                  out        upper output, to ``auxp`` of the error slicers
-``lvl_ref``              out        lower output, to every other aux input
+``level_e[6:0]``         in         level code of the even error slicer, binary
+``level_o[6:0]``         in         level code of the odd error slicer, binary
+``lvl_e``                out        to ``auxp`` of the even error slicer
+``lvl_o``                out        to ``auxp`` of the odd error slicer
+``lvl_ref``              out        to every other aux input
 ``vdd``, ``vss``         supply     1.8 V and ground
 =======================  =========  ==========================================================
 
-The taps are ratios of the supply, so the level scales with vdd. At 1.71 V the full scale is
-expected to fall to about 476 mV, below the 500 mV that the level loop needs. This has not been
-simulated yet.
+The level at the slicer input is the DAC output times k, and k rises with the code because the
+aux common mode rises with it. The step at the top codes is therefore the largest, 1.67 DAC
+steps at ss_n40C_1v71. Kickback from the slicers offsets the level as seen at the sampling
+instant. The error slicer calibration at level code 0 removes its value at that code together
+with the slicer offset.
 
-Kickback from the slicers offsets the level as seen at the sampling instant. The two error
-slicers load ``lvl`` and all four load ``lvl_ref``, so the offset does not cancel. It is constant
-for a given code and is removed by the error slicer calibration at level code 0.
+A code change on one tap disturbs the other for a few nanoseconds. The switches that turn on
+and those that turn off take and give back their channel and gate charge at different points
+of the select edges, so every select line that toggles injects a net charge into all taps at
+once. The whole string moves in common mode (``lvl_ref`` by up to 116 mV at tt_27C_1v80), and
+the held tap and ``lvl_ref``, at different places on the string, recover at different rates. A
+change across the major carry (code 63 to 64) toggles every select line and disturbs the other
+tap as much as a full-scale jump, so the disturbance does not scale with the size of the step.
+
+Testbenches
+-----------
+
+Every deck drives the inputs through 350 ohm per side at the CTLE output common mode
+(vdd - 0.35 V), the clocks through 50 ohm with 50 ps edges, and loads each ``q`` with an
+inverter standing for the retiming flop. ``slicer_trim``, ``slicer_aperture``, ``slicer_noise``
+and ``slicer`` drive the aux inputs from the DAC reference (334/462 of vdd) through 3.5 kohm
+and 220 fF, its Thevenin equivalent (3.57 kohm at tt_27C_1v80), which keeps them short.
+``level_dac`` simulates the whole bank with its DAC and the code inputs through 1 kohm.
+
+=====================  ====================================================================
+deck                   method
+=====================  ====================================================================
+``level_dac``          DAC output of every code of both taps by operating point. Threshold
+                       of both error slicers at codes 0, 32, 64, 96 and 127 by bisection,
+                       one decision per run, with the input at the even slicer's trial value
+                       around ``ck0`` edges and at the odd one's around ``ck180`` edges.
+                       Every other code is referred to the slicer input by the ratio of
+                       threshold to DAC output, interpolated in code, and printed for the
+                       even tap as ``level_e_cNNN_mv``. Settling of each tap from code 0 to
+                       127 and back, read at its own slicer's sampling instants, to half a
+                       DAC step, with the other tap held at code 64, whose largest deviation
+                       is the cross-talk figure.
+``slicer_trim``        threshold at codes 0, +31 and -31 by bisection, one decision per run
+                       on the third edge
+``slicer_aperture``    sampling instant, clock to output delay, sensitivity (two like
+                       decisions after an unlike one, both signs), clock and input
+                       capacitance
+``slicer_noise``       input-referred noise, described below
+``slicer``             offset before and after the trim search, one mismatch sample per run,
+                       described below
+=====================  ====================================================================
+
+Noise
+~~~~~
+
+Devices are silent in transient, so the noise is computed from a transient run of the
+integration phase. The window runs from the clock crossing vdd/2 to the instant the common mode
+of ``outn`` and ``outp`` has fallen by a tenth of vdd, when regeneration takes over. Within it
+the deck integrates over time the transconductance of the two input devices together (G_in)
+and of the two aux devices together (G_aux), saved from the device models, and reads the gain
+from the input to ``xp - xn`` at the end of the window from runs at +0.5 mV and -0.5 mV. The
+white drain noise 4kT gm of every device, integrated on the node capacitance C over the window
+and referred back through the same integral, gives an input variance of
+8kT (G_in + G_aux) / G_in^2, in which C cancels. The reset noise kT/C of each node, with C
+taken as G_in over twice the gain, adds 8kT C / G_in^2. The excess noise factor is taken as 1.
+Latch and tail noise are left out, because they enter after the integration gain or in common
+mode.
+
+Offset after trim
+~~~~~~~~~~~~~~~~~
+
+The ``slicer`` bench runs one mismatch sample per run. It finds the offset at code 0, then the
+trim as the calibration finds it: the code is stepped from -31 upwards with zero differential
+input at the running common mode, one decision per code, and the first code that decides 0 is
+kept. At that code the remaining offset is bracketed from above (the least input that gives
+two ones after a zero) and from below (the highest input that gives two zeros after a one), so a
+decision held over from the previous cycle cannot pass. ``offset_trimmed_mv`` is the larger
+magnitude of the two edges.
 
 Figures
 -------
 
-All figures are from the schematic netlists at tt_27C_1v80, with junction areas and the
-``cwire`` estimates. The inputs are driven through 350 ohm per side at 1.45 V common mode, the
-clocks through 50 ohm with 50 ps edges, and each ``q`` is loaded by an inverter standing for the
-retiming flop. In ``slicer_aperture`` the aux inputs sit at the DAC's centre tap (1.443 V at
-1.80 V, a fixed fraction of ``vdd``) through 1 kohm, which keeps the deck short enough for the
-lane bench to run it at every corner.
+All figures are from the schematic netlists, with junction areas and the ``cwire``
+estimates, run through ``signoff sim``.
 
-==========================  ==========  =================  ================================
-figure                      value       deck               condition
-==========================  ==========  =================  ================================
-``trim_step_mv``            2.56 mV     slicer_trim        mean over codes -31 to +31
-``trim_range_pos_mv``       79.5 mV     slicer_trim        code +31 against code 0
-``trim_range_neg_mv``       79.2 mV     slicer_trim        code -31 against code 0
-``aperture_ps``             70 ps       slicer_aperture    5 mV step, after clock 50%
-``clk_to_q_ps``             338 ps      slicer_aperture    10 mV, slower output edge
-``sensitivity_mv``          0.35 mV     slicer_aperture    two like bits after an unlike one
-``clk_cap_ff``              10.5 fF     slicer_aperture    charge of one rising clock edge
-``input_cap_ff``            2.9 fF      slicer_aperture    per side, clock high or low
-``level_lsb_mv``            7.95 mV     level_dac          largest step, at the slicer input
-``level_full_scale_mv``     500.8 mV    level_dac          error threshold, code 63 against 0
-``level_settle_ns``         10.4 ns     level_dac          to half a step, both directions
-``level_kickback_mv``       -4.6 mV     level_dac          level at the sampling instant, code 0
-==========================  ==========  =================  ================================
+Level DAC (``level_dac``). Full scale is the threshold at code 127 against code 0, the worse of
+the two taps. The DAC step is the step of the string itself.
 
-The trim ranges and the level full scale are found by bisection of a DC input, one decision per
-run. The decision of the third clock edge is read, because the first decision after the
-operating point landed about 10 mV higher at full trim. The level settling is read from the
-level sampled at each ``ck0`` sampling instant with all four slicers running, since the
-kickback ripple between decisions exceeds half a step. One slicer draws 167 uA from vdd at
-1 GHz with alternating decisions, and the DAC draws 59 uA.
+============  ==========  ==============  =======  ==========  ========  ==========  ========
+corner        full scale  even, odd taps  LSB      least step  settling  cross-talk  DAC step
+============  ==========  ==============  =======  ==========  ========  ==========  ========
+tt_27C_1v80   552.7 mV    552.7, 552.9    4.47 mV  4.17 mV     13 ns     41.2 mV     3.90 mV
+ss_105C_1v71  533.0 mV    533.6, 533.0    4.61 mV  4.00 mV     15 ns     37.6 mV     3.70 mV
+ss_n40C_1v71  566.7 mV    566.7, 579.3    6.18 mV  4.05 mV     15 ns     41.6 mV     3.70 mV
+ff_n40C_1v89  582.4 mV    585.7, 582.4    4.71 mV  4.41 mV     10 ns     43.3 mV     4.09 mV
+============  ==========  ==============  =======  ==========  ========  ==========  ========
 
-The sensitivity is the least input that is decided correctly at two clock edges in a row after a
-decision of the other sign, with both signs. A systematic offset, or a memory that repeats or
-flips the last decision, therefore counts against it. Run through ``signoff sim`` on the
-schematic, it is 0.42 mV at ss_105C_1v71, 0.98 mV at ss_n40C_1v71 and 0.91 mV at ff_n40C_1v89.
+The cross-talk is the largest deviation of the held tap, read at its own sampling instants,
+while the other tap jumps over the full scale and back. Across the major carry it is 39.6,
+37.0, 40.8 and 42.9 mV in the same order of corners. The threshold at code 0, which the
+calibration removes, is -7.5 to -13.8 mV.
+
+Slicer (``slicer_trim``, ``slicer_aperture``, ``slicer_noise``).
+
+============  =========  ===========  ===========  ========  ===========  ===========  ========
+corner        trim step  range +      range -      aperture  clock to q   sensitivity  noise
+============  =========  ===========  ===========  ========  ===========  ===========  ========
+tt_27C_1v80   2.84 mV    87.7 mV      88.2 mV      70 ps     360 ps       0.69 mV      0.48 mV
+ss_105C_1v71  2.28 mV    70.2 mV      71.1 mV      101 ps    500 ps       0.50 mV      0.51 mV
+ss_n40C_1v71  2.10 mV    65.1 mV      64.8 mV      97 ps     433 ps       0.18 mV      0.38 mV
+ff_n40C_1v89  3.29 mV    101.8 mV     102.3 mV     48 ps     273 ps       1.08 mV      0.44 mV
+============  =========  ===========  ===========  ========  ===========  ===========  ========
+
+The input capacitance is 5.7 to 6.0 fF per side and the clock charge 10.4 to 11.8 fF times vdd.
+
+Offset after trim (``slicer``, 30 mismatch samples at tt_27C_1v80). The row holds on every
+sample.
+
+================================  ==========================================================
+figure                            value
+================================  ==========================================================
+offset at code 0                  mean -5.3 mV, standard deviation 18.7 mV, -63.4 to +20.3 mV
+code found by the search          -6 to +22
+offset after trim, magnitude      mean 1.70 mV, largest 2.91 mV (limit 12 mV)
+hysteresis of the two edges       0.73 to 1.07 mV
+================================  ==========================================================
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The decks were also run once at crossings of the specified ranges, through a copy of the
+configuration with added corners. Slow and cold at low supply is the sign-off corner
+ss_n40C_1v71 and is listed above.
+
+===================  =========  ==========  ==========  =======  ========  ==========  ========
+corner               trim step  range +, -  full scale  LSB      settling  clock to q  noise
+===================  =========  ==========  ==========  =======  ========  ==========  ========
+ff_105C_1v71         2.68 mV    82.1, 83.9  522 mV      4.22 mV  12 ns     350 ps      0.58 mV
+ss_27C_1v80 rc low   2.20 mV    68.2, 68.3  566 mV      5.17 mV  12 ns     426 ps      0.44 mV
+ff_27C_1v80 rc high  3.51 mV    108, 110    551 mV      4.57 mV  13 ns     312 ps      0.51 mV
+===================  =========  ==========  ==========  =======  ========  ==========  ========
+
+"rc low" and "rc high" are the PDK's low and high resistor and capacitor corners.
+
+The trim step at ff_27C_1v80 with high resistance misses the 3.5 mV limit by 0.01 mV, because
+fast devices and a high degeneration resistor both raise it. With the fixed load widened from
+4 um to 4.3 um it falls to 3.40 mV, but the step at ss_n40C_1v71 falls to 2.01 mV, too close to
+its limit, so the design keeps the 4 um load and the miss stands.
+

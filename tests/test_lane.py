@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from bench.lane import choose_code
-from bench.stimulus import CLOCK_DELAY, CLOCK_EDGE, SPICEINIT, TX_START, UI, LaneError, pi_controls, run_ngspice, transmitter_pwl, write_spiceinit
+from bench.lane import agreement, centre_error_ui
+from bench.stimulus import SPICEINIT, UI, LaneError, pi_controls, run_ngspice, transmitter_pwl, write_spiceinit
+from model import measure, prbs
 
 
 def weights(code):
@@ -33,26 +34,36 @@ def test_pi_select_boundaries_have_a_zero_weight_side():
             assert odd == 0 or next_odd_weight == 0, code
 
 
-def test_choose_code_picks_the_nearest_phase_and_its_sign():
-    table = np.arange(32) * 31.25e-12
-    aperture = 70e-12
-    clock_rise = CLOCK_DELAY + CLOCK_EDGE / 2
-    centre = clock_rise + 10 * 31.25e-12 + aperture - TX_START + 5e-12
-    code, residual = choose_code(table, aperture, centre)
-    assert code in (10, 26)
-    assert residual == pytest.approx(-5e-12, abs=1e-13)
+def lane_eye(height, left, right, phase):
+    time = np.arange(0, 200 * UI, UI / 50)
+    bits = np.array(prbs.prbs7(127) * 2)[:190]
+    # a trapezoid eye whose crossings sit at left and right (fractions of the UI)
+    slot = (time / UI) % 1
+    index = np.minimum((time / UI).astype(int), len(bits) - 1)
+    level = np.where(bits[index] == 1, 1.0, -1.0)
+    ramp = np.clip(np.minimum(slot - left, right - slot) / 0.05, -1, 1)
+    signal = height / 2 * level * ramp
+    return measure.eye(time, signal, UI, 0.0, bits[:180], 2e-12, sample_phase=phase * UI)
 
-    code, residual = choose_code(table, aperture, centre - 10e-12)
-    assert residual == pytest.approx(5e-12, abs=1e-13)
+
+def test_centre_error_is_the_distance_from_the_middle_of_the_eye():
+    eye = lane_eye(200.0, 0.2, 0.8, 0.62)
+    assert centre_error_ui(eye) == pytest.approx(0.12, abs=0.01)
+    early = lane_eye(200.0, 0.2, 0.8, 0.38)
+    assert centre_error_ui(early) == pytest.approx(0.12, abs=0.01)
+    assert centre_error_ui(lane_eye(200.0, 0.2, 0.8, 0.5)) < 0.01
+    with pytest.raises(KeyError):
+        centre_error_ui({"height": 200.0, "width_ui": 0.6})
 
 
-def test_choose_code_wraps_modulo_the_unit_interval():
-    table = np.arange(32) * 31.25e-12
-    clock_rise = CLOCK_DELAY + CLOCK_EDGE / 2
-    centre = clock_rise + 31 * 31.25e-12 + 2 * UI - TX_START
-    code, residual = choose_code(table, 0.0, centre)
-    assert code in (15, 31)
-    assert abs(residual) < 1e-13
+def test_agreement_in_both_orders():
+    transistor = {"height": 100.0, "width_ui": 0.60}
+    model = {"height": 120.0, "width_ui": 0.52}
+    assert agreement(model, transistor) == pytest.approx((20.0, 0.08))
+    assert agreement({"height": 80.0, "width_ui": 0.68}, transistor) == pytest.approx((20.0, 0.08))
+    assert agreement(transistor, model)[0] == pytest.approx(100 * 20 / 120)
+    with pytest.raises(ZeroDivisionError):
+        agreement(model, {"height": 0.0, "width_ui": 0.6})
 
 
 def test_transmitter_swing_and_edges():
@@ -86,3 +97,31 @@ def test_run_without_the_compatibility_mode_fails(tmp_path, monkeypatch):
     (tmp_path / ".spiceinit").unlink()
     with pytest.raises(LaneError, match="compatibility mode"):
         run_ngspice(deck, tmp_path / "divider.log")
+
+
+def test_a_deck_that_lost_a_shortened_line_fails(tmp_path):
+    from bench.lane import PI_RISING_ONLY, deck_output
+
+    setup = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    with pytest.raises(LaneError, match="no longer holds"):
+        deck_output(setup, "pi", "bench/pi.sp", PI_RISING_ONLY + (("let nokit = 1", ""),))
+    assert not (tmp_path / "pi.sp").exists()
+
+
+def test_error_rate_takes_the_worse_data_slicer_in_both_orders():
+    from bench.lane import error_rate_exponent
+    from model.link import LinkParameters
+
+    settings = dict(hm1_ratio=0.0, h1_ratio=0.0, slicer_noise_mv=30.0)
+    even_worse = LinkParameters.synthetic(offsets_mv=(60.0, 0.0, 0.0, 0.0), **settings)
+    odd_worse = LinkParameters.synthetic(offsets_mv=(0.0, 60.0, 0.0, 0.0), **settings)
+    clean = LinkParameters.synthetic(**settings)
+    trims = {"de": 0, "do": 0, "ee": 0, "eo": 0}
+    code = 0
+    expected = even_worse.error_rate_exponent(even_worse.sample_phase_ui(code), 60.0)
+    assert error_rate_exponent(even_worse, code, trims) == pytest.approx(expected)
+    assert error_rate_exponent(odd_worse, code, trims) == pytest.approx(expected)
+    assert error_rate_exponent(clean, code, trims) > expected + 1
+    # a trim that cancels the offset restores the rate
+    assert error_rate_exponent(even_worse, code, {**trims, "de": -24}) == pytest.approx(
+        error_rate_exponent(clean, code, trims))

@@ -5,9 +5,11 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=mix}
+C {devices/ipin.sym} -400 -180 0 0 {name=p7 lab=mid_other}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=ck_en}
 C {devices/opin.sym} -400 -120 0 0 {name=p3 lab=ck}
 C {devices/opin.sym} -400 -80 0 0 {name=p4 lab=ckd}
+C {devices/opin.sym} -400 -60 0 0 {name=p8 lab=mid}
 C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=vddclk}
 C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=vss}
 T {shared first stage} 0 -320 0 0 0.2 0.2 {}
@@ -173,3 +175,22 @@ C {devices/capa.sym} 750 550 0 0 {name=cwire2 m=1 value=20f footprint=1206 devic
 C {devices/lab_pin.sym} 750 520 0 1 {name=l35 lab=ckd}
 C {devices/lab_pin.sym} 750 580 0 1 {name=l36 lab=vss}
 T {route to the deserialiser} 800 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=M9
+L=0.15
+W=3
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -80 0 1 {name=l40 lab=mid}
+C {devices/lab_pin.sym} 220 -20 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 220 -50 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 180 -50 0 0 {name=l43 lab=mid_other}
+T {3 um outweighs M1, so mid stays under 0.2 V after the early fall of mix and rises only when the other chain's mid falls} 160 -8 0 0 0.2 0.2 {}

@@ -43,8 +43,8 @@ C {devices/lab_pin.sym} 1500 30 0 0 {name=l15 lab=vss}
 T {centre tap decoupling} 1520 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M1
 L=0.15
-W=64
-nf=8
+W=480
+nf=40
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -59,23 +59,23 @@ C {devices/lab_pin.sym} 20 290 2 0 {name=l16 lab=fastup}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l17 lab=vcm_fast_b}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 20 260 2 0 {name=l19 lab=vdd}
-T {60 ohm, a fifth of its leg} -60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 300 260 0 0 {name=R6 W=2 L=7.34 model=res_generic_po spiceprefix=X mult=1
+T {8 ohm, a sixth of its leg} -60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 300 260 0 0 {name=R6 W=10 L=6.2 model=res_generic_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
-r="'2*sw_rcp1/5'"}
+r="'2*sw_rcp1/29'"}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l20 lab=fastup}
 C {devices/lab_pin.sym} 300 290 0 0 {name=l21 lab=vcm}
-T {300 ohm leg with M1} 320 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 600 260 0 0 {name=R7 W=2 L=17.02 model=res_generic_po spiceprefix=X mult=1
+T {40 ohm, 48 ohm leg with M1} 320 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 600 260 0 0 {name=R7 W=5 L=6.2 model=res_generic_po spiceprefix=X mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"
-r="'2*sw_rcp1/5'"}
+r="'2*sw_rcp1/14'"}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l22 lab=vcm}
 C {devices/lab_pin.sym} 600 290 0 0 {name=l23 lab=fastdown}
-T {600 ohm leg with M2} 620 300 0 0 0.2 0.2 {}
+T {half the width of R6, so body and heads are both twice R6} 620 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=M2
 L=0.15
-W=8
-nf=2
+W=60
+nf=6
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 920 230 2 0 {name=l24 lab=fastdown}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l25 lab=vcm_fast}
 C {devices/lab_pin.sym} 920 290 2 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 920 260 2 0 {name=l27 lab=vss}
-T {120 ohm, a fifth of its leg} 840 310 0 0 0.2 0.2 {}
+T {16 ohm, twice M1, 32 ohm Thevenin} 840 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M3
 L=0.15
 W=2

@@ -1,0 +1,138 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from model.link import LinkParameters
+from model.train import SETTLE_WORDS, SimulationError, build, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+RESET_BENCH = ROOT / "bench" / "sernap_reset_tb.sv"
+SHORT_SETTLE = 64
+FIGURE = re.compile(r"^(reset_\w+) = (\d+)$")
+
+# typical-corner-like eye: 300 mV main cursor, small pre-cursor, mildly over-equalised
+OPEN_EYE = {"h0_mv": 300.0, "hm1_ratio": 0.05, "h1_ratio": -0.10, "delay_ui": 2.5, "level_lsb_mv": 4.0,
+            "slicer_noise_mv": 1.0}
+
+# 60 mV and 0.451 UI at the data slicers, noiseless
+LIMIT_EYE = {"h0_mv": 200.0, "hm1_ratio": 0.35, "h1_ratio": 0.45, "h2_ratio": 0.05, "delay_ui": 2.5,
+             "level_lsb_mv": 4.0, "slicer_noise_mv": 1.0}
+
+# 60 mV and 0.455 UI with a long tail, h2 = 0.25 h0
+LONG_TAIL_EYE = {"h0_mv": 150.0, "hm1_ratio": 0.25, "h1_ratio": 0.30, "h2_ratio": 0.25, "delay_ui": 2.5,
+                 "level_lsb_mv": 4.0, "slicer_noise_mv": 1.0}
+
+
+def cases():
+    table = []
+    for ppm, label in ((200.0, "p200"), (-200.0, "m200")):
+        for index in range(16):
+            table.append({"name": f"acquire_{label}_phase{index:02d}", "scenario": "acquire", "eye": OPEN_EYE,
+                          "ppm": ppm, "start_phase_ui": index / 16, "seed": index + 1})
+    table += [
+        {"name": "bring_up_calibration", "scenario": "acquire", "settle": SETTLE_WORDS, "calibrate": True,
+         "settle_words": SETTLE_WORDS, "ppm": 200.0, "start_phase_ui": 0.3, "seed": 21,
+         "eye": dict(OPEN_EYE, offsets_mv=(12.0, -20.0, 30.0, -45.0), cal_feedthrough=0.02)},
+        {"name": "unreachable_calibration", "scenario": "unreachable", "ppm": 200.0, "start_phase_ui": 0.3,
+         "seed": 22, "eye": dict(OPEN_EYE, offsets_mv=(100.0, -15.0, 10.0, 5.0), cal_feedthrough=0.02)},
+        {"name": "level_at_end", "scenario": "level_end", "ppm": 200.0, "start_phase_ui": 0.3, "seed": 23,
+         "eye": dict(OPEN_EYE, h0_mv=400.0, level_lsb_mv=2.0)},
+        {"name": "pi_code_walk", "scenario": "pi_walk", "level": 75, "phase_offset": 4, "ppm": -200.0,
+         "start_phase_ui": 0.6, "seed": 24, "eye": OPEN_EYE},
+        {"name": "train_open_eye", "scenario": "acquire", "ppm": 0.0, "start_phase_ui": 0.8, "seed": 25,
+         "eye": OPEN_EYE},
+        {"name": "train_limit_eye", "scenario": "acquire", "ppm": 200.0, "start_phase_ui": 0.45, "seed": 26,
+         "eye": LIMIT_EYE},
+        {"name": "train_limit_eye_long_tail", "scenario": "acquire", "ppm": 200.0, "start_phase_ui": 0.45,
+         "seed": 26, "eye": LONG_TAIL_EYE},
+    ]
+    return table
+
+
+def run_case(case, builds, folder):
+    case_folder = folder / case["name"]
+    case_folder.mkdir(parents=True, exist_ok=True)
+    parameters = LinkParameters.synthetic(**case["eye"])
+    parameter_path = case_folder / "parameters.json"
+    parameters.save(parameter_path)
+    spec = {key: value for key, value in case.items() if key not in ("name", "eye", "settle")}
+    spec["parameters"] = str(parameter_path)
+    return simulate(builds[case.get("settle", SHORT_SETTLE)], case_folder, spec)
+
+
+def reset_test(folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SimulationError(f"{tool} is not on the PATH")
+    image = folder / "reset.vvp"
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources, str(RESET_BENCH)],
+                              capture_output=True, text=True, timeout=300)
+    if compiled.returncode != 0:
+        raise SimulationError("reset test does not compile: " + compiled.stderr.strip()[-500:])
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in ran.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = int(match.group(2))
+    if ran.returncode != 0 or set(figures) != {"reset_unknown_outputs", "reset_illegal_controls"}:
+        raise SimulationError("reset test did not finish: " + ran.stdout.strip()[-500:])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="closed-loop cases of sernap_logic around the link model")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SERNAP_LOGIC_JOBS", "4")))
+    parser.add_argument("--only", help="run the cases whose name contains this text")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--strict", action="store_true", help="exit 1 when a case fails")
+    options = parser.parse_args(argv)
+
+    folder = options.folder or Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    table = [case for case in cases() if not options.only or options.only in case["name"]]
+
+    try:
+        reset = reset_test(folder)
+        settles = sorted({case.get("settle", SHORT_SETTLE) for case in table})
+        builds = {settle: build(folder / f"build_{settle}", settle) for settle in settles}
+        with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+            results = list(pool.map(lambda case: run_case(case, builds, folder), table))
+    except SimulationError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+
+    failures = 0
+    flagged = 0
+    reset_ok = reset["reset_unknown_outputs"] == 0 and reset["reset_illegal_controls"] == 0
+    print(f"case reset_clk125_stopped: {'pass' if reset_ok else 'FAIL'} "
+          f"(unknown output bits {reset['reset_unknown_outputs']}, "
+          f"controls not at code 0 {reset['reset_illegal_controls']})")
+    failures += not reset_ok
+    for case, result in zip(table, results):
+        failures += not result["passed"]
+        if case["scenario"] == "unreachable":
+            flagged = int(result["figures"]["flagged"])
+        figures = ", ".join(f"{key} {value}" for key, value in result["figures"].items())
+        print(f"case {case['name']}: {'pass' if result['passed'] else 'FAIL'} ({result['words']} words; {figures})")
+        for item in result["checks"]:
+            if not item["ok"]:
+                print(f"    missed: {item['check']} ({item['detail']})")
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(table) + 1}")
+    print(f"unreachable_calibration_flagged = {flagged}")
+    print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']}")
+    return 1 if options.strict and failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

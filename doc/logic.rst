@@ -1,0 +1,334 @@
+Logic
+=====
+
+``sernap_logic`` is the synchronous SystemVerilog block behind the deserialiser. It runs on
+``clk125``, pairs the deserialiser bytes into 16-bit words, and closes every loop of the lane:
+offset calibration of the four slicers, the level of the error slicers, the baud-rate
+Mueller-Muller clock recovery that drives the interpolator, the training of its balance point
+and a PRBS7 checker. A sequencer brings the lane up after reset, and a register bus on
+``clk125`` gives the host its controls and status.
+
+=======================  ===============================  ==========================================
+module                   file                             function
+=======================  ===============================  ==========================================
+``sernap_logic``         ``rtl/sernap_logic.sv``          reset release, registers, wiring
+``sernap_deser16``       ``rtl/sernap_deser16.sv``        8:16 stage
+``sernap_sequencer``     ``rtl/sernap_sequencer.sv``      bring-up states, time-outs, lock
+``sernap_offset_cal``    ``rtl/sernap_offset_cal.sv``     trim search with the calibration pair
+``sernap_mm_detector``   ``rtl/sernap_mm_detector.sv``    phase votes, level errors, margin counts
+``sernap_level``         ``rtl/sernap_level.sv``          level LMS and the two level taps
+``sernap_cdr_loop``      ``rtl/sernap_cdr_loop.sv``       second-order loop, phase accumulator
+``sernap_phase_train``   ``rtl/sernap_phase_train.sv``    training of the balance shift
+``sernap_pi_decoder``    ``rtl/sernap_pi_decoder.sv``     interpolator controls, both polarities
+``sernap_prbs_check``    ``rtl/sernap_prbs_check.sv``     PRBS7 checker and counters
+=======================  ===============================  ==========================================
+
+Ports
+-----
+
+====================================  =====  ==================================================
+port                                  dir    meaning
+====================================  =====  ==================================================
+``clk125``, ``clk250``                in     word and byte clocks, rising edges aligned
+``rst_n``                             in     chip reset, asynchronous
+``data[7:0]``, ``err[7:0]``           in     deserialiser bytes, bit 0 earliest
+``addr[3:0]``, ``wdata[15:0]``        in     register address and write data
+``we``                                in     register write, sampled on ``clk125``
+``rdata[15:0]``                       out    register read data
+``data_word[15:0]``                   out    received word, bit 0 earliest
+``pi_sel[1:0]``, ``pi_sel_b[1:0]``    out    interpolator input selects and complements
+``pi_therm[7:0]``, ``pi_therm_b``     out    units on the odd input and complement
+``level_e[6:0]``, ``level_o[6:0]``    out    levels of the even and odd error slicers
+``trim_de`` to ``trim_eo`` [5:0]      out    trims, sign-magnitude, bit 5 set is negative
+``pd``, ``cal``                       out    CTLE power-down, CTLE calibration pair
+``ck_en``, ``vcm_fast``               out    slicer clock enable, VCM fast charge
+====================================  =====  ==================================================
+
+Every output is driven by a flop.
+
+Reset
+-----
+
+``rst_n`` clears every flop asynchronously, so the outputs are known even while ``clk125`` is
+stopped. Its release is passed through two flops on ``clk125``, and all other flops, the 8:16
+stage included, are reset by the released signal.
+
+====================================  ==========================================================
+output                                value in reset
+====================================  ==========================================================
+``pi_sel``, ``pi_sel_b``              ``00``, ``11`` (I and Q)
+``pi_therm``, ``pi_therm_b``          ``00``, ``ff`` (code 0, no unit on Q)
+``level_e``, ``level_o``, trims       0
+``pd``, ``ck_en``                     1
+``cal``, ``vcm_fast``                 0
+``rdata``, ``data_word``              0
+====================================  ==========================================================
+
+Register bus
+------------
+
+A write takes effect on the ``clk125`` rising edge at which ``we`` is high. ``rdata`` is
+registered, so it shows the register addressed on the previous rising edge. Addresses 13 to 15
+read 0.
+
+=======  ================  ======  ======  ====================================================
+addr     register          bits    access  meaning
+=======  ================  ======  ======  ====================================================
+0        ``CTRL``          7:0     rw      controls, below
+1        ``STATUS``        11:0    r       status, below
+2        ``PI_CODE``       4:0     r, w    interpolator code applied; written only with
+                                           ``force_pi``, as a target
+3        ``LEVEL``         6:0     r, w    common level L; written only with ``force_level``
+4        ``PHASE_OFFSET``  4:0     r, w    balance shift n, signed; written only with
+                                           ``force_level``
+4        ``PHASE_OFFSET``  14:8    r       best margin found by the last training, level codes
+5 .. 8   ``TRIM_DE`` ..    5:0     r, w    trims of de, do, ee, eo, sign-magnitude; written
+         ``TRIM_EO``                       only with ``force_trim``
+9        ``LOOP``          7:0     rw      kp in 3:0, ki in 7:4, reset 4 and 5
+10       ``FREQ``          15:0    r       integrator averaged over 64 words, signed
+11       ``ERRORS``        15:0    r       bit errors counted in run, saturating
+12       ``WORDS``         15:0    r       words checked in run, saturating
+=======  ================  ======  ======  ====================================================
+
+=====  ===============  ========================================================================
+bit    ``CTRL``         meaning
+=====  ===============  ========================================================================
+0      ``enable``       runs the bring-up sequence; clearing it returns the sequencer to off
+1      ``idle``         stored and read back; the idle state is not entered in this release
+2      ``cal_start``    the sequence calibrates the slicer offsets
+3      ``cdr_enable``   the sequence acquires and trains, and the loop runs
+4      ``force_pi``     the code walks to ``PI_CODE`` writes
+5      ``force_level``  L and n come from the registers, and training is skipped
+6      ``force_trim``   trims come from the registers, and calibration is skipped
+7      ``clear``        clears the counters and the sticky flags; reads 0
+=====  ===============  ========================================================================
+
+=======  ================  =====================================================================
+bits     ``STATUS``        meaning
+=======  ================  =====================================================================
+3:0      ``state``         sequencer state, below
+4        ``locked``        acquisition found lock; cleared when the sequence restarts
+8:5      ``cal_fail``      slicers de, do, ee, eo (bit 5 is de) whose ones count never crossed
+                           half over the trim range
+9        ``level_at_end``  L was pushed against code 0 or 127 for 64 words in a row
+10       ``phase_fail``    the best margin of the last training is below 3 level codes
+11       ``timeout``       a step ended on its time-out
+=======  ================  =====================================================================
+
+Sequencer
+---------
+
+Setting ``enable`` starts the sequence from ``settle``. A step that reaches its time-out sets
+``timeout`` and hands over to the next step, so the lane always ends in ``run``.
+
+=====  ===========  ===========================================  ==============================
+state  name         action                                       leaves on, time-out in words
+=====  ===========  ===========================================  ==============================
+0      off          ``pd`` set, loops held                       ``enable``
+1      settle       ``vcm_fast`` set, CTLE on                    15625 words (125 us)
+2      calibrate    ``cal`` set, both levels at code 0           search done, 8192
+3      acquire      loop and level LMS run                       lock, 8192
+4      train        balance shift trained                        training done, 16384
+5      sync         checker seeds from the received data         4 words agree, 1024
+6      run          checker counts, loops track                  ``enable`` cleared
+7      idle         reserved                                     not entered
+=====  ===========  ===========================================  ==============================
+
+``calibrate`` is skipped without ``cal_start`` or with ``force_trim``, ``acquire`` and ``train``
+without ``cdr_enable``, and ``train`` with ``force_level``. The settle length is the parameter
+``SETTLE_WORDS``. It covers five time constants of the board capacitors' common-mode charge only
+if the fast charge reaches 25 us, and it must rise to 26875 words (215 us) with the 43 us that
+the first front end gives.
+
+Acquisition is locked when two 64-word windows in a row each hold a sum of phase votes within
+±24 and a sum of level signs within ±64, and at least 128 words have passed.
+
+Offset calibration
+------------------
+
+With ``cal`` set the CTLE's calibration pair takes the tail current, so the slicers see zero
+differential while the host keeps sending. All four trims step together from -31 to +31. At each
+code the logic waits 8 words for the pipeline and counts the ones of each slicer over 64 words
+(512 decisions). The error slicers are calibrated with both levels at code 0.
+
+For each slicer the result is the middle of the first run of codes whose count lies between a
+quarter and three quarters of 512. Data that leaks through the calibration pair flattens the
+count near half over a few codes, and the middle of that run is the offset. A count that jumps
+across half between two codes with no code in the band gives the code of the pair nearer to
+half. A slicer whose count never crosses half sets its ``cal_fail`` bit and keeps the end code
+on the side of its offset. The search takes 63 × 72 = 4536 words.
+
+Phase detector and level
+------------------------
+
+An error decision is +1 when the sample lies above its slicer's level. Only samples with data
+d[k] = 1 are used. The even error slicer runs at L + δ and the odd one at L - δ.
+
+=================  ==============  ============================================
+data d[k-1..k+1]   slicer          late vote
+=================  ==============  ============================================
+0, 1, 1            even (k even)   +1 when the error decision is 1, else -1
+1, 1, 0            odd (k odd)     -1 when the error decision is 1, else +1
+=================  ==============  ============================================
+
+The votes of one word are summed, the last odd bit of a word closing with the first bit of the
+next. The loop locks where h-1 - h1 equals δ. δ is n·L/64 rounded, so one step of n is the same
+fraction of the pulse at every corner, and n runs from -16 to 15.
+
+L is adapted by sign-sign LMS on every d = 1 sample of both error slicers, with 5 fraction bits,
+so eight agreeing samples move it by a quarter code. Calibration holds both taps at 0, and the
+training holds both at its probe level. Otherwise ``level_e`` is L + δ + w and ``level_o`` is
+L - δ + w, clamped to 0 and 127, where w is a common dither.
+
+The samples of one vote pattern fall into groups set by the bits beyond k ± 1, which lie 2·h2
+apart for the second post-cursor. While the tap sits between two groups, the votes go each way
+equally often, so a bare sign detector has no slope wherever the magnitude of h-1 - h1 - δ is
+below h2. The dither sweeps both taps across such a split, and the mean vote then follows the mean
+of the pattern's samples. The dither is w = round(3·r·L/256), where r steps through the odd
+numbers from -31 to 31 over 32 words and back over the next 32, so w spans ±0.36 L and averages
+to zero over its 64 words. Being common to both taps, it moves the even and odd votes in opposite
+directions and leaves the balance point at h-1 - h1 = δ.
+
+Clock recovery loop
+-------------------
+
+The phase accumulator has 5 integer and 16 fraction bits, and its integer part is the code. One
+integrator LSB is 0.06 ppm. With v the sum of late votes of a word, each word
+
+* the proportional term is -v·2^(16-kp) LSB,
+* the integrator adds -v·2^(10-ki) LSB and stops at ±5120 LSB (about 305 ppm),
+* the accumulator adds the integrator and the proportional term, limited to one code less one
+  LSB.
+
+With the reset gains (kp = 4, ki = 5) a vote moves the phase by 1/16 code and the frequency by
+32 LSB (1.9 ppm). A word typically carries two votes, so the phase moves by at most about 1/8
+code per word from the proportional term. Over the loop latency of 7 words (two words in the
+logic from ``data_word`` to the code, one in the decoder, four in the lane and deserialiser as
+the link model holds them) that is 0.88 steps, below the 2-step bound. 200 ppm needs an
+integrator of 3355 LSB. The dithered detector has less gain near lock than a bare sign detector,
+and kp = 4 restores enough of it for the loop to settle within the 64 words that training gives
+each offset.
+
+``FREQ`` is the integrator averaged over 64 words. While the votes are held, the accumulator
+advances by ``FREQ`` alone, and while the balance shift is trained the integrator is held and
+``FREQ`` stands in for it, so a training offset whose balance point is out of reach cannot wind
+the integrator up.
+
+A host write to ``PI_CODE`` with ``force_pi`` set is a target. The code walks to it by one step
+a word, the short way round, and upward for a half turn. While ``force_pi`` is set the fraction
+stays cleared, so releasing it hands the loop the present code. ``clear`` never touches the loop.
+
+Interpolator decoder
+--------------------
+
+Code c = 8q + f uses the inputs (I,Q), (IB,Q), (IB,QB) and (I,QB) for q = 0 to 3, and puts f
+units (q even) or 8 - f units (q odd) on the odd input. The decoder follows the loop's code by
+one step a word. A select may change only while its input carries no unit, that is at codes
+0, 8, 16 and 24, so a step that leaves such a code toward a quadrant that needs the other select
+first spends one word flipping it. The applied code therefore lags by at most one word at a
+quadrant boundary. ``pi_sel_b`` and ``pi_therm_b`` come from their own flops.
+
+Balance shift training
+----------------------
+
+The Mueller-Muller balance point is not the eye centre, and an offset added to the code would be
+cancelled by the loop, so training moves the balance instead. After lock it runs two passes over
+n, each point starting with 64 words of settling (256 words after a jump) in which the loop and
+the LMS run. A margin probe then holds the votes and the LMS, sets both taps to the probe level,
+waits 8 words and looks for any d = 1 sample below the level over 64 words. As the hold starts,
+the accumulator is moved from where the proportional dither left it to the mean phase of the last
+32 settling words, so that every probe of every offset sees the loop's mean sampling point. The accumulator keeps
+advancing during a probe, because 200 ppm moves the phase 0.2 UI in 64 words.
+
+The first pass steps n from -12 to 12 by 2. At the first n it bisects for the highest level with
+no d = 1 sample below it. At the others it probes the best margin so far and then gallops upward
+before bisecting, because most offsets only need to show that they do not beat it. The second
+pass steps n from -15 to 15 by 2 and probes each at the best margin less one sixteenth, and the
+middle of the widest run of offsets that reach it is kept. This middle lies nearer the eye centre
+than the single best n where the eye is not symmetric. A point whose phase votes over the last 32
+settling words sum beyond ±24 is still slipping and counts as failed. ``phase_fail`` is set when
+the best margin is below 3 level codes, which is at least 10 mV at the slicer input for every
+level LSB of 4 mV and above. Training takes about 5700 to 8900 words.
+
+PRBS7 checker
+-------------
+
+In ``sync`` the checker seeds a PRBS7 generator (x^7 + x^6 + 1) from the last seven bits of the
+received word and predicts the next words. Four words in a row without a difference make it
+synchronised, and a difference reseeds it. In ``run`` it compares every word against its own
+generator and counts words in ``WORDS`` and differing bits in ``ERRORS``.
+
+Verification
+------------
+
+The ``logic`` bench runs the RTL in Icarus with cocotb closed around the bit-by-bit link model
+(``model/link.py``) and prints ``failures``, ``cases``, ``unreachable_calibration_flagged`` and
+``reset_unknown_outputs``. Each case builds its eye with ``LinkParameters.synthetic`` at 4 mV a
+level code, 2.5 mV a trim code and 1 mV rms slicer noise, with the pulse peak 2.5 UI after the
+bit. The open eye has a 300 mV main cursor, h-1 = 0.05 h0 and h1 = -0.10 h0, like the typical
+corner. The eye at the limit has h0 = 200 mV, h-1 = 0.35 h0, h1 = 0.45 h0 and h2 = 0.05 h0,
+which the model measures as 60 mV and 0.451 UI. The long-tail eye has h0 = 150 mV, h-1 = 0.25 h0,
+h1 = 0.30 h0 and h2 = 0.25 h0 (60 mV, 0.455 UI). The acquisition cases start 64 words after reset
+without calibration, and the bring-up case runs the whole sequence with the full settle time.
+The phase error is the model's sampling instant less its eye centre, averaged over 512 words
+that begin 512 words after the sequencer reaches ``run``. A case fails on any check, and the
+harness also fails it on an illegal interpolator pattern or a code step larger than one a word.
+
+==========================  =========================================================  ==========
+case                        checks                                                     cases
+==========================  =========================================================  ==========
+acquisition, +200 ppm       16 start phases 1/16 UI apart: run reached, locked, no      16
+                            flag, phase within 0.1 UI, checker error-free
+acquisition, -200 ppm       the same                                                   16
+bring-up with calibration   125 us of ``vcm_fast``, slicer offsets of 12, -20, 30 and   1
+                            -45 mV calibrated with 2% of the data leaking, then as
+                            above
+unreachable calibration     a 100 mV offset on de sets ``cal_fail`` for de alone        1
+level at its end code       h0 of 400 mV against a 254 mV level range sets              1
+                            ``level_at_end``
+``PI_CODE`` walk            c to c + 16 in steps of one a word, ``clear`` keeps the     1
+                            code, release relocks
+open eye, 0 ppm             trained phase within 0.1 UI                                1
+eye at the limit, +200 ppm  trained phase within 0.1 UI, no ``phase_fail``             1
+long-tail eye at the limit  the same on a second eye at the limit, h2 = 0.25 h0            1
+reset                       ``clk125`` stopped in reset, outputs known, code 0          1
+==========================  =========================================================  ==========
+
+Results of ``signoff sim signoff/sernap.toml logic`` (model, synthetic eyes):
+
+======================================  ===================================================
+figure                                  result
+======================================  ===================================================
+cases, failures                         40, 0
+acquisition, words from acquire to      513 to 577 (±200 ppm), 641 (limit eye)
+lock
+training, words                         7178 to 8618 (+200 ppm), 5738 to 8906 (-200 ppm)
+trained n                               2 to 7 (+200 ppm), 1 to 5 (-200 ppm), -1 (limit eye),
+                                        2 (long-tail eye)
+best margin                             57 to 70 codes (open eye), 6 codes (both eyes at the
+                                        limit)
+``FREQ`` after training                 -3505 to -3110 LSB (+200 ppm), 3197 to 3446 LSB
+                                        (-200 ppm), against 3355 LSB for 200 ppm
+mean phase error after training         -0.069 to +0.003 UI (+200 ppm), -0.089 to -0.033
+                                        UI (-200 ppm), -0.027 UI (open eye, 0 ppm),
+                                        +0.050 UI (limit eye), +0.083 UI (long-tail eye)
+sampling point less its mean            0.080 UI at most
+largest phase error in the window       0.151 UI (open eye)
+offset after calibration                0.5 mV at most
+``PI_CODE`` walk                        16 steps in 20 words, largest step 1
+unknown output bits in reset            0
+======================================  ===================================================
+
+On the open eye the trained phase lies early of the centre, because the training follows the
+vertical margin, and in the model's noiseless open eye the highest vertical margin lies 0.09 UI
+early of the centre of the horizontal opening.
+
+The unit tests (``tests/test_logic_units.py``) check each block against known answers: every
+code of the decoder against ``pi_controls`` in ``bench/stimulus.py``, the detector against a
+reference over random words, loop steps, integrator and forced walk, level taps and their
+dither, calibration with and without a flat count, the checker's counts, the sequencer's steps
+and time-outs, and the register map.
+
+``yosys -p "read_slang rtl/*.sv --top sernap_logic; synth -top sernap_logic"`` gives 7626
+generic cells, 819 of them flops. Mapped to the sky130_fd_sc_hd typical library
+(``dfflibmap`` and ``abc``) it is 6702 cells and 56454 um².

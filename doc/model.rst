@@ -1,0 +1,196 @@
+Bit-by-bit model
+================
+
+The model (``model/link.py``) follows the lane one bit at a time from the bench transmitter to
+the four slicer decisions. It is built at each corner from block simulations made in the same
+run (``model/blocks.py``), and the logic is trained on it in Icarus through cocotb. The
+``model`` and ``lane`` benches are one script, ``bench/lane.py``.
+
+Signal path
+-----------
+
+The transmitter sends the host's PRBS7 as symbols a_k of +1 and -1, so the noiseless slicer input
+at a time t (in UI, bit k starting at t = k) is::
+
+    x(t) = f2( g * f1( sum_k a_k p(t - k) ) )
+
+where p is the response of the channel and the first CTLE stage to one symbol, f1 is the limiting
+of the first stage, g is the linear response of the second stage and its slicer load (a
+convolution) and f2 is the limiting of the second stage. Because the pattern repeats every 127
+bits, x(t) is computed once over one period on a grid of 1/64 UI and read by linear
+interpolation. Positive ``pi_code`` steps move the sampling instant later.
+
+The linear parts come from one ngspice ``.ac`` run of the transmitter's 2 x 50 ohm, the channel
+netlist (``model/channel.py``), the front end and the slicer bank, on a linear grid of 127 UI
+period up to 16 GHz. The transfer to the first stage's output (``xfront.midp``, ``xfront.midn``)
+gives p, and the ratio of the slicer input to it gives g. The lowest bin stands in for dc,
+because the board capacitors block dc. The transfers are tapered by a raised cosine from 12 to
+16 GHz to avoid ringing from the cut.
+
+Each stage's limiting is fitted to a dc sweep as::
+
+    f(v) = v / (1 + |v / L|^s)^(1/s)
+
+with the limit L and the sharpness s found by least squares. The first stage is swept in the
+front end alone (without the slicers, whose latches need gmin stepping at every point) over pad
+inputs of +-1.2 V. The second stage is swept alone over +-1.2 V at its input, about the first
+stage's output common mode, because the first stage limits before the second does. Both limits
+act on the stage outputs, since a stage's output swing is bounded by its tail current at any
+frequency. A model with the first limit alone read 46 mV rms high against the transient at
+ss_n40C_1v71 (27.5 mV with both).
+
+The ``model`` bench checks the model against a transient of PRBS7 (one period after 40 bits)
+through the channel and the front end with its four slicers, and the ``lane`` bench checks it on
+its own transistor run from the end of settling to the last bit sent. The rms and peak
+differences at the slicer inputs are printed as ``model_check_rms_mv`` and
+``model_check_peak_mv``, and the time by which the transistors lag the model at the best fit as
+``model_check_lag_ui``. The fit is only reported. The model is never corrected by it.
+
+Slicers
+-------
+
+A data slicer decides 1 when x + w is above its offset plus trim times the trim step, and an
+error slicer when x + w is above the level of its tap plus its offset plus its trim. A positive
+trim raises the threshold. The noise w is Gaussian, with the front end's noise common to the
+slicers of one instant and the slicer noise drawn for each decision. With ``cal`` asserted the
+slicers see x scaled by the calibration feedthrough, with ``pd`` asserted they see zero, and
+with ``ck_en`` low every slicer repeats its last decision.
+
+Sampling instants
+-----------------
+
+The even slicers sample at::
+
+    t = n + theta(c) - phi + ppm * 1e-6 * n
+
+for sample n (even), where theta(c) is the code's instant from the ``pi`` deck's table, phi is
+the start phase and the last term is the drift. The odd slicers sample one UI later on CK180.
+theta(c) is the ``pi`` deck's phase of CK0 after the ``cki`` crossing, plus the bench clock's
+delay and half its edge, plus the slicer's aperture delay, less the transmitter's start, so a
+code lands on the same instant in the model and on the transistor lane. The table repeats every
+32 codes (2 UI), and a move from code 31 to 0 continues the phase. Every edge of one CK0 period
+shares its jitter draw with the following CK180 edge.
+
+Controls take effect one word after they are passed, and decisions are delivered two words after
+they are made, from the pad-to-word latency of the transistor lane (23 UI).
+
+Parameters
+----------
+
+=======================  =================================  ================================
+parameter                source                              notes
+=======================  =================================  ================================
+p, g                     ``model_ac`` (``.ac``)              channel and front end, cal off
+L, s of stage 1          ``model_dc`` (``.dc``)              front end, pads +-1.2 V
+L, s of stage 2          ``model_dc2`` (``.dc``)             stage 2 alone, +-1.2 V
+cal feedthrough          ``model_ac_cal`` (``.ac``)          peak ratio of the pulses
+theta(c)                 ``pi`` deck, ``slicer_aperture``    ``phase_c0`` to ``phase_c31``
+levels                   ``model_levels`` deck               even tap, three bisected codes
+slicer offsets           ``model_levels`` deck               thresholds at code 0, trim 0
+trim step                ``model_levels`` deck               even error slicer, trim +31
+slicer noise             ``slicer_noise`` deck               rms, input-referred
+front-end noise          ``model_noise`` (``.noise``)        1 MHz to 20 GHz, at the slicers
+random jitter            assumed                             1 ps rms
+deterministic jitter     assumed                             30 ps pp, dual Dirac
+=======================  =================================  ================================
+
+The level at a code is the dac output referred to the slicer input piecewise through the
+thresholds bisected at codes 0, 64 and 127. The error slicers' offsets are their thresholds at
+code 0, which include the kickback on their own taps. The even data slicer's threshold is
+bisected as well, and the odd data slicer is taken to match it. The trim step is the even error
+slicer's threshold at trim +31 against trim 0, over 31. The ``.noise`` run uses the default
+sparse solver, because KLU breaks ``.noise``.
+
+Jitter is an assumption until the supply-induced jitter model exists. The deterministic figure
+is the specification's limit for the clock path under ripple. The random figure is not taken
+from any simulation, because ngspice's devices are silent in transient. Both are printed by the
+benches (``rj_rms_ps``, ``dj_pp_ps``).
+
+Eye and error rate
+------------------
+
+The model eye is the noiseless eye of x(t) over three periods, found by ``model/measure.py``'s
+``eye`` as on the transistor lane. ``eye_height_mv`` is the largest height over the phase and
+``eye_width_ui`` the widest open run at zero threshold. The eye centre is the middle of that run,
+and ``phase_error_ui`` and ``eye_centre_code`` are measured from it.
+
+The error-rate estimate is taken at the sampling instant of the trained code for each data
+slicer, with its trained threshold. For each bit of one period the error probability is
+Q(margin / sigma), averaged over a dual-Dirac jitter of +-dj/2 convolved with the Gaussian
+random jitter, where sigma is the root sum square of the slicer and front-end noise.
+``error_rate_exponent`` is -log10 of the worse slicer's rate, computed in the log domain so that
+it does not underflow.
+
+Benches
+-------
+
+As ``model``, ``bench/lane.py`` runs the block decks in parallel on three workers, builds the
+model, checks it on the transient, prints the model eye and trains the logic with
+``model.train.train`` three times with fixed seeds. The first training run starts at the
+transistor lane's own alignment with no frequency offset, so that its codes can be used on the
+transistors, and the others run at +200 ppm and -200 ppm from other start phases. Every run must
+end locked, with no calibration, level, phase or time-out flag and no checker error. The worst
+distance of a trained sampling instant from the model eye centre is printed as
+``model_centre_error_ui``.
+
+As ``lane`` it then runs the ``pulse`` bench's single-bit response, and the corner's whole
+transistor deck with the first run's code, levels and trims, and prints the lane rows. The lane
+prints the model eye as ``model_eye_height_mv`` and ``model_eye_width_ui``, so that its eye rows
+see the transistor eye alone.
+
+===================================  ===========================================================
+figure                               definition
+===================================  ===========================================================
+``model.eye_height_mv``              model eye height at the data slicer inputs
+``model.eye_width_ui``               model eye width at zero threshold
+``model.error_rate_exponent``        -log10 of the estimated error rate, noise and jitter stated
+``lane.centre_error_ui``             trained sampling phase from the transistor eye centre
+``lane.model_eye_height_error_pct``  model eye height error, in % of the transistor eye height
+``lane.model_eye_width_error_ui``    model eye width error against the transistors
+``lane.level_headroom``              level at code 127 over the ``pulse`` bench's h0
+===================================  ===========================================================
+
+The centre error is half the difference of the two margins from the sampling phase to the eye
+edges.
+
+Results
+-------
+
+The figures below come from the ``lane`` command bench on the schematic at each corner. The model
+columns are from the same run's model stage, which is the whole of the ``model`` bench. The
+training runs used the logic as it stood in the tree at the time of each run, and the model's
+centre error is that of the first training run, whose codes were used on the transistors.
+Each transistor run compared 256 bits or more with no error.
+
+=============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
+corner         model eye    model eye   lane eye     lane eye    height  width     model     lane
+               (mV)         (UI)        (mV)         (UI)        error   error     centre    centre
+                                                                 (%)     (UI)      error     error
+=============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
+tt_27C_1v80    426.6        0.937       413.7        0.922       3.13    0.015     +0.308    0.297
+ss_105C_1v71   549.6        0.915       529.8        0.911       3.75    0.004     +0.195    0.181
+ss_n40C_1v71   548.4        0.934       531.8        0.925       3.12    0.009     +0.323    0.342
+ff_n40C_1v89   303.1        0.886       300.2        0.872       0.98    0.013     -0.282    0.288
+=============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
+
+The model placed the trained sampling instant on the transistor eye within 0.02 UI at every
+corner. The centre error itself misses the 0.1 UI row at every corner, because the training
+lands 0.18 to 0.34 UI from the eye centre on the model as well. Over 0.2 UI either side of the
+centre, the model's eye height changes by only 6.2 mV at tt_27C_1v80 and by 14.0, 18.5 and
+28.1 mV at ss_105C_1v71, ss_n40C_1v71 and ff_n40C_1v89, so a search for the largest vertical
+margin does not hold the phase to 0.1 UI.
+
+==============  ==================  ====================  =================  ===============
+corner          check rms (mV)      transistors lag       error rate         CPU (min)
+                                    (UI)                  exponent
+==============  ==================  ====================  =================  ===============
+tt_27C_1v80     12.88               0.015                 2986               9.37
+ss_105C_1v71    30.13               0.030                 7420               8.98
+ss_n40C_1v71    27.55               0.030                 3975               10.37
+ff_n40C_1v89    8.22                0.010                 1415               11.39
+==============  ==================  ====================  =================  ===============
+
+The check figures in this table come from the front-end transient of the model stage. The
+error-rate exponents assume 1 ps rms random and 30 ps peak-to-peak deterministic jitter and the
+noise printed by each run (0.38 to 0.65 mV at each slicer, 1.04 to 1.27 mV from the front end). They
+show how far the eye lies from these noise and jitter figures, not a measured rate.

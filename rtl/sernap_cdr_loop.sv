@@ -1,0 +1,147 @@
+`timescale 1ns / 1ps
+
+module sernap_cdr_loop #(
+    parameter int FRACTION = 16,
+    parameter int FREQUENCY_LIMIT = 5120
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               run,
+    input  logic               restart,
+    input  logic               hold,
+    input  logic               integrate,
+    input  logic               track,
+    input  logic               centre,
+    input  logic signed [5:0]  late,
+    input  logic [3:0]         kp,
+    input  logic [3:0]         ki,
+    input  logic               force_code,
+    input  logic [4:0]         target,
+    output logic [4:0]         code,
+    output logic signed [15:0] integrator,
+    output logic signed [15:0] frequency
+);
+
+    localparam int WIDTH = FRACTION + 5;
+    localparam int WIDE = WIDTH + 8;
+    localparam logic signed [WIDE-1:0] STEP_LIMIT = (WIDE'(1) <<< FRACTION) - 1;
+
+    logic [WIDTH-1:0] phase;
+    logic signed [WIDE-1:0] late_wide;
+    logic signed [WIDE-1:0] proportional;
+    logic signed [WIDE-1:0] integral_step;
+    logic signed [WIDE-1:0] integrator_wide;
+    logic signed [WIDE-1:0] integrator_sum;
+    logic signed [WIDE-1:0] step_raw;
+    logic signed [WIDE-1:0] step;
+    logic signed [15:0] integrator_next;
+    logic [4:0] distance;
+    logic [4:0] walked;
+
+    logic signed [WIDE-1:0] dither;
+    logic signed [WIDE+5:0] dither_sum;
+    logic signed [WIDE-1:0] correction;
+
+    logic [5:0] average_count;
+    logic signed [21:0] average_sum;
+
+    assign code = phase[WIDTH-1:FRACTION];
+
+    // late votes move the code down; increments are in accumulator LSB
+    always_comb begin
+        late_wide = WIDE'(late);
+        proportional = -((late_wide <<< FRACTION) >>> kp);
+        integral_step = -((late_wide <<< 10) >>> ki);
+        integrator_wide = WIDE'(integrator);
+
+        // the integrator stops at about 305 ppm, so a loop that slips for a while cannot wind
+        // it up to a rate from which the proportional term never pulls it back
+        integrator_sum = integrator_wide + integral_step;
+        if (integrator_sum > WIDE'(FREQUENCY_LIMIT))
+            integrator_next = 16'(FREQUENCY_LIMIT);
+        else if (integrator_sum < -WIDE'(FREQUENCY_LIMIT))
+            integrator_next = -16'(FREQUENCY_LIMIT);
+        else
+            integrator_next = integrator_sum[15:0];
+
+        // at most one code step per word; a hold advances by the averaged frequency alone, and
+        // without integration the averaged frequency stands in for the integrator. A hold that
+        // starts after a tracked window first moves the phase from where the proportional
+        // dither left it to the mean of the window.
+        correction = WIDE'(dither_sum >>> 5) - dither;
+        if (hold && centre)
+            step_raw = WIDE'(frequency) + correction;
+        else if (hold)
+            step_raw = WIDE'(frequency);
+        else if (!integrate)
+            step_raw = WIDE'(frequency) + proportional;
+        else
+            step_raw = integrator_wide + proportional;
+        if (step_raw > STEP_LIMIT)
+            step = STEP_LIMIT;
+        else if (step_raw < -STEP_LIMIT)
+            step = -STEP_LIMIT;
+        else
+            step = step_raw;
+    end
+
+    // proportional dither over a 32-word window
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dither <= '0;
+            dither_sum <= '0;
+        end else if (!track) begin
+            dither <= '0;
+            dither_sum <= '0;
+        end else if (run && !hold) begin
+            dither <= dither + step - WIDE'(frequency);
+            dither_sum <= dither_sum + (WIDE + 6)'(dither + step - WIDE'(frequency));
+        end
+    end
+
+    // host target, one step per word; half a turn goes up
+    always_comb begin
+        distance = target - code;
+        if (distance == 5'd0)
+            walked = code;
+        else if (distance <= 5'd16)
+            walked = code + 5'd1;
+        else
+            walked = code - 5'd1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= '0;
+            integrator <= '0;
+        end else if (force_code) begin
+            phase <= {walked, {FRACTION{1'b0}}};
+        end else if (run) begin
+            phase <= phase + step[WIDTH-1:0];
+            if (restart)
+                integrator <= '0;
+            else if (integrate && !hold)
+                integrator <= integrator_next;
+        end else if (restart) begin
+            integrator <= '0;
+        end
+    end
+
+    // held frequency, integrator averaged over 64 words while it integrates
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            average_count <= '0;
+            average_sum <= '0;
+            frequency <= '0;
+        end else if (integrate && !hold) begin
+            average_count <= average_count + 6'd1;
+            if (average_count == 6'd63) begin
+                frequency <= 16'((average_sum + 22'(integrator)) >>> 6);
+                average_sum <= '0;
+            end else begin
+                average_sum <= average_sum + 22'(integrator);
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,569 @@
+import random
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+
+from bench.logic_cases import ENABLE, FORCE_PI, FORCE_TRIM, interpolator_code, select_moves_legal
+from bench.stimulus import pi_controls
+from model import prbs
+
+
+async def clocked(dut, clock="clk"):
+    cocotb.start_soon(Clock(getattr(dut, clock), 8, unit="ns").start())
+    dut.rst_n.value = 0
+    await ClockCycles(getattr(dut, clock), 2)
+    await FallingEdge(getattr(dut, clock))
+    dut.rst_n.value = 1
+
+
+def decoder_outputs(dut):
+    return {"pi_sel": int(dut.pi_sel.value), "pi_sel_b": int(dut.pi_sel_b.value),
+            "pi_therm": int(dut.pi_therm.value), "pi_therm_b": int(dut.pi_therm_b.value)}
+
+
+def decoded(outputs):
+    return interpolator_code(outputs["pi_sel"], outputs["pi_sel_b"], outputs["pi_therm"], outputs["pi_therm_b"])
+
+
+# interpolator decoder
+
+@cocotb.test()
+async def decoder_follows_stimulus_table(dut):
+    dut.code.value = 0
+    await clocked(dut)
+    path = list(range(1, 32)) + [0, 1, 2] + list(range(1, -1, -1)) + list(range(31, 20, -1))
+    previous = decoder_outputs(dut)
+    assert decoded(previous) == 0
+    for code in path:
+        dut.code.value = code
+        for _ in range(3):
+            await FallingEdge(dut.clk)
+            outputs = decoder_outputs(dut)
+            assert select_moves_legal(previous, outputs), f"select moved under load toward {code}"
+            previous = outputs
+            if int(dut.applied.value) == code:
+                break
+        assert int(dut.applied.value) == code, f"code {code} not reached in 3 words"
+        expected = pi_controls(code)
+        units = sum(expected["therm"])
+        assert outputs["pi_therm"] == sum(bit << k for k, bit in enumerate(expected["therm"])), code
+        assert outputs["pi_therm_b"] == ~outputs["pi_therm"] & 0xFF
+        assert outputs["pi_sel_b"] == ~outputs["pi_sel"] & 0x3
+        if units < 8:
+            assert outputs["pi_sel"] & 1 == expected["pi_sel"][1], f"even select at {code}"
+        if units > 0:
+            assert outputs["pi_sel"] >> 1 == expected["pi_sel"][0], f"odd select at {code}"
+        assert decoded(outputs) == code
+
+
+@cocotb.test()
+async def decoder_known_codes(dut):
+    dut.code.value = 0
+    await clocked(dut)
+    dut.code.value = 9
+    await ClockCycles(dut.clk, 16)
+    await FallingEdge(dut.clk)
+    assert int(dut.applied.value) == 9
+    assert int(dut.pi_sel.value) == 0b01, "code 9 uses IB and Q"
+    assert int(dut.pi_therm.value) == 0x7F, "code 9 puts 7 units on Q"
+    dut.code.value = 23
+    await ClockCycles(dut.clk, 20)
+    await FallingEdge(dut.clk)
+    assert int(dut.pi_sel.value) == 0b11, "code 23 uses IB and QB"
+    assert int(dut.pi_therm.value) == 0x7F, "code 23 puts 7 units on QB"
+
+
+# phase detector
+
+def detector_reference(previous_data, previous_err, data, err):
+    window = [(previous_data >> 14) & 1, (previous_data >> 15) & 1] + [(data >> k) & 1 for k in range(16)]
+    errors = [(previous_err >> 15) & 1] + [(err >> k) & 1 for k in range(16)]
+    late = 0
+    for k in range(0, 16, 2):
+        if window[k + 1:k + 4] == [0, 1, 1]:
+            late += 1 if errors[k + 1] else -1
+    for k in range(-1, 15, 2):
+        if window[k + 1:k + 4] == [1, 1, 0]:
+            late += -1 if errors[k + 1] else 1
+    ones = [k for k in range(16) if (data >> k) & 1]
+    level = sum(1 if (err >> k) & 1 else -1 for k in ones)
+    below = sum(1 for k in ones if not (err >> k) & 1)
+    return late, level, below
+
+
+@cocotb.test()
+async def detector_votes_known_words(dut):
+    dut.enable.value = 1
+    dut.data_word.value = 0
+    dut.err_word.value = 0
+    await clocked(dut)
+
+    # ones at bits 2..4 form one 0,1,1 around even bit 2, ones at bits 1..3 one 1,1,0
+    # around odd bit 3, and ones at bits 3..4 only patterns that neither slicer votes on
+    cases = [
+        (0b0000_0000_0001_1100, 0b0000_0000_0000_0100, 1),
+        (0b0000_0000_0001_1100, 0b0000_0000_0000_0000, -1),
+        (0b0000_0000_0000_1110, 0b0000_0000_0000_1000, -1),
+        (0b0000_0000_0000_1110, 0b0000_0000_0000_0000, 1),
+        (0b0000_0000_0001_1000, 0b0000_0000_0001_1000, 0),
+    ]
+    for data, err, late in cases:
+        dut.data_word.value = 0
+        dut.err_word.value = 0
+        await FallingEdge(dut.clk)
+        dut.data_word.value = data
+        dut.err_word.value = err
+        await FallingEdge(dut.clk)
+        assert dut.late.value.to_signed() == late, f"data {data:016b} err {err:016b}"
+
+
+@cocotb.test()
+async def detector_matches_reference(dut):
+    dut.enable.value = 1
+    dut.data_word.value = 0
+    dut.err_word.value = 0
+    await clocked(dut)
+    generator = random.Random(5)
+    previous = (0, 0)
+    for _ in range(300):
+        data, err = generator.getrandbits(16), generator.getrandbits(16)
+        dut.data_word.value = data
+        dut.err_word.value = err
+        await FallingEdge(dut.clk)
+        late, level, below = detector_reference(previous[0], previous[1], data, err)
+        assert dut.late.value.to_signed() == late
+        assert dut.level_error.value.to_signed() == level
+        assert int(dut.below.value) == below
+        previous = (data, err)
+    dut.enable.value = 0
+    await FallingEdge(dut.clk)
+    assert dut.late.value.to_signed() == 0 and dut.level_error.value.to_signed() == 0
+
+
+# loop
+
+async def loop_start(dut, kp, ki):
+    dut.run.value = 1
+    dut.restart.value = 0
+    dut.hold.value = 0
+    dut.integrate.value = 1
+    dut.track.value = 0
+    dut.centre.value = 0
+    dut.late.value = 0
+    dut.kp.value = kp
+    dut.ki.value = ki
+    dut.force_code.value = 0
+    dut.target.value = 0
+    await clocked(dut)
+
+
+@cocotb.test()
+async def loop_proportional_step(dut):
+    await loop_start(dut, kp=4, ki=15)
+    dut.late.value = -1
+    await ClockCycles(dut.clk, 16)
+    await FallingEdge(dut.clk)
+    assert int(dut.code.value) == 1, "16 early votes at kp 4 make one step up"
+    dut.late.value = 1
+    await ClockCycles(dut.clk, 48)
+    await FallingEdge(dut.clk)
+    assert int(dut.code.value) == 30, "late votes move the code down through the wrap"
+
+
+@cocotb.test()
+async def loop_one_step_a_word(dut):
+    await loop_start(dut, kp=0, ki=0)
+    dut.late.value = -15
+    codes = []
+    for _ in range(40):
+        await FallingEdge(dut.clk)
+        codes.append(int(dut.code.value))
+    steps = [(second - first) % 32 for first, second in zip(codes, codes[1:])]
+    assert set(steps) <= {0, 1} and sum(steps) >= 38
+
+
+@cocotb.test()
+async def loop_integrator_and_average(dut):
+    await loop_start(dut, kp=15, ki=0)
+    dut.late.value = -1
+    await ClockCycles(dut.clk, 5)
+    await FallingEdge(dut.clk)
+    assert dut.integrator.value.to_signed() in (5 * 1024, 6 * 1024)
+    await ClockCycles(dut.clk, 10)
+    assert dut.integrator.value.to_signed() == 5120, "the integrator stops at about 305 ppm"
+    dut.late.value = 1
+    await ClockCycles(dut.clk, 2)
+    await FallingEdge(dut.clk)
+    dut.late.value = 0
+    await ClockCycles(dut.clk, 140)
+    held = dut.integrator.value.to_signed()
+    assert dut.frequency.value.to_signed() == held
+    before = int(dut.code.value)
+    dut.hold.value = 1
+    await ClockCycles(dut.clk, 64)
+    await FallingEdge(dut.clk)
+    assert dut.integrator.value.to_signed() == held
+    moved = (int(dut.code.value) - before) % 32
+    assert abs(moved - 64 * held / 65536) <= 1
+
+
+@cocotb.test()
+async def loop_centres_on_hold(dut):
+    await loop_start(dut, kp=4, ki=15)
+    dut.integrate.value = 0
+    await FallingEdge(dut.clk)
+    origin = int(dut.phase.value)
+    dut.track.value = 1
+    dut.late.value = -1
+    await ClockCycles(dut.clk, 16)
+    await FallingEdge(dut.clk)
+    dut.late.value = 0
+    await ClockCycles(dut.clk, 16)
+    await FallingEdge(dut.clk)
+    assert int(dut.phase.value) - origin == 65536, "sixteen votes at kp 4 make one code"
+    dut.hold.value = 1
+    dut.centre.value = 1
+    await FallingEdge(dut.clk)
+    dut.centre.value = 0
+    dut.track.value = 0
+    await FallingEdge(dut.clk)
+
+    # the dither rose by 1/16 code a word for 16 words and then stood for 16 words
+    mean = (sum(range(1, 17)) * 4096 + 16 * 65536) // 32
+    assert int(dut.phase.value) - origin == mean
+
+
+@cocotb.test()
+async def loop_forced_walk(dut):
+    await loop_start(dut, kp=4, ki=8)
+    dut.late.value = -3
+    await ClockCycles(dut.clk, 30)
+    dut.late.value = 0
+    dut.force_code.value = 1
+    await FallingEdge(dut.clk)
+    origin = int(dut.code.value)
+    dut.target.value = (origin + 16) % 32
+    codes = [origin]
+    for _ in range(20):
+        await FallingEdge(dut.clk)
+        codes.append(int(dut.code.value))
+    moves = [(second - first) % 32 for first, second in zip(codes, codes[1:])]
+    assert moves[:16] == [1] * 16 and codes[16] == (origin + 16) % 32 and set(moves[16:]) == {0}
+    dut.force_code.value = 0
+    await FallingEdge(dut.clk)
+    assert int(dut.code.value) == codes[-1], "release keeps the code"
+
+
+# level
+
+async def level_start(dut):
+    for name in ("adapt", "load", "override", "zero", "clear"):
+        getattr(dut, name).value = 0
+    dut.level_error.value = 0
+    dut.load_value.value = 0
+    dut.offset.value = 0
+    dut.override_level.value = 0
+    await clocked(dut)
+
+
+def level_dither(level, sweep):
+    ramp = 2 * (sweep % 32) - 31
+    if sweep >= 32:
+        ramp = -ramp
+    return (level * ramp * 3 + 128) >> 8
+
+
+@cocotb.test()
+async def level_lms_and_taps(dut):
+    await level_start(dut)
+    dut.adapt.value = 1
+    dut.level_error.value = 8
+    await ClockCycles(dut.clk, 32)
+    await FallingEdge(dut.clk)
+    assert int(dut.level.value) == 8, "eight signs a word at five fraction bits"
+    dut.adapt.value = 0
+    dut.load.value = 1
+    dut.load_value.value = 64
+    await FallingEdge(dut.clk)
+    dut.load.value = 0
+    for offset, even, odd in ((8, 72, 56), (-8, 56, 72), (15, 79, 49), (0, 64, 64)):
+        dut.offset.value = offset & 0x1F
+        await ClockCycles(dut.clk, 2)
+        await FallingEdge(dut.clk)
+        shift = level_dither(64, (int(dut.sweep.value) - 1) % 64)
+        assert (int(dut.level_e.value), int(dut.level_o.value)) == (even + shift, odd + shift), offset
+    dut.override.value = 1
+    dut.override_level.value = 17
+    await ClockCycles(dut.clk, 2)
+    assert int(dut.level_e.value) == 17 and int(dut.level_o.value) == 17
+    dut.zero.value = 1
+    await ClockCycles(dut.clk, 2)
+    assert int(dut.level_e.value) == 0 and int(dut.level_o.value) == 0
+
+
+@cocotb.test()
+async def level_dither_is_common(dut):
+    await level_start(dut)
+    dut.load.value = 1
+    dut.load_value.value = 64
+    dut.offset.value = 8
+    await FallingEdge(dut.clk)
+    dut.load.value = 0
+    await ClockCycles(dut.clk, 2)
+    await FallingEdge(dut.clk)
+    even, odd = [], []
+    for _ in range(64):
+        await FallingEdge(dut.clk)
+        even.append(int(dut.level_e.value))
+        odd.append(int(dut.level_o.value))
+    assert all(first - second == 16 for first, second in zip(even, odd)), "the dither is common to both taps"
+    assert sum(even) == 64 * 72 and sum(odd) == 64 * 56, "the dither averages to zero over its period"
+    assert (min(even), max(even)) == (72 - 23, 72 + 23), "the dither spans 0.36 L"
+    assert sorted(even) == sorted(72 + level_dither(64, sweep) for sweep in range(64))
+
+
+@cocotb.test()
+async def level_end_flag(dut):
+    await level_start(dut)
+    dut.adapt.value = 1
+    dut.level_error.value = 16
+    await ClockCycles(dut.clk, 400)
+    await FallingEdge(dut.clk)
+    assert int(dut.level.value) == 127
+    assert int(dut.at_end.value) == 1, "pushed against code 127 for more than 64 words"
+    dut.clear.value = 1
+    await FallingEdge(dut.clk)
+    dut.clear.value = 0
+    dut.level_error.value = -4
+    await ClockCycles(dut.clk, 100)
+    assert int(dut.at_end.value) == 0 and int(dut.level.value) < 127
+
+
+# offset calibration
+
+def slicer_words(trims, offsets_mv, step_mv, feedthrough_mv):
+    data = err = 0
+    for k in range(16):
+        even = k % 2 == 0
+        data_slicer, error_slicer = (0, 2) if even else (1, 3)
+        signal = feedthrough_mv if k % 4 < 2 else -feedthrough_mv
+        if signal > offsets_mv[data_slicer] + trims[data_slicer] * step_mv:
+            data |= 1 << k
+        if signal > offsets_mv[error_slicer] + trims[error_slicer] * step_mv:
+            err |= 1 << k
+    return data, err
+
+
+async def calibrate(dut, offsets_mv, step_mv=2.5, latency=3, feedthrough_mv=0.0):
+    dut.start.value = 0
+    dut.data_word.value = 0
+    dut.err_word.value = 0
+    await clocked(dut)
+    dut.start.value = 1
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+    pipeline = [(0, 0)] * latency
+    for _ in range(63 * 72 + 20):
+        trims = [dut.trim[index].value.to_signed() for index in range(4)]
+        pipeline.append(slicer_words(trims, offsets_mv, step_mv, feedthrough_mv))
+        dut.data_word.value, dut.err_word.value = pipeline.pop(0)
+        await FallingEdge(dut.clk)
+        if int(dut.done.value):
+            break
+    assert int(dut.done.value) == 1, "calibration did not finish"
+    return [dut.trim[index].value.to_signed() for index in range(4)], int(dut.fail.value)
+
+
+@cocotb.test()
+async def calibration_finds_trims(dut):
+    offsets = (-20.0, 33.0, 0.5, -71.0)
+    trims, fail = await calibrate(dut, offsets)
+    assert fail == 0
+    for offset, trim in zip(offsets, trims):
+        assert abs(offset + 2.5 * trim) <= 2.5, (offsets, trims)
+    assert trims[0] == 8 and trims[1] == -13
+
+
+@cocotb.test()
+async def calibration_centres_flat_count(dut):
+    # +-6 mV of data feedthrough keeps the count at half from -6 to +6 mV of threshold
+    offsets = (-20.0, 33.0, 0.5, -71.0)
+    trims, fail = await calibrate(dut, offsets, feedthrough_mv=6.0)
+    assert fail == 0
+    assert trims[0] == 8, trims
+    for offset, trim in zip(offsets, trims):
+        assert abs(offset + 2.5 * trim) <= 2.5, (offsets, trims)
+
+
+@cocotb.test()
+async def calibration_flags_unreachable(dut):
+    offsets = (100.0, -15.0, -100.0, 5.0)
+    trims, fail = await calibrate(dut, offsets)
+    assert fail == 0b0101
+    assert trims[0] == -31 and trims[2] == 31, "unreachable slicers keep the nearer end code"
+    assert abs(-15.0 + 2.5 * trims[1]) <= 2.5 and abs(5.0 + 2.5 * trims[3]) <= 2.5
+
+
+# checker
+
+def prbs_words(count, start=0, flip=None):
+    bits = prbs.prbs7(16 * (count + start) + 16)[16 * start:]
+    words = []
+    for index in range(count):
+        word = sum(bit << k for k, bit in enumerate(bits[16 * index:16 * index + 16]))
+        if flip and index in flip:
+            word ^= flip[index]
+        words.append(word)
+    return words
+
+
+async def checker_start(dut):
+    for name in ("sync", "count", "clear"):
+        getattr(dut, name).value = 0
+    dut.data_word.value = 0
+    await clocked(dut)
+
+
+@cocotb.test()
+async def checker_syncs_and_counts(dut):
+    await checker_start(dut)
+    words = prbs_words(120, start=3, flip={60: 0x0100, 70: 0xFFFF})
+    dut.sync.value = 1
+    synced_at = None
+    for index, word in enumerate(words):
+        dut.data_word.value = word
+        await FallingEdge(dut.clk)
+        if synced_at is None and int(dut.synced.value):
+            synced_at = index
+            dut.sync.value = 0
+            dut.count.value = 1
+    assert synced_at is not None and synced_at <= 6
+    counted = 120 - 1 - synced_at
+    assert counted - 2 <= int(dut.words.value) <= counted + 1
+    assert int(dut.errors.value) == 1 + 16, "one flipped bit and one inverted word"
+    dut.clear.value = 1
+    await FallingEdge(dut.clk)
+    assert int(dut.errors.value) == 0 and int(dut.words.value) == 0
+
+
+@cocotb.test()
+async def checker_rejects_constant_data(dut):
+    await checker_start(dut)
+    dut.sync.value = 1
+    for word in (0x0000, 0xFFFF):
+        dut.data_word.value = word
+        await ClockCycles(dut.clk, 20)
+        assert int(dut.synced.value) == 0, f"synchronised on {word:04x}"
+
+
+# sequencer
+
+async def sequencer_start(dut):
+    for name in ("enable", "cal_request", "cdr_enable", "train_request", "cal_done", "train_done", "synced"):
+        getattr(dut, name).value = 0
+    dut.late.value = 0
+    dut.level_error.value = 0
+    await clocked(dut)
+
+
+async def wait_state(dut, state, limit):
+    for word in range(limit):
+        await FallingEdge(dut.clk)
+        if int(dut.state.value) == state:
+            return word + 1
+    raise AssertionError(f"state {state} not reached in {limit} words, at {int(dut.state.value)}")
+
+
+@cocotb.test()
+async def sequencer_steps_and_outputs(dut):
+    await sequencer_start(dut)
+    assert int(dut.pd.value) == 1 and int(dut.vcm_fast.value) == 0
+    for name in ("enable", "cal_request", "cdr_enable", "train_request"):
+        getattr(dut, name).value = 1
+    await wait_state(dut, 1, 4)
+    fast = 0
+    while int(dut.state.value) == 1:
+        fast += int(dut.vcm_fast.value)
+        await FallingEdge(dut.clk)
+    assert fast == 40, "vcm_fast for the settle words"
+    assert int(dut.state.value) == 2 and int(dut.cal.value) == 1 and int(dut.pd.value) == 0
+    dut.cal_done.value = 1
+    await FallingEdge(dut.clk)
+    dut.cal_done.value = 0
+    words = await wait_state(dut, 4, 400)
+    assert 128 <= words <= 260, f"lock after {words} quiet words"
+    assert int(dut.locked.value) == 1 and int(dut.loop_run.value) == 1
+    dut.train_done.value = 1
+    await wait_state(dut, 5, 4)
+    dut.train_done.value = 0
+    dut.synced.value = 1
+    await wait_state(dut, 6, 4)
+    assert int(dut.check_count.value) == 1 and int(dut.timeout.value) == 0
+    dut.enable.value = 0
+    await wait_state(dut, 0, 2)
+    await FallingEdge(dut.clk)
+    assert int(dut.locked.value) == 0 and int(dut.pd.value) == 1
+
+
+@cocotb.test()
+async def sequencer_time_outs(dut):
+    await sequencer_start(dut)
+    for name in ("enable", "cal_request", "cdr_enable", "train_request"):
+        getattr(dut, name).value = 1
+    await wait_state(dut, 2, 60)
+    words = await wait_state(dut, 3, 200)
+    assert 98 <= words <= 101, f"calibration time-out after {words} words"
+    assert int(dut.timeout.value) == 1
+    dut.late.value = 3
+    words = await wait_state(dut, 4, 400)
+    assert 298 <= words <= 301, f"acquisition time-out after {words} words"
+    assert int(dut.locked.value) == 0, "one-sided votes never lock"
+
+
+# registers at the top level
+
+async def bus(dut, address, value=None):
+    dut.addr.value = address
+    dut.we.value = int(value is not None)
+    if value is not None:
+        dut.wdata.value = value
+    await FallingEdge(dut.clk125)
+    dut.we.value = 0
+    await FallingEdge(dut.clk125)
+    return int(dut.rdata.value)
+
+
+@cocotb.test()
+async def registers_read_back(dut):
+    dut.data.value = 0
+    dut.err.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    dut.we.value = 0
+    cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
+    await RisingEdge(dut.clk250)
+    cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk125, 2)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk125, 3)
+    await FallingEdge(dut.clk125)
+
+    assert await bus(dut, 9) == 0x54, "loop gains reset to kp 4, ki 5"
+    assert await bus(dut, 9, 0x3A) == 0x3A
+    assert await bus(dut, 5, 0x25) == 0, "trims are read-only until forced"
+    await bus(dut, 0, FORCE_TRIM)
+    assert await bus(dut, 0) == FORCE_TRIM
+    assert await bus(dut, 6, 0x25) == 0x25
+    assert await bus(dut, 2, 7) == 0, "the code is read-only until forced"
+    assert await bus(dut, 1) & 0xF == 0, "sequencer off"
+    await bus(dut, 0, ENABLE)
+    assert await bus(dut, 1) & 0xF == 1, "settling"
+    await bus(dut, 0, FORCE_PI)
+    await bus(dut, 2, 3)
+    await ClockCycles(dut.clk125, 8)
+    assert await bus(dut, 2) == 3
+    assert await bus(dut, 1, 0xFFFF) & 0xF == 0, "status is read-only"
+    assert await bus(dut, 13) == 0 and await bus(dut, 15) == 0
+    assert int(dut.pi_therm.value) == 0x07

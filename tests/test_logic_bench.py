@@ -1,0 +1,143 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bench import logic
+from bench.logic_cases import (ControlError, code_distance, interpolator_code, select_moves_legal, signed_offset,
+                               signed_trim, status_fields)
+from bench.stimulus import pi_controls
+from model.link import LinkParameters
+from model.train import SimulationError, train
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def stimulus_outputs(code):
+    controls = pi_controls(code)
+    sel = controls["pi_sel"][0] << 1 | controls["pi_sel"][1]
+    therm = sum(bit << k for k, bit in enumerate(controls["therm"]))
+    return sel, ~sel & 0x3, therm, ~therm & 0xFF
+
+
+@pytest.mark.parametrize("code", range(32))
+def test_code_from_decoder_outputs(code):
+    assert interpolator_code(*stimulus_outputs(code)) == code
+
+
+def test_known_codes():
+    assert interpolator_code(0b01, 0b10, 0x7F, 0x80) == 9
+    assert interpolator_code(0b10, 0b01, 0x01, 0xFE) == 31
+    assert interpolator_code(0b00, 0b11, 0x00, 0xFF) == 0
+    assert interpolator_code(0b01, 0b10, 0x00, 0xFF) == 16
+
+
+@pytest.mark.parametrize("outputs", [
+    (0b01, 0b01, 0x7F, 0x80),
+    (0b01, 0b10, 0x7F, 0x81),
+    (0b01, 0b10, 0x5F, 0xA0),
+])
+def test_garbled_outputs_fail(outputs):
+    with pytest.raises(ControlError):
+        interpolator_code(*outputs)
+
+
+def test_select_moves_only_without_load():
+    at_8 = {"pi_sel": 0b00, "pi_therm": 0xFF}
+    at_8_flipped = {"pi_sel": 0b01, "pi_therm": 0xFF}
+    at_7 = {"pi_sel": 0b00, "pi_therm": 0x7F}
+    at_9 = {"pi_sel": 0b01, "pi_therm": 0x7F}
+    assert select_moves_legal(at_8, at_8_flipped)
+    assert select_moves_legal(at_8_flipped, at_8)
+    assert not select_moves_legal(at_7, at_9)
+    assert not select_moves_legal(at_9, at_7)
+
+
+def test_field_conversions():
+    assert signed_trim(0b100101) == -5 and signed_trim(0b000101) == 5
+    assert signed_offset(0b11110) == -2 and signed_offset(0b01110) == 14
+    assert code_distance(31, 0) == 1 and code_distance(0, 31) == -1 and code_distance(4, 20) == -16
+    status = status_fields(0b1000_0010_0110)
+    assert status == {"state": "run", "locked": 0, "cal_fail": 0b0001, "level_at_end": 0, "phase_fail": 0,
+                      "timeout": 1}
+
+
+def test_reset_test_passes(tmp_path):
+    figures = logic.reset_test(tmp_path)
+    assert figures == {"reset_unknown_outputs": 0, "reset_illegal_controls": 0}
+
+
+def test_reset_test_sees_missing_reset(tmp_path):
+    image = tmp_path / "reset.vvp"
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-Psernap_reset_tb.SKIP_RESET=1", "-o", str(image), *sources,
+                    str(logic.RESET_BENCH)], check=True, capture_output=True)
+    output = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout
+    unknown = int(output.split("reset_unknown_outputs = ")[1].split()[0])
+    assert unknown > 100
+
+
+def test_cases_cover_the_rows():
+    names = [case["name"] for case in logic.cases()]
+    assert len(names) == len(set(names))
+    assert sum(name.startswith("acquire_p200") for name in names) == 16
+    assert sum(name.startswith("acquire_m200") for name in names) == 16
+    for name in ("bring_up_calibration", "unreachable_calibration", "level_at_end", "pi_code_walk",
+                 "train_open_eye", "train_limit_eye", "train_limit_eye_long_tail"):
+        assert name in names
+
+
+@pytest.mark.parametrize("eye", [logic.LIMIT_EYE, logic.LONG_TAIL_EYE])
+def test_limit_eyes_are_at_the_limit(eye):
+    eye = LinkParameters.synthetic(**eye).eye()
+    assert 55 <= eye["height"] <= 65
+    assert 0.44 <= eye["width_ui"] <= 0.47
+
+
+def test_bench_fails_without_simulator(tmp_path):
+    environment = dict(os.environ, PATH=str(tmp_path), PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "bench.logic", "--folder", str(tmp_path / "run"), "--only",
+                             "level_at_end"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+def test_strict_bench_fails_on_a_missed_case(tmp_path, monkeypatch, capsys):
+    # the level of a 300 mV eye never reaches code 127, so this case must miss
+    missed = {"name": "level_not_at_end", "scenario": "level_end", "ppm": 0.0, "start_phase_ui": 0.3, "seed": 5,
+              "eye": logic.OPEN_EYE}
+    monkeypatch.setattr(logic, "cases", lambda: [missed])
+    assert logic.main(["--folder", str(tmp_path), "--jobs", "1"]) == 0
+    assert "failures = 1" in capsys.readouterr().out
+    assert logic.main(["--folder", str(tmp_path / "strict"), "--jobs", "1", "--strict"]) == 1
+    assert "case level_not_at_end: FAIL" in capsys.readouterr().out
+
+
+def test_bench_level_case(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "bench.logic", "--folder", str(tmp_path), "--only",
+                             "level_at_end"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert lines == {"failures": "0", "cases": "2", "unreachable_calibration_flagged": "0",
+                     "reset_unknown_outputs": "0"}
+    assert "case level_at_end: pass" in result.stdout
+
+
+def test_train_returns_codes(tmp_path):
+    parameters = LinkParameters.synthetic(**logic.OPEN_EYE)
+    result = train(parameters, tmp_path, ppm=200.0, start_phase_ui=0.3, seed=3, words=6500, settle_words=64)
+    assert result["state"] in ("acquire", "train")
+    assert result["cal_fail"] == 0 and result["timeout"] == 0
+    assert all(abs(trim) <= 1 for trim in result["trims"].values())
+    assert 65 <= result["level"] <= 85, "300 mV main cursor at 4 mV a code"
+    assert [entry["state"] for entry in result["trace"][:12]].count("settle") > 0
+    assert result["words"] >= 6500
+    assert -0.5 <= result["phase_error_ui"] <= 0.5
+
+
+def test_train_fails_without_simulator(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError):
+        train(LinkParameters.synthetic(), tmp_path / "run", words=10, settle_words=64)

@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from bench.pulse import check_settled
+from bench.stimulus import LaneError
+from model import pulse
+
+UI = 500e-12
+OFFSETS = np.arange(-4e-9, 8e-9, 1e-12)
+
+
+def triangle(peak, rise, fall, height=0.3):
+    """Pulse with linear edges: zero at peak - rise and at peak + fall."""
+    before = 1 - (peak - OFFSETS) / rise
+    after = 1 - (OFFSETS - peak) / fall
+    return height * np.clip(np.where(OFFSETS < peak, before, after), 0, None)
+
+
+def test_cursors_of_a_triangle():
+    response = triangle(1e-9, 1.5 * UI, 2.5 * UI)
+    found = pulse.cursors(OFFSETS, response, UI, 1e-9)
+    assert found.main == pytest.approx(0.3, rel=1e-6)
+    assert found.pre == pytest.approx(0.3 / 3, rel=1e-6)
+    assert found.post == pytest.approx(0.3 * 0.6, rel=1e-6)
+
+
+def test_cursors_follow_the_sign_of_the_tail():
+    response = triangle(1e-9, 1.5 * UI, 2.5 * UI) - triangle(1.5e-9, 0.5 * UI, 0.5 * UI, height=0.2)
+    found = pulse.cursors(OFFSETS, response, UI, 1e-9)
+    assert found.post == pytest.approx(0.3 * 0.6 - 0.2, rel=1e-6)
+    assert found.post < 0 < found.pre
+
+
+def test_mm_lock_of_a_symmetric_pulse_is_the_peak():
+    response = triangle(1.2e-9, 2 * UI, 2 * UI)
+    assert pulse.mm_lock_offset(OFFSETS, response, UI, 1.2e-9) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(1.5, 2.5, 0.25), (2.5, 1.5, -0.25), (1.2, 2.8, 0.4)])
+def test_mm_lock_of_an_uneven_triangle(rise, fall, expected):
+    # equal cursors where (ui - x) / rise = (ui + x) / fall, so x = ui (fall - rise) / (rise + fall)
+    response = triangle(1e-9, rise * UI, fall * UI)
+    assert pulse.mm_lock_offset(OFFSETS, response, UI, 1e-9) == pytest.approx(expected, abs=1e-4)
+
+
+def test_mm_lock_nearest_to_the_centre():
+    response = triangle(1e-9, 1.5 * UI, 2.5 * UI)
+    assert pulse.mm_lock_offset(OFFSETS, response, UI, 1.1e-9) == pytest.approx(0.05, abs=1e-4)
+
+
+def test_mm_lock_fails_without_a_balance():
+    response = triangle(1e-9, 1.1 * UI, 5 * UI)
+    with pytest.raises(ValueError, match="no Mueller-Muller balance"):
+        pulse.mm_lock_offset(OFFSETS, response, UI, 1e-9)
+
+
+def test_eye_centre_of_a_symmetric_pulse():
+    response = triangle(1.3e-9, 1.6 * UI, 1.6 * UI)
+    assert pulse.eye_centre(OFFSETS, response, UI) == pytest.approx(1.3e-9, abs=3e-12)
+
+
+def test_garbled_pulses_fail():
+    response = triangle(1e-9, 1.5 * UI, 2.5 * UI)
+    with pytest.raises(ValueError):
+        pulse.cursors(OFFSETS, response[:-1], UI, 1e-9)
+    with pytest.raises(ValueError):
+        pulse.cursors(OFFSETS[::-1], response, UI, 1e-9)
+    with pytest.raises(ValueError):
+        pulse.cursors(OFFSETS, np.where(OFFSETS > 0, np.nan, response), UI, 1e-9)
+    with pytest.raises(ValueError):
+        pulse.cursors(OFFSETS, response, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        pulse.cursors([], [], UI, 1e-9)
+    with pytest.raises(ValueError, match="outside"):
+        pulse.cursors(OFFSETS, response, UI, 7.8e-9)
+    with pytest.raises(ValueError, match="outside"):
+        pulse.mm_lock_offset(OFFSETS, response, UI, -3.5e-9)
+
+
+def test_settled_front_end_passes_and_a_drifting_one_fails():
+    time = np.linspace(0, 150e-9, 1501)
+    settled = 1.44 - 0.3 * np.exp(-time / 10e-9)
+    check_settled("run", time, settled, 150e-9, 1.8)
+    with pytest.raises(LaneError, match="not settled"):
+        check_settled("run", time, 1.44 - 0.3 * np.exp(-time / 40e-9), 150e-9, 1.8)
+    with pytest.raises(LaneError, match="not settled"):
+        check_settled("run", time, np.full_like(time, 1.79), 150e-9, 1.8)
+
+
+def test_settle_check_rejects_garbled_waveforms():
+    time = np.linspace(0, 150e-9, 1501)
+    with pytest.raises(LaneError):
+        check_settled("run", time, np.full(10, 1.44), 150e-9, 1.8)
+    with pytest.raises(LaneError):
+        check_settled("run", time, np.full_like(time, np.nan), 150e-9, 1.8)
+    with pytest.raises(LaneError, match="does not cover"):
+        check_settled("run", time[time > 140e-9], np.full(np.count_nonzero(time > 140e-9), 1.44), 150e-9, 1.8)

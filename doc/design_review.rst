@@ -30,9 +30,10 @@ Plan review
      - Power-up while the host sends: the board capacitors charge through the 10 kohm VCM
        divider with a 2 ms time constant, and acquisition times out.
      - minor
-     - ``vcm_fast`` adds a 2 x 400 ohm divider during settling (about 25 us), and the settle
-       step lasts 125 us.
-     - pending: termination deck from discharged capacitors, logic case for the settle time
+     - ``vcm_fast`` adds a divider during settling (32 ohm Thevenin, at most 14.5 us), and
+       the settle step lasts 125 us.
+     - ``ctle_term`` row ``fast_charge`` at every corner; ``logic`` case
+       ``bring_up_calibration`` runs the whole 125 us settle step
    * - R3
      - Offset calibration while the host sends PRBS7: a shorting switch at stage 1 leaks 25
        to 40% of the data, so the ones count is flat and the trim is wrong by 13 to 20 mV.
@@ -40,7 +41,8 @@ Plan review
      - Stage 1 has a calibration pair with its gates at VCM, and ``cal`` steers the tail
        current to it.
      - ``cal`` bench: feedthrough peak and mean with PRBS7 at the pads, row
-       ``cal_data_feedthrough`` (mean within 1 mV of the quiet run); pending: cocotb case
+       ``cal_data_feedthrough`` (mean within 1 mV of the quiet run) at every corner;
+       ``logic`` case ``bring_up_calibration`` with 2% feedthrough
    * - R4
      - The stage-1 offset lay outside the trim loop.
      - minor
@@ -66,16 +68,16 @@ Plan review
        the sampling point can leave the eye.
      - serious
      - ``PHASE_OFFSET`` is trained after lock (see S1 and S2 for the training itself).
-     - ``lane`` prints its margin to each eye edge at the code used; pending: lane at every
-       corner with trained codes
+     - ``lane`` at every corner with codes trained on the model, row ``centre_error``
+       (pending: missed at every corner); ``logic`` acquisition and training cases
    * - R8
      - The level DAC range of 300 mV lay below the main cursor (0.34 to 0.56 V), so the
        phase detector went blind.
      - serious
      - CTLE gain keeps h0 within 150 to 400 mV, the DAC spans at least 500 mV with an LSB of
        at most 8 mV, and a status bit flags an end code.
-     - ``lane`` prints h0 (``lane.pulse_h0_mv``); ``bench/level_dac.sp``; pending: model
-       bench and logic case with the level pinned
+     - ``pulse`` rows on h0, ``level_dac`` rows, ``lane.level_headroom``; ``logic`` case
+       ``level_at_end``
    * - R9
      - Idle: the SR latches hold stale decisions that the running deserialiser delivers, so
        the level runs to a rail, the detector votes on frozen bytes and the checker counts
@@ -98,22 +100,22 @@ Plan review
      - ``rst_n`` is a chip input resetting every logic flop asynchronously and the
        interpolator to code 0; the divider is released through two flops on the ungated
        CK0; ``clk125`` is ``clk250`` divided by two.
-     - ``divider`` deck with swept release instants, row ``divider_release``; pending:
-       Icarus reset test
+     - ``divider`` deck with swept release instants, row ``divider_release``; ``logic``
+       reset test with ``clk125`` stopped, row ``reset_unknown``
    * - R12
      - A write of ``PI_CODE`` or the release of ``force_pi`` flips the clock by up to 180
        degrees, so the divider counts a runt and the word framing moves.
      - serious
      - Writes and releases set a target that the code walks to at one step per word.
-     - pending: cocotb case
+     - ``logic`` case ``pi_code_walk``
    * - R13
      - A parallel register clocked by the divider output loads inside the setup window of
        the shift registers, and the bus changes just after the ``clk250`` edge.
      - serious
      - The parallel register runs on the deserialiser-branch CK0 with a one-in-four load
        enable, two CK0 cycles from the ``clk250`` edge, so the bus is centred on it.
-     - ``deser`` deck (setup and hold margins), ``lane`` errors at typical; pending: every
-       corner and flow slack
+     - ``deser`` deck (setup and hold margins) and ``lane`` errors at every corner; pending:
+       flow slack
    * - R14
      - One-hot quadrant selects need 24 more devices than the budget allows.
      - minor
@@ -128,14 +130,15 @@ Plan review
      - About 6 words of loop latency at one step per word overshoot by about 5 steps.
      - minor
      - Loop gain times latency below 2 steps.
-     - pending: wake row and logic acquisition cases
+     - ``logic`` acquisition cases at +200 and -200 ppm; pending: wake row
    * - R17
      - Stage-1 clipping after long runs is not linear, so a linear model eye is optimistic;
        CI time was understated; the trim step window was too narrow across corners.
      - minor
      - Stage 1 sized for +-0.5 V transitions, the model also fitted to a transient PRBS run,
        faults aimed at short benches, trim step 2 to 3.5 mV with at least +-60 mV range.
-     - pending: model agreement rows, ``slicer_offset`` row
+     - lane rows ``model_eye_height_agreement`` and ``model_eye_width_agreement``,
+       ``trim_step`` and trim range rows at every corner, ``slicer_offset`` on 30 samples
 
 Review of the first lane
 ------------------------
@@ -240,19 +243,21 @@ Second review
        walks the accumulator back until the sampling point is at the Mueller-Muller lock
        again, 0.2 to 0.3 UI from the eye centre.
      - serious
-     - The offset moves the detector's balance point instead of the code: the level
-       alternates between L + d and L - d, 0,1,1 votes count only at the first and 1,1,0
-       votes only at the second, and d is trained. The phase is checked long after
-       training.
-     - pending: logic and cocotb case with the phase read long after training
+     - The offset moves the detector's balance point instead of the code. R20 to R22 now
+       carry it: two static taps, the even error slicer at L + d casting the 0,1,1 votes and
+       the odd one at L - d casting the 1,1,0 votes, with d = n L/64 trained by a
+       vertical-margin scan.
+     - ``logic`` acquisition and training cases with the phase read 512 words after the
+       sequencer reaches run; ``lane`` row ``centre_error`` (pending)
    * - S2
      - Phase training at 3/4 of the locked level finds no zero count in an eye that meets
        the 60 mV limit, because the weakest ones (+30 mV) lie below a level of at least
        112 mV at every offset.
      - serious
-     - Training uses a fixed level of about 20 mV, below half the smallest legal eye, and a
-       status flag is set when the scan finds no zero count.
-     - pending: logic and cocotb case at the smallest eye
+     - R22 now carries it: a vertical-margin scan in place of the fixed 20 mV level first
+       chosen, with ``phase_fail`` below 10 mV.
+     - ``logic`` cases ``train_limit_eye`` and ``train_limit_eye_long_tail`` at the 60 mV and
+       0.45 UI limit
    * - S3
      - A held frequency error of 25 ppm over 10 us of idle (20,000 UI) leaves 0.5 UI, or
        8 interpolator steps, not 4, near the detector's unstable balance point, so the loop

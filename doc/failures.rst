@@ -331,10 +331,23 @@ Interpolator deck cost
 
 Trained phase far from the eye centre (open)
   On the models of the four corners the logic trains the sampling point 0.18 to 0.34 UI from
-  the eye centre, and the transistor lane confirms each figure within 0.02 UI. Over +-0.2 UI
-  around the centre these open eyes lose only 6.2 mV of height at tt_27C_1v80, 14.0 mV at
-  ss_105C_1v71, 18.5 mV at ss_n40C_1v71 and 28.1 mV at ff_n40C_1v89, against a level step of
-  4.5 to 6.2 mV, so a search for the largest vertical margin cannot fix the phase to 0.1 UI.
+  the eye centre, and the transistor lane confirms each figure within 0.02 UI. The detector
+  balances where the mean of the 0,1,1 samples less the mean of the 1,1,0 samples equals 2d,
+  and the loop is stable only where that difference rises with phase. On the corner pulses it
+  barely changes over +-0.1 UI around the centre (6.2, 7.0 and 5.8 level codes at -0.1, 0 and
+  +0.1 UI at tt_27C_1v80), peaks at the centre at tt_27C_1v80 and ss_n40C_1v71, and falls at
+  ff_n40C_1v89, while one step of n moves 2d by about two codes. The synthetic eyes of the
+  logic cases rise by about 34 codes over the same span, so every logic case passes. With n
+  forced, the nearest mean phases were -0.03 UI (ss_105C_1v71, n = 9) and -0.13 UI
+  (ss_n40C_1v71, n = 9), and at tt_27C_1v80 (n = 3) and ff_n40C_1v89 (n = -7) the phase wandered
+  over about 0.6 UI. The vertical margin is no better guide, because these open eyes lose only
+  6.2 to 28.1 mV of height over +-0.2 UI against a level step of 4.5 to 6.2 mV. Three changes to
+  the training were tried on the corner models at +-200 ppm from three start phases: a margin
+  contour at 3/4 of the best (worst 0.32 UI), at 1/2 of the best (worst 0.28 UI) and n in steps
+  of 1 (worst 0.36 UI, and training near its time-out). None came within 0.1 UI, and the
+  training is unchanged. The remedy lies in the pulse at the slicers (peaking that gives
+  h-1 - h1 a slope through the centre at every corner) or in the detector, which is an
+  architecture change.
 
 Channel
 -------

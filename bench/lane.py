@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from bench import pulse as pulse_bench
-from bench.stimulus import (ROOT, TX_START, UI, LaneError, clock_lines, control_lines, corner, preamble,
-                            printed_figures, receiver_instance, run_ngspice, signal, simulate, transmitter_lines)
+from bench.stimulus import (ROOT, TX_START, UI, LaneError, clock_lines, control_lines, corner, printed_figures,
+                            receiver_instance, run_deck, signal, simulate, transmitter_lines)
 from model import blocks, channel, measure, prbs, pulse
 from model.link import CODES, LEVEL_CODES, SLICERS, Link
 
@@ -28,19 +28,6 @@ TRAINING = ((0.0, 0.0, 1), (200.0, 0.3, 2), (-200.0, 0.7, 3))
 PI_RISING_ONLY = (("tran 5p 270n", "tran 5p 142n"), ("let states = 65", "let states = 32"), ("to=270n", "to=142n"))
 
 
-def deck_output(setup, name, deck_file, substitutions=()):
-    text = (ROOT / deck_file).read_text().replace("$ROOT", str(ROOT))
-    for old, new in substitutions:
-        if old not in text:
-            raise LaneError(f"{deck_file} no longer holds '{old}', so it cannot be shortened")
-        text = text.replace(old, new)
-    title, _, body = text.partition("\n")
-    folder = setup["dir"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(preamble(setup, title.lstrip("* "), levels=())) + "\n" + body)
-    return run_ngspice(deck, folder / f"{name}.log")
-
-
 def need(figures, key, deck):
     if key not in figures:
         raise LaneError(f"the {deck} deck printed no {key}")
@@ -48,17 +35,17 @@ def need(figures, key, deck):
 
 
 def pi_table(setup):
-    figures = printed_figures(deck_output(setup, "pi", "bench/pi.sp", PI_RISING_ONLY))
+    figures = run_deck(setup, "pi", "bench/pi.sp", PI_RISING_ONLY)
     return np.array([need(figures, f"phase_c{code}", "pi") for code in range(CODES)]), figures
 
 
 def aperture(setup):
-    figures = printed_figures(deck_output(setup, "aperture", "bench/slicer_aperture.sp"))
+    figures = run_deck(setup, "aperture", "bench/slicer_aperture.sp")
     return need(figures, "aperture_ps", "aperture") * 1e-12
 
 
 def level_table(setup):
-    figures = printed_figures(deck_output(setup, "model_levels", "bench/model_levels.sp"))
+    figures = run_deck(setup, "model_levels", "bench/model_levels.sp")
     dac = [need(figures, f"dac_e_c{code}", "model_levels") for code in range(LEVEL_CODES)]
     thresholds = {code: need(figures, f"threshold_e_c{code}", "model_levels") for code in (0, 64, LEVEL_CODES - 1)}
     levels = blocks.level_table(blocks.levels_from_thresholds(dac, thresholds))
@@ -70,7 +57,7 @@ def level_table(setup):
 
 
 def slicer_noise(setup):
-    figures = printed_figures(deck_output(setup, "slicer_noise", "bench/slicer_noise.sp"))
+    figures = run_deck(setup, "slicer_noise", "bench/slicer_noise.sp")
     return need(figures, "slicer_noise_mv", "slicer_noise")
 
 

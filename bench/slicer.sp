@@ -7,7 +7,7 @@ vck ck_src 0 pulse(0 {vdd} 0.3n 50p 50p 450p 1n)
 rck ck_src clk 50
 
 * input at the ctle output common mode through the ctle source resistance; the first
-* clock period holds the lead value and the next two the trial value
+* clock period holds the opening value and the next two the trial value
 vpattern pattern 0 dc 0 pwl(0 0)
 eip inp_src 0 value={vdd - 0.35 + v(pattern) / 2}
 ein inn_src 0 value={vdd - 0.35 - v(pattern) / 2}
@@ -104,11 +104,11 @@ while pass < 2
       let middle = ($low + $high_bound) / 2
       set middle_value = "$&middle"
       if edge = 0
-        set lead = -0.15
+        set opening = -0.15
       else
-        set lead = 0.15
+        set opening = 0.15
       end
-      alter @vpattern[pwl] = [ 0 $lead 0.95n $lead 1n $middle_value 3.3n $middle_value ]
+      alter @vpattern[pwl] = [ 0 $opening 0.95n $opening 1n $middle_value 3.3n $middle_value ]
       tran 5p 3.3n
       let difference = v(q) - v(qb)
       meas tran second find difference at=2.275n

@@ -257,10 +257,12 @@ def signal(data, name):
     raise LaneError(f"vector {name} missing from the waveforms")
 
 
-def run_deck(setup, name, deck_file, substitutions=None):
+def run_deck(setup, name, deck_file, substitutions=()):
     text = (ROOT / deck_file).read_text().replace("$ROOT", str(ROOT))
-    for key, value in (substitutions or {}).items():
-        text = text.replace(key, value)
+    for old, new in substitutions:
+        if old not in text:
+            raise LaneError(f"{deck_file} no longer holds '{old}', so it cannot be shortened")
+        text = text.replace(old, new)
     title, _, body = text.partition("\n")
     folder = setup["dir"]
     deck = folder / f"{name}.sp"

@@ -349,6 +349,14 @@ Trained phase far from the eye centre (open)
   h-1 - h1 a slope through the centre at every corner) or in the detector, which is an
   architecture change.
 
+Bench code
+----------
+
+Two deck runners
+  The lane's model stage read each block deck through a runner of its own, a copy of the
+  project's ``run_deck`` with a check that every shortening substitution still matches, while the
+  original stayed unused. ``run_deck`` now carries that check and the lane uses it.
+
 Channel
 -------
 

@@ -14,14 +14,7 @@ class Cursors(NamedTuple):
 
 
 def _pulse(offsets, response, ui):
-    offsets = np.asarray(offsets, dtype=float)
-    response = np.asarray(response, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != response.shape:
-        raise ValueError(f"offsets and response must be 1-D arrays of one length, got {offsets.shape} and {response.shape}")
-    if len(offsets) < 2:
-        raise ValueError("pulse response has fewer than two points")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(response))):
-        raise ValueError("pulse response contains non-finite values")
+    offsets, response = measure._waveform(offsets, response)
     if np.any(np.diff(offsets) <= 0):
         raise ValueError("offsets do not increase")
     if not ui > 0:

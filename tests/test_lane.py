@@ -100,11 +100,12 @@ def test_run_without_the_compatibility_mode_fails(tmp_path, monkeypatch):
 
 
 def test_a_deck_that_lost_a_shortened_line_fails(tmp_path):
-    from bench.lane import PI_RISING_ONLY, deck_output
+    from bench.lane import PI_RISING_ONLY
+    from bench.stimulus import run_deck
 
     setup = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     with pytest.raises(LaneError, match="no longer holds"):
-        deck_output(setup, "pi", "bench/pi.sp", PI_RISING_ONLY + (("let nokit = 1", ""),))
+        run_deck(setup, "pi", "bench/pi.sp", PI_RISING_ONLY + (("let nokit = 1", ""),))
     assert not (tmp_path / "pi.sp").exists()
 
 

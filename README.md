@@ -32,9 +32,11 @@ with a standard is claimed.
 Results
 -------
 
-Every figure below comes from one `signoff run signoff/sernap.toml` of this tree on the
-schematic netlists (no block is drawn yet) or from the bit-by-bit model built in the same run,
-as the source column says. What is not met is in `signoff/pending`.
+Every figure below comes from one run: `signoff run signoff/sernap.toml` as `.ci/run` makes
+it on a clean clone of this tree. A figure is marked schematic when ngspice simulated the
+schematic netlists (no block is drawn yet, so nothing is extracted), model when it comes from
+the bit-by-bit model built in the same run, and RTL when it comes from the logic in Icarus. What
+is not met is in `signoff/pending`.
 
 ### The lane at every corner
 
@@ -42,7 +44,7 @@ The `lane` bench trains `sernap_logic` in Icarus on the model of its corner, the
 bits of PRBS7 through the transistor lane with the trained interpolator code, levels and trims,
 and compares every word from 30 ns after the pattern starts, bit for bit (schematic).
 
-| corner | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | early, late margin | centre error | energy | latency | CPU |
+| corner (all schematic, `lane`) | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | early, late margin | centre error | energy | latency | CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | 4, 83/67, 0/−1/3/4 | 256, 0 | 413.8 mV, 0.922 UI | 0.758, 0.163 UI | 0.297 UI | 5.68 pJ/bit | 23.4 UI | 14.1 min |
 | ss_105C_1v71 | 0, 80/46, −1/−1/3/5 | 256, 0 | 529.2 mV, 0.912 UI | 0.705, 0.207 UI | 0.249 UI | 4.14 pJ/bit | 23.7 UI | 13.8 min |
@@ -60,7 +62,7 @@ sampling point lies 0.22 to 0.30 UI late or early of the eye centre against a li
 
 ### Model
 
-| corner | model eye height, width | height, width against the lane | rms difference from the lane | error rate estimate | training flags |
+| corner (all model; agreement model against schematic, `lane`) | model eye height, width (`model`) | height, width against the lane | rms difference from the lane | error rate estimate (`model`) | training flags (`model`) |
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 426.6 mV, 0.937 UI | 3.09%, 0.015 UI | 13.0 mV | 10^−2986 | 0 |
 | ss_105C_1v71 | 549.6 mV, 0.915 UI | 3.87%, 0.003 UI | 30.3 mV | 10^−4940 | 0 |
@@ -95,7 +97,7 @@ calibration while PRBS7 is at the pads, an unreachable offset, the level at an e
 
 ### Blocks at every corner
 
-| figure | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit | bench |
+| figure (all schematic) | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit | bench |
 |---|---|---|---|---|---|---|
 | main cursor h0 at the slicer inputs | 252.0 mV | 337.5 mV | 338.4 mV | 211.0 mV | 150 to 400 mV | `pulse` |
 | h1/h0 at the eye centre | −0.035 | −0.104 | −0.100 | +0.102 | magnitude at most 0.15 | `pulse` |

@@ -46,17 +46,17 @@ and compares every word from 30 ns after the pattern starts, bit for bit (schema
 
 | corner (all schematic, `lane`) | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | early, late margin | centre error | energy | latency | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 4, 83/67, 0/−1/3/4 | 256, 0 | 413.8 mV, 0.922 UI | 0.758, 0.163 UI | 0.297 UI | 5.68 pJ/bit | 23.4 UI | 14.1 min |
-| ss_105C_1v71 | 0, 80/46, −1/−1/3/5 | 256, 0 | 529.2 mV, 0.912 UI | 0.705, 0.207 UI | 0.249 UI | 4.14 pJ/bit | 23.7 UI | 13.8 min |
-| ss_n40C_1v71 | 31, 75/49, 0/0/4/5 | 256, 0 | 531.4 mV, 0.924 UI | 0.739, 0.185 UI | 0.277 UI | 4.40 pJ/bit | 23.7 UI | 14.1 min |
-| ff_n40C_1v89 | 29, 51/65, 0/0/3/4 | 264, 0 | 301.1 mV, 0.872 UI | 0.218, 0.654 UI | 0.218 UI | 7.61 pJ/bit | 22.7 UI | 16.6 min |
+| tt_27C_1v80 | 4, 83/67, 0/−1/3/4 | 256, 0 | 413.8 mV, 0.922 UI | 0.758, 0.163 UI | 0.297 UI | 5.68 pJ/bit | 23.4 UI | 13.5 min |
+| ss_105C_1v71 | 0, 80/46, −1/−1/3/5 | 256, 0 | 529.2 mV, 0.912 UI | 0.705, 0.207 UI | 0.249 UI | 4.14 pJ/bit | 23.7 UI | 13.2 min |
+| ss_n40C_1v71 | 31, 75/49, 0/0/4/5 | 256, 0 | 531.4 mV, 0.924 UI | 0.739, 0.185 UI | 0.277 UI | 4.40 pJ/bit | 23.7 UI | 13.6 min |
+| ff_n40C_1v89 | 29, 51/65, 0/0/3/4 | 264, 0 | 301.1 mV, 0.872 UI | 0.218, 0.654 UI | 0.218 UI | 7.61 pJ/bit | 22.7 UI | 17.3 min |
 
 The eye is measured at the data slicer inputs, the margins are from the sampling instant (the
 slicer clock plus its aperture) to each eye edge, and the latency runs from a word's first bit
 at the pads to the registered word (transistors plus 8 UI of the 8:16 stage). The trained
 sampling point lies 0.22 to 0.30 UI late or early of the eye centre against a limit of 0.1 UI
-(see `doc/failures.rst`), although every eye is at least 0.87 UI wide. The lane costs 13.8 to
-16.6 CPU minutes a corner, above the 12 minutes aimed at.
+(see `doc/failures.rst`), although every eye is at least 0.87 UI wide. The lane costs 13.2 to
+17.3 CPU minutes a corner, above the 12 minutes aimed at.
 
 ![Eye at ss_n40C_1v71](doc/eye_ss_n40C.png)
 

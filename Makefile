@@ -5,10 +5,11 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt_27C_1v80
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlist channel rtl lane model logic pi test signoff clean
+.PHONY: all deps netlist channel rtl layout lane model logic pi psij test signoff clean
 
-all: deps netlist channel rtl
+all: deps netlist channel rtl layout
 
 deps: $(BUILD)/deps.stamp
 
@@ -28,6 +29,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 channel: deps
 	$(PYTHON) -m model.channel --out $(BUILD)/channel
 
+# magic exits 0 on a failed script, so the script exits 1 itself and the gds is checked here
+layout: $(BUILD)/layout/clock_path.gds $(BUILD)/clock_path/clock_path.spice
+
+$(BUILD)/layout/clock_path.gds: layout/clock_path.tcl
+	@mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/clock_path.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+	@test -s $@ || { echo "layout/clock_path.tcl wrote no gds"; exit 1; }
+
+# the drawn clock path's schematic for lvs, without the wire estimates that its layout replaces
+$(BUILD)/clock_path/clock_path.spice: $(BUILD)/xschem/pi_slice.spice $(BUILD)/xschem/clk_chain.spice $(BUILD)/xschem/clk_couple.spice spice/clock_path.spice
+	@mkdir -p $(@D)
+	grep -hv '^cwire' $^ > $@
+
 rtl:
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $(BUILD)/rtl/sernap_rtl.vvp $(wildcard rtl/*.sv)
@@ -43,6 +57,9 @@ logic: deps rtl
 
 pi: netlist
 	signoff sim signoff/sernap.toml pi --corner $(CORNER)
+
+psij: netlist
+	signoff sim signoff/sernap.toml psij --corner $(CORNER)
 
 test: all
 	$(PYTHON) -m pytest -q tests

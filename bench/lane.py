@@ -1,4 +1,5 @@
 import argparse
+import os
 import resource
 import subprocess
 import sys
@@ -10,17 +11,19 @@ import numpy as np
 from bench import pulse as pulse_bench
 from bench.stimulus import (ROOT, TX_START, UI, LaneError, clock_lines, control_lines, corner, printed_figures,
                             receiver_instance, run_deck, signal, simulate, transmitter_lines)
-from model import blocks, channel, measure, prbs, pulse
+from model import blocks, channel, measure, prbs, psij, pulse
 from model.link import CODES, LEVEL_CODES, SLICERS, Link
 
 SETTLE_TIME = 30e-9
 WORKERS = 3
 
-# jitter assumed until the supply-induced jitter model exists
-RJ_RMS_PS = 1.0
-DJ_PP_PS = 30.0
+# supply-induced jitter of the clock path under the specified ripple, at the boundary code,
+# which was the worst of the psij bench's two codes at every corner it ran
+RIPPLE_MVPP = 50.0
+JITTER_CODES = (0,)
 
-# the first run starts where the transistor lane starts, so its codes go to the transistors
+# the first run starts where the transistor lane starts, so its codes go to the transistors, and
+# the lane trains that run alone because the model bench judges all three
 TRAINING = ((0.0, 0.0, 1), (200.0, 0.3, 2), (-200.0, 0.7, 3))
 
 
@@ -45,8 +48,9 @@ def aperture(setup):
 
 
 def level_table(setup):
+    outputs = run_deck(setup, "model_dac", "bench/model_dac.sp")
+    dac = [need(outputs, f"dac_e_c{code}", "model_dac") for code in range(LEVEL_CODES)]
     figures = run_deck(setup, "model_levels", "bench/model_levels.sp")
-    dac = [need(figures, f"dac_e_c{code}", "model_levels") for code in range(LEVEL_CODES)]
     thresholds = {code: need(figures, f"threshold_e_c{code}", "model_levels") for code in (0, 64, LEVEL_CODES - 1)}
     levels = blocks.level_table(blocks.levels_from_thresholds(dac, thresholds))
 
@@ -80,6 +84,8 @@ def build_model(setup, channel_netlist):
             "slicer_noise": pool.submit(slicer_noise, setup),
             "front": pool.submit(blocks.pulse_limits, setup, channel_netlist),
             "front_noise": pool.submit(blocks.noise_mv, setup, channel_netlist),
+            "jitter": pool.submit(psij.lane_jitter_ui, setup["dir"], setup["header"], setup["netlist"],
+                                  dict(os.environ), JITTER_CODES, RIPPLE_MVPP),
         }
         results = {name: job.result() for name, job in jobs.items()}
 
@@ -88,7 +94,7 @@ def build_model(setup, channel_netlist):
     front = results["front"]
     parameters = blocks.parameters(
         front, blocks.pi_phases(phases_ps, results["aperture"]), levels, offsets, trim_step_mv,
-        results["slicer_noise"], results["front_noise"], RJ_RMS_PS * 1e-12 / UI, DJ_PP_PS * 1e-12 / UI,
+        results["slicer_noise"], results["front_noise"], results["jitter"]["rj_rms_ui"], results["jitter"]["dj_pp_ui"],
         setup["name"])
     print(f"model_stage1_gain = {front['dc_gain']:.3f}")
     print(f"model_stage1_limit_mv = {front['limit'] * 1e3:.1f}")
@@ -104,16 +110,16 @@ def build_model(setup, channel_netlist):
     print(f"trim_step_mv = {trim_step_mv:.3f}")
     print(f"slicer_noise_mv = {results['slicer_noise']:.3f}")
     print(f"front_noise_mv = {results['front_noise']:.3f}")
-    print(f"rj_rms_ps = {RJ_RMS_PS:.2f}")
-    print(f"dj_pp_ps = {DJ_PP_PS:.2f}")
+    print(f"rj_rms_ps = {results['jitter']['rj_rms_ui'] * UI * 1e12:.2f}")
+    print(f"dj_pp_ps = {results['jitter']['dj_pp_ps']:.2f}")
     return parameters
 
 
-def run_training(parameters, folder):
+def run_training(parameters, folder, runs):
     from model.train import train
 
     results = []
-    for ppm, start, seed in TRAINING:
+    for ppm, start, seed in runs:
         result = train(parameters, folder / f"train_{seed}", ppm=ppm, start_phase_ui=start, seed=seed)
         link = Link(parameters, ppm=ppm, start_phase_ui=start, seed=seed)
         link.advance(result["words"])
@@ -163,7 +169,7 @@ def model_stage(setup, channel_netlist, stage):
     print(f"{prefix}eye_height_mv = {eye['height']:.1f}")
     print(f"{prefix}eye_width_ui = {eye['width_ui']:.3f}")
 
-    trained = run_training(parameters, setup["dir"])
+    trained = run_training(parameters, setup["dir"], TRAINING if stage == "model" else TRAINING[:1])
     worst = max(abs(error) for _, error in trained)
     print(f"model_centre_error_ui = {worst:.3f}")
 

@@ -1,4 +1,4 @@
-model_levels: level thresholds of both taps at the slicer inputs for every code, and the trim step
+model_levels: level thresholds at the slicer inputs against the dac output, and the trim step
 .include $ROOT/spice/slicer_bank.spice
 
 vvdd vdd 0 {vdd}
@@ -16,13 +16,14 @@ rip inp_src inp 350
 rin inn_src inn 350
 
 * both taps share one code
-ve6 l6 0 dc 0
-ve5 l5 0 dc 0
-ve4 l4 0 dc 0
-ve3 l3 0 dc 0
-ve2 l2 0 dc 0
-ve1 l1 0 dc 0
-ve0 l0 0 dc 0
+vcode code 0 dc 0
+be6 l6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+be5 l5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+be4 l4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+be3 l3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+be2 l2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+be1 l1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+be0 l0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 vzero zero 0 0
 
 * trim of the even error slicer, sign-magnitude
@@ -59,36 +60,16 @@ set high_value = "$&high"
 destroy all
 
 setplot const
-let dac_e = vector(128)
-let dac_o = vector(128)
 let threshold_e = vector(3)
 let threshold_o = 0
 let threshold_trim = 0
 let threshold_data = 0
-
-* dac output of both taps at every code
-let code = 0
-while code < 128
-  let remainder = code
-  let k = 0
-  while k < 7
-    let bit = remainder - 2 * floor(remainder / 2)
-    let remainder = floor(remainder / 2)
-    let value = $high_value * bit
-    alter ve$&k dc = $&value
-    let k = k + 1
-  end
-  op
-  let dac_e[code] = v(xbank.lvl_e) - v(xbank.lvl_ref)
-  let dac_o[code] = v(xbank.lvl_o) - v(xbank.lvl_ref)
-  destroy all
-  let code = code + 1
-end
+destroy all
 
 * even tap thresholds at three codes, the odd tap's and the even data slicer's at code 0, and
-* the even tap's at code 0 with trim +31, one decision per run on the third edge of each clock;
-* the taps share one string and one selector design, so the odd tap differs from the even one
-* by its slicer's own offset
+* the even tap's at code 0 with trim +31. Each run reads the decision on the second edge of its
+* clock, which follows one decision on the same input. The taps share one string and one selector
+* design, so the odd tap differs from the even one by its slicer's own offset.
 set points = ( 0 64 127 128 )
 let index = 0
 foreach point $points
@@ -100,19 +81,15 @@ foreach point $points
       alter vt$bit dc = $high_value
     end
   end
-  let remainder = code
-  let k = 0
-  while k < 7
-    let bit = remainder - 2 * floor(remainder / 2)
-    let remainder = floor(remainder / 2)
-    let value = $high_value * bit
-    alter ve$&k dc = $&value
-    let k = k + 1
-  end
+  alter vcode dc = $&code
+  op
+  let level = v(xbank.lvl_e) - v(xbank.lvl_ref)
+  set level_value = "$&level"
+  destroy all
   let runs = 1
   let steps = 6
-  let low_start = 0.9 * dac_e[code]
-  let high_start = 1.1 * dac_e[code]
+  let low_start = 0.9 * $level_value
+  let high_start = 1.1 * $level_value
   if $point = 0
     let runs = 3
     let steps = 7
@@ -126,17 +103,17 @@ foreach point $points
   let tap = 0
   while tap < runs
     set slicer = ee
-    set edge = 2.4n
-    set stop = 2.45n
+    set edge = 1.4n
+    set stop = 1.45n
     if tap = 1
       set slicer = eo
-      set edge = 2.9n
-      set stop = 2.95n
+      set edge = 1.9n
+      set stop = 1.95n
     end
     if tap = 2
       set slicer = de
-      set edge = 2.4n
-      set stop = 2.45n
+      set edge = 1.4n
+      set stop = 1.45n
     end
     set low = "$&low_start"
     set high = "$&high_start"
@@ -179,14 +156,6 @@ foreach point $points
   let index = index + 1
 end
 
-let code = 0
-while code < 128
-  let dac_mv = 1000 * dac_e[code]
-  echo "dac_e_c$&code = $&dac_mv"
-  let dac_mv = 1000 * dac_o[code]
-  echo "dac_o_c$&code = $&dac_mv"
-  let code = code + 1
-end
 let index = 0
 set printed = ( 0 64 127 )
 foreach code $printed

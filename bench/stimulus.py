@@ -52,9 +52,16 @@ def corner():
     }
 
 
+def netlist_cells(path):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text())}
+
+
 def preamble(setup, title, levels=LEVELS, extra=()):
     lines = [f"* {title}", f".include {setup['header']}", f".include {setup['netlist']}"]
-    lines += [f".include {ROOT / level}" for level in levels]
+    # a drawn level comes extracted in the netlist, so its hand-written copy is left out
+    drawn = netlist_cells(setup["netlist"]) if levels else set()
+    lines += [f".include {ROOT / level}" for level in levels if Path(level).stem.lower() not in drawn]
     lines += [f".include {path}" for path in extra]
     return lines
 
@@ -170,6 +177,39 @@ def control_lines(setup, code, level_e, level_o, trims=None, pd=0, cal=0, ck_en=
     lines.append("rrst rst_source rst_n 1k")
     lines.append("ibias 0 iref 20u")
     return lines
+
+
+def clock_path_lines(setup, code):
+    """Interpolator controls at a code, the clock path and its four slicer loads as in the lane."""
+    vdd, vddclk = setup["vdd"], setup["vddclk"]
+    controls = pi_controls(code)
+    lines = []
+    for i, bit in zip((1, 0), controls["pi_sel"]):
+        lines.append(f"vsel{i} pi_sel[{i}] 0 {vddclk if bit else 0}")
+        lines.append(f"vsel_b{i} pi_sel_b[{i}] 0 {0 if bit else vddclk}")
+    for k, bit in enumerate(controls["therm"]):
+        lines.append(f"vtherm{k} pi_therm[{k}] 0 {vddclk if bit else 0}")
+        lines.append(f"vtherm_b{k} pi_therm_b[{k}] 0 {0 if bit else vddclk}")
+    return lines + [
+        "ven ck_en 0 {vdd}",
+        "",
+        "xclock cki ckq ckib ckqb " + bus("pi_sel", 2) + " " + bus("pi_sel_b", 2),
+        "+ " + bus("pi_therm", 8),
+        "+ " + bus("pi_therm_b", 8),
+        "+ ck_en ck_en vbn_pi ck0 ck180 ck0d ck180d vddclk 0 clock_path",
+        "",
+        "* slicers at the ctle output common mode",
+        f"vinp inp 0 {vdd - 0.35 + 0.05:.4f}",
+        f"vinn inn 0 {vdd - 0.35 - 0.05:.4f}",
+        f"vref ref_source 0 {vdd * 334 / 462:.4f}",
+        "rref ref_source lvl_ref 3.5k",
+        "cref lvl_ref 0 220f",
+        "xde ck0 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 de de_b vdd 0 slicer",
+        "xee ck0 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 ee ee_b vdd 0 slicer",
+        "xdo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 do do_b vdd 0 slicer",
+        "xeo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 eo eo_b vdd 0 slicer",
+        "",
+    ]
 
 
 def receiver_instance():

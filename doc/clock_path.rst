@@ -126,8 +126,9 @@ part                       per cell   total
 clock path                            148
 =========================  =========  =====
 
-No two devices share all their terminals, so netgen's merge of parallel devices leaves the count
-unchanged. The ``cwire*`` estimates are not devices.
+The ``psij`` testbench prints the count from the netlist it simulates, after merging parallel
+devices of one model, length and terminals (148 on the schematic). The ``cwire*`` estimates are
+not devices.
 
 Results
 -------
@@ -163,6 +164,57 @@ plus 500 ps, which is zero by symmetry on the schematic.
 
 The filter alone, with a 0.42 mA load, attenuates a ``vddclk`` ripple at 243 MHz by 12.8 dB at the
 typical corner, 13.5 dB and 14.5 dB at the two slow corners and 11.2 dB at the fast corner.
+
+Supply-induced jitter
+---------------------
+
+``bench/psij.py`` runs the clock path as the lane loads it, with four ``slicer`` cells on the
+slicer clocks, the deserialiser on ``ck0d`` and ``ck180d``, and ``vbn_pi`` from ``rx_bias`` at
+20 uA. The bench clocks come through 50 ohm with 50 ps edges from a clean supply. ``vddclk`` is
+fed from a board supply through a package of 0.2 ohm and 0.2 nH, and the supply carries a
+243 MHz sine of 54 mVpp, so that the ripple at the pin is about 53.8 mVpp. Code 4 (mid-quadrant)
+and code 0 (a quadrant boundary) run side by side. From 25 ns after the clocks start, 150 rising
+edges of ``ck0`` and ``ck180`` are timed at a fixed 0.9 V, a line fitted to edge time against
+edge index is removed, and the jitter is the peak-to-peak of what remains, the worst of both
+codes and clocks. The ripple figure is the 243 MHz component fitted to the pin voltage, because
+the raw peak-to-peak also holds the clock path's own switching current through the package
+(59 to 62 mVpp). The largest time step is 2 ps. At ss_n40C_1v71 (code 0) it gave 11.98 ps,
+against 11.43 ps at 1 ps and 13.14 ps at 4 ps.
+
+Results from ``signoff sim`` on the schematic. The model column is the analytic model of
+``model/psij.py`` at the worst code.
+
+===============  ==============  ==============  ========  ===========  ========  ==========
+corner           code 4,         code 0,         jitter,   ripple,      model,    model
+                 ck0/ck180, ps   ck0/ck180, ps   ps        mVpp         ps        error
+===============  ==============  ==============  ========  ===========  ========  ==========
+tt_27C_1v80      5.91 / 5.84     6.22 / 6.14     6.22      53.82        6.68      7.31 %
+ss_105C_1v71     7.12 / 7.10     7.54 / 7.57     7.57      53.85        7.55      0.14 %
+ss_n40C_1v71     11.17 / 11.37   11.78 / 11.98   11.98     53.83        12.33     2.90 %
+===============  ==============  ==============  ========  ===========  ========  ==========
+
+Code 0 is the worst at every corner. The edge errors of the worst code are written to
+``psij_edges.json`` in the run folder.
+
+The analytic model (``model/psij.py``) follows the thesis on power-supply-induced jitter in
+multi-stage buffers, Sections 2.2 and 2.4. Every device is a Thevenin source whose saturation
+and triode conductances are fitted to ngspice sweeps of the netlist's own devices at the same
+corner. A stage switches when its input crosses its own dc threshold at the present supply,
+taken from transfer sweeps at four supplies, so that ramp-driven stages are modelled as they
+switch. The mixer is k and 8 - k unit sources switching at their own times, and the transmission
+gates are resistors. The ripple on ``vddpi`` is the ``vddclk`` ripple through the filter's own
+elements (53.3 ohm and 57.0 pF at ss_n40C_1v71). Each stage's load comes from one step run of
+the clock path on a clean supply at the same code. The edge displacement is computed over 256
+ripple phases, and the density follows by a change of variable over a uniform switching time,
+convolved with an assumed Gaussian of 1.0 ps rms that no peak-to-peak figure includes. With the
+ripple on one part alone at ss_n40C_1v71 and code 0, the rail of the slew stages and mixer gives
+3.8 ps, the first buffer inverter 2.4 ps and the slicer-branch NAND 13.8 ps. They peak at
+different ripple phases and add to 12.3 ps. The running clock path attenuates the ``vddpi``
+ripple about twice as much as the filter alone (5.2 to 5.9 mVpp against 11.3 mVpp), which the
+model does not include. With the transient's attenuation the figure at ss_n40C_1v71 would be
+11.55 ps.
+
+.. image:: psij_ss_n40C.png
 
 Start and gating
 ----------------
@@ -270,10 +322,58 @@ ff, high R and C      22.1        40.8        509 to 511   470        489       
 Every row holds at the three crossings. The first slicer clock edge came within 1.53 ns, eight
 stops were counted on each clock and every enable edge fell inside the low phase of its ``mid``.
 
+Layout
+------
+
+``layout/clock_path.tcl`` draws the clock path in Magic as one cell, ``clock_path``, and
+``make layout`` rebuilds it into ``build/layout/``. The devices stand in one row, from left to
+right slice A, its mixer array, chain A, the coupling inverters, chain B, the mixer array of
+slice B and slice B. Source and drain contacts rise on met1 to met2 tracks above the row, gates
+fall to met2 tracks below it, and met3 risers join the two tracks of a net that needs both. The
+mixer unit (``pi_unit``, 6.6 um wide) is placed as a 1 x 8 array in each slice, and the
+``vddpi`` capacitor is two rows of 36 fingers below the devices. Every transistor is drawn as
+one finger, as in the schematics. Every port is labelled on metal in the top cell.
+
+``signoff/clock_path.toml`` (kind analog) checks the layout with Magic's full rules and the
+kit's KLayout deck, compares it with ``build/clock_path/clock_path.spice`` (the leaf netlists
+and ``spice/clock_path.spice`` without the ``cwire`` estimates), extracts its capacitance and
+runs ``bench/pi_drawn.sp`` (the ``pi`` deck with the slicer schematic as its load) on the
+extracted netlist.
+
+=========================================  =======================================
+figure                                     value (extracted)
+=========================================  =======================================
+DRC, Magic and KLayout                     no errors
+LVS                                        match
+area                                       16,714 um2 (about 194 x 86 um)
+devices after the parallel merge           148 (219 as extracted, with the
+                                           capacitor as 72 fingers)
+wiring capacitance                         1221 fF, most of it the ``vddpi``
+                                           capacitor and the supplies
+ramps, summing nodes                       16.2 to 20.1 fF, 29.1 to 30.4 fF
+=========================================  =======================================
+
+===============  ==========  ==========
+corner           step min,   step max,
+                 ps          ps
+===============  ==========  ==========
+tt_27C_1v80      6.3         69.5
+ss_105C_1v71     -36.5       79.0
+ss_n40C_1v71     3.4         73.7
+ff_n40C_1v89     -48.0       101.4
+===============  ==========  ==========
+
+The steps on the extracted netlist miss both rows at every corner (``pi_drawn``, from the runs
+made while drawing, before the sign-off run). The starved falling ramps are sized for 5 fF wire
+estimates and slow down under the drawn loads, and the two ramps of a slice couple by 4.5 fF.
+``doc/failures.rst`` gives the attempts. Until the steps hold, ``signoff/sernap.toml`` simulates
+the schematic clock path, so no figure of the lane is extracted.
+
+.. image:: clock_path_layout.png
+
 Not yet done
 ------------
 
-The ``pi`` deck does not print the device count, because ngspice offers no way to count
-instances inside a deck. The supply-induced jitter and the drawn layout are not yet simulated.
-The lane has not been run with the present cells. The slew stages are unchanged, so their
-current margin at ss_n40C_1v71 stays about two.
+The drawn clock path does not yet meet its interpolator steps, so the lane, ``pi`` and
+``psij`` benches run on the schematic. The slew stages are unchanged, so their current margin at
+ss_n40C_1v71 stays about two.

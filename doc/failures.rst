@@ -293,6 +293,93 @@ Dead zone of the sign-sign detector
   trains to +0.083 UI. Letting the integrator run during training's settling windows was also
   tried and gave 17 failed cases from wind-up.
 
+Supply-induced jitter
+---------------------
+
+These were met on the schematic clock path with the ``psij`` bench and the analytic model.
+
+Time step of the jitter run
+  With a largest step of 4 ps the jitter at ss_n40C_1v71 (code 0) read 13.14 ps, against
+  11.98 ps at 2 ps and 11.43 ps at 1 ps. The bench uses 2 ps, where halving the step moves the
+  figure by 0.55 ps.
+
+Model sweeps too slow
+  All the model's dc sweeps sat in one deck with ``rx_bias``, so each of about 50,000 sweep
+  points solved the bias loop again, and at ss_105C_1v71 the deck was still running after three
+  minutes. Each sweep is now a deck of its own with ``vbn_pi`` held by a source, and one
+  prediction takes about 55 CPU seconds.
+
+Stage transfer flagged as not monotonic
+  Near the rails the dc solution steps back by 1 to 3 uV at ss_105C_1v71, which failed a check
+  with a 1 uV tolerance. The tolerance is now 1e-4 of the largest value.
+
+Model step run not settled
+  ``vddpi`` takes about 20 ns to settle through its filter, so at ff_n40C_1v89 the ``ck0`` edge
+  of the model's load run still moved by 10 ps over cycles 6 to 9. The run now lasts 30.5 ns and
+  is timed over cycles 24 to 27, where the edge moves by less than 1 ps.
+
+False operating point in the model step run
+  With the deserialiser on ``ck0d`` and ``ck180d``, the operating point at ff_n40C_1v89 put
+  ``vddpi`` at 0.85 V and ``vbn_pi`` at 0.911 V instead of 1.889 V and 0.851 V, without a
+  message, and the slew-stage bias taken from it was wrong. The rail and bias are now averaged
+  over the timed cycles of the transient, and 35 fF capacitors stand in for the deserialiser's
+  clock pins, as in the ``pi`` deck.
+
+Clock path layout
+-----------------
+
+These were met on the drawn clock path (``layout/clock_path.tcl``), extracted with capacitance.
+
+No clock from the first extracted clock path
+  Channels of one track per net at 0.6 um pitch and mixer units 10.2 um wide put about 30 fF on
+  each ramp and 70 fF on each summing node, against 5 fF estimates. At tt_27C_1v80 the ramps
+  swung between 0.58 and 1.68 V and ``mix`` between 0 and 0.36 V, so ``ck0`` never toggled
+  (``pi_drawn``). Shared unit diffusion, empty tracks beside the interpolating nodes, tracks over
+  the devices and the arrays beside the buffers brought the ramps to 16 to 20 fF and ``mix`` to
+  29 to 30 fF, and the clock runs.
+
+Capacitor strap shorted to a unit node
+  The ``vddpi`` strap of the filter capacitor rose in met3 under the fourth unit of slice B and
+  touched that unit's riser, so LVS found the unit node on ``vddpi``. Both straps now rise at
+  the left end of the block, where no riser uses met3.
+
+Folded tail carried less current
+  Five 2 um fingers carried 187 uA against 221 uA for the schematic's single 10 um device
+  (tt_27C_1v80, ``vbn_pi`` at 0.87 V, drain at 0.5 V), because the kit's models are binned by
+  finger width. Every transistor is now drawn as one finger, as in the schematics.
+
+Layout script not safe on a second run
+  A second run of the script loaded the ``.mag`` cells that the first had left and drew over
+  them, so LVS found ``cki`` shorted to ``ckq``. The script now deletes its own ``.mag`` files
+  first.
+
+Interpolator steps on the extracted clock path (open)
+  On the extracted netlist the steps were 6.3 to 69.5 ps at tt_27C_1v80, -36.5 to 79.0 ps at
+  ss_105C_1v71, 3.4 to 73.7 ps at ss_n40C_1v71 and -48.0 to 101.4 ps at ff_n40C_1v89, against
+  17 to 39 ps on the schematic (``pi_drawn`` against ``pi``). The starved falling ramps are
+  sized for 5 fF estimates and are too slow for the drawn loads, so the steps bunch at the start
+  of each quadrant and the phase runs backwards at ff (code 7 after code 8). At ff_n40C_1v89,
+  with every wire capacitance removed the steps were 21.2 to 53.4 ps, with every coupling
+  capacitor moved to ground they still failed (-9.9 to 97.6 ps), and a tail of W = 15 um and
+  20 um gave 17.1 to 50.6 ps and 23.4 to 49.5 ps. A second cause is 4.5 fF between the two
+  ramps of a slice, whose met2 tracks ran 1.2 um apart: when a quadrant select flips, the idle
+  ramp kicks the active one and widens the step at the boundary. Three layout attempts (track
+  pitch, compaction, one finger a device) brought the clock to life but not the steps. The best
+  circuit attempt, a supply track between the two ramps (1.8 fF left) with the tail doubled to
+  two 10 um fingers and the ``cwire`` estimates raised to the extracted values, gave 19.4 to
+  43.4 ps at tt_27C_1v80 and 23.6 to 44.3 ps at ff_n40C_1v89, but 13.8 to 59.2 ps at
+  ss_105C_1v71 and lost a ``ck0`` pulse at ss_n40C_1v71, so the committed design is the
+  original one.
+
+Lost slicer-clock pulse with a faster ramp (open)
+  ``ck0`` falls at the later of two edges, the fall of its own slice's ``mix``, which is not
+  interpolated, and the rise of the other slice's ``mix``. With the doubled tail, the other
+  slice's rise came ahead of the own fall at some codes at ss_n40C_1v71, which gave a high time
+  of 660 ps and a low time of 340 ps on the schematic and a lost edge on the extracted netlist.
+  A reset PMOS of W = 3 um restored the low time (494 ps) but cut the smallest step to 12.0 ps
+  and did not save the extracted netlist. The next circuit must keep the non-interpolated fall
+  well ahead of the other slice's rise at every code.
+
 Model
 -----
 
@@ -328,6 +415,17 @@ Error-rate bit alignment
 Interpolator deck cost
   With four slicer loads the ``pi`` deck took 3.5 CPU minutes. The model runs its rising sweep
   only.
+
+Level table cost
+  The lane cost 13.2 to 17.3 CPU minutes a corner in the signoff run, against 12. Timed alone at
+  ff_n40C_1v89 (12.97 CPU minutes), the model's level table took 199 s: 128 operating points of
+  the whole slicer bank, one for each level code, and 39 bisection runs that each read the
+  third clock edge. The dac output now comes from a dc sweep of the level DAC alone (its slicer
+  gates draw no dc current), each bisection run stops after the second edge, and the lane trains
+  the first of the three runs only, because the model bench judges all three. The same corner
+  then cost 11.07 CPU minutes (level table 142 s, transistor lane 269 s, interpolator table
+  102 s, pulse response 69 s). The trained codes, the eye and the model agreement did not
+  change.
 
 Trained phase far from the eye centre (open)
   On the models of the four corners the logic trains the sampling point 0.18 to 0.34 UI from

@@ -85,26 +85,34 @@ L, s of stage 1          ``model_dc`` (``.dc``)              front end, pads +-1
 L, s of stage 2          ``model_dc2`` (``.dc``)             stage 2 alone, +-1.2 V
 cal feedthrough          ``model_ac_cal`` (``.ac``)          peak ratio of the pulses
 theta(c)                 ``pi`` deck, ``slicer_aperture``    ``phase_c0`` to ``phase_c31``
+dac output              ``model_dac`` (``.dc``)             both taps, all 128 codes
 levels                   ``model_levels`` deck               even tap, three bisected codes
 slicer offsets           ``model_levels`` deck               thresholds at code 0, trim 0
 trim step                ``model_levels`` deck               even error slicer, trim +31
 slicer noise             ``slicer_noise`` deck               rms, input-referred
 front-end noise          ``model_noise`` (``.noise``)        1 MHz to 20 GHz, at the slicers
-random jitter            assumed                             1 ps rms
-deterministic jitter     assumed                             30 ps pp, dual Dirac
+random jitter            assumed                             1 ps rms, Gaussian
+deterministic jitter     ``model/psij.py``                   50 mVpp at 243 MHz, code 0
 =======================  =================================  ================================
 
 The level at a code is the dac output referred to the slicer input piecewise through the
-thresholds bisected at codes 0, 64 and 127. The error slicers' offsets are their thresholds at
-code 0, which include the kickback on their own taps. The even data slicer's threshold is
+thresholds bisected at codes 0, 64 and 127. The dac output comes from a dc sweep of the level DAC
+alone, because the slicers' aux gates draw no dc current. Each bisection step reads the decision
+on the second clock edge, which follows one decision on the same input. The error slicers'
+offsets are their thresholds at code 0, which include the kickback on their own taps. The even data slicer's threshold is
 bisected as well, and the odd data slicer is taken to match it. The trim step is the even error
 slicer's threshold at trim +31 against trim 0, over 31. The ``.noise`` run uses the default
 sparse solver, because KLU breaks ``.noise``.
 
-Jitter is an assumption until the supply-induced jitter model exists. The deterministic figure
-is the specification's limit for the clock path under ripple. The random figure is not taken
-from any simulation, because ngspice's devices are silent in transient. Both are printed by the
-benches (``rj_rms_ps``, ``dj_pp_ps``).
+The deterministic jitter is the peak-to-peak jitter of the slicer clocks that the analytic
+supply-induced jitter model (``model/psij.py``, described in ``doc/clock_path.rst``) predicts at
+the same corner for the specified ripple of 50 mVpp at 243 MHz on ``vddclk``, at code 0, the
+worst code of the ``psij`` bench. The lane's own supply is clean, so this figure is the one the
+specification allows for, not the jitter of the simulated lane. It enters the model as a
+dual Dirac at its peak-to-peak, which overstates a distribution that peaks at its ends only
+slightly. The random jitter of 1 ps rms is assumed and not taken from any simulation, because
+ngspice's devices are silent in transient. Both are printed by the benches (``rj_rms_ps``,
+``dj_pp_ps``).
 
 Eye and error rate
 ------------------

@@ -16,6 +16,46 @@ def subcircuits(text):
     return blocks
 
 
+def logical_lines(text):
+    """Netlist lines with comments dropped and continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("the netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit_elements(text):
+    """Ports and element lines of every subcircuit, keyed by its name in lower case."""
+    cells = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f"subcircuit {current[0]} is not closed before {words[1]}")
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = (words[1].lower(), ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(".ends without a subcircuit")
+            cells[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[2].append(line)
+    if current is not None:
+        raise ValueError(f"subcircuit {current[0]} has no .ends")
+    return cells
+
+
 def used_cells(text):
     names = set()
     for line in text.splitlines():

@@ -130,20 +130,24 @@ in `signoff/pending`.
 Set-up
 ------
 
-The tools come with the machine image: ngspice, xschem, Icarus Verilog and the SKY130 PDK under
-`$PDK_ROOT`, and the sign-off command `signoff`, which the project needs. Only a last line of
+The tools come with the machine image: ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout
+and the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project
+needs. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on
 the list in `signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest and
 cocotb) come from `requirements.txt`.
 
-On a fresh machine two commands do all the set-up (Python packages, netlists, channel, RTL):
+On a fresh machine two commands do all the set-up (Python packages, netlists, channel, RTL and
+the clock path's layout):
 
     make lane     # the model, the logic trained on it, then the lane on transistors at typical
     make test     # the project's tests (pytest)
 
-`make model` and `make logic` run the model bench and the logic bench alone. `.ci/run` installs
-what it uses, builds everything from source, runs `make test` and then `signoff run` on every
-configuration in `signoff/`.
+`make model`, `make logic` and `make psij` run the model, logic and supply-induced jitter benches
+alone, and `make layout` draws the clock path with Magic. `.ci/run` installs what it uses, builds
+everything from source, runs `make test` and then `signoff run` on every configuration in
+`signoff/` (`sernap.toml` for the receiver, `clock_path.toml` for the drawn clock path) side by
+side.
 
 Codes used by the lane
 ----------------------
@@ -153,10 +157,11 @@ The `lane` bench first does what the `model` bench does: it measures the blocks 
 slicer offsets, trim step, aperture and noise, the level DAC's 128 codes and the interpolator's
 code-to-phase table), builds the bit-by-bit model from them, and brings the real `sernap_logic`
 up around the model in Icarus (settling, offset calibration, acquisition, training of the balance
-shift n, checker synchronisation) three times: at 0 ppm, +200 ppm and −200 ppm. The first run's
-interpolator code, levels and trims then drive the transistor lane. Its jitter is an assumption
-until the analytic supply-induced jitter model exists: 30 ps peak to peak (the specification's
-limit under ripple) as dual-Dirac, plus 1 ps rms random.
+shift n, checker synchronisation). The `model` bench does this three times, at 0 ppm, +200 ppm
+and −200 ppm, and the `lane` bench once, at 0 ppm, whose interpolator code, levels and trims then
+drive the transistor lane. The model's deterministic jitter is the analytic supply-induced
+jitter model's figure for the clock path at the same corner under the specified 50 mVpp of
+243 MHz ripple (dual-Dirac at its peak to peak), and its random jitter is an assumed 1 ps rms.
 
 Documents
 ---------
@@ -165,7 +170,7 @@ Documents
 |---|---|
 | `doc/front_end.rst` | termination, replica bias and CTLE |
 | `doc/slicer.rst` | slicers, two-tap level DAC, trim, noise and mismatch bench |
-| `doc/clock_path.rst` | interpolator, clock buffers, slicer-clock enables and vddpi filter |
+| `doc/clock_path.rst` | interpolator, clock buffers, slicer-clock enables, vddpi filter, supply-induced jitter and its model, layout |
 | `doc/deser.rst` | deserialiser, enable retiming and 8:16 stage |
 | `doc/logic.rst` | `sernap_logic`: registers, sequencer, calibration, detector, loop, training |
 | `doc/model.rst` | the bit-by-bit model and its parameters |

@@ -181,16 +181,16 @@ the raw peak-to-peak also holds the clock path's own switching current through t
 (59 to 62 mVpp). The largest time step is 2 ps. At ss_n40C_1v71 (code 0) it gave 11.98 ps,
 against 11.43 ps at 1 ps and 13.14 ps at 4 ps.
 
-Results from ``signoff sim`` on the schematic. The model column is the analytic model of
-``model/psij.py`` at the worst code.
+Results from the ``psij`` bench of ``signoff run signoff/sernap.toml`` on the schematic. The
+model column is the analytic model of ``model/psij.py`` at the worst code, in the same run.
 
 ===============  ==============  ==============  ========  ===========  ========  ==========
 corner           code 4,         code 0,         jitter,   ripple,      model,    model
                  ck0/ck180, ps   ck0/ck180, ps   ps        mVpp         ps        error
 ===============  ==============  ==============  ========  ===========  ========  ==========
-tt_27C_1v80      5.91 / 5.84     6.22 / 6.14     6.22      53.82        6.68      7.31 %
-ss_105C_1v71     7.12 / 7.10     7.54 / 7.57     7.57      53.85        7.55      0.14 %
-ss_n40C_1v71     11.17 / 11.37   11.78 / 11.98   11.98     53.83        12.33     2.90 %
+tt_27C_1v80      5.91 / 5.84     6.22 / 6.14     6.22      53.82        6.69      7.53 %
+ss_105C_1v71     7.12 / 7.10     7.54 / 7.57     7.57      53.85        7.53      0.52 %
+ss_n40C_1v71     11.17 / 11.37   11.78 / 11.98   11.98     53.83        12.33     2.86 %
 ===============  ==============  ==============  ========  ===========  ========  ==========
 
 Code 0 is the worst at every corner. The edge errors of the worst code are written to
@@ -363,8 +363,8 @@ ss_n40C_1v71     3.4         73.7
 ff_n40C_1v89     -48.0       101.4
 ===============  ==========  ==========
 
-The steps on the extracted netlist miss both rows at every corner (``pi_drawn``, from the runs
-made while drawing, before the sign-off run). The starved falling ramps are sized for 5 fF wire
+The steps on the extracted netlist miss both rows at every corner (``pi_drawn`` in
+``signoff run signoff/clock_path.toml``, which also gave the area and wiring capacitance). The starved falling ramps are sized for 5 fF wire
 estimates and slow down under the drawn loads, and the two ramps of a slice couple by 4.5 fF.
 ``doc/failures.rst`` gives the attempts. Until the steps hold, ``signoff/sernap.toml`` simulates
 the schematic clock path, so no figure of the lane is extracted.

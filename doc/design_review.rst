@@ -55,14 +55,15 @@ Plan review
      - serious
      - Interpolator core on the filtered ``vddpi`` rail, current-starved slew stages whose
        delay rises with supply, two inverting stages after the summing node, even count.
-     - pending: ``psij`` bench at both slow corners
+     - ``psij`` bench, ``jitter`` and ``ripple`` rows at both slow corners (schematic until
+       the drawn clock path meets its steps)
    * - R6
      - The one-input-per-stage jitter model cannot describe the mixer, where eight units
        driven 250 ps apart fight on one node, and misses about 30% of the jitter.
      - serious
      - Mixer modelled as k and 8 - k Thevenin sources switching at their own times, gates
        as resistors, ramp-input thresholds from DC sweeps, worst code compared.
-     - pending: ``psij_model`` row
+     - ``psij_model`` row at both slow corners (``model/psij.py`` against the ``psij`` bench)
    * - R7
      - Mueller-Muller lock lies 0.19 to 0.34 UI from the eye centre, so with a 0.45 UI eye
        the sampling point can leave the eye.
@@ -125,7 +126,7 @@ Plan review
      - The clock-path count left out the deserialiser branches.
      - minor
      - A budget of 146 devices after the parallel merge, printed by the bench.
-     - ``pi`` bench prints the count; pending: ``clock_path_devices`` row in ``psij``
+     - ``clock_path_devices`` row, counted by the ``psij`` bench from the netlist it simulates
    * - R16
      - About 6 words of loop latency at one step per word overshoot by about 5 steps.
      - minor

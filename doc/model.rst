@@ -164,26 +164,26 @@ edges.
 Results
 -------
 
-The figures below come from the ``lane`` command bench on the schematic at each corner. The model
-columns are from the same run's model stage, which is the whole of the ``model`` bench. The
-training runs used the logic as it stood in the tree at the time of each run, and the model's
-centre error is that of the first training run, whose codes were used on the transistors.
-Each transistor run compared 256 bits or more with no error.
+The figures below come from the ``lane`` command bench of one ``signoff run`` on the schematic at
+each corner. The model columns are from the same run's model stage, and the model's centre error
+is that of the training run whose codes were used on the transistors. Each transistor run
+compared 264 bits with no error.
 
 =============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
 corner         model eye    model eye   lane eye     lane eye    height  width     model     lane
                (mV)         (UI)        (mV)         (UI)        error   error     centre    centre
                                                                  (%)     (UI)      error     error
 =============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
-tt_27C_1v80    426.6        0.937       413.7        0.922       3.13    0.015     +0.308    0.297
-ss_105C_1v71   549.6        0.915       529.8        0.911       3.75    0.004     +0.195    0.181
-ss_n40C_1v71   548.4        0.934       531.8        0.925       3.12    0.009     +0.323    0.342
-ff_n40C_1v89   303.1        0.886       300.2        0.872       0.98    0.013     -0.282    0.288
+tt_27C_1v80    426.6        0.937       415.5        0.922       2.67    0.015     +0.066    0.072
+ss_105C_1v71   549.6        0.915       529.5        0.913       3.79    0.002     +0.262    0.248
+ss_n40C_1v71   548.4        0.934       531.2        0.924       3.23    0.010     +0.260    0.277
+ff_n40C_1v89   303.1        0.886       300.0        0.872       1.04    0.013     -0.349    0.353
 =============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
 
-The model placed the trained sampling instant on the transistor eye within 0.02 UI at every
-corner. The centre error itself misses the 0.1 UI row at every corner, because the training
-lands 0.18 to 0.34 UI from the eye centre on the model as well. Over 0.2 UI either side of the
+The model placed the trained sampling instant on the transistor eye within 0.03 UI at every
+corner. The centre error itself misses the 0.1 UI row at three corners, because the training
+lands 0.26 to 0.35 UI from the eye centre on the model as well, and the model bench's three
+training runs land up to 0.31 to 0.41 UI from it. Over 0.2 UI either side of the
 centre, the model's eye height changes by only 6.2 mV at tt_27C_1v80 and by 14.0, 18.5 and
 28.1 mV at ss_105C_1v71, ss_n40C_1v71 and ff_n40C_1v89, so a search for the largest vertical
 margin does not hold the phase to 0.1 UI.
@@ -192,13 +192,14 @@ margin does not hold the phase to 0.1 UI.
 corner          check rms (mV)      transistors lag       error rate         CPU (min)
                                     (UI)                  exponent
 ==============  ==================  ====================  =================  ===============
-tt_27C_1v80     12.88               0.015                 2986               9.37
-ss_105C_1v71    30.13               0.030                 7420               8.98
-ss_n40C_1v71    27.55               0.030                 3975               10.37
-ff_n40C_1v89    8.22                0.010                 1415               11.39
+tt_27C_1v80     12.90               0.015                 6910               9.51
+ss_105C_1v71    30.09               0.030                 5913               9.39
+ss_n40C_1v71    27.62               0.030                 8912               9.47
+ff_n40C_1v89    8.20                0.010                 724                10.37
 ==============  ==================  ====================  =================  ===============
 
-The check figures in this table come from the front-end transient of the model stage. The
-error-rate exponents assume 1 ps rms random and 30 ps peak-to-peak deterministic jitter and the
-noise printed by each run (0.38 to 0.65 mV at each slicer, 1.04 to 1.27 mV from the front end). They
+The check figures in this table come from the front-end transient of the ``model`` bench in the
+same run. The error-rate exponents assume 1 ps rms random jitter, the analytic model's
+deterministic jitter at the corner (6.20, 6.99, 11.45 and 5.03 ps) and the noise printed by each
+run (0.38 to 0.65 mV at each slicer, 1.04 to 1.27 mV from the front end). They
 show how far the eye lies from these noise and jitter figures, not a measured rate.

@@ -33,10 +33,13 @@ Results
 -------
 
 Every figure below comes from one run: `signoff run signoff/sernap.toml` as `.ci/run` makes
-it on a clean clone of this tree. A figure is marked schematic when ngspice simulated the
-schematic netlists (no block is drawn yet, so nothing is extracted), model when it comes from
-the bit-by-bit model built in the same run, and RTL when it comes from the logic in Icarus. What
-is not met is in `signoff/pending`.
+it on a clean clone of this tree, and `signoff run signoff/clock_path.toml` beside it for the
+drawn clock path. A figure is marked schematic when ngspice simulated the schematic netlists,
+extracted when it simulated the capacitance extracted from the drawn clock path, model when it
+comes from the bit-by-bit model or the analytic jitter model built in the same run, and RTL when
+it comes from the logic in Icarus. The drawn clock path does not yet meet its interpolator steps,
+so every lane and block figure of `sernap.toml` is from the schematic. What is not met is in
+`signoff/pending`.
 
 ### The lane at every corner
 
@@ -46,17 +49,19 @@ and compares every word from 30 ns after the pattern starts, bit for bit (schema
 
 | corner (all schematic, `lane`) | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | early, late margin | centre error | energy | latency | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 4, 83/67, 0/−1/3/4 | 256, 0 | 413.8 mV, 0.922 UI | 0.758, 0.163 UI | 0.297 UI | 5.68 pJ/bit | 23.4 UI | 13.5 min |
-| ss_105C_1v71 | 0, 80/46, −1/−1/3/5 | 256, 0 | 529.2 mV, 0.912 UI | 0.705, 0.207 UI | 0.249 UI | 4.14 pJ/bit | 23.7 UI | 13.2 min |
-| ss_n40C_1v71 | 31, 75/49, 0/0/4/5 | 256, 0 | 531.4 mV, 0.924 UI | 0.739, 0.185 UI | 0.277 UI | 4.40 pJ/bit | 23.7 UI | 13.6 min |
-| ff_n40C_1v89 | 29, 51/65, 0/0/3/4 | 264, 0 | 301.1 mV, 0.872 UI | 0.218, 0.654 UI | 0.218 UI | 7.61 pJ/bit | 22.7 UI | 17.3 min |
+| tt_27C_1v80 | 16, 51/43, −1/−1/3/3 | 264, 0 | 415.5 mV, 0.922 UI | 0.533, 0.389 UI | 0.072 UI | 5.45 pJ/bit | 23.2 UI | 13.7 min |
+| ss_105C_1v71 | 16, 115/85, −1/−1/2/5 | 264, 0 | 529.5 mV, 0.913 UI | 0.705, 0.208 UI | 0.248 UI | 4.11 pJ/bit | 23.7 UI | 13.2 min |
+| ss_n40C_1v71 | 15, 108/78, 0/0/3/4 | 264, 0 | 531.2 mV, 0.924 UI | 0.739, 0.185 UI | 0.277 UI | 4.38 pJ/bit | 23.7 UI | 13.7 min |
+| ff_n40C_1v89 | 27, 46/64, 0/0/3/4 | 264, 0 | 300.0 mV, 0.872 UI | 0.084, 0.789 UI | 0.353 UI | 7.57 pJ/bit | 22.5 UI | 15.3 min |
 
 The eye is measured at the data slicer inputs, the margins are from the sampling instant (the
 slicer clock plus its aperture) to each eye edge, and the latency runs from a word's first bit
 at the pads to the registered word (transistors plus 8 UI of the 8:16 stage). The trained
-sampling point lies 0.22 to 0.30 UI late or early of the eye centre against a limit of 0.1 UI
-(see `doc/failures.rst`), although every eye is at least 0.87 UI wide. The lane costs 13.2 to
-17.3 CPU minutes a corner, above the 12 minutes aimed at.
+sampling point lies 0.07 UI from the eye centre at tt_27C_1v80 but 0.25 to 0.35 UI from it at the
+other corners against a limit of 0.1 UI (see `doc/failures.rst`), although every eye is at least
+0.87 UI wide. At ff_n40C_1v89 it sits 0.084 UI from the early edge of the eye. The lane costs
+13.2 to 15.3 CPU minutes a corner in this run, with both configurations sharing the 8 cores,
+above the 12 minutes aimed at.
 
 ![Eye at ss_n40C_1v71](doc/eye_ss_n40C.png)
 
@@ -64,17 +69,18 @@ sampling point lies 0.22 to 0.30 UI late or early of the eye centre against a li
 
 | corner (all model; agreement model against schematic, `lane`) | model eye height, width (`model`) | height, width against the lane | rms difference from the lane | error rate estimate (`model`) | training flags (`model`) |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 426.6 mV, 0.937 UI | 3.09%, 0.015 UI | 13.0 mV | 10^−2986 | 0 |
-| ss_105C_1v71 | 549.6 mV, 0.915 UI | 3.87%, 0.003 UI | 30.3 mV | 10^−4940 | 0 |
-| ss_n40C_1v71 | 548.4 mV, 0.934 UI | 3.19%, 0.010 UI | 27.8 mV | 10^−7944 | 0 |
-| ff_n40C_1v89 | 303.1 mV, 0.886 UI | 0.68%, 0.014 UI | 8.1 mV | 10^−2364 | 0 |
+| tt_27C_1v80 | 426.6 mV, 0.937 UI | 2.67%, 0.015 UI | 13.0 mV | 10^−6910 | 0 |
+| ss_105C_1v71 | 549.6 mV, 0.915 UI | 3.79%, 0.002 UI | 30.3 mV | 10^−5913 | 0 |
+| ss_n40C_1v71 | 548.4 mV, 0.934 UI | 3.23%, 0.010 UI | 27.9 mV | 10^−8912 | 0 |
+| ff_n40C_1v89 | 303.1 mV, 0.886 UI | 1.04%, 0.013 UI | 8.0 mV | 10^−724 | 0 |
 
 The model eye and the error-rate estimate are model figures (the `model` bench, and the `lane`
 bench for the agreement). The estimate assumes Gaussian noise from the front end's `.noise`
-run (1.0 to 1.3 mV rms) and each slicer's noise deck (0.4 to 0.5 mV rms), and jitter of 30 ps
-peak to peak (dual-Dirac, the specification's limit under supply ripple) plus 1 ps rms, both
-stated and not simulated. These eyes are so open that the estimate only says how far they are
-from the assumed noise and jitter; 320 simulated bits prove no error rate.
+run (1.0 to 1.3 mV rms) and each slicer's noise deck (0.4 to 0.5 mV rms). Its deterministic
+jitter is the analytic model's peak to peak for the clock path under the specified 50 mVpp of
+243 MHz ripple at the same corner (6.20, 6.99, 11.45 and 5.03 ps, model, taken as dual-Dirac),
+and its random jitter an assumed 1 ps rms. These eyes are so open that the estimate only says how
+far they are from that noise and jitter; 320 simulated bits prove no error rate.
 
 The training trace below is the logic's first training run on the model at tt_27C_1v80 (the
 `lane` bench of the same run): the sequencer settles, calibrates, acquires, scans the balance
@@ -126,6 +132,38 @@ ranges allow (ff at 105 °C and 1.71 V, ss devices with low resistors and capaci
 with high resistors and capacitors; slow and cold is ss_n40C_1v71 itself). Every row held except
 the trim step at ff with high resistors and capacitors (3.51 mV against 3.5 mV), which is listed
 in `signoff/pending`.
+
+### Clock path: supply-induced jitter and layout
+
+The `psij` bench runs the clock path loaded as in the lane, with 243 MHz ripple on `vddclk`
+through a package of 0.2 Ω and 0.2 nH, and times 150 rising edges of each slicer clock at 0.9 V
+at a mid-quadrant code (4) and a boundary code (0).
+
+| corner (`psij`) | jitter, worst of codes and clocks (schematic) | ripple at the pin, 243 MHz | analytic model (model) | model error | devices |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 6.22 ps | 53.82 mVpp | 6.69 ps | 7.53% | 148 |
+| ss_105C_1v71 | 7.57 ps | 53.85 mVpp | 7.53 ps | 0.52% | 148 |
+| ss_n40C_1v71 | 11.98 ps | 53.83 mVpp | 12.33 ps | 2.86% | 148 |
+
+The limits are 30 ps (20 ps stretch), at least 50 mVpp, 20% and 150 devices. The figure below
+is the model's density over the ngspice histogram at ss_n40C_1v71.
+
+![Supply-induced jitter at ss_n40C_1v71](doc/psij_ss_n40C.png)
+
+The clock path is drawn by `layout/clock_path.tcl` in Magic. In `signoff run
+signoff/clock_path.toml` it passes DRC (Magic and KLayout) and LVS, its area is 16,714 µm² and its
+extracted wiring capacitance 1221 fF. Its interpolator steps on the extracted netlist miss both
+rows at every corner (extracted, `pi_drawn`):
+
+| corner | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit |
+|---|---|---|---|---|---|
+| smallest step | 6.3 ps | −36.5 ps | 3.4 ps | −48.0 ps | at least 10 ps |
+| largest step | 69.5 ps | 79.0 ps | 73.7 ps | 101.4 ps | at most 55 ps |
+
+The starved slew stages are sized for 5 fF wire estimates, and the drawn ramps and summing nodes
+carry 16 to 30 fF. `doc/clock_path.rst` and `doc/failures.rst` give the attempts.
+
+![Clock path layout](doc/clock_path_layout.png)
 
 Set-up
 ------

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.stimulus import (CLOCK_DELAY, CLOCK_PERIOD, ROOT, LaneError, clock_lines, clock_path_lines, control_block,
-                            corner, operating_point, preamble, run_ngspice, signal)
+from bench.stimulus import (CLOCK_DELAY, CLOCK_PERIOD, ROOT, LaneError, clock_lines, clock_path_lines, corner, signal,
+                            simulate)
 from model import measure, rawfile
 from model import psij as psij_model
 from model.netlist import subcircuit_elements
@@ -205,25 +205,9 @@ def deck_body(setup, code, source_mvpp=RIPPLE_SOURCE_MVPP):
 
 
 def simulate_code(setup, code, stop, step=STEP, max_step=MAX_STEP):
-    name = f"psij_c{code}"
-    folder = setup["dir"]
-    raw = folder / f"{name}.raw"
-    deck = folder / f"{name}.sp"
-    head = preamble(setup, f"sernap psij, code {code}", levels=["spice/clock_path.spice"]) + deck_body(setup, code)
-    nodesets, point = operating_point(setup, name, head)
     vectors = ["ck0", "ck180", "vddclk", "xclock.vddpi", "i(vsupply)"]
-    deck.write_text("\n".join(head + nodesets + control_block(raw, stop, vectors, step=step, max_step=max_step))
-                    + "\n")
-    run_ngspice(deck, folder / f"{name}.log")
-    if not raw.exists():
-        raise PsijError(f"{name}: ngspice wrote no waveforms")
-    data, _ = rawfile.read(raw)
-    if data["time"][-1] < stop * 0.999:
-        raise PsijError(f"{name}: transient stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
-    expected, found = float(point["i(vsupply)"][0]), float(data["i(vsupply)"][0])
-    if abs(found - expected) > 0.1 * abs(expected) + 1e-4:
-        raise PsijError(f"{name}: the transient started from another operating point")
-    return data
+    return simulate(setup, f"psij_c{code}", deck_body(setup, code), stop, vectors, levels=["spice/clock_path.spice"],
+                    step=step, max_step=max_step, supplies=("i(vsupply)",))
 
 
 def measure_code(data, start, stop):

@@ -268,13 +268,14 @@ def operating_point(setup, name, head):
     return lines, data
 
 
-def simulate(setup, name, body, stop, vectors, levels=LEVELS, extra=()):
+def simulate(setup, name, body, stop, vectors, levels=LEVELS, extra=(), step="5p", max_step="20p",
+             supplies=("i(vvdd)", "i(vvddclk)")):
     folder = setup["dir"]
     raw = folder / f"{name}.raw"
     deck = folder / f"{name}.sp"
     head = preamble(setup, f"sernap {name}", levels, extra) + body
     nodesets, point = operating_point(setup, name, head)
-    lines = head + nodesets + control_block(raw, stop, vectors)
+    lines = head + nodesets + control_block(raw, stop, vectors, step=step, max_step=max_step)
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, folder / f"{name}.log")
     if not raw.exists():
@@ -282,7 +283,7 @@ def simulate(setup, name, body, stop, vectors, levels=LEVELS, extra=()):
     data, _ = rawfile.read(raw)
     if data["time"][-1] < stop * 0.999:
         raise LaneError(f"{name}: transient stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
-    for supply in ("i(vvdd)", "i(vvddclk)"):
+    for supply in supplies:
         if supply in data and supply in point:
             expected, found = float(point[supply][0]), float(data[supply][0])
             if abs(found - expected) > 0.1 * abs(expected) + 1e-4:

@@ -20,6 +20,10 @@ $(BUILD)/deps.stamp: requirements.txt
 
 netlist: deps $(NETLISTS)
 
+# a parent netlist holds its children, so it is remade when they change
+$(BUILD)/xschem/pi_slice.spice: xschem/pi_unit.sch xschem/pi_unit.sym
+$(BUILD)/xschem/level_dac.spice: xschem/level_dac_tree.sch xschem/level_dac_tree.sym xschem/level_dac_mux.sch xschem/level_dac_mux.sym
+
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../$(BUILD)/xschem $*.sch > ../$(BUILD)/xschem/$*.log 2>&1

@@ -45,6 +45,12 @@ xclock cki ckq ckib ckqb pi_sel[1] pi_sel[0] pi_sel_b[1] pi_sel_b[0]
 + pi_therm_b[7] pi_therm_b[6] pi_therm_b[5] pi_therm_b[4] pi_therm_b[3] pi_therm_b[2] pi_therm_b[1] pi_therm_b[0]
 + ck_en0 ck_en180 vbn_pi ck0 ck180 ck0d ck180d vddclk 0 clock_path
 
+* route from the clock path to the slicers and the deserialiser, 20 fF a clock
+croute_ck0 ck0 0 20f
+croute_ck180 ck180 0 20f
+croute_ck0d ck0d 0 20f
+croute_ck180d ck180d 0 20f
+
 * four slicers on the slicer clocks, inputs at the ctle output common mode
 vinp inp 0 {vdd - 0.35 + 0.05}
 vinn inn 0 {vdd - 0.35 - 0.05}

@@ -155,6 +155,12 @@ xeo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 eo eo_b vdd 0 slicer
 cload_ck0d ck0d 0 35f
 cload_ck180d ck180d 0 35f
 
+* route from the clock path to the slicers and the deserialiser, 20 fF a clock
+croute_ck0 ck0 0 20f
+croute_ck180 ck180 0 20f
+croute_ck0d ck0d 0 20f
+croute_ck180d ck180d 0 20f
+
 .control
 option klu
 set num_threads=1
@@ -167,6 +173,10 @@ let skew = vector(states)
 let high = vector(2*states)
 let low = vector(2*states)
 let missing = 0
+
+* each code's edge is sought within half a period of the last one, because the 32 phases cover
+* the whole period and a fixed window puts some code's edge on its boundary
+let expect = 500
 let j = 0
 while j < states
   let tref = 10n + j*4n + 2.5n
@@ -178,8 +188,8 @@ while j < states
   let tfall180 = 0
   let tnext180 = 0
   meas tran tcki when v(cki)=$&half rise=1 from=$&tref > /dev/null
-  let tfrom = tcki - 1n
-  meas tran tck0 when v(ck0)=$&half rise=1 from=$&tfrom > /dev/null
+  let t0from = tcki - 1n + (expect - 500)*1e-12
+  meas tran tck0 when v(ck0)=$&half rise=1 from=$&t0from > /dev/null
   let tfrom = tck0 - 750p
   meas tran tck180 when v(ck180)=$&half rise=1 from=$&tfrom > /dev/null
   meas tran tfall0 when v(ck0)=$&half fall=1 from=$&tck0 > /dev/null
@@ -205,10 +215,10 @@ while j < states
   if tcki < tref
     let missing = missing + 1
   end
-  if tck0 < tcki - 1n
+  if tck0 < t0from
     let missing = missing + 1
   end
-  if tck0 > tcki
+  if tck0 > t0from + 1n
     let missing = missing + 1
   end
   if tck180 < tck0 - 750p
@@ -217,7 +227,15 @@ while j < states
   if tck180 > tck0 + 250p
     let missing = missing + 1
   end
-  let phase[j] = (tck0 - tcki)*1e12 + 1000
+  let p = (tck0 - tcki)*1e12 + 1000
+  if p < 0
+    let p = p + 1000
+  end
+  if p >= 1000
+    let p = p - 1000
+  end
+  let phase[j] = p
+  let expect = p
   let skew[j] = (tck180 - tck0)*1e12 + 500
   let j = j + 1
 end

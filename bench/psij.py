@@ -32,7 +32,7 @@ MAX_STEP = "2p"
 MIN_EDGES = 140
 
 CLOCK_PATH = "clock_path"
-CLOCK_PATH_LEAVES = ("pi_slice", "clk_chain", "clk_couple")
+CLOCK_PATH_LEAVES = ("pi_slice", "pi_unit", "clk_chain", "clk_couple")
 KIT_DEVICE = "sky130_fd_pr__"
 
 
@@ -154,9 +154,12 @@ def merged_count(devices):
 
 
 def clock_path_cells(*texts):
+    """Subcircuits of the texts, the earlier text winning: the simulated netlist comes first, so an
+    extracted clock path stands in for the hand-written level, as it does in the deck."""
     cells = {}
     for text in texts:
-        cells.update(subcircuits(text))
+        for name, cell in subcircuits(text).items():
+            cells.setdefault(name, cell)
     return cells
 
 
@@ -167,13 +170,15 @@ def clock_path_devices(*texts):
     return merged_count(devices)
 
 
-def netlist_source(*texts):
-    """Schematic while any clock-path leaf still carries its wire estimates, extracted once none does."""
-    cells = clock_path_cells(*texts)
+def netlist_source(netlist, level):
+    """Extracted when the simulated netlist holds the clock path itself, else its schematic leaves
+    under the hand-written level."""
+    if CLOCK_PATH in subcircuits(netlist):
+        return "extracted"
+    cells = clock_path_cells(netlist, level)
     if not all(name in cells for name in CLOCK_PATH_LEAVES):
         raise PsijError("the netlist lacks a clock-path leaf")
-    estimates = [line for name in CLOCK_PATH_LEAVES for line in cells[name][1] if line.lower().startswith("cwire")]
-    return "schematic" if estimates else "extracted"
+    return "schematic"
 
 
 # bench

@@ -198,6 +198,12 @@ def clock_path_lines(setup, code):
         "+ " + bus("pi_therm_b", 8),
         "+ ck_en ck_en vbn_pi ck0 ck180 ck0d ck180d vddclk 0 clock_path",
         "",
+        "* route from the clock path to the slicers and the deserialiser, 20 fF a clock",
+        "croute_ck0 ck0 0 20f",
+        "croute_ck180 ck180 0 20f",
+        "croute_ck0d ck0d 0 20f",
+        "croute_ck180d ck180d 0 20f",
+        "",
         "* slicers at the ctle output common mode",
         f"vinp inp 0 {vdd - 0.35 + 0.05:.4f}",
         f"vinn inn 0 {vdd - 0.35 - 0.05:.4f}",
@@ -304,6 +310,11 @@ def run_deck(setup, name, deck_file, substitutions=()):
         if old not in text:
             raise LaneError(f"{deck_file} no longer holds '{old}', so it cannot be shortened")
         text = text.replace(old, new)
+    # as in preamble, a drawn level comes extracted in the netlist and its own file is left out
+    drawn = netlist_cells(setup["netlist"])
+    for level in LEVELS:
+        if Path(level).stem.lower() in drawn:
+            text = text.replace(f".include {ROOT / level}\n", "")
     title, _, body = text.partition("\n")
     folder = setup["dir"]
     deck = folder / f"{name}.sp"

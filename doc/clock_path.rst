@@ -3,8 +3,10 @@ Clock path
 
 The clock path turns the four 1 GHz bench clocks into the slicer clocks ``ck0`` and ``ck180`` and
 the deserialiser clocks ``ck0d`` and ``ck180d``, with a phase set by a 5-bit code. It is made of
-three leaf cells, ``pi_slice``, ``clk_chain`` and ``clk_couple``, joined in
-``spice/clock_path.spice``. Slice A mixes I and Q and gives ``ck0``. Slice B takes the inverted
+three leaf cells, ``pi_slice`` (with its mixer unit ``pi_unit``), ``clk_chain`` and
+``clk_couple``, joined in ``spice/clock_path.spice``. It is the one drawn block of the receiver
+(``layout/clock_path.tcl``), and every bench of ``signoff/sernap.toml`` simulates it extracted
+from that layout. Slice A mixes I and Q and gives ``ck0``. Slice B takes the inverted
 clocks on the same controls, so its output is ``ck0`` delayed by 500 ps. Each slicer clock has its
 own enable, ``ck_en0`` for ``ck0`` and ``ck_en180`` for ``ck180``, retimed in the deserialiser.
 The size of every device and the reason for it are given beside the device in its schematic.
@@ -14,18 +16,21 @@ Interpolator slice
 
 Each slice has an even input, chosen from I and IB by ``pi_sel[0]``, and an odd input, chosen from
 Q and QB by ``pi_sel[1]``. Both muxes are transmission gates driven by the select and its
-complement. Each input then drives a current-starved inverter. Its pull-down is a switch in series
-with an NMOS tail (W = 10 um, L = 0.3 um) whose gate is ``vbn_pi``, so the output falls as a
-ramp of about 140 ps (80 to 20%) while the rise is fast. Because the tail current is fixed by the
-bias, the ramp takes longer when the supply rises, which partly cancels the falling delay of the
-inverters that follow.
+complement. Each input then drives a current-starved inverter. Its pull-down is a switch
+(W = 3 um) in series with an NMOS tail of two 10 um fingers (L = 0.3 um) whose gate is
+``vbn_pi``, so the output falls as a ramp, while a 4 um PMOS resets it quickly. The sizes were set
+against the drawn loads: each ramp carries 20 to 26 fF of wiring and the units that sit on it
+(``doc/failures.rst``, Interpolator steps on the extracted clock path). Because the tail current
+is fixed by the bias, the ramp takes longer when the supply rises, which partly cancels the
+falling delay of the inverters that follow.
 
-The two ramps feed eight unit cells. Each unit is a transmission-gate 2:1 mux and an inverter
-whose output joins the summing node ``mix``. Unit k takes the odd ramp when ``pi_therm[k]`` is
+The two ramps feed eight units, ``pi_unit`` instanced as the array ``xunit[7:0]``. Each unit is
+a transmission-gate 2:1 mux and an inverter (PMOS 0.84 um, NMOS 0.63 um) whose output joins the
+summing node ``mix``. Unit k takes the odd ramp when ``pi_therm[k]`` is
 asserted and the even ramp otherwise. The rising edge of ``mix`` follows the falling ramps, and it
 is this edge that sets the phase of the slicer clocks. The falling edge of ``mix`` follows the
-fast rising ramps and is not interpolated. It comes 60 to 150 ps early at the typical and fast
-corners and moves with the code, so the buffer chain does not use it.
+fast rising ramps and is not well interpolated: it comes early and moves with the code, so the
+buffer chain does not use it.
 
 The muxes, slew stages and units of both slices run on ``vddpi``.
 
@@ -50,9 +55,10 @@ Buffer chain
 ------------
 
 Each ``clk_chain`` runs on ``vddclk``. Its first stage is an inverter on ``mix`` whose output
-``mid`` drives two branches. An NMOS from ``mid`` to ground (W = 3 um) is gated by the ``mid`` of
+``mid`` drives two branches. An NMOS from ``mid`` to ground (W = 4 um) is gated by the ``mid`` of
 the other chain. While the other slice is in its low phase, this device holds ``mid`` low against
-the inverter's PMOS (W = 3 um) when ``mix`` falls early, and ``mid`` rises only when the other
+the inverter's PMOS (W = 4 um, against an NMOS of 1.5 um, so that the threshold is high and the
+``mix`` pulse it passes on is short) when ``mix`` falls early, and ``mid`` rises only when the other
 slice's ``mix`` rises and its ``mid`` falls. Both edges of a slicer clock therefore follow
 interpolated rising edges of ``mix``, one from each slice, and the high time stays within 501 to
 514 ps over every code at the four corners. The hold device conducts against the PMOS between the
@@ -65,8 +71,9 @@ chain and with the chain before the hold device alike.
 
 The slicer branch is a NAND of ``mid`` and the branch's enable, which holds the slicer clock high
 while the enable is low. The deserialiser branch is an inverter and is never gated. Both
-outputs pass an even number of inversions from the bench clock. Each branch carries a 20 fF
-wire estimate (``cwire*``).
+outputs pass an even number of inversions from the bench clock. The route from each output to
+its loads is not part of the drawn block and is estimated at 20 fF a clock in the levels above
+(``croute_*`` in ``spice/sernap_rx.spice`` and in the clock-path benches).
 
 The enables come from ``deser``. Each one changes only while its own ``mid`` is low, which is
 while the NAND output is held high whatever the enable, so a slicer clock stops high after a
@@ -110,6 +117,7 @@ cell            ports, in order
 ==============  ===========================================================================
 ``pi_slice``    ``ck_i ck_ib ck_q ck_qb pi_sel[1] pi_sel[0] pi_sel_b[1] pi_sel_b[0]
                 pi_therm[7..0] pi_therm_b[7..0] vbn_pi mix vddpi vss``
+``pi_unit``     ``ramp_even ramp_odd therm therm_b mix vddpi vss``
 ``clk_chain``   ``mix mid_other ck_en ck ckd mid vddclk vss``
 ``clk_couple``  ``mix_a mix_b vddclk vddpi vss``
 ==============  ===========================================================================
@@ -126,9 +134,11 @@ part                       per cell   total
 clock path                            148
 =========================  =========  =====
 
-The ``psij`` testbench prints the count from the netlist it simulates, after merging parallel
-devices of one model, length and terminals (148 on the schematic). The ``cwire*`` estimates are
-not devices.
+A slice is 14 devices of its own and eight ``pi_unit`` of 6. The ``psij`` testbench prints the
+count from the netlist it simulates, after merging parallel devices of one model, length and
+terminals: 148 on the schematic and on the extracted netlist, where the 223 extracted devices
+include the capacitor's 72 fingers and the tails' two fingers each. Wiring capacitances are not
+devices.
 
 Results
 -------

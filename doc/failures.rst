@@ -332,16 +332,16 @@ These were met on the drawn clock path (``layout/clock_path.tcl``), extracted wi
 
 No clock from the first extracted clock path
   Channels of one track per net at 0.6 um pitch and mixer units 10.2 um wide put about 30 fF on
-  each ramp and 70 fF on each summing node, against 5 fF estimates. At tt_27C_1v80 the ramps
-  swung between 0.58 and 1.68 V and ``mix`` between 0 and 0.36 V, so ``ck0`` never toggled
-  (``pi_drawn``). Shared unit diffusion, empty tracks beside the interpolating nodes, tracks over
-  the devices and the arrays beside the buffers brought the ramps to 16 to 20 fF and ``mix`` to
-  29 to 30 fF, and the clock runs.
+  each ramp and 70 fF on each summing node, against 5 fF estimates. At tt_27C_1v80 the ramps swung
+  between 0.58 and 1.68 V and ``mix`` between 0 and 0.36 V, so ``ck0`` never toggled (the ``pi``
+  deck of ``clock_path.toml``). Shared unit diffusion, empty tracks beside the interpolating
+  nodes, tracks over the devices and the arrays beside the buffers brought the ramps to 16 to 20
+  fF and ``mix`` to 29 to 30 fF, and the clock runs.
 
 Capacitor strap shorted to a unit node
   The ``vddpi`` strap of the filter capacitor rose in met3 under the fourth unit of slice B and
-  touched that unit's riser, so LVS found the unit node on ``vddpi``. Both straps now rise at
-  the left end of the block, where no riser uses met3.
+  touched that unit's riser, so LVS found the unit node on ``vddpi``. Both straps now rise at the
+  left end of the block, where no riser uses met3.
 
 Folded tail carried less current
   Five 2 um fingers carried 187 uA against 221 uA for the schematic's single 10 um device
@@ -349,36 +349,48 @@ Folded tail carried less current
   finger width. Every transistor is now drawn as one finger, as in the schematics.
 
 Layout script not safe on a second run
-  A second run of the script loaded the ``.mag`` cells that the first had left and drew over
-  them, so LVS found ``cki`` shorted to ``ckq``. The script now deletes its own ``.mag`` files
-  first.
+  A second run of the script loaded the ``.mag`` cells that the first had left and drew over them,
+  so LVS found ``cki`` shorted to ``ckq``. The script now deletes its own ``.mag`` files first.
 
-Interpolator steps on the extracted clock path (open)
-  On the extracted netlist the steps were 6.3 to 69.5 ps at tt_27C_1v80, -36.5 to 79.0 ps at
-  ss_105C_1v71, 3.4 to 73.7 ps at ss_n40C_1v71 and -48.0 to 101.4 ps at ff_n40C_1v89, against
-  17 to 39 ps on the schematic (``pi_drawn`` against ``pi``). The starved falling ramps are
-  sized for 5 fF estimates and are too slow for the drawn loads, so the steps bunch at the start
-  of each quadrant and the phase runs backwards at ff (code 7 after code 8). At ff_n40C_1v89,
+Interpolator steps on the extracted clock path
+  On the extracted netlist (the ``pi`` deck of ``clock_path.toml``) the steps were 6.3 to 69.5 ps
+  at tt_27C_1v80, -36.5 to 79.0 ps at ss_105C_1v71, 3.4 to 73.7 ps at ss_n40C_1v71 and -48.0 to
+  101.4 ps at ff_n40C_1v89, against 17 to 39 ps on the schematic. The starved falling ramps were
+  sized for 5 fF estimates and were too slow for the drawn loads, so the steps bunched at the
+  start of each quadrant and the phase ran backwards at ff (code 7 after code 8). At ff_n40C_1v89,
   with every wire capacitance removed the steps were 21.2 to 53.4 ps, with every coupling
-  capacitor moved to ground they still failed (-9.9 to 97.6 ps), and a tail of W = 15 um and
-  20 um gave 17.1 to 50.6 ps and 23.4 to 49.5 ps. A second cause is 4.5 fF between the two
-  ramps of a slice, whose met2 tracks ran 1.2 um apart: when a quadrant select flips, the idle
-  ramp kicks the active one and widens the step at the boundary. Three layout attempts (track
-  pitch, compaction, one finger a device) brought the clock to life but not the steps. The best
-  circuit attempt, a supply track between the two ramps (1.8 fF left) with the tail doubled to
-  two 10 um fingers and the ``cwire`` estimates raised to the extracted values, gave 19.4 to
-  43.4 ps at tt_27C_1v80 and 23.6 to 44.3 ps at ff_n40C_1v89, but 13.8 to 59.2 ps at
-  ss_105C_1v71 and lost a ``ck0`` pulse at ss_n40C_1v71, so the committed design is the
-  original one.
+  capacitor moved to ground they still failed (-9.9 to 97.6 ps), and a tail of W = 15 um and 20 um
+  gave 17.1 to 50.6 ps and 23.4 to 49.5 ps. A second cause was 4.5 fF between the two ramps of a
+  slice, whose met2 tracks ran 1.2 um apart: when a quadrant select flips, the idle ramp kicks the
+  active one and widens the step at the boundary. Three layout attempts (track pitch, compaction,
+  one finger a device) brought the clock to life but not the steps. A supply track between the two
+  ramps (1.8 fF left) with the tail doubled to two 10 um fingers gave 19.4 to 43.4 ps at
+  tt_27C_1v80 and 23.6 to 44.3 ps at ff_n40C_1v89, but 13.8 to 59.2 ps at ss_105C_1v71, where the
+  steps grew from 16 to 32 ps across each quadrant, and lost a ``ck0`` pulse at ss_n40C_1v71 (next
+  entry).
 
-Lost slicer-clock pulse with a faster ramp (open)
+  Fix: the slew stages and the mixer pull-down were sized against the extracted netlist, whose
+  device widths were edited in place and run through the ``pi`` deck at all four corners before
+  anything was drawn again. The switch under the tail went from 1 to 3 um and the reset PMOS from
+  2 to 4 um, which adds drive and a fixed drain load to each ramp, the tail stays two 10 um
+  fingers, and the unit pull-down went from 0.42 to 0.63 um. With the supply tracks between the
+  ramps kept, the redrawn and extracted clock path gave 23.4 to 45.7 ps at tt_27C_1v80, 19.7 to
+  39.2 ps at ss_105C_1v71, 19.6 to 43.6 ps at ss_n40C_1v71 and 25.3 to 47.1 ps at ff_n40C_1v89.
+  The switch or the reset PMOS widened alone still lost the clock at ss_n40C_1v71.
+
+Lost slicer-clock pulse with a faster ramp
   ``ck0`` falls at the later of two edges, the fall of its own slice's ``mix``, which is not
   interpolated, and the rise of the other slice's ``mix``. With the doubled tail, the other
-  slice's rise came ahead of the own fall at some codes at ss_n40C_1v71, which gave a high time
-  of 660 ps and a low time of 340 ps on the schematic and a lost edge on the extracted netlist.
-  A reset PMOS of W = 3 um restored the low time (494 ps) but cut the smallest step to 12.0 ps
-  and did not save the extracted netlist. The next circuit must keep the non-interpolated fall
-  well ahead of the other slice's rise at every code.
+  slice's rise came ahead of the own fall at some codes at ss_n40C_1v71, which gave a high time of
+  660 ps and a low time of 340 ps on the schematic and a lost edge on the extracted netlist. A
+  reset PMOS of W = 3 um restored the low time (494 ps) but cut the smallest step to 12.0 ps and
+  did not save the extracted netlist.
+
+  Fix: the wider reset PMOS and unit pull-down bring the fall of ``mix`` earlier, and the first
+  stage of each buffer chain has a 4 um PMOS (was 3 um) against its 1.5 um NMOS, which raises its
+  threshold and shortens the ``mix`` pulse that it passes on. The hold device grew with it, to 4
+  um, so that it still outweighs the PMOS. On the extracted netlist the slicer clocks are high for
+  481 to 529 ps and low for at least 470 ps at every code and corner.
 
 Model
 -----

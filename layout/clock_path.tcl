@@ -10,9 +10,9 @@ snap internal
 # sizes, as in the schematics
 set sizes {
     mux_w 1.0
-    slew_p_w 2 slew_n_w 1.0 tail_w 10 tail_l 0.3
-    gate_w 0.42 unit_p_w 0.84 unit_n_w 0.42
-    chain_in_p_w 3 chain_in_n_w 1.5 chain_p_w 4 chain_n_w 4 chain_d_p_w 6 chain_d_n_w 3 chain_hold_w 3
+    slew_p_w 4 slew_n_w 3 tail_w 20 tail_l 0.3
+    gate_w 0.42 unit_p_w 0.84 unit_n_w 0.63
+    chain_in_p_w 4 chain_in_n_w 1.5 chain_p_w 4 chain_n_w 4 chain_d_p_w 6 chain_d_n_w 3 chain_hold_w 4
     couple_w 0.42 couple_l 1
     filter_res_w 5 filter_res_l 5
     cap_w 20 cap_l 5 cap_fingers 72
@@ -25,11 +25,13 @@ dict with sizes {}
 
 # channel tracks, upper counted up from the row and lower counted down. Nets that share a track
 # never meet along it: the slice nets end before the mixer array and the buffer nets begin after
-# it. A dash leaves a track empty, which keeps the interpolating nodes off their neighbours, and
-# vbn_pi runs between two supplies, so that no select line switches beside the tail bias.
+# it. A dash leaves a track empty, and vbn_pi runs between two supplies, so that no select line
+# switches beside the tail bias. The supplies also run between the two ramps and between the odd
+# ramp and mix. Without them the idle ramp, which moves from leading to trailing when a quadrant
+# select flips, kicks the active one through about 4.5 fF and widens the quadrant boundary step.
 set pitch 0.6
-set upper_tracks {unit|tail_even|stack - ramp_even|mid_a - ramp_odd|mid_b - mix|even - odd|ck0
-    tail_odd|ck180 ck0d ck180d - vss vddpi vddclk cki ckib ckq ckqb}
+set upper_tracks {unit|tail_even|stack - ramp_even|mid_a vss ramp_odd|mid_b vddpi mix|even -
+    odd|ck0 tail_odd|ck180 ck0d ck180d - vddclk cki ckib ckq ckqb}
 set lower_tracks {unit - even|mix_a - odd|mix_b - vss vbn_pi vddpi vddclk - mid_a - mid_b ck_en0
     ck_en180 pi_sel[1] pi_sel[0] pi_sel_b[1] pi_sel_b[0]}
 for {set k 0} {$k < 8} {incr k} {lappend lower_tracks "pi_therm\[$k\]"}

@@ -13,7 +13,8 @@ from scipy.optimize import brentq
 from scipy.signal import lfilter
 
 from bench.stimulus import (CLOCK_DELAY, CLOCK_EDGE, CLOCK_PERIOD, LaneError, clock_lines, clock_path_lines,
-                            control_block, operating_point, pi_controls, preamble, run_ngspice)
+                            control_block, netlist_cells, operating_point, pi_controls, preamble,
+                            run_ngspice)
 from model import rawfile
 from model.netlist import subcircuit_elements
 
@@ -118,10 +119,10 @@ def clock_path_devices(text):
         "slew_p": find_device(cells, "pi_slice", "pfet", "even", "ramp_even"),
         "slew_switch": find_device(cells, "pi_slice", "nfet", "even", "ramp_even"),
         "slew_tail": find_device(cells, "pi_slice", "nfet", "vbn_pi", "tail_even"),
-        "unit_gate_n": find_device(cells, "pi_slice", "nfet", "pi_therm_b[0]", "unit0", "ramp_even"),
-        "unit_gate_p": find_device(cells, "pi_slice", "pfet", "pi_therm[0]", "unit0", "ramp_even"),
-        "unit_p": find_device(cells, "pi_slice", "pfet", "unit0", "mix"),
-        "unit_n": find_device(cells, "pi_slice", "nfet", "unit0", "mix"),
+        "unit_gate_n": find_device(cells, "pi_unit", "nfet", "therm_b", "unit", "ramp_even"),
+        "unit_gate_p": find_device(cells, "pi_unit", "pfet", "therm", "unit", "ramp_even"),
+        "unit_p": find_device(cells, "pi_unit", "pfet", "unit", "mix"),
+        "unit_n": find_device(cells, "pi_unit", "nfet", "unit", "mix"),
         "first_p": find_device(cells, "clk_chain", "pfet", "mix", "mid"),
         "first_n": find_device(cells, "clk_chain", "nfet", "mix", "mid"),
         "nand_p": find_device(cells, "clk_chain", "pfet", "mid", "ck"),
@@ -244,12 +245,20 @@ def device_sweeps(setup, devices, rails):
     }
 
 
-def slice_nodes(slice_name):
-    inner = f"xclock.xslice_{slice_name}"
+def slice_nodes(slice_name, drawn):
+    """Saved nodes of a slice: the schematic nests them in the slice and unit instances, and the
+    extracted clock path, which is flat, joins the same instance and net names with underscores."""
+    inner = f"xclock.xslice_{slice_name}" + ("_" if drawn else ".")
+    units = [f"{inner}xunit[{k}]" + ("_" if drawn else ".") + "unit" for k in (0, 7)]
     clock = "ck0" if slice_name == "a" else "ck180"
-    return {"even": f"{inner}.even", "odd": f"{inner}.odd", "ramp_even": f"{inner}.ramp_even",
-            "ramp_odd": f"{inner}.ramp_odd", "unit_odd": f"{inner}.unit0", "unit_even": f"{inner}.unit7",
+    return {"even": f"{inner}even", "odd": f"{inner}odd", "ramp_even": f"{inner}ramp_even",
+            "ramp_odd": f"{inner}ramp_odd", "unit_odd": units[0], "unit_even": units[1],
             "mix": f"xclock.mix_{slice_name}", "mid": f"xclock.mid_{slice_name}", "ck": clock}
+
+
+def drawn_clock_path(setup):
+    """True when the netlist holds the clock path itself, extracted from its layout."""
+    return "clock_path" in netlist_cells(setup["netlist"])
 
 
 def step_body(setup, code):
@@ -272,7 +281,8 @@ def step_run(setup, code):
     head = preamble(setup, f"sernap psij model step, code {code}", ["spice/clock_path.spice"]) + step_body(setup, code)
     nodesets, _ = operating_point(setup, name, head)
     vectors = ["cki", "ckq", "ckib", "ckqb", "vbn_pi", "xclock.vddpi"]
-    vectors += sorted({node for slice_name in "ab" for node in slice_nodes(slice_name).values()})
+    drawn = drawn_clock_path(setup)
+    vectors += sorted({node for slice_name in "ab" for node in slice_nodes(slice_name, drawn).values()})
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(head + nodesets + control_block(raw, STEP_STOP, vectors, step="1p", max_step="2p"))
                     + "\n")
@@ -633,9 +643,9 @@ def node_levels(model):
             "mix": (t["first"].level, True), "mid": (t["nand"].level, False), "ck": (THRESHOLD, True)}
 
 
-def spice_edges(data, slice_name, plan, levels):
+def spice_edges(data, slice_name, plan, levels, drawn):
     """Mean crossing time of every node of a slice in the step run, from the earlier source edge."""
-    nodes = slice_nodes(slice_name)
+    nodes = slice_nodes(slice_name, drawn)
     time = data["time"]
     order = node_order(plan)
     found = {name: [] for name in order}
@@ -752,7 +762,7 @@ def build(setup, code):
     levels = node_levels(model)
     for slice_name in "ab":
         plan = slice_plan(code, slice_name)
-        targets = spice_edges(step, slice_name, plan, levels)
+        targets = spice_edges(step, slice_name, plan, levels, drawn_clock_path(setup))
         model.capacitance[slice_name] = calibrate(model, plan, targets)
     return model
 

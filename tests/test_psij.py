@@ -152,9 +152,21 @@ def test_model_error_in_both_directions():
 
 
 def test_netlist_source():
-    leaves = [(ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in ("pi_slice", "clk_chain", "clk_couple")]
-    assert netlist_source(*leaves) == "schematic"
-    drawn = [re.sub(r"(?im)^cwire.*$", "", text) for text in leaves]
-    assert netlist_source(*drawn) == "extracted"
+    leaves = "".join((ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in ("pi_slice", "clk_chain", "clk_couple"))
+    level = (ROOT / "spice/clock_path.spice").read_text()
+    assert netlist_source(leaves, level) == "schematic"
+    drawn = ".subckt clock_path a b g vss\nX0 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+    assert netlist_source(leaves + drawn, level) == "extracted"
+    two = "".join((ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in ("pi_slice", "clk_chain"))
     with pytest.raises(PsijError):
-        netlist_source(*leaves[:2])
+        netlist_source(two, level)
+
+
+def test_extracted_clock_path_stands_in_for_the_level():
+    leaves = [(ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in ("pi_slice", "clk_chain", "clk_couple")]
+    level = (ROOT / "spice/clock_path.spice").read_text()
+    drawn = (".subckt clock_path a b g vss\nX0 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             "X1 b g a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX2 a b g vss sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n")
+    # the netlist comes first and wins; the hand-written level would give 148
+    assert clock_path_devices(*leaves, drawn, level) == 2
+    assert clock_path_devices(*leaves, level, drawn) == 148

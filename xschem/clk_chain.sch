@@ -16,7 +16,7 @@ T {shared first stage} 0 -320 0 0 0.2 0.2 {}
 T {slicer branch, gated} 400 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1
 L=0.15
-W=3
+W=4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 lab=mid}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=vddclk}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l3 lab=vddclk}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l4 lab=mix}
-T {shared stage, light load on mix} -40 -158 0 0 0.2 0.2 {}
+T {4 um, a high threshold keeps the sensed mix pulse under half a period} -40 -158 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M2
 L=0.15
 W=1.5
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l9 lab=ck}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l10 lab=vddclk}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l11 lab=vddclk}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l12 lab=mid}
-T {two slicer clock inputs and 20 fF} 360 -158 0 0 0.2 0.2 {}
+T {two slicer clock inputs and their 20 fF route} 360 -158 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -50 0 0 {name=M4
 L=0.15
 W=4
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 420 -20 0 1 {name=l13 lab=ck}
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l14 lab=vddclk}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l15 lab=vddclk}
 C {devices/lab_pin.sym} 380 -50 0 0 {name=l16 lab=ck_en}
-T {two slicer clock inputs and 20 fF} 360 -8 0 0 0.2 0.2 {}
+T {two slicer clock inputs and their 20 fF route} 360 -8 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M5
 L=0.15
 W=4
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 420 70 0 1 {name=l17 lab=ck}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l18 lab=stack}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l20 lab=mid}
-T {two slicer clock inputs and 20 fF} 360 142 0 0 0.2 0.2 {}
+T {two slicer clock inputs and their 20 fF route} 360 142 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M6
 L=0.15
 W=4
@@ -127,11 +127,7 @@ C {devices/lab_pin.sym} 420 220 0 1 {name=l21 lab=stack}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l24 lab=ck_en}
-T {two slicer clock inputs and 20 fF} 360 292 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 -150 0 0 {name=cwire1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 750 -180 0 1 {name=l25 lab=ck}
-C {devices/lab_pin.sym} 750 -120 0 1 {name=l26 lab=vss}
-T {route to two slicers} 800 -160 0 0 0.2 0.2 {}
+T {two slicer clock inputs and their 20 fF route} 360 292 0 0 0.2 0.2 {}
 T {deserialiser branch} 400 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=M7
 L=0.15
@@ -151,7 +147,7 @@ C {devices/lab_pin.sym} 420 530 0 1 {name=l27 lab=ckd}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l28 lab=vddclk}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l29 lab=vddclk}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l30 lab=mid}
-T {deserialiser clock pins and 20 fF} 360 542 0 0 0.2 0.2 {}
+T {deserialiser clock pins and their 20 fF route} 360 542 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=M8
 L=0.15
 W=3
@@ -170,14 +166,10 @@ C {devices/lab_pin.sym} 420 620 0 1 {name=l31 lab=ckd}
 C {devices/lab_pin.sym} 420 680 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 420 650 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 380 650 0 0 {name=l34 lab=mid}
-T {deserialiser clock pins and 20 fF} 360 692 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 550 0 0 {name=cwire2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 750 520 0 1 {name=l35 lab=ckd}
-C {devices/lab_pin.sym} 750 580 0 1 {name=l36 lab=vss}
-T {route to the deserialiser} 800 540 0 0 0.2 0.2 {}
+T {deserialiser clock pins and their 20 fF route} 360 692 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=M9
 L=0.15
-W=3
+W=4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -193,4 +185,4 @@ C {devices/lab_pin.sym} 220 -80 0 1 {name=l40 lab=mid}
 C {devices/lab_pin.sym} 220 -20 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 220 -50 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 180 -50 0 0 {name=l43 lab=mid_other}
-T {3 um outweighs M1, so mid stays under 0.2 V after the early fall of mix and rises only when the other chain's mid falls} 160 -8 0 0 0.2 0.2 {}
+T {4 um outweighs M1, so mid stays under 0.2 V after the early fall of mix and rises only when the other chain's mid falls} 160 -8 0 0 0.2 0.2 {}

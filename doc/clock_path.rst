@@ -146,31 +146,35 @@ Results
 The ``pi`` testbench (``bench/pi.sp``) drives the clock path from the bench clocks through 50 ohm
 with 50 ps edges, biases ``vbn_pi`` from a diode-connected ``nfet_01v8`` (W = 2 um, L = 1 um) at
 20 uA and steps the code up from 0 to 31 and across the wrap to 0, then down across the wrap to
-31 and on to 0, 4 ns a code. Each slicer clock drives two ``slicer`` cells, and each deserialiser
-clock a 35 fF capacitor, which sets no phase because the ungated branch does not load ``mid``. A
+31 and on to 0, 4 ns a code. Each slicer clock drives two ``slicer`` cells, each deserialiser
+clock a 35 fF capacitor, which sets no phase because the ungated branch does not load ``mid``,
+and each clock a 20 fF route estimate. A
 step is the move of the ``ck0`` rising edge (50% of vddclk) from code c to c + 1, taken on both
 legs of the sweep. The high and low times are taken at 50% on both slicer clocks at every code,
 so the low time includes the cycle in which the code steps.
 
-Results from ngspice on the schematic with the corner's model header, outside the sign-off tool.
-Through ``signoff sim`` the step, high time and low time rows came within 1 ps of these figures
-at every corner.
+Results from the ``pi`` deck of ``signoff run signoff/clock_path.toml`` in the clean-clone CI run
+of this tree, on the extracted clock path. ``signoff/sernap.toml`` runs the same deck on the same
+extracted netlist for its ``pi`` rows.
 
 ===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
 corner           step min,   step max,   code 0, ps  skew, ps   high time,   low time,  vddclk, mA  vddpi drop,
                  ps          ps                                 ps           least, ps              mV
 ===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
-tt_27C_1v80      19.9        36.4        455         0.1        507 to 508   479        1.04        21.0
-ss_n40C_1v71     22.4        36.9        557         0.4        501 to 511   489        0.86        17.4
-ss_105C_1v71     17.3        38.6        548         0.2        512 to 514   486        0.91        21.7
-ff_n40C_1v89     24.2        33.7        406         0.2        503 to 505   468        1.19        20.2
+tt_27C_1v80      23.3        45.7        571         17.0       487 to 517   483        1.60        36.3
+ss_105C_1v71     19.5        39.4        697         22.9       483 to 523   476        1.41        39.1
+ss_n40C_1v71     19.7        43.2        722         27.8       467 to 515   485        1.33        31.8
+ff_n40C_1v89     25.1        46.7        495         14.3       485 to 511   489        1.86        34.1
 ===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
 
 The rows on the high and low times are at least 450 ps each.
 
-The phase rises monotonically over all 32 codes and the wrap at every corner, and the smallest
-step is always the first of a quadrant. Skew is the largest deviation of ``ck180`` from ``ck0``
-plus 500 ps, which is zero by symmetry on the schematic.
+The phase rises monotonically over all 32 codes and the wrap at every corner. Skew is the largest
+deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 14
+to 28 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
+wiring differs from slice A's. The transistor lane carries the skew; the bit-by-bit model places
+the odd samples one UI after the even ones and does not include it. The wider slew stages and doubled tails raise
+the ``vddclk`` current from about 1.0 mA of the first design to 1.3 to 1.9 mA.
 
 The filter alone, with a 0.42 mA load, attenuates a ``vddclk`` ripple at 243 MHz by 12.8 dB at the
 typical corner, 13.5 dB and 14.5 dB at the two slow corners and 11.2 dB at the fast corner.
@@ -188,23 +192,28 @@ edges of ``ck0`` and ``ck180`` are timed at a fixed 0.9 V, a line fitted to edge
 edge index is removed, and the jitter is the peak-to-peak of what remains, the worst of both
 codes and clocks. The ripple figure is the 243 MHz component fitted to the pin voltage, because
 the raw peak-to-peak also holds the clock path's own switching current through the package
-(59 to 62 mVpp). The largest time step is 2 ps. At ss_n40C_1v71 (code 0) it gave 11.98 ps,
-against 11.43 ps at 1 ps and 13.14 ps at 4 ps.
+(65 to 70 mVpp on the extracted clock path). The largest time step is 2 ps. On the schematic of
+the first design at ss_n40C_1v71 (code 0) it gave 11.98 ps, against 11.43 ps at 1 ps and
+13.14 ps at 4 ps; the check was not repeated on the extracted netlist.
 
-Results from the ``psij`` bench of ``signoff run signoff/sernap.toml`` on the schematic. The
-model column is the analytic model of ``model/psij.py`` at the worst code, in the same run.
+Results from the ``psij`` bench of ``signoff run signoff/sernap.toml`` in the clean-clone CI run
+of this tree, on the extracted clock path. The model column is the analytic model of
+``model/psij.py`` at the worst code, in the same run.
 
 ===============  ==============  ==============  ========  ===========  ========  ==========
 corner           code 4,         code 0,         jitter,   ripple,      model,    model
                  ck0/ck180, ps   ck0/ck180, ps   ps        mVpp         ps        error
 ===============  ==============  ==============  ========  ===========  ========  ==========
-tt_27C_1v80      5.91 / 5.84     6.22 / 6.14     6.22      53.82        6.69      7.53 %
-ss_105C_1v71     7.12 / 7.10     7.54 / 7.57     7.57      53.85        7.53      0.52 %
-ss_n40C_1v71     11.17 / 11.37   11.78 / 11.98   11.98     53.83        12.33     2.86 %
+tt_27C_1v80      6.24 / 6.41     6.55 / 6.72     6.72      53.84        6.56      2.27 %
+ss_105C_1v71     7.58 / 7.97     7.96 / 8.27     8.27      53.85        7.03      15.00 %
+ss_n40C_1v71     12.31 / 13.60   12.82 / 13.54   13.60     53.84        12.72     6.49 %
 ===============  ==============  ==============  ========  ===========  ========  ==========
 
-Code 0 is the worst at every corner. The edge errors of the worst code are written to
-``psij_edges.json`` in the run folder.
+Code 0 is the worst at tt_27C_1v80 and ss_105C_1v71, code 4 at ss_n40C_1v71. The edge errors of
+the worst code are written to ``psij_edges.json`` in the run folder. On the schematic of the first
+design the same bench gave 6.22, 7.57 and 11.98 ps, with model errors of 7.53, 0.52 and 2.86 %.
+The drawn clock path, with its faster slew stages, jitters 0.5 to 1.6 ps more, and the model
+reads it within 15 %.
 
 The analytic model (``model/psij.py``) follows the thesis on power-supply-induced jitter in
 multi-stage buffers, Sections 2.2 and 2.4. Every device is a Thevenin source whose saturation
@@ -214,15 +223,17 @@ taken from transfer sweeps at four supplies, so that ramp-driven stages are mode
 switch. The mixer is k and 8 - k unit sources switching at their own times, and the transmission
 gates are resistors. The ripple on ``vddpi`` is the ``vddclk`` ripple through the filter's own
 elements (53.3 ohm and 57.0 pF at ss_n40C_1v71). Each stage's load comes from one step run of
-the clock path on a clean supply at the same code. The edge displacement is computed over 256
-ripple phases, and the density follows by a change of variable over a uniform switching time,
-convolved with an assumed Gaussian of 1.0 ps rms that no peak-to-peak figure includes. With the
-ripple on one part alone at ss_n40C_1v71 and code 0, the rail of the slew stages and mixer gives
-3.8 ps, the first buffer inverter 2.4 ps and the slicer-branch NAND 13.8 ps. They peak at
-different ripple phases and add to 12.3 ps. The running clock path attenuates the ``vddpi``
-ripple about twice as much as the filter alone (5.2 to 5.9 mVpp against 11.3 mVpp), which the
-model does not include. With the transient's attenuation the figure at ss_n40C_1v71 would be
-11.55 ps.
+the clock path on a clean supply at the same code, which on the extracted netlist carries the
+drawn wiring into the model. The device fits come from the leaf schematics, whose sizes the layout
+matches (LVS). The edge displacement is computed over 256 ripple phases, and the density follows
+by a change of variable over a uniform switching time, convolved with an assumed Gaussian of
+1.0 ps rms that no peak-to-peak figure includes. On the schematic of the first design, with the
+ripple on one part alone at ss_n40C_1v71 and code 0, the rail of the slew stages and mixer gave
+3.8 ps, the first buffer inverter 2.4 ps and the slicer-branch NAND 13.8 ps; they peak at
+different ripple phases and added to 12.3 ps. The running clock path attenuates the ``vddpi``
+ripple more than the filter alone, which the model does not include: the bench reads 6.4 to
+9.6 mVpp on ``vddpi`` in the CI run, and on the first design the filter alone gave 11.3 mVpp
+against 5.2 to 5.9 mVpp in the transient.
 
 .. image:: psij_ss_n40C.png
 
@@ -259,26 +270,29 @@ figure                   definition
 
 The rows are ``narrowest_pulse_ps`` at least 450 ps, ``runt_crossings`` 0, ``gated_stops`` at
 least 8, ``start_edge_ps`` at most 2000 ps and ``settle_ns`` at most 10 ns. Results from
-``signoff sim`` on the schematic:
+``signoff run signoff/sernap.toml`` in the clean-clone CI run of this tree, on the extracted clock
+path:
 
 ===============  ==========  =========  ==========  =====  =====  ==========
 corner           start edge  settle,    narrowest   runts  stops  enable
                  ps          ns         pulse, ps                 margin, ps
 ===============  ==========  =========  ==========  =====  =====  ==========
-tt_27C_1v80      1462        1.46       489         0      8      210
-ss_n40C_1v71     1578        2.08       476         0      8      227
-ss_105C_1v71     1552        2.05       486         0      8      220
-ff_n40C_1v89     1418        1.42       496         0      8      165
+tt_27C_1v80      1577        1.58       484         0      8      230
+ss_n40C_1v71     1735        2.74       455         0      8      192
+ss_105C_1v71     1699        2.22       475         0      8      188
+ff_n40C_1v89     1501        4.02       487         0      8      182
 ===============  ==========  =========  ==========  =====  =====  ==========
 
 All 34 enable edges fell inside the low phase of their ``mid`` at every corner. The narrowest
-pulse is the first high time after the start from rest at ss_n40C_1v71, the first low time after
-``ck_en`` rises at tt_27C_1v80 and ss_105C_1v71, and a low time of the running clock at
-ff_n40C_1v89. No stop gave a short pulse.
+pulse is the first high time after the start from rest at both slow corners, the first low time
+after ``ck_en`` rises at tt_27C_1v80 and a high time of the running clock at ff_n40C_1v89. No stop
+gave a short pulse. At ss_n40C_1v71 the first high time after the start is 455 ps, 5 ps above the
+row.
 
 With all bench clocks low, the two ``mid`` nodes form a bistable pair, and the operating point
 leaves one slicer clock high. Its first rising edge then comes one period later, which is why
-``start_edge_ps`` is about 1.5 ns. The other clock starts on its first bench edge (420 to 606 ps).
+``start_edge_ps`` is 1.5 to 1.7 ns. The other clock starts on its first bench edge (513 to
+777 ps).
 
 Start margin
 ------------
@@ -302,7 +316,7 @@ iref, uA   first ``ck0`` edge     phase at 10 ns      least ``ramp_even``, V
 The late start and the walking phase appear only near half the nominal tail current, where the
 even ramp no longer reaches ground within half a period and each cycle starts from the level
 that the one before left. At the nominal current the ramp reaches ground and the phase settles
-within 2.1 ns at every corner (``settle_ns`` above).
+within 4.1 ns at every corner (``settle_ns`` above).
 
 In a run of the front end, the slicer bank, the clock path and the deserialiser at the same
 corner and code, with ``ck_en`` high, the cells of the first lane gave the first ``ck0`` edge
@@ -318,19 +332,22 @@ The ``pi`` and ``clock_gate`` decks were run once in ngspice, outside the sign-o
 crossings that the specification's ranges allow beyond the four corners: fast devices hot at low
 supply (ff, 105 C, 1.71 V, low resistors and capacitors), and slow devices with low resistors and
 capacitors or fast devices with high ones, at 27 C and 1.8 V. Slow and cold at 1.71 V is the
-corner ss_n40C_1v71 itself.
+corner ss_n40C_1v71 itself. Each run took the deck and netlist that ``signoff sim`` had written
+for a corner, with the extracted clock path, and swapped only the corner's model files,
+temperature and supplies.
 
 ====================  ==========  ==========  ===========  =========  ==========  =====  ==========
 crossing              step min,   step max,   high time,   low time,  narrowest   runts  settle, ns
                       ps          ps          ps           least, ps  pulse, ps
 ====================  ==========  ==========  ===========  =========  ==========  =====  ==========
-ff, 105 C, 1.71 V     21.7        42.4        517 to 519   462        481         0      1.42
-ss, low R and C       18.3        36.7        506 to 508   491        493         0      2.02
-ff, high R and C      22.1        40.8        509 to 511   470        489         0      1.42
+ff, 105 C, 1.71 V     22.5        47.9        496 to 523   477        478         0      1.50
+ss, low R and C       20.5        40.7        474 to 517   483        473         0      1.66
+ff, high R and C      23.0        49.7        487 to 516   484        485         0      1.51
 ====================  ==========  ==========  ===========  =========  ==========  =====  ==========
 
-Every row holds at the three crossings. The first slicer clock edge came within 1.53 ns, eight
-stops were counted on each clock and every enable edge fell inside the low phase of its ``mid``.
+Every row holds at the three crossings (extracted clock path). The first slicer clock edge came
+within 1.66 ns, eight stops were counted on each clock and every enable edge fell inside the low
+phase of its ``mid``.
 
 Layout
 ------
@@ -342,48 +359,52 @@ slice B and slice B. Source and drain contacts rise on met1 to met2 tracks above
 fall to met2 tracks below it, and met3 risers join the two tracks of a net that needs both. The
 mixer unit (``pi_unit``, 6.6 um wide) is placed as a 1 x 8 array in each slice, and the
 ``vddpi`` capacitor is two rows of 36 fingers below the devices. Every transistor is drawn as
-one finger, as in the schematics. Every port is labelled on metal in the top cell.
+one finger, as in the schematics, except the tails, which are two 10 um fingers as the schematic's
+``mult = 2``. Supply tracks run between the two ramps of a slice and between the odd ramp and
+``mix``, which leaves 1.7 to 1.9 fF between the ramps. Every port is labelled on metal in the top
+cell.
 
 ``signoff/clock_path.toml`` (kind analog) checks the layout with Magic's full rules and the
 kit's KLayout deck, compares it with ``build/clock_path/clock_path.spice`` (the leaf netlists
-and ``spice/clock_path.spice`` without the ``cwire`` estimates), extracts its capacitance and
-runs ``bench/pi_drawn.sp`` (the ``pi`` deck with the slicer schematic as its load) on the
-extracted netlist.
+and ``spice/clock_path.spice``), extracts its capacitance and runs ``bench/pi.sp``, the same
+``pi`` deck as ``signoff/sernap.toml``, with the slicer schematic included as its load.
 
 =========================================  =======================================
 figure                                     value (extracted)
 =========================================  =======================================
 DRC, Magic and KLayout                     no errors
-LVS                                        match
-area                                       16,714 um2 (about 194 x 86 um)
-devices after the parallel merge           148 (219 as extracted, with the
-                                           capacitor as 72 fingers)
-wiring capacitance                         1221 fF, most of it the ``vddpi``
+LVS                                        148 devices and 33 ports match
+area                                       16,481 um2 (194.4 x 84.8 um)
+devices after the parallel merge           148 (223 as extracted, with the
+                                           capacitor as 72 fingers and each
+                                           tail as two)
+wiring capacitance                         1242 fF, most of it the ``vddpi``
                                            capacitor and the supplies
-ramps, summing nodes                       16.2 to 20.1 fF, 29.1 to 30.4 fF
+ramps, summing nodes                       19.6 to 25.9 fF, 31.1 to 32.2 fF
+ramp to ramp of one slice                  1.7 to 1.9 fF
 =========================================  =======================================
 
-===============  ==========  ==========
-corner           step min,   step max,
-                 ps          ps
-===============  ==========  ==========
-tt_27C_1v80      6.3         69.5
-ss_105C_1v71     -36.5       79.0
-ss_n40C_1v71     3.4         73.7
-ff_n40C_1v89     -48.0       101.4
-===============  ==========  ==========
-
-The steps on the extracted netlist miss both rows at every corner (``pi_drawn`` in
-``signoff run signoff/clock_path.toml``, which also gave the area and wiring capacitance). The starved falling ramps are sized for 5 fF wire
-estimates and slow down under the drawn loads, and the two ramps of a slice couple by 4.5 fF.
-``doc/failures.rst`` gives the attempts. Until the steps hold, ``signoff/sernap.toml`` simulates
-the schematic clock path, so no figure of the lane is extracted.
+DRC, LVS, area and the total wiring capacitance are from ``signoff run signoff/clock_path.toml``
+in the clean-clone CI run of this tree. The node capacitances are sums of the capacitors of the
+extracted netlist that the same run wrote (``build/signoff/clock_path/netlists/clock_path.spice``),
+each capacitor counted on both of its nets. The interpolator steps on the extracted netlist are in
+the Results table above, and every lane, ``pi``, ``clock_gate`` and ``psij`` figure of
+``signoff/sernap.toml`` is simulated on the same extracted netlist. The first layout missed the
+step rows at every corner until the slew stages were sized for the drawn loads
+(``doc/failures.rst``, Clock path layout).
 
 .. image:: clock_path_layout.png
 
-Not yet done
-------------
+Open points
+-----------
 
-The drawn clock path does not yet meet its interpolator steps, so the lane, ``pi`` and
-``psij`` benches run on the schematic. The slew stages are unchanged, so their current margin at
-ss_n40C_1v71 stays about two.
+- Tail current margin. With the width of every tail scaled in the extracted netlist, which scales
+  its current (``pi`` deck without the route estimates, ngspice outside the sign-off tool, run
+  once), the steps held at 1.3 times the current at ss_n40C_1v71 (18.6 to 50.1 ps) but not at 1.5
+  times at ff_n40C_1v89 (17.7 to 69.6 ps), and held at 0.75 times at tt_27C_1v80 and ss_105C_1v71
+  but not at ss_n40C_1v71 (-6.7 to 62.1 ps); at 0.6 times ss_n40C_1v71 lost the clock. The ramps
+  are now set for the drawn loads with a current window of about 0.8 to 1.3 times nominal; the
+  first design on its schematic lost its clock only near half the nominal current (Start margin
+  above). ``signoff/pending`` carries it.
+- Slice skew. ``ck180`` lies 14 to 28 ps from ``ck0`` plus 500 ps on the extracted netlist. The
+  transistor lane carries it and the bit-by-bit model does not.

@@ -55,8 +55,8 @@ Plan review
      - serious
      - Interpolator core on the filtered ``vddpi`` rail, current-starved slew stages whose
        delay rises with supply, two inverting stages after the summing node, even count.
-     - ``psij`` bench, ``jitter`` and ``ripple`` rows at both slow corners (schematic until
-       the drawn clock path meets its steps)
+     - ``psij`` bench, ``jitter`` and ``ripple`` rows at both slow corners, on the extracted
+       clock path
    * - R6
      - The one-input-per-stage jitter model cannot describe the mixer, where eight units
        driven 250 ps apart fight on one node, and misses about 30% of the jitter.

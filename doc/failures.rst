@@ -459,6 +459,11 @@ Trained phase far from the eye centre (open)
   h-1 - h1 a slope through the centre at every corner) or in the detector, which is an
   architecture change.
 
+  With the drawn clock path in the lane, whose phase table moved (code 0 at 571 against 455 ps at
+  tt_27C_1v80), the same training landed 0.323, 0.085, 0.179 and 0.213 UI from the centre (tt,
+  ss_105C, ss_n40C, ff_n40C), against 0.072, 0.248, 0.277 and 0.353 UI before, with the model's
+  run within 0.014 UI of each. The point moves with small changes, as a flat balance predicts.
+
 Bench code
 ----------
 

@@ -164,42 +164,46 @@ edges.
 Results
 -------
 
-The figures below come from the ``lane`` command bench of one ``signoff run`` on the schematic at
-each corner. The model columns are from the same run's model stage, and the model's centre error
-is that of the training run whose codes were used on the transistors. Each transistor run
-compared 264 bits with no error.
+The figures below come from the ``lane`` command bench of the clean-clone CI run of this tree at
+each corner, with the clock path extracted from its layout and the other cells on their
+schematics. The model columns are from the same run's model stage, and the model's centre error
+is the magnitude for the training run whose codes were used on the transistors. Each transistor
+run compared 264 bits with no error.
 
 =============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
 corner         model eye    model eye   lane eye     lane eye    height  width     model     lane
                (mV)         (UI)        (mV)         (UI)        error   error     centre    centre
                                                                  (%)     (UI)      error     error
 =============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
-tt_27C_1v80    426.6        0.937       415.5        0.922       2.67    0.015     +0.066    0.072
-ss_105C_1v71   549.6        0.915       529.5        0.913       3.79    0.002     +0.262    0.248
-ss_n40C_1v71   548.4        0.934       531.2        0.924       3.23    0.010     +0.260    0.277
-ff_n40C_1v89   303.1        0.886       300.0        0.872       1.04    0.013     -0.349    0.353
+tt_27C_1v80    426.6        0.937       414.6        0.921       2.91    0.016     0.321     0.323
+ss_105C_1v71   549.6        0.915       528.6        0.908       3.98    0.007     0.071     0.085
+ss_n40C_1v71   548.4        0.934       528.9        0.923       3.69    0.012     0.174     0.179
+ff_n40C_1v89   303.1        0.886       300.9        0.872       0.73    0.014     0.227     0.213
 =============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
 
-The model placed the trained sampling instant on the transistor eye within 0.03 UI at every
+The model placed the trained sampling instant on the transistor eye within 0.014 UI at every
 corner. The centre error itself misses the 0.1 UI row at three corners, because the training
-lands 0.26 to 0.35 UI from the eye centre on the model as well, and the model bench's three
-training runs land up to 0.31 to 0.41 UI from it. Over 0.2 UI either side of the
-centre, the model's eye height changes by only 6.2 mV at tt_27C_1v80 and by 14.0, 18.5 and
-28.1 mV at ss_105C_1v71, ss_n40C_1v71 and ff_n40C_1v89, so a search for the largest vertical
+lands 0.17 to 0.32 UI from the eye centre on the model as well, and the model bench's three
+training runs land up to 0.09 to 0.35 UI from it. With the schematic clock path the same
+training landed 0.066 to 0.349 UI from the centre: the balance is so flat that the point moves
+with the phase table. Over 0.2 UI either side of the centre, the model's eye height changed by
+only 6.2 mV at tt_27C_1v80 and by 14.0, 18.5 and 28.1 mV at ss_105C_1v71, ss_n40C_1v71 and
+ff_n40C_1v89 in the run with the schematic clock path, so a search for the largest vertical
 margin does not hold the phase to 0.1 UI.
 
 ==============  ==================  ====================  =================  ===============
 corner          check rms (mV)      transistors lag       error rate         CPU (min)
                                     (UI)                  exponent
 ==============  ==================  ====================  =================  ===============
-tt_27C_1v80     12.90               0.015                 6910               9.51
-ss_105C_1v71    30.09               0.030                 5913               9.39
-ss_n40C_1v71    27.62               0.030                 8912               9.47
-ff_n40C_1v89    8.20                0.010                 724                10.37
+tt_27C_1v80     12.90               0.015                 2796               8.85
+ss_105C_1v71    30.09               0.030                 8356               8.83
+ss_n40C_1v71    27.62               0.030                 11842              8.97
+ff_n40C_1v89    8.20                0.010                 2553               9.63
 ==============  ==================  ====================  =================  ===============
 
 The check figures in this table come from the front-end transient of the ``model`` bench in the
 same run. The error-rate exponents assume 1 ps rms random jitter, the analytic model's
-deterministic jitter at the corner (6.20, 6.99, 11.45 and 5.03 ps) and the noise printed by each
-run (0.38 to 0.65 mV at each slicer, 1.04 to 1.27 mV from the front end). They
+deterministic jitter at the corner for the extracted clock path (6.09, 6.53, 11.08 and 5.37 ps)
+and the noise printed by each run (0.38 to 0.51 mV at each slicer, 1.04 to 1.27 mV from the front
+end). They
 show how far the eye lies from these noise and jitter figures, not a measured rate.

@@ -37,48 +37,56 @@ it on a clean clone of this tree, and `signoff run signoff/clock_path.toml` besi
 drawn clock path. A figure is marked schematic when ngspice simulated the schematic netlists,
 extracted when it simulated the capacitance extracted from the drawn clock path, model when it
 comes from the bit-by-bit model or the analytic jitter model built in the same run, and RTL when
-it comes from the logic in Icarus. The drawn clock path does not yet meet its interpolator steps,
-so every lane and block figure of `sernap.toml` is from the schematic. What is not met is in
+it comes from the logic in Icarus. The clock path is the one drawn block: every bench of
+`sernap.toml` that holds it (`lane`, `model`, `pi`, `clock_gate`, `psij`) simulates it
+extracted from its layout, with the other cells from their schematics, so a lane figure is marked
+extracted. `signoff` labels such rows "on the schematic" because the other cells are schematics.
+The figures below are from the clean-clone `.ci/run` of commit 4960d48. What is not met is in
 `signoff/pending`.
 
 ### The lane at every corner
 
 The `lane` bench trains `sernap_logic` in Icarus on the model of its corner, then carries 320
 bits of PRBS7 through the transistor lane with the trained interpolator code, levels and trims,
-and compares every word from 30 ns after the pattern starts, bit for bit (schematic).
+and compares every word from 30 ns after the pattern starts, bit for bit (transistors, clock
+path extracted).
 
-| corner (all schematic, `lane`) | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | early, late margin | centre error | energy | latency | CPU |
+| corner (all extracted, `lane`) | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | early, late margin | centre error | energy | latency | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 16, 51/43, −1/−1/3/3 | 264, 0 | 415.5 mV, 0.922 UI | 0.533, 0.389 UI | 0.072 UI | 5.45 pJ/bit | 23.2 UI | 13.7 min |
-| ss_105C_1v71 | 16, 115/85, −1/−1/2/5 | 264, 0 | 529.5 mV, 0.913 UI | 0.705, 0.208 UI | 0.248 UI | 4.11 pJ/bit | 23.7 UI | 13.2 min |
-| ss_n40C_1v71 | 15, 108/78, 0/0/3/4 | 264, 0 | 531.2 mV, 0.924 UI | 0.739, 0.185 UI | 0.277 UI | 4.38 pJ/bit | 23.7 UI | 13.7 min |
-| ff_n40C_1v89 | 27, 46/64, 0/0/3/4 | 264, 0 | 300.0 mV, 0.872 UI | 0.084, 0.789 UI | 0.353 UI | 7.57 pJ/bit | 22.5 UI | 15.3 min |
+| tt_27C_1v80 | 5, 41/61, −1/−1/3/3 | 264, 0 | 414.6 mV, 0.921 UI | 0.137, 0.783 UI | 0.323 UI | 6.23 pJ/bit | 22.8 UI | 12.9 min |
+| ss_105C_1v71 | 5, 85/61, −1/−1/2/5 | 264, 0 | 528.6 mV, 0.908 UI | 0.369, 0.539 UI | 0.085 UI | 4.74 pJ/bit | 23.4 UI | 12.6 min |
+| ss_n40C_1v71 | 2, 65/41, 0/0/3/4 | 264, 0 | 528.9 mV, 0.923 UI | 0.282, 0.640 UI | 0.179 UI | 4.79 pJ/bit | 23.3 UI | 12.8 min |
+| ff_n40C_1v89 | 25, 58/72, 0/0/3/4 | 264, 0 | 300.9 mV, 0.872 UI | 0.223, 0.649 UI | 0.213 UI | 7.92 pJ/bit | 22.7 UI | 15.1 min |
 
 The eye is measured at the data slicer inputs, the margins are from the sampling instant (the
 slicer clock plus its aperture) to each eye edge, and the latency runs from a word's first bit
 at the pads to the registered word (transistors plus 8 UI of the 8:16 stage). The trained
-sampling point lies 0.07 UI from the eye centre at tt_27C_1v80 but 0.25 to 0.35 UI from it at the
-other corners against a limit of 0.1 UI (see `doc/failures.rst`), although every eye is at least
-0.87 UI wide. At ff_n40C_1v89 it sits 0.084 UI from the early edge of the eye. The lane costs
-13.2 to 15.3 CPU minutes a corner in this run, with both configurations sharing the 8 cores,
+sampling point lies 0.085 UI from the eye centre at ss_105C_1v71 but 0.18 to 0.32 UI from it at
+the other corners against a limit of 0.1 UI (see `doc/failures.rst`), although every eye is at
+least 0.87 UI wide and the nearest eye edge is at least 0.137 UI away. With the clock path drawn,
+the trained codes moved (16 to 5 at tt_27C_1v80) and the centre error moved with them, from
+0.072 to 0.323 UI at tt_27C_1v80 and from 0.353 to 0.213 UI at ff_n40C_1v89. The energy rose by
+0.35 to 0.8 pJ/bit with the wider slew stages and doubled tails of the clock path. The lane costs
+12.6 to 15.1 CPU minutes a corner in this run, with both configurations sharing the 8 cores,
 above the 12 minutes aimed at.
 
 ![Eye at ss_n40C_1v71](doc/eye_ss_n40C.png)
 
 ### Model
 
-| corner (all model; agreement model against schematic, `lane`) | model eye height, width (`model`) | height, width against the lane | rms difference from the lane | error rate estimate (`model`) | training flags (`model`) |
+| corner (all model; agreement model against extracted, `lane`) | model eye height, width (`model`) | height, width against the lane | rms difference from the lane | error rate estimate (`model`) | training flags (`model`) |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 426.6 mV, 0.937 UI | 2.67%, 0.015 UI | 13.0 mV | 10^−6910 | 0 |
-| ss_105C_1v71 | 549.6 mV, 0.915 UI | 3.79%, 0.002 UI | 30.3 mV | 10^−5913 | 0 |
-| ss_n40C_1v71 | 548.4 mV, 0.934 UI | 3.23%, 0.010 UI | 27.9 mV | 10^−8912 | 0 |
-| ff_n40C_1v89 | 303.1 mV, 0.886 UI | 1.04%, 0.013 UI | 8.0 mV | 10^−724 | 0 |
+| tt_27C_1v80 | 426.6 mV, 0.937 UI | 2.91%, 0.016 UI | 12.9 mV | 10^−2796 | 0 |
+| ss_105C_1v71 | 549.6 mV, 0.915 UI | 3.98%, 0.007 UI | 30.3 mV | 10^−8356 | 0 |
+| ss_n40C_1v71 | 548.4 mV, 0.934 UI | 3.69%, 0.012 UI | 27.9 mV | 10^−11842 | 0 |
+| ff_n40C_1v89 | 303.1 mV, 0.886 UI | 0.73%, 0.014 UI | 8.0 mV | 10^−2553 | 0 |
 
 The model eye and the error-rate estimate are model figures (the `model` bench, and the `lane`
 bench for the agreement). The estimate assumes Gaussian noise from the front end's `.noise`
 run (1.0 to 1.3 mV rms) and each slicer's noise deck (0.4 to 0.5 mV rms). Its deterministic
 jitter is the analytic model's peak to peak for the clock path under the specified 50 mVpp of
-243 MHz ripple at the same corner (6.20, 6.99, 11.45 and 5.03 ps, model, taken as dual-Dirac),
+243 MHz ripple at the same corner (6.09, 6.53, 11.08 and 5.37 ps, model of the extracted clock
+path, taken as dual-Dirac),
 and its random jitter an assumed 1 ps rms. These eyes are so open that the estimate only says how
 far they are from that noise and jitter; 320 simulated bits prove no error rate.
 
@@ -103,7 +111,7 @@ calibration while PRBS7 is at the pads, an unreachable offset, the level at an e
 
 ### Blocks at every corner
 
-| figure (all schematic) | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit | bench |
+| figure (schematic, or extracted where marked) | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit | bench |
 |---|---|---|---|---|---|---|
 | main cursor h0 at the slicer inputs | 252.0 mV | 337.5 mV | 338.4 mV | 211.0 mV | 150 to 400 mV | `pulse` |
 | h1/h0 at the eye centre | −0.035 | −0.104 | −0.100 | +0.102 | magnitude at most 0.15 | `pulse` |
@@ -116,22 +124,25 @@ calibration while PRBS7 is at the pads, an unreachable offset, the level at an e
 | slicer trim range, + and − | 87.7, 88.2 mV | 70.2, 71.1 mV | 65.1, 64.8 mV | 101.8, 102.2 mV | at least 60 mV | `slicer_trim` |
 | level DAC step and full scale | 4.47, 552.7 mV | 4.61, 533.0 mV | 6.18, 566.7 mV | 4.71, 582.4 mV | at most 8 mV, at least 500 mV | `level_dac` |
 | level DAC settling | 13 ns | 15 ns | 15 ns | 10 ns | at most 20 ns | `level_dac` |
-| interpolator step, smallest and largest | 19.9, 36.4 ps | 17.3, 38.6 ps | 22.4, 36.9 ps | 24.2, 33.7 ps | 10 to 55 ps | `pi` |
-| slicer clock high and low, least over 32 codes | 506.9, 479.0 ps | 512.5, 485.9 ps | 502.2, 488.2 ps | 503.0, 468.3 ps | at least 450 ps | `pi` |
-| narrowest slicer-clock pulse with `ck_en` toggled | 491 ps | 485 ps | 476 ps | 496 ps | at least 450 ps | `clock_gate` |
-| clock start, first slicer edge and settled phase | 1466 ps, 1.47 ns | 1552 ps, 2.05 ns | 1577 ps, 2.08 ns | 1419 ps, 1.42 ns | 2000 ps, 10 ns | `clock_gate` |
+| interpolator step, smallest and largest (extracted) | 23.3, 45.7 ps | 19.5, 39.4 ps | 19.7, 43.2 ps | 25.1, 46.7 ps | 10 to 55 ps | `pi` |
+| slicer clock high and low, least over 32 codes (extracted) | 486.8, 483.4 ps | 482.8, 476.1 ps | 466.5, 485.0 ps | 485.2, 489.1 ps | at least 450 ps | `pi` |
+| narrowest slicer-clock pulse with `ck_en` toggled (extracted) | 484 ps | 475 ps | 455 ps | 487 ps | at least 450 ps | `clock_gate` |
+| clock start, first slicer edge and settled phase (extracted) | 1577 ps, 1.58 ns | 1699 ps, 2.22 ns | 1735 ps, 2.74 ns | 1501 ps, 4.02 ns | 2000 ps, 10 ns | `clock_gate` |
 | deserialiser bus setup and hold at `clk250` | 2045, 1905 ps | 2051, 1889 ps | 2038, 1912 ps | 2065, 1895 ps | at least 1500 ps | `deser` |
 
-Every block figure is from the schematic. The slicer offset after trim, on 30 fixed-seed
+The interpolator and clock rows are on the extracted clock path, every other block figure on the
+schematic. The narrowest pulse at ss_n40C_1v71 (455 ps) is the first high time after the start
+from rest. The slicer offset after trim, on 30 fixed-seed
 mismatch samples at tt_27C_1v80 with the trim found as the logic finds it, is at most 2.91 mV
 (limit 12 mV, bench `slicer`). The channel loses 14.12 dB at 1 GHz (ngspice `.ac` of the
 channel model netlist, pads excluded).
 
 Each block bench was also run once outside CI at the crossed corners that the specification's
 ranges allow (ff at 105 °C and 1.71 V, ss devices with low resistors and capacitors, ff devices
-with high resistors and capacitors; slow and cold is ss_n40C_1v71 itself). Every row held except
-the trim step at ff with high resistors and capacitors (3.51 mV against 3.5 mV), which is listed
-in `signoff/pending`.
+with high resistors and capacitors; slow and cold is ss_n40C_1v71 itself), the `pi` and
+`clock_gate` decks on the extracted clock path of this tree and the others on the schematic. Every
+row held except the trim step at ff with high resistors and capacitors (3.51 mV against 3.5 mV),
+which is listed in `signoff/pending`.
 
 ### Clock path: supply-induced jitter and layout
 
@@ -139,31 +150,45 @@ The `psij` bench runs the clock path loaded as in the lane, with 243 MHz ripple 
 through a package of 0.2 Ω and 0.2 nH, and times 150 rising edges of each slicer clock at 0.9 V
 at a mid-quadrant code (4) and a boundary code (0).
 
-| corner (`psij`) | jitter, worst of codes and clocks (schematic) | ripple at the pin, 243 MHz | analytic model (model) | model error | devices |
+| corner (`psij`) | jitter, worst of codes and clocks (extracted) | ripple at the pin, 243 MHz | analytic model (model) | model error | devices |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 6.22 ps | 53.82 mVpp | 6.69 ps | 7.53% | 148 |
-| ss_105C_1v71 | 7.57 ps | 53.85 mVpp | 7.53 ps | 0.52% | 148 |
-| ss_n40C_1v71 | 11.98 ps | 53.83 mVpp | 12.33 ps | 2.86% | 148 |
+| tt_27C_1v80 | 6.72 ps | 53.84 mVpp | 6.56 ps | 2.27% | 148 |
+| ss_105C_1v71 | 8.27 ps | 53.85 mVpp | 7.03 ps | 15.00% | 148 |
+| ss_n40C_1v71 | 13.60 ps | 53.84 mVpp | 12.72 ps | 6.49% | 148 |
 
-The limits are 30 ps (20 ps stretch), at least 50 mVpp, 20% and 150 devices. The figure below
-is the model's density over the ngspice histogram at ss_n40C_1v71.
+The limits are 30 ps (20 ps stretch), at least 50 mVpp, 20% and 150 devices. The drawn clock
+path jitters 0.5 to 1.6 ps more than the first design did on its schematic. The figure below is
+the model's density over the ngspice histogram at ss_n40C_1v71 (extracted).
 
 ![Supply-induced jitter at ss_n40C_1v71](doc/psij_ss_n40C.png)
 
 The clock path is drawn by `layout/clock_path.tcl` in Magic. In `signoff run
-signoff/clock_path.toml` it passes DRC (Magic and KLayout) and LVS, its area is 16,714 µm² and its
-extracted wiring capacitance 1221 fF. Its interpolator steps on the extracted netlist miss both
-rows at every corner (extracted, `pi_drawn`):
+signoff/clock_path.toml` of the same CI run it passes DRC (Magic and KLayout), LVS (148 devices
+and 33 ports), its interpolator steps on the extracted netlist and its planted layout fault, and
+ends SIGNOFF PASS. Its area is 16,481 µm² and its extracted wiring capacitance 1242 fF. The slew
+stages were sized for the drawn loads (19.6 to 25.9 fF on each ramp, 31 to 32 fF on each summing
+node) after the first layout missed the step rows at every corner; `doc/clock_path.rst` and
+`doc/failures.rst` give the figures and attempts.
 
-| corner | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit |
+| corner (extracted, `pi` of `clock_path.toml`) | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|---|
-| smallest step | 6.3 ps | −36.5 ps | 3.4 ps | −48.0 ps | at least 10 ps |
-| largest step | 69.5 ps | 79.0 ps | 73.7 ps | 101.4 ps | at most 55 ps |
-
-The starved slew stages are sized for 5 fF wire estimates, and the drawn ramps and summing nodes
-carry 16 to 30 fF. `doc/clock_path.rst` and `doc/failures.rst` give the attempts.
+| smallest step | 23.3 ps | 19.5 ps | 19.7 ps | 25.1 ps | at least 10 ps |
+| largest step | 45.7 ps | 39.4 ps | 43.2 ps | 46.7 ps | at most 55 ps |
+| ck180 skew from ck0 plus 500 ps | 17.0 ps | 22.9 ps | 27.8 ps | 14.3 ps | |
 
 ![Clock path layout](doc/clock_path_layout.png)
+
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the
+tree, and each was caught in the same CI run: in `sernap.toml`, `logic_odd_vote_sign` (the odd
+error slicer's 1,1,0 votes with the sign of the 0,1,1 votes, caught by the logic bench),
+`ctle_degeneration_cap` (the CTLE degeneration capacitor 2 um wide instead of 20 um, caught on
+`model_eye_width`) and
+`chain_hold_width` (the hold device of each clock buffer chain drawn and specified at 0.42 um
+instead of 4 um, caught on `slicer_clock_high` with the clock path extracted); in
+`clock_path.toml`, `filter_res_strap` (the filter resistor's lower head strapped to `vddclk`,
+caught by LVS).
 
 Set-up
 ------

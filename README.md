@@ -68,7 +68,9 @@ the trained codes moved (16 to 5 at tt_27C_1v80) and the centre error moved with
 0.072 to 0.323 UI at tt_27C_1v80 and from 0.353 to 0.213 UI at ff_n40C_1v89. The energy rose by
 0.35 to 0.8 pJ/bit with the wider slew stages and doubled tails of the clock path. The lane costs
 12.6 to 15.1 CPU minutes a corner in this run, with both configurations sharing the 8 cores,
-above the 12 minutes aimed at.
+above the 12 minutes aimed at. In the clean-clone run of the next commit, which changed only
+documents and gave the same figures, it cost 8.6 to 10.2 minutes and the whole `.ci/run` took
+28.5 minutes against 44.5, so both times move with the machine's load.
 
 ![Eye at ss_n40C_1v71](doc/eye_ss_n40C.png)
 

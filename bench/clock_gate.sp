@@ -1,6 +1,7 @@
 sernap clock gate: clock path and slicer-clock enables started from rest, then ck_en toggled at swept instants
 
 .include $ROOT/spice/clock_path.spice
+.include $ROOT/spice/clock_route.spice
 
 * supplies and the interpolator bias as the front end makes it
 vvdd vdd 0 {vdd}
@@ -45,11 +46,7 @@ xclock cki ckq ckib ckqb pi_sel[1] pi_sel[0] pi_sel_b[1] pi_sel_b[0]
 + pi_therm_b[7] pi_therm_b[6] pi_therm_b[5] pi_therm_b[4] pi_therm_b[3] pi_therm_b[2] pi_therm_b[1] pi_therm_b[0]
 + ck_en0 ck_en180 vbn_pi ck0 ck180 ck0d ck180d vddclk 0 clock_path
 
-* route from the clock path to the slicers and the deserialiser, 20 fF a clock
-croute_ck0 ck0 0 20f
-croute_ck180 ck180 0 20f
-croute_ck0d ck0d 0 20f
-croute_ck180d ck180d 0 20f
+xroute ck0 ck180 ck0d ck180d 0 clock_route
 
 * four slicers on the slicer clocks, inputs at the ctle output common mode
 vinp inp 0 {vdd - 0.35 + 0.05}

@@ -1,6 +1,7 @@
 clock path phase against interpolator code
 
 .include $ROOT/spice/clock_path.spice
+.include $ROOT/spice/clock_route.spice
 
 * supplies
 vclk vddclk 0 {vddclk}
@@ -155,11 +156,7 @@ xeo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 eo eo_b vdd 0 slicer
 cload_ck0d ck0d 0 35f
 cload_ck180d ck180d 0 35f
 
-* route from the clock path to the slicers and the deserialiser, 20 fF a clock
-croute_ck0 ck0 0 20f
-croute_ck180 ck180 0 20f
-croute_ck0d ck0d 0 20f
-croute_ck180d ck180d 0 20f
+xroute ck0 ck180 ck0d ck180d 0 clock_route
 
 .control
 option klu

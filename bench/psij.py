@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.stimulus import (CLOCK_DELAY, CLOCK_PERIOD, ROOT, LaneError, clock_lines, clock_path_lines, corner, signal,
-                            simulate)
+from bench.stimulus import (CLOCK_DELAY, CLOCK_LEVELS, CLOCK_PERIOD, ROOT, LaneError, clock_lines, clock_path_lines,
+                            corner, signal, simulate)
 from model import measure, rawfile
 from model import psij as psij_model
 from model.netlist import subcircuit_elements
@@ -211,7 +211,7 @@ def deck_body(setup, code, source_mvpp=RIPPLE_SOURCE_MVPP):
 
 def simulate_code(setup, code, stop, step=STEP, max_step=MAX_STEP):
     vectors = ["ck0", "ck180", "vddclk", "xclock.vddpi", "i(vsupply)"]
-    return simulate(setup, f"psij_c{code}", deck_body(setup, code), stop, vectors, levels=["spice/clock_path.spice"],
+    return simulate(setup, f"psij_c{code}", deck_body(setup, code), stop, vectors, levels=CLOCK_LEVELS,
                     step=step, max_step=max_step, supplies=("i(vsupply)",))
 
 

@@ -14,7 +14,8 @@ TX_START = 5e-9
 TX_EDGE = 100e-12
 CLOCK_DELAY = 2e-9
 CLOCK_EDGE = 50e-12
-LEVELS = ["spice/front_end.spice", "spice/slicer_bank.spice", "spice/clock_path.spice", "spice/sernap_rx.spice"]
+LEVELS = ["spice/front_end.spice", "spice/slicer_bank.spice", "spice/clock_path.spice", "spice/clock_route.spice",
+          "spice/sernap_rx.spice"]
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -57,11 +58,17 @@ def netlist_cells(path):
     return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text())}
 
 
+def drawn_levels(setup, levels=LEVELS):
+    """The hand-written levels whose cell the netlist holds itself, extracted from its layout."""
+    cells = netlist_cells(setup["netlist"]) if levels else set()
+    return [level for level in levels if Path(level).stem.lower() in cells]
+
+
 def preamble(setup, title, levels=LEVELS, extra=()):
     lines = [f"* {title}", f".include {setup['header']}", f".include {setup['netlist']}"]
     # a drawn level comes extracted in the netlist, so its hand-written copy is left out
-    drawn = netlist_cells(setup["netlist"]) if levels else set()
-    lines += [f".include {ROOT / level}" for level in levels if Path(level).stem.lower() not in drawn]
+    drawn = drawn_levels(setup, levels)
+    lines += [f".include {ROOT / level}" for level in levels if level not in drawn]
     lines += [f".include {path}" for path in extra]
     return lines
 
@@ -179,6 +186,10 @@ def control_lines(setup, code, level_e, level_o, trims=None, pd=0, cal=0, ck_en=
     return lines
 
 
+# the levels that clock_path_lines instance
+CLOCK_LEVELS = ["spice/clock_path.spice", "spice/clock_route.spice"]
+
+
 def clock_path_lines(setup, code):
     """Interpolator controls at a code, the clock path and its four slicer loads as in the lane."""
     vdd, vddclk = setup["vdd"], setup["vddclk"]
@@ -198,11 +209,7 @@ def clock_path_lines(setup, code):
         "+ " + bus("pi_therm_b", 8),
         "+ ck_en ck_en vbn_pi ck0 ck180 ck0d ck180d vddclk 0 clock_path",
         "",
-        "* route from the clock path to the slicers and the deserialiser, 20 fF a clock",
-        "croute_ck0 ck0 0 20f",
-        "croute_ck180 ck180 0 20f",
-        "croute_ck0d ck0d 0 20f",
-        "croute_ck180d ck180d 0 20f",
+        "xroute ck0 ck180 ck0d ck180d 0 clock_route",
         "",
         "* slicers at the ctle output common mode",
         f"vinp inp 0 {vdd - 0.35 + 0.05:.4f}",
@@ -311,10 +318,8 @@ def run_deck(setup, name, deck_file, substitutions=()):
             raise LaneError(f"{deck_file} no longer holds '{old}', so it cannot be shortened")
         text = text.replace(old, new)
     # as in preamble, a drawn level comes extracted in the netlist and its own file is left out
-    drawn = netlist_cells(setup["netlist"])
-    for level in LEVELS:
-        if Path(level).stem.lower() in drawn:
-            text = text.replace(f".include {ROOT / level}\n", "")
+    for level in drawn_levels(setup):
+        text = text.replace(f".include {ROOT / level}\n", "")
     title, _, body = text.partition("\n")
     folder = setup["dir"]
     deck = folder / f"{name}.sp"

@@ -73,7 +73,8 @@ The slicer branch is a NAND of ``mid`` and the branch's enable, which holds the 
 while the enable is low. The deserialiser branch is an inverter and is never gated. Both
 outputs pass an even number of inversions from the bench clock. The route from each output to
 its loads is not part of the drawn block and is estimated at 20 fF a clock in the levels above
-(``croute_*`` in ``spice/sernap_rx.spice`` and in the clock-path benches).
+(``clock_route`` in ``spice/clock_route.spice``, instanced by ``spice/sernap_rx.spice`` and by
+the clock-path benches).
 
 The enables come from ``deser``. Each one changes only while its own ``mid`` is low, which is
 while the NAND output is held high whatever the enable, so a slicer clock stops high after a
@@ -406,5 +407,14 @@ Open points
   are now set for the drawn loads with a current window of about 0.8 to 1.3 times nominal; the
   first design on its schematic lost its clock only near half the nominal current (Start margin
   above). ``signoff/pending`` carries it.
+- Duty-cycle margin. In the clean-step runs that the jitter model makes (``psij_step_c*.raw`` of
+  the ``psij`` bench in the CI run of 4960d48, extracted), the fall of ``mix_a`` came 70 ps ahead
+  of the rise of ``mix_b`` at tt_27C_1v80 and 44 ps ahead at ss_105C_1v71 (code 0), and 174 ps
+  ahead at ss_n40C_1v71 (code 4), with ``mix_a`` high for 442, 472 and 336 ps. Were the own fall
+  to come after the other slice's rise, ``ck0`` would fall late, as in the lost pulse of
+  ``doc/failures.rst``. The same runs show the ramp carrying all eight units falling in 186 ps
+  (80 to 20%) and the empty one in 94 ps at tt_27C_1v80, the code-dependent load behind the
+  step shape. The ``pi`` rows on high and low time hold at every code and corner, but only these
+  codes were read from the waveforms.
 - Slice skew. ``ck180`` lies 14 to 28 ps from ``ck0`` plus 500 ps on the extracted netlist. The
   transistor lane carries it and the bit-by-bit model does not.

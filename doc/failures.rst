@@ -374,9 +374,10 @@ Interpolator steps on the extracted clock path
   anything was drawn again. The switch under the tail went from 1 to 3 um and the reset PMOS from
   2 to 4 um, which adds drive and a fixed drain load to each ramp, the tail stays two 10 um
   fingers, and the unit pull-down went from 0.42 to 0.63 um. With the supply tracks between the
-  ramps kept, the redrawn and extracted clock path gave 23.4 to 45.7 ps at tt_27C_1v80, 19.7 to
-  39.2 ps at ss_105C_1v71, 19.6 to 43.6 ps at ss_n40C_1v71 and 25.3 to 47.1 ps at ff_n40C_1v89.
-  The switch or the reset PMOS widened alone still lost the clock at ss_n40C_1v71.
+  ramps kept, the redrawn and extracted clock path gave 23.3 to 45.7 ps at tt_27C_1v80, 19.5 to
+  39.4 ps at ss_105C_1v71, 19.7 to 43.2 ps at ss_n40C_1v71 and 25.1 to 46.7 ps at ff_n40C_1v89
+  (``clock_path.toml``, clean-clone CI run of 4960d48, with the 20 fF route estimates). The switch
+  or the reset PMOS widened alone still lost the clock at ss_n40C_1v71.
 
 Lost slicer-clock pulse with a faster ramp
   ``ck0`` falls at the later of two edges, the fall of its own slice's ``mix``, which is not
@@ -390,7 +391,9 @@ Lost slicer-clock pulse with a faster ramp
   stage of each buffer chain has a 4 um PMOS (was 3 um) against its 1.5 um NMOS, which raises its
   threshold and shortens the ``mix`` pulse that it passes on. The hold device grew with it, to 4
   um, so that it still outweighs the PMOS. On the extracted netlist the slicer clocks are high for
-  481 to 529 ps and low for at least 470 ps at every code and corner.
+  466 to 523 ps and low for at least 476 ps at every code and corner (same run), and in the
+  clean-step waveforms of the jitter model the own fall of ``mix`` comes 44 to 174 ps ahead of the
+  other slice's rise (``doc/clock_path.rst``, Open points).
 
 Model
 -----

@@ -12,8 +12,8 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.signal import lfilter
 
-from bench.stimulus import (CLOCK_DELAY, CLOCK_EDGE, CLOCK_PERIOD, LaneError, clock_lines, clock_path_lines,
-                            control_block, netlist_cells, operating_point, pi_controls, preamble,
+from bench.stimulus import (CLOCK_DELAY, CLOCK_EDGE, CLOCK_LEVELS, CLOCK_PERIOD, LaneError, clock_lines,
+                            clock_path_lines, control_block, netlist_cells, operating_point, pi_controls, preamble,
                             run_ngspice)
 from model import rawfile
 from model.netlist import subcircuit_elements
@@ -272,16 +272,15 @@ def step_body(setup, code):
     return lines
 
 
-def step_run(setup, code):
+def step_run(setup, code, drawn):
     """The loaded clock path on a clean supply: the nominal edge of every stage, for the load capacitances."""
     name = f"psij_step_c{code}"
     folder = setup["dir"]
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    head = preamble(setup, f"sernap psij model step, code {code}", ["spice/clock_path.spice"]) + step_body(setup, code)
+    head = preamble(setup, f"sernap psij model step, code {code}", CLOCK_LEVELS) + step_body(setup, code)
     nodesets, _ = operating_point(setup, name, head)
     vectors = ["cki", "ckq", "ckib", "ckqb", "vbn_pi", "xclock.vddpi"]
-    drawn = drawn_clock_path(setup)
     vectors += sorted({node for slice_name in "ab" for node in slice_nodes(slice_name, drawn).values()})
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(head + nodesets + control_block(raw, STEP_STOP, vectors, step="1p", max_step="2p"))
@@ -732,7 +731,8 @@ def build(setup, code):
     """Fits at the corner and the calibrated stage loads of both slices at `code`."""
     netlist_text = Path(setup["netlist"]).read_text()
     devices = clock_path_devices(netlist_text)
-    step = step_run(setup, code)
+    drawn = drawn_clock_path(setup)
+    step = step_run(setup, code, drawn)
     window = (step["time"] >= CLOCK_DELAY + STEP_CYCLES[0] * CLOCK_PERIOD) & \
              (step["time"] <= CLOCK_DELAY + (STEP_CYCLES[-1] + 1) * CLOCK_PERIOD)
 
@@ -762,7 +762,7 @@ def build(setup, code):
     levels = node_levels(model)
     for slice_name in "ab":
         plan = slice_plan(code, slice_name)
-        targets = spice_edges(step, slice_name, plan, levels, drawn_clock_path(setup))
+        targets = spice_edges(step, slice_name, plan, levels, drawn)
         model.capacitance[slice_name] = calibrate(model, plan, targets)
     return model
 

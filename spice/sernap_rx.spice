@@ -28,11 +28,8 @@ xclock cki ckq ckib ckqb pi_sel[1] pi_sel[0] pi_sel_b[1] pi_sel_b[0]
 + pi_therm_b[7] pi_therm_b[6] pi_therm_b[5] pi_therm_b[4] pi_therm_b[3] pi_therm_b[2] pi_therm_b[1] pi_therm_b[0]
 + ck_en0 ck_en180 vbn_pi ck0 ck180 ck0d ck180d vddclk vss clock_path
 
-* route from the clock path to the slicers and the deserialiser, 20 fF a clock
-croute_ck0 ck0 vss 20f
-croute_ck180 ck180 vss 20f
-croute_ck0d ck0d vss 20f
-croute_ck180d ck180d vss 20f
+* route from the clock path to its loads (spice/clock_route.spice)
+xroute ck0 ck180 ck0d ck180d vss clock_route
 
 xdeser de do ee eo ck0d ck180d rst_n ck_en ck_en0 ck_en180
 + data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0]

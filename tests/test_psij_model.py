@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from bench import plot_psij
+from bench.stimulus import ROOT
 from model import psij
 from model.psij import CalibrationError, Device, Group, Threshold
 
@@ -327,3 +328,18 @@ def test_lane_jitter_takes_the_worst_code_in_ui(monkeypatch, figures, code):
 def test_predict_refuses_no_ripple(tmp_path):
     with pytest.raises(ValueError):
         psij.predict(tmp_path, "header", "netlist", {"SIGNOFF_VDD": "1.8"}, 0, 0.0)
+
+
+def test_saved_slice_nodes_follow_the_schematic_and_the_extracted_names():
+    from model.psij import slice_nodes
+    from model.netlist import subcircuit_elements
+    schematic, drawn = slice_nodes("a", False), slice_nodes("b", True)
+    assert schematic["ramp_even"] == "xclock.xslice_a.ramp_even"
+    assert schematic["unit_odd"] == "xclock.xslice_a.xunit[0].unit"
+    assert drawn["unit_even"] == "xclock.xslice_b_xunit[7]_unit"
+    assert drawn["ck"] == "ck180" and schematic["ck"] == "ck0"
+    # the schematic names are those of the built netlist: unit k is instance xunit[k] of pi_slice
+    cells = subcircuit_elements((ROOT / "build/xschem/pi_slice.spice").read_text())
+    instances = {line.split()[0].lower() for line in cells["pi_slice"][1]}
+    assert {"xunit[0]", "xunit[7]"} <= instances
+    assert any(line.split()[1] == "unit" for line in cells["pi_unit"][1])

@@ -1,6 +1,6 @@
 import pytest
 
-from bench.stimulus import LEVELS, ROOT, netlist_cells, preamble
+from bench.stimulus import LEVELS, ROOT, drawn_levels, netlist_cells, preamble
 
 
 def setup_with(tmp_path, text):
@@ -21,6 +21,9 @@ def test_drawn_level_is_left_out(tmp_path):
     assert f".include {ROOT / 'spice/clock_path.spice'}" not in lines
     assert f".include {ROOT / 'spice/front_end.spice'}" in lines
     assert f".include {ROOT / 'spice/sernap_rx.spice'}" in lines
+    assert f".include {ROOT / 'spice/clock_route.spice'}" in lines
+    assert drawn_levels(setup) == ["spice/clock_path.spice"]
+    assert drawn_levels(setup, ()) == []
 
 
 def test_cell_names_need_a_subckt_line(tmp_path):

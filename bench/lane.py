@@ -1,9 +1,15 @@
 import argparse
+import contextlib
+import fcntl
+import hashlib
+import io
+import json
 import os
 import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -12,10 +18,26 @@ from bench import pulse as pulse_bench
 from bench.stimulus import (ROOT, TX_START, UI, LaneError, clock_lines, control_lines, corner, printed_figures,
                             receiver_instance, run_deck, signal, simulate, transmitter_lines)
 from model import blocks, channel, measure, prbs, psij, pulse
-from model.link import CODES, LEVEL_CODES, SLICERS, Link
+from model.link import CODES, LEVEL_CODES, SLICERS, Link, LinkParameters
 
 SETTLE_TIME = 30e-9
 WORKERS = 3
+
+# after the measured run the logic's idle stops the slicer clocks and the CTLE for 100 ns; the
+# words that follow the frozen ones must match the pattern at the run's own alignment
+IDLE_DELAY = 1e-9
+IDLE_TIME = 100e-9
+WORD = 16 * UI
+BYTE = 8 * UI
+FROZEN_WORDS = 8
+WAKE_WORDS = 4
+
+# the lane and model runs of one corner build the same model, so the first to start builds it and
+# the other waits for it; the key covers every file and setting that the block runs read
+STORE = ROOT / "build" / "model_store"
+KEYED_FOLDERS = ("bench", "model", "spice", "rtl")
+KEYED_SUFFIXES = {".py", ".sp", ".spice", ".sv", ".sh"}
+UNKEYED_SETTINGS = {"SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"}
 
 # supply-induced jitter of the clock path under the specified ripple, at the boundary code,
 # which was the worst of the psij bench's two codes at every corner it ran
@@ -112,7 +134,62 @@ def build_model(setup, channel_netlist):
     print(f"front_noise_mv = {results['front_noise']:.3f}")
     print(f"rj_rms_ps = {results['jitter']['rj_rms_ui'] * UI * 1e12:.2f}")
     print(f"dj_pp_ps = {results['jitter']['dj_pp_ps']:.2f}")
-    return parameters
+    return parameters, results["aperture"]
+
+
+def build_key(setup, channel_netlist, root=ROOT, environment=None):
+    environment = os.environ if environment is None else environment
+    digest = hashlib.sha256()
+    sources = sorted(path for folder in KEYED_FOLDERS for path in (Path(root) / folder).rglob("*")
+                     if path.is_file() and path.suffix in KEYED_SUFFIXES and "__pycache__" not in path.parts)
+    # signoff names the bench in a comment of the netlist it writes, so comment lines are left out
+    for path in [Path(setup["header"]), Path(setup["netlist"]), Path(channel_netlist)] + sources:
+        lines = [line for line in path.read_bytes().splitlines() if not line.lstrip().startswith(b"*")]
+        digest.update(path.name.encode() + b"\0" + b"\n".join(lines) + b"\0")
+    for name in sorted(environment):
+        if name.startswith("SIGNOFF_") and name not in UNKEYED_SETTINGS:
+            digest.update(f"{name}={environment[name]}\0".encode())
+    return digest.hexdigest()
+
+
+@contextlib.contextmanager
+def held(path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def shared_model(setup, channel_netlist, store=STORE, build=build_model):
+    """The corner's model and aperture, built once for the lane and model runs that share its inputs."""
+    key = build_key(setup, channel_netlist)
+    entry = Path(store) / f"{key}.json"
+    with held(Path(store) / f"{key}.lock"):
+        if entry.exists():
+            origin = "taken from the run of this corner that built it"
+        else:
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                parameters, aperture_s = build(setup, channel_netlist)
+            stored = {"corner": setup["name"], "parameters": asdict(parameters), "aperture_s": aperture_s,
+                      "printed": printed.getvalue()}
+            partial = entry.with_suffix(".partial")
+            partial.write_text(json.dumps(stored, indent=1) + "\n")
+            partial.replace(entry)
+            origin = "built in this run"
+    try:
+        stored = json.loads(entry.read_text())
+        parameters = LinkParameters(**stored["parameters"])
+        aperture_s = float(stored["aperture_s"])
+        printed = stored["printed"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise LaneError(f"the stored model {entry} cannot be read: {error}") from error
+    print(f"model blocks {origin} (key {key[:12]})")
+    print(printed, end="")
+    return parameters, aperture_s
 
 
 def run_training(parameters, folder, runs):
@@ -156,7 +233,7 @@ def print_check(check):
 
 
 def model_stage(setup, channel_netlist, stage):
-    parameters = build_model(setup, channel_netlist)
+    parameters, aperture_s = shared_model(setup, channel_netlist)
     parameters.save(setup["dir"] / "link.json")
 
     # the lane checks the model on its own transistor run instead
@@ -175,20 +252,52 @@ def model_stage(setup, channel_netlist, stage):
 
     first, _ = trained[0]
     print(f"error_rate_exponent = {error_rate_exponent(parameters, first['pi_code'], first['trims']):.2f}")
-    return parameters, first, eye
+    return parameters, first, eye, aperture_s
 
 
 def lane_run(setup, channel_netlist, controls, bit_count):
+    """The measured run, then idle and wake with the host still sending."""
     period = prbs.prbs7(127)
-    bits = [period[k % 127] for k in range(bit_count)]
-    stop = TX_START + bit_count * UI + 3e-9
+    run_stop = TX_START + bit_count * UI + 3e-9
+    idle = (run_stop + IDLE_DELAY, run_stop + IDLE_DELAY + IDLE_TIME)
+    stop = idle[1] + (FROZEN_WORDS + WAKE_WORDS) * WORD + 3e-9
+    bits = [period[k % 127] for k in range(int(np.ceil((stop - TX_START) / UI)))]
     data_nodes = [f"data[{i}]" for i in range(8)]
     vectors = ["inp", "inn", "xrx.sp", "xrx.sn", "xrx.ck0", "clk250", "clk125", "i(vvdd)", "i(vvddclk)"] + data_nodes
     trims = {f"trim_{name}": controls["trims"][name] for name in SLICERS}
     body = (transmitter_lines(bits) + clock_lines(setup)
-            + control_lines(setup, controls["pi_code"], controls["level_e"], controls["level_o"], trims)
+            + control_lines(setup, controls["pi_code"], controls["level_e"], controls["level_o"], trims, idle=idle)
             + receiver_instance())
-    return bits, simulate(setup, "lane", body, stop, vectors, extra=(channel_netlist,))
+    data = simulate(setup, "lane", body, stop, vectors, extra=(channel_netlist,))
+    run = {name: values[data["time"] <= run_stop] for name, values in data.items()}
+    return bits[:bit_count], run, data, idle
+
+
+def wake_check(setup, data, idle, first_edge, offset):
+    """Errors of the words after the frozen ones, at the alignment of the run before idle."""
+    vdd = setup["vdd"]
+    time = data["time"]
+    clk250 = signal(data, "clk250")
+    wake_from = idle[1] + FROZEN_WORDS * WORD
+    wake_until = wake_from + WAKE_WORDS * WORD
+    words = measure.sample_bus(time, [signal(data, f"data[{i}]") for i in range(8)], clk250, vdd / 2,
+                               start=wake_from)
+    edges = measure.crossings(time, clk250, vdd / 2, "rise")
+    edges = edges[(edges >= wake_from)]
+    if len(words) != len(edges):
+        raise LaneError("bus words and clk250 edges disagree after wake")
+    kept = edges <= wake_until
+    indices = np.rint((edges[kept] - first_edge) / BYTE).astype(int)
+    errors, compared = measure.errors_at_alignment([w for w, k in zip(words, kept) if k], indices, offset,
+                                                   prbs.prbs7(127))
+    print(f"idle_wake_bits = {compared}")
+    print(f"idle_wake_errors = {errors}")
+
+    # supply power with the slicer clocks stopped and the CTLE off, after its drain switches settle
+    supplies = [(np.full_like(time, vdd), -signal(data, "i(vvdd)")),
+                (np.full_like(time, setup["vddclk"]), -signal(data, "i(vvddclk)"))]
+    idle_energy = measure.energy_pj_per_bit(time, supplies, idle[0] + 20e-9, idle[1], 1 / UI)
+    print(f"idle_supply_mw = {idle_energy * 1e-12 / UI * 1e3:.2f}")
 
 
 def centre_error_ui(eye):
@@ -202,7 +311,7 @@ def agreement(model_eye, transistor_eye):
     return height, width
 
 
-def lane_stage(setup, channel_netlist, parameters, trained, model_eye, args):
+def lane_stage(setup, channel_netlist, parameters, trained, model_eye, aperture_s, args):
     with ThreadPoolExecutor(2) as pool:
         pulse_job = pool.submit(pulse_bench.pulse_response, setup, channel_netlist)
         cycles = rtl_cycles()
@@ -214,7 +323,7 @@ def lane_stage(setup, channel_netlist, parameters, trained, model_eye, args):
     print(f"mm_offset_ui = {pulse.mm_lock_offset(offsets, response, UI, centre):.3f}")
     print(f"level_headroom = {parameters.level_mv[-1] / (cursors.main * 1e3):.3f}")
 
-    bits, data = lane_run(setup, channel_netlist, trained, args.bits)
+    bits, data, whole, idle = lane_run(setup, channel_netlist, trained, args.bits)
     time = data["time"]
 
     pads = signal(data, "inp") - signal(data, "inn")
@@ -245,8 +354,7 @@ def lane_stage(setup, channel_netlist, parameters, trained, model_eye, args):
     slicer = signal(data, "xrx.sp") - signal(data, "xrx.sn")
     slicer_delay = measure.find_delay(time, slicer, UI, bits)
     clock_edges = measure.crossings(time, signal(data, "xrx.ck0"), setup["vddclk"] / 2, "rise")
-    aperture_delay = aperture_from_log(setup)
-    sample_times = clock_edges[clock_edges > settled] + aperture_delay
+    sample_times = clock_edges[clock_edges > settled] + aperture_s
     phase = float(np.median((sample_times - slicer_delay) % UI))
     window = time >= settled
     eye = measure.eye(time[window], slicer[window] * 1e3, UI, slicer_delay, bits, 2e-12, sample_phase=phase)
@@ -274,13 +382,10 @@ def lane_stage(setup, channel_netlist, parameters, trained, model_eye, args):
     print(f"rtl_latency_cycles = {cycles}")
     print(f"latency_ui = {transistor_ui + cycles * 8:.2f}")
 
+    wake_check(setup, whole, idle, edges[0], offset)
+
     if asymmetry > 0.05:
         raise LaneError(f"pad levels are not symmetric about zero: {asymmetry * 100:.1f}% > 5%")
-
-
-def aperture_from_log(setup):
-    figures = printed_figures((setup["dir"] / "aperture.log").read_text())
-    return need(figures, "aperture_ps", "aperture") * 1e-12
 
 
 def run(args):
@@ -289,14 +394,14 @@ def run(args):
     if args.stage == "lane":
         print(f"channel_loss_db = {channel.loss_db(setup['dir']):.3f}")
         print(f"ui_ps = {UI * 1e12:.1f}")
-    parameters, trained, model_eye = model_stage(setup, channel_netlist, args.stage)
+    parameters, trained, model_eye, aperture_s = model_stage(setup, channel_netlist, args.stage)
     print(f"code = {trained['pi_code']}")
     print(f"level_e = {trained['level_e']}")
     print(f"level_o = {trained['level_o']}")
     for name in SLICERS:
         print(f"trim_{name} = {trained['trims'][name]}")
     if args.stage == "lane":
-        lane_stage(setup, channel_netlist, parameters, trained, model_eye, args)
+        lane_stage(setup, channel_netlist, parameters, trained, model_eye, aperture_s, args)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_minutes = {sum(item.ru_utime + item.ru_stime for item in used) / 60:.2f}")
 

@@ -13,6 +13,7 @@ CLOCK_PERIOD = 1e-9
 TX_START = 5e-9
 TX_EDGE = 100e-12
 CLOCK_DELAY = 2e-9
+LOGIC_EDGE = 100e-12
 CLOCK_EDGE = 50e-12
 LEVELS = ["spice/front_end.spice", "spice/slicer_bank.spice", "spice/clock_path.spice", "spice/clock_route.spice",
           "spice/sernap_rx.spice"]
@@ -152,7 +153,7 @@ def sign_magnitude(value, width=6):
     return (1 << (width - 1) if value < 0 else 0) | magnitude
 
 
-def control_lines(setup, code, level_e, level_o, trims=None, pd=0, cal=0, ck_en=1, vcm_fast=0):
+def control_lines(setup, code, level_e, level_o, trims=None, pd=0, cal=0, ck_en=1, vcm_fast=0, idle=None):
     vdd, vddclk = setup["vdd"], setup["vddclk"]
     controls = pi_controls(code)
     trims = trims or {}
@@ -176,9 +177,17 @@ def control_lines(setup, code, level_e, level_o, trims=None, pd=0, cal=0, ck_en=
         word = sign_magnitude(trims.get(trim, 0))
         for i in range(6):
             drive(f"{trim}[{i}]", (word >> i) & 1, vdd)
-    drive("pd", pd, vdd)
+    if idle is None:
+        drive("pd", pd, vdd)
+        drive("ck_en", ck_en, vdd)
+    else:
+        # the logic's idle: slicer clocks stopped and the CTLE off from start to stop
+        start, stop = idle
+        edges = (start, start + LOGIC_EDGE, stop, stop + LOGIC_EDGE)
+        lines.append("v_pd pd 0 pwl(0 0 " + " ".join(f"{t:.4e} {v}" for t, v in zip(edges, (0, vdd, vdd, 0))) + ")")
+        lines.append("v_ck_en ck_en 0 pwl(0 {0} ".format(vdd)
+                     + " ".join(f"{t:.4e} {v}" for t, v in zip(edges, (vdd, 0, 0, vdd))) + ")")
     drive("cal", cal, vdd)
-    drive("ck_en", ck_en, vdd)
     drive("vcm_fast", vcm_fast, vdd)
     lines.append(f"vrst rst_source 0 pwl(0 0 {CLOCK_DELAY + 3e-9:.4e} 0 {CLOCK_DELAY + 3.1e-9:.4e} {vdd})")
     lines.append("rrst rst_source rst_n 1k")

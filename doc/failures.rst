@@ -524,3 +524,15 @@ Compatibility mode lost in parallel runs
   another ngspice read it, so the pulse and aperture decks ran without its settings (no
   ``hsa`` mode), and h0 read 469.4 mV instead of 477.5 mV. The file is now replaced whole and only
   when it differs, and a run whose log lacks the ``hsa`` mode fails.
+
+Model bench over its time limit on the CI machine
+  CI of the extracted clock path failed on the CI machine after 84 minutes, where the same
+  commit had passed here in 28 to 63 minutes. The part of its log that was printed shows the
+  spec check failed and the model fault ``ctle_degeneration_cap`` found ``model_eye_width``
+  failing without the fault too. It does not show the row's figure. Here under load the model
+  bench took 14.4 to 15.2 minutes a corner against its 20-minute limit and the lane 19.5 to 23.9
+  against 30, because the extracted clock path slowed the interpolator and jitter runs inside
+  both, so a slower machine meets the limits first. The lane and model runs of a corner now
+  share one model build through a store keyed by every input, so the second waits for the first
+  instead of repeating about 11 CPU minutes, and the limits are set to about twice the wall
+  time seen here under load (lane 60, model 45, level_dac 40, psij 60 minutes).

@@ -88,6 +88,27 @@ def align_and_count(received, pattern_period):
     return offset, errors[offset], len(received)
 
 
+def errors_at_alignment(words, indices, offset, pattern_period):
+    """Bit errors of bus words against a periodic pattern at a given alignment.
+
+    Word k carries stream bits indices[k] * width to indices[k] * width + width - 1, its bit 0
+    first, and stream bit i is compared with pattern_period[(offset + i) % period], so a
+    slipped bit shows as errors instead of being found again by a new search.
+    """
+    pattern = _bits(pattern_period, "pattern")
+    if len(words) == 0 or len(words) != len(indices):
+        raise ValueError("need one stream index for each word, and at least one word")
+    width = len(words[0])
+    errors = 0
+    for word, index in zip(words, indices):
+        word = _bits(word, "word")
+        if len(word) != width or int(index) != index or index < 0:
+            raise ValueError("words must share one width and carry whole non-negative indices")
+        positions = int(index) * width + np.arange(width)
+        errors += int(np.count_nonzero(word != pattern[(offset + positions) % len(pattern)]))
+    return errors, len(words) * width
+
+
 def _bit_samples(t, v, ui, t_first, bits, phase):
     times = t_first + (np.arange(len(bits)) * ui) + phase
     inside = (times >= t[0]) & (times <= t[-1])

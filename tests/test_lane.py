@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from bench.lane import agreement, centre_error_ui
+from bench.lane import agreement, build_key, centre_error_ui, shared_model
 from bench.stimulus import SPICEINIT, UI, LaneError, pi_controls, run_ngspice, transmitter_pwl, write_spiceinit
 from model import measure, prbs
+from model.link import LinkParameters
 
 
 def weights(code):
@@ -126,3 +127,66 @@ def test_error_rate_takes_the_worse_data_slicer_in_both_orders():
     # a trim that cancels the offset restores the rate
     assert error_rate_exponent(even_worse, code, {**trims, "de": -24}) == pytest.approx(
         error_rate_exponent(clean, code, trims))
+
+
+def store_setup(tmp_path, netlist_text="* cells\n"):
+    (tmp_path / "root" / "bench").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "root" / "bench" / "deck.sp").write_text("deck\n")
+    for name, text in (("header.spice", "* tt\n"), ("cells.spice", netlist_text), ("channel.spice", "* line\n")):
+        (tmp_path / name).write_text(text)
+    return {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path, "name": "tt"}
+
+
+def test_build_key_follows_every_input(tmp_path):
+    setup = store_setup(tmp_path)
+    channel_netlist = tmp_path / "channel.spice"
+    root = tmp_path / "root"
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": "/one"}
+    first = build_key(setup, channel_netlist, root, environment)
+
+    # another run folder of the same corner shares the key
+    assert build_key(setup, channel_netlist, root, dict(environment, SIGNOFF_DIR="/two")) == first
+
+    assert build_key(setup, channel_netlist, root, dict(environment, SIGNOFF_CORNER="ff")) != first
+    (root / "bench" / "deck.sp").write_text("deck changed\n")
+    assert build_key(setup, channel_netlist, root, environment) != first
+    (root / "bench" / "deck.sp").write_text("deck\n")
+    assert build_key(setup, channel_netlist, root, environment) == first
+    setup["netlist"].write_text("* the cells of another bench\n")
+    assert build_key(setup, channel_netlist, root, environment) == first
+    setup["netlist"].write_text("* cells\nr1 a b 1k\n")
+    assert build_key(setup, channel_netlist, root, environment) != first
+
+
+def test_shared_model_builds_once(tmp_path, capsys):
+    setup = store_setup(tmp_path)
+    calls = []
+
+    def build(setup, channel_netlist):
+        calls.append(channel_netlist)
+        print("aperture_ps = 100.0")
+        return LinkParameters.synthetic(h0_mv=250.0), 1.0e-10
+
+    store = tmp_path / "store"
+    first, aperture_first = shared_model(setup, tmp_path / "channel.spice", store, build)
+    second, aperture_second = shared_model(setup, tmp_path / "channel.spice", store, build)
+    assert len(calls) == 1
+    assert first == second
+    assert aperture_first == aperture_second == 1.0e-10
+    output = capsys.readouterr().out
+    assert output.count("aperture_ps = 100.0") == 2
+    assert "built in this run" in output and "taken from the run" in output
+
+
+def test_a_garbled_stored_model_fails(tmp_path):
+    setup = store_setup(tmp_path)
+
+    def build(setup, channel_netlist):
+        return LinkParameters.synthetic(), 1.0e-10
+
+    store = tmp_path / "store"
+    shared_model(setup, tmp_path / "channel.spice", store, build)
+    for entry in store.glob("*.json"):
+        entry.write_text("{\"parameters\": 3}")
+    with pytest.raises(LaneError):
+        shared_model(setup, tmp_path / "channel.spice", store, build)

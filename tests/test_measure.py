@@ -382,3 +382,33 @@ def test_bit_boundary_of_a_closed_eye_fails():
     noise = np.random.default_rng(1).normal(0, 1, len(time))
     with pytest.raises(ValueError):
         measure.bit_boundary(time, noise, UI, 3e-9, bits)
+
+
+def test_errors_at_alignment_counts_against_the_given_offset():
+    pattern = prbs7(127)
+    stream = [pattern[(5 + i) % 127] for i in range(40 * 8)]
+    words = [stream[8 * k:8 * k + 8] for k in range(40)]
+    later = list(range(30, 40))
+    assert measure.errors_at_alignment([words[k] for k in later], later, 5, pattern) == (0, 80)
+
+    # one bit slipped: the same words read against the old alignment are wrong about half the time
+    slipped = [pattern[(6 + i) % 127] for i in range(40 * 8)]
+    moved = [slipped[8 * k:8 * k + 8] for k in later]
+    errors, compared = measure.errors_at_alignment(moved, later, 5, pattern)
+    assert compared == 80 and 20 < errors < 60
+
+    # the indices place each word, so swapping two words is caught
+    swapped = [words[31], words[30]]
+    assert measure.errors_at_alignment(swapped, [30, 31], 5, pattern)[0] > 0
+
+
+def test_errors_at_alignment_rejects_garbled_input():
+    pattern = prbs7(127)
+    with pytest.raises(ValueError):
+        measure.errors_at_alignment([[0, 1, 1]], [0, 1], 0, pattern)
+    with pytest.raises(ValueError):
+        measure.errors_at_alignment([[0, 1, 1], [0, 1]], [0, 1], 0, pattern)
+    with pytest.raises(ValueError):
+        measure.errors_at_alignment([[0, 2, 1]], [0], 0, pattern)
+    with pytest.raises(ValueError):
+        measure.errors_at_alignment([], [], 0, pattern)

@@ -60,8 +60,11 @@ def need(figures, key, deck):
 
 
 def pi_table(setup):
+    """Phase of ck0 and the lead of ck180 over ck0 plus 500 ps at every code, ps."""
     figures = run_deck(setup, "pi", "bench/pi.sp", PI_RISING_ONLY)
-    return np.array([need(figures, f"phase_c{code}", "pi") for code in range(CODES)]), figures
+    phases = np.array([need(figures, f"phase_c{code}", "pi") for code in range(CODES)])
+    skews = np.array([need(figures, f"skew_c{code}", "pi") for code in range(CODES)])
+    return phases, skews, figures
 
 
 def aperture(setup):
@@ -111,11 +114,12 @@ def build_model(setup, channel_netlist):
         }
         results = {name: job.result() for name, job in jobs.items()}
 
-    phases_ps, pi_figures = results["pi"]
+    phases_ps, skews_ps, pi_figures = results["pi"]
     levels, offsets, trim_step_mv = results["levels"]
     front = results["front"]
     parameters = blocks.parameters(
-        front, blocks.pi_phases(phases_ps, results["aperture"]), levels, offsets, trim_step_mv,
+        front, blocks.pi_phases(phases_ps, results["aperture"]), blocks.odd_skews(skews_ps), levels, offsets,
+        trim_step_mv,
         results["slicer_noise"], results["front_noise"], results["jitter"]["rj_rms_ui"], results["jitter"]["dj_pp_ui"],
         setup["name"])
     print(f"model_stage1_gain = {front['dc_gain']:.3f}")

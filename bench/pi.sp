@@ -268,7 +268,9 @@ else
   let c = 0
   while c < 32
     let p = phase[c]
+    let s = skew[c]
     echo "phase_c$&c = $&p"
+    echo "skew_c$&c = $&s"
     let c = c + 1
   end
   echo "skew_ps = $&skew_ps"

@@ -536,3 +536,11 @@ Model bench over its time limit on the CI machine
   share one model build through a store keyed by every input, so the second waits for the first
   instead of repeating about 11 CPU minutes, and the limits are set to about twice the wall
   time seen here under load (lane 60, model 45, level_dac 40, psij 60 minutes).
+
+Odd samples placed without the CK180 skew
+  The model placed every odd sample exactly one UI after the even one, while the extracted clock
+  path puts CK180 −3 to +28 ps (ss_n40C_1v71) and +2 to +14 ps (ff_n40C_1v89) off CK0 plus
+  500 ps, depending on the code. The ``pi`` deck now prints the skew at every code and the model
+  adds it to the odd instants. At ss_n40C_1v71 (one-corner lane run, outside CI) training moved
+  from code 2 to code 1, the transistor centre error from 0.179 to 0.256 UI, and the model's
+  own centre error (0.260 UI) now matches the transistor one within 0.004 UI.

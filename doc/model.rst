@@ -64,7 +64,9 @@ The even slicers sample at::
     t = n + theta(c) - phi + ppm * 1e-6 * n
 
 for sample n (even), where theta(c) is the code's instant from the ``pi`` deck's table, phi is
-the start phase and the last term is the drift. The odd slicers sample one UI later on CK180.
+the start phase and the last term is the drift. The odd slicers sample on CK180, one UI later
+plus the skew of CK180 against CK0 at the same code, which the ``pi`` deck measures (−3 to +28 ps
+at ss_n40C_1v71 and +2 to +14 ps at ff_n40C_1v89 on the extracted clock path).
 theta(c) is the ``pi`` deck's phase of CK0 after the ``cki`` crossing, plus the bench clock's
 delay and half its edge, plus the slicer's aperture delay, less the transmitter's start, so a
 code lands on the same instant in the model and on the transistor lane. The table repeats every

@@ -237,14 +237,24 @@ def pi_phases(phase_ps, aperture_s):
     return unwrapped
 
 
-def parameters(pulse, pi_phase_ui, level_mv, offset_mv, trim_step_mv, slicer_noise_mv, front_noise_mv,
-               rj_rms_ui, dj_pp_ui, source):
+def odd_skews(skew_ps):
+    """Delay of the odd sampling clock past one UI after the even one, in UI, for each code."""
+    skew = np.asarray(skew_ps, dtype=float)
+    if skew.shape != (CODES,) or not np.all(np.isfinite(skew)):
+        raise ValueError(f"the skew table must hold {CODES} finite values")
+    if np.any(np.abs(skew) > UI * 1e12 / 4):
+        raise ValueError("a ck180 skew beyond a quarter UI is not a skew but a lost edge")
+    return skew * 1e-12 / UI
+
+
+def parameters(pulse, pi_phase_ui, odd_skew_ui, level_mv, offset_mv, trim_step_mv, slicer_noise_mv,
+               front_noise_mv, rj_rms_ui, dj_pp_ui, source):
     return LinkParameters(
         pulse_mv=[float(value) * 1e3 for value in pulse["pulse_mid"]],
         pulse_start_ui=0.0,
         pulse_step_ui=1 / POINTS_PER_UI,
         pi_phase_ui=[float(value) for value in pi_phase_ui],
-        pi_phase_odd_ui=[float(value) + 1.0 for value in pi_phase_ui],
+        pi_phase_odd_ui=[float(value) + 1.0 + float(skew) for value, skew in zip(pi_phase_ui, odd_skew_ui)],
         level_mv=[float(value) for value in level_mv],
         offset_mv={name: float(offset_mv[name]) for name in SLICERS},
         trim_step_mv={name: float(trim_step_mv) for name in SLICERS},

@@ -116,3 +116,28 @@ def test_compare_finds_a_known_lag_and_its_sign():
     assert late["rms_error_mv"] > 10
     with pytest.raises(ValueError):
         blocks.compare(p, time, p.slicer_input((time - TX_START) / UI), TX_START, TX_START + 20 * UI)
+
+
+def test_odd_skews_in_ui_with_their_sign():
+    skew_ps = np.zeros(32)
+    skew_ps[3], skew_ps[20] = 25.0, -14.0
+    skews = blocks.odd_skews(skew_ps)
+    assert skews[3] == pytest.approx(0.05)
+    assert skews[20] == pytest.approx(-0.028)
+    assert skews[0] == 0.0
+
+
+@pytest.mark.parametrize("table", [np.zeros(31), np.r_[np.zeros(31), np.nan], np.r_[np.zeros(31), 130.0]])
+def test_odd_skews_reject_a_garbled_table(table):
+    with pytest.raises(ValueError):
+        blocks.odd_skews(table)
+
+
+def test_odd_sampling_phase_carries_the_skew():
+    pulse = {"pulse_mid": [0.0, 0.1, 0.3, 0.1, 0.02, 0.0], "limit": 0.5, "sharpness": 5.0, "output_limit": 0.5,
+             "output_sharpness": 5.0, "taps": [0.01], "cal_feedthrough": 0.01}
+    even = np.linspace(2.0, 3.9, 32)
+    skews = blocks.odd_skews(np.full(32, -20.0))
+    table = blocks.parameters(pulse, even, skews, np.linspace(0, 500, 128), dict.fromkeys(("de", "do", "ee", "eo"), 0.0),
+                              2.5, 1.0, 1.0, 0.0, 0.0, "test")
+    assert np.allclose(np.array(table.pi_phase_odd_ui) - np.array(table.pi_phase_ui), 1.0 - 0.04)

@@ -7,7 +7,7 @@ XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt_27C_1v80
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlist channel rtl layout lane model logic pi psij test signoff clean
+.PHONY: all deps netlist channel rtl layout lane model logic flow pi psij test signoff clean
 
 all: deps netlist channel rtl layout
 
@@ -58,6 +58,9 @@ model: all
 
 logic: deps rtl
 	signoff sim signoff/sernap.toml logic --corner tt_27C_1v80
+
+flow: rtl
+	signoff sim signoff/sernap.toml flow --corner tt_27C_1v80
 
 pi: netlist
 	signoff sim signoff/sernap.toml pi --corner $(CORNER)

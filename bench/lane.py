@@ -17,7 +17,7 @@ import numpy as np
 from bench import pulse as pulse_bench
 from bench.stimulus import (ROOT, TX_START, UI, LaneError, clock_lines, control_lines, corner, printed_figures,
                             receiver_instance, run_deck, signal, simulate, transmitter_lines)
-from model import blocks, channel, measure, prbs, psij, pulse
+from model import blocks, channel, measure, prbs, psij, pulse, wake
 from model.link import CODES, LEVEL_CODES, SLICERS, Link, LinkParameters
 
 SETTLE_TIME = 30e-9
@@ -253,6 +253,10 @@ def model_stage(setup, channel_netlist, stage):
     trained = run_training(parameters, setup["dir"], TRAINING if stage == "model" else TRAINING[:1])
     worst = max(abs(error) for _, error in trained)
     print(f"model_centre_error_ui = {worst:.3f}")
+
+    # idle and wake of the logic on this corner's model, with its restart delays from the decks
+    if stage == "model":
+        wake.wake_words(parameters, setup["dir"], setup)
 
     first, _ = trained[0]
     print(f"error_rate_exponent = {error_rate_exponent(parameters, first['pi_code'], first['trims']):.2f}")

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from model.link import LinkParameters
 from model.train import SETTLE_WORDS, SimulationError, build, simulate
+from model.wake import HELD_ERROR_PPM
 
 ROOT = Path(__file__).resolve().parent.parent
 RESET_BENCH = ROOT / "bench" / "sernap_reset_tb.sv"
@@ -27,6 +28,15 @@ LIMIT_EYE = {"h0_mv": 200.0, "hm1_ratio": 0.35, "h1_ratio": 0.45, "h2_ratio": 0.
 # 60 mV and 0.455 UI with a long tail, h2 = 0.25 h0
 LONG_TAIL_EYE = {"h0_mv": 150.0, "hm1_ratio": 0.25, "h1_ratio": 0.30, "h2_ratio": 0.25, "delay_ui": 2.5,
                  "level_lsb_mv": 4.0, "slicer_noise_mv": 1.0}
+
+
+# the open eye with the restart delays at their limits: CTLE within one word, first slicer-clock
+# edge within 2 ns
+WAKE_EYE = dict(OPEN_EYE, ctle_restart_ns=8.0, clock_start_ns=2.0)
+
+# idle of 10 us, requested once the long average of FREQ has settled
+IDLE_WORDS = 1250
+RUN_WORDS = 8300
 
 
 def cases():
@@ -52,6 +62,15 @@ def cases():
         {"name": "train_limit_eye_long_tail", "scenario": "acquire", "ppm": 200.0, "start_phase_ui": 0.45,
          "seed": 26, "eye": LONG_TAIL_EYE},
     ]
+
+    # 10 us of idle with the latches holding a one above the level and below it, trims from a calibration
+    for name, held, ppm, seed in (("idle_held_above", (1, 1), 200.0, 27), ("idle_held_below", (1, 0), -200.0, 28)):
+        table.append({"name": name, "scenario": "wake", "calibrate": True, "ppm": ppm, "start_phase_ui": 0.3,
+                      "seed": seed, "eye": dict(WAKE_EYE, offsets_mv=(12.0, -20.0, 30.0, -45.0)),
+                      "run_words": RUN_WORDS, "registers": True, "idles": [[IDLE_WORDS, 0.0, held]]})
+    table.append({"name": "wake_open_eye", "scenario": "wake", "ppm": 200.0, "start_phase_ui": 0.3, "seed": 29,
+                  "eye": WAKE_EYE, "run_words": RUN_WORDS, "gap_words": 1024,
+                  "idles": [[IDLE_WORDS, HELD_ERROR_PPM, None], [IDLE_WORDS, -HELD_ERROR_PPM, None]]})
     return table
 
 

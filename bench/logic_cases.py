@@ -7,15 +7,19 @@ import cocotb
 from cocotb.triggers import RisingEdge
 
 from model.link import Link, LinkParameters
+from model.wake import FROZEN_WORDS, PPM_PER_LSB, WakeError, evaluate, held_error_ppm
 
 CTRL, STATUS, PI_CODE, LEVEL, PHASE_OFFSET = 0, 1, 2, 3, 4
 TRIM_DE, TRIM_DO, TRIM_EE, TRIM_EO = 5, 6, 7, 8
 LOOP, FREQ, ERRORS, WORDS = 9, 10, 11, 12
 
 ENABLE, IDLE, CAL_START, CDR_ENABLE = 0x01, 0x02, 0x04, 0x08
+
+# steps from the write that clears idle to the first word with ck_en high
+IDLE_EXIT_WORDS = 3
 FORCE_PI, FORCE_LEVEL, FORCE_TRIM, CLEAR = 0x10, 0x20, 0x40, 0x80
 
-STATES = ("off", "settle", "calibrate", "acquire", "train", "sync", "run", "idle")
+STATES = ("off", "settle", "calibrate", "acquire", "train", "sync", "run", "idle", "wake")
 SLICERS = ("de", "do", "ee", "eo")
 
 FIELDS = (
@@ -29,6 +33,10 @@ FIELDS = (
 
 class ControlError(RuntimeError):
     pass
+
+
+def state_name(value):
+    return STATES[value] if value < len(STATES) else f"state {value}"
 
 
 def signed_trim(value):
@@ -151,7 +159,7 @@ class Harness:
 
         if self.trace is not None:
             self.trace.append({"word": self.words, "pi_code": code, "level": controls["level"],
-                               "n": signed_offset(controls["offset"]), "state": STATES[controls["state"] & 7],
+                               "n": signed_offset(controls["offset"]), "state": state_name(controls["state"]),
                                "integrator": controls["integrator"] - (controls["integrator"] & 0x8000) * 2,
                                "level_e": controls["level_e"],
                                "phase_error": round(self.link.phase_error_ui(self.link.code % 32), 4)})
@@ -195,7 +203,7 @@ class Harness:
 
 def status_fields(status):
     return {
-        "state": STATES[status & 0x7] if status & 0x8 == 0 else f"state {status & 0xF}",
+        "state": state_name(status & 0xF),
         "locked": (status >> 4) & 1,
         "cal_fail": (status >> 5) & 0xF,
         "level_at_end": (status >> 9) & 1,
@@ -242,7 +250,7 @@ async def start(harness, control, writes=()):
 async def run_to(harness, state, limit, marks):
     for _ in range(limit):
         controls = await harness.step()
-        name = STATES[controls["state"] & 7]
+        name = state_name(controls["state"])
         if name not in marks:
             marks[name] = harness.words
         if name == state:
@@ -397,8 +405,160 @@ async def train_run(harness, spec):
             "violations": harness.violations, "words": harness.words}
 
 
+class Probe:
+    """Checker state and held frequency, read through the hierarchy around each idle only."""
+
+    def __init__(self, tb):
+        self.state = tb.dut.prbs_checker.state
+        self.synced = tb.dut.prbs_checker.synced
+        self.errors = tb.dut.errors
+        self.frequency = tb.dut.frequency
+
+    def checker(self, word):
+        return {"word": word, "synced": int(self.synced.value), "state": int(self.state.value),
+                "errors": int(self.errors.value)}
+
+    def held(self):
+        return self.frequency.value.to_signed()
+
+
+def phase_now(harness):
+    return harness.link.phase_error_ui(harness.link.code % 32)
+
+
+async def idle_cycle(harness, control, idle_words, error_ppm, check_words, held=None, registers=False):
+    """One idle of about idle_words words and its wake, with the host error during the hold set to the
+    held frequency plus error_ppm, and the latches holding the decisions held from the stop."""
+    probe = Probe(harness.tb)
+    host_ppm = harness.link.ppm
+    record = {"requested_words": idle_words, "applied_error_ppm": error_ppm, "held": held}
+    before = []
+    for _ in range(16):
+        await harness.step()
+        before.append(probe.checker(harness.words))
+    record["before"] = before
+    if registers:
+        record["registers_before"] = summary(await harness.registers())
+
+    await harness.write(CTRL, control | IDLE)
+    entered = await harness.run_until(lambda controls: not controls["ck_en"], 80)
+    record["entered"] = entered
+    if not entered:
+        return record
+    fall = harness.words
+    record["fall"] = fall
+    record["code_at_fall"] = harness.controls["code"]
+    record["level_at_fall"] = harness.controls["level"]
+    record["phase_at_fall"] = phase_now(harness)
+    if held is not None:
+        harness.link.last = {"even": tuple(held), "odd": tuple(held)}
+    record["held_lsb"] = probe.held()
+    harness.link.ppm = -record["held_lsb"] * PPM_PER_LSB + error_ppm
+
+    reads = 26 if registers else 0
+    if registers:
+        record["registers_idle_start"] = summary(await harness.registers())
+    await harness.run(max(0, fall + idle_words - IDLE_EXIT_WORDS - reads - harness.words))
+    if registers:
+        record["registers_idle_end"] = summary(await harness.registers())
+    await harness.write(CTRL, control)
+    woke = await harness.run_until(lambda controls: controls["ck_en"], 8)
+    record["woke"] = woke
+    if not woke:
+        harness.link.ppm = host_ppm
+        return record
+    rise = harness.words
+    record["rise"] = rise
+    record["idle_words"] = rise - fall
+    record["code_at_rise"] = harness.controls["code"]
+    record["level_at_rise"] = harness.controls["level"]
+    record["phase_at_rise"] = phase_now(harness)
+
+    # the loop advances by the held frequency until the frozen words end
+    after = []
+    for since in range(check_words):
+        if since:
+            await harness.step()
+        if since == FROZEN_WORDS:
+            harness.link.ppm = host_ppm
+        entry = probe.checker(harness.words)
+        entry.update(since=since, phase_error=round(phase_now(harness), 4),
+                     sequencer=state_name(harness.controls["state"]), code=harness.controls["code"])
+        after.append(entry)
+    harness.link.ppm = host_ppm
+    record["after"] = after
+    return record
+
+
+def check_cycle(checks, record, label):
+    checks.expect(f"{label}: ck_en falls after the request", record["entered"])
+    if not record["entered"]:
+        return None
+    checks.expect(f"{label}: ck_en rises after idle is cleared", record.get("woke"))
+    if not record.get("woke"):
+        return None
+    expected = record["held_lsb"] * record["idle_words"] / 65536
+    moved = code_distance(record["code_at_fall"], record["code_at_rise"])
+    checks.expect(f"{label}: code advances by the held frequency", abs((moved - expected + 16) % 32 - 16) <= 1.5,
+                  f"moved {moved} modulo 32, held frequency gives {expected:+.2f}")
+    checks.expect(f"{label}: level frozen from ck_en falling to rising",
+                  record["level_at_fall"] == record["level_at_rise"],
+                  f"{record['level_at_fall']} to {record['level_at_rise']}")
+    if "registers_idle_end" in record:
+        first, start, end = record["registers_before"], record["registers_idle_start"], record["registers_idle_end"]
+        checks.expect(f"{label}: LEVEL kept through idle", start["level"] == end["level"] == record["level_at_fall"],
+                      f"{start['level']}, {end['level']}, {record['level_at_fall']} at the stop")
+        for name in ("phase_offset", "trims"):
+            checks.expect(f"{label}: {name} kept across idle", first[name] == start[name] == end[name],
+                          f"{first[name]}, {start[name]}, {end[name]}")
+        checks.expect(f"{label}: FREQ held through idle", start["freq"] == end["freq"] == record["held_lsb"],
+                      f"{start['freq']}, {end['freq']}, held {record['held_lsb']}")
+        checks.expect(f"{label}: checker counters frozen",
+                      (start["errors"], start["words"]) == (end["errors"], end["words"]),
+                      f"{start['errors']}/{start['words']} to {end['errors']}/{end['words']}")
+    try:
+        figures = evaluate(record)
+    except WakeError as error:
+        checks.expect(f"{label}: wake record complete", False, error)
+        return None
+    wake = figures["wake_words"]
+    checks.expect(f"{label}: checker resynchronised error-free within 32 words of ck_en rising",
+                  wake is not None and wake <= 32, f"{wake} words")
+    checks.expect(f"{label}: no slipped bit", not figures["slipped"],
+                  f"alignment moved by {figures['slips_bits']} bits")
+    checks.expect(f"{label}: no error after wake", figures["new_errors"] == 0, figures["new_errors"])
+    return figures
+
+
+async def wake_run(harness, spec):
+    checks = Checks()
+    marks = {}
+    control = ENABLE | CDR_ENABLE | (CAL_START if spec.get("calibrate") else 0)
+    await start(harness, control)
+    reached = await run_to(harness, "run", 80000, marks)
+    checks.expect("reaches run", reached)
+    if not reached:
+        return finish(harness, checks, {})
+    await harness.run(spec.get("run_words", 512))
+
+    cycles = []
+    figures = {}
+    for index, (words, error_ppm, held) in enumerate(spec["idles"]):
+        record = await idle_cycle(harness, control, words, error_ppm, spec.get("check_words", 256), held,
+                                  spec.get("registers", False))
+        cycles.append(record)
+        await harness.run(spec.get("gap_words", 0))
+        result = check_cycle(checks, record, f"idle {index}")
+        if result:
+            figures[f"wake_{index}"] = result["wake_words"]
+            figures[f"held_{index}_ppm"] = round(held_error_ppm(record["held_lsb"], spec["ppm"]), 2)
+    result = finish(harness, checks, figures)
+    result["cycles"] = cycles
+    return result
+
+
 SCENARIOS = {"acquire": acquire, "train": train_run, "unreachable": unreachable, "level_end": level_end,
-             "pi_walk": pi_walk}
+             "pi_walk": pi_walk, "wake": wake_run}
 
 
 @cocotb.test()

@@ -293,6 +293,58 @@ Dead zone of the sign-sign detector
   trains to +0.083 UI. Letting the integrator run during training's settling windows was also
   tried and gave 17 failed cases from wind-up.
 
+Held frequency followed the interpolator's steps
+  On the corner models at 200 ppm the integrator averaged over 64 words lay up to 83 ppm from the
+  host's offset, because the interpolator steps range from 19.5 to 46.7 ps and the lock point
+  wanders. In run, ``FREQ`` is now an average with a 2048-word time constant (1024 words gave
+  16 ppm), which held within 5.87 ppm over 128 wakes on the four corner models. Idle is entered
+  only once that average has run 8192 words.
+
+Slower run integrator moved the trained point
+  With the run integrator's shift raised by 3, the second training at tt_27C_1v80 ended with
+  three checker errors and the centre error grew from 0.321 to 0.380 UI. The shift is unchanged,
+  and the long average does the filtering instead.
+
+Wake recovery spoiled the next held frequency
+  After a wake the integrator moved by up to 2048 LSB while the loop pulled the idle drift back,
+  and the next idle held up to 64 ppm of error (17 ppm after a slip). The integrator now pauses
+  for 64 words and the average for 256 words after ``ck_en`` rises.
+
+Code walk started one step back
+  A ``PI_CODE`` walk could first step back one code, because its target lagged the loop by one
+  word. The walk now starts from the loop's next code.
+
+Wake slips toward the near eye edge (open)
+  On the four corner models 2 to 6 of 32 wakes miss the 32-word limit, so ``wake_words`` reads
+  the 256-word window. Every miss that is not carried over from the previous case drifted 0.11
+  to 0.29 UI toward the nearer eye edge from a sampling point that was already 0.17 to 0.38 UI
+  off the eye centre when ``ck_en`` fell, so the loop settled on the neighbouring bit. Three
+  attempts: the 64-word average without a pause (held error up to 64 ppm, slips); a slower run
+  integrator with the pause (held error 9.7 ppm, all 32 ss_105C_1v71 wakes within 13 words, but
+  tt_27C_1v80 training regressed); the long average with the pause (held error 5.87 ppm, misses
+  as above). The row needs the trained point within about 0.2 UI of the eye centre, which is the
+  open centre error.
+
+Logic flow
+----------
+
+These were met in the stock OpenROAD flow on sky130hd, routed and timed at ss_100C_1v60 and
+ff_n40C_1v95 with a 5% derate.
+
+Word clock missed at the slow corner (open)
+  Setup slack was -17.64 ns at ss_100C_1v60, so ``clk125`` would need about 26 ns, and -0.086 ns
+  at ff_n40C_1v95. The detector sums its 16 votes as a chain of conditional +-1 steps, about 16
+  full adders in series, and the loop, the level products, the calibration distances and the
+  checker's error count have long single-cycle arithmetic as well. Synthesis options do not
+  help (-19.3 ns at the floorplan as configured, -15.7 ns with the adder map off, -20.3 ns
+  without ``-noabc``). The arithmetic must become trees without a change of latency.
+
+Flow run time
+  The flow took 35 minutes wall and 59 CPU minutes on 2 cores, against 6 CPU minutes planned,
+  because repair ran to its end on a design 18 ns short and added 2640 buffers, and pin access
+  ran three times. With the clock relaxed to 32 ns it still took 27 minutes. The bench's limit
+  is 100 minutes.
+
 Supply-induced jitter
 ---------------------
 

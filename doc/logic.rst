@@ -5,8 +5,8 @@ Logic
 ``clk125``, pairs the deserialiser bytes into 16-bit words, and closes every loop of the lane:
 offset calibration of the four slicers, the level of the error slicers, the baud-rate
 Mueller-Muller clock recovery that drives the interpolator, the training of its balance point
-and a PRBS7 checker. A sequencer brings the lane up after reset, and a register bus on
-``clk125`` gives the host its controls and status.
+and a PRBS7 checker. A sequencer brings the lane up after reset and takes it in and out of idle,
+and a register bus on ``clk125`` gives the host its controls and status.
 
 =======================  ===============================  ==========================================
 module                   file                             function
@@ -85,7 +85,7 @@ addr     register          bits    access  meaning
 5 .. 8   ``TRIM_DE`` ..    5:0     r, w    trims of de, do, ee, eo, sign-magnitude; written
          ``TRIM_EO``                       only with ``force_trim``
 9        ``LOOP``          7:0     rw      kp in 3:0, ki in 7:4, reset 4 and 5
-10       ``FREQ``          15:0    r       integrator averaged over 64 words, signed
+10       ``FREQ``          15:0    r       held frequency, signed, below
 11       ``ERRORS``        15:0    r       bit errors counted in run, saturating
 12       ``WORDS``         15:0    r       words checked in run, saturating
 =======  ================  ======  ======  ====================================================
@@ -94,7 +94,7 @@ addr     register          bits    access  meaning
 bit    ``CTRL``         meaning
 =====  ===============  ========================================================================
 0      ``enable``       runs the bring-up sequence; clearing it returns the sequencer to off
-1      ``idle``         stored and read back; the idle state is not entered in this release
+1      ``idle``         in ``run``, stops the slicer clocks and the CTLE until it is cleared
 2      ``cal_start``    the sequence calibrates the slicer offsets
 3      ``cdr_enable``   the sequence acquires and trains, and the loop runs
 4      ``force_pi``     the code walks to ``PI_CODE`` writes
@@ -130,8 +130,9 @@ state  name         action                                       leaves on, time
 3      acquire      loop and level LMS run                       lock, 8192
 4      train        balance shift trained                        training done, 16384
 5      sync         checker seeds from the received data         4 words agree, 1024
-6      run          checker counts, loops track                  ``enable`` cleared
-7      idle         reserved                                     not entered
+6      run          checker counts, loops track                  ``idle``, ``enable`` cleared
+7      idle         ``ck_en`` low, ``pd`` set, loops held         ``idle`` cleared
+8      wake         frozen, then acquisition at raised gain      16 words
 =====  ===========  ===========================================  ==============================
 
 ``calibrate`` is skipped without ``cal_start`` or with ``force_trim``, ``acquire`` and ``train``
@@ -209,14 +210,25 @@ integrator of 3355 LSB. The dithered detector has less gain near lock than a bar
 and kp = 4 restores enough of it for the loop to settle within the 64 words that training gives
 each offset.
 
-``FREQ`` is the integrator averaged over 64 words. While the votes are held, the accumulator
-advances by ``FREQ`` alone, and while the balance shift is trained the integrator is held and
-``FREQ`` stands in for it, so a training offset whose balance point is out of reach cannot wind
-the integrator up.
+``FREQ`` is the held frequency. Until ``run`` it is the integrator averaged over 64 words, and
+from ``run`` on the integrator averaged with a time constant of 2048 words. While the votes are
+held, the accumulator advances by ``FREQ`` alone, and while the balance shift is trained the
+integrator is held and ``FREQ`` stands in for it, so a training offset whose balance point is out
+of reach cannot wind the integrator up.
+
+The long average is needed because the integrator follows more than the host's offset. The
+interpolator's steps on the corner models range from 19.5 to 46.7 ps, so at 200 ppm the rate in
+codes a word that holds the phase changes by up to a factor of two around a turn of the code
+(625 words), and the lock point wanders slowly where the detector has little slope. On the
+ss_n40C_1v71 and tt_27C_1v80 models at 200 ppm, over about 48000 words of ``run``, the 64-word
+average of the integrator lay up to 83 ppm from the host's offset, a 1024-word time constant up to
+16 ppm and 2048 words up to 8 ppm.
 
 A host write to ``PI_CODE`` with ``force_pi`` set is a target. The code walks to it by one step
-a word, the short way round, and upward for a half turn. While ``force_pi`` is set the fraction
-stays cleared, so releasing it hands the loop the present code. ``clear`` never touches the loop.
+a word, the short way round, and upward for a half turn. Until ``force_pi`` is set the target
+follows the code that the loop reaches on each edge, so the walk starts from the present code
+even when the loop steps in the word of the write. While ``force_pi`` is set the fraction stays
+cleared, so releasing it hands the loop the present code. ``clear`` never touches the loop.
 
 Interpolator decoder
 --------------------
@@ -258,6 +270,46 @@ received word and predicts the next words. Four words in a row without a differe
 synchronised, and a difference reseeds it. In ``run`` it compares every word against its own
 generator and counts words in ``WORDS`` and differing bits in ``ERRORS``.
 
+Idle and wake
+-------------
+
+Setting ``idle`` in ``run`` lowers ``ck_en``, which stops both slicer clocks, and sets ``pd``,
+which switches the CTLE off with its drain switches. Bias, VCM, level DAC, clock path and logic
+keep running, and every trained code is kept: L, n, the trims and ``FREQ`` stay, and the code
+moves only with the held frequency. The latches hold their last decisions and the deserialiser
+keeps delivering them, so from ``ck_en`` falling until 8 words after it rises the detector votes,
+the level LMS and the checker's counters are frozen, and the accumulator advances by ``FREQ``
+alone.
+
+``idle`` is taken once the long average has run 8192 words (66 us, four time constants) in
+``run``, because it starts from the 64-word average that acquisition left. An ``idle`` set
+earlier waits. As idle starts, the integrator is loaded with ``FREQ``.
+
+Clearing ``idle`` wakes the lane. Words are counted from the one in which ``ck_en`` rises.
+
+=========  ====================================================================================
+words      action
+=========  ====================================================================================
+0          ``ck_en`` high and ``pd`` low in the same word
+0 to 7     votes, LMS and checker frozen, accumulator advances by ``FREQ``
+8 to 15    votes and LMS run, kp lowered by one (proportional gain doubled), checker seeds
+           from the received data
+16 on      ``sync`` until four words agree, then ``run``
+0 to 63    integrator paused, the loop runs on ``FREQ`` plus the proportional term
+0 to 255   long average of ``FREQ`` not updated
+=========  ====================================================================================
+
+With kp = 3 a vote moves the phase by 1/8 code, so two votes a word over the 7-word latency are
+1.75 steps, below the 2-step bound. The pause keeps the phase left by the idle out of the
+integrator. Taken out through it at the reset gains, the 4 codes that 12.5 ppm leaves after
+10 us would move it by up to 2048 LSB (122 ppm) for a while, and the average is held longer
+still so that what remains does not reach ``FREQ``.
+
+One ``FREQ`` LSB is 0.06 ppm. A held error of 12.5 ppm moves the sampling point by 0.25 UI
+(4 codes) in 10 us, and the wake must take the loop back from there. On an open eye the checker
+is synchronised 13 words after ``ck_en`` rises: 8 frozen words, one seed word and four agreeing
+words.
+
 Verification
 ------------
 
@@ -270,6 +322,10 @@ corner. The eye at the limit has h0 = 200 mV, h-1 = 0.35 h0, h1 = 0.45 h0 and h2
 which the model measures as 60 mV and 0.451 UI. The long-tail eye has h0 = 150 mV, h-1 = 0.25 h0,
 h1 = 0.30 h0 and h2 = 0.25 h0 (60 mV, 0.455 UI). The acquisition cases start 64 words after reset
 without calibration, and the bring-up case runs the whole sequence with the full settle time.
+The idle and wake cases start from run after 8300 words, with the CTLE restart at 8 ns and the
+first slicer-clock edge 2 ns after ``ck_en`` rises, the limits of those rows. The harness reads
+the checker's state through the hierarchy and takes its position in the PRBS7 period less 16
+bits a word as its alignment, so a checker that synchronises again on a slipped bit is caught.
 The phase error is the model's sampling instant less its eye centre, averaged over 512 words
 that begin 512 words after the sequencer reaches ``run``. A case fails on any check, and the
 harness also fails it on an illegal interpolator pattern or a code step larger than one a word.
@@ -291,6 +347,16 @@ level at its end code       h0 of 400 mV against a 254 mV level range sets      
 open eye, 0 ppm             trained phase within 0.1 UI                                1
 eye at the limit, +200 ppm  trained phase within 0.1 UI, no ``phase_fail``             1
 long-tail eye at the limit  the same on a second eye at the limit, h2 = 0.25 h0            1
+idle, held one above L      10 us of idle at +200 ppm after calibration, latches        1
+                            holding d = 1 above the level: L frozen from ``ck_en``
+                            falling to rising, ``LEVEL``, n and trims kept, ``FREQ``
+                            held, counters frozen, code advanced by ``FREQ``, wake as
+                            below
+idle, held one below L      the same at -200 ppm with d = 1 below the level              1
+wake, open eye              two idles of 10 us at +200 ppm with the host 12.5 ppm        1
+                            either side of ``FREQ`` during the hold: checker
+                            synchronised within 32 words of ``ck_en`` rising on the
+                            alignment it had before idle, no error in 256 words
 reset                       ``clk125`` stopped in reset, outputs known, code 0          1
 ==========================  =========================================================  ==========
 
@@ -299,7 +365,7 @@ Results of ``signoff sim signoff/sernap.toml logic`` (model, synthetic eyes):
 ======================================  ===================================================
 figure                                  result
 ======================================  ===================================================
-cases, failures                         40, 0
+cases, failures                         43, 0
 acquisition, words from acquire to      513 to 577 (±200 ppm), 641 (limit eye)
 lock
 training, words                         7178 to 8618 (+200 ppm), 5738 to 8906 (-200 ppm)
@@ -307,17 +373,51 @@ trained n                               2 to 7 (+200 ppm), 1 to 5 (-200 ppm), -1
                                         2 (long-tail eye)
 best margin                             57 to 70 codes (open eye), 6 codes (both eyes at the
                                         limit)
-``FREQ`` after training                 -3505 to -3110 LSB (+200 ppm), 3197 to 3446 LSB
+``FREQ`` 1024 words into ``run``        -3631 to -3367 LSB (+200 ppm), 3202 to 3499 LSB
                                         (-200 ppm), against 3355 LSB for 200 ppm
 mean phase error after training         -0.069 to +0.003 UI (+200 ppm), -0.089 to -0.033
                                         UI (-200 ppm), -0.027 UI (open eye, 0 ppm),
                                         +0.050 UI (limit eye), +0.083 UI (long-tail eye)
-sampling point less its mean            0.080 UI at most
-largest phase error in the window       0.151 UI (open eye)
+largest phase error in the window       0.151 UI (acquisition at -200 ppm)
 offset after calibration                0.5 mV at most
 ``PI_CODE`` walk                        16 steps in 20 words, largest step 1
+idle, ``FREQ`` less the host offset     +0.15 ppm (held above), +0.09 ppm (held below),
+                                        +0.15 and +0.39 ppm (wake cases)
+wake, words from ``ck_en`` rising       13 in every idle case
 unknown output bits in reset            0
 ======================================  ===================================================
+
+The wake row runs ``model.wake.wake_words`` on the link model of each corner. It takes the CTLE
+restart from the ``ctle_pd`` deck and the first slicer-clock edge after ``ck_en`` rises from the
+``clock_gate`` deck cut to one enable toggle, plus one ``ck0`` period for the phase of the toggle,
+both at the same corner. It then brings the logic up with calibration at +200 and at -200 ppm and
+idles it 16 times, for 156 to 1250 words (1.25 to 10 us) with the host 12.5 ppm either side of
+``FREQ`` during the hold, each idle from a settled loop and each wake checked over 256 words.
+``wake_words`` is the worst wake. A slip, a checker that never resynchronises, and an idle that
+starts with the checker still counting errors after a slip in the wake before count as the 256
+words. Results on the models of each corner (model):
+
+============  ==========  ===========  ==========  ========  ============  =======  ========  ==========
+corner        CTLE        first clock  wakes       worst of  misses, near  misses   ``FREQ``  wake_words
+              restart ns  edge ns      within 32   those     eye edge      carried  less
+                                       words                               over     host, ppm
+============  ==========  ===========  ==========  ========  ============  =======  ========  ==========
+tt_27C_1v80   2.05        4.04         28 of 32    14        4             0        4.38      256
+ss_105C_1v71  3.07        4.16         30 of 32    13        1             1        3.13      256
+ss_n40C_1v71  2.99        4.20         30 of 32    25        2             0        5.28      256
+ff_n40C_1v89  1.27        3.96         26 of 32    28        5             1        5.87      256
+============  ==========  ===========  ==========  ========  ============  =======  ========  ==========
+
+The models of this table place the odd samples one UI after the even ones. On the tt_27C_1v80
+model that takes the measured CK180 skew, through the model bench, 26 of 32 wakes came within
+32 words (the worst in 28), 6 missed toward the nearer eye edge, ``FREQ`` lay within 3.07 ppm of
+the host's offset and ``wake_words`` was 256.
+
+Every miss that was not carried over had its drift, 0.11 to 0.29 UI, toward the nearer edge of
+the eye. The loop's sampling point lay 0.17 to 0.38 UI from the centre of the model's eye when
+``ck_en`` fell, so the drift took it to the edge or past it, where the data decisions belong to
+the neighbouring bit and the loop settles on that bit. The row is missed at every corner until
+the trained sampling point lies within about 0.2 UI of the eye centre.
 
 On the open eye the trained phase lies early of the centre, because the training follows the
 vertical margin, and in the model's noiseless open eye the highest vertical margin lies 0.09 UI
@@ -325,10 +425,11 @@ early of the centre of the horizontal opening.
 
 The unit tests (``tests/test_logic_units.py``) check each block against known answers: every
 code of the decoder against ``pi_controls`` in ``bench/stimulus.py``, the detector against a
-reference over random words, loop steps, integrator and forced walk, level taps and their
-dither, calibration with and without a flat count, the checker's counts, the sequencer's steps
-and time-outs, and the register map.
+reference over random words, loop steps, integrator and forced walk, the raised gain, the ends
+of the 64-word average and the load of the integrator from ``FREQ``, level taps and their
+dither, calibration with and without a flat count, the checker's counts, the sequencer's steps,
+time-outs, idle and wake, and the register map.
 
-``yosys -p "read_slang rtl/*.sv --top sernap_logic; synth -top sernap_logic"`` gives 7626
-generic cells, 819 of them flops. Mapped to the sky130_fd_sc_hd typical library
-(``dfflibmap`` and ``abc``) it is 6702 cells and 56454 um².
+``yosys -p "read_slang rtl/*.sv --top sernap_logic; synth -top sernap_logic"`` gives 7926
+generic cells, 848 of them flops. Mapped to the sky130_fd_sc_hd typical library
+(``dfflibmap`` and ``abc``) it is 6935 cells and 57952 um².

@@ -16,6 +16,7 @@ LEVEL_CODES = 128
 TRIM_LIMIT = 31
 SLICERS = ("de", "do", "ee", "eo")
 PERIOD_UI = 2.0
+UI_NS = 0.5
 
 
 def _cubic_kernel(x):
@@ -54,6 +55,8 @@ class LinkParameters:
     rj_rms_ui: float = 0.0
     dj_pp_ui: float = 0.0
     cal_feedthrough: float = 0.0
+    clock_start_ns: float = 0.0
+    ctle_restart_ns: float = 0.0
     control_latency_words: int = 1
     decision_latency_words: int = 2
     source: str = "synthetic"
@@ -88,7 +91,8 @@ class LinkParameters:
         for name in ("limit_sharpness", "output_limit_sharpness"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)}")
-        for name in ("limit_mv", "output_limit_mv", "slicer_noise_mv", "front_noise_mv", "rj_rms_ui", "dj_pp_ui"):
+        for name in ("limit_mv", "output_limit_mv", "slicer_noise_mv", "front_noise_mv", "rj_rms_ui", "dj_pp_ui",
+                     "clock_start_ns", "ctle_restart_ns"):
             value = float(getattr(self, name))
             if not np.isfinite(value) or value < 0:
                 raise ValueError(f"{name} must be finite and not negative, got {value}")
@@ -101,8 +105,8 @@ class LinkParameters:
     def synthetic(cls, h0_mv=300.0, hm1_ratio=0.05, h1_ratio=-0.10, h2_ratio=0.0, delay_ui=2.0,
                   pi_start_ui=0.0, odd_skew_ui=0.0, level_lsb_mv=4.0, offsets_mv=(0.0, 0.0, 0.0, 0.0),
                   trim_step_mv=2.5, limit_mv=0.0, output_limit_mv=0.0, slicer_noise_mv=1.0, front_noise_mv=0.0,
-                  rj_rms_ui=0.0, dj_pp_ui=0.0, cal_feedthrough=0.0, control_latency_words=1,
-                  decision_latency_words=2):
+                  rj_rms_ui=0.0, dj_pp_ui=0.0, cal_feedthrough=0.0, clock_start_ns=0.0, ctle_restart_ns=0.0,
+                  control_latency_words=1, decision_latency_words=2):
         step = 1 / 64
         start = delay_ui - 4.0
         offsets = start + step * np.arange(int(round(9.0 / step)) + 1)
@@ -126,6 +130,8 @@ class LinkParameters:
             rj_rms_ui=float(rj_rms_ui),
             dj_pp_ui=float(dj_pp_ui),
             cal_feedthrough=float(cal_feedthrough),
+            clock_start_ns=float(clock_start_ns),
+            ctle_restart_ns=float(ctle_restart_ns),
             control_latency_words=int(control_latency_words),
             decision_latency_words=int(decision_latency_words),
             source="synthetic",
@@ -232,8 +238,11 @@ class Link:
         self.start_phase_ui = float(start_phase_ui)
         self.rng = np.random.default_rng(seed)
         self.sample = 0
+        self.drift = 0.0
         self.code = 0
         self.last = {"even": (0, 0), "odd": (0, 0)}
+        self.clock_wait_ui = 0.0
+        self.ctle_wait_ui = 0.0
         reset = self._controls(0, 0, 0, (0, 0, 0, 0), 1, 0, 0)
         self.pending = deque([reset] * parameters.control_latency_words)
         empty = ([0] * WORD_BITS, [0] * WORD_BITS)
@@ -259,11 +268,13 @@ class Link:
 
     def advance(self, words):
         """Let words pass without decisions, as the drift does."""
+        self.drift += self.ppm * 1e-6 * WORD_BITS * int(words)
         self.sample += WORD_BITS * int(words)
 
     def drift_ui(self, sample=None):
+        """Drift at a sample, accumulated word by word, so that ppm may change between words."""
         sample = self.sample if sample is None else sample
-        return self.ppm * 1e-6 * sample
+        return self.drift + self.ppm * 1e-6 * (sample - self.sample)
 
     def position(self, code, sample, odd=False):
         """Transmitter position of a sampling instant in UI, without jitter."""
@@ -299,7 +310,7 @@ class Link:
         samples = self.sample + np.arange(WORD_BITS)
         odd = samples % 2 == 1
         theta = np.where(odd, p.sample_phase_ui(self.code, True) - 1.0, p.sample_phase_ui(self.code))
-        positions = samples + theta - self.start_phase_ui + self.ppm * 1e-6 * samples
+        positions = samples + theta - self.start_phase_ui + self.drift_ui(samples)
         edges = WORD_BITS // 2
         jitter = np.zeros(edges)
         if p.rj_rms_ui > 0:
@@ -308,20 +319,33 @@ class Link:
             jitter += p.dj_pp_ui / 2 * self.rng.choice((-1.0, 1.0), edges)
         # ck0 and ck180 come from one interpolator, so both edges of a pair share the jitter draw
         positions = positions + np.repeat(jitter, 2)
+        self.drift = self.drift_ui(self.sample + WORD_BITS)
         self.sample += WORD_BITS
 
+        # after pd the CTLE output is taken as absent until it has settled, and after ck_en the
+        # latches hold until the first slicer-clock edge
         signal = p.slicer_input(positions, self.waveform)
+        within = np.arange(WORD_BITS)
         if controls["pd"]:
             signal = np.zeros(WORD_BITS)
-        elif controls["cal"]:
+            self.ctle_wait_ui = p.ctle_restart_ns / UI_NS
+        else:
+            signal = np.where(within < self.ctle_wait_ui, 0.0, signal)
+            self.ctle_wait_ui = max(0.0, self.ctle_wait_ui - WORD_BITS)
+        if controls["cal"]:
             signal = p.cal_feedthrough * signal
         if p.front_noise_mv > 0:
             signal = signal + self.rng.normal(0.0, p.front_noise_mv, WORD_BITS)
+        stopped = within < (WORD_BITS if not controls["ck_en"] else self.clock_wait_ui)
+        if controls["ck_en"]:
+            self.clock_wait_ui = max(0.0, self.clock_wait_ui - WORD_BITS)
+        else:
+            self.clock_wait_ui = p.clock_start_ns / UI_NS
 
         data, err = [], []
         for k in range(WORD_BITS):
             phase = "odd" if odd[k] else "even"
-            if not controls["ck_en"]:
+            if stopped[k]:
                 decision = self.last[phase]
             else:
                 data_name, error_name = ("do", "eo") if odd[k] else ("de", "ee")

@@ -2,7 +2,8 @@
 
 module sernap_cdr_loop #(
     parameter int FRACTION = 16,
-    parameter int FREQUENCY_LIMIT = 5120
+    parameter int FREQUENCY_LIMIT = 5120,
+    parameter int SLOW_SHIFT = 11
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -12,12 +13,17 @@ module sernap_cdr_loop #(
     input  logic               integrate,
     input  logic               track,
     input  logic               centre,
+    input  logic               boost,
+    input  logic               recall,
+    input  logic               slow,
+    input  logic               slow_update,
     input  logic signed [5:0]  late,
     input  logic [3:0]         kp,
     input  logic [3:0]         ki,
     input  logic               force_code,
     input  logic [4:0]         target,
     output logic [4:0]         code,
+    output logic [4:0]         next_code,
     output logic signed [15:0] integrator,
     output logic signed [15:0] frequency
 );
@@ -35,8 +41,10 @@ module sernap_cdr_loop #(
     logic signed [WIDE-1:0] step_raw;
     logic signed [WIDE-1:0] step;
     logic signed [15:0] integrator_next;
+    logic [3:0] proportional_shift;
     logic [4:0] distance;
     logic [4:0] walked;
+    logic [WIDTH-1:0] stepped;
 
     logic signed [WIDE-1:0] dither;
     logic signed [WIDE+5:0] dither_sum;
@@ -44,13 +52,16 @@ module sernap_cdr_loop #(
 
     logic [5:0] average_count;
     logic signed [21:0] average_sum;
+    logic signed [15:0] block_average;
+    logic signed [15+SLOW_SHIFT:0] slow_sum;
 
     assign code = phase[WIDTH-1:FRACTION];
 
     // late votes move the code down; increments are in accumulator LSB
     always_comb begin
         late_wide = WIDE'(late);
-        proportional = -((late_wide <<< FRACTION) >>> kp);
+        proportional_shift = boost && kp != 4'd0 ? kp - 4'd1 : kp;
+        proportional = -((late_wide <<< FRACTION) >>> proportional_shift);
         integral_step = -((late_wide <<< 10) >>> ki);
         integrator_wide = WIDE'(integrator);
 
@@ -110,6 +121,10 @@ module sernap_cdr_loop #(
             walked = code - 5'd1;
     end
 
+    // the code after this edge, so that a host walk starts from the code the loop has just reached
+    assign stepped = phase + step[WIDTH-1:0];
+    assign next_code = force_code ? walked : run ? stepped[WIDTH-1:FRACTION] : code;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= '0;
@@ -117,9 +132,11 @@ module sernap_cdr_loop #(
         end else if (force_code) begin
             phase <= {walked, {FRACTION{1'b0}}};
         end else if (run) begin
-            phase <= phase + step[WIDTH-1:0];
+            phase <= stepped;
             if (restart)
                 integrator <= '0;
+            else if (recall)
+                integrator <= frequency;
             else if (integrate && !hold)
                 integrator <= integrator_next;
         end else if (restart) begin
@@ -127,21 +144,36 @@ module sernap_cdr_loop #(
         end
     end
 
-    // held frequency, integrator averaged over 64 words while it integrates
+    // integrator averaged over 64 words while it integrates
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             average_count <= '0;
             average_sum <= '0;
-            frequency <= '0;
+            block_average <= '0;
         end else if (integrate && !hold) begin
             average_count <= average_count + 6'd1;
             if (average_count == 6'd63) begin
-                frequency <= 16'((average_sum + 22'(integrator)) >>> 6);
+                block_average <= 16'((average_sum + 22'(integrator)) >>> 6);
                 average_sum <= '0;
             end else begin
                 average_sum <= average_sum + 22'(integrator);
             end
         end
     end
+
+    // held frequency: the 64-word average until run, then the integrator averaged with a time
+    // constant of 2^SLOW_SHIFT words. At 200 ppm the integrator follows the interpolator's step
+    // pattern around each turn of the code (625 words) and the slow wander of the lock point,
+    // both of which a 64-word average keeps.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            slow_sum <= '0;
+        else if (!slow)
+            slow_sum <= (16 + SLOW_SHIFT)'(block_average) <<< SLOW_SHIFT;
+        else if (slow_update && integrate && !hold)
+            slow_sum <= slow_sum + (16 + SLOW_SHIFT)'(integrator) - (slow_sum >>> SLOW_SHIFT);
+    end
+
+    assign frequency = slow ? 16'(slow_sum >>> SLOW_SHIFT) : block_average;
 
 endmodule

@@ -139,6 +139,12 @@ module sernap_logic #(
     logic train_track;
     logic train_centre;
     logic synced;
+    logic idle_hold;
+    logic boost;
+    logic recall;
+    logic pause;
+    logic slow;
+    logic slow_update;
     logic signed [5:0] late;
     logic signed [5:0] level_error;
     logic [4:0] below;
@@ -155,6 +161,7 @@ module sernap_logic #(
         .cal_done(cal_done),
         .train_done(train_done),
         .synced(synced),
+        .idle(idle),
         .late(late),
         .level_error(level_error),
         .state(state),
@@ -170,7 +177,13 @@ module sernap_logic #(
         .loop_run(loop_run),
         .adapt(adapt),
         .check_sync(check_sync),
-        .check_count(check_count)
+        .check_count(check_count),
+        .hold(idle_hold),
+        .boost(boost),
+        .recall(recall),
+        .pause(pause),
+        .slow(slow),
+        .slow_update(slow_update)
     );
 
     // phase detector and level errors
@@ -187,6 +200,7 @@ module sernap_logic #(
 
     // loop
     logic [4:0] loop_code;
+    logic [4:0] loop_next_code;
     logic [4:0] applied_code;
     logic signed [15:0] integrator;
     logic signed [15:0] frequency;
@@ -196,16 +210,21 @@ module sernap_logic #(
         .rst_n(reset_n),
         .run(loop_run),
         .restart(restart),
-        .hold(train_freeze),
-        .integrate(!train_busy),
+        .hold(train_freeze || idle_hold),
+        .integrate(!train_busy && !pause),
         .track(train_track),
         .centre(train_centre),
+        .boost(boost),
+        .recall(recall),
+        .slow(slow),
+        .slow_update(slow_update),
         .late(late),
         .kp(kp),
         .ki(ki),
         .force_code(force_pi),
         .target(pi_target),
         .code(loop_code),
+        .next_code(loop_next_code),
         .integrator(integrator),
         .frequency(frequency)
     );
@@ -228,7 +247,7 @@ module sernap_logic #(
         else if (we && addr == PI_CODE && force_pi)
             pi_target <= wdata[4:0];
         else if (!force_pi)
-            pi_target <= loop_code;
+            pi_target <= loop_next_code;
     end
 
     // level and balance shift

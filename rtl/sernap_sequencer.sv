@@ -8,7 +8,12 @@ module sernap_sequencer #(
     parameter int TRAIN_TIMEOUT = 16384,
     parameter int SYNC_TIMEOUT = 1024,
     parameter int LOCK_VOTES = 24,
-    parameter int LOCK_LEVEL = 64
+    parameter int LOCK_LEVEL = 64,
+    parameter int FROZEN_WORDS = 8,
+    parameter int WAKE_WORDS = 8,
+    parameter int PAUSE_WORDS = 64,
+    parameter int RECOVER_WORDS = 256,
+    parameter int FREQUENCY_WORDS = 8192
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -19,6 +24,7 @@ module sernap_sequencer #(
     input  logic              cal_done,
     input  logic              train_done,
     input  logic              synced,
+    input  logic              idle,
     input  logic signed [5:0] late,
     input  logic signed [5:0] level_error,
     output logic [3:0]        state,
@@ -34,7 +40,13 @@ module sernap_sequencer #(
     output logic              loop_run,
     output logic              adapt,
     output logic              check_sync,
-    output logic              check_count
+    output logic              check_count,
+    output logic              hold,
+    output logic              boost,
+    output logic              recall,
+    output logic              pause,
+    output logic              slow,
+    output logic              slow_update
 );
 
     localparam logic [3:0] OFF = 4'd0;
@@ -44,8 +56,11 @@ module sernap_sequencer #(
     localparam logic [3:0] TRAIN = 4'd4;
     localparam logic [3:0] SYNC = 4'd5;
     localparam logic [3:0] RUN = 4'd6;
+    localparam logic [3:0] IDLE = 4'd7;
+    localparam logic [3:0] WAKE = 4'd8;
 
     logic [15:0] words;
+    logic [15:0] next_words;
     logic [3:0] next_state;
     logic step_over;
     logic [3:0] after_settle;
@@ -59,6 +74,22 @@ module sernap_sequencer #(
     logic signed [11:0] level_total;
     logic quiet;
     logic quiet_before;
+
+    // idle waits until the slow average has run FREQUENCY_WORDS words, four time constants, from
+    // the 64-word average that acquisition left, which follows the interpolator's step pattern
+    logic [13:0] run_words;
+    logic settled;
+
+    assign settled = run_words == 14'(FREQUENCY_WORDS);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            run_words <= '0;
+        else if (state == OFF)
+            run_words <= '0;
+        else if (slow_update && !settled)
+            run_words <= run_words + 14'd1;
+    end
 
     always_comb begin
         after_acquire = train_request ? TRAIN : SYNC;
@@ -86,11 +117,15 @@ module sernap_sequencer #(
                 step_over = words == 16'(SYNC_TIMEOUT - 1);
                 if (synced || step_over) next_state = RUN;
             end
-            RUN: next_state = RUN;
+
+            RUN: if (idle && settled) next_state = IDLE;
+            IDLE: if (!idle) next_state = WAKE;
+            WAKE: if (words == 16'(FROZEN_WORDS + WAKE_WORDS - 1)) next_state = SYNC;
             default: next_state = OFF;
         endcase
         if (!enable)
             next_state = OFF;
+        next_words = next_state == state ? words + 16'd1 : 16'd0;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -103,7 +138,7 @@ module sernap_sequencer #(
             train_start <= 1'b0;
         end else begin
             state <= next_state;
-            words <= next_state == state ? words + 16'd1 : 16'd0;
+            words <= next_words;
             restart <= state == OFF && next_state == SETTLE;
             cal_start <= next_state == CALIBRATE && state != CALIBRATE;
             train_start <= next_state == TRAIN && state != TRAIN;
@@ -151,6 +186,32 @@ module sernap_sequencer #(
     end
 
     // pads and analog controls
+    // from ck_en falling until FROZEN_WORDS after it rises the slicers' latches repeat stale
+    // decisions, so votes, level and checker are frozen and the loop advances by FREQ alone
+    logic frozen;
+    logic waking;
+
+    always_comb begin
+        frozen = next_state == IDLE || (next_state == WAKE && next_words < 16'(FROZEN_WORDS));
+        waking = next_state == WAKE && next_words >= 16'(FROZEN_WORDS);
+    end
+
+    // words since the wake, held at RECOVER_WORDS. The integrator is paused for PAUSE_WORDS, so
+    // the phase that the idle left is taken out by the proportional path, and the slow average
+    // resumes only after RECOVER_WORDS, so that the recovery does not reach FREQ.
+    logic [8:0] woken;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            woken <= 9'(RECOVER_WORDS);
+        else if (next_state == OFF)
+            woken <= 9'(RECOVER_WORDS);
+        else if (next_state == IDLE)
+            woken <= '0;
+        else if (woken != 9'(RECOVER_WORDS))
+            woken <= woken + 9'd1;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pd <= 1'b1;
@@ -161,17 +222,29 @@ module sernap_sequencer #(
             adapt <= 1'b0;
             check_sync <= 1'b0;
             check_count <= 1'b0;
+            hold <= 1'b0;
+            boost <= 1'b0;
+            recall <= 1'b0;
+            pause <= 1'b0;
+            slow <= 1'b0;
+            slow_update <= 1'b0;
         end else begin
-            pd <= next_state == OFF;
+            pd <= next_state == OFF || next_state == IDLE;
             cal <= next_state == CALIBRATE;
-            ck_en <= 1'b1;
+            ck_en <= next_state != IDLE;
             vcm_fast <= next_state == SETTLE;
-            loop_run <= cdr_enable && (next_state == ACQUIRE || next_state == TRAIN
-                                       || next_state == SYNC || next_state == RUN);
+            loop_run <= cdr_enable && (next_state == ACQUIRE || next_state == TRAIN || next_state == SYNC
+                                       || next_state == RUN || next_state == IDLE || next_state == WAKE);
             adapt <= next_state == ACQUIRE || next_state == TRAIN || next_state == SYNC
-                     || next_state == RUN;
-            check_sync <= next_state == SYNC;
+                     || next_state == RUN || waking;
+            check_sync <= next_state == SYNC || waking;
             check_count <= next_state == RUN;
+            hold <= frozen;
+            boost <= waking;
+            recall <= state == RUN && next_state == IDLE;
+            pause <= next_state == WAKE || woken < 9'(PAUSE_WORDS - 1);
+            slow <= next_state == RUN || (slow && next_state != OFF);
+            slow_update <= next_state == RUN && woken >= 9'(RECOVER_WORDS - 1);
         end
     end
 

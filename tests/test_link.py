@@ -170,3 +170,47 @@ def test_output_limiter_follows_the_second_stage():
     p = clean(output_limit_mv=200.0)
     values = p.slicer_input(np.arange(10, 50) + 2.0)
     assert np.allclose(np.abs(values), 300.0 / np.sqrt(1 + 1.5 ** 2))
+
+
+def test_a_change_of_ppm_keeps_the_phase_continuous():
+    link = Link(clean(), ppm=200.0, start_phase_ui=0.0)
+    run(link, 100, pi_code=8)
+    before = link.phase_error_ui(8)
+    link.ppm = -50.0
+    assert link.phase_error_ui(8) == pytest.approx(before, abs=1e-12)
+    run(link, 100, pi_code=8)
+    assert link.phase_error_ui(8) - before == pytest.approx(-50e-6 * 1600, abs=1e-9)
+
+
+def woken_word(**changes):
+    link = Link(clean(control_latency_words=0, decision_latency_words=0, **changes), start_phase_ui=0.0)
+    code = link.eye_centre_code()
+    run(link, 10, pi_code=code)
+    run(link, 1, pi_code=code, ck_en=0, pd=1)
+    link.last = {"even": (1, 1), "odd": (0, 1)}
+    data, _ = run(link, 1, pi_code=code)
+    return data
+
+
+def test_slicer_clocks_restart_after_their_start_delay():
+    # 2 ns after ck_en rises is 4 UI, so the first four decisions repeat the held ones
+    delayed, prompt = woken_word(clock_start_ns=2.0), woken_word()
+    assert delayed[:4] == [1, 0, 1, 0]
+    assert prompt[:4] != [1, 0, 1, 0]
+    assert delayed[4:] == prompt[4:]
+
+
+def test_ctle_restart_leaves_the_offsets_alone_at_first():
+    # 4 ns is 8 UI without signal, in which only the offsets decide
+    offsets = (-5.0, 5.0, 0.0, 0.0)
+    restarted = woken_word(offsets_mv=offsets, ctle_restart_ns=4.0)
+    prompt = woken_word(offsets_mv=offsets)
+    assert restarted[:8] == [1, 0] * 4
+    assert prompt[:8] != [1, 0] * 4
+    assert restarted[8:] == prompt[8:]
+
+
+def test_negative_restart_delays_fail():
+    for name in ("clock_start_ns", "ctle_restart_ns"):
+        with pytest.raises(ValueError):
+            clean(**{name: -1.0})

@@ -85,8 +85,18 @@ def test_cases_cover_the_rows():
     assert sum(name.startswith("acquire_p200") for name in names) == 16
     assert sum(name.startswith("acquire_m200") for name in names) == 16
     for name in ("bring_up_calibration", "unreachable_calibration", "level_at_end", "pi_code_walk",
-                 "train_open_eye", "train_limit_eye", "train_limit_eye_long_tail"):
+                 "train_open_eye", "train_limit_eye", "train_limit_eye_long_tail", "idle_held_above",
+                 "idle_held_below", "wake_open_eye"):
         assert name in names
+
+
+def test_idle_cases_hold_each_polarity_for_10_us():
+    table = {case["name"]: case for case in logic.cases()}
+    held = {tuple(table[name]["idles"][0][2]) for name in ("idle_held_above", "idle_held_below")}
+    assert held == {(1, 1), (1, 0)}
+    for name in ("idle_held_above", "idle_held_below", "wake_open_eye"):
+        assert all(words == 1250 for words, _, _ in table[name]["idles"]), "10 us is 1250 words"
+    assert sorted(error for _, error, _ in table["wake_open_eye"]["idles"]) == [-12.5, 12.5]
 
 
 @pytest.mark.parametrize("eye", [logic.LIMIT_EYE, logic.LONG_TAIL_EYE])

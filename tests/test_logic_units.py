@@ -8,14 +8,16 @@ ROOT = Path(__file__).resolve().parents[1]
 UNITS = {
     "sernap_pi_decoder": ({}, ["decoder_follows_stimulus_table", "decoder_known_codes"]),
     "sernap_mm_detector": ({}, ["detector_votes_known_words", "detector_matches_reference"]),
-    "sernap_cdr_loop": ({}, ["loop_proportional_step", "loop_one_step_a_word", "loop_integrator_and_average",
-                             "loop_centres_on_hold", "loop_forced_walk"]),
+    "sernap_cdr_loop": ({"SLOW_SHIFT": 10}, ["loop_proportional_step", "loop_one_step_a_word", "loop_integrator_and_average",
+                             "loop_centres_on_hold", "loop_forced_walk", "loop_boost_doubles_the_proportional_step",
+                             "loop_slow_average_and_recall"]),
     "sernap_level": ({}, ["level_lms_and_taps", "level_dither_is_common", "level_end_flag"]),
     "sernap_offset_cal": ({}, ["calibration_finds_trims", "calibration_centres_flat_count",
                               "calibration_flags_unreachable"]),
     "sernap_prbs_check": ({}, ["checker_syncs_and_counts", "checker_rejects_constant_data"]),
-    "sernap_sequencer": ({"SETTLE_WORDS": 40, "CAL_TIMEOUT": 100, "SYNC_TIMEOUT": 50, "ACQUIRE_TIMEOUT": 300},
-                         ["sequencer_steps_and_outputs", "sequencer_time_outs"]),
+    "sernap_sequencer": ({"SETTLE_WORDS": 40, "CAL_TIMEOUT": 100, "SYNC_TIMEOUT": 50, "ACQUIRE_TIMEOUT": 300,
+                          "FREQUENCY_WORDS": 50, "PAUSE_WORDS": 64, "RECOVER_WORDS": 100},
+                         ["sequencer_steps_and_outputs", "sequencer_time_outs", "sequencer_idle_and_wake"]),
     "sernap_logic": ({"SETTLE_WORDS": 40}, ["registers_read_back"]),
 }
 

@@ -155,6 +155,10 @@ async def loop_start(dut, kp, ki):
     dut.ki.value = ki
     dut.force_code.value = 0
     dut.target.value = 0
+    dut.boost.value = 0
+    dut.recall.value = 0
+    dut.slow.value = 0
+    dut.slow_update.value = 0
     await clocked(dut)
 
 
@@ -253,6 +257,66 @@ async def loop_forced_walk(dut):
     dut.force_code.value = 0
     await FallingEdge(dut.clk)
     assert int(dut.code.value) == codes[-1], "release keeps the code"
+
+
+@cocotb.test()
+async def loop_boost_doubles_the_proportional_step(dut):
+    await loop_start(dut, kp=4, ki=15)
+    dut.boost.value = 1
+    dut.late.value = -1
+    await ClockCycles(dut.clk, 8)
+    await FallingEdge(dut.clk)
+    assert int(dut.code.value) == 1, "eight early votes at kp 4 raised by one make one step up"
+    dut.kp.value = 0
+    dut.late.value = 0
+    await ClockCycles(dut.clk, 2)
+    assert int(dut.code.value) == 1, "kp 0 cannot be raised further and no vote moves nothing"
+
+
+@cocotb.test()
+async def loop_slow_average_and_recall(dut):
+    await loop_start(dut, kp=15, ki=0)
+    dut.late.value = -1
+    await ClockCycles(dut.clk, 3)
+    dut.late.value = 0
+    await ClockCycles(dut.clk, 140)
+    await FallingEdge(dut.clk)
+    first = dut.integrator.value.to_signed()
+    assert first == 3 * 1024 and dut.frequency.value.to_signed() == first
+
+    # from run on the held frequency starts at the 64-word average and follows the integrator
+    # with a time constant of 1024 words
+    dut.slow.value = 1
+    dut.slow_update.value = 1
+    await ClockCycles(dut.clk, 2)
+    await FallingEdge(dut.clk)
+    dut.late.value = -1
+    await FallingEdge(dut.clk)
+    dut.late.value = 0
+    second = dut.integrator.value.to_signed()
+    assert second == 4 * 1024
+    await ClockCycles(dut.clk, 1023)
+    await FallingEdge(dut.clk)
+    expected = second - (second - first) * (1 - 2 ** -10) ** 1024
+    assert abs(dut.frequency.value.to_signed() - expected) <= 3, (dut.frequency.value.to_signed(), expected)
+    assert dut.frequency.value.to_signed() < second - 300, "not the 64-word average"
+
+    # no update while held or between updates, and recall loads the integrator from it
+    held = dut.frequency.value.to_signed()
+    dut.slow_update.value = 0
+    await ClockCycles(dut.clk, 100)
+    dut.slow_update.value = 1
+    dut.hold.value = 1
+    await ClockCycles(dut.clk, 100)
+    await FallingEdge(dut.clk)
+    assert dut.frequency.value.to_signed() == held
+    dut.recall.value = 1
+    await FallingEdge(dut.clk)
+    dut.recall.value = 0
+    assert dut.integrator.value.to_signed() == held
+    dut.slow.value = 0
+    await ClockCycles(dut.clk, 2)
+    assert dut.frequency.value.to_signed() != held, "before run FREQ is the 64-word average"
 
 
 # level
@@ -460,7 +524,7 @@ async def checker_rejects_constant_data(dut):
 # sequencer
 
 async def sequencer_start(dut):
-    for name in ("enable", "cal_request", "cdr_enable", "train_request", "cal_done", "train_done", "synced"):
+    for name in ("enable", "cal_request", "cdr_enable", "train_request", "cal_done", "train_done", "synced", "idle"):
         getattr(dut, name).value = 0
     dut.late.value = 0
     dut.level_error.value = 0
@@ -519,6 +583,64 @@ async def sequencer_time_outs(dut):
     words = await wait_state(dut, 4, 400)
     assert 298 <= words <= 301, f"acquisition time-out after {words} words"
     assert int(dut.locked.value) == 0, "one-sided votes never lock"
+
+
+def sequencer_outputs(dut):
+    return {name: int(getattr(dut, name).value) for name in ("ck_en", "pd", "hold", "adapt", "boost", "pause",
+                                                              "check_sync", "check_count", "loop_run", "slow",
+                                                              "slow_update")}
+
+
+@cocotb.test()
+async def sequencer_idle_and_wake(dut):
+    await sequencer_start(dut)
+    dut.enable.value = 1
+    dut.cdr_enable.value = 1
+    dut.synced.value = 1
+    await wait_state(dut, 6, 600)
+    assert sequencer_outputs(dut) == {"ck_en": 1, "pd": 0, "hold": 0, "adapt": 1, "boost": 0, "pause": 0,
+                                      "check_sync": 0, "check_count": 1, "loop_run": 1, "slow": 1,
+                                      "slow_update": 1}
+
+    # idle waits until the slow average has run 50 words
+    await ClockCycles(dut.clk, 20)
+    dut.idle.value = 1
+    words = await wait_state(dut, 7, 60)
+    assert 25 <= words <= 32, f"idle after {words} more words of run"
+    assert int(dut.recall.value) == 1, "the integrator takes the held frequency as idle starts"
+    idle_outputs = {"ck_en": 0, "pd": 1, "hold": 1, "adapt": 0, "boost": 0, "pause": 1, "check_sync": 0,
+                    "check_count": 0, "loop_run": 1, "slow": 1, "slow_update": 0}
+    for _ in range(20):
+        await FallingEdge(dut.clk)
+        assert int(dut.state.value) == 7 and int(dut.recall.value) == 0
+        assert sequencer_outputs(dut) == idle_outputs
+
+    # wake: clocks and ctle at once, 8 frozen words, 8 at raised gain with the checker syncing
+    dut.idle.value = 0
+    dut.synced.value = 0
+    await wait_state(dut, 8, 3)
+    seen = []
+    for _ in range(16):
+        outputs = sequencer_outputs(dut)
+        seen.append((outputs["ck_en"], outputs["pd"], outputs["hold"], outputs["adapt"], outputs["boost"],
+                     outputs["check_sync"], outputs["pause"], outputs["slow_update"]))
+        await FallingEdge(dut.clk)
+    assert seen == [(1, 0, 1, 0, 0, 0, 1, 0)] * 8 + [(1, 0, 0, 1, 1, 1, 1, 0)] * 8, seen
+    assert int(dut.state.value) == 5 and int(dut.check_sync.value) == 1
+    dut.synced.value = 1
+    await wait_state(dut, 6, 3)
+    paused = updated = 0
+    for _ in range(120):
+        paused += int(dut.pause.value)
+        updated += int(dut.slow_update.value)
+        await FallingEdge(dut.clk)
+    assert 40 <= paused <= 48, f"integrator paused until 64 words after ck_en rose, {paused} words in run"
+    assert 34 <= updated <= 42, f"slow average resumed 100 words after ck_en rose, {updated} of 120 in run"
+    assert int(dut.slow.value) == 1 and int(dut.timeout.value) == 0
+    dut.enable.value = 0
+    await wait_state(dut, 0, 2)
+    await FallingEdge(dut.clk)
+    assert int(dut.slow.value) == 0 and int(dut.pause.value) == 0
 
 
 # registers at the top level

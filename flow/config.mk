@@ -1,0 +1,25 @@
+export DESIGN_NAME = sernap_logic
+export PLATFORM = sky130hd
+
+SERNAP_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+SERNAP_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export VERILOG_FILES = $(sort $(wildcard $(SERNAP_FLOW)/../rtl/*.sv))
+export SDC_FILE = $(SERNAP_FLOW)/sernap_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# without it, adders on sky130hd map to slow ripple chains
+export SYNTH_ARGS = -noabc
+
+# setup is repaired at the slow corner and hold at the fast one
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SERNAP_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SERNAP_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT = 100
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+export OR_SEED = 7

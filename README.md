@@ -198,9 +198,9 @@ caught by LVS).
 Set-up
 ------
 
-The tools come with the machine image: ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout
-and the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project
-needs. Only a last line of
+The tools come with the machine image: ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout,
+Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under
+`$PDK_ROOT`, and the sign-off command `signoff`, which the project needs. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on
 the list in `signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest and
 cocotb) come from `requirements.txt`.
@@ -212,7 +212,8 @@ the clock path's layout):
     make test     # the project's tests (pytest)
 
 `make model`, `make logic` and `make psij` run the model, logic and supply-induced jitter benches
-alone, and `make layout` draws the clock path with Magic. `.ci/run` installs what it uses, builds
+alone, `make flow` takes the logic through the stock OpenROAD flow on sky130hd, and `make layout`
+draws the clock path with Magic. `.ci/run` installs what it uses, builds
 everything from source, runs `make test` and then `signoff run` on every configuration in
 `signoff/` (`sernap.toml` for the receiver, `clock_path.toml` for the drawn clock path) side by
 side.
@@ -236,6 +237,7 @@ Documents
 
 | document | contents |
 |---|---|
+| `doc/datasheet.rst` | the datasheet: ports, registers, operating modes, and every row at every corner marked model, schematic, extracted, RTL or routed |
 | `doc/front_end.rst` | termination, replica bias and CTLE |
 | `doc/slicer.rst` | slicers, two-tap level DAC, trim, noise and mismatch bench |
 | `doc/clock_path.rst` | interpolator, clock buffers, slicer-clock enables, vddpi filter, supply-induced jitter and its model, layout |

@@ -560,7 +560,9 @@ class Run:
             lane_ui = lane[self.corners[0]]["ui_ps"]
             lines += [f"The logic draws {number(flow['logic_power_mw'])} mW in the OpenROAD flow's power report "
                       f"at its typical corner (routed, default activity), "
-                      f"{number(flow['logic_power_mw'] * lane_ui * 1e-3)} pJ/bit at the lane's bit rate.", ""]
+                      f"{number(flow['logic_power_mw'] * lane_ui * 1e-3)} pJ/bit at the lane's bit rate. The default "
+                      f"activity is not a simulated workload, so the figure is only indicative and is kept apart from "
+                      f"the lane's energy.", ""]
         else:
             reason = self.pending.get("flow")
             lines += ["The logic's power has no figure in this run"

@@ -28,7 +28,8 @@ def main():
     period = prbs.prbs7(127)
     bits = [period[k % 127] for k in range(args.bits)]
     delay = measure.find_delay(time, slicer, UI, bits)
-    keep = time >= TX_START + SETTLE_TIME
+    # the lane idles after its measured run, so the eye stops where the run's bits end
+    keep = (time >= TX_START + SETTLE_TIME) & (time <= TX_START + args.bits * UI)
     time, slicer = time[keep], slicer[keep]
 
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)

@@ -370,8 +370,17 @@ idle and wake on the model of each corner.
    :start-after: .. part: wake
    :end-before: .. end: wake
 
-.. the wake trace of the model bench (words after wake against phase error and checker state)
-   is placed here once that bench writes it
+The held frequency error is the largest difference between the frequency that the logic held
+and the host's offset over the 32 wakes. The wake count runs from the rise of ``ck_en`` to a
+resynchronised, error-free checker at the alignment it had before idle, and a slip counts as
+256 words. On transistors the ``lane`` bench idles the slice for 100 ns and compares the words
+after the frozen ones (see the lane table).
+
+.. figure:: wake_tt.png
+
+   Sampling point after the four wakes from an idle of 1250 words at tt_27C_1v80, model with the
+   RTL in Icarus (``bench/plot_wake.py`` on the ``model`` bench's ``wake.json``), from the CI run
+   named in its title.
 
 Open items
 ----------

@@ -397,16 +397,16 @@ idles it 16 times, for 156 to 1250 words (1.25 to 10 us) with the host 12.5 ppm 
 starts with the checker still counting errors after a slip in the wake before count as the 256
 words. Results on the models of each corner (model):
 
-============  ==========  ===========  ==========  ========  ============  =======  ========  ==========
-corner        CTLE        first clock  wakes       worst of  misses, near  misses   ``FREQ``  wake_words
+============  ==========  ===========  ==========  ========  ============  =======  =========  ==========
+corner        CTLE        first clock  wakes       worst of  misses, near  misses   ``FREQ``   wake_words
               restart ns  edge ns      within 32   those     eye edge      carried  less
                                        words                               over     host, ppm
-============  ==========  ===========  ==========  ========  ============  =======  ========  ==========
-tt_27C_1v80   2.05        4.04         28 of 32    14        4             0        4.38      256
-ss_105C_1v71  3.07        4.16         30 of 32    13        1             1        3.13      256
-ss_n40C_1v71  2.99        4.20         30 of 32    25        2             0        5.28      256
-ff_n40C_1v89  1.27        3.96         26 of 32    28        5             1        5.87      256
-============  ==========  ===========  ==========  ========  ============  =======  ========  ==========
+============  ==========  ===========  ==========  ========  ============  =======  =========  ==========
+tt_27C_1v80   2.05        4.04         28 of 32    14        4             0        4.38       256
+ss_105C_1v71  3.07        4.16         30 of 32    13        1             1        3.13       256
+ss_n40C_1v71  2.99        4.20         30 of 32    25        2             0        5.28       256
+ff_n40C_1v89  1.27        3.96         26 of 32    28        5             1        5.87       256
+============  ==========  ===========  ==========  ========  ============  =======  =========  ==========
 
 The models of this table place the odd samples one UI after the even ones. On the tt_27C_1v80
 model that takes the measured CK180 skew, through the model bench, 26 of 32 wakes came within

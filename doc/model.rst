@@ -87,7 +87,7 @@ L, s of stage 1          ``model_dc`` (``.dc``)              front end, pads +-1
 L, s of stage 2          ``model_dc2`` (``.dc``)             stage 2 alone, +-1.2 V
 cal feedthrough          ``model_ac_cal`` (``.ac``)          peak ratio of the pulses
 theta(c)                 ``pi`` deck, ``slicer_aperture``    ``phase_c0`` to ``phase_c31``
-dac output              ``model_dac`` (``.dc``)             both taps, all 128 codes
+dac output               ``model_dac`` (``.dc``)             both taps, all 128 codes
 levels                   ``model_levels`` deck               even tap, three bisected codes
 slicer offsets           ``model_levels`` deck               thresholds at code 0, trim 0
 trim step                ``model_levels`` deck               even error slicer, trim +31

@@ -41,7 +41,7 @@ it comes from the logic in Icarus. The clock path is the one drawn block: every 
 `sernap.toml` that holds it (`lane`, `model`, `pi`, `clock_gate`, `psij`) simulates it
 extracted from its layout, with the other cells from their schematics, so a lane figure is marked
 extracted. `signoff` labels such rows "on the schematic" because the other cells are schematics.
-The figures below are from the clean-clone `.ci/run` of commit 4960d48. What is not met is in
+The figures below are from the clean-clone `.ci/run` of commit f75774d. What is not met is in
 `signoff/pending`.
 
 ### The lane at every corner
@@ -49,39 +49,39 @@ The figures below are from the clean-clone `.ci/run` of commit 4960d48. What is 
 The `lane` bench trains `sernap_logic` in Icarus on the model of its corner, then carries 320
 bits of PRBS7 through the transistor lane with the trained interpolator code, levels and trims,
 and compares every word from 30 ns after the pattern starts, bit for bit (transistors, clock
-path extracted).
+path extracted). The same transient then idles the lane for 100 ns (slicer clocks stopped, CTLE
+off, codes kept, the host still sending), wakes it and compares the four words that follow the
+logic's eight frozen words, at the alignment of the run before idle.
 
-| corner (all extracted, `lane`) | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | early, late margin | centre error | energy | latency | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 5, 41/61, −1/−1/3/3 | 264, 0 | 414.6 mV, 0.921 UI | 0.137, 0.783 UI | 0.323 UI | 6.23 pJ/bit | 22.8 UI | 12.9 min |
-| ss_105C_1v71 | 5, 85/61, −1/−1/2/5 | 264, 0 | 528.6 mV, 0.908 UI | 0.369, 0.539 UI | 0.085 UI | 4.74 pJ/bit | 23.4 UI | 12.6 min |
-| ss_n40C_1v71 | 2, 65/41, 0/0/3/4 | 264, 0 | 528.9 mV, 0.923 UI | 0.282, 0.640 UI | 0.179 UI | 4.79 pJ/bit | 23.3 UI | 12.8 min |
-| ff_n40C_1v89 | 25, 58/72, 0/0/3/4 | 264, 0 | 300.9 mV, 0.872 UI | 0.223, 0.649 UI | 0.213 UI | 7.92 pJ/bit | 22.7 UI | 15.1 min |
+| corner (all extracted, `lane`) | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | early, late margin | centre error | energy | latency | after idle: bits, errors | idle supply | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 7, 55/55, −1/−1/3/3 | 264, 0 | 411.9 mV, 0.921 UI | 0.261, 0.660 UI | 0.200 UI | 6.05 pJ/bit | 22.9 UI | 64, 0 | 4.70 mW | 16.5 min |
+| ss_105C_1v71 | 4, 85/61, −1/−1/2/5 | 264, 0 | 527.7 mV, 0.910 UI | 0.293, 0.617 UI | 0.162 UI | 4.72 pJ/bit | 23.3 UI | 64, 0 | 4.01 mW | 15.1 min |
+| ss_n40C_1v71 | 1, 124/108, 0/0/3/4 | 264, 0 | 526.6 mV, 0.923 UI | 0.205, 0.718 UI | 0.256 UI | 4.71 pJ/bit | 23.2 UI | 64, 0 | 3.71 mW | 15.7 min |
+| ff_n40C_1v89 | 1, 60/70, 0/0/3/4 | 264, 0 | 300.3 mV, 0.873 UI | 0.682, 0.191 UI | 0.245 UI | 7.96 pJ/bit | 23.1 UI | 64, 0 | 5.99 mW | 20.2 min |
 
 The eye is measured at the data slicer inputs, the margins are from the sampling instant (the
 slicer clock plus its aperture) to each eye edge, and the latency runs from a word's first bit
-at the pads to the registered word (transistors plus 8 UI of the 8:16 stage). The trained
-sampling point lies 0.085 UI from the eye centre at ss_105C_1v71 but 0.18 to 0.32 UI from it at
-the other corners against a limit of 0.1 UI (see `doc/failures.rst`), although every eye is at
-least 0.87 UI wide and the nearest eye edge is at least 0.137 UI away. With the clock path drawn,
-the trained codes moved (16 to 5 at tt_27C_1v80) and the centre error moved with them, from
-0.072 to 0.323 UI at tt_27C_1v80 and from 0.353 to 0.213 UI at ff_n40C_1v89. The energy rose by
-0.35 to 0.8 pJ/bit with the wider slew stages and doubled tails of the clock path. The lane costs
-12.6 to 15.1 CPU minutes a corner in this run, with both configurations sharing the 8 cores,
-above the 12 minutes aimed at. In the clean-clone run of the next commit, which changed only
-documents and gave the same figures, it cost 8.6 to 10.2 minutes and the whole `.ci/run` took
-28.5 minutes against 44.5, so both times move with the machine's load.
+at the pads to the registered word (transistors plus 8 UI of the 8:16 stage). The energy is
+taken over the run before idle, and the idle supply is the power of both supplies during idle
+(bench clocks excluded). The trained sampling point lies 0.16 to 0.26 UI from the eye centre
+against a limit of 0.1 UI (see `doc/failures.rst`), although every eye is at least 0.87 UI wide
+and the nearest eye edge is at least 0.19 UI away. The model now places the odd samples with
+the CK180 skew that the `pi` deck measures at each code, which moved the trained codes and the
+centre error with them (0.323 to 0.200 UI at tt_27C_1v80, 0.085 to 0.162 UI at ss_105C_1v71).
+The lane and model runs of a corner share one model build, so the lane's CPU minutes are those
+of its training, pulse response and transistor transient, which now includes the idle.
 
 ![Eye at ss_n40C_1v71](doc/eye_ss_n40C.png)
 
 ### Model
 
-| corner (all model; agreement model against extracted, `lane`) | model eye height, width (`model`) | height, width against the lane | rms difference from the lane | error rate estimate (`model`) | training flags (`model`) |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 426.6 mV, 0.937 UI | 2.91%, 0.016 UI | 12.9 mV | 10^−2796 | 0 |
-| ss_105C_1v71 | 549.6 mV, 0.915 UI | 3.98%, 0.007 UI | 30.3 mV | 10^−8356 | 0 |
-| ss_n40C_1v71 | 548.4 mV, 0.934 UI | 3.69%, 0.012 UI | 27.9 mV | 10^−11842 | 0 |
-| ff_n40C_1v89 | 303.1 mV, 0.886 UI | 0.73%, 0.014 UI | 8.0 mV | 10^−2553 | 0 |
+| corner (model; agreement model against extracted, `lane`) | model eye height, width (`model`) | height, width against the lane | rms difference from the lane | error rate estimate (`model`) | training flags (`model`) | wake, slips (`model`) | held frequency error (`model`) |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 426.6 mV, 0.937 UI | 3.58%, 0.016 UI | 13.0 mV | 10^−6595 | 0 | 256 words, 4 | 3.07 ppm |
+| ss_105C_1v71 | 549.6 mV, 0.915 UI | 4.15%, 0.005 UI | 30.4 mV | 10^−8318 | 0 | 256 words, 1 | 3.73 ppm |
+| ss_n40C_1v71 | 548.4 mV, 0.934 UI | 4.14%, 0.011 UI | 27.8 mV | 10^−11733 | 0 | 13 words, 0 | 6.47 ppm |
+| ff_n40C_1v89 | 303.1 mV, 0.886 UI | 0.93%, 0.013 UI | 8.0 mV | 10^−3076 | 0 | 256 words, 1 | 4.44 ppm |
 
 The model eye and the error-rate estimate are model figures (the `model` bench, and the `lane`
 bench for the agreement). The estimate assumes Gaussian noise from the front end's `.noise`
@@ -92,24 +92,69 @@ path, taken as dual-Dirac),
 and its random jitter an assumed 1 ps rms. These eyes are so open that the estimate only says how
 far they are from that noise and jitter; 320 simulated bits prove no error rate.
 
+The wake row runs the real logic on the model of each corner: after training at +200 and at
+−200 ppm, 8 idle lengths up to 10 µs, each with the host 12.5 ppm above and below the frequency
+that the logic holds, 32 wakes a corner. The CTLE restart (`ctle_pd` deck) and the first
+slicer-clock edge after `ck_en` rises (a cut `clock_gate` run) of the same corner set the
+model's wake delays. The figure is the worst wake in words from `ck_en` rising to a
+resynchronised, error-free checker at the alignment it had before idle, and a slip or a wake
+that never resynchronises counts as the 256-word window. At ss_n40C_1v71 every wake took 13
+words. At the other corners one to four wakes slipped a bit: the logic trained the sampling
+point 0.29 to 0.41 UI from the eye centre in the runs at ±200 ppm, and the drift left by the
+held frequency took it past the eye edge (`doc/logic.rst`). The wake row stays open with the
+centre error.
+
 The training trace below is the logic's first training run on the model at tt_27C_1v80 (the
 `lane` bench of the same run): the sequencer settles, calibrates, acquires, scans the balance
-shift n and synchronises the checker.
+shift n and synchronises the checker. The wake trace after it shows the four wakes from an idle
+of 1250 words at tt_27C_1v80.
 
 ![Training at tt_27C_1v80](doc/training_tt.png)
+
+![Wake at tt_27C_1v80](doc/wake_tt.png)
 
 ### Logic
 
 | figure | value | limit | bench | source |
 |---|---|---|---|---|
-| cases, failures | 40, 0 | at least 6, 0 | `logic` | RTL in Icarus around the model (synthetic eyes) |
+| cases, failures | 43, 0 | at least 6, 0 | `logic` | RTL in Icarus around the model (synthetic eyes) |
 | slicer offset beyond the trim range flagged | 1 | 1 | `logic` | RTL and model |
 | unknown outputs after reset with `clk125` stopped | 0 | 0 | `logic` | RTL in Icarus |
 
 The cases are acquisition from 16 start phases at +200 and at −200 ppm, bring-up with
 calibration while PRBS7 is at the pads, an unreachable offset, the level at an end code, a
-`PI_CODE` walk of 16 steps, and training on an open eye and on two eyes at the 60 mV and
-0.45 UI limit, each with the phase checked 512 words after the sequencer reaches run.
+`PI_CODE` walk of 16 steps, training on an open eye and on two eyes at the 60 mV and 0.45 UI
+limit, each with the phase checked 512 words after the sequencer reaches run, two idles of
+10 µs with the held slicer decision above and below the level (LEVEL, TRIM, n and FREQ must
+not move), and two wakes on the open eye with the host 12.5 ppm either side of the held
+frequency.
+
+### Logic through the OpenROAD flow
+
+`bench/flow.py` takes `sernap_logic` through the stock OpenROAD flow scripts on sky130hd
+(`flow/config.mk`, `flow/sernap_logic.sdc`) with the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty corners and a 5% derate early and late, then times the routed design one
+corner at a time (`flow/timing.tcl`, max and min RC of the kit's rules). The byte bus from the
+deserialiser is constrained by its measured setup and hold at `clk250` (the `deser` rows below).
+
+| figure (routed, `flow`) | value | limit |
+|---|---|---|
+| detailed-route violations | 0 | 0 |
+| setup slack, slow corner | −18.65 ns | at least 0 |
+| hold slack, slow corner | 0.398 ns | at least 0 |
+| setup slack, fast corner | −0.070 ns | at least 0 |
+| hold slack, fast corner | 0.160 ns | at least 0 |
+| derate | 5% | at least 5% |
+| word clock period | 8 ns | at most 8 ns |
+| cells (no fill or tap), flops, area | 11,311, 880, 102,142 µm² | |
+| logic power at tt_025C_1v80, default activity | 46.7 mW | |
+
+The logic misses setup at both corners: it sums votes and counts as chains of single-bit steps
+and has long single-cycle arithmetic elsewhere, so the word clock would need about 27 ns at the
+slow corner (`doc/failures.rst`). Both slack rows are in `signoff/pending`. The logic power
+comes from the flow's `report_power` with its default switching activity, not from a simulated
+workload, so it is only indicative and is not added to the lane's energy per bit (6.05 pJ/bit
+at tt_27C_1v80, 12.1 mW at 2 Gb/s). The flow took 43 minutes of the CI run on 2 cores.
 
 ### Blocks at every corner
 
@@ -216,7 +261,8 @@ alone, `make flow` takes the logic through the stock OpenROAD flow on sky130hd, 
 draws the clock path with Magic. `.ci/run` installs what it uses, builds
 everything from source, runs `make test` and then `signoff run` on every configuration in
 `signoff/` (`sernap.toml` for the receiver, `clock_path.toml` for the drawn clock path) side by
-side.
+side. On a clean clone of f75774d it took 81 minutes on 8 cores, of which the flow bench was the
+last 43, against the 30 minutes aimed at (`signoff/pending`, `ci_time`).
 
 Codes used by the lane
 ----------------------

@@ -587,7 +587,10 @@ Model bench over its time limit on the CI machine
   both, so a slower machine meets the limits first. The lane and model runs of a corner now
   share one model build through a store keyed by every input, so the second waits for the first
   instead of repeating about 11 CPU minutes, and the limits are set to about twice the wall
-  time seen here under load (lane 60, model 45, level_dac 40, psij 60 minutes).
+  time seen here under load (lane 60, model 45, level_dac 40, psij 60 minutes). In the next
+  clean-clone CI here the lane took 30.4 to 38.7 minutes, because its transient now carries the
+  idle and it waits for the shared model build, and psij 29.6, so their limits are now 100 and 90
+  minutes.
 
 Odd samples placed without the CK180 skew
   The model placed every odd sample exactly one UI after the even one, while the extracted clock

@@ -60,7 +60,7 @@ def need(figures, key, deck):
 
 
 def pi_table(setup):
-    """Phase of ck0 and the lead of ck180 over ck0 plus 500 ps at every code, ps."""
+    """Phase of ck0 and the delay of ck180 past ck0 plus 500 ps at every code, ps."""
     figures = run_deck(setup, "pi", "bench/pi.sp", PI_RISING_ONLY)
     phases = np.array([need(figures, f"phase_c{code}", "pi") for code in range(CODES)])
     skews = np.array([need(figures, f"skew_c{code}", "pi") for code in range(CODES)])
@@ -291,7 +291,7 @@ def wake_check(setup, data, idle, first_edge, offset):
     words = measure.sample_bus(time, [signal(data, f"data[{i}]") for i in range(8)], clk250, vdd / 2,
                                start=wake_from)
     edges = measure.crossings(time, clk250, vdd / 2, "rise")
-    edges = edges[(edges >= wake_from)]
+    edges = edges[edges >= wake_from]
     if len(words) != len(edges):
         raise LaneError("bus words and clk250 edges disagree after wake")
     kept = edges <= wake_until
@@ -302,10 +302,15 @@ def wake_check(setup, data, idle, first_edge, offset):
     print(f"idle_wake_errors = {errors}")
 
     # supply power with the slicer clocks stopped and the CTLE off, after its drain switches settle
-    supplies = [(np.full_like(time, vdd), -signal(data, "i(vvdd)")),
-                (np.full_like(time, setup["vddclk"]), -signal(data, "i(vvddclk)"))]
-    idle_energy = measure.energy_pj_per_bit(time, supplies, idle[0] + 20e-9, idle[1], 1 / UI)
+    idle_energy = measure.energy_pj_per_bit(time, supplies(setup, data), idle[0] + 20e-9, idle[1], 1 / UI)
     print(f"idle_supply_mw = {idle_energy * 1e-12 / UI * 1e3:.2f}")
+
+
+def supplies(setup, data):
+    """Voltage and current drawn for vdd and vddclk; the bench clock sources are outside the slice."""
+    time = data["time"]
+    return [(np.full_like(time, setup["vdd"]), -signal(data, "i(vvdd)")),
+            (np.full_like(time, setup["vddclk"]), -signal(data, "i(vvddclk)"))]
 
 
 def centre_error_ui(eye):
@@ -378,9 +383,7 @@ def lane_stage(setup, channel_netlist, parameters, trained, model_eye, aperture_
     print(f"model_eye_width_error_ui = {width_error:.3f}")
 
     start, stop = edges[0], edges[-1]
-    supplies = [(np.full_like(time, vdd), -signal(data, "i(vvdd)")),
-                (np.full_like(time, setup["vddclk"]), -signal(data, "i(vvddclk)"))]
-    energy = measure.energy_pj_per_bit(time, supplies, start, stop, 1 / UI)
+    energy = measure.energy_pj_per_bit(time, supplies(setup, data), start, stop, 1 / UI)
     print(f"energy_pj_per_bit = {energy:.3f}")
 
     # the word's first bit counts from its leading crossing at the pads

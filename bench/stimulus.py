@@ -183,10 +183,9 @@ def control_lines(setup, code, level_e, level_o, trims=None, pd=0, cal=0, ck_en=
     else:
         # the logic's idle: slicer clocks stopped and the CTLE off from start to stop
         start, stop = idle
-        edges = (start, start + LOGIC_EDGE, stop, stop + LOGIC_EDGE)
-        lines.append("v_pd pd 0 pwl(0 0 " + " ".join(f"{t:.4e} {v}" for t, v in zip(edges, (0, vdd, vdd, 0))) + ")")
-        lines.append("v_ck_en ck_en 0 pwl(0 {0} ".format(vdd)
-                     + " ".join(f"{t:.4e} {v}" for t, v in zip(edges, (vdd, 0, 0, vdd))) + ")")
+        for node, rest, during in (("pd", 0, vdd), ("ck_en", vdd, 0)):
+            points = ((0, rest), (start, rest), (start + LOGIC_EDGE, during), (stop, during), (stop + LOGIC_EDGE, rest))
+            lines.append(f"v_{node} {node} 0 pwl(" + " ".join(f"{t:.4e} {v}" for t, v in points) + ")")
     drive("cal", cal, vdd)
     drive("vcm_fast", vcm_fast, vdd)
     lines.append(f"vrst rst_source 0 pwl(0 0 {CLOCK_DELAY + 3e-9:.4e} 0 {CLOCK_DELAY + 3.1e-9:.4e} {vdd})")

@@ -35,3 +35,13 @@ def test_cell_names_need_a_subckt_line(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         preamble({"header": tmp_path / "h.spice", "netlist": tmp_path / "none.spice"}, "deck")
+
+
+def test_idle_stops_the_clocks_and_the_ctle_between_its_edges():
+    from bench.stimulus import control_lines
+    lines = control_lines({"vdd": 1.8, "vddclk": 1.8}, 3, 10, 20, idle=(100e-9, 200e-9))
+    sources = {line.split()[0]: line for line in lines if line.startswith(("v_pd ", "v_ck_en "))}
+    values = {name: [float(word) for word in line.split("pwl(")[1].rstrip(")").split()] for name, line in sources.items()}
+    pd, ck_en = values["v_pd"], values["v_ck_en"]
+    assert pd[1::2] == [0, 0, 1.8, 1.8, 0] and ck_en[1::2] == [1.8, 1.8, 0, 0, 1.8]
+    assert pd[2] == pytest.approx(100e-9) and pd[6] == pytest.approx(200e-9)

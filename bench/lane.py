@@ -367,8 +367,7 @@ def lane_stage(setup, channel_netlist, parameters, trained, model_eye, aperture_
     slicer = signal(data, "xrx.sp") - signal(data, "xrx.sn")
     slicer_delay = measure.find_delay(time, slicer, UI, bits)
     clock_edges = measure.crossings(time, signal(data, "xrx.ck0"), setup["vddclk"] / 2, "rise")
-    sample_times = clock_edges[clock_edges > settled] + aperture_s
-    phase = float(np.median((sample_times - slicer_delay) % UI))
+    phase = measure.sample_phase(clock_edges[clock_edges > settled], aperture_s, slicer_delay, UI)
     window = time >= settled
     eye = measure.eye(time[window], slicer[window] * 1e3, UI, slicer_delay, bits, 2e-12, sample_phase=phase)
     print(f"eye_height_mv = {eye['height']:.1f}")

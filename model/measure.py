@@ -38,6 +38,26 @@ def crossings(t, v, level, edge):
     return t[index] + (level - v0) * (t[index + 1] - t[index]) / (v1 - v0)
 
 
+def sample_phase(clock_edges, aperture, t_first, ui):
+    """Median sampling instant within the bit slot, from clock edges plus the slicer aperture.
+
+    Slot phases are taken from t_first modulo ui. Edges whose phases spread over more than
+    a quarter UI do not give one sampling instant and raise.
+    """
+    edges = np.asarray(clock_edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2 or not np.all(np.isfinite(edges)):
+        raise ValueError("at least two finite clock edges are needed")
+    if ui <= 0 or not np.isfinite(aperture):
+        raise ValueError("ui must be positive and the aperture finite")
+    phases = (edges + aperture - t_first) % ui
+    # unwrap around the circular mean so that a phase near the slot edge is not split
+    centre = float(np.angle(np.mean(np.exp(2j * np.pi * phases / ui)))) * ui / (2 * np.pi)
+    phases = phases + ui * np.round((centre - phases) / ui)
+    if np.ptp(phases) > ui / 4:
+        raise ValueError(f"clock edges spread over {np.ptp(phases) / ui:.2f} UI")
+    return float(np.median(phases)) % ui
+
+
 def sample_bus(t, signals, clock, threshold, edge="rise", delay=0.0, band=None, start=None):
     """The word on a bus at every clock edge (plus delay), skipping edges before start.
 

@@ -412,3 +412,23 @@ def test_errors_at_alignment_rejects_garbled_input():
         measure.errors_at_alignment([[0, 2, 1]], [0], 0, pattern)
     with pytest.raises(ValueError):
         measure.errors_at_alignment([], [], 0, pattern)
+
+
+@pytest.mark.parametrize("aperture", [0.0, 40e-12])
+def test_sample_phase_of_a_steady_clock(aperture):
+    ui = 500e-12
+    edges = 3e-9 + 120e-12 + 2 * ui * np.arange(20)
+    assert measure.sample_phase(edges, aperture, 3e-9, ui) == pytest.approx(120e-12 + aperture)
+
+
+def test_sample_phase_near_the_slot_edge_is_not_split():
+    ui = 500e-12
+    edges = 2 * ui * np.arange(1, 11) + np.where(np.arange(10) < 7, -5e-12, 15e-12)
+    assert measure.sample_phase(edges, 0.0, 0.0, ui) == pytest.approx(ui - 5e-12)
+    assert measure.sample_phase(edges, 10e-12, 0.0, ui) == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [1e-9, float("nan")], [0.0, 1.15e-9, 2.0e-9]])
+def test_sample_phase_rejects_garbled_edges(edges):
+    with pytest.raises(ValueError):
+        measure.sample_phase(edges, 0.0, 0.0, 500e-12)

@@ -267,3 +267,98 @@ Second review
      - The held frequency error is limited to 12.5 ppm (4 steps), and the wake bench applies
        it with both signs and checks that no bit has slipped.
      - pending: wake row with both signs and a slip check
+
+Review of the trained lane
+--------------------------
+
+The trained lane, the drawn clock path and the logic's flow were reviewed against a clean-clone
+CI run, with the transistor pulse responses at the slicer inputs read from the lane's own runs at
+every corner, the logic timed at ss_100C_1v60 and the clock path extracted once with resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R26
+     - With the CTLE matched to the channel the main lobe of the pulse ends about 0.8 UI from
+       its peak, so h-1, h0 and h1 are flat over +-0.2 UI of the eye centre. The balance
+       h-1 - h1 then rises by -7.4 to +19.9 mV/UI there, no n has a lock point near the
+       centre, and the slicer offsets and the CK180 skew decide where the loop sits.
+     - serious
+     - Two real poles at the CTLE, one on each stage's output from its loads and MIM
+       capacitors, sized at ff_n40C_1v89 because they track the poly and MIM corners. The
+       degeneration capacitance is not raised.
+     - ``pulse`` row ``balance_slope`` (at least 60 mV/UI) and the h0 and h1 rows at every
+       corner, the crossed corner in ``doc/front_end.rst``, ``centre_error`` and ``wake``
+   * - R27
+     - The vertical margin is flat within 2 mV over 0.35 UI of these eyes, so a
+       vertical-margin scan cannot choose n.
+     - serious
+     - Training centres the lock on the eye's half-height contour. At each candidate lock
+       the opening V is found by bisection, the code is stepped out on both sides to V/2 in
+       alternating order, and n is bisected on the sign of the asymmetry.
+     - ``logic`` training cases, ``centre_error`` at every corner
+   * - R28
+     - The logic bench's synthetic eyes come from a kernel whose balance rises about
+       330 mV/UI at the centre, so every case passed while every corner model failed.
+     - serious
+     - Training and wake cases on a narrow-lobe eye with the corners' flat balance, kept as
+       listed misses where they fail, beside cases on an eye with the band-limited slope.
+     - ``logic`` bench
+   * - R29
+     - The routed logic misses setup by 18.65 ns at ss_100C_1v60, because the detector adds
+       its votes as a serial chain and the loop's step path runs through several wide adds in
+       one word.
+     - serious
+     - Adder trees and a loop pipelined over four words, with every sum off the loop
+       registered.
+     - ``flow`` rows ``setup_slack_slow`` and ``setup_slack_fast`` (pending)
+   * - R30
+     - The vddpi filter capacitor hung behind about 76 ohm of thin met2, so the filter gave
+       5.3 dB at 243 MHz at the interpolator instead of the 12.8 dB that the
+       capacitance-only extraction shows.
+     - serious
+     - Resistor, capacitor and vddpi joined on wide straps, under 2 ohm from any unit to the
+       capacitor.
+     - ``make filter_rc`` (resistance and capacitance extracted, recorded in
+       ``doc/clock_path.rst``), ``psij`` rows
+   * - R31
+     - A tap change kicks the other tap by 37 to 44 mV for one or two sampling instants and a
+       one-code step settles in about 5 ns, while the common dither moved both taps every
+       word.
+     - serious
+     - The error decisions of the word after a tap change are not used for votes or level
+       LMS, in the logic and in the model.
+     - ``logic`` cases, the tap sequence on the level DAC deck in ``doc/slicer.rst``,
+       ``centre_error``
+   * - R32
+     - The lane and model benches share a stored model under ``build/``, and a clean-clone
+       CI took 699 CPU minutes and 106.7 minutes wall on 8 cores.
+     - serious
+     - Each bench builds its own model in its own run folder, and the decks are made cheaper
+       by simulating less.
+     - pending (``ci_time``, ``lane_cpu``)
+   * - R33
+     - The non-interpolated fall of one slice led the other slice's rise by only 44 ps at
+       ss_105C_1v71, measured at two codes.
+     - minor
+     - The ``pi`` deck measures the least lead over all 32 codes.
+     - ``mix_fall_lead`` row of ``signoff/clock_path.toml`` at every corner
+   * - R34
+     - The interpolator steps hold for a tail current of 0.8 to 1.3 times nominal, which an
+       untrimmed reference can reach.
+     - minor
+     - The datasheet states the ``iref`` tolerance, and a sweep at the slow cold and fast
+       corners records it.
+     - ``make iref_sweep``, recorded in ``doc/clock_path.rst``
+   * - R35
+     - ``spice/front_end.spice`` carried a fixed ``.nodeset`` whose values do not follow the
+       corner.
+     - minor
+     - The pulse bench takes its operating point as the other transistor runs do.
+     - ``pulse`` rows at every corner

@@ -4,15 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.stimulus import (CLOCK_EDGE, UI, LaneError, corner, preamble, run_ngspice, signal,
-                            transmitter_lines)
-from model import channel, pulse, rawfile
+from bench.stimulus import CLOCK_EDGE, UI, LaneError, corner, signal, simulate, transmitter_lines
+from model import channel, pulse
 
 LEAD_BITS = 60
 PULSE_BIT = 40
-START = 150e-9
+START = 25e-9
 LEVELS = ["spice/front_end.spice"]
-TX_COMMON = 0.9
 
 
 def receiver_lines(setup):
@@ -39,45 +37,11 @@ def receiver_lines(setup):
     return lines
 
 
-def power_up_lines(setup, front_end="xfront"):
-    # the operating point of the loaded front end is not found reliably under klu, so the run
-    # starts from rest with the board capacitors already holding the common-mode difference
-    centre_tap = 2 * setup["vdd"] / 3
-    charged = [f"v(txp)={TX_COMMON}", f"v(txn)={TX_COMMON}"]
-    charged += [f"v({node})={centre_tap:.4f}" for node in ("xchannel.legp", "xchannel.legn", "inp", "inn", f"{front_end}.vcm")]
-    return [".ic " + " ".join(charged)]
-
-
-def control_lines(raw, stop, vectors):
-    return [
-        ".options klu bypass=1",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "save " + " ".join(vectors),
-        f"tran 5p {stop:.4e} 0 20p uic",
-        f"write {raw} " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
-
-
 def run(setup, name, bits, channel_netlist, levels):
-    folder = setup["dir"]
-    raw = folder / f"{name}.raw"
-    deck = folder / f"{name}.sp"
     stop = START + len(bits) * UI
-    vectors = ["sp", "sn"]
-    body = transmitter_lines(bits, start=START) + receiver_lines(setup) + power_up_lines(setup)
-    lines = preamble(setup, f"sernap {name}", levels, (channel_netlist,)) + body + control_lines(raw, stop, vectors)
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, folder / f"{name}.log")
-    if not raw.exists():
-        raise LaneError(f"{name}: ngspice wrote no waveforms")
-    data, _ = rawfile.read(raw)
-    if data["time"][-1] < stop * 0.999:
-        raise LaneError(f"{name}: transient stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
-    return data
+    body = transmitter_lines(bits, start=START) + receiver_lines(setup)
+    return simulate(setup, name, body, stop, ["sp", "sn", "i(vvdd)"], levels=levels, extra=(channel_netlist,),
+                    supplies=("i(vvdd)",))
 
 
 def check_settled(name, time, common, start, vdd):
@@ -132,6 +96,7 @@ def main():
     print(f"pulse_h1_ratio = {ratio:.4f}")
     print(f"pulse_h1_ratio_abs = {abs(ratio):.4f}")
     print(f"centre_ps = {centre * 1e12:.1f}")
+    print(f"balance_slope_mv_per_ui = {pulse.balance_slope(offsets, response, UI, centre) * 1e3:.2f}")
 
     # a response with no balance near the centre leaves the detector nothing to lock to
     try:

@@ -35,6 +35,22 @@ def cursors(offsets, response, ui, centre):
     return Cursors(float(pre), float(main), float(post))
 
 
+def balance_slope(offsets, response, ui, centre, half_width=0.1):
+    """Least-squares slope of h-1 - h1 against sampling phase over centre +- half_width UI, per UI.
+
+    A pulse whose pre-cursor side rises and post-cursor side falls gives a positive slope.
+    """
+    offsets, response = _pulse(offsets, response, ui)
+    if not 0 < half_width <= 0.5:
+        raise ValueError(f"half_width must lie in (0, 0.5] UI, got {half_width}")
+    _inside(offsets, centre - (1 + half_width) * ui, centre + (1 + half_width) * ui, "the balance slope window")
+    phases = np.linspace(-half_width, half_width, 2 * FINE_STEPS + 1)
+    times = centre + phases * ui
+    balance = np.interp(times - ui, offsets, response) - np.interp(times + ui, offsets, response)
+    slope, _ = np.polyfit(phases, balance, 1)
+    return float(slope)
+
+
 def eye_centre(offsets, response, ui):
     """Peak-distortion centre of the eye opened by this pulse response."""
     offsets, response = _pulse(offsets, response, ui)

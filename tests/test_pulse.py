@@ -54,6 +54,47 @@ def test_mm_lock_fails_without_a_balance():
         pulse.mm_lock_offset(OFFSETS, response, UI, 1e-9)
 
 
+@pytest.mark.parametrize("rise, fall", [(1.5, 2.5), (2.5, 1.5), (1.2, 3.0)])
+def test_balance_slope_of_a_triangle(rise, fall):
+    # h-1 climbs the leading edge and h1 descends the trailing one, 0.3 V (1 / rise + 1 / fall) per UI
+    response = triangle(1e-9, rise * UI, fall * UI)
+    expected = 0.3 * (1 / rise + 1 / fall)
+    assert pulse.balance_slope(OFFSETS, response, UI, 1e-9) == pytest.approx(expected, rel=1e-3)
+    assert pulse.balance_slope(OFFSETS, -response, UI, 1e-9) == pytest.approx(-expected, rel=1e-3)
+
+
+def test_balance_slope_falls_where_the_post_cursor_climbs():
+    # a dip after the peak makes h1 rise by 0.3 / 0.6 - 0.3 / 2.5 per UI while h-1 rises by 0.3 / 1.5
+    response = triangle(1e-9, 1.5 * UI, 2.5 * UI) - triangle(1.3e-9, 0.3 * UI, 0.6 * UI)
+    assert pulse.cursors(OFFSETS, response, UI, 1e-9).main == pytest.approx(0.3, rel=1e-6)
+    assert pulse.balance_slope(OFFSETS, response, UI, 1e-9) == pytest.approx(0.2 - 0.38, rel=1e-3)
+
+
+def test_balance_slope_is_the_least_squares_line_over_the_window():
+    # a parabola in the balance fits to its slope at the centre, a flat top to zero
+    curve = 0.05 * ((OFFSETS - 1e-9) / UI) ** 2
+    shaped = triangle(1e-9, 1.5 * UI, 2.5 * UI) + np.where(OFFSETS < 0.8e-9, curve, 0)
+    assert pulse.balance_slope(OFFSETS, shaped, UI, 1e-9) == pytest.approx(0.32 - 0.1, rel=1e-3)
+    flat = np.clip(triangle(1e-9, 4 * UI, 4 * UI, height=0.6), None, 0.3)
+    assert pulse.balance_slope(OFFSETS, flat, UI, 1e-9) == pytest.approx(0, abs=1e-9)
+
+
+def test_balance_slope_rejects_garbled_pulses():
+    response = triangle(1e-9, 1.5 * UI, 2.5 * UI)
+    with pytest.raises(ValueError):
+        pulse.balance_slope(OFFSETS, response[:-1], UI, 1e-9)
+    with pytest.raises(ValueError):
+        pulse.balance_slope(OFFSETS, np.where(OFFSETS > 1.4e-9, np.nan, response), UI, 1e-9)
+    with pytest.raises(ValueError):
+        pulse.balance_slope(OFFSETS[::-1], response, UI, 1e-9)
+    with pytest.raises(ValueError):
+        pulse.balance_slope(OFFSETS, response, -UI, 1e-9)
+    with pytest.raises(ValueError):
+        pulse.balance_slope(OFFSETS, response, UI, 1e-9, half_width=0)
+    with pytest.raises(ValueError, match="outside"):
+        pulse.balance_slope(OFFSETS, response, UI, 7.5e-9)
+
+
 def test_eye_centre_of_a_symmetric_pulse():
     response = triangle(1.3e-9, 1.6 * UI, 1.6 * UI)
     assert pulse.eye_centre(OFFSETS, response, UI) == pytest.approx(1.3e-9, abs=3e-12)

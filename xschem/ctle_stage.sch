@@ -322,3 +322,11 @@ T {Rs, Cs and tail drains} 920 820 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 780 0 0 {name=cwire4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 750 0 0 {name=l73 lab=srcn}
 C {devices/lab_pin.sym} 1200 810 0 0 {name=l74 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 780 0 0 {name=C2 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 750 0 0 {name=l75 lab=outp}
+C {devices/lab_pin.sym} 1500 810 0 0 {name=l76 lab=vss}
+T {output pole, 237 fF at ff low cap, sized there for the balance slope} 1520 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 780 0 0 {name=C3 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 750 0 0 {name=l77 lab=outn}
+C {devices/lab_pin.sym} 1800 810 0 0 {name=l78 lab=vss}
+T {matches C2} 1820 820 0 0 0.2 0.2 {}

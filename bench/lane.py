@@ -334,6 +334,11 @@ def lane_stage(setup, channel_netlist, parameters, trained, model_eye, aperture_
     print(f"pulse_h0_mv = {cursors.main * 1e3:.1f}")
     print(f"pulse_h1_ratio = {cursors.post / cursors.main:.4f}")
     print(f"mm_offset_ui = {pulse.mm_lock_offset(offsets, response, UI, centre):.3f}")
+    print(f"balance_slope_mv_per_ui = {pulse.balance_slope(offsets, response, UI, centre) * 1e3:.2f}")
+    model_offsets, model_response = pulse.link_pulse(parameters, UI)
+    model_centre = pulse.eye_centre(model_offsets, model_response, UI)
+    model_slope = pulse.balance_slope(model_offsets, model_response, UI, model_centre)
+    print(f"model_balance_slope_mv_per_ui = {model_slope * 1e3:.2f}")
     print(f"level_headroom = {parameters.level_mv[-1] / (cursors.main * 1e3):.3f}")
 
     bits, data, whole, idle = lane_run(setup, channel_netlist, trained, args.bits)

@@ -3,8 +3,11 @@ from typing import NamedTuple
 import numpy as np
 
 from model import measure
+from model.link import limiter
 
 FINE_STEPS = 500
+LINK_BITS = 127
+LINK_PULSE_BIT = 40
 
 
 class Cursors(NamedTuple):
@@ -77,3 +80,34 @@ def mm_lock_offset(offsets, response, ui, centre):
         raise ValueError("no Mueller-Muller balance lies within 0.5 UI of the centre")
     nearest = min(roots, key=lambda root: abs(root - centre))
     return float((nearest - centre) / ui)
+
+
+def link_pulse(parameters, ui):
+    """The model's slicer input for one +1 bit against a run of -1 bits, as (offsets from the bit, response / 2) in V."""
+    step = parameters.pulse_step_ui
+    points = int(round(1 / step))
+    if abs(points * step - 1) > 1e-9:
+        raise ValueError(f"pulse_step_ui must divide one UI, got {step}")
+    length = LINK_BITS * points
+    samples = np.asarray(parameters.pulse_mv, dtype=float)
+    linear_pulse = np.zeros(length)
+    np.add.at(linear_pulse, np.arange(len(samples)) % length, samples)
+    given = np.asarray(parameters.post_taps, dtype=float)
+    taps = np.zeros(length)
+    np.add.at(taps, np.arange(len(given)) % length, given)
+
+    # the same chain as the model's table, with its limiters, on a chosen pattern
+    def slicer_input(symbols):
+        spread = np.zeros(length)
+        spread[::points] = symbols
+        linear = np.fft.irfft(np.fft.rfft(spread) * np.fft.rfft(linear_pulse), length)
+        linear = limiter(linear, parameters.limit_mv, parameters.limit_sharpness)
+        output = np.fft.irfft(np.fft.rfft(linear) * np.fft.rfft(taps), length)
+        return limiter(output, parameters.output_limit_mv, parameters.output_limit_sharpness)
+
+    baseline = -np.ones(LINK_BITS)
+    single = baseline.copy()
+    single[LINK_PULSE_BIT] = 1.0
+    response = (slicer_input(single) - slicer_input(baseline)) / 2 * 1e-3
+    offsets = (parameters.pulse_start_ui + step * np.arange(length) - LINK_PULSE_BIT) * ui
+    return offsets, response

@@ -4,6 +4,7 @@ import pytest
 from bench.pulse import check_settled
 from bench.stimulus import LaneError
 from model import pulse
+from model.link import LinkParameters
 
 UI = 500e-12
 OFFSETS = np.arange(-4e-9, 8e-9, 1e-12)
@@ -93,6 +94,37 @@ def test_balance_slope_rejects_garbled_pulses():
         pulse.balance_slope(OFFSETS, response, UI, 1e-9, half_width=0)
     with pytest.raises(ValueError, match="outside"):
         pulse.balance_slope(OFFSETS, response, UI, 7.5e-9)
+
+
+def test_link_pulse_of_a_linear_model_holds_its_cursors():
+    link = LinkParameters.synthetic(h0_mv=300.0, hm1_ratio=0.05, h1_ratio=-0.1, h2_ratio=0.2, delay_ui=2.0)
+    offsets, response = pulse.link_pulse(link, UI)
+    found = pulse.cursors(offsets, response, UI, 2 * UI)
+    assert found == pytest.approx((0.015, 0.3, -0.03), abs=1e-9)
+
+    # the keys kernel has slope -+0.5 per UI at +-1 UI and h2 adds +0.5 of its own at h1; the least-squares
+    # line over +-0.1 UI adds 3w/16 of the kernel's jump in curvature (+7.5%) and loses 3w^2/5 of its cubic (-0.6%)
+    expected = 0.3 * (1 - 0.5 * 0.2) * (1 + 0.075 - 0.006)
+    assert pulse.balance_slope(offsets, response, UI, 2 * UI) == pytest.approx(expected, rel=2e-3)
+
+
+def test_link_pulse_passes_the_limiters():
+    plain = LinkParameters.synthetic(h0_mv=300.0, hm1_ratio=0.0, h1_ratio=0.0)
+    limited = LinkParameters.synthetic(h0_mv=300.0, hm1_ratio=0.0, h1_ratio=0.0, output_limit_mv=300.0)
+    _, linear = pulse.link_pulse(plain, UI)
+    offsets, clipped = pulse.link_pulse(limited, UI)
+
+    # a run of -1 sits at -212 mV on the limiter and the +1 bit at +212 mV
+    limit = 300.0 / 2 ** 0.5 * 1e-3
+    assert np.max(linear) == pytest.approx(0.3, rel=1e-6)
+    assert np.interp(2 * UI, offsets, clipped) == pytest.approx(limit, rel=1e-6)
+
+
+def test_link_pulse_rejects_a_step_that_does_not_divide_the_ui():
+    link = LinkParameters.synthetic()
+    link.pulse_step_ui = 0.3
+    with pytest.raises(ValueError, match="divide"):
+        pulse.link_pulse(link, UI)
 
 
 def test_eye_centre_of_a_symmetric_pulse():

@@ -55,11 +55,28 @@ False operating point under KLU
   ideal and a transistor amplifier in the replica loop and with the first-cut front end too, at
   ss_n40C_1v71 and ff_n40C_1v89. A ``.nodeset`` reduced it but did not remove it, so the pulse
   bench starts from rest with the board capacitors charged and checks that the slicer-input
-  common mode has settled before the pattern starts.
+  common mode has settled before the pattern starts. The pulse bench now finds its operating
+  point with the default solver like every other transient (see Clock start at ss_n40C_1v71),
+  and the front end's ``.nodeset`` is removed.
 
 Bias decoupling too slow for the pulse bench
   A 5 pF bias decoupling capacitor charged by 125 uA had not settled when the pattern started
   after 80 ns at the slow corners. It is 2 pF, and the pattern starts at 150 ns.
+
+Flat Mueller-Muller balance at the eye centre
+  With the CTLE matched to the channel, the pulse's main lobe ended about 0.8 UI from its peak,
+  so h-1, h0 and h1 were flat near the eye centre and the balance h-1 - h1 changed by only
+  -11.0 to +23.9 mV/UI there (``pulse``, schematic, at the four corners before the band limit). The phase detector
+  then had no lock point near the centre, and the slicer offsets and the CK180 skew decided where
+  the loop sat. A MIM capacitor on each stage output now adds two real poles, and the slope is
+  74.9 to 187.5 mV/UI at the four corners.
+
+Band limit short at ff_n40C_1v89
+  The first band limit, 11 um MIM squares (216 fF at the low capacitor corner), gave
+  56.7 mV/UI at ff_n40C_1v89 against 60 mV/UI (``pulse``, schematic), because the poles sit
+  highest there and h-1 stays near zero until the sampling point passes the eye centre.
+  11.5 um squares give 74.9 mV/UI with h1/h0 = 0.136. 12 um squares gave 75.3 mV/UI but
+  h1/h0 = 0.144, too close to its 0.15 limit.
 
 Slicers and level DAC
 ---------------------

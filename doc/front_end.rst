@@ -106,17 +106,23 @@ Cs and Rs are chosen so that the worst over-equalised corner (ss_105C_1v71) and 
 under-equalised corner (ff_n40C_1v89) sit at about the same distance from the limit on the first
 post-cursor.
 
+The first stage takes the pads at the centre-tap voltage of 1.2 V. With 0.5 V of differential
+input held after a long run, the lowest tail drain stays 0.20 V above ground at the slow cold
+corner, twice the tail's saturation voltage of 0.10 V, so the tail is not clipped. It still loses
+7% of its current against the other tail there, and the stage gain compresses by 13.5% at most.
+The second stage takes the first stage's output at 1.45 V at the typical corner and has ample
+headroom.
+
 Band limit
 ~~~~~~~~~~
 
 Each stage output is loaded by a ``cap_mim_m3_1`` capacitor to vss (11.5 um square, 273 fF at
 the typical capacitor corner), which with the 305 ohm load and the wiring and gate loads forms
-one real pole a stage. Without it the main lobe of the pulse at the slicer inputs ended about
-0.8 UI from its peak, so h-1, h0 and h1 were flat over +-0.2 UI of the eye centre. The
-Mueller-Muller balance h-1 - h1 then rose by only -8.5 to +19.9 mV/UI there on the lane's
-transistor pulses (design review R26), and no balance shift of the logic had a lock point near
-the centre. The two
-poles stretch the lobe past one UI on both sides of the peak.
+one real pole a stage. Without it the main lobe of the pulse at the slicer inputs ended within
+one UI of its peak, so h-1, h0 and h1 hardly moved near the eye centre. The Mueller-Muller
+balance h-1 - h1 then changed by only -11.0 to +23.9 mV/UI there (``pulse``, schematic, at the
+four corners without the capacitors), and no balance shift of the logic had a lock point near
+the centre. The two poles stretch the lobe past one UI on both sides of the peak.
 
 The poles are set by poly and MIM, so they move with the resistor and capacitor corners: their
 RC is about 0.76 of typical at ff_n40C_1v89 and 1.32 at ss_105C_1v71. The capacitors are
@@ -131,13 +137,6 @@ Note that the balance at ff_n40C_1v89 is curved, because h-1 stays near zero unt
 point passes the eye centre. Read from the waveforms of the same run, the least-squares slope
 over +-0.1 UI is 58.6 mV/UI about a point 0.04 UI before the centre and 100.1 mV/UI about a
 point 0.04 UI after it, so the figure at that corner depends on where the eye centre is found.
-
-The first stage takes the pads at the centre-tap voltage of 1.2 V. With 0.5 V of differential
-input held after a long run, the lowest tail drain stays 0.20 V above ground at the slow cold
-corner, twice the tail's saturation voltage of 0.10 V, so the tail is not clipped. It still loses
-7% of its current against the other tail there, and the stage gain compresses by 13.5% at most.
-The second stage takes the first stage's output at 1.45 V at the typical corner and has ample
-headroom.
 
 Calibration pair
 ~~~~~~~~~~~~~~~~
@@ -169,6 +168,8 @@ to the KLU transient as nodesets (``bench/stimulus.py``), and fails if the trans
 another supply current. The ``pulse`` bench starts its pattern 25 ns into the run and checks
 that the slicer-input common mode moves by less than 2 mV in the 20 ns before it. The CTLE decks
 use the default solver throughout.
+Without the band limit, the shared operating point moved h0 by at most 2.2 mV and h1/h0 by at
+most 0.004 against the start from rest (``pulse``, schematic, at the four corners).
 
 Ports
 -----
@@ -257,10 +258,10 @@ at 1 GHz over the gain at 1 MHz, which lies far above the corner of the board ca
      - 7.1 us
    * - ``cal_data_feedthrough`` (``cal``)
      - at most 1 mV
-     - 0.02 mV
-     - not rerun yet
-     - not rerun yet
-     - not rerun yet
+     - 0.020 mV
+     - 0.014 mV
+     - 0.011 mV
+     - 0.045 mV
 
 .. list-table:: Pulse response at the slicer inputs (``pulse``)
    :header-rows: 1

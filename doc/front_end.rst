@@ -313,6 +313,12 @@ bits). The balance slope is the least-squares slope of h-1 - h1 against the samp
 +-0.1 UI of the eye centre, and it is positive where the balance rises with a later phase. The
 balance offset is negative where the balance lies before the centre.
 
+The lane prints the same slope for its own transistor pulse (``balance_slope_mv_per_ui``) and
+for the model's pulse through its limiters (``model_balance_slope_mv_per_ui``). Built once
+outside CI from the model bench's front-end block runs alone (``.ac`` and DC sweeps, schematic),
+the model's pulse gives 118.1, 216.1, 148.0 and 78.8 mV/UI in the order of the table above, and
+h1/h0 of 0.052, 0.001, -0.001 and 0.142.
+
 .. list-table:: Block figures
    :header-rows: 1
 

@@ -192,6 +192,33 @@ while the other tap jumps over the full scale and back. Across the major carry i
 37.0, 40.8 and 42.9 mV in the same order of corners. The threshold at code 0, which the
 calibration removes, is -7.5 to -13.8 mV.
 
+Tap sequence (a copy of ``level_dac``, run once outside CI at tt_27C_1v80, schematic). The logic
+changes a tap at most every second word and does not use the error decisions of the word after
+a change. In this run the codes change on 8 ns word boundaries through 1 kohm with 100 ps edges
+as in the deck: ``level_e`` steps by one code every 16 ns from 60 to 65 while ``level_o`` holds
+62, then both step together every 16 ns, ``level_e`` down to 60 and ``level_o`` up to 67, so
+that both cross the major carry at the same instant. Each tap is read at its own slicer's
+sampling instants. A held tap is kicked by 14 to 29 mV at the first two or three instants after
+the other tap changes, most across the carry, and is back within 2 mV of its value 3 to 5 ns
+after the change. A stepped tap settles to half a step within 2.9 to 6.4 ns. In the second word
+after every change both taps lie within 1.2 mV of their final values, under a third of a DAC
+step, so the error decisions of that word can be used.
+
+==========  ===========  ===========  =====================  ===============  ===============
+word start  ``level_e``  ``level_o``  settling, half a step  held tap, kick   next word, worst
+==========  ===========  ===========  =====================  ===============  ===============
+24 ns       60 to 61     62           5.4 ns                 14.0 mV          0.5 mV
+40 ns       61 to 62     62           5.4 ns                 24.1 mV          0.7 mV
+72 ns       63 to 64     62           6.4 ns                 29.2 mV          1.1 mV
+104 ns      65 to 64     62 to 63     4.4 ns, 4.9 ns         both stepped     0.0 mV
+120 ns      64 to 63     63 to 64     5.4 ns, 5.9 ns         both stepped     0.2 mV
+==========  ===========  ===========  =====================  ===============  ===============
+
+The settling is counted from the change to the first sampling instant after which the tap stays
+within half its own step. The kick is the largest deviation of the held tap in the word of the
+change, and the last column the largest deviation of either tap from its final value in the
+word after it.
+
 Slicer (``slicer_trim``, ``slicer_aperture``, ``slicer_noise``).
 
 ============  =========  ===========  ===========  ========  ===========  ===========  ========

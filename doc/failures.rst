@@ -64,11 +64,11 @@ Bias decoupling too slow for the pulse bench
   after 80 ns at the slow corners. It is 2 pF, and the pattern starts at 150 ns.
 
 Flat Mueller-Muller balance at the eye centre
-  With the CTLE matched to the channel, the pulse's main lobe ended about 0.8 UI from its peak,
+  With the CTLE matched to the channel, the pulse's main lobe ended within one UI of its peak,
   so h-1, h0 and h1 were flat near the eye centre and the balance h-1 - h1 changed by only
-  -11.0 to +23.9 mV/UI there (``pulse``, schematic, at the four corners before the band limit). The phase detector
-  then had no lock point near the centre, and the slicer offsets and the CK180 skew decided where
-  the loop sat. A MIM capacitor on each stage output now adds two real poles, and the slope is
+  -11.0 to +23.9 mV/UI there (``pulse``, schematic, at the four corners before the band
+  limit). The phase detector then had no lock point near the centre, and the slicer offsets and
+  the CK180 skew decided where the loop sat. A MIM capacitor on each stage output now adds two real poles, and the slope is
   74.9 to 187.5 mV/UI at the four corners.
 
 Band limit short at ff_n40C_1v89

@@ -427,6 +427,10 @@ where the devices are fast and the poles high.
      - 72.6 mV/UI
      - 77.3 mV/UI
      - 162.8 mV/UI
+   * - data feedthrough with ``cal``, mean shift (``cal``)
+     - 0.014 mV
+     - 0.001 mV
+     - 0.039 mV
    * - restart after power-down (``ctle_pd``)
      - 2.37 ns
      - 2.11 ns

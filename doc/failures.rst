@@ -325,6 +325,19 @@ Wake slips toward the near eye edge (open)
   as above). The row needs the trained point within about 0.2 UI of the eye centre, which is the
   open centre error.
 
+Training and wake on a narrow lobe (listed misses)
+  The synthetic eyes of the logic cases came from a cubic kernel spanning +-2 UI, whose h-1 - h1
+  rises about 330 mV/UI through the eye centre, so every case passed while every corner model
+  missed. Four cases now run on an eye with the corners' shape (main lobe ending 0.8 UI from its
+  peak, h-1 - h1 rising 10 mV/UI, 510 mV and 0.963 UI). With the vertical-margin training the
+  trained point lay +0.256 UI (0 ppm), +0.296 UI (+200 ppm) and +0.258 UI (-200 ppm) off the
+  centre at n = 11, 13 and 11, and the first of two 10 us idles of the wake case slipped a bit
+  and counted 115 errors (logic bench, model). The margin of this eye is flat over the centre,
+  and one step of n moves the lock by about 0.5 UI, so no n is near the centre. The four cases
+  stay in as listed misses. Four more run on the same pulse through two real poles at 2.5 GHz
+  (99 mV/UI, 468 mV and 0.778 UI), the shape of the CTLE with its band limit, and these must
+  pass.
+
 Logic flow
 ----------
 

@@ -28,6 +28,40 @@ def _cubic_kernel(x):
     return np.where(x < 1, near, np.where(x < 2, far, 0.0))
 
 
+def _narrow_pulse(offsets, h0_mv, cursors, lobe_ui, tail_slope_mv_ui):
+    """Main lobe of half-width lobe_ui and flat-topped cursor windows, peak at offset 0.
+
+    Each window holds its cursor within 0.3 UI of its whole UI and tapers to zero at 0.7 UI. Half of
+    tail_slope_mv_ui tilts the pre-cursor upward and half the post-cursor downward, so h-1 - h1
+    rises by tail_slope_mv_ui a UI near the main cursor.
+    """
+    pulse = np.where(np.abs(offsets) < lobe_ui, h0_mv * np.cos(np.pi * offsets / (2 * lobe_ui)) ** 2, 0.0)
+    tilts = {-1: tail_slope_mv_ui / 2, 1: -tail_slope_mv_ui / 2}
+    for k, ratio in cursors.items():
+        if k == 0:
+            continue
+        distance = np.abs(offsets - k)
+        taper = np.where(distance <= 0.3, 1.0,
+                         np.where(distance < 0.7, np.cos(np.pi * (distance - 0.3) / 0.8) ** 2, 0.0))
+        pulse = pulse + (h0_mv * ratio + tilts.get(k, 0.0) * (offsets - k)) * taper
+    return pulse
+
+
+def _real_poles(values, step_ui, poles_ghz):
+    """Samples passed through first-order low-pass sections, one a pole."""
+    for frequency in poles_ghz:
+        if not frequency > 0:
+            raise ValueError(f"a pole must lie above 0 GHz, got {frequency}")
+        decay = np.exp(-2 * np.pi * frequency * UI_NS * step_ui)
+        filtered = np.empty_like(values)
+        state = 0.0
+        for index, value in enumerate(values):
+            state = decay * state + (1 - decay) * value
+            filtered[index] = state
+        values = filtered
+    return values
+
+
 def limiter(values, limit, sharpness):
     """Odd soft clip, linear near zero and tending to +-limit, harder as sharpness rises."""
     if limit <= 0:
@@ -59,6 +93,8 @@ class LinkParameters:
     ctle_restart_ns: float = 0.0
     control_latency_words: int = 1
     decision_latency_words: int = 2
+    tap_kick_mv: float = 44.0
+    tap_time_constant_ns: float = 2.2
     source: str = "synthetic"
 
     def __post_init__(self):
@@ -92,7 +128,7 @@ class LinkParameters:
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)}")
         for name in ("limit_mv", "output_limit_mv", "slicer_noise_mv", "front_noise_mv", "rj_rms_ui", "dj_pp_ui",
-                     "clock_start_ns", "ctle_restart_ns"):
+                     "clock_start_ns", "ctle_restart_ns", "tap_kick_mv", "tap_time_constant_ns"):
             value = float(getattr(self, name))
             if not np.isfinite(value) or value < 0:
                 raise ValueError(f"{name} must be finite and not negative, got {value}")
@@ -106,12 +142,23 @@ class LinkParameters:
                   pi_start_ui=0.0, odd_skew_ui=0.0, level_lsb_mv=4.0, offsets_mv=(0.0, 0.0, 0.0, 0.0),
                   trim_step_mv=2.5, limit_mv=0.0, output_limit_mv=0.0, slicer_noise_mv=1.0, front_noise_mv=0.0,
                   rj_rms_ui=0.0, dj_pp_ui=0.0, cal_feedthrough=0.0, clock_start_ns=0.0, ctle_restart_ns=0.0,
-                  control_latency_words=1, decision_latency_words=2):
+                  control_latency_words=1, decision_latency_words=2, lobe_ui=None, tail_slope_mv_ui=0.0,
+                  poles_ghz=()):
         step = 1 / 64
         start = delay_ui - 4.0
         offsets = start + step * np.arange(int(round(9.0 / step)) + 1)
         cursors = {-1: hm1_ratio, 0: 1.0, 1: h1_ratio, 2: h2_ratio}
-        pulse = sum(h0_mv * ratio * _cubic_kernel(offsets - delay_ui - k) for k, ratio in cursors.items())
+
+        # the cubic kernel spans +-2 UI, and a narrow lobe ends lobe_ui from its peak
+        if lobe_ui is None:
+            if tail_slope_mv_ui:
+                raise ValueError("a tail slope needs a narrow lobe")
+            pulse = sum(h0_mv * ratio * _cubic_kernel(offsets - delay_ui - k) for k, ratio in cursors.items())
+        elif 0.5 <= lobe_ui < 1.0:
+            pulse = _narrow_pulse(offsets - delay_ui, h0_mv, cursors, lobe_ui, tail_slope_mv_ui)
+        else:
+            raise ValueError(f"lobe_ui must lie in [0.5, 1), got {lobe_ui}")
+        pulse = _real_poles(pulse, step, poles_ghz)
         codes = np.arange(CODES)
         phases = pi_start_ui + codes * PERIOD_UI / CODES
         return cls(
@@ -204,6 +251,22 @@ class LinkParameters:
         result["centre"] = float(first + (result["left_edge"] + result["right_edge"]) / 2)
         return result
 
+    def balance(self, offsets_ui=(-0.1, 0.0, 0.1)):
+        """h-1 - h1 of the pulse in mV at offsets from the centre of the eye, in UI."""
+        pulse = np.asarray(self.pulse_mv, dtype=float)
+        times = self.pulse_start_ui + self.pulse_step_ui * np.arange(len(pulse))
+        peak = times[int(np.argmax(pulse))]
+        centre = self.eye()["centre"]
+        main = centre - np.round(centre - peak) + np.asarray(offsets_ui, dtype=float)
+        if main.min() - 1 < times[0] or main.max() + 1 > times[-1]:
+            raise ValueError("the pulse does not reach one UI either side of the eye centre")
+        return np.interp(main - 1, times, pulse) - np.interp(main + 1, times, pulse)
+
+    def balance_slope_mv_ui(self, span_ui=0.1):
+        """Slope of h-1 - h1 through the eye centre, fitted over +-span_ui."""
+        offsets = np.linspace(-span_ui, span_ui, 9)
+        return float(np.polyfit(offsets, self.balance(offsets), 1)[0])
+
     def error_rate_exponent(self, phase, threshold_mv=0.0, points=121):
         """-log10 of the estimated error rate of a data slicer sampling at phase (UI, bit k starts at k).
 
@@ -243,6 +306,8 @@ class Link:
         self.last = {"even": (0, 0), "odd": (0, 0)}
         self.clock_wait_ui = 0.0
         self.ctle_wait_ui = 0.0
+        self.taps = (0, 0)
+        self.kicked_words = 0
         reset = self._controls(0, 0, 0, (0, 0, 0, 0), 1, 0, 0)
         self.pending = deque([reset] * parameters.control_latency_words)
         empty = ([0] * WORD_BITS, [0] * WORD_BITS)

@@ -214,3 +214,41 @@ def test_negative_restart_delays_fail():
     for name in ("clock_start_ns", "ctle_restart_ns"):
         with pytest.raises(ValueError):
             clean(**{name: -1.0})
+
+
+def test_narrow_lobe_places_its_cursors():
+    p = clean(lobe_ui=0.8, hm1_ratio=0.05, h1_ratio=-0.10, h2_ratio=0.03, delay_ui=2.0)
+    k = np.arange(20, 60)
+    expected = 300.0 * (SYMBOLS[k % 127] + 0.05 * SYMBOLS[(k + 1) % 127] - 0.10 * SYMBOLS[(k - 1) % 127]
+                        + 0.03 * SYMBOLS[(k - 2) % 127])
+    assert np.allclose(p.slicer_input(k + 2.0), expected, atol=1e-9)
+
+
+def test_balance_slope_follows_the_tail_tilt():
+    flat = clean(lobe_ui=0.8, hm1_ratio=0.02, h1_ratio=-0.10)
+    assert flat.balance_slope_mv_ui() == pytest.approx(0.0, abs=0.05)
+    assert flat.balance()[1] == pytest.approx(300.0 * 0.12, abs=0.5)
+    for slope in (10.0, -20.0):
+        tilted = clean(lobe_ui=0.8, hm1_ratio=0.02, h1_ratio=-0.10, tail_slope_mv_ui=slope)
+        assert tilted.balance_slope_mv_ui() == pytest.approx(slope, abs=0.1)
+
+
+def test_cubic_kernel_balance_is_steep():
+    assert clean(hm1_ratio=0.05, h1_ratio=-0.10).balance_slope_mv_ui() > 250.0
+
+
+def test_two_poles_raise_the_balance_slope_and_delay_the_peak():
+    narrow = dict(lobe_ui=0.8, hm1_ratio=0.02, h1_ratio=-0.10, h2_ratio=0.03, tail_slope_mv_ui=10.0)
+    before, after = clean(**narrow), clean(poles_ghz=(2.5, 2.5), **narrow)
+    assert 60.0 <= after.balance_slope_mv_ui() <= 150.0
+    assert np.argmax(after.pulse_mv) > np.argmax(before.pulse_mv)
+    assert max(after.pulse_mv) < max(before.pulse_mv)
+    # a section settles to its input, so the area of the pulse stays
+    assert sum(after.pulse_mv) == pytest.approx(sum(before.pulse_mv), rel=1e-3)
+
+
+@pytest.mark.parametrize("settings", [dict(lobe_ui=1.2), dict(lobe_ui=0.3), dict(tail_slope_mv_ui=10.0),
+                                      dict(lobe_ui=0.8, poles_ghz=(0.0,))])
+def test_garbled_pulse_shapes_fail(settings):
+    with pytest.raises(ValueError):
+        clean(**settings)

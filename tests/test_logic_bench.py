@@ -125,12 +125,43 @@ def test_strict_bench_fails_on_a_missed_case(tmp_path, monkeypatch, capsys):
     assert "case level_not_at_end: FAIL" in capsys.readouterr().out
 
 
+def test_listed_miss_is_reported_but_not_a_failure(tmp_path, monkeypatch, capsys):
+    missed = {"name": "level_not_at_end", "scenario": "level_end", "ppm": 0.0, "start_phase_ui": 0.3, "seed": 5,
+              "eye": logic.OPEN_EYE}
+    listed = dict(missed, name="level_not_at_end_listed", listed="a 300 mV eye keeps the level inside")
+    monkeypatch.setattr(logic, "cases", lambda: [listed, missed])
+    assert logic.main(["--folder", str(tmp_path), "--jobs", "2", "--strict"]) == 1
+    out = capsys.readouterr().out
+    assert "failures = 1" in out and "listed_misses = 1" in out
+    assert "case level_not_at_end_listed: listed miss, a 300 mV eye keeps the level inside" in out
+    assert "case level_not_at_end: FAIL" in out
+
+
+def test_narrow_lobe_cases_are_listed_and_band_limited_cases_are_not():
+    table = {case["name"]: case for case in logic.cases()}
+    for eye in ("narrow_lobe", "band_limited"):
+        names = {f"train_{eye}", f"train_{eye}_p200", f"train_{eye}_m200", f"wake_{eye}"}
+        assert names <= set(table)
+        assert sorted(table[name]["ppm"] for name in names) == [-200.0, 0.0, 200.0, 200.0]
+        assert all(bool(table[name].get("listed")) == (eye == "narrow_lobe") for name in names)
+    assert [name for name, case in table.items() if case.get("listed")] == [
+        "train_narrow_lobe", "train_narrow_lobe_p200", "train_narrow_lobe_m200", "wake_narrow_lobe"]
+
+
+def test_narrow_and_band_limited_eyes_have_the_corner_and_front_end_slopes():
+    narrow = LinkParameters.synthetic(**logic.NARROW_EYE)
+    band_limited = LinkParameters.synthetic(**logic.BAND_LIMITED_EYE)
+    assert 0.0 <= narrow.balance_slope_mv_ui() <= 20.0
+    assert 60.0 <= band_limited.balance_slope_mv_ui() <= 150.0
+    assert LinkParameters.synthetic(**logic.OPEN_EYE).balance_slope_mv_ui() > 300.0
+
+
 def test_bench_level_case(tmp_path):
     result = subprocess.run([sys.executable, "-m", "bench.logic", "--folder", str(tmp_path), "--only",
                              "level_at_end"], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr[-2000:]
     lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert lines == {"failures": "0", "cases": "2", "unreachable_calibration_flagged": "0",
+    assert lines == {"failures": "0", "cases": "2", "listed_misses": "0", "unreachable_calibration_flagged": "0",
                      "reset_unknown_outputs": "0"}
     assert "case level_at_end: pass" in result.stdout
 

@@ -338,6 +338,16 @@ Training and wake on a narrow lobe (listed misses)
   (99 mV/UI, 468 mV and 0.778 UI), the shape of the CTLE with its band limit, and these must
   pass.
 
+Tap changes spoiled the votes
+  The common dither moved both taps every word, and a level code change kicks the other tap by
+  37 to 44 mV for one or two sampling instants and settles a one-code step in about 5 ns of the
+  8 ns word, while neither the model nor the logic knew of it. The model now applies the kick and
+  the settling in the word after a change, and the logic blanks the error decisions of that word.
+  With the taps loaded only on every second word and kp, ki lowered to 3 and 4 for the halved
+  vote rate, the 43 earlier cases passed again (logic bench, model). On the band-limited eye the
+  vertical-margin training still left the point +0.205 to +0.221 UI off at n = 8 and 9, because
+  the margin of an open eye barely changes over the centre.
+
 Logic flow
 ----------
 

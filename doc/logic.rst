@@ -84,7 +84,7 @@ addr     register          bits    access  meaning
 4        ``PHASE_OFFSET``  14:8    r       best margin found by the last training, level codes
 5 .. 8   ``TRIM_DE`` ..    5:0     r, w    trims of de, do, ee, eo, sign-magnitude; written
          ``TRIM_EO``                       only with ``force_trim``
-9        ``LOOP``          7:0     rw      kp in 3:0, ki in 7:4, reset 4 and 5
+9        ``LOOP``          7:0     rw      kp in 3:0, ki in 7:4, reset 3 and 4
 10       ``FREQ``          15:0    r       held frequency, signed, below
 11       ``ERRORS``        15:0    r       bit errors counted in run, saturating
 12       ``WORDS``         15:0    r       words checked in run, saturating
@@ -132,7 +132,7 @@ state  name         action                                       leaves on, time
 5      sync         checker seeds from the received data         4 words agree, 1024
 6      run          checker counts, loops track                  ``idle``, ``enable`` cleared
 7      idle         ``ck_en`` low, ``pd`` set, loops held         ``idle`` cleared
-8      wake         frozen, then acquisition at raised gain      16 words
+8      wake         frozen, then acquisition at raised gain      24 words
 =====  ===========  ===========================================  ==============================
 
 ``calibrate`` is skipped without ``cal_start`` or with ``force_trim``, ``acquire`` and ``train``
@@ -186,9 +186,24 @@ apart for the second post-cursor. While the tap sits between two groups, the vot
 equally often, so a bare sign detector has no slope wherever the magnitude of h-1 - h1 - δ is
 below h2. The dither sweeps both taps across such a split, and the mean vote then follows the mean
 of the pattern's samples. The dither is w = round(3·r·L/256), where r steps through the odd
-numbers from -31 to 31 over 32 words and back over the next 32, so w spans ±0.36 L and averages
-to zero over its 64 words. Being common to both taps, it moves the even and odd votes in opposite
+numbers from -31 to 31 and back, one step every second word, so w spans ±0.36 L and averages to
+zero over its 128 words. Being common to both taps, it moves the even and odd votes in opposite
 directions and leaves the balance point at h-1 - h1 = δ.
+
+A change of a level code kicks the other tap by up to 44 mV for one or two sampling instants,
+and a one-code step settles in about 5 ns of the 8 ns word, so the error decisions of the word
+after any change of ``level_e`` or ``level_o`` are not used. The change is delayed by
+``TAP_WORDS`` (4) words, the latency from the level outputs through the slicers, the
+deserialiser and the 8:16 register, and it blanks the votes, the level errors and the margin
+count of the error word that it spoiled, together with the odd vote that closes that word in the
+next one. In tracking the taps are loaded only on every second word, with the dither step and the
+LMS result together, so every second word votes. The word is blanked only when a tap moved, so
+calibration and training, which hold their taps, lose nothing.
+
+A fourth-bit filter with static taps (votes on 1,0,1,1 and 1,1,1,0) would also remove the dead
+zone without a tap change, but it halves the vote patterns as well, and an earlier filter moved
+the balance on the eye at the limit (see ``doc/failures.rst``). The dither keeps the detector that
+the limit eyes were tuned on, at the cost of a slower sweep.
 
 Clock recovery loop
 -------------------
@@ -201,14 +216,13 @@ integrator LSB is 0.06 ppm. With v the sum of late votes of a word, each word
 * the accumulator adds the integrator and the proportional term, limited to one code less one
   LSB.
 
-With the reset gains (kp = 4, ki = 5) a vote moves the phase by 1/16 code and the frequency by
-32 LSB (1.9 ppm). A word typically carries two votes, so the phase moves by at most about 1/8
-code per word from the proportional term. Over the loop latency of 7 words (two words in the
-logic from ``data_word`` to the code, one in the decoder, four in the lane and deserialiser as
-the link model holds them) that is 0.88 steps, below the 2-step bound. 200 ppm needs an
-integrator of 3355 LSB. The dithered detector has less gain near lock than a bare sign detector,
-and kp = 4 restores enough of it for the loop to settle within the 64 words that training gives
-each offset.
+With the reset gains (kp = 3, ki = 4) a vote moves the phase by 1/8 code and the frequency by
+64 LSB (3.8 ppm). Only every second word votes, and a voting word typically carries two votes,
+so the phase moves by about 1/8 code a word on average from the proportional term, as it did
+with kp = 4 and votes in every word. Over the loop latency of 7 words (two words in the logic
+from ``data_word`` to the code, one in the decoder, four in the lane and deserialiser as the
+link model holds them) that is 0.88 steps, below the 2-step bound. 200 ppm needs an integrator
+of 3355 LSB.
 
 ``FREQ`` is the held frequency. Until ``run`` it is the integrator averaged over 64 words, and
 from ``run`` on the integrator averaged with a time constant of 2048 words. While the votes are
@@ -292,15 +306,16 @@ words      action
 =========  ====================================================================================
 0          ``ck_en`` high and ``pd`` low in the same word
 0 to 7     votes, LMS and checker frozen, accumulator advances by ``FREQ``
-8 to 15    votes and LMS run, kp lowered by one (proportional gain doubled), checker seeds
-           from the received data
-16 on      ``sync`` until four words agree, then ``run``
+8 to 23    votes and LMS run, kp lowered by one (proportional gain doubled), checker seeds
+           from the received data; 8 voting words
+24 on      ``sync`` until four words agree, then ``run``
 0 to 63    integrator paused, the loop runs on ``FREQ`` plus the proportional term
 0 to 255   long average of ``FREQ`` not updated
 =========  ====================================================================================
 
-With kp = 3 a vote moves the phase by 1/8 code, so two votes a word over the 7-word latency are
-1.75 steps, below the 2-step bound. The pause keeps the phase left by the idle out of the
+With kp = 2 a vote moves the phase by 1/4 code, so two votes in every second word over the
+7-word latency are 1.75 steps, below the 2-step bound. The raised-gain window is counted in
+words, 16 of them, which hold 8 voting words. The pause keeps the phase left by the idle out of the
 integrator. Taken out through it at the reset gains, the 4 codes that 12.5 ppm leaves after
 10 us would move it by up to 2048 LSB (122 ppm) for a while, and the average is held longer
 still so that what remains does not reach ``FREQ``.

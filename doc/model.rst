@@ -56,6 +56,13 @@ slicers of one instant and the slicer noise drawn for each decision. With ``cal`
 slicers see x scaled by the calibration feedthrough, with ``pd`` asserted they see zero, and
 with ``ck_en`` low every slicer repeats its last decision.
 
+In the first word after a change of ``level_e`` or ``level_o`` the changed tap moves from its old
+level to the new one with a time constant of 2.2 ns (a one-code step settles in about 5 ns of
+the 8 ns word), and the first two samples of the other tap's slicer see a kick of 44 mV in the
+direction of the change, the largest that the level DAC deck shows when many select lines
+toggle (37 to 44 mV). Both figures are parameters of the model (``tap_time_constant_ns``,
+``tap_kick_mv``), not fits of the corner.
+
 Sampling instants
 -----------------
 

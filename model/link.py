@@ -143,7 +143,7 @@ class LinkParameters:
                   trim_step_mv=2.5, limit_mv=0.0, output_limit_mv=0.0, slicer_noise_mv=1.0, front_noise_mv=0.0,
                   rj_rms_ui=0.0, dj_pp_ui=0.0, cal_feedthrough=0.0, clock_start_ns=0.0, ctle_restart_ns=0.0,
                   control_latency_words=1, decision_latency_words=2, lobe_ui=None, tail_slope_mv_ui=0.0,
-                  poles_ghz=()):
+                  poles_ghz=(), tap_kick_mv=44.0, tap_time_constant_ns=2.2):
         step = 1 / 64
         start = delay_ui - 4.0
         offsets = start + step * np.arange(int(round(9.0 / step)) + 1)
@@ -181,6 +181,8 @@ class LinkParameters:
             ctle_restart_ns=float(ctle_restart_ns),
             control_latency_words=int(control_latency_words),
             decision_latency_words=int(decision_latency_words),
+            tap_kick_mv=float(tap_kick_mv),
+            tap_time_constant_ns=float(tap_time_constant_ns),
             source="synthetic",
         )
 
@@ -407,6 +409,21 @@ class Link:
         else:
             self.clock_wait_ui = p.clock_start_ns / UI_NS
 
+        # a level code change settles with the DAC's time constant, and it kicks the other tap for the
+        # first two samples of that tap's slicer in the word
+        taps = (controls["level_e"], controls["level_o"])
+        tap_shift = [np.zeros(WORD_BITS), np.zeros(WORD_BITS)]
+        if taps != self.taps:
+            self.kicked_words += 1
+            instants = (within + 0.5) * UI_NS
+            for tap in (0, 1):
+                step = p.level_mv[taps[tap]] - p.level_mv[self.taps[tap]]
+                if step:
+                    tap_shift[tap] -= step * np.exp(-instants / p.tap_time_constant_ns)
+                    other = within[(within % 2) != tap][:2]
+                    tap_shift[1 - tap][other] += np.sign(step) * p.tap_kick_mv
+            self.taps = taps
+
         data, err = [], []
         for k in range(WORD_BITS):
             phase = "odd" if odd[k] else "even"
@@ -417,7 +434,7 @@ class Link:
                 level = p.level_mv[controls["level_o" if odd[k] else "level_e"]]
                 noise = self.rng.normal(0.0, p.slicer_noise_mv, 2) if p.slicer_noise_mv > 0 else (0.0, 0.0)
                 data_threshold = p.offset_mv[data_name] + controls["trims"][data_name] * p.trim_step_mv[data_name]
-                error_threshold = (level + p.offset_mv[error_name]
+                error_threshold = (level + tap_shift[int(odd[k])][k] + p.offset_mv[error_name]
                                    + controls["trims"][error_name] * p.trim_step_mv[error_name])
                 decision = (int(signal[k] + noise[0] > data_threshold), int(signal[k] + noise[1] > error_threshold))
                 self.last[phase] = decision

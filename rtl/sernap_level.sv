@@ -20,6 +20,7 @@ module sernap_level #(
     output logic [6:0]        level,
     output logic [6:0]        level_e,
     output logic [6:0]        level_o,
+    output logic              changed,
     output logic              at_end
 );
 
@@ -35,7 +36,9 @@ module sernap_level #(
 
     logic signed [12:0] product;
     logic signed [8:0] delta;
-    logic [5:0] sweep;
+    logic [6:0] sweep;
+    logic [6:0] level_e_next;
+    logic [6:0] level_o_next;
     logic signed [6:0] ramp;
     logic signed [15:0] dither_product;
     logic signed [8:0] dither;
@@ -87,12 +90,12 @@ module sernap_level #(
         end
     end
 
-    // common dither of both taps, a triangle of 64 words
+    // common dither of both taps, a triangle of 128 words in steps of two words
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             sweep <= '0;
         else
-            sweep <= sweep + 6'd1;
+            sweep <= sweep + 7'd1;
     end
 
     // taps at L + delta + dither and L - delta + dither, delta = n L / 64 rounded
@@ -103,8 +106,8 @@ module sernap_level #(
     always_comb begin
         product = $signed({1'b0, level}) * offset;
         delta = 9'((product + 13'sd32) >>> 6);
-        ramp = 7'($signed({1'b0, sweep[4:0], 1'b0})) - 7'sd31;
-        if (sweep[5])
+        ramp = 7'($signed({1'b0, sweep[5:1], 1'b0})) - 7'sd31;
+        if (sweep[6])
             ramp = -ramp;
         dither_product = 16'($signed({1'b0, level})) * 16'(ramp) * 16'(DITHER_SCALE);
         dither = 9'((dither_product + (16'sd1 <<< (DITHER_SHIFT - 1))) >>> DITHER_SHIFT);
@@ -121,19 +124,32 @@ module sernap_level #(
             return value[6:0];
     endfunction
 
+    // a tap change spoils the error decisions of the next word, so in tracking the taps move only
+    // on every second word, the dither step and the lms result together
+    always_comb begin
+        level_e_next = level_e;
+        level_o_next = level_o;
+        if (zero) begin
+            level_e_next = '0;
+            level_o_next = '0;
+        end else if (override) begin
+            level_e_next = override_level;
+            level_o_next = override_level;
+        end else if (sweep[0]) begin
+            level_e_next = clamp(even_level);
+            level_o_next = clamp(odd_level);
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             level_e <= '0;
             level_o <= '0;
-        end else if (zero) begin
-            level_e <= '0;
-            level_o <= '0;
-        end else if (override) begin
-            level_e <= override_level;
-            level_o <= override_level;
+            changed <= 1'b0;
         end else begin
-            level_e <= clamp(even_level);
-            level_o <= clamp(odd_level);
+            level_e <= level_e_next;
+            level_o <= level_o_next;
+            changed <= level_e_next != level_e || level_o_next != level_o;
         end
     end
 

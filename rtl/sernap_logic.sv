@@ -2,8 +2,9 @@
 
 module sernap_logic #(
     parameter int SETTLE_WORDS = 15625,
-    parameter logic [3:0] KP_RESET = 4'd4,
-    parameter logic [3:0] KI_RESET = 4'd5
+    parameter logic [3:0] KP_RESET = 4'd3,
+    parameter logic [3:0] KI_RESET = 4'd4,
+    parameter int TAP_WORDS = 4
 ) (
     input  logic        clk125,
     input  logic        clk250,
@@ -186,11 +187,24 @@ module sernap_logic #(
         .slow_update(slow_update)
     );
 
+    // words from a tap change to the error word whose decisions it spoils: one to the slicers, one
+    // of decisions, one of the deserialiser and the 8:16 register
+    logic tap_changed;
+    logic [TAP_WORDS-1:0] spoiled;
+
+    always_ff @(posedge clk125 or negedge reset_n) begin
+        if (!reset_n)
+            spoiled <= '0;
+        else
+            spoiled <= {spoiled[TAP_WORDS-2:0], tap_changed};
+    end
+
     // phase detector and level errors
     sernap_mm_detector detector (
         .clk(clk125),
         .rst_n(reset_n),
         .enable(adapt && !train_freeze),
+        .blank(spoiled[TAP_WORDS-1]),
         .data_word(data_word),
         .err_word(err_word),
         .late(late),
@@ -274,6 +288,7 @@ module sernap_logic #(
         .level(level),
         .level_e(level_e),
         .level_o(level_o),
+        .changed(tap_changed),
         .at_end(level_at_end)
     );
 

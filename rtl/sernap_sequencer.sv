@@ -10,7 +10,7 @@ module sernap_sequencer #(
     parameter int LOCK_VOTES = 24,
     parameter int LOCK_LEVEL = 64,
     parameter int FROZEN_WORDS = 8,
-    parameter int WAKE_WORDS = 8,
+    parameter int WAKE_WORDS = 16,
     parameter int PAUSE_WORDS = 64,
     parameter int RECOVER_WORDS = 256,
     parameter int FREQUENCY_WORDS = 8192

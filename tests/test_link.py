@@ -103,7 +103,7 @@ def test_a_positive_trim_raises_the_threshold():
 
 
 def test_controls_and_decisions_arrive_after_their_latency():
-    p = clean(control_latency_words=1, decision_latency_words=2)
+    p = clean(control_latency_words=1, decision_latency_words=2, tap_kick_mv=0.0, tap_time_constant_ns=1e-6)
     link = Link(p, start_phase_ui=0.0)
     code = link.eye_centre_code()
     seen = []
@@ -252,3 +252,38 @@ def test_two_poles_raise_the_balance_slope_and_delay_the_peak():
 def test_garbled_pulse_shapes_fail(settings):
     with pytest.raises(ValueError):
         clean(**settings)
+
+
+def test_a_tap_change_spoils_the_next_word_only():
+    p = clean(slicer_noise_mv=0.0, tap_kick_mv=44.0, tap_time_constant_ns=2.2)
+    moved = Link(p, ppm=0.0, start_phase_ui=0.3)
+    code = moved.eye_centre_code()
+    steady = Link(p, ppm=0.0, start_phase_ui=0.3)
+
+    # taps at 300 mV sit on the main cursor, where a kick or an unsettled tap flips decisions; a
+    # change passed with one word is decided with the next and delivered two words later
+    run(moved, 6, pi_code=code, level_e=70, level_o=80)
+    run(steady, 6, pi_code=code, level_e=75, level_o=75)
+    _, err = run(moved, 6, pi_code=code, level_e=75, level_o=75)
+    _, settled = run(steady, 6, pi_code=code, level_e=75, level_o=75)
+    assert moved.kicked_words == 2 and steady.kicked_words == 1
+    assert err[3 * 16:4 * 16] != settled[3 * 16:4 * 16]
+    assert err[4 * 16:] == settled[4 * 16:]
+
+
+def test_the_kick_goes_to_the_other_tap_in_the_direction_of_the_change():
+    p = clean(slicer_noise_mv=0.0, tap_kick_mv=400.0, tap_time_constant_ns=1e-3)
+    link = Link(p, ppm=0.0, start_phase_ui=0.3)
+    code = link.eye_centre_code()
+    run(link, 6, pi_code=code, level_e=1, level_o=0)
+
+    # the even tap falls by one code: the odd slicer's first two samples read 400 mV low, so they
+    # decide 1 on a 300 mV eye whatever the data, and the later odd samples follow the data
+    data, err = run(link, 4, pi_code=code, level_e=0, level_o=0)
+    word, bits = err[3 * 16:4 * 16], data[3 * 16:4 * 16]
+    assert word[1] == 1 and word[3] == 1
+    assert word[5::2] == bits[5::2] and word[0::2] == bits[0::2]
+
+    # a rise kicks the other way
+    data, err = run(link, 4, pi_code=code, level_e=1, level_o=0)
+    assert err[3 * 16 + 1] == 0 and err[3 * 16 + 3] == 0

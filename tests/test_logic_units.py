@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 UNITS = {
     "sernap_pi_decoder": ({}, ["decoder_follows_stimulus_table", "decoder_known_codes"]),
-    "sernap_mm_detector": ({}, ["detector_votes_known_words", "detector_matches_reference"]),
+    "sernap_mm_detector": ({}, ["detector_votes_known_words", "detector_matches_reference",
+                                                     "detector_blank_reaches_the_closing_vote"]),
     "sernap_cdr_loop": ({"SLOW_SHIFT": 10}, ["loop_proportional_step", "loop_one_step_a_word", "loop_integrator_and_average",
                              "loop_centres_on_hold", "loop_forced_walk", "loop_boost_doubles_the_proportional_step",
                              "loop_slow_average_and_recall"]),

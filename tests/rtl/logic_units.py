@@ -76,17 +76,17 @@ async def decoder_known_codes(dut):
 
 # phase detector
 
-def detector_reference(previous_data, previous_err, data, err):
+def detector_reference(previous_data, previous_err, data, err, previous_blank=False, blank=False):
     window = [(previous_data >> 14) & 1, (previous_data >> 15) & 1] + [(data >> k) & 1 for k in range(16)]
     errors = [(previous_err >> 15) & 1] + [(err >> k) & 1 for k in range(16)]
     late = 0
     for k in range(0, 16, 2):
-        if window[k + 1:k + 4] == [0, 1, 1]:
+        if window[k + 1:k + 4] == [0, 1, 1] and not blank:
             late += 1 if errors[k + 1] else -1
     for k in range(-1, 15, 2):
-        if window[k + 1:k + 4] == [1, 1, 0]:
+        if window[k + 1:k + 4] == [1, 1, 0] and not (previous_blank if k < 0 else blank):
             late += -1 if errors[k + 1] else 1
-    ones = [k for k in range(16) if (data >> k) & 1]
+    ones = [k for k in range(16) if (data >> k) & 1 and not blank]
     level = sum(1 if (err >> k) & 1 else -1 for k in ones)
     below = sum(1 for k in ones if not (err >> k) & 1)
     return late, level, below
@@ -95,6 +95,7 @@ def detector_reference(previous_data, previous_err, data, err):
 @cocotb.test()
 async def detector_votes_known_words(dut):
     dut.enable.value = 1
+    dut.blank.value = 0
     dut.data_word.value = 0
     dut.err_word.value = 0
     await clocked(dut)
@@ -121,24 +122,56 @@ async def detector_votes_known_words(dut):
 @cocotb.test()
 async def detector_matches_reference(dut):
     dut.enable.value = 1
+    dut.blank.value = 0
     dut.data_word.value = 0
     dut.err_word.value = 0
     await clocked(dut)
     generator = random.Random(5)
-    previous = (0, 0)
+    previous = (0, 0, False)
+    blanked = 0
     for _ in range(300):
         data, err = generator.getrandbits(16), generator.getrandbits(16)
+        blank = generator.random() < 0.3
         dut.data_word.value = data
         dut.err_word.value = err
+        dut.blank.value = int(blank)
         await FallingEdge(dut.clk)
-        late, level, below = detector_reference(previous[0], previous[1], data, err)
+        late, level, below = detector_reference(previous[0], previous[1], data, err, previous[2], blank)
         assert dut.late.value.to_signed() == late
         assert dut.level_error.value.to_signed() == level
         assert int(dut.below.value) == below
-        previous = (data, err)
+        blanked += blank and (late, level, below) == (0, 0, 0)
+        previous = (data, err, blank)
+    assert blanked > 50, "a blanked word neither votes nor adapts"
+    dut.blank.value = 0
     dut.enable.value = 0
     await FallingEdge(dut.clk)
     assert dut.late.value.to_signed() == 0 and dut.level_error.value.to_signed() == 0
+
+
+@cocotb.test()
+async def detector_blank_reaches_the_closing_vote(dut):
+    dut.enable.value = 1
+    dut.blank.value = 0
+    dut.data_word.value = 0
+    dut.err_word.value = 0
+    await clocked(dut)
+
+    # bits 14 and 15 high with error 1 at bit 15, then a word starting with 0: the 1,1,0 of odd bit 15
+    # closes in the next word and votes early (-1) unless the word of its error decision was blanked
+    for blank, late in ((0, -1), (1, 0)):
+        dut.data_word.value = 0
+        dut.err_word.value = 0
+        await FallingEdge(dut.clk)
+        dut.data_word.value = 0xC000
+        dut.err_word.value = 0x8000
+        dut.blank.value = blank
+        await FallingEdge(dut.clk)
+        dut.data_word.value = 0
+        dut.err_word.value = 0
+        dut.blank.value = 0
+        await FallingEdge(dut.clk)
+        assert dut.late.value.to_signed() == late, f"blank {blank}"
 
 
 # loop
@@ -332,10 +365,15 @@ async def level_start(dut):
 
 
 def level_dither(level, sweep):
-    ramp = 2 * (sweep % 32) - 31
-    if sweep >= 32:
+    ramp = 2 * ((sweep >> 1) % 32) - 31
+    if sweep % 128 >= 64:
         ramp = -ramp
     return (level * ramp * 3 + 128) >> 8
+
+
+def last_load(sweep):
+    """Sweep value at which the taps were last loaded, the odd one before the current value."""
+    return (sweep - 1) % 128 if sweep % 2 == 0 else (sweep - 2) % 128
 
 
 @cocotb.test()
@@ -355,7 +393,7 @@ async def level_lms_and_taps(dut):
         dut.offset.value = offset & 0x1F
         await ClockCycles(dut.clk, 2)
         await FallingEdge(dut.clk)
-        shift = level_dither(64, (int(dut.sweep.value) - 1) % 64)
+        shift = level_dither(64, last_load(int(dut.sweep.value)))
         assert (int(dut.level_e.value), int(dut.level_o.value)) == (even + shift, odd + shift), offset
     dut.override.value = 1
     dut.override_level.value = 17
@@ -376,15 +414,19 @@ async def level_dither_is_common(dut):
     dut.load.value = 0
     await ClockCycles(dut.clk, 2)
     await FallingEdge(dut.clk)
-    even, odd = [], []
-    for _ in range(64):
+    even, odd, changed = [], [], []
+    for _ in range(128):
         await FallingEdge(dut.clk)
         even.append(int(dut.level_e.value))
         odd.append(int(dut.level_o.value))
+        changed.append(int(dut.changed.value))
     assert all(first - second == 16 for first, second in zip(even, odd)), "the dither is common to both taps"
-    assert sum(even) == 64 * 72 and sum(odd) == 64 * 56, "the dither averages to zero over its period"
+    assert sum(even) == 128 * 72 and sum(odd) == 128 * 56, "the dither averages to zero over its period"
     assert (min(even), max(even)) == (72 - 23, 72 + 23), "the dither spans 0.36 L"
-    assert sorted(even) == sorted(72 + level_dither(64, sweep) for sweep in range(64))
+    assert sorted(even) == sorted(72 + level_dither(64, sweep) for sweep in range(128))
+    moves = [index for index in range(1, 128) if even[index] != even[index - 1]]
+    assert all(second - first >= 2 for first, second in zip(moves, moves[1:])), "taps move every second word"
+    assert [index for index in range(1, 128) if changed[index]] == moves, "changed marks every move"
 
 
 @cocotb.test()
@@ -615,17 +657,17 @@ async def sequencer_idle_and_wake(dut):
         assert int(dut.state.value) == 7 and int(dut.recall.value) == 0
         assert sequencer_outputs(dut) == idle_outputs
 
-    # wake: clocks and ctle at once, 8 frozen words, 8 at raised gain with the checker syncing
+    # wake: clocks and ctle at once, 8 frozen words, 16 at raised gain (8 voting) with the checker syncing
     dut.idle.value = 0
     dut.synced.value = 0
     await wait_state(dut, 8, 3)
     seen = []
-    for _ in range(16):
+    for _ in range(24):
         outputs = sequencer_outputs(dut)
         seen.append((outputs["ck_en"], outputs["pd"], outputs["hold"], outputs["adapt"], outputs["boost"],
                      outputs["check_sync"], outputs["pause"], outputs["slow_update"]))
         await FallingEdge(dut.clk)
-    assert seen == [(1, 0, 1, 0, 0, 0, 1, 0)] * 8 + [(1, 0, 0, 1, 1, 1, 1, 0)] * 8, seen
+    assert seen == [(1, 0, 1, 0, 0, 0, 1, 0)] * 8 + [(1, 0, 0, 1, 1, 1, 1, 0)] * 16, seen
     assert int(dut.state.value) == 5 and int(dut.check_sync.value) == 1
     dut.synced.value = 1
     await wait_state(dut, 6, 3)
@@ -634,8 +676,8 @@ async def sequencer_idle_and_wake(dut):
         paused += int(dut.pause.value)
         updated += int(dut.slow_update.value)
         await FallingEdge(dut.clk)
-    assert 40 <= paused <= 48, f"integrator paused until 64 words after ck_en rose, {paused} words in run"
-    assert 34 <= updated <= 42, f"slow average resumed 100 words after ck_en rose, {updated} of 120 in run"
+    assert 32 <= paused <= 40, f"integrator paused until 64 words after ck_en rose, {paused} words in run"
+    assert 42 <= updated <= 50, f"slow average resumed 100 words after ck_en rose, {updated} of 120 in run"
     assert int(dut.slow.value) == 1 and int(dut.timeout.value) == 0
     dut.enable.value = 0
     await wait_state(dut, 0, 2)
@@ -672,7 +714,7 @@ async def registers_read_back(dut):
     await ClockCycles(dut.clk125, 3)
     await FallingEdge(dut.clk125)
 
-    assert await bus(dut, 9) == 0x54, "loop gains reset to kp 4, ki 5"
+    assert await bus(dut, 9) == 0x43, "loop gains reset to kp 3, ki 4"
     assert await bus(dut, 9, 0x3A) == 0x3A
     assert await bus(dut, 5, 0x25) == 0, "trims are read-only until forced"
     await bus(dut, 0, FORCE_TRIM)

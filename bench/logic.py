@@ -35,8 +35,9 @@ NARROW_EYE = {"h0_mv": 300.0, "hm1_ratio": 0.02, "h1_ratio": -0.10, "h2_ratio": 
               "tail_slope_mv_ui": 10.0, "delay_ui": 2.5, "level_lsb_mv": 4.0, "slicer_noise_mv": 1.0}
 
 # the same pulse through two real poles at 2.5 GHz, the CTLE's band limit: the main lobe reaches past
-# +-1 UI and the balance rises 99 mV/UI (468 mV, 0.778 UI)
-BAND_LIMITED_EYE = dict(NARROW_EYE, poles_ghz=(2.5, 2.5))
+# +-1 UI and the balance rises 64 mV/UI (468 mV, 0.961 UI). The poles delay the peak by about 0.3 UI,
+# so the pulse starts 0.3 UI earlier to keep the eye inside the model's eye window.
+BAND_LIMITED_EYE = dict(NARROW_EYE, poles_ghz=(2.5, 2.5), delay_ui=2.2)
 
 # a listed miss is run and reported but does not count as a failure; it stays listed until the
 # design meets it

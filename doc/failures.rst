@@ -335,7 +335,7 @@ Training and wake on a narrow lobe (listed misses)
   and counted 115 errors (logic bench, model). The margin of this eye is flat over the centre,
   and one step of n moves the lock by about 0.5 UI, so no n is near the centre. The four cases
   stay in as listed misses. Four more run on the same pulse through two real poles at 2.5 GHz
-  (99 mV/UI, 468 mV and 0.778 UI), the shape of the CTLE with its band limit, and these must
+  (64 mV/UI, 468 mV and 0.961 UI), the shape of the CTLE with its band limit, and these must
   pass.
 
 Tap changes spoiled the votes
@@ -344,9 +344,15 @@ Tap changes spoiled the votes
   8 ns word, while neither the model nor the logic knew of it. The model now applies the kick and
   the settling in the word after a change, and the logic blanks the error decisions of that word.
   With the taps loaded only on every second word and kp, ki lowered to 3 and 4 for the halved
-  vote rate, the 43 earlier cases passed again (logic bench, model). On the band-limited eye the
-  vertical-margin training still left the point +0.205 to +0.221 UI off at n = 8 and 9, because
-  the margin of an open eye barely changes over the centre.
+  vote rate, the 43 earlier cases passed again (logic bench, model).
+
+Band-limited eye outside the eye window
+  The poles delay the pulse peak by about 0.3 UI, and with the start of the narrow-lobe pulse the
+  late edge of the band-limited eye fell outside the model's eye window, which then measured
+  0.778 UI and put the eye centre 0.14 UI early of the middle of the half-height contour. The
+  vertical-margin training read +0.205 to +0.221 UI against that centre (n = 8 and 9), and the
+  first contour trainings +0.136 to +0.326 UI. The band-limited pulse now starts 0.3 UI earlier,
+  which gives 0.961 UI and a centre within 0.005 UI of the contour's middle.
 
 Logic flow
 ----------

@@ -81,7 +81,7 @@ addr     register          bits    access  meaning
 3        ``LEVEL``         6:0     r, w    common level L; written only with ``force_level``
 4        ``PHASE_OFFSET``  4:0     r, w    balance shift n, signed; written only with
                                            ``force_level``
-4        ``PHASE_OFFSET``  14:8    r       best margin found by the last training, level codes
+4        ``PHASE_OFFSET``  14:8    r       vertical opening V at the trained n, level codes
 5 .. 8   ``TRIM_DE`` ..    5:0     r, w    trims of de, do, ee, eo, sign-magnitude; written
          ``TRIM_EO``                       only with ``force_trim``
 9        ``LOOP``          7:0     rw      kp in 3:0, ki in 7:4, reset 3 and 4
@@ -111,7 +111,7 @@ bits     ``STATUS``        meaning
 8:5      ``cal_fail``      slicers de, do, ee, eo (bit 5 is de) whose ones count never crossed
                            half over the trim range
 9        ``level_at_end``  L was pushed against code 0 or 127 for 64 words in a row
-10       ``phase_fail``    the best margin of the last training is below 3 level codes
+10       ``phase_fail``    V at the trained n is below 3 level codes
 11       ``timeout``       a step ended on its time-out
 =======  ================  =====================================================================
 
@@ -258,23 +258,47 @@ Balance shift training
 ----------------------
 
 The Mueller-Muller balance point is not the eye centre, and an offset added to the code would be
-cancelled by the loop, so training moves the balance instead. After lock it runs two passes over
-n, each point starting with 64 words of settling (256 words after a jump) in which the loop and
-the LMS run. A margin probe then holds the votes and the LMS, sets both taps to the probe level,
-waits 8 words and looks for any d = 1 sample below the level over 64 words. As the hold starts,
-the accumulator is moved from where the proportional dither left it to the mean phase of the last
-32 settling words, so that every probe of every offset sees the loop's mean sampling point. The accumulator keeps
-advancing during a probe, because 200 ppm moves the phase 0.2 UI in 64 words.
+cancelled by the loop, so training moves the balance instead. It centres the lock on the eye's
+half-height contour and finds n by bisection on the side to which the lock leans.
 
-The first pass steps n from -12 to 12 by 2. At the first n it bisects for the highest level with
-no d = 1 sample below it. At the others it probes the best margin so far and then gallops upward
-before bisecting, because most offsets only need to show that they do not beat it. The second
-pass steps n from -15 to 15 by 2 and probes each at the best margin less one sixteenth, and the
-middle of the widest run of offsets that reach it is kept. This middle lies nearer the eye centre
-than the single best n where the eye is not symmetric. A point whose phase votes over the last 32
-settling words sum beyond ±24 is still slipping and counts as failed. ``phase_fail`` is set when
-the best margin is below 3 level codes, which is at least 10 mV at the slicer input for every
-level LSB of 4 mV and above. Training takes about 5700 to 8900 words.
+Training first measures the frequency. The 64-word average of the integrator that acquisition
+leaves can lie 90 ppm off (synthetic eyes, 0 ppm), and with the integrator held the lock then
+leans away from its balance point by as much as the detector needs to make up the difference.
+For the first 2048 words the loop holds its lock on the average and its proportional term, and
+the mean proportional step over that window is kept as a drift. For the rest of training the
+loop runs on the average plus the drift, and as training ends the integrator is loaded with
+their sum. A window of 128 words gave drifts up to 770 LSB a word off, because the lock wanders by a
+code or two.
+
+Each pass then takes one candidate n. The loop and the LMS settle for 256 words at that n. The
+votes and the LMS are then held, and the accumulator advances by the average plus the drift. As
+the hold starts, the accumulator is moved to the mean phase of the last 128 settling words. A
+bisection of both taps finds the vertical opening V at the lock, the highest level with no
+d = 1 sample below it, each probe waiting 8 words and counting over 16 (two PRBS7 periods). With
+both taps at V/2, the code is stepped one code further out from the lock each round, on the
+early and on the late side in turn, and each side stops at the first code where a d = 1 sample
+falls below V/2. The walk between probes moves one code a word. A step moves the code by exactly
+one, and the advance that it skips is added in the following words, so a walk of 30 steps at
+200 ppm does not leave the lock 1.5 codes behind. Taking the sides in turn, and the first side
+alternating from pass to pass, keeps a drift of the lock from favouring either side. The two
+reaches are counted in codes, up to 15 a side.
+
+The late reach less the early reach is the lock's asymmetry. A larger n moves the lock later, so
+a positive asymmetry raises the next candidate and a negative one lowers it, bisecting n between
+-16 and 15. Training ends on a zero asymmetry, on an empty interval or after six passes, and n
+takes the candidate of the smallest asymmetry, the one tried last on a tie, after a final 256 words of
+settling with L + δ and L - δ restored. A candidate whose phase votes over its last 32 settling
+words sum beyond ±24 is still slipping. It skips the probes and counts as leaning toward zero,
+with the largest asymmetry. ``phase_fail`` is set when V of the chosen n is below 3 level codes,
+which is at least 10 mV at the slicer input for every level LSB of 4 mV and above. Training
+takes about 2900 to 6200 words.
+
+The contour is taken at V/2 and not at L/2, because an eye at the limit has an inner opening far
+below L/2, and the sign of the asymmetry is monotonic in n only where h-1 - h1 rises with phase
+through the centre. One step of n moves δ by L/64, about 4.7 mV on a 300 mV eye, so a balance
+slope of 60 mV/UI keeps a step of n within about 0.08 UI. The reaches are counted in codes, and
+the model carries the interpolator's measured code-to-phase table, so its centre error includes
+the uneven steps of the interpolator.
 
 PRBS7 checker
 -------------

@@ -3,7 +3,9 @@
 module sernap_cdr_loop #(
     parameter int FRACTION = 16,
     parameter int FREQUENCY_LIMIT = 5120,
-    parameter int SLOW_SHIFT = 11
+    parameter int SLOW_SHIFT = 11,
+    parameter int TRACK_SHIFT = 7,
+    parameter int ESTIMATE_SHIFT = 11
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -11,8 +13,11 @@ module sernap_cdr_loop #(
     input  logic               restart,
     input  logic               hold,
     input  logic               integrate,
+    input  logic               train,
+    input  logic               estimate,
     input  logic               track,
     input  logic               centre,
+    input  logic signed [1:0]  nudge,
     input  logic               boost,
     input  logic               recall,
     input  logic               slow,
@@ -47,8 +52,17 @@ module sernap_cdr_loop #(
     logic [WIDTH-1:0] stepped;
 
     logic signed [WIDE-1:0] dither;
-    logic signed [WIDE+5:0] dither_sum;
+    logic signed [WIDE+TRACK_SHIFT:0] dither_sum;
     logic signed [WIDE-1:0] correction;
+    logic signed [WIDE-1:0] drift;
+    logic signed [WIDE-1:0] owed;
+    logic signed [WIDE-1:0] nudge_step;
+    logic signed [WIDE+ESTIMATE_SHIFT:0] residual;
+    logic estimating;
+    logic training;
+    logic trained;
+    logic signed [WIDE-1:0] held_sum;
+    logic signed [15:0] held_next;
 
     logic [5:0] average_count;
     logic signed [21:0] average_sum;
@@ -75,20 +89,24 @@ module sernap_cdr_loop #(
         else
             integrator_next = integrator_sum[15:0];
 
-        // at most one code step per word; a hold advances by the averaged frequency alone, and
-        // without integration the averaged frequency stands in for the integrator. A hold that
-        // starts after a tracked window first moves the phase from where the proportional
-        // dither left it to the mean of the window.
-        correction = WIDE'(dither_sum >>> 5) - dither;
-        if (hold && centre)
-            step_raw = WIDE'(frequency) + correction;
-        else if (hold)
-            step_raw = WIDE'(frequency);
+        // at most one code step per word; a hold advances by the averaged frequency (plus the
+        // training's drift), and without integration the averaged frequency stands in for the
+        // integrator. A hold that starts after a tracked window first moves the phase from where
+        // the proportional dither left it to the mean of the window.
+        correction = WIDE'(dither_sum >>> TRACK_SHIFT) - dither;
+        nudge_step = nudge > 0 ? WIDE'(1) <<< FRACTION : nudge < 0 ? -(WIDE'(1) <<< FRACTION) : '0;
+        if (hold)
+            step_raw = WIDE'(frequency) + drift + owed + (centre ? correction : '0) + nudge_step;
         else if (!integrate)
-            step_raw = WIDE'(frequency) + proportional;
+            step_raw = WIDE'(frequency) + drift + proportional;
         else
             step_raw = integrator_wide + proportional;
-        if (step_raw > STEP_LIMIT)
+
+        // a training nudge moves the code by exactly one and keeps the fraction; the advance
+        // that it skips, and any that the limit cuts, is owed to the next words of the hold
+        if (hold && nudge != 2'sd0)
+            step = nudge_step;
+        else if (step_raw > STEP_LIMIT)
             step = STEP_LIMIT;
         else if (step_raw < -STEP_LIMIT)
             step = -STEP_LIMIT;
@@ -96,7 +114,16 @@ module sernap_cdr_loop #(
             step = step_raw;
     end
 
-    // proportional dither over a 32-word window
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            owed <= '0;
+        else if (!hold || !run)
+            owed <= '0;
+        else
+            owed <= step_raw - step;
+    end
+
+    // proportional dither over a tracked window of 2^TRACK_SHIFT words
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dither <= '0;
@@ -105,8 +132,43 @@ module sernap_cdr_loop #(
             dither <= '0;
             dither_sum <= '0;
         end else if (run && !hold) begin
-            dither <= dither + step - WIDE'(frequency);
-            dither_sum <= dither_sum + (WIDE + 6)'(dither + step - WIDE'(frequency));
+            dither <= dither + step - WIDE'(frequency) - drift;
+            dither_sum <= dither_sum + (WIDE + TRACK_SHIFT + 1)'(dither + step - WIDE'(frequency) - drift);
+        end
+    end
+
+    // as training ends the integrator takes the frequency that held the lock in training
+    assign trained = training && !train;
+    assign held_sum = WIDE'(frequency) + drift;
+    assign held_next = held_sum > WIDE'(FREQUENCY_LIMIT) ? 16'(FREQUENCY_LIMIT)
+                     : held_sum < -WIDE'(FREQUENCY_LIMIT) ? -16'(FREQUENCY_LIMIT) : held_sum[15:0];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            training <= 1'b0;
+        else
+            training <= train;
+    end
+
+    // in training the 64-word average can lie 90 ppm off, and without the integrator the lock then
+    // leans off its balance point. The mean proportional step over the first 2^ESTIMATE_SHIFT
+    // words of training, which is what the loop added to hold its lock, is added to the frequency
+    // for the rest of training; a shorter window is spoiled by the wander of the lock.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            residual <= '0;
+            estimating <= 1'b0;
+            drift <= '0;
+        end else if (!train) begin
+            residual <= '0;
+            estimating <= 1'b0;
+            drift <= '0;
+        end else begin
+            estimating <= estimate;
+            if (estimate && run && !hold)
+                residual <= residual + (WIDE + ESTIMATE_SHIFT + 1)'(step - WIDE'(frequency));
+            if (estimating && !estimate)
+                drift <= WIDE'(residual >>> ESTIMATE_SHIFT);
         end
     end
 
@@ -137,6 +199,8 @@ module sernap_cdr_loop #(
                 integrator <= '0;
             else if (recall)
                 integrator <= frequency;
+            else if (trained)
+                integrator <= held_next;
             else if (integrate && !hold)
                 integrator <= integrator_next;
         end else if (restart) begin

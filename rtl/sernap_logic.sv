@@ -139,6 +139,8 @@ module sernap_logic #(
     logic train_freeze;
     logic train_track;
     logic train_centre;
+    logic signed [1:0] train_nudge;
+    logic train_estimate;
     logic synced;
     logic idle_hold;
     logic boost;
@@ -226,8 +228,11 @@ module sernap_logic #(
         .restart(restart),
         .hold(train_freeze || idle_hold),
         .integrate(!train_busy && !pause),
+        .train(train_busy),
+        .estimate(train_estimate),
         .track(train_track),
         .centre(train_centre),
+        .nudge(train_nudge),
         .boost(boost),
         .recall(recall),
         .slow(slow),
@@ -304,6 +309,8 @@ module sernap_logic #(
         .freeze(train_freeze),
         .track(train_track),
         .centre(train_centre),
+        .nudge(train_nudge),
+        .estimate(train_estimate),
         .override(train_override),
         .override_level(train_level),
         .offset(train_offset),

@@ -1,17 +1,16 @@
 `timescale 1ns / 1ps
 
 module sernap_phase_train #(
-    parameter int OFFSET_FIRST = -12,
-    parameter int OFFSET_LAST = 12,
-    parameter int CONTOUR_FIRST = -15,
-    parameter int CONTOUR_LAST = 15,
-    parameter int OFFSET_STEP = 2,
-    parameter int FIRST_SETTLE_WORDS = 256,
-    parameter int SETTLE_WORDS = 64,
+    parameter int OFFSET_LOW = -16,
+    parameter int OFFSET_HIGH = 15,
+    parameter int PASSES = 6,
+    parameter int SETTLE_WORDS = 256,
     parameter int FINAL_SETTLE_WORDS = 256,
     parameter int FLUSH_WORDS = 8,
-    parameter int COUNT_WORDS = 64,
-    parameter int CONTOUR_SHIFT = 4,
+    parameter int COUNT_WORDS = 16,
+    parameter int ESTIMATE_WORDS = 2048,
+    parameter int TRACK_WORDS = 128,
+    parameter int REACH_LIMIT = 15,
     parameter int SLIP_VOTES = 24,
     parameter int MARGIN_MIN = 3
 ) (
@@ -26,6 +25,8 @@ module sernap_phase_train #(
     output logic              freeze,
     output logic              track,
     output logic              centre,
+    output logic signed [1:0] nudge,
+    output logic              estimate,
     output logic              override,
     output logic [6:0]        override_level,
     output logic signed [4:0] offset,
@@ -35,227 +36,264 @@ module sernap_phase_train #(
 
     typedef enum logic [2:0] {
         IDLE,
+        ESTIMATE,
         SETTLE,
         FLUSH,
         COUNT,
+        STEP,
+        RETURN,
         FINAL
     } step_t;
 
     step_t step;
-    logic contour;
     logic [8:0] words;
-    logic [7:0] low;
-    logic [7:0] high;
-    logic [7:0] middle;
-    logic [7:0] probe;
-    logic [7:0] gap;
-    logic bounded;
-    logic galloping;
-    logic seen;
+    logic [11:0] estimate_words;
+    logic contour;
+    logic late_side;
+    logic first_late;
+    logic [2:0] pass;
     logic slipping;
+    logic seen;
     logic signed [11:0] late_sum;
     logic signed [11:0] late_total;
-    logic feasible;
-    logic finished;
-    logic last_offset;
-    logic [7:0] low_next;
-    logic [7:0] high_next;
+    logic [7:0] low;
+    logic [7:0] high;
+    logic [7:0] probe;
+    logic [6:0] opening;
+    logic [4:0] reach;
+    logic [4:0] early_reach;
+    logic [4:0] late_reach;
+    logic early_open;
+    logic late_open;
+    logic early_still;
+    logic late_still;
+    logic signed [5:0] position;
+    logic signed [5:0] target;
 
+    logic signed [6:0] lowest;
+    logic signed [6:0] highest;
+    logic signed [6:0] candidate;
+    logic signed [5:0] asymmetry_now;
+    logic [5:0] distance;
     logic have_best;
-    logic in_best_run;
-    logic [6:0] best;
-    logic [6:0] threshold;
-    logic signed [5:0] best_first;
-    logic signed [5:0] best_last;
+    logic [5:0] best_distance;
+    logic signed [4:0] best_offset;
+    logic [6:0] best_opening;
+    logic feasible;
+    logic closes;
 
-    logic have_run;
-    logic in_run;
-    logic signed [5:0] run_first;
-    logic signed [5:0] wide_first;
-    logic signed [5:0] wide_last;
-    logic signed [5:0] chosen;
-
-    assign freeze = step == FLUSH || step == COUNT;
-    assign track = step == SETTLE && words >= 9'd480;
+    assign estimate = step == ESTIMATE;
+    assign freeze = step == FLUSH || step == COUNT || step == STEP || step == RETURN;
+    assign target = late_side ? 6'(reach) : -6'(reach);
+    assign track = step == SETTLE && words >= 9'(512 - TRACK_WORDS);
     assign override = freeze;
-    assign override_level = probe[6:0];
-    assign middle = (low + high) >> 1;
+    assign override_level = contour ? opening >> 1 : probe[6:0];
+    assign probe = (low + high) >> 1;
+    assign candidate = (lowest + highest) >>> 1;
 
-    // the first pass bisects for the margin at the first offset; at the others it probes the
-    // best margin first and then gallops upward before bisecting, because most offsets only
-    // need to show that they do not beat it and the rest beat it by a few codes
     always_comb begin
-        galloping = 1'b0;
-        if (contour) begin
-            probe = {1'b0, threshold};
-        end else if (have_best && low < {1'b0, best}) begin
-            probe = {1'b0, best};
-        end else if (have_best && !bounded && low + gap < high) begin
-            probe = low + gap;
-            galloping = 1'b1;
-        end else begin
-            probe = middle;
-        end
-        feasible = !slipping && !seen && below == 5'd0;
-        low_next = feasible ? probe : low;
-        high_next = feasible ? high : probe;
-        finished = contour || slipping || high_next - low_next <= 8'd1
-            || (have_best && high_next <= {1'b0, best});
+        feasible = !seen && below == 5'd0;
         late_total = late_sum + 12'(late);
-        last_offset = 6'(offset) + 6'(OFFSET_STEP) > (contour ? 6'(CONTOUR_LAST) : 6'(OFFSET_LAST));
-        if (have_run)
-            chosen = (wide_first + wide_last) >>> 1;
-        else
-            chosen = (best_first + best_last) >>> 1;
+        closes = !feasible || reach == 5'(REACH_LIMIT);
+        late_still = late_open && !(late_side && closes);
+        early_still = early_open && !(!late_side && closes);
+
+        // a lock that sits early in the contour has more room on its late side, so n must rise
+        asymmetry_now = 6'(late_reach) - 6'(early_reach);
+        if (slipping)
+            asymmetry_now = offset < 0 ? 6'sd31 : -6'sd31;
+        distance = asymmetry_now < 0 ? 6'(-asymmetry_now) : 6'(asymmetry_now);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step <= IDLE;
-            contour <= 1'b0;
             words <= '0;
+            estimate_words <= '0;
+            contour <= 1'b0;
+            late_side <= 1'b0;
+            first_late <= 1'b0;
+            pass <= '0;
+            slipping <= 1'b0;
+            seen <= 1'b0;
+            late_sum <= '0;
             low <= '0;
             high <= '0;
-            gap <= 8'd1;
-            bounded <= 1'b0;
-            seen <= 1'b0;
-            slipping <= 1'b0;
-            late_sum <= '0;
+            opening <= '0;
+            reach <= '0;
+            early_reach <= '0;
+            late_reach <= '0;
+            early_open <= 1'b0;
+            late_open <= 1'b0;
+            position <= '0;
+            lowest <= '0;
+            highest <= '0;
             have_best <= 1'b0;
-            in_best_run <= 1'b0;
-            best <= '0;
-            threshold <= '0;
-            best_first <= '0;
-            best_last <= '0;
-            have_run <= 1'b0;
-            in_run <= 1'b0;
-            run_first <= '0;
-            wide_first <= '0;
-            wide_last <= '0;
+            best_distance <= '0;
+            best_offset <= '0;
+            best_opening <= '0;
             busy <= 1'b0;
             done <= 1'b0;
             centre <= 1'b0;
+            nudge <= '0;
             offset <= '0;
             margin <= '0;
             phase_fail <= 1'b0;
         end else begin
             done <= 1'b0;
             centre <= 1'b0;
+            nudge <= '0;
             words <= words + 9'd1;
             case (step)
                 IDLE: begin
                     if (start) begin
-                        step <= SETTLE;
-                        contour <= 1'b0;
-                        words <= 9'(512 - FIRST_SETTLE_WORDS);
-                        offset <= 5'(OFFSET_FIRST);
+                        lowest <= 7'(OFFSET_LOW);
+                        highest <= 7'(OFFSET_HIGH);
+                        offset <= 5'((OFFSET_LOW + OFFSET_HIGH) >>> 1);
+                        pass <= '0;
+                        first_late <= 1'b0;
                         have_best <= 1'b0;
-                        in_best_run <= 1'b0;
-                        have_run <= 1'b0;
-                        in_run <= 1'b0;
                         busy <= 1'b1;
                         phase_fail <= 1'b0;
+                        estimate_words <= '0;
+                        step <= ESTIMATE;
                     end
                 end
 
-                // loop and level settle at this offset
-                // a loop that still slips at the end of the settle time, because the balance point
-                // is out of its reach at this offset, counts as an infeasible offset
+                // the loop holds its acquired lock while the frequency residual is measured
+                ESTIMATE: begin
+                    estimate_words <= estimate_words + 12'd1;
+                    if (estimate_words == 12'(ESTIMATE_WORDS - 1)) begin
+                        words <= 9'(512 - SETTLE_WORDS);
+                        step <= SETTLE;
+                    end
+                end
+
+                // loop and level settle at this offset; a loop that still slips at the end, because
+                // the balance point is out of its reach, steers n back toward zero
                 SETTLE: begin
                     late_sum <= words >= 9'd480 ? late_total : 12'sd0;
                     if (words == 9'd511) begin
                         slipping <= late_total > 12'(SLIP_VOTES) || late_total < -12'(SLIP_VOTES);
-                        gap <= 8'd1;
-                        bounded <= 1'b0;
+                        contour <= 1'b0;
                         low <= '0;
                         high <= {1'b0, level} + 8'd1;
+                        centre <= 1'b1;
                         words <= 9'(512 - FLUSH_WORDS);
                         step <= FLUSH;
-                        centre <= 1'b1;
                     end
                 end
 
                 FLUSH: begin
                     if (words == 9'd511) begin
-                        words <= 9'(512 - COUNT_WORDS);
                         seen <= 1'b0;
+                        words <= 9'(512 - COUNT_WORDS);
                         step <= COUNT;
                     end
                 end
 
-                // one probe: any one sample under the level makes it infeasible
+                // one probe: any d = 1 sample under the taps fails it
                 COUNT: begin
                     seen <= seen || below != 5'd0;
                     if (words == 9'd511) begin
-                        low <= low_next;
-                        high <= high_next;
-                        if (galloping && feasible)
-                            gap <= gap << 1;
-                        if (!feasible)
-                            bounded <= 1'b1;
                         words <= 9'(512 - FLUSH_WORDS);
                         step <= FLUSH;
-                        if (finished) begin
-                            words <= 9'(512 - SETTLE_WORDS);
-                            step <= SETTLE;
-                            if (!last_offset)
-                                offset <= offset + 5'(OFFSET_STEP);
-                        end
-
-                        // first pass: largest margin and the first run of offsets that share it
-                        if (finished && !contour) begin
-                            if (!have_best || low_next[6:0] > best) begin
-                                best <= low_next[6:0];
-                                best_first <= 6'(offset);
-                                best_last <= 6'(offset);
-                                have_best <= 1'b1;
-                                in_best_run <= 1'b1;
-                            end else if (low_next[6:0] == best && in_best_run) begin
-                                best_last <= 6'(offset);
-                            end else begin
-                                in_best_run <= 1'b0;
-                            end
-                            if (last_offset) begin
+                        if (!contour) begin
+                            // bisection for the vertical opening at the lock
+                            if (feasible)
+                                low <= probe;
+                            else
+                                high <= probe;
+                            if (slipping) begin
+                                opening <= '0;
+                                position <= '0;
+                                step <= RETURN;
+                            end else if ((feasible ? high - probe : probe - low) <= 8'd1) begin
+                                opening <= feasible ? probe[6:0] : low[6:0];
                                 contour <= 1'b1;
-                                words <= 9'(512 - FIRST_SETTLE_WORDS);
-                                offset <= 5'(CONTOUR_FIRST);
-                                if (!have_best || low_next[6:0] > best)
-                                    threshold <= low_next[6:0] - (low_next[6:0] >> CONTOUR_SHIFT);
-                                else
-                                    threshold <= best - (best >> CONTOUR_SHIFT);
+                                late_side <= first_late;
+                                early_open <= 1'b1;
+                                late_open <= 1'b1;
+                                position <= '0;
+                                reach <= 5'd1;
+                                step <= STEP;
                             end
-                        end
-
-                        // second pass: widest run of offsets whose margin reaches the threshold
-                        if (contour) begin
-                            if (feasible) begin
-                                in_run <= 1'b1;
-                                if (!in_run)
-                                    run_first <= 6'(offset);
-                                if (!have_run
-                                    || (in_run ? 6'(offset) - run_first : 6'sd0) > wide_last - wide_first) begin
-                                    have_run <= 1'b1;
-                                    wide_first <= in_run ? run_first : 6'(offset);
-                                    wide_last <= 6'(offset);
-                                end
+                        end else begin
+                            // the sides are probed in turn, one code further out each round,
+                            // so a drift of the lock moves both edges alike
+                            if (late_side && closes)
+                                late_reach <= reach;
+                            if (!late_side && closes)
+                                early_reach <= reach;
+                            late_open <= late_still;
+                            early_open <= early_still;
+                            if (late_side == first_late && (late_side ? early_still : late_still)) begin
+                                late_side <= !late_side;
+                                step <= STEP;
+                            end else if (late_still || early_still) begin
+                                late_side <= first_late ? late_still : !early_still;
+                                reach <= reach + 5'd1;
+                                step <= STEP;
                             end else begin
-                                in_run <= 1'b0;
-                            end
-                            if (last_offset) begin
-                                step <= FINAL;
-                                words <= 9'(512 - FINAL_SETTLE_WORDS);
+                                step <= RETURN;
                             end
                         end
                     end
                 end
 
-                // middle of the widest run, or of the first best run when no offset reached it
+                // walk one code a word to the probe, then flush before it
+                STEP: begin
+                    if (position != target) begin
+                        nudge <= position < target ? 2'sd1 : -2'sd1;
+                        position <= position < target ? position + 6'sd1 : position - 6'sd1;
+                    end else begin
+                        words <= 9'(512 - FLUSH_WORDS);
+                        step <= FLUSH;
+                    end
+                end
+
+                // back to the lock one code a word, then the next offset
+                RETURN: begin
+                    if (position != 6'sd0) begin
+                        nudge <= position < 0 ? 2'sd1 : -2'sd1;
+                        position <= position < 0 ? position + 6'sd1 : position - 6'sd1;
+                    end else begin
+                        pass <= pass + 3'd1;
+                        first_late <= !first_late;
+                        if (!have_best || distance <= best_distance) begin
+                            have_best <= 1'b1;
+                            best_distance <= distance;
+                            best_offset <= offset;
+                            best_opening <= opening;
+                        end
+
+                        // bisection of n on the sign of the asymmetry
+                        if (asymmetry_now == 6'sd0 || pass == 3'(PASSES - 1)
+                            || (asymmetry_now > 0 ? 7'(offset) + 7'sd1 > highest
+                                                  : 7'(offset) - 7'sd1 < lowest)) begin
+                            words <= 9'(512 - FINAL_SETTLE_WORDS);
+                            step <= FINAL;
+                        end else begin
+                            if (asymmetry_now > 0) begin
+                                lowest <= 7'(offset) + 7'sd1;
+                                offset <= 5'((7'(offset) + 7'sd1 + highest) >>> 1);
+                            end else begin
+                                highest <= 7'(offset) - 7'sd1;
+                                offset <= 5'((lowest + 7'(offset) - 7'sd1) >>> 1);
+                            end
+                            words <= 9'(512 - SETTLE_WORDS);
+                            step <= SETTLE;
+                        end
+                    end
+                end
+
+                // the offset of the smallest asymmetry, settled
                 FINAL: begin
-                    if (words == 9'(512 - FINAL_SETTLE_WORDS))
-                        offset <= chosen[4:0];
+                    if (words == 9'(512 - FINAL_SETTLE_WORDS) + 9'd1)
+                        offset <= best_offset;
                     if (words == 9'd511) begin
-                        margin <= best;
-                        phase_fail <= best < 7'(MARGIN_MIN);
+                        margin <= best_opening;
+                        phase_fail <= best_opening < 7'(MARGIN_MIN);
                         busy <= 1'b0;
                         done <= 1'b1;
                         step <= IDLE;

@@ -183,6 +183,9 @@ async def loop_start(dut, kp, ki):
     dut.integrate.value = 1
     dut.track.value = 0
     dut.centre.value = 0
+    dut.train.value = 1
+    dut.estimate.value = 0
+    dut.nudge.value = 0
     dut.late.value = 0
     dut.kp.value = kp
     dut.ki.value = ki
@@ -256,7 +259,7 @@ async def loop_centres_on_hold(dut):
     await ClockCycles(dut.clk, 16)
     await FallingEdge(dut.clk)
     dut.late.value = 0
-    await ClockCycles(dut.clk, 16)
+    await ClockCycles(dut.clk, 112)
     await FallingEdge(dut.clk)
     assert int(dut.phase.value) - origin == 65536, "sixteen votes at kp 4 make one code"
     dut.hold.value = 1
@@ -266,9 +269,63 @@ async def loop_centres_on_hold(dut):
     dut.track.value = 0
     await FallingEdge(dut.clk)
 
-    # the dither rose by 1/16 code a word for 16 words and then stood for 16 words
-    mean = (sum(range(1, 17)) * 4096 + 16 * 65536) // 32
+    # the dither rose by 1/16 code a word for 16 words and then stood for 112 words
+    mean = (sum(range(1, 17)) * 4096 + 112 * 65536) // 128
     assert int(dut.phase.value) - origin == mean
+
+
+@cocotb.test()
+async def loop_estimate_sets_the_hold_drift(dut):
+    await loop_start(dut, kp=4, ki=15)
+    dut.integrate.value = 0
+    dut.estimate.value = 1
+    dut.late.value = -1
+    await ClockCycles(dut.clk, 4)
+    await FallingEdge(dut.clk)
+    dut.late.value = 0
+    await ClockCycles(dut.clk, 11)
+    await FallingEdge(dut.clk)
+    dut.estimate.value = 0
+    dut.hold.value = 1
+    await ClockCycles(dut.clk, 2)
+    await FallingEdge(dut.clk)
+
+    # four votes of 4096 LSB over a 16-word estimate give 1024 LSB a word in the hold
+    before = int(dut.phase.value)
+    await ClockCycles(dut.clk, 8)
+    await FallingEdge(dut.clk)
+    assert int(dut.phase.value) - before == 8 * 1024
+    dut.train.value = 0
+    await ClockCycles(dut.clk, 2)
+    before = int(dut.phase.value)
+    await ClockCycles(dut.clk, 8)
+    assert int(dut.phase.value) == before, "outside training a hold advances by the frequency alone"
+
+
+@cocotb.test()
+async def loop_nudge_moves_one_code(dut):
+    await loop_start(dut, kp=4, ki=15)
+    dut.late.value = -4
+    await ClockCycles(dut.clk, 3)
+    await FallingEdge(dut.clk)
+    dut.late.value = 0
+    dut.hold.value = 1
+    await FallingEdge(dut.clk)
+    origin = int(dut.phase.value)
+    assert origin % 65536 != 0, "the test needs a fraction to keep"
+    codes = []
+    for nudge in (1, 1, 0, -1, -1, -1, 0):
+        dut.nudge.value = nudge & 3
+        await FallingEdge(dut.clk)
+        moved = (int(dut.phase.value) - origin) % 2 ** 21
+        codes.append((moved - 2 ** 21 if moved >= 2 ** 20 else moved) / 65536)
+    dut.nudge.value = 0
+    assert codes == [1, 2, 2, 1, 0, -1, -1], "one whole code a nudge, fraction kept"
+    dut.hold.value = 0
+    dut.nudge.value = 1
+    before = int(dut.phase.value)
+    await FallingEdge(dut.clk)
+    assert (int(dut.phase.value) - before) % 2 ** 21 < 64, "a nudge acts only in a hold; the integrator moves a few LSB"
 
 
 @cocotb.test()
@@ -444,6 +501,57 @@ async def level_end_flag(dut):
     dut.level_error.value = -4
     await ClockCycles(dut.clk, 100)
     assert int(dut.at_end.value) == 0 and int(dut.level.value) < 127
+
+
+# balance shift training
+
+async def train_on(dut, lowest_sample, lock, limit=6000):
+    """Run a training on a fake eye: lowest_sample(p) is the lowest d = 1 sample in level codes at
+    code p, and lock(n) the code at which the loop locks for offset n."""
+    dut.start.value = 0
+    dut.level.value = 80
+    dut.below.value = 0
+    dut.late.value = 0
+    await clocked(dut)
+    dut.start.value = 1
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+    walked = 0
+    offsets = []
+    for _ in range(limit):
+        await FallingEdge(dut.clk)
+        offset = dut.offset.value.to_signed()
+        if not offsets or offsets[-1] != offset:
+            offsets.append(offset)
+        walked += dut.nudge.value.to_signed()
+        position = lock(offset) + walked
+        low = lowest_sample(position)
+        dut.below.value = 5 if dut.override.value and int(dut.override_level.value) > low else 0
+        if dut.done.value:
+            return {"offset": offset, "walked": walked, "margin": int(dut.margin.value),
+                    "phase_fail": int(dut.phase_fail.value), "offsets": offsets}
+    raise AssertionError("training did not finish")
+
+
+@cocotb.test()
+async def training_centres_the_contour(dut):
+    # lock at code n, eye centred on code 3 with a 60-code opening that falls 6 codes a code
+    result = await train_on(dut, lambda p: 60 - 6 * abs(p - 3), lambda n: n)
+    assert result["offset"] == 3, result
+    assert result["walked"] == 0, "every walk returns to the lock"
+    assert result["margin"] == 60 and result["phase_fail"] == 0, result
+    assert result["offsets"][:3] == [-1, 7, 3], "n is bisected on the sign of the asymmetry"
+
+    # an early eye with a steep early side: the lock at -3 has an opening of 42 codes, and its
+    # contour at 21 codes reaches from -8 to +2, so -3 is the middle and not the peak at -5
+    result = await train_on(dut, lambda p: 50 - (4 if p > -5 else 8) * abs(p + 5), lambda n: n)
+    assert result["offset"] == -3, result
+
+
+@cocotb.test()
+async def training_flags_a_shut_eye(dut):
+    result = await train_on(dut, lambda p: 2, lambda n: n)
+    assert result["margin"] == 2 and result["phase_fail"] == 1, result
 
 
 # offset calibration

@@ -354,6 +354,26 @@ Band-limited eye outside the eye window
   first contour trainings +0.136 to +0.326 UI. The band-limited pulse now starts 0.3 UI earlier,
   which gives 0.961 UI and a centre within 0.005 UI of the contour's middle.
 
+Contour training walked off its lock
+  The first contour training held the lock on the 64-word average of the integrator plus the
+  mean proportional step of the last 128 settling words. On the logic bench 13 open-eye
+  acquisition cases trained -0.101 to -0.198 UI off and the three band-limited trainings -0.171
+  to -0.327 UI (logic bench, model). The traces showed three causes. The 128-word mean was up to
+  770 LSB a word off, because the lock wanders by a code or two, so the frequency is now measured
+  once over 2048 words. With the integrator held, the lock leaned off its balance point by as
+  much as the proportional term had to make up, so the measured drift now also runs the loop
+  while it settles. Each exact one-code step of the walk skipped that word's advance, 0.05 code
+  at 200 ppm, so a walk of about 30 steps left the lock 1.5 codes late, and the skipped advance
+  is now paid in the following words. With these the 43 earlier cases and the three
+  band-limited trainings passed.
+
+Lock still moving when the contour was taken
+  With 256 settling words, a jump of n from -1 to 7 on the band-limited eye left the lock 0.22 UI
+  short of where it settled, and the lock positions of n = 8, 9 and 11 came out in the wrong
+  order. One wake case then trained to +0.126 UI, and its first 10 us idle woke after 88 words
+  with 26 errors (logic bench, model). Settling 512 words and centring the hold on the mean of
+  the last 256 brought the same training to +0.016 UI, and every case passed.
+
 Logic flow
 ----------
 

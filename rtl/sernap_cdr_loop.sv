@@ -4,7 +4,7 @@ module sernap_cdr_loop #(
     parameter int FRACTION = 16,
     parameter int FREQUENCY_LIMIT = 5120,
     parameter int SLOW_SHIFT = 11,
-    parameter int TRACK_SHIFT = 7,
+    parameter int TRACK_SHIFT = 8,
     parameter int ESTIMATE_SHIFT = 11
 ) (
     input  logic               clk,

@@ -255,6 +255,8 @@ class LinkParameters:
 
     def balance(self, offsets_ui=(-0.1, 0.0, 0.1)):
         """h-1 - h1 of the pulse in mV at offsets from the centre of the eye, in UI."""
+        if self.limit_mv or self.output_limit_mv or list(self.post_taps) != [1.0]:
+            raise ValueError("the balance is read from a linear pulse without limiters or later taps")
         pulse = np.asarray(self.pulse_mv, dtype=float)
         times = self.pulse_start_ui + self.pulse_step_ui * np.arange(len(pulse))
         peak = times[int(np.argmax(pulse))]

@@ -233,6 +233,11 @@ def test_balance_slope_follows_the_tail_tilt():
         assert tilted.balance_slope_mv_ui() == pytest.approx(slope, abs=0.1)
 
 
+def test_balance_refuses_a_limited_pulse():
+    with pytest.raises(ValueError):
+        clean(limit_mv=100.0).balance_slope_mv_ui()
+
+
 def test_cubic_kernel_balance_is_steep():
     assert clean(hm1_ratio=0.05, h1_ratio=-0.10).balance_slope_mv_ui() > 250.0
 

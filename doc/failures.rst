@@ -342,6 +342,14 @@ Wake slips toward the near eye edge (open)
   as above). The row needs the trained point within about 0.2 UI of the eye centre, which is the
   open centre error.
 
+  With the contour training and the tap rule but the front end without its band limit, the
+  tt_27C_1v80 model trained to +0.180, -0.108 and +0.137 UI and 31 of 32 wakes came within 13
+  words, one slipping after a drift of -0.280 UI (model bench, logic of 2bdd676). With the CTLE
+  band limit merged, the same corner trained to -0.069, -0.065 and +0.034 UI and every wake came
+  within 13 words (model bench, merge bb25ff2). At ff_n40C_1v89 the trainings landed at -0.037,
+  +0.060 and -0.021 UI and every wake came within 13 words (model bench, merge bb25ff2). The slow
+  corners and the transistor lane were not run with this logic, so the row stays open.
+
 Training and wake on a narrow lobe (listed misses)
   The synthetic eyes of the logic cases came from a cubic kernel spanning +-2 UI, whose h-1 - h1
   rises about 330 mV/UI through the eye centre, so every case passed while every corner model
@@ -584,6 +592,11 @@ Trained phase far from the eye centre (open)
   tt_27C_1v80), the same training landed 0.323, 0.085, 0.179 and 0.213 UI from the centre (tt,
   ss_105C, ss_n40C, ff_n40C), against 0.072, 0.248, 0.277 and 0.353 UI before, with the model's
   run within 0.014 UI of each. The point moves with small changes, as a flat balance predicts.
+
+  The training now centres the lock on the eye's half-height contour and bisects n on the side
+  to which the lock leans. With the CTLE band limit merged it trains the tt_27C_1v80 and
+  ff_n40C_1v89 models within 0.069 and 0.060 UI of the model eye centre (model bench, merge
+  bb25ff2). The lane has not been rerun with it.
 
 Bench code
 ----------

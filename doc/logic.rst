@@ -226,9 +226,9 @@ of 3355 LSB.
 
 ``FREQ`` is the held frequency. Until ``run`` it is the integrator averaged over 64 words, and
 from ``run`` on the integrator averaged with a time constant of 2048 words. While the votes are
-held, the accumulator advances by ``FREQ`` alone, and while the balance shift is trained the
-integrator is held and ``FREQ`` stands in for it, so a training offset whose balance point is out
-of reach cannot wind the integrator up.
+held in idle, the accumulator advances by ``FREQ`` alone. While the balance shift is trained the
+integrator is held and ``FREQ`` plus the training's measured drift stands in for it, so a
+training offset whose balance point is out of reach cannot wind the integrator up.
 
 The long average is needed because the integrator follows more than the host's offset. The
 interpolator's steps on the corner models range from 19.5 to 46.7 ps, so at 200 ppm the rate in
@@ -293,7 +293,7 @@ words of settling with L + δ and L - δ restored. A candidate whose phase votes
 settling words sum beyond ±24 is still slipping. It skips the probes and counts as leaning
 toward zero, with the largest asymmetry. ``phase_fail`` is set when V of the chosen n is below 3
 level codes, which is at least 10 mV at the slicer input for every level LSB of 4 mV and above.
-Training takes about 2900 to 6200 words.
+Training takes 3100 to 7400 words on the synthetic eyes.
 
 The contour is taken at V/2 and not at L/2, because an eye at the limit has an inner opening far
 below L/2, and the sign of the asymmetry is monotonic in n only where h-1 - h1 rises with phase
@@ -413,30 +413,36 @@ band-limited eye            training at 0, +200 and -200 ppm and the wake as abo
 reset                       ``clk125`` stopped in reset, outputs known, code 0          1
 ==========================  =========================================================  ==========
 
-Results of ``signoff sim signoff/sernap.toml logic`` (model, synthetic eyes):
+Results of ``python3 -m bench.logic`` at commit 49e42c1 (model, synthetic eyes), the command of
+the ``logic`` bench:
 
 ======================================  ===================================================
 figure                                  result
 ======================================  ===================================================
-cases, failures                         43, 0
-acquisition, words from acquire to      513 to 577 (±200 ppm), 641 (limit eye)
+cases, failures, listed misses          51, 0, 4
+acquisition, words from acquire to      577 to 769 (±200 ppm), 641 (limit eye)
 lock
-training, words                         7178 to 8618 (+200 ppm), 5738 to 8906 (-200 ppm)
-trained n                               2 to 7 (+200 ppm), 1 to 5 (-200 ppm), -1 (limit eye),
-                                        2 (long-tail eye)
-best margin                             57 to 70 codes (open eye), 6 codes (both eyes at the
-                                        limit)
-``FREQ`` 1024 words into ``run``        -3631 to -3367 LSB (+200 ppm), 3202 to 3499 LSB
+training, words                         4185 to 7021 (±200 ppm), 3113 and 5515 (limit eyes),
+                                        4332 to 7315 (band-limited eye)
+trained n                               5 to 9 (+200 ppm), 4 to 7 (-200 ppm), -1 (limit eye),
+                                        -3 (long-tail eye), 7 (band-limited eye)
+opening V at the trained n              63 to 67 codes (open eye), 6 and 7 codes (eyes at
+                                        the limit), 57 codes (band-limited eye)
+``FREQ`` 1024 words into ``run``        -3557 to -3273 LSB (+200 ppm), 3267 to 3483 LSB
                                         (-200 ppm), against 3355 LSB for 200 ppm
-mean phase error after training         -0.069 to +0.003 UI (+200 ppm), -0.089 to -0.033
-                                        UI (-200 ppm), -0.027 UI (open eye, 0 ppm),
-                                        +0.050 UI (limit eye), +0.083 UI (long-tail eye)
-largest phase error in the window       0.151 UI (acquisition at -200 ppm)
+mean phase error after training         -0.033 to +0.031 UI (+200 ppm), -0.046 to +0.007
+                                        UI (-200 ppm), -0.013 UI (open eye, 0 ppm),
+                                        +0.040 UI (limit eye), -0.001 UI (long-tail eye),
+                                        +0.018 to +0.049 UI (band-limited eye)
+largest phase error in the window       0.159 UI (acquisition at +200 ppm)
+narrow-lobe eye (listed misses)         trained at n = 11, +0.218 to +0.261 UI; both wakes
+                                        missed, one slipped 5 bits
 offset after calibration                0.5 mV at most
 ``PI_CODE`` walk                        16 steps in 20 words, largest step 1
-idle, ``FREQ`` less the host offset     +0.15 ppm (held above), +0.09 ppm (held below),
-                                        +0.15 and +0.39 ppm (wake cases)
-wake, words from ``ck_en`` rising       13 in every idle case
+idle, ``FREQ`` less the host offset     +0.15 ppm (held above and below), +0.33 and -0.03
+                                        ppm (open-eye wake), +1.11 and +2.66 ppm
+                                        (band-limited wake)
+wake, words from ``ck_en`` rising       13 in every idle case outside the listed misses
 unknown output bits in reset            0
 ======================================  ===================================================
 
@@ -448,41 +454,33 @@ idles it 16 times, for 156 to 1250 words (1.25 to 10 us) with the host 12.5 ppm 
 ``FREQ`` during the hold, each idle from a settled loop and each wake checked over 256 words.
 ``wake_words`` is the worst wake. A slip, a checker that never resynchronises, and an idle that
 starts with the checker still counting errors after a slip in the wake before count as the 256
-words. Results on the models of each corner (model):
+words. Results of the ``model`` bench (model) with this logic:
 
-============  ==========  ===========  ==========  ========  ============  =======  =========  ==========
-corner        CTLE        first clock  wakes       worst of  misses, near  misses   ``FREQ``   wake_words
-              restart ns  edge ns      within 32   those     eye edge      carried  less
-                                       words                               over     host, ppm
-============  ==========  ===========  ==========  ========  ============  =======  =========  ==========
-tt_27C_1v80   2.05        4.04         28 of 32    14        4             0        4.38       256
-ss_105C_1v71  3.07        4.16         30 of 32    13        1             1        3.13       256
-ss_n40C_1v71  2.99        4.20         30 of 32    25        2             0        5.28       256
-ff_n40C_1v89  1.27        3.96         26 of 32    28        5             1        5.87       256
-============  ==========  ===========  ==========  ========  ============  =======  =========  ==========
+============  =============  ==========  =======  =========  =====  ==========  ==========  ======================
+corner        front end      CTLE        first    wakes      slips  ``FREQ``    wake_words  trained point less
+                             restart ns  clock    within 32         less host,              model eye centre, UI
+                                         edge ns  words             ppm                     (0, +200, -200 ppm)
+============  =============  ==========  =======  =========  =====  ==========  ==========  ======================
+tt_27C_1v80   no band limit  2.05        4.04     31 of 32   1      3.25        256         +0.180, -0.108, +0.137
+tt_27C_1v80   band limit     2.28        4.04     32 of 32   0      1.46        13          -0.069, -0.065, +0.034
+ff_n40C_1v89  band limit     1.42        3.96     32 of 32   0      2.48        13          -0.037, +0.060, -0.021
+============  =============  ==========  =======  =========  =====  ==========  ==========  ======================
 
-The models of this table place the odd samples one UI after the even ones. On the tt_27C_1v80
-model that takes the measured CK180 skew, through the model bench, 26 of 32 wakes came within
-32 words (the worst in 28), 6 missed toward the nearer eye edge, ``FREQ`` lay within 3.07 ppm of
-the host's offset and ``wake_words`` was 256.
-
-Every miss that was not carried over had its drift, 0.11 to 0.29 UI, toward the nearer edge of
-the eye. The loop's sampling point lay 0.17 to 0.38 UI from the centre of the model's eye when
-``ck_en`` fell, so the drift took it to the edge or past it, where the data decisions belong to
-the neighbouring bit and the loop settles on that bit. The row is missed at every corner until
-the trained sampling point lies within about 0.2 UI of the eye centre.
-
-On the open eye the trained phase lies early of the centre, because the training follows the
-vertical margin, and in the model's noiseless open eye the highest vertical margin lies 0.09 UI
-early of the centre of the horizontal opening.
+Without the band limit the balance of the tt_27C_1v80 pulse is flat through the centre, so the
+trainings land 0.11 to 0.18 UI off and one wake slipped after a drift of -0.280 UI. That run used the logic of commit 2bdd676, which settled
+256 words a candidate, and the others the logic of 49e42c1 merged with the band limit (bb25ff2).
+The slow corners were not run with this logic.
 
 The unit tests (``tests/test_logic_units.py``) check each block against known answers: every
 code of the decoder against ``pi_controls`` in ``bench/stimulus.py``, the detector against a
 reference over random words, loop steps, integrator and forced walk, the raised gain, the ends
-of the 64-word average and the load of the integrator from ``FREQ``, level taps and their
-dither, calibration with and without a flat count, the checker's counts, the sequencer's steps,
-time-outs, idle and wake, and the register map.
+of the 64-word average and the load of the integrator from ``FREQ``, the training's drift
+estimate and its one-code steps, level taps and their dither every second word with the change
+flag, the blanked word and the vote that closes it, the training on a fake eye whose contour and
+lock are known (a centred eye, an eye whose contour middle is not its peak, and a shut eye that
+sets ``phase_fail``), calibration with and without a flat count, the checker's counts, the
+sequencer's steps, time-outs, idle and wake, and the register map.
 
-``yosys -p "read_slang rtl/*.sv --top sernap_logic; synth -top sernap_logic"`` gives 7926
-generic cells, 848 of them flops. Mapped to the sky130_fd_sc_hd typical library
-(``dfflibmap`` and ``abc``) it is 6935 cells and 57952 um².
+``yosys -p "read_slang rtl/*.sv --top sernap_logic; synth -top sernap_logic"`` gives 9969
+generic cells, 1016 of them flops. Mapped to the sky130_fd_sc_hd typical library
+(``dfflibmap`` and ``abc``) it is 8806 cells and 72799 um².

@@ -342,6 +342,63 @@ Wake slips toward the near eye edge (open)
   as above). The row needs the trained point within about 0.2 UI of the eye centre, which is the
   open centre error.
 
+  With the contour training and the tap rule but the front end without its band limit, the
+  tt_27C_1v80 model trained to +0.180, -0.108 and +0.137 UI and 31 of 32 wakes came within 13
+  words, one slipping after a drift of -0.280 UI (model bench, logic of 2bdd676). With the CTLE
+  band limit merged, the same corner trained to -0.069, -0.065 and +0.034 UI and every wake came
+  within 13 words (model bench, merge bb25ff2). At ff_n40C_1v89 the trainings landed at -0.037,
+  +0.060 and -0.021 UI and every wake came within 13 words (model bench, merge bb25ff2). The slow
+  corners and the transistor lane were not run with this logic, so the row stays open.
+
+Training and wake on a narrow lobe (listed misses)
+  The synthetic eyes of the logic cases came from a cubic kernel spanning +-2 UI, whose h-1 - h1
+  rises about 330 mV/UI through the eye centre, so every case passed while every corner model
+  missed. Four cases now run on an eye with the corners' shape (main lobe ending 0.8 UI from its
+  peak, h-1 - h1 rising 10 mV/UI, 510 mV and 0.963 UI). With the vertical-margin training the
+  trained point lay +0.256 UI (0 ppm), +0.296 UI (+200 ppm) and +0.258 UI (-200 ppm) off the
+  centre at n = 11, 13 and 11, and the first of two 10 us idles of the wake case slipped a bit
+  and counted 115 errors (logic bench, model). The margin of this eye is flat over the centre,
+  and one step of n moves the lock by about 0.5 UI, so no n is near the centre. The four cases
+  stay in as listed misses. Four more run on the same pulse through two real poles at 2.5 GHz
+  (64 mV/UI, 468 mV and 0.961 UI), the shape of the CTLE with its band limit, and these must
+  pass.
+
+Tap changes spoiled the votes
+  The common dither moved both taps every word, and a level code change kicks the other tap by
+  37 to 44 mV for one or two sampling instants and settles a one-code step in about 5 ns of the
+  8 ns word, while neither the model nor the logic knew of it. The model now applies the kick and
+  the settling in the word after a change, and the logic blanks the error decisions of that word.
+  With the taps loaded only on every second word and kp, ki lowered to 3 and 4 for the halved
+  vote rate, the 43 earlier cases passed again (logic bench, model).
+
+Band-limited eye outside the eye window
+  The poles delay the pulse peak by about 0.3 UI, and with the start of the narrow-lobe pulse the
+  late edge of the band-limited eye fell outside the model's eye window, which then measured
+  0.778 UI and put the eye centre 0.14 UI early of the middle of the half-height contour. The
+  vertical-margin training read +0.205 to +0.221 UI against that centre (n = 8 and 9), and the
+  first contour trainings +0.136 to +0.326 UI. The band-limited pulse now starts 0.3 UI earlier,
+  which gives 0.961 UI and a centre within 0.005 UI of the contour's middle.
+
+Contour training walked off its lock
+  The first contour training held the lock on the 64-word average of the integrator plus the
+  mean proportional step of the last 128 settling words. On the logic bench 13 open-eye
+  acquisition cases trained -0.101 to -0.198 UI off and the three band-limited trainings -0.171
+  to -0.327 UI (logic bench, model). The traces showed three causes. The 128-word mean was up to
+  770 LSB a word off, because the lock wanders by a code or two, so the frequency is now measured
+  once over 2048 words. With the integrator held, the lock leaned off its balance point by as
+  much as the proportional term had to make up, so the measured drift now also runs the loop
+  while it settles. Each exact one-code step of the walk skipped that word's advance, 0.05 code
+  at 200 ppm, so a walk of about 30 steps left the lock 1.5 codes late, and the skipped advance
+  is now paid in the following words. With these the 43 earlier cases and the three
+  band-limited trainings passed.
+
+Lock still moving when the contour was taken
+  With 256 settling words, a jump of n from -1 to 7 on the band-limited eye left the lock 0.22 UI
+  short of where it settled, and the lock positions of n = 8, 9 and 11 came out in the wrong
+  order. One wake case then trained to +0.126 UI, and its first 10 us idle woke after 88 words
+  with 26 errors (logic bench, model). Settling 512 words and centring the hold on the mean of
+  the last 256 brought the same training to +0.016 UI, and every case passed.
+
 Logic flow
 ----------
 
@@ -535,6 +592,11 @@ Trained phase far from the eye centre (open)
   tt_27C_1v80), the same training landed 0.323, 0.085, 0.179 and 0.213 UI from the centre (tt,
   ss_105C, ss_n40C, ff_n40C), against 0.072, 0.248, 0.277 and 0.353 UI before, with the model's
   run within 0.014 UI of each. The point moves with small changes, as a flat balance predicts.
+
+  The training now centres the lock on the eye's half-height contour and bisects n on the side
+  to which the lock leans. With the CTLE band limit merged it trains the tt_27C_1v80 and
+  ff_n40C_1v89 models within 0.069 and 0.060 UI of the model eye centre (model bench, merge
+  bb25ff2). The lane has not been rerun with it.
 
 Bench code
 ----------

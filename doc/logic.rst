@@ -81,10 +81,10 @@ addr     register          bits    access  meaning
 3        ``LEVEL``         6:0     r, w    common level L; written only with ``force_level``
 4        ``PHASE_OFFSET``  4:0     r, w    balance shift n, signed; written only with
                                            ``force_level``
-4        ``PHASE_OFFSET``  14:8    r       best margin found by the last training, level codes
+4        ``PHASE_OFFSET``  14:8    r       vertical opening V at the trained n, level codes
 5 .. 8   ``TRIM_DE`` ..    5:0     r, w    trims of de, do, ee, eo, sign-magnitude; written
          ``TRIM_EO``                       only with ``force_trim``
-9        ``LOOP``          7:0     rw      kp in 3:0, ki in 7:4, reset 4 and 5
+9        ``LOOP``          7:0     rw      kp in 3:0, ki in 7:4, reset 3 and 4
 10       ``FREQ``          15:0    r       held frequency, signed, below
 11       ``ERRORS``        15:0    r       bit errors counted in run, saturating
 12       ``WORDS``         15:0    r       words checked in run, saturating
@@ -111,7 +111,7 @@ bits     ``STATUS``        meaning
 8:5      ``cal_fail``      slicers de, do, ee, eo (bit 5 is de) whose ones count never crossed
                            half over the trim range
 9        ``level_at_end``  L was pushed against code 0 or 127 for 64 words in a row
-10       ``phase_fail``    the best margin of the last training is below 3 level codes
+10       ``phase_fail``    V at the trained n is below 3 level codes
 11       ``timeout``       a step ended on its time-out
 =======  ================  =====================================================================
 
@@ -132,7 +132,7 @@ state  name         action                                       leaves on, time
 5      sync         checker seeds from the received data         4 words agree, 1024
 6      run          checker counts, loops track                  ``idle``, ``enable`` cleared
 7      idle         ``ck_en`` low, ``pd`` set, loops held         ``idle`` cleared
-8      wake         frozen, then acquisition at raised gain      16 words
+8      wake         frozen, then acquisition at raised gain      24 words
 =====  ===========  ===========================================  ==============================
 
 ``calibrate`` is skipped without ``cal_start`` or with ``force_trim``, ``acquire`` and ``train``
@@ -186,9 +186,24 @@ apart for the second post-cursor. While the tap sits between two groups, the vot
 equally often, so a bare sign detector has no slope wherever the magnitude of h-1 - h1 - δ is
 below h2. The dither sweeps both taps across such a split, and the mean vote then follows the mean
 of the pattern's samples. The dither is w = round(3·r·L/256), where r steps through the odd
-numbers from -31 to 31 over 32 words and back over the next 32, so w spans ±0.36 L and averages
-to zero over its 64 words. Being common to both taps, it moves the even and odd votes in opposite
+numbers from -31 to 31 and back, one step every second word, so w spans ±0.36 L and averages to
+zero over its 128 words. Being common to both taps, it moves the even and odd votes in opposite
 directions and leaves the balance point at h-1 - h1 = δ.
+
+A change of a level code kicks the other tap by up to 44 mV for one or two sampling instants,
+and a one-code step settles in about 5 ns of the 8 ns word, so the error decisions of the word
+after any change of ``level_e`` or ``level_o`` are not used. The change is delayed by
+``TAP_WORDS`` (4) words, the latency from the level outputs through the slicers, the
+deserialiser and the 8:16 register, and it blanks the votes, the level errors and the margin
+count of the error word that it spoiled, together with the odd vote that closes that word in the
+next one. In tracking the taps are loaded only on every second word, with the dither step and the
+LMS result together, so every second word votes. The word is blanked only when a tap moved, so
+calibration and training, which hold their taps, lose nothing.
+
+A fourth-bit filter with static taps (votes on 1,0,1,1 and 1,1,1,0) would also remove the dead
+zone without a tap change, but it halves the vote patterns as well, and an earlier filter moved
+the balance on the eye at the limit (see ``doc/failures.rst``). The dither keeps the detector that
+the limit eyes were tuned on, at the cost of a slower sweep.
 
 Clock recovery loop
 -------------------
@@ -201,20 +216,19 @@ integrator LSB is 0.06 ppm. With v the sum of late votes of a word, each word
 * the accumulator adds the integrator and the proportional term, limited to one code less one
   LSB.
 
-With the reset gains (kp = 4, ki = 5) a vote moves the phase by 1/16 code and the frequency by
-32 LSB (1.9 ppm). A word typically carries two votes, so the phase moves by at most about 1/8
-code per word from the proportional term. Over the loop latency of 7 words (two words in the
-logic from ``data_word`` to the code, one in the decoder, four in the lane and deserialiser as
-the link model holds them) that is 0.88 steps, below the 2-step bound. 200 ppm needs an
-integrator of 3355 LSB. The dithered detector has less gain near lock than a bare sign detector,
-and kp = 4 restores enough of it for the loop to settle within the 64 words that training gives
-each offset.
+With the reset gains (kp = 3, ki = 4) a vote moves the phase by 1/8 code and the frequency by
+64 LSB (3.8 ppm). Only every second word votes, and a voting word typically carries two votes,
+so the phase moves by about 1/8 code a word on average from the proportional term, as it did
+with kp = 4 and votes in every word. Over the loop latency of 7 words (two words in the logic
+from ``data_word`` to the code, one in the decoder, four in the lane and deserialiser as the
+link model holds them) that is 0.88 steps, below the 2-step bound. 200 ppm needs an integrator
+of 3355 LSB.
 
 ``FREQ`` is the held frequency. Until ``run`` it is the integrator averaged over 64 words, and
 from ``run`` on the integrator averaged with a time constant of 2048 words. While the votes are
-held, the accumulator advances by ``FREQ`` alone, and while the balance shift is trained the
-integrator is held and ``FREQ`` stands in for it, so a training offset whose balance point is out
-of reach cannot wind the integrator up.
+held in idle, the accumulator advances by ``FREQ`` alone. While the balance shift is trained the
+integrator is held and ``FREQ`` plus the training's measured drift stands in for it, so a
+training offset whose balance point is out of reach cannot wind the integrator up.
 
 The long average is needed because the integrator follows more than the host's offset. The
 interpolator's steps on the corner models range from 19.5 to 46.7 ps, so at 200 ppm the rate in
@@ -244,23 +258,49 @@ Balance shift training
 ----------------------
 
 The Mueller-Muller balance point is not the eye centre, and an offset added to the code would be
-cancelled by the loop, so training moves the balance instead. After lock it runs two passes over
-n, each point starting with 64 words of settling (256 words after a jump) in which the loop and
-the LMS run. A margin probe then holds the votes and the LMS, sets both taps to the probe level,
-waits 8 words and looks for any d = 1 sample below the level over 64 words. As the hold starts,
-the accumulator is moved from where the proportional dither left it to the mean phase of the last
-32 settling words, so that every probe of every offset sees the loop's mean sampling point. The accumulator keeps
-advancing during a probe, because 200 ppm moves the phase 0.2 UI in 64 words.
+cancelled by the loop, so training moves the balance instead. It centres the lock on the eye's
+half-height contour and finds n by bisection on the side to which the lock leans.
 
-The first pass steps n from -12 to 12 by 2. At the first n it bisects for the highest level with
-no d = 1 sample below it. At the others it probes the best margin so far and then gallops upward
-before bisecting, because most offsets only need to show that they do not beat it. The second
-pass steps n from -15 to 15 by 2 and probes each at the best margin less one sixteenth, and the
-middle of the widest run of offsets that reach it is kept. This middle lies nearer the eye centre
-than the single best n where the eye is not symmetric. A point whose phase votes over the last 32
-settling words sum beyond ±24 is still slipping and counts as failed. ``phase_fail`` is set when
-the best margin is below 3 level codes, which is at least 10 mV at the slicer input for every
-level LSB of 4 mV and above. Training takes about 5700 to 8900 words.
+Training first measures the frequency. The 64-word average of the integrator that acquisition
+leaves can lie 90 ppm off (synthetic eyes, 0 ppm), and with the integrator held the lock then
+leans away from its balance point by as much as the detector needs to make up the difference.
+For the first 2048 words the loop holds its lock on the average and its proportional term, and
+the mean proportional step over that window is kept as a drift. For the rest of training the
+loop runs on the average plus the drift, and as training ends the integrator is loaded with
+their sum. A window of 128 words gave drifts up to 770 LSB a word off, because the lock wanders
+by a code or two.
+
+Each pass then takes one candidate n. The loop and the LMS settle for 512 words at that n,
+because a jump of n can move the lock by 0.4 UI and the detector pulls weakly where h-1 - h1 is
+shallow. The votes and the LMS are then held, and the accumulator advances by the average plus
+the drift. As the hold starts, the accumulator is moved to the mean phase of the last 256
+settling words. A
+bisection of both taps finds the vertical opening V at the lock, the highest level with no
+d = 1 sample below it, each probe waiting 8 words and counting over 16 (two PRBS7 periods). With
+both taps at V/2, the code is stepped one code further out from the lock each round, on the
+early and on the late side in turn, and each side stops at the first code where a d = 1 sample
+falls below V/2. The walk between probes moves one code a word. A step moves the code by exactly
+one, and the advance that it skips is added in the following words, so a walk of 30 steps at
+200 ppm does not leave the lock 1.5 codes behind. Taking the sides in turn, and the first side
+alternating from pass to pass, keeps a drift of the lock from favouring either side. The two
+reaches are counted in codes, up to 15 a side.
+
+The late reach less the early reach is the lock's asymmetry. A larger n moves the lock later, so
+a positive asymmetry raises the next candidate and a negative one lowers it, bisecting n between
+-16 and 15. Training ends on a zero asymmetry, on an empty interval or after six passes, and n
+takes the candidate of the smallest asymmetry, the one tried last on a tie, after a final 256
+words of settling with L + δ and L - δ restored. A candidate whose phase votes over its last 32
+settling words sum beyond ±24 is still slipping. It skips the probes and counts as leaning
+toward zero, with the largest asymmetry. ``phase_fail`` is set when V of the chosen n is below 3
+level codes, which is at least 10 mV at the slicer input for every level LSB of 4 mV and above.
+Training takes 3100 to 7400 words on the synthetic eyes.
+
+The contour is taken at V/2 and not at L/2, because an eye at the limit has an inner opening far
+below L/2, and the sign of the asymmetry is monotonic in n only where h-1 - h1 rises with phase
+through the centre. One step of n moves δ by L/64, about 4.7 mV on a 300 mV eye, so a balance
+slope of 60 mV/UI keeps a step of n within about 0.08 UI. The reaches are counted in codes, and
+the model carries the interpolator's measured code-to-phase table, so its centre error includes
+the uneven steps of the interpolator.
 
 PRBS7 checker
 -------------
@@ -292,15 +332,16 @@ words      action
 =========  ====================================================================================
 0          ``ck_en`` high and ``pd`` low in the same word
 0 to 7     votes, LMS and checker frozen, accumulator advances by ``FREQ``
-8 to 15    votes and LMS run, kp lowered by one (proportional gain doubled), checker seeds
-           from the received data
-16 on      ``sync`` until four words agree, then ``run``
+8 to 23    votes and LMS run, kp lowered by one (proportional gain doubled), checker seeds
+           from the received data; 8 voting words
+24 on      ``sync`` until four words agree, then ``run``
 0 to 63    integrator paused, the loop runs on ``FREQ`` plus the proportional term
 0 to 255   long average of ``FREQ`` not updated
 =========  ====================================================================================
 
-With kp = 3 a vote moves the phase by 1/8 code, so two votes a word over the 7-word latency are
-1.75 steps, below the 2-step bound. The pause keeps the phase left by the idle out of the
+With kp = 2 a vote moves the phase by 1/4 code, so two votes in every second word over the
+7-word latency are 1.75 steps, below the 2-step bound. The raised-gain window is counted in
+words, 16 of them, which hold 8 voting words. The pause keeps the phase left by the idle out of the
 integrator. Taken out through it at the reset gains, the 4 codes that 12.5 ppm leaves after
 10 us would move it by up to 2048 LSB (122 ppm) for a while, and the average is held longer
 still so that what remains does not reach ``FREQ``.
@@ -314,13 +355,19 @@ Verification
 ------------
 
 The ``logic`` bench runs the RTL in Icarus with cocotb closed around the bit-by-bit link model
-(``model/link.py``) and prints ``failures``, ``cases``, ``unreachable_calibration_flagged`` and
-``reset_unknown_outputs``. Each case builds its eye with ``LinkParameters.synthetic`` at 4 mV a
+(``model/link.py``) and prints ``failures``, ``cases``, ``listed_misses``,
+``unreachable_calibration_flagged`` and ``reset_unknown_outputs``. Each case builds its eye with ``LinkParameters.synthetic`` at 4 mV a
 level code, 2.5 mV a trim code and 1 mV rms slicer noise, with the pulse peak 2.5 UI after the
 bit. The open eye has a 300 mV main cursor, h-1 = 0.05 h0 and h1 = -0.10 h0, like the typical
 corner. The eye at the limit has h0 = 200 mV, h-1 = 0.35 h0, h1 = 0.45 h0 and h2 = 0.05 h0,
 which the model measures as 60 mV and 0.451 UI. The long-tail eye has h0 = 150 mV, h-1 = 0.25 h0,
-h1 = 0.30 h0 and h2 = 0.25 h0 (60 mV, 0.455 UI). The acquisition cases start 64 words after reset
+h1 = 0.30 h0 and h2 = 0.25 h0 (60 mV, 0.455 UI). Their cubic kernel spans ±2 UI, so h-1 - h1
+rises about 330 mV/UI through the centre of the open eye. The narrow-lobe eye has the corners'
+pulse with the CTLE matched to the channel: a main lobe of 300 mV that ends 0.8 UI from its peak,
+h-1 = 0.02 h0, h1 = -0.10 h0, h2 = 0.03 h0 and flat cursor windows tilted so that h-1 - h1
+rises 10 mV/UI (510 mV, 0.963 UI). The band-limited eye is that pulse through two real poles at
+2.5 GHz, as the CTLE with its band limit gives it, started 0.3 UI earlier (64 mV/UI, 468 mV,
+0.961 UI). The acquisition cases start 64 words after reset
 without calibration, and the bring-up case runs the whole sequence with the full settle time.
 The idle and wake cases start from run after 8300 words, with the CTLE restart at 8 ns and the
 first slicer-clock edge 2 ns after ``ck_en`` rises, the limits of those rows. The harness reads
@@ -329,6 +376,9 @@ bits a word as its alignment, so a checker that synchronises again on a slipped 
 The phase error is the model's sampling instant less its eye centre, averaged over 512 words
 that begin 512 words after the sequencer reaches ``run``. A case fails on any check, and the
 harness also fails it on an illegal interpolator pattern or a code step larger than one a word.
+A case that the design is known to miss is listed with its reason. It runs and prints its
+misses, but it counts in ``listed_misses`` and not in ``failures``, and it stays listed until
+the design meets it.
 
 ==========================  =========================================================  ==========
 case                        checks                                                     cases
@@ -357,33 +407,42 @@ wake, open eye              two idles of 10 us at +200 ppm with the host 12.5 pp
                             either side of ``FREQ`` during the hold: checker
                             synchronised within 32 words of ``ck_en`` rising on the
                             alignment it had before idle, no error in 256 words
+narrow-lobe eye             training at 0, +200 and -200 ppm and the wake as above,     4
+                            listed misses
+band-limited eye            training at 0, +200 and -200 ppm and the wake as above      4
 reset                       ``clk125`` stopped in reset, outputs known, code 0          1
 ==========================  =========================================================  ==========
 
-Results of ``signoff sim signoff/sernap.toml logic`` (model, synthetic eyes):
+Results of ``python3 -m bench.logic`` at commit 49e42c1 (model, synthetic eyes), the command of
+the ``logic`` bench:
 
 ======================================  ===================================================
 figure                                  result
 ======================================  ===================================================
-cases, failures                         43, 0
-acquisition, words from acquire to      513 to 577 (±200 ppm), 641 (limit eye)
+cases, failures, listed misses          51, 0, 4
+acquisition, words from acquire to      577 to 769 (±200 ppm), 641 (limit eye)
 lock
-training, words                         7178 to 8618 (+200 ppm), 5738 to 8906 (-200 ppm)
-trained n                               2 to 7 (+200 ppm), 1 to 5 (-200 ppm), -1 (limit eye),
-                                        2 (long-tail eye)
-best margin                             57 to 70 codes (open eye), 6 codes (both eyes at the
-                                        limit)
-``FREQ`` 1024 words into ``run``        -3631 to -3367 LSB (+200 ppm), 3202 to 3499 LSB
+training, words                         4185 to 7021 (±200 ppm), 3113 and 5515 (limit eyes),
+                                        4332 to 7315 (band-limited eye)
+trained n                               5 to 9 (+200 ppm), 4 to 7 (-200 ppm), -1 (limit eye),
+                                        -3 (long-tail eye), 7 (band-limited eye)
+opening V at the trained n              63 to 67 codes (open eye), 6 and 7 codes (eyes at
+                                        the limit), 57 codes (band-limited eye)
+``FREQ`` 1024 words into ``run``        -3557 to -3273 LSB (+200 ppm), 3267 to 3483 LSB
                                         (-200 ppm), against 3355 LSB for 200 ppm
-mean phase error after training         -0.069 to +0.003 UI (+200 ppm), -0.089 to -0.033
-                                        UI (-200 ppm), -0.027 UI (open eye, 0 ppm),
-                                        +0.050 UI (limit eye), +0.083 UI (long-tail eye)
-largest phase error in the window       0.151 UI (acquisition at -200 ppm)
+mean phase error after training         -0.033 to +0.031 UI (+200 ppm), -0.046 to +0.007
+                                        UI (-200 ppm), -0.013 UI (open eye, 0 ppm),
+                                        +0.040 UI (limit eye), -0.001 UI (long-tail eye),
+                                        +0.018 to +0.049 UI (band-limited eye)
+largest phase error in the window       0.159 UI (acquisition at +200 ppm)
+narrow-lobe eye (listed misses)         trained at n = 11, +0.218 to +0.261 UI; both wakes
+                                        missed, one slipped 5 bits
 offset after calibration                0.5 mV at most
 ``PI_CODE`` walk                        16 steps in 20 words, largest step 1
-idle, ``FREQ`` less the host offset     +0.15 ppm (held above), +0.09 ppm (held below),
-                                        +0.15 and +0.39 ppm (wake cases)
-wake, words from ``ck_en`` rising       13 in every idle case
+idle, ``FREQ`` less the host offset     +0.15 ppm (held above and below), +0.33 and -0.03
+                                        ppm (open-eye wake), +1.11 and +2.66 ppm
+                                        (band-limited wake)
+wake, words from ``ck_en`` rising       13 in every idle case outside the listed misses
 unknown output bits in reset            0
 ======================================  ===================================================
 
@@ -395,41 +454,33 @@ idles it 16 times, for 156 to 1250 words (1.25 to 10 us) with the host 12.5 ppm 
 ``FREQ`` during the hold, each idle from a settled loop and each wake checked over 256 words.
 ``wake_words`` is the worst wake. A slip, a checker that never resynchronises, and an idle that
 starts with the checker still counting errors after a slip in the wake before count as the 256
-words. Results on the models of each corner (model):
+words. Results of the ``model`` bench (model) with this logic:
 
-============  ==========  ===========  ==========  ========  ============  =======  =========  ==========
-corner        CTLE        first clock  wakes       worst of  misses, near  misses   ``FREQ``   wake_words
-              restart ns  edge ns      within 32   those     eye edge      carried  less
-                                       words                               over     host, ppm
-============  ==========  ===========  ==========  ========  ============  =======  =========  ==========
-tt_27C_1v80   2.05        4.04         28 of 32    14        4             0        4.38       256
-ss_105C_1v71  3.07        4.16         30 of 32    13        1             1        3.13       256
-ss_n40C_1v71  2.99        4.20         30 of 32    25        2             0        5.28       256
-ff_n40C_1v89  1.27        3.96         26 of 32    28        5             1        5.87       256
-============  ==========  ===========  ==========  ========  ============  =======  =========  ==========
+============  =============  ==========  =======  =========  =====  ==========  ==========  ======================
+corner        front end      CTLE        first    wakes      slips  ``FREQ``    wake_words  trained point less
+                             restart ns  clock    within 32         less host,              model eye centre, UI
+                                         edge ns  words             ppm                     (0, +200, -200 ppm)
+============  =============  ==========  =======  =========  =====  ==========  ==========  ======================
+tt_27C_1v80   no band limit  2.05        4.04     31 of 32   1      3.25        256         +0.180, -0.108, +0.137
+tt_27C_1v80   band limit     2.28        4.04     32 of 32   0      1.46        13          -0.069, -0.065, +0.034
+ff_n40C_1v89  band limit     1.42        3.96     32 of 32   0      2.48        13          -0.037, +0.060, -0.021
+============  =============  ==========  =======  =========  =====  ==========  ==========  ======================
 
-The models of this table place the odd samples one UI after the even ones. On the tt_27C_1v80
-model that takes the measured CK180 skew, through the model bench, 26 of 32 wakes came within
-32 words (the worst in 28), 6 missed toward the nearer eye edge, ``FREQ`` lay within 3.07 ppm of
-the host's offset and ``wake_words`` was 256.
-
-Every miss that was not carried over had its drift, 0.11 to 0.29 UI, toward the nearer edge of
-the eye. The loop's sampling point lay 0.17 to 0.38 UI from the centre of the model's eye when
-``ck_en`` fell, so the drift took it to the edge or past it, where the data decisions belong to
-the neighbouring bit and the loop settles on that bit. The row is missed at every corner until
-the trained sampling point lies within about 0.2 UI of the eye centre.
-
-On the open eye the trained phase lies early of the centre, because the training follows the
-vertical margin, and in the model's noiseless open eye the highest vertical margin lies 0.09 UI
-early of the centre of the horizontal opening.
+Without the band limit the balance of the tt_27C_1v80 pulse is flat through the centre, so the
+trainings land 0.11 to 0.18 UI off and one wake slipped after a drift of -0.280 UI. That run used the logic of commit 2bdd676, which settled
+256 words a candidate, and the others the logic of 49e42c1 merged with the band limit (bb25ff2).
+The slow corners were not run with this logic.
 
 The unit tests (``tests/test_logic_units.py``) check each block against known answers: every
 code of the decoder against ``pi_controls`` in ``bench/stimulus.py``, the detector against a
 reference over random words, loop steps, integrator and forced walk, the raised gain, the ends
-of the 64-word average and the load of the integrator from ``FREQ``, level taps and their
-dither, calibration with and without a flat count, the checker's counts, the sequencer's steps,
-time-outs, idle and wake, and the register map.
+of the 64-word average and the load of the integrator from ``FREQ``, the training's drift
+estimate and its one-code steps, level taps and their dither every second word with the change
+flag, the blanked word and the vote that closes it, the training on a fake eye whose contour and
+lock are known (a centred eye, an eye whose contour middle is not its peak, and a shut eye that
+sets ``phase_fail``), calibration with and without a flat count, the checker's counts, the
+sequencer's steps, time-outs, idle and wake, and the register map.
 
-``yosys -p "read_slang rtl/*.sv --top sernap_logic; synth -top sernap_logic"`` gives 7926
-generic cells, 848 of them flops. Mapped to the sky130_fd_sc_hd typical library
-(``dfflibmap`` and ``abc``) it is 6935 cells and 57952 um².
+``yosys -p "read_slang rtl/*.sv --top sernap_logic; synth -top sernap_logic"`` gives 9969
+generic cells, 1016 of them flops. Mapped to the sky130_fd_sc_hd typical library
+(``dfflibmap`` and ``abc``) it is 8806 cells and 72799 um².

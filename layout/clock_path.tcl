@@ -16,6 +16,7 @@ set sizes {
     couple_w 0.42 couple_l 1
     filter_res_w 5 filter_res_l 5
     cap_w 20 cap_l 5 cap_fingers 72
+    bus_h 4 riser_w 2.5 cap_tie_w 2.0 cap_tie_pitch 12
 }
 dict with sizes {}
 
@@ -77,6 +78,11 @@ proc lower_y {net} {
 
 proc lower_end {} {expr {[lower_y {pi_therm_b[7]}] - 0.3}}
 
+# The vddpi bus runs on met3 below the lower channel, over the full width, between the channels
+# and the capacitor. A met2 track alone put 76 ohm between the capacitor and the far units.
+proc bus_top {} {expr {[lower_end] - 1.0}}
+proc bus_bottom {} {expr {[bus_top] - $::bus_h}}
+
 # connections wait in ::taps until the tracks are drawn
 proc connect {channel net x} {
     set xs {}
@@ -92,6 +98,14 @@ proc via1 {x y} {
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+# a via1 and via2 stack of many cuts on one met2 pad, met3 left to the caller
+proc via_stack {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via1 $x1 $y1 $x2 $y2
+    rect via2 $x1 $y1 $x2 $y2
 }
 
 proc stub_up {net x y} {
@@ -265,6 +279,14 @@ proc mixer_unit {} {
         rect metal2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     }
 
+    # wide vddpi riser from both tracks down to the bus, clear of the unit node's riser
+    set x1 3.4
+    set x2 [expr {$x1 + $::riser_w}]
+    foreach y [list [upper_y vddpi] [lower_y vddpi]] {
+        rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.14}] [expr {$x2 - 0.1}] [expr {$y + 0.14}]
+    }
+    rect metal3 $x1 [expr {[bus_top] - 0.5}] $x2 [expr {[upper_y vddpi] + 0.17}]
+
     set gates {}
     foreach net {therm therm_b} {
         foreach x [dict get $::taps lower $net] {lappend gates $net $x}
@@ -407,6 +429,12 @@ proc head_strap {x y net channel} {
     connect $channel $net $x
 }
 
+# the lower head of the resistor joins the bus through many cuts
+proc bus_strap {x y} {
+    via_stack [expr {$x - 2.0}] [expr {$y - 0.7}] [expr {$x + 2.0}] [expr {$y + 0.3}]
+    rect metal3 [expr {$x - 2.0}] [expr {[bus_top] - 0.5}] [expr {$x + 2.0}] [expr {$y + 0.3}]
+}
+
 proc filter_res {} {
     global filter_res_w filter_res_l
     set x [expr {$::cursor + $filter_res_w / 2.0 + 0.5}]
@@ -419,6 +447,7 @@ proc filter_res {} {
     # vddclk from the upper head, vddpi from the lower
     head_strap $x [expr {$y + $head + 0.5}] vddclk upper
     head_strap $x [expr {$y - $head - 0.5}] vddpi lower
+    bus_strap $x [expr {$y - $head - 0.5}]
     set ::cursor [expr {$x + $filter_res_w / 2.0 + 1.0}]
 }
 
@@ -432,7 +461,7 @@ proc filter_cap {x0} {
     set cp [expr {$cap_l + 0.29}]
     set row_width [expr {$per_row * $cp + 0.29}]
     set row_pitch [expr {$cap_w + 5.0}]
-    set top [expr {[lower_end] - 2.0}]
+    set top [expr {[bus_bottom] - 1.0}]
     set vss_x [expr {$x0 - 2.4}]
     set vddpi_x [expr {$x0 - 1.2}]
     for {set r 0} {$r < $rows} {incr r} {
@@ -474,6 +503,18 @@ proc filter_cap {x0} {
     }
     set bottom [expr {$top - 1.9 - $cap_w - ($rows - 1) * $row_pitch - 2.5}]
 
+    # the gate bars reach the bus along the whole row, not only at its end
+    set bar_y [expr {$top - 1.9 - $cap_w - ($rows - 1) * $row_pitch - 0.78}]
+    set half [expr {$::cap_tie_w / 2.0}]
+    for {set x [expr {$x0 + $::cap_tie_pitch / 2.0}]} {$x < $x0 + $row_width - 1.0} {set x [expr {$x + $::cap_tie_pitch}]} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set y [expr {$top - 1.9 - $cap_w - $r * $row_pitch - 0.78}]
+            via_stack [expr {$x - $half}] [expr {$y - 0.3}] [expr {$x + $half}] [expr {$y + 0.3}]
+        }
+        rect metal3 [expr {$x - $half - 0.1}] [expr {$bar_y - 0.4}] [expr {$x + $half + 0.1}] [expr {[bus_bottom] + 0.5}]
+    }
+    rect metal3 [expr {$vddpi_x - 0.5}] [bus_bottom] [expr {$x0 + $row_width}] [bus_top]
+
     # straps up to the lower channel
     rect metal1 [expr {$vss_x - 0.5}] $bottom [expr {$vss_x + 0.5}] [expr {$top + 0.6}]
     rect metal2 [expr {$vddpi_x - 0.5}] $bottom [expr {$vddpi_x + 0.5}] [expr {$top + 0.6}]
@@ -489,10 +530,11 @@ proc filter_cap {x0} {
     }
 }
 
-# ports on their tracks, at the left end, in the order of the schematic
-proc ports {names} {
+# ports on their tracks, at the left end, in the order of the schematic. Inner nets that the
+# benches probe get a label without a port.
+proc ports {names {inner {}}} {
     set index 1
-    foreach net $names {
+    foreach net [concat $names $inner] {
         if {[dict exists $::taps upper $net]} {
             set channel upper
             set y [upper_y $net]
@@ -505,6 +547,7 @@ proc ports {names} {
         set x [expr {[tcl::mathfunc::min {*}[dict get $::taps $channel $net]] - 0.1}]
         box values [um [expr {$x - 0.08}]] [um [expr {$y - 0.08}]] [um [expr {$x + 0.08}]] [um [expr {$y + 0.08}]]
         label $net c metal2
+        if {$net in $inner} continue
         port make $index
         incr index
     }
@@ -534,7 +577,7 @@ proc draw {} {
     for {set k 7} {$k >= 0} {incr k -1} {lappend port_names "pi_therm\[$k\]"}
     for {set k 7} {$k >= 0} {incr k -1} {lappend port_names "pi_therm_b\[$k\]"}
     lappend port_names ck_en0 ck_en180 vbn_pi ck0 ck180 ck0d ck180d vddclk vss
-    ports $port_names
+    ports $port_names {vddpi mix_a mix_b}
 
     save clock_path
     gds write clock_path.gds

@@ -169,6 +169,7 @@ let phase = vector(states)
 let skew = vector(states)
 let high = vector(2*states)
 let low = vector(2*states)
+let lead = vector(2*states)
 let missing = 0
 
 * each code's edge is sought within half a period of the last one, because the 32 phases cover
@@ -205,6 +206,40 @@ while j < states
   if tnext180 < tfall180
     let missing = missing + 1
   end
+
+  * each slice's early fall must come before the other slice's rise, which the chain takes as its
+  * own next edge; the rise of each mix is the last one before its slicer clock edge
+  let tmixa = 0
+  let tmixb = 0
+  let tmixa_next = 0
+  let tfalla = 0
+  let tfallb = 0
+  let ta_from = tck0 - 500p
+  let tb_from = tck180 - 500p
+  let tn_from = tnext0 - 500p
+  meas tran tmixa when v(xdut.mix_a)=$&half rise=last from=$&ta_from to=$&tck0 > /dev/null
+  meas tran tmixb when v(xdut.mix_b)=$&half rise=last from=$&tb_from to=$&tck180 > /dev/null
+  meas tran tmixa_next when v(xdut.mix_a)=$&half rise=last from=$&tn_from to=$&tnext0 > /dev/null
+  meas tran tfalla when v(xdut.mix_a)=$&half fall=1 from=$&tmixa > /dev/null
+  meas tran tfallb when v(xdut.mix_b)=$&half fall=1 from=$&tmixb > /dev/null
+  if tmixa < ta_from
+    let missing = missing + 1
+  end
+  if tmixb < tb_from
+    let missing = missing + 1
+  end
+  if tmixa_next < tn_from
+    let missing = missing + 1
+  end
+  if tfalla < tmixa
+    let missing = missing + 1
+  end
+  if tfallb < tmixb
+    let missing = missing + 1
+  end
+  let lead[2*j] = (tmixb - tfalla)*1e12
+  let lead[2*j + 1] = (tmixa_next - tfallb)*1e12
+
   let high[2*j] = (tfall0 - tck0)*1e12
   let low[2*j] = (tnext0 - tfall0)*1e12
   let high[2*j + 1] = (tfall180 - tck180)*1e12
@@ -280,6 +315,8 @@ else
   echo "high_min_ps = $&high_min_ps"
   echo "high_max_ps = $&high_max_ps"
   echo "low_min_ps = $&low_min_ps"
+  let mix_fall_lead_ps = vecmin(lead)
+  echo "mix_fall_lead_ps = $&mix_fall_lead_ps"
 end
 
 meas tran iclk avg i(vclk) from=10n to=270n > /dev/null

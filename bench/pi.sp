@@ -7,8 +7,9 @@ clock path phase against interpolator code
 vclk vddclk 0 {vddclk}
 vlogic vlogic 0 {vdd}
 
-* interpolator bias as the front end makes it
-ibias vlogic vbn_pi 20u
+* interpolator bias as the front end makes it, iref swept by make iref_sweep
+.param iref = 20u
+ibias vlogic vbn_pi {iref}
 xbias vbn_pi vbn_pi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * quadrature clocks through 50 ohm
@@ -208,20 +209,29 @@ while j < states
   end
 
   * each slice's early fall must come before the other slice's rise, which the chain takes as its
-  * own next edge; the rise of each mix is the last one before its slicer clock edge
+  * own next edge. The rise of each mix is the last one before its slicer clock edge, taken for
+  * ck180 after ck0 and for ck0 a period later.
+  let tck180_next = 0
   let tmixa = 0
   let tmixb = 0
   let tmixa_next = 0
   let tfalla = 0
   let tfallb = 0
+  meas tran tck180_next when v(ck180)=$&half rise=1 from=$&tck0 > /dev/null
   let ta_from = tck0 - 500p
-  let tb_from = tck180 - 500p
+  let tb_from = tck180_next - 500p
   let tn_from = tnext0 - 500p
   meas tran tmixa when v(xdut.mix_a)=$&half rise=last from=$&ta_from to=$&tck0 > /dev/null
-  meas tran tmixb when v(xdut.mix_b)=$&half rise=last from=$&tb_from to=$&tck180 > /dev/null
+  meas tran tmixb when v(xdut.mix_b)=$&half rise=last from=$&tb_from to=$&tck180_next > /dev/null
   meas tran tmixa_next when v(xdut.mix_a)=$&half rise=last from=$&tn_from to=$&tnext0 > /dev/null
   meas tran tfalla when v(xdut.mix_a)=$&half fall=1 from=$&tmixa > /dev/null
   meas tran tfallb when v(xdut.mix_b)=$&half fall=1 from=$&tmixb > /dev/null
+  if tck180_next < tck0
+    let missing = missing + 1
+  end
+  if tck180_next > tnext0
+    let missing = missing + 1
+  end
   if tmixa < ta_from
     let missing = missing + 1
   end

@@ -16,7 +16,7 @@ set sizes {
     couple_w 0.42 couple_l 1
     filter_res_w 5 filter_res_l 5
     cap_w 20 cap_l 5 cap_fingers 72
-    bus_h 4 riser_w 2.5 cap_tie_w 2.0 cap_tie_pitch 12
+    bus_h 4 riser_w 2.5 cap_tie_w 2.0 cap_tie_pitch 12 vss_riser_w 1.7
 }
 dict with sizes {}
 
@@ -98,6 +98,12 @@ proc via1 {x y} {
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+proc via3 {x1 y1 x2 y2} {
+    rect metal3 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    rect via3 $x1 $y1 $x2 $y2
+    rect metal4 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
 }
 
 # a via1 and via2 stack of many cuts on one met2 pad, met3 left to the caller
@@ -286,6 +292,17 @@ proc mixer_unit {} {
         rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.14}] [expr {$x2 - 0.1}] [expr {$y + 0.14}]
     }
     rect metal3 $x1 [expr {[bus_top] - 0.5}] $x2 [expr {[upper_y vddpi] + 0.17}]
+
+    # vss riser joining both vss tracks, and a met4 strap over the bus to the capacitor's vss
+    set x1 0.4
+    set x2 [expr {$x1 + $::vss_riser_w}]
+    foreach y [list [upper_y vss] [lower_y vss]] {
+        rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.14}] [expr {$x2 - 0.1}] [expr {$y + 0.14}]
+    }
+    set y [lower_y vss]
+    rect metal3 $x1 [expr {$y - 0.6}] $x2 [expr {[upper_y vss] + 0.17}]
+    via3 [expr {$x1 + 0.15}] [expr {$y - 0.5}] [expr {$x2 - 0.15}] [expr {$y - 0.2}]
+    rect metal4 $x1 [expr {[bus_bottom] - 0.5}] $x2 [expr {$y - 0.1}]
 
     set gates {}
     foreach net {therm therm_b} {
@@ -514,6 +531,16 @@ proc filter_cap {x0} {
         rect metal3 [expr {$x - $half - 0.1}] [expr {$bar_y - 0.4}] [expr {$x + $half + 0.1}] [expr {[bus_bottom] + 0.5}]
     }
     rect metal3 [expr {$vddpi_x - 0.5}] [bus_bottom] [expr {$x0 + $row_width}] [bus_top]
+
+    # the source bars reach a met4 vss plane between the ties, which the units' vss straps join
+    for {set x [expr {$x0 + $::cap_tie_pitch}]} {$x < $x0 + $row_width - 1.0} {set x [expr {$x + $::cap_tie_pitch}]} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set y [expr {$top - 1.9 - $r * $row_pitch + 0.95}]
+            via_stack [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
+            via3 [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
+        }
+    }
+    rect metal4 [expr {$vddpi_x - 0.5}] [expr {$bottom + 2.0}] [expr {$x0 + $row_width}] [expr {[bus_bottom] - 0.2}]
 
     # straps up to the lower channel
     rect metal1 [expr {$vss_x - 0.5}] $bottom [expr {$vss_x + 0.5}] [expr {$top + 0.6}]

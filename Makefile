@@ -7,7 +7,7 @@ XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt_27C_1v80
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlist channel rtl layout lane model logic flow pi psij test signoff clean
+.PHONY: all deps netlist channel rtl layout lane model logic flow pi psij filter_rc iref_sweep test signoff clean
 
 all: deps netlist channel rtl layout
 
@@ -67,6 +67,15 @@ pi: netlist
 
 psij: netlist
 	signoff sim signoff/sernap.toml psij --corner $(CORNER)
+
+# the vddpi filter on the clock path extracted with resistance, once; every bench and CI keep
+# capacitance-only extraction
+filter_rc: all
+	$(PYTHON) -m bench.filter_rc --corner $(CORNER)
+
+# interpolator rows against the iref tolerance, at the slow cold and fast corners
+iref_sweep: all
+	$(PYTHON) -m bench.iref_sweep $(SWEEP)
 
 test: all
 	$(PYTHON) -m pytest -q tests

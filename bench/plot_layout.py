@@ -21,6 +21,7 @@ LAYERS = [
     ((68, 20), "met1", 0x2848ff),
     ((69, 20), "met2", 0xd040d0),
     ((70, 20), "met3", 0x20c0c0),
+    ((71, 20), "met4", 0x909090),
 ]
 
 
@@ -36,7 +37,7 @@ def render(gds, image, width, height):
         properties.name = name
         properties.fill_color = colour
         properties.frame_color = colour
-        properties.dither_pattern = 1 if name in ("met2", "met3") else 0
+        properties.dither_pattern = 1 if name in ("met2", "met3", "met4") else 0
         view.insert_layer(view.end_layers(), properties)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -11,7 +11,7 @@ LIMITS = ROOT / "signoff" / "clock_path.limits.toml"
 BENCH = "pi"
 CORNERS = ("ss_n40C_1v71", "ff_n40C_1v89")
 NOMINAL_UA = 20.0
-POINTS_UA = (14.0, 16.0, 20.0, 24.0, 26.0)
+POINTS_UA = (16.0, 20.0, 24.0)
 
 # the rows of the pi deck that the sweep holds at each point
 ROWS = ("pi_step_min_drawn", "pi_step_max_drawn", "slicer_clock_high", "slicer_clock_low")

@@ -152,7 +152,12 @@ clock a 35 fF capacitor, which sets no phase because the ungated branch does not
 and each clock a 20 fF route estimate. A
 step is the move of the ``ck0`` rising edge (50% of vddclk) from code c to c + 1, taken on both
 legs of the sweep. The high and low times are taken at 50% on both slicer clocks at every code,
-so the low time includes the cycle in which the code steps.
+so the low time includes the cycle in which the code steps. The mix-fall lead is taken at every
+state as well, for both slices: from the fall of ``mix_a`` that follows the rise behind a ``ck0``
+edge to the rise of ``mix_b`` behind the next ``ck180`` edge, and from the fall of ``mix_b`` to the
+rise of ``mix_a`` behind the next ``ck0`` edge, at 50% of vddclk. The least of them is
+``mix_fall_lead_ps``. The bias current is the parameter ``iref`` (20 uA), which ``make iref_sweep``
+changes.
 
 Results from the ``pi`` deck of ``signoff run signoff/clock_path.toml`` in the clean-clone CI run
 of this tree, on the extracted clock path. ``signoff/sernap.toml`` runs the same deck on the same
@@ -180,6 +185,32 @@ the ``vddclk`` current from about 1.0 mA of the first design to 1.3 to 1.9 mA.
 The filter alone, with a 0.42 mA load, attenuates a ``vddclk`` ripple at 243 MHz by 12.8 dB at the
 typical corner, 13.5 dB and 14.5 dB at the two slow corners and 11.2 dB at the fast corner.
 
+Every bench simulates the clock path extracted with capacitance only, which cannot show the
+resistance of a supply strap. ``make filter_rc`` therefore extracts the drawn clock path once with
+resistance (``signoff extract`` on a scratch configuration under ``build/filter_rc/`` that sets
+``parasitics = "rc"``), holds the bench clocks at code 0 and runs an AC deck from ``vddclk`` to
+``vddpi`` at 243 MHz. It prints the least attenuation over the sixteen mixer units' PMOS sources
+and over the 72 capacitor fingers' gates, the same deck on the capacitance-only extraction, and
+the largest resistance from a unit's wire to the capacitor's wires, read from the resistor
+network of the extracted ``vddpi`` net. The ``vddclk`` port and the ``vss`` port are the labelled
+points of the block, so the resistance-extracted figures include the ``vddclk`` track to the
+filter resistor and the ``vss`` return of the capacitor.
+
+==============================================  ==========  ==========  ============  ==========
+layout (``make filter_rc``, tt_27C_1v80)        units, dB   capacitor,  capacitance   strap, ohm
+                                                            dB          only, dB
+==============================================  ==========  ==========  ============  ==========
+first drawing (8ff0034)                         5.30        9.93        12.88         157
+wide ``vddpi`` straps only (0564d06)            7.41        7.53        12.90         0.79
+wide ``vddpi`` straps and ``vss`` return        17.40       17.93       12.95         0.79
+==============================================  ==========  ==========  ============  ==========
+
+The last row is the drawn clock path (commit e44bfec). Its resistance-extracted attenuation is
+higher than the capacitance-only one, because the ``vddclk`` track and the resistor's contact
+heads add to the filter resistor. The middle row shows that the capacitor's ``vss`` return, which
+reached the ``vss`` port only through both ``vss`` tracks end to end (about 125 ohm), undid the
+``vddpi`` straps.
+
 Supply-induced jitter
 ---------------------
 
@@ -198,8 +229,8 @@ the first design at ss_n40C_1v71 (code 0) it gave 11.98 ps, against 11.43 ps at 
 13.14 ps at 4 ps; the check was not repeated on the extracted netlist.
 
 Results from the ``psij`` bench of ``signoff run signoff/sernap.toml`` in the clean-clone CI run
-of this tree, on the extracted clock path. The model column is the analytic model of
-``model/psij.py`` at the worst code, in the same run.
+of f75774d, on the extracted clock path before the filter straps. The model column is the
+analytic model of ``model/psij.py`` at the worst code, in the same run.
 
 ===============  ==============  ==============  ========  ===========  ========  ==========
 corner           code 4,         code 0,         jitter,   ripple,      model,    model
@@ -215,6 +246,12 @@ the worst code are written to ``psij_edges.json`` in the run folder. On the sche
 design the same bench gave 6.22, 7.57 and 11.98 ps, with model errors of 7.53, 0.52 and 2.86 %.
 The drawn clock path, with its faster slew stages, jitters 0.5 to 1.6 ps more, and the model
 reads it within 15 %.
+
+With the filter straps (commit e44bfec, ``signoff sim signoff/sernap.toml psij --corner
+ss_n40C_1v71``, extracted) the bench gave 12.76 / 14.25 ps at code 4 and 13.45 / 14.07 ps at code
+0, so 14.25 ps, with 53.85 mVpp of ripple at the pin, 9.3 to 9.5 mVpp on ``vddpi``, 12.30 ps from
+the model (13.7 % error) and 148 devices. The straps add 3 to 4 fF to each ramp, which the
+capacitance-only extraction sees, and the lower strap resistance, which it cannot see.
 
 The analytic model (``model/psij.py``) follows the thesis on power-supply-induced jitter in
 multi-stage buffers, Sections 2.2 and 2.4. Every device is a Thevenin source whose saturation
@@ -363,7 +400,21 @@ mixer unit (``pi_unit``, 6.6 um wide) is placed as a 1 x 8 array in each slice, 
 one finger, as in the schematics, except the tails, which are two 10 um fingers as the schematic's
 ``mult = 2``. Supply tracks run between the two ramps of a slice and between the odd ramp and
 ``mix``, which leaves 1.7 to 1.9 fF between the ramps. Every port is labelled on metal in the top
-cell.
+cell, and ``vddpi``, ``mix_a`` and ``mix_b`` carry labels without ports, so that a bench can probe
+them on a layout built from a fault patch.
+
+The ``vddpi`` filter is joined on wide straps, because the capacitance-only extraction that the
+benches simulate cannot show a thin supply track. A met3 bus 4 um high runs over the full width
+between the lower channel and the capacitor. Each mixer unit carries a met3 riser 2.5 um wide
+from its upper and lower ``vddpi`` tracks down to the bus, the lower head of the filter resistor
+reaches the bus through a 4 um strap, and a 2 um met3 tie every 12 um joins the capacitor's gate
+bars to the bus along both rows. The capacitor's return is strapped as well: each mixer unit
+carries a 1.7 um met3 riser between its two ``vss`` tracks and a met4 strap over the bus down to a
+met4 plane over the capacitor, which meets the capacitor's source bars every 12 um between the
+``vddpi`` ties. The largest resistance from a unit to the capacitor is 0.79 ohm (``make
+filter_rc``, Coupling and supply filter above). The first drawing joined the two ``vddpi`` tracks
+at the right end only and the capacitor at the left end only, which put 107 to 157 ohm between a
+unit and the capacitor (``doc/failures.rst``, Filter capacitor behind a thin track).
 
 ``signoff/clock_path.toml`` (kind analog) checks the layout with Magic's full rules and the
 kit's KLayout deck, compares it with ``build/clock_path/clock_path.spice`` (the leaf netlists
@@ -375,20 +426,21 @@ figure                                     value (extracted)
 =========================================  =======================================
 DRC, Magic and KLayout                     no errors
 LVS                                        148 devices and 33 ports match
-area                                       16,481 um2 (194.4 x 84.8 um)
+area                                       17,258 um2 (194.4 x 88.8 um)
 devices after the parallel merge           148 (223 as extracted, with the
                                            capacitor as 72 fingers and each
                                            tail as two)
-wiring capacitance                         1242 fF, most of it the ``vddpi``
-                                           capacitor and the supplies
-ramps, summing nodes                       19.6 to 25.9 fF, 31.1 to 32.2 fF
+wiring capacitance, sum of the extracted    1803 fF, most of it the ``vddpi``
+capacitors                                 bus, the straps and the supplies
+ramps, summing nodes                       23.0 to 28.3 fF, 32.0 to 33.2 fF
 ramp to ramp of one slice                  1.7 to 1.9 fF
 =========================================  =======================================
 
-DRC, LVS, area and the total wiring capacitance are from ``signoff run signoff/clock_path.toml``
-in the clean-clone CI run of this tree. The node capacitances are sums of the capacitors of the
-extracted netlist that the same run wrote (``build/signoff/clock_path/netlists/clock_path.spice``),
-each capacitor counted on both of its nets. The interpolator steps on the extracted netlist are in
+DRC, LVS and area are from ``signoff run signoff/clock_path.toml --only drc,lvs`` on commit
+e44bfec. The capacitances are sums of the capacitors of the extracted netlist that the ``psij``
+run of the same commit wrote (``netlists/clock_path.spice`` in its run folder), each capacitor
+counted on both of its nets. The risers and straps of the ``vddpi`` filter added 3 to 4 fF to each
+ramp over the first drawing (19.6 to 25.9 fF) and moved the phase at code 0 by about 15 ps. The interpolator steps on the extracted netlist are in
 the Results table above, and every lane, ``pi``, ``clock_gate`` and ``psij`` figure of
 ``signoff/sernap.toml`` is simulated on the same extracted netlist. The first layout missed the
 step rows at every corner until the slew stages were sized for the drawn loads

@@ -447,6 +447,63 @@ Lost slicer-clock pulse with a faster ramp
   clean-step waveforms of the jitter model the own fall of ``mix`` comes 44 to 174 ps ahead of the
   other slice's rise (``doc/clock_path.rst``, Open points).
 
+Filter capacitor behind a thin track
+  Extracted with resistance (``make filter_rc`` at tt_27C_1v80 on the layout of 8ff0034), the
+  ``vddpi`` filter attenuated a 243 MHz ripple on ``vddclk`` by 5.30 dB at the worst mixer unit and
+  9.93 dB at the capacitor, against 12.88 dB on the capacitance-only extraction that every bench
+  simulates. The units' PMOS sources sat on the upper ``vddpi`` track, which met the lower track
+  only at the right end of the block, and the capacitor reached the lower track only at the left
+  end, so 107 to 157 ohm of 0.3 um met2 lay between a unit and the capacitor.
+
+  Fix: a met3 ``vddpi`` bus 4 um high between the lower channel and the capacitor, a 2.5 um riser
+  from both tracks to the bus in every mixer unit, a 4 um strap from the resistor's lower head and
+  a tie every 12 um from the capacitor's gate bars. The largest resistance from a unit to the
+  capacitor fell to 0.79 ohm, but the attenuation at the units rose only to 7.41 dB (next entry).
+
+Filter capacitor's ground return
+  With the ``vddpi`` straps alone (0564d06) the resistance-extracted filter gave 7.41 dB at the
+  units and 7.53 dB at the capacitor. The capacitor's source bars reached ``vss`` at the left end
+  only, through the lower ``vss`` track, which met the upper track and the ``vss`` port only at
+  the right end of the block, about 125 ohm in the capacitor's return. With every ``vss`` piece of
+  that netlist joined into one node the capacitor's gates read 23.6 dB.
+
+  Fix: a 1.7 um met3 riser between the two ``vss`` tracks in every mixer unit, a met4 strap from
+  each riser over the bus, and a met4 plane over the capacitor that meets its source bars every
+  12 um between the ``vddpi`` ties. ``make filter_rc`` at tt_27C_1v80 on e44bfec gives 17.40 dB at
+  the worst unit and 17.93 dB at the capacitor (12.95 dB capacitance only), because the ``vddclk``
+  track and the resistor's contact heads add to the filter resistor there.
+
+Early mix fall against the other slice's rise
+  The ``mix_fall_lead`` row (at least 30 ps) compares each slice's non-interpolated fall of
+  ``mix`` with the other slice's rise at every code. The first version of the measurement took the
+  ``ck180`` edge before ``ck0`` and printed -970.9 ps at ss_105C_1v71. Measured on the ``mix``
+  rise before the ``ck180`` edge that follows ``ck0``, the layout of 8ff0034 gave 11.7 ps over
+  codes 0 to 3 at ss_105C_1v71 (ngspice on the ``pi`` deck's extracted netlist, outside the
+  sign-off tool), where ``mix_b`` fell 12 ps ahead of the rise of ``mix_a`` and ``mix_a`` 40 ps
+  ahead of the rise of ``mix_b``. The review's 44 ps was the second of these only. Slice B lies
+  about 16 ps late at these codes (the ``ck180`` skew), which shortens one lead and lengthens the
+  other, and the two ``mix`` nodes are high for about 472 to 475 ps of the 500 ps half period.
+
+  Attempts at ss_105C_1v71. The first row is ``signoff sim`` of the ``pi`` deck, and the others
+  have widths edited in the extracted netlist and ran the same deck in ngspice outside the
+  sign-off tool, over all codes or over codes 0 to 3 only:
+
+  ============================================  =========  ================  ===============
+  change                                        codes      lead, ps          steps, ps
+  ============================================  =========  ================  ===============
+  none, layout of 0564d06                       all 32     5.1               19.6 to 40.4
+  unit pull-down 0.63 to 0.84 um (0564d06)      all 32     26.6              20.7 to 41.5
+  none, layout of e44bfec                       0 to 3     2.9               32.9 to 36.0
+  coupling inverters L = 1 to 2 um (e44bfec)    0 to 3     4.6               32.6 to 36.0
+  ramp reset PMOS 4 to 6 um (e44bfec)           0 to 3     88.0              26.7 to 37.2
+  reset PMOS 6 um, pull-down 0.84 um (e44bfec)  0 to 3     110.0             33.5 to 40.3
+  ============================================  =========  ================  ===============
+
+  A wider ramp reset brings the early fall of ``mix`` forward and is the likely fix, but it moves
+  the ramps' load, and with it every step, so it waits for a run of the ``pi`` deck over all codes
+  and the ``clock_gate`` and ``psij`` benches at every corner. The row stays in
+  ``signoff/pending`` with the drawn figures.
+
 Model
 -----
 

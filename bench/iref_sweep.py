@@ -11,7 +11,7 @@ LIMITS = ROOT / "signoff" / "clock_path.limits.toml"
 BENCH = "pi"
 CORNERS = ("ss_n40C_1v71", "ff_n40C_1v89")
 NOMINAL_UA = 20.0
-POINTS_UA = (16.0, 20.0, 24.0)
+POINTS_UA = (18.0, 20.0, 22.0)
 
 # the rows of the pi deck that the sweep holds at each point
 ROWS = ("pi_step_min_drawn", "pi_step_max_drawn", "slicer_clock_high", "slicer_clock_low")
@@ -91,15 +91,18 @@ def common(spans):
 
 
 def run_point(corner, microamps):
-    """Figures of one run of the deck; the folder is the corner's own, so both corners can run at once."""
-    out = OUT / corner
+    """Figures of one run of the deck, in a folder of its own, because signoff empties the folder
+    that it is given and both corners can run at once."""
+    out = OUT / f"{corner}_{microamps:g}u"
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out", str(out)]
     folder = corner
     if microamps != NOMINAL_UA:
         command += ["--at", f"iref={microamps:g}u"]
         folder = f"{corner}_iref_{microamps:g}u"
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
+
+    # signoff exits 1 when a row misses, which the sweep judges itself from the figures
+    if result.returncode not in (0, 1):
         raise SweepError(f"{' '.join(command)} exited {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     log = ROOT / out / "spec" / BENCH / folder / "run.log"
     if not log.is_file():

@@ -504,6 +504,26 @@ Early mix fall against the other slice's rise
   and the ``clock_gate`` and ``psij`` benches at every corner. The row stays in
   ``signoff/pending`` with the drawn figures.
 
+First slicer-clock pulse after a start from rest at ss_n40C_1v71
+  On the strapped layout (e44bfec) the ``clock_gate`` bench at ss_n40C_1v71 gave a first ``ck0``
+  high time of 437.3 ps after the start from rest, against the 450 ps row (``signoff sim
+  signoff/sernap.toml clock_gate``, extracted). The clean-clone CI run of f75774d had 455 ps
+  there. The ``vddpi`` and ``vss`` risers of each mixer unit cross the ramp tracks and added 3 to
+  4 fF to each ramp (23.0 to 28.3 fF against 19.6 to 25.9 fF), which delays the interpolated edges
+  by 22 to 27 ps at code 0 and shortens the first pulse. The running clock still holds its high
+  and low times at every code and corner (``pi`` deck). Not fixed yet: narrower risers, or
+  risers that leave the ramp tracks alone, would take back most of the added load at a higher
+  strap resistance. The row is in ``signoff/pending`` with this figure.
+
+Reference current below 0.9 times nominal
+  ``make iref_sweep`` first ran at 16, 20 and 24 uA. At 16 uA the ``pi`` deck lost two clock edges
+  at ss_n40C_1v71 and gave steps of -7.3 to 71.4 ps at ff_n40C_1v89, where the phase ran
+  backwards at a quadrant boundary (e44bfec, extracted). The sweep also stopped at that first
+  point, because ``signoff sim`` exits with 1 when a row misses, and the sweep took that for a
+  failed run. It now judges every point from the figures that the deck echoed and fails only on a
+  run that wrote no log, and its points are 18, 20 and 22 uA, which bound the tolerance that the
+  datasheet states.
+
 Model
 -----
 

@@ -159,25 +159,30 @@ rise of ``mix_a`` behind the next ``ck0`` edge, at 50% of vddclk. The least of t
 ``mix_fall_lead_ps``. The bias current is the parameter ``iref`` (20 uA), which ``make iref_sweep``
 changes.
 
-Results from the ``pi`` deck of ``signoff run signoff/clock_path.toml`` in the clean-clone CI run
-of this tree, on the extracted clock path. ``signoff/sernap.toml`` runs the same deck on the same
-extracted netlist for its ``pi`` rows.
+Results from ``signoff sim signoff/clock_path.toml pi --corner C`` on commit e44bfec, one run a
+corner, on the extracted clock path (at ss_n40C_1v71 and ff_n40C_1v89 the step and high and low
+figures are the 20 uA points of ``make iref_sweep``). ``signoff/sernap.toml`` runs the same deck on
+the same extracted netlist for its ``pi`` rows.
 
-===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
-corner           step min,   step max,   code 0, ps  skew, ps   high time,   low time,  vddclk, mA  vddpi drop,
-                 ps          ps                                 ps           least, ps              mV
-===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
-tt_27C_1v80      23.3        45.7        571         17.0       487 to 517   483        1.60        36.3
-ss_105C_1v71     19.5        39.4        697         22.9       483 to 523   476        1.41        39.1
-ss_n40C_1v71     19.7        43.2        722         27.8       467 to 515   485        1.33        31.8
-ff_n40C_1v89     25.1        46.7        495         14.3       485 to 511   489        1.86        34.1
-===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
+===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
+corner           step min,   step max,   code 0, ps  skew, ps   high time,   low time,  mix-fall   vddclk, mA  vddpi
+                 ps          ps                                 ps           least, ps  lead, ps               drop, mV
+===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
+tt_27C_1v80      21.4        39.7        598         17.1       486 to 517   483        40.2       1.62        37.7
+ss_105C_1v71     20.2        40.2        719         23.4       482 to 523   475        1.9        1.42        40.5
+ss_n40C_1v71     19.6        42.6        743         29.0       464 to 516   484        -12.0      1.34        32.9
+ff_n40C_1v89     21.0        38.8                               485 and up   489
+===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
+
+The clean-clone CI run of f75774d, before the filter straps, gave steps of 23.3 to 45.7, 19.5 to
+39.4, 19.7 to 43.2 and 25.1 to 46.7 ps at the same corners, with the phase at code 0 22 to 27 ps
+earlier.
 
 The rows on the high and low times are at least 450 ps each.
 
 The phase rises monotonically over all 32 codes and the wrap at every corner. Skew is the largest
-deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 14
-to 28 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
+deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 17
+to 29 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
 wiring differs from slice A's. The transistor lane carries the skew; the bit-by-bit model places
 the odd samples one UI after the even ones and does not include it. The wider slew stages and doubled tails raise
 the ``vddclk`` current from about 1.0 mA of the first design to 1.3 to 1.9 mA.
@@ -308,24 +313,23 @@ figure                   definition
 
 The rows are ``narrowest_pulse_ps`` at least 450 ps, ``runt_crossings`` 0, ``gated_stops`` at
 least 8, ``start_edge_ps`` at most 2000 ps and ``settle_ns`` at most 10 ns. Results from
-``signoff run signoff/sernap.toml`` in the clean-clone CI run of this tree, on the extracted clock
-path:
+``signoff sim signoff/sernap.toml clock_gate --corner C`` on commit e44bfec, one run a corner, on
+the extracted clock path:
 
 ===============  ==========  =========  ==========  =====  =====  ==========
 corner           start edge  settle,    narrowest   runts  stops  enable
                  ps          ns         pulse, ps                 margin, ps
 ===============  ==========  =========  ==========  =====  =====  ==========
-tt_27C_1v80      1577        1.58       484         0      8      230
-ss_n40C_1v71     1735        2.74       455         0      8      192
-ss_105C_1v71     1699        2.22       475         0      8      188
-ff_n40C_1v89     1501        4.02       487         0      8      182
+tt_27C_1v80      1605        2.61       480         0      8      231
+ss_n40C_1v71     1758        2.76       437         0      8      193
+ss_105C_1v71     1722        2.25       465         0      8      189
+ff_n40C_1v89     1534        5.05       485         0      8      182
 ===============  ==========  =========  ==========  =====  =====  ==========
 
 All 34 enable edges fell inside the low phase of their ``mid`` at every corner. The narrowest
-pulse is the first high time after the start from rest at both slow corners, the first low time
-after ``ck_en`` rises at tt_27C_1v80 and a high time of the running clock at ff_n40C_1v89. No stop
-gave a short pulse. At ss_n40C_1v71 the first high time after the start is 455 ps, 5 ps above the
-row.
+pulse is the first high time after the start from rest at every corner. At ss_n40C_1v71 it is
+437 ps, 13 ps below the row, where the clean-clone CI run of f75774d, before the filter straps
+added load to the ramps, gave 455 ps (``doc/failures.rst``). No stop gave a short pulse.
 
 With all bench clocks low, the two ``mid`` nodes form a bistable pair, and the operating point
 leaves one slicer clock high. Its first rising edge then comes one period later, which is why
@@ -451,22 +455,20 @@ step rows at every corner until the slew stages were sized for the drawn loads
 Open points
 -----------
 
-- Tail current margin. With the width of every tail scaled in the extracted netlist, which scales
-  its current (``pi`` deck without the route estimates, ngspice outside the sign-off tool, run
-  once), the steps held at 1.3 times the current at ss_n40C_1v71 (18.6 to 50.1 ps) but not at 1.5
-  times at ff_n40C_1v89 (17.7 to 69.6 ps), and held at 0.75 times at tt_27C_1v80 and ss_105C_1v71
-  but not at ss_n40C_1v71 (-6.7 to 62.1 ps); at 0.6 times ss_n40C_1v71 lost the clock. The ramps
-  are now set for the drawn loads with a current window of about 0.8 to 1.3 times nominal; the
-  first design on its schematic lost its clock only near half the nominal current (Start margin
-  above). ``signoff/pending`` carries it.
-- Duty-cycle margin. In the clean-step runs that the jitter model makes (``psij_step_c*.raw`` of
-  the ``psij`` bench in the CI run of 4960d48, extracted), the fall of ``mix_a`` came 70 ps ahead
-  of the rise of ``mix_b`` at tt_27C_1v80 and 44 ps ahead at ss_105C_1v71 (code 0), and 174 ps
-  ahead at ss_n40C_1v71 (code 4), with ``mix_a`` high for 442, 472 and 336 ps. Were the own fall
-  to come after the other slice's rise, ``ck0`` would fall late, as in the lost pulse of
-  ``doc/failures.rst``. The same runs show the ramp carrying all eight units falling in 186 ps
-  (80 to 20%) and the empty one in 94 ps at tt_27C_1v80, the code-dependent load behind the
-  step shape. The ``pi`` rows on high and low time hold at every code and corner, but only these
-  codes were read from the waveforms.
+- Reference current. ``make iref_sweep`` runs the ``pi`` deck with its bias current at 18, 20 and
+  22 uA at ss_n40C_1v71 and ff_n40C_1v89 and holds the step, high-time and low-time rows at each
+  point. Every point held at both corners (e44bfec, extracted): steps of 18.2 to 45.8 ps at
+  ss_n40C_1v71 and 14.6 to 47.3 ps at ff_n40C_1v89, high times of at least 460.9 ps and low times
+  of at least 483.9 ps. At 16 uA the deck lost two clock edges at ss_n40C_1v71 and the steps ran
+  -7.3 to 71.4 ps at ff_n40C_1v89, so ``iref`` must stay within ±10% of 20 uA, as the datasheet
+  states. A ramp whose slope tracks its load would widen this.
+- Mix-fall lead. The ``mix_fall_lead`` row (at least 30 ps) holds at tt_27C_1v80 (40.2 ps) but
+  not at ss_105C_1v71 (1.9 ps) or ss_n40C_1v71 (-12.0 ps, a fall after the other slice's rise,
+  which the chain's hold device rides out, since the high and low rows hold). The short lead is
+  that of ``mix_b``'s fall over the rise of ``mix_a``, because slice B lies 17 to 29 ps late. A
+  wider ramp reset PMOS is the likely fix (``doc/failures.rst``, Early mix fall against the
+  other slice's rise).
+- First pulse after a start from rest. It is 437.3 ps at ss_n40C_1v71 on the strapped layout,
+  below the 450 ps row (``doc/failures.rst``).
 - Slice skew. ``ck180`` lies 14 to 28 ps from ``ck0`` plus 500 ps on the extracted netlist. The
   transistor lane carries it and the bit-by-bit model does not.

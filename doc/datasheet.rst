@@ -63,6 +63,12 @@ port                                   dir      function
 ``clk250``, ``clk125``                 out      byte and word clocks, rising edges aligned
 =====================================  =======  ================================================================
 
+``iref`` must lie within ±10% of 20 uA (18 to 22 uA), because the interpolator's starved slew
+stages take their current from it. Over that range the interpolator steps stay between 10 and
+55 ps and rise at every code, and both slicer clocks stay high and low for at least 450 ps, at
+ss_n40C_1v71 and ff_n40C_1v89 (``make iref_sweep``, clock path extracted). At 16 uA the steps
+fail at both corners, so an untrimmed reference is not enough.
+
 Logic ``sernap_logic``:
 
 =====================================  =======  ================================================================

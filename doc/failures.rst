@@ -521,8 +521,8 @@ Reference current below 0.9 times nominal
   backwards at a quadrant boundary (e44bfec, extracted). The sweep also stopped at that first
   point, because ``signoff sim`` exits with 1 when a row misses, and the sweep took that for a
   failed run. It now judges every point from the figures that the deck echoed and fails only on a
-  run that wrote no log, and its points are 18, 20 and 22 uA, which bound the tolerance that the
-  datasheet states.
+  run that wrote no log, and its points are 18, 20 and 22 uA, which all held at both corners, so
+  the datasheet states ±10%.
 
 Model
 -----

@@ -215,10 +215,18 @@ and 33 ports), its interpolator steps on the extracted netlist and its planted l
 ends SIGNOFF PASS. Its area is 16,481 µm² and its extracted wiring capacitance 1242 fF. The slew
 stages were sized for the drawn loads (19.6 to 25.9 fF on each ramp, 31 to 32 fF on each summing
 node) after the first layout missed the step rows at every corner; `doc/clock_path.rst` and
-`doc/failures.rst` give the figures and attempts. The margins are narrow: the steps hold for about
-0.8 to 1.3 times the nominal tail current (tail width scaled in the extracted netlist, outside
-CI), and in the jitter model's clean-step waveforms (extracted) one slice's `mix` falls only 44 ps
-ahead of the other slice's rise at ss_105C_1v71, code 0. Both are listed in `signoff/pending`.
+`doc/failures.rst` give the figures and attempts.
+
+Since that run the `vddpi` filter is joined on wide straps, and its capacitor's `vss` return as
+well, because a resistance extraction showed the first drawing's filter at 5.30 dB at the worst
+mixer unit against 12.88 dB on the capacitance-only extraction that every bench simulates (`make
+filter_rc` at tt_27C_1v80; 17.40 dB with the straps, commit e44bfec, area 17,258 µm²). The `pi`
+deck now also prints the least lead of each slice's early `mix` fall over the other slice's rise,
+held to at least 30 ps in `clock_path.toml`. It is 40.2 ps at tt_27C_1v80 but 1.9 ps at
+ss_105C_1v71 and -12.0 ps at ss_n40C_1v71 on that commit, and stays in `signoff/pending` (`doc/failures.rst`, Early mix fall
+against the other slice's rise). The interpolator holds its step and clock rows for `iref` within
+±10% of 20 µA at ss_n40C_1v71 and ff_n40C_1v89 (`make iref_sweep`), which the datasheet states,
+and loses them at 16 µA.
 
 | corner (extracted, `pi` of `clock_path.toml`) | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|---|
@@ -258,8 +266,11 @@ the clock path's layout):
 
 `make model`, `make logic` and `make psij` run the model, logic and supply-induced jitter benches
 alone, `make flow` takes the logic through the stock OpenROAD flow on sky130hd, and `make layout`
-draws the clock path with Magic. `.ci/run` installs what it uses, builds
-everything from source, runs `make test` and then `signoff run` on every configuration in
+draws the clock path with Magic. `make filter_rc` extracts the clock path once with resistance and
+prints the `vddpi` filter's attenuation at the mixer units and at the capacitor, and `make
+iref_sweep` runs the `pi` deck at ss_n40C_1v71 and ff_n40C_1v89 with `iref` at 18, 20 and 22 µA.
+Neither is part of `make all` or CI, which extract capacitance only. `.ci/run` installs what it uses,
+builds everything from source, runs `make test` and then `signoff run` on every configuration in
 `signoff/` (`sernap.toml` for the receiver, `clock_path.toml` for the drawn clock path) side by
 side. On a clean clone of f75774d it took 81 minutes on 8 cores, of which the flow bench was the
 last 43, against the 30 minutes aimed at (`signoff/pending`, `ci_time`).

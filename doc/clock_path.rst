@@ -175,7 +175,7 @@ ff_n40C_1v89     21.0        38.8                               485 and up   489
 ===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
 
 The clean-clone CI run of f75774d, before the filter straps, gave steps of 23.3 to 45.7, 19.5 to
-39.4, 19.7 to 43.2 and 25.1 to 46.7 ps at the same corners, with the phase at code 0 22 to 27 ps
+39.4, 19.7 to 43.2 and 25.1 to 46.7 ps at the same corners, with the phase at code 0 21 to 27 ps
 earlier.
 
 The rows on the high and low times are at least 450 ps each.
@@ -444,9 +444,10 @@ DRC, LVS and area are from ``signoff run signoff/clock_path.toml --only drc,lvs`
 e44bfec. The capacitances are sums of the capacitors of the extracted netlist that the ``psij``
 run of the same commit wrote (``netlists/clock_path.spice`` in its run folder), each capacitor
 counted on both of its nets. The risers and straps of the ``vddpi`` filter added 3 to 4 fF to each
-ramp over the first drawing (19.6 to 25.9 fF) and moved the phase at code 0 by about 15 ps. The interpolator steps on the extracted netlist are in
-the Results table above, and every lane, ``pi``, ``clock_gate`` and ``psij`` figure of
-``signoff/sernap.toml`` is simulated on the same extracted netlist. The first layout missed the
+ramp over the first drawing (19.6 to 25.9 fF) and delayed the phase at code 0 by 21 to 27 ps.
+The interpolator steps on the extracted netlist are in the Results table above, and every lane,
+``pi``, ``clock_gate`` and ``psij`` figure of ``signoff/sernap.toml`` is simulated on the same
+extracted netlist. The first layout missed the
 step rows at every corner until the slew stages were sized for the drawn loads
 (``doc/failures.rst``, Clock path layout).
 

@@ -160,8 +160,7 @@ rise of ``mix_a`` behind the next ``ck0`` edge, at 50% of vddclk. The least of t
 changes.
 
 Results from ``signoff sim signoff/clock_path.toml pi --corner C`` on commit e44bfec, one run a
-corner, on the extracted clock path (at ss_n40C_1v71 and ff_n40C_1v89 the step and high and low
-figures are the 20 uA points of ``make iref_sweep``). ``signoff/sernap.toml`` runs the same deck on
+corner, on the extracted clock path. ``signoff/sernap.toml`` runs the same deck on
 the same extracted netlist for its ``pi`` rows.
 
 ===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
@@ -171,17 +170,17 @@ corner           step min,   step max,   code 0, ps  skew, ps   high time,   low
 tt_27C_1v80      21.4        39.7        598         17.1       486 to 517   483        40.2       1.62        37.7
 ss_105C_1v71     20.2        40.2        719         23.4       482 to 523   475        1.9        1.42        40.5
 ss_n40C_1v71     19.6        42.6        743         29.0       464 to 516   484        -12.0      1.34        32.9
-ff_n40C_1v89     21.0        38.8                               485 and up   489
+ff_n40C_1v89     21.0        38.8        528         14.8       485 to 511   489        101.3      1.90        35.3
 ===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
 
 The clean-clone CI run of f75774d, before the filter straps, gave steps of 23.3 to 45.7, 19.5 to
-39.4, 19.7 to 43.2 and 25.1 to 46.7 ps at the same corners, with the phase at code 0 21 to 27 ps
+39.4, 19.7 to 43.2 and 25.1 to 46.7 ps at the same corners, with the phase at code 0 21 to 33 ps
 earlier.
 
 The rows on the high and low times are at least 450 ps each.
 
 The phase rises monotonically over all 32 codes and the wrap at every corner. Skew is the largest
-deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 17
+deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 15
 to 29 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
 wiring differs from slice A's. The transistor lane carries the skew; the bit-by-bit model places
 the odd samples one UI after the even ones and does not include it. The wider slew stages and doubled tails raise
@@ -444,7 +443,7 @@ DRC, LVS and area are from ``signoff run signoff/clock_path.toml --only drc,lvs`
 e44bfec. The capacitances are sums of the capacitors of the extracted netlist that the ``psij``
 run of the same commit wrote (``netlists/clock_path.spice`` in its run folder), each capacitor
 counted on both of its nets. The risers and straps of the ``vddpi`` filter added 3 to 4 fF to each
-ramp over the first drawing (19.6 to 25.9 fF) and delayed the phase at code 0 by 21 to 27 ps.
+ramp over the first drawing (19.6 to 25.9 fF) and delayed the phase at code 0 by 21 to 33 ps.
 The interpolator steps on the extracted netlist are in the Results table above, and every lane,
 ``pi``, ``clock_gate`` and ``psij`` figure of ``signoff/sernap.toml`` is simulated on the same
 extracted netlist. The first layout missed the
@@ -463,10 +462,11 @@ Open points
   of at least 483.9 ps. At 16 uA the deck lost two clock edges at ss_n40C_1v71 and the steps ran
   -7.3 to 71.4 ps at ff_n40C_1v89, so ``iref`` must stay within ±10% of 20 uA, as the datasheet
   states. A ramp whose slope tracks its load would widen this.
-- Mix-fall lead. The ``mix_fall_lead`` row (at least 30 ps) holds at tt_27C_1v80 (40.2 ps) but
-  not at ss_105C_1v71 (1.9 ps) or ss_n40C_1v71 (-12.0 ps, a fall after the other slice's rise,
-  which the chain's hold device rides out, since the high and low rows hold). The short lead is
-  that of ``mix_b``'s fall over the rise of ``mix_a``, because slice B lies 17 to 29 ps late. A
+- Mix-fall lead. The ``mix_fall_lead`` row (at least 30 ps) holds at tt_27C_1v80 (40.2 ps) and
+  ff_n40C_1v89 (101.3 ps) but not at ss_105C_1v71 (1.9 ps) or ss_n40C_1v71 (-12.0 ps, a fall
+  after the other slice's rise, which the chain's hold device rides out, since the high and low
+  rows hold). The short lead is that of ``mix_b``'s fall over the rise of ``mix_a``, because
+  slice B lies 15 to 29 ps late. A
   wider ramp reset PMOS is the likely fix (``doc/failures.rst``, Early mix fall against the
   other slice's rise).
 - First pulse after a start from rest. It is 437.3 ps at ss_n40C_1v71 on the strapped layout,

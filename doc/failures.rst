@@ -510,7 +510,7 @@ First slicer-clock pulse after a start from rest at ss_n40C_1v71
   signoff/sernap.toml clock_gate``, extracted). The clean-clone CI run of f75774d had 455 ps
   there. The ``vddpi`` and ``vss`` risers of each mixer unit cross the ramp tracks and added 3 to
   4 fF to each ramp (23.0 to 28.3 fF against 19.6 to 25.9 fF), which delays the interpolated edges
-  by 21 to 27 ps at code 0 and shortens the first pulse. The running clock still holds its high
+  by 21 to 33 ps at code 0 and shortens the first pulse. The running clock still holds its high
   and low times at every code and corner (``pi`` deck). Not fixed yet: narrower risers, or
   risers that leave the ramp tracks alone, would take back most of the added load at a higher
   strap resistance. The row is in ``signoff/pending`` with this figure.

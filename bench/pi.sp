@@ -7,8 +7,9 @@ clock path phase against interpolator code
 vclk vddclk 0 {vddclk}
 vlogic vlogic 0 {vdd}
 
-* interpolator bias as the front end makes it
-ibias vlogic vbn_pi 20u
+* interpolator bias as the front end makes it, iref swept by make iref_sweep
+.param iref = 20u
+ibias vlogic vbn_pi {iref}
 xbias vbn_pi vbn_pi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * quadrature clocks through 50 ohm
@@ -169,6 +170,7 @@ let phase = vector(states)
 let skew = vector(states)
 let high = vector(2*states)
 let low = vector(2*states)
+let lead = vector(2*states)
 let missing = 0
 
 * each code's edge is sought within half a period of the last one, because the 32 phases cover
@@ -205,6 +207,49 @@ while j < states
   if tnext180 < tfall180
     let missing = missing + 1
   end
+
+  * each slice's early fall must come before the other slice's rise, which the chain takes as its
+  * own next edge. The rise of each mix is the last one before its slicer clock edge, taken for
+  * ck180 after ck0 and for ck0 a period later.
+  let tck180_next = 0
+  let tmixa = 0
+  let tmixb = 0
+  let tmixa_next = 0
+  let tfalla = 0
+  let tfallb = 0
+  meas tran tck180_next when v(ck180)=$&half rise=1 from=$&tck0 > /dev/null
+  let ta_from = tck0 - 500p
+  let tb_from = tck180_next - 500p
+  let tn_from = tnext0 - 500p
+  meas tran tmixa when v(xdut.mix_a)=$&half rise=last from=$&ta_from to=$&tck0 > /dev/null
+  meas tran tmixb when v(xdut.mix_b)=$&half rise=last from=$&tb_from to=$&tck180_next > /dev/null
+  meas tran tmixa_next when v(xdut.mix_a)=$&half rise=last from=$&tn_from to=$&tnext0 > /dev/null
+  meas tran tfalla when v(xdut.mix_a)=$&half fall=1 from=$&tmixa > /dev/null
+  meas tran tfallb when v(xdut.mix_b)=$&half fall=1 from=$&tmixb > /dev/null
+  if tck180_next < tck0
+    let missing = missing + 1
+  end
+  if tck180_next > tnext0
+    let missing = missing + 1
+  end
+  if tmixa < ta_from
+    let missing = missing + 1
+  end
+  if tmixb < tb_from
+    let missing = missing + 1
+  end
+  if tmixa_next < tn_from
+    let missing = missing + 1
+  end
+  if tfalla < tmixa
+    let missing = missing + 1
+  end
+  if tfallb < tmixb
+    let missing = missing + 1
+  end
+  let lead[2*j] = (tmixb - tfalla)*1e12
+  let lead[2*j + 1] = (tmixa_next - tfallb)*1e12
+
   let high[2*j] = (tfall0 - tck0)*1e12
   let low[2*j] = (tnext0 - tfall0)*1e12
   let high[2*j + 1] = (tfall180 - tck180)*1e12
@@ -280,6 +325,8 @@ else
   echo "high_min_ps = $&high_min_ps"
   echo "high_max_ps = $&high_max_ps"
   echo "low_min_ps = $&low_min_ps"
+  let mix_fall_lead_ps = vecmin(lead)
+  echo "mix_fall_lead_ps = $&mix_fall_lead_ps"
 end
 
 meas tran iclk avg i(vclk) from=10n to=270n > /dev/null

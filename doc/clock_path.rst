@@ -152,33 +152,68 @@ clock a 35 fF capacitor, which sets no phase because the ungated branch does not
 and each clock a 20 fF route estimate. A
 step is the move of the ``ck0`` rising edge (50% of vddclk) from code c to c + 1, taken on both
 legs of the sweep. The high and low times are taken at 50% on both slicer clocks at every code,
-so the low time includes the cycle in which the code steps.
+so the low time includes the cycle in which the code steps. The mix-fall lead is taken at every
+state as well, for both slices: from the fall of ``mix_a`` that follows the rise behind a ``ck0``
+edge to the rise of ``mix_b`` behind the next ``ck180`` edge, and from the fall of ``mix_b`` to the
+rise of ``mix_a`` behind the next ``ck0`` edge, at 50% of vddclk. The least of them is
+``mix_fall_lead_ps``. The bias current is the parameter ``iref`` (20 uA), which ``make iref_sweep``
+changes.
 
-Results from the ``pi`` deck of ``signoff run signoff/clock_path.toml`` in the clean-clone CI run
-of this tree, on the extracted clock path. ``signoff/sernap.toml`` runs the same deck on the same
-extracted netlist for its ``pi`` rows.
+Results from ``signoff sim signoff/clock_path.toml pi --corner C`` on commit e44bfec, one run a
+corner, on the extracted clock path. ``signoff/sernap.toml`` runs the same deck on
+the same extracted netlist for its ``pi`` rows.
 
-===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
-corner           step min,   step max,   code 0, ps  skew, ps   high time,   low time,  vddclk, mA  vddpi drop,
-                 ps          ps                                 ps           least, ps              mV
-===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
-tt_27C_1v80      23.3        45.7        571         17.0       487 to 517   483        1.60        36.3
-ss_105C_1v71     19.5        39.4        697         22.9       483 to 523   476        1.41        39.1
-ss_n40C_1v71     19.7        43.2        722         27.8       467 to 515   485        1.33        31.8
-ff_n40C_1v89     25.1        46.7        495         14.3       485 to 511   489        1.86        34.1
-===============  ==========  ==========  ==========  =========  ===========  =========  ==========  ===========
+===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
+corner           step min,   step max,   code 0, ps  skew, ps   high time,   low time,  mix-fall   vddclk, mA  vddpi
+                 ps          ps                                 ps           least, ps  lead, ps               drop, mV
+===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
+tt_27C_1v80      21.4        39.7        598         17.1       486 to 517   483        40.2       1.62        37.7
+ss_105C_1v71     20.2        40.2        719         23.4       482 to 523   475        1.9        1.42        40.5
+ss_n40C_1v71     19.6        42.6        743         29.0       464 to 516   484        -12.0      1.34        32.9
+ff_n40C_1v89     21.0        38.8        528         14.8       485 to 511   489        101.3      1.90        35.3
+===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
+
+The clean-clone CI run of f75774d, before the filter straps, gave steps of 23.3 to 45.7, 19.5 to
+39.4, 19.7 to 43.2 and 25.1 to 46.7 ps at the same corners, with the phase at code 0 21 to 33 ps
+earlier.
 
 The rows on the high and low times are at least 450 ps each.
 
 The phase rises monotonically over all 32 codes and the wrap at every corner. Skew is the largest
-deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 14
-to 28 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
+deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 15
+to 29 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
 wiring differs from slice A's. The transistor lane carries the skew; the bit-by-bit model places
 the odd samples one UI after the even ones and does not include it. The wider slew stages and doubled tails raise
 the ``vddclk`` current from about 1.0 mA of the first design to 1.3 to 1.9 mA.
 
 The filter alone, with a 0.42 mA load, attenuates a ``vddclk`` ripple at 243 MHz by 12.8 dB at the
 typical corner, 13.5 dB and 14.5 dB at the two slow corners and 11.2 dB at the fast corner.
+
+Every bench simulates the clock path extracted with capacitance only, which cannot show the
+resistance of a supply strap. ``make filter_rc`` therefore extracts the drawn clock path once with
+resistance (``signoff extract`` on a scratch configuration under ``build/filter_rc/`` that sets
+``parasitics = "rc"``), holds the bench clocks at code 0 and runs an AC deck from ``vddclk`` to
+``vddpi`` at 243 MHz. It prints the least attenuation over the sixteen mixer units' PMOS sources
+and over the 72 capacitor fingers' gates, the same deck on the capacitance-only extraction, and
+the largest resistance from a unit's wire to the capacitor's wires, read from the resistor
+network of the extracted ``vddpi`` net. The ``vddclk`` port and the ``vss`` port are the labelled
+points of the block, so the resistance-extracted figures include the ``vddclk`` track to the
+filter resistor and the ``vss`` return of the capacitor.
+
+==============================================  ==========  ==========  ============  ==========
+layout (``make filter_rc``, tt_27C_1v80)        units, dB   capacitor,  capacitance   strap, ohm
+                                                            dB          only, dB
+==============================================  ==========  ==========  ============  ==========
+first drawing (8ff0034)                         5.30        9.93        12.88         157
+wide ``vddpi`` straps only (0564d06)            7.41        7.53        12.90         0.79
+wide ``vddpi`` straps and ``vss`` return        17.40       17.93       12.95         0.79
+==============================================  ==========  ==========  ============  ==========
+
+The last row is the drawn clock path (commit e44bfec). Its resistance-extracted attenuation is
+higher than the capacitance-only one, because the ``vddclk`` track and the resistor's contact
+heads add to the filter resistor. The middle row shows that the capacitor's ``vss`` return, which
+reached the ``vss`` port only through both ``vss`` tracks end to end (about 125 ohm), undid the
+``vddpi`` straps.
 
 Supply-induced jitter
 ---------------------
@@ -198,8 +233,8 @@ the first design at ss_n40C_1v71 (code 0) it gave 11.98 ps, against 11.43 ps at 
 13.14 ps at 4 ps; the check was not repeated on the extracted netlist.
 
 Results from the ``psij`` bench of ``signoff run signoff/sernap.toml`` in the clean-clone CI run
-of this tree, on the extracted clock path. The model column is the analytic model of
-``model/psij.py`` at the worst code, in the same run.
+of f75774d, on the extracted clock path before the filter straps. The model column is the
+analytic model of ``model/psij.py`` at the worst code, in the same run.
 
 ===============  ==============  ==============  ========  ===========  ========  ==========
 corner           code 4,         code 0,         jitter,   ripple,      model,    model
@@ -215,6 +250,12 @@ the worst code are written to ``psij_edges.json`` in the run folder. On the sche
 design the same bench gave 6.22, 7.57 and 11.98 ps, with model errors of 7.53, 0.52 and 2.86 %.
 The drawn clock path, with its faster slew stages, jitters 0.5 to 1.6 ps more, and the model
 reads it within 15 %.
+
+With the filter straps (commit e44bfec, ``signoff sim signoff/sernap.toml psij --corner
+ss_n40C_1v71``, extracted) the bench gave 12.76 / 14.25 ps at code 4 and 13.45 / 14.07 ps at code
+0, so 14.25 ps, with 53.85 mVpp of ripple at the pin, 9.3 to 9.5 mVpp on ``vddpi``, 12.30 ps from
+the model (13.7 % error) and 148 devices. The straps add 3 to 4 fF to each ramp, which the
+capacitance-only extraction sees, and the lower strap resistance, which it cannot see.
 
 The analytic model (``model/psij.py``) follows the thesis on power-supply-induced jitter in
 multi-stage buffers, Sections 2.2 and 2.4. Every device is a Thevenin source whose saturation
@@ -271,24 +312,23 @@ figure                   definition
 
 The rows are ``narrowest_pulse_ps`` at least 450 ps, ``runt_crossings`` 0, ``gated_stops`` at
 least 8, ``start_edge_ps`` at most 2000 ps and ``settle_ns`` at most 10 ns. Results from
-``signoff run signoff/sernap.toml`` in the clean-clone CI run of this tree, on the extracted clock
-path:
+``signoff sim signoff/sernap.toml clock_gate --corner C`` on commit e44bfec, one run a corner, on
+the extracted clock path:
 
 ===============  ==========  =========  ==========  =====  =====  ==========
 corner           start edge  settle,    narrowest   runts  stops  enable
                  ps          ns         pulse, ps                 margin, ps
 ===============  ==========  =========  ==========  =====  =====  ==========
-tt_27C_1v80      1577        1.58       484         0      8      230
-ss_n40C_1v71     1735        2.74       455         0      8      192
-ss_105C_1v71     1699        2.22       475         0      8      188
-ff_n40C_1v89     1501        4.02       487         0      8      182
+tt_27C_1v80      1605        2.61       480         0      8      231
+ss_n40C_1v71     1758        2.76       437         0      8      193
+ss_105C_1v71     1722        2.25       465         0      8      189
+ff_n40C_1v89     1534        5.05       485         0      8      182
 ===============  ==========  =========  ==========  =====  =====  ==========
 
 All 34 enable edges fell inside the low phase of their ``mid`` at every corner. The narrowest
-pulse is the first high time after the start from rest at both slow corners, the first low time
-after ``ck_en`` rises at tt_27C_1v80 and a high time of the running clock at ff_n40C_1v89. No stop
-gave a short pulse. At ss_n40C_1v71 the first high time after the start is 455 ps, 5 ps above the
-row.
+pulse is the first high time after the start from rest at every corner. At ss_n40C_1v71 it is
+437 ps, 13 ps below the row, where the clean-clone CI run of f75774d, before the filter straps
+added load to the ramps, gave 455 ps (``doc/failures.rst``). No stop gave a short pulse.
 
 With all bench clocks low, the two ``mid`` nodes form a bistable pair, and the operating point
 leaves one slicer clock high. Its first rising edge then comes one period later, which is why
@@ -363,7 +403,21 @@ mixer unit (``pi_unit``, 6.6 um wide) is placed as a 1 x 8 array in each slice, 
 one finger, as in the schematics, except the tails, which are two 10 um fingers as the schematic's
 ``mult = 2``. Supply tracks run between the two ramps of a slice and between the odd ramp and
 ``mix``, which leaves 1.7 to 1.9 fF between the ramps. Every port is labelled on metal in the top
-cell.
+cell, and ``vddpi``, ``mix_a`` and ``mix_b`` carry labels without ports, so that a bench can probe
+them on a layout built from a fault patch.
+
+The ``vddpi`` filter is joined on wide straps, because the capacitance-only extraction that the
+benches simulate cannot show a thin supply track. A met3 bus 4 um high runs over the full width
+between the lower channel and the capacitor. Each mixer unit carries a met3 riser 2.5 um wide
+from its upper and lower ``vddpi`` tracks down to the bus, the lower head of the filter resistor
+reaches the bus through a 4 um strap, and a 2 um met3 tie every 12 um joins the capacitor's gate
+bars to the bus along both rows. The capacitor's return is strapped as well: each mixer unit
+carries a 1.7 um met3 riser between its two ``vss`` tracks and a met4 strap over the bus down to a
+met4 plane over the capacitor, which meets the capacitor's source bars every 12 um between the
+``vddpi`` ties. The largest resistance from a unit to the capacitor is 0.79 ohm (``make
+filter_rc``, Coupling and supply filter above). The first drawing joined the two ``vddpi`` tracks
+at the right end only and the capacitor at the left end only, which put 107 to 157 ohm between a
+unit and the capacitor (``doc/failures.rst``, Filter capacitor behind a thin track).
 
 ``signoff/clock_path.toml`` (kind analog) checks the layout with Magic's full rules and the
 kit's KLayout deck, compares it with ``build/clock_path/clock_path.spice`` (the leaf netlists
@@ -375,22 +429,24 @@ figure                                     value (extracted)
 =========================================  =======================================
 DRC, Magic and KLayout                     no errors
 LVS                                        148 devices and 33 ports match
-area                                       16,481 um2 (194.4 x 84.8 um)
+area                                       17,258 um2 (194.4 x 88.8 um)
 devices after the parallel merge           148 (223 as extracted, with the
                                            capacitor as 72 fingers and each
                                            tail as two)
-wiring capacitance                         1242 fF, most of it the ``vddpi``
-                                           capacitor and the supplies
-ramps, summing nodes                       19.6 to 25.9 fF, 31.1 to 32.2 fF
+wiring capacitance, sum of the extracted    1803 fF, most of it the ``vddpi``
+capacitors                                 bus, the straps and the supplies
+ramps, summing nodes                       23.0 to 28.3 fF, 32.0 to 33.2 fF
 ramp to ramp of one slice                  1.7 to 1.9 fF
 =========================================  =======================================
 
-DRC, LVS, area and the total wiring capacitance are from ``signoff run signoff/clock_path.toml``
-in the clean-clone CI run of this tree. The node capacitances are sums of the capacitors of the
-extracted netlist that the same run wrote (``build/signoff/clock_path/netlists/clock_path.spice``),
-each capacitor counted on both of its nets. The interpolator steps on the extracted netlist are in
-the Results table above, and every lane, ``pi``, ``clock_gate`` and ``psij`` figure of
-``signoff/sernap.toml`` is simulated on the same extracted netlist. The first layout missed the
+DRC, LVS and area are from ``signoff run signoff/clock_path.toml --only drc,lvs`` on commit
+e44bfec. The capacitances are sums of the capacitors of the extracted netlist that the ``psij``
+run of the same commit wrote (``netlists/clock_path.spice`` in its run folder), each capacitor
+counted on both of its nets. The risers and straps of the ``vddpi`` filter added 3 to 4 fF to each
+ramp over the first drawing (19.6 to 25.9 fF) and delayed the phase at code 0 by 21 to 33 ps.
+The interpolator steps on the extracted netlist are in the Results table above, and every lane,
+``pi``, ``clock_gate`` and ``psij`` figure of ``signoff/sernap.toml`` is simulated on the same
+extracted netlist. The first layout missed the
 step rows at every corner until the slew stages were sized for the drawn loads
 (``doc/failures.rst``, Clock path layout).
 
@@ -399,22 +455,21 @@ step rows at every corner until the slew stages were sized for the drawn loads
 Open points
 -----------
 
-- Tail current margin. With the width of every tail scaled in the extracted netlist, which scales
-  its current (``pi`` deck without the route estimates, ngspice outside the sign-off tool, run
-  once), the steps held at 1.3 times the current at ss_n40C_1v71 (18.6 to 50.1 ps) but not at 1.5
-  times at ff_n40C_1v89 (17.7 to 69.6 ps), and held at 0.75 times at tt_27C_1v80 and ss_105C_1v71
-  but not at ss_n40C_1v71 (-6.7 to 62.1 ps); at 0.6 times ss_n40C_1v71 lost the clock. The ramps
-  are now set for the drawn loads with a current window of about 0.8 to 1.3 times nominal; the
-  first design on its schematic lost its clock only near half the nominal current (Start margin
-  above). ``signoff/pending`` carries it.
-- Duty-cycle margin. In the clean-step runs that the jitter model makes (``psij_step_c*.raw`` of
-  the ``psij`` bench in the CI run of 4960d48, extracted), the fall of ``mix_a`` came 70 ps ahead
-  of the rise of ``mix_b`` at tt_27C_1v80 and 44 ps ahead at ss_105C_1v71 (code 0), and 174 ps
-  ahead at ss_n40C_1v71 (code 4), with ``mix_a`` high for 442, 472 and 336 ps. Were the own fall
-  to come after the other slice's rise, ``ck0`` would fall late, as in the lost pulse of
-  ``doc/failures.rst``. The same runs show the ramp carrying all eight units falling in 186 ps
-  (80 to 20%) and the empty one in 94 ps at tt_27C_1v80, the code-dependent load behind the
-  step shape. The ``pi`` rows on high and low time hold at every code and corner, but only these
-  codes were read from the waveforms.
+- Reference current. ``make iref_sweep`` runs the ``pi`` deck with its bias current at 18, 20 and
+  22 uA at ss_n40C_1v71 and ff_n40C_1v89 and holds the step, high-time and low-time rows at each
+  point. Every point held at both corners (e44bfec, extracted): steps of 18.2 to 45.8 ps at
+  ss_n40C_1v71 and 14.6 to 47.3 ps at ff_n40C_1v89, high times of at least 460.9 ps and low times
+  of at least 483.9 ps. At 16 uA the deck lost two clock edges at ss_n40C_1v71 and the steps ran
+  -7.3 to 71.4 ps at ff_n40C_1v89, so ``iref`` must stay within ±10% of 20 uA, as the datasheet
+  states. A ramp whose slope tracks its load would widen this.
+- Mix-fall lead. The ``mix_fall_lead`` row (at least 30 ps) holds at tt_27C_1v80 (40.2 ps) and
+  ff_n40C_1v89 (101.3 ps) but not at ss_105C_1v71 (1.9 ps) or ss_n40C_1v71 (-12.0 ps, a fall
+  after the other slice's rise, which the chain's hold device rides out, since the high and low
+  rows hold). The short lead is that of ``mix_b``'s fall over the rise of ``mix_a``, because
+  slice B lies 15 to 29 ps late. A
+  wider ramp reset PMOS is the likely fix (``doc/failures.rst``, Early mix fall against the
+  other slice's rise).
+- First pulse after a start from rest. It is 437.3 ps at ss_n40C_1v71 on the strapped layout,
+  below the 450 ps row (``doc/failures.rst``).
 - Slice skew. ``ck180`` lies 14 to 28 ps from ``ck0`` plus 500 ps on the extracted netlist. The
   transistor lane carries it and the bit-by-bit model does not.

@@ -17,6 +17,7 @@ set sizes {
     filter_res_w 5 filter_res_l 5
     cap_w 20 cap_l 5 cap_fingers 72
     bus_h 4 riser_w 2.5 cap_tie_w 2.0 cap_tie_pitch 12 vss_riser_w 1.7
+    neck_w 1.0 vss_neck_w 0.5 neck_bottom -2.5
 }
 dict with sizes {}
 
@@ -104,6 +105,14 @@ proc via3 {x1 y1 x2 y2} {
     rect metal3 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
     rect via3 $x1 $y1 $x2 $y2
     rect metal4 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+}
+
+# a via2 and via3 stack on a met2 track, for a met4 riser. A via3 under 0.32 um gets no cut.
+proc via_top {x1 x2 y} {
+    rect metal3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect metal4 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.14}] [expr {$x2 - 0.1}] [expr {$y + 0.14}]
+    rect via3 [expr {$x1 + 0.1}] [expr {$y - 0.16}] [expr {$x2 - 0.1}] [expr {$y + 0.16}]
 }
 
 # a via1 and via2 stack of many cuts on one met2 pad, met3 left to the caller
@@ -285,24 +294,27 @@ proc mixer_unit {} {
         rect metal2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     }
 
-    # wide vddpi riser from both tracks down to the bus, clear of the unit node's riser
+    # The risers cross the ramp tracks as narrow met4 necks, because met3 over the met2 ramps
+    # added 3 to 4 fF to each ramp and any wide metal within a few um adds fringe.
     set x1 3.4
     set x2 [expr {$x1 + $::riser_w}]
-    foreach y [list [upper_y vddpi] [lower_y vddpi]] {
-        rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.14}] [expr {$x2 - 0.1}] [expr {$y + 0.14}]
-    }
-    rect metal3 $x1 [expr {[bus_top] - 0.5}] $x2 [expr {[upper_y vddpi] + 0.17}]
+    set upper [upper_y vddpi]
+    set lower [lower_y vddpi]
+    rect metal3 $x1 [expr {[bus_top] - 0.5}] $x2 [expr {$lower + 0.17}]
+    rect via2 [expr {$x1 + 0.1}] [expr {$lower - 0.14}] [expr {$x2 - 0.1}] [expr {$lower + 0.14}]
+    via3 [expr {$x1 + 0.1}] [expr {$lower - 1.2}] [expr {$x2 - 0.1}] [expr {$lower - 0.4}]
+    via_top $x1 $x2 $upper
+    rect metal4 $x1 [expr {$lower - 1.3}] $x2 $::neck_bottom
+    rect metal4 [expr {$x2 - 0.1 - $::neck_w}] $::neck_bottom [expr {$x2 - 0.1}] $upper
 
-    # vss riser joining both vss tracks, and a met4 strap over the bus to the capacitor's vss
+    # vss riser from both vss tracks over the bus to the capacitor's vss plane. Its short upper
+    # via pad keeps clear of the ramps, and the vss strap resistance matters little.
     set x1 0.4
     set x2 [expr {$x1 + $::vss_riser_w}]
-    foreach y [list [upper_y vss] [lower_y vss]] {
-        rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.14}] [expr {$x2 - 0.1}] [expr {$y + 0.14}]
-    }
-    set y [lower_y vss]
-    rect metal3 $x1 [expr {$y - 0.6}] $x2 [expr {[upper_y vss] + 0.17}]
-    via3 [expr {$x1 + 0.15}] [expr {$y - 0.5}] [expr {$x2 - 0.15}] [expr {$y - 0.2}]
-    rect metal4 $x1 [expr {[bus_bottom] - 0.5}] $x2 [expr {$y - 0.1}]
+    via_top $x1 [expr {$x1 + 1.0}] [upper_y vss]
+    via_top $x1 $x2 [lower_y vss]
+    rect metal4 $x1 [expr {[bus_bottom] - 0.5}] $x2 $::neck_bottom
+    rect metal4 $x1 $::neck_bottom [expr {$x1 + $::vss_neck_w}] [upper_y vss]
 
     set gates {}
     foreach net {therm therm_b} {

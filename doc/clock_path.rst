@@ -19,7 +19,7 @@ Q and QB by ``pi_sel[1]``. Both muxes are transmission gates driven by the selec
 complement. Each input then drives a current-starved inverter. Its pull-down is a switch
 (W = 3 um) in series with an NMOS tail of two 10 um fingers (L = 0.3 um) whose gate is
 ``vbn_pi``, so the output falls as a ramp, while a 4 um PMOS resets it quickly. The sizes were set
-against the drawn loads: each ramp carries 20 to 26 fF of wiring and the units that sit on it
+against the drawn loads: each ramp carries 20.5 to 26.9 fF of wiring and the units that sit on it
 (``doc/failures.rst``, Interpolator steps on the extracted clock path). Because the tail current
 is fixed by the bias, the ramp takes longer when the supply rises, which partly cancels the
 falling delay of the inverters that follow.
@@ -159,8 +159,9 @@ rise of ``mix_a`` behind the next ``ck0`` edge, at 50% of vddclk. The least of t
 ``mix_fall_lead_ps``. The bias current is the parameter ``iref`` (20 uA), which ``make iref_sweep``
 changes.
 
-Results from ``signoff sim signoff/clock_path.toml pi --corner C`` on commit e44bfec, one run a
-corner, on the extracted clock path. ``signoff/sernap.toml`` runs the same deck on
+Results from ``signoff sim signoff/clock_path.toml pi --corner C``, one run a corner, on the
+extracted clock path, on commit 02e2b19 (necked risers) at the two slow corners and on e44bfec
+(met3 risers) at tt_27C_1v80 and ff_n40C_1v89. ``signoff/sernap.toml`` runs the same deck on
 the same extracted netlist for its ``pi`` rows.
 
 ===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
@@ -168,8 +169,8 @@ corner           step min,   step max,   code 0, ps  skew, ps   high time,   low
                  ps          ps                                 ps           least, ps  lead, ps               drop, mV
 ===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
 tt_27C_1v80      21.4        39.7        598         17.1       486 to 517   483        40.2       1.62        37.7
-ss_105C_1v71     20.2        40.2        719         23.4       482 to 523   475        1.9        1.42        40.5
-ss_n40C_1v71     19.6        42.6        743         29.0       464 to 516   484        -12.0      1.34        32.9
+ss_105C_1v71     19.5        40.0        703         23.1       482 to 523   476        9.3        1.41        39.6
+ss_n40C_1v71     19.1        43.4        728         28.1       465 to 515   485        3.3        1.34        32.2
 ff_n40C_1v89     21.0        38.8        528         14.8       485 to 511   489        101.3      1.90        35.3
 ===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
 
@@ -207,13 +208,16 @@ layout (``make filter_rc``, tt_27C_1v80)        units, dB   capacitor,  capacita
 first drawing (8ff0034)                         5.30        9.93        12.88         157
 wide ``vddpi`` straps only (0564d06)            7.41        7.53        12.90         0.79
 wide ``vddpi`` straps and ``vss`` return        17.40       17.93       12.95         0.79
+met4 necks over the ramps                       21.28       21.93       12.95         1.69
 ==============================================  ==========  ==========  ============  ==========
 
-The last row is the drawn clock path (commit e44bfec). Its resistance-extracted attenuation is
+The last row is the drawn clock path (commit 02e2b19). Its resistance-extracted attenuation is
 higher than the capacitance-only one, because the ``vddclk`` track and the resistor's contact
 heads add to the filter resistor. The middle row shows that the capacitor's ``vss`` return, which
 reached the ``vss`` port only through both ``vss`` tracks end to end (about 125 ohm), undid the
-``vddpi`` straps.
+``vddpi`` straps. The third row's met4 ``vss`` straps joined nothing, because their via3 pads were
+too small to get a cut, and its return ran through the met3 ``vss`` risers alone. In the last row
+the straps reach the capacitor's plane.
 
 Supply-induced jitter
 ---------------------
@@ -312,23 +316,25 @@ figure                   definition
 
 The rows are ``narrowest_pulse_ps`` at least 450 ps, ``runt_crossings`` 0, ``gated_stops`` at
 least 8, ``start_edge_ps`` at most 2000 ps and ``settle_ns`` at most 10 ns. Results from
-``signoff sim signoff/sernap.toml clock_gate --corner C`` on commit e44bfec, one run a corner, on
-the extracted clock path:
+``signoff sim signoff/sernap.toml clock_gate --corner C``, one run a corner, on the extracted
+clock path, on commit 02e2b19 at the slow corners and on e44bfec, with the met3 risers, at the
+others:
 
 ===============  ==========  =========  ==========  =====  =====  ==========
 corner           start edge  settle,    narrowest   runts  stops  enable
                  ps          ns         pulse, ps                 margin, ps
 ===============  ==========  =========  ==========  =====  =====  ==========
 tt_27C_1v80      1605        2.61       480         0      8      231
-ss_n40C_1v71     1758        2.76       437         0      8      193
-ss_105C_1v71     1722        2.25       465         0      8      189
+ss_n40C_1v71     1741        2.74       452         0      8      192
+ss_105C_1v71     1705        2.23       473         0      8      188
 ff_n40C_1v89     1534        5.05       485         0      8      182
 ===============  ==========  =========  ==========  =====  =====  ==========
 
 All 34 enable edges fell inside the low phase of their ``mid`` at every corner. The narrowest
-pulse is the first high time after the start from rest at every corner. At ss_n40C_1v71 it is
-437 ps, 13 ps below the row, where the clean-clone CI run of f75774d, before the filter straps
-added load to the ramps, gave 455 ps (``doc/failures.rst``). No stop gave a short pulse.
+pulse is the first high time after the start from rest at every corner, that of ``ck180`` at
+ss_n40C_1v71. There it is 452.2 ps, against 437.3 ps with the met3 risers of e44bfec and 455 ps
+in the clean-clone CI run of f75774d before the filter straps (``doc/failures.rst``, First
+slicer-clock pulse after a start from rest). No stop gave a short pulse.
 
 With all bench clocks low, the two ``mid`` nodes form a bistable pair, and the operating point
 leaves one slicer clock high. Its first rising edge then comes one period later, which is why
@@ -408,16 +414,24 @@ them on a layout built from a fault patch.
 
 The ``vddpi`` filter is joined on wide straps, because the capacitance-only extraction that the
 benches simulate cannot show a thin supply track. A met3 bus 4 um high runs over the full width
-between the lower channel and the capacitor. Each mixer unit carries a met3 riser 2.5 um wide
-from its upper and lower ``vddpi`` tracks down to the bus, the lower head of the filter resistor
-reaches the bus through a 4 um strap, and a 2 um met3 tie every 12 um joins the capacitor's gate
-bars to the bus along both rows. The capacitor's return is strapped as well: each mixer unit
-carries a 1.7 um met3 riser between its two ``vss`` tracks and a met4 strap over the bus down to a
-met4 plane over the capacitor, which meets the capacitor's source bars every 12 um between the
-``vddpi`` ties. The largest resistance from a unit to the capacitor is 0.79 ohm (``make
-filter_rc``, Coupling and supply filter above). The first drawing joined the two ``vddpi`` tracks
-at the right end only and the capacitor at the left end only, which put 107 to 157 ohm between a
-unit and the capacitor (``doc/failures.rst``, Filter capacitor behind a thin track).
+between the lower channel and the capacitor. The lower head of the filter resistor reaches the
+bus through a 4 um strap, and a 2 um met3 tie every 12 um joins the capacitor's gate bars to the
+bus along both rows. A met4 plane over the capacitor meets its source bars every 12 um between
+the ``vddpi`` ties.
+
+Each mixer unit carries two supply risers. The ``vddpi`` riser (2.5 um) is met3 from the bus up
+to the lower ``vddpi`` track and met4 from there to the upper track. The ``vss`` riser (1.7 um)
+is met4 from the capacitor's plane over the bus to both ``vss`` tracks. Both cross the ramp
+tracks as narrow met4 necks (1.0 um for ``vddpi``, 0.5 um for ``vss``) that widen only 2.5 um
+below the device row, and the upper ``vss`` via pad is 1.0 um long, because Magic's extraction
+adds fringe from a ramp to any met3 or met4 within 8 um. Every via3 pad is at least 0.32 um high,
+since a smaller one is written without a cut. The largest resistance from a unit to the
+capacitor is 1.69 ohm (``make filter_rc``, Coupling and supply filter above). Full-width met3
+risers over the ramps added 3 to 4 fF to each ramp and cut the first slicer-clock pulse at
+ss_n40C_1v71 to 437 ps (``doc/failures.rst``, First slicer-clock pulse after a start from rest).
+The first drawing joined the two ``vddpi`` tracks at the right end only and the capacitor at the
+left end only, which put 107 to 157 ohm between a unit and the capacitor (``doc/failures.rst``,
+Filter capacitor behind a thin track).
 
 ``signoff/clock_path.toml`` (kind analog) checks the layout with Magic's full rules and the
 kit's KLayout deck, compares it with ``build/clock_path/clock_path.spice`` (the leaf netlists
@@ -428,22 +442,26 @@ and ``spice/clock_path.spice``), extracts its capacitance and runs ``bench/pi.sp
 figure                                     value (extracted)
 =========================================  =======================================
 DRC, Magic and KLayout                     no errors
-LVS                                        148 devices and 33 ports match
+LVS                                        unique match, 181 devices in netgen's
+                                           count on both sides
 area                                       17,258 um2 (194.4 x 88.8 um)
 devices after the parallel merge           148 (223 as extracted, with the
                                            capacitor as 72 fingers and each
                                            tail as two)
-wiring capacitance, sum of the extracted    1803 fF, most of it the ``vddpi``
+wiring capacitance, sum of the extracted    1777 fF, most of it the ``vddpi``
 capacitors                                 bus, the straps and the supplies
-ramps, summing nodes                       23.0 to 28.3 fF, 32.0 to 33.2 fF
-ramp to ramp of one slice                  1.7 to 1.9 fF
+ramps, summing nodes                       20.5 to 26.9 fF, 31.8 to 33.0 fF
+mixer unit nodes                           2.45 to 2.46 fF
+ramp to ramp of one slice                  1.7 to 1.8 fF
 =========================================  =======================================
 
-DRC, LVS and area are from ``signoff run signoff/clock_path.toml --only drc,lvs`` on commit
-e44bfec. The capacitances are sums of the capacitors of the extracted netlist that the ``psij``
-run of the same commit wrote (``netlists/clock_path.spice`` in its run folder), each capacitor
-counted on both of its nets. The risers and straps of the ``vddpi`` filter added 3 to 4 fF to each
-ramp over the first drawing (19.6 to 25.9 fF) and delayed the phase at code 0 by 21 to 33 ps.
+DRC, LVS and area are from ``signoff run signoff/clock_path.toml --only drc`` and ``--only lvs``
+on commit 02e2b19. The capacitances are sums of the capacitors of the extracted netlist that the
+``clock_gate`` run of the same commit at ss_n40C_1v71 simulated (``cells.spice`` in its run
+folder), each capacitor counted on both of its nets. The necked risers leave about 1 fF on each ramp
+and 0.15 fF on each unit node over the first drawing (19.6 to 25.9 fF and 2.30 fF), against 3 to
+4 fF and 0.84 fF with the met3 risers of e44bfec, which delayed the phase at code 0 by 21 to
+33 ps.
 The interpolator steps on the extracted netlist are in the Results table above, and every lane,
 ``pi``, ``clock_gate`` and ``psij`` figure of ``signoff/sernap.toml`` is simulated on the same
 extracted netlist. The first layout missed the
@@ -463,13 +481,11 @@ Open points
   -7.3 to 71.4 ps at ff_n40C_1v89, so ``iref`` must stay within ±10% of 20 uA, as the datasheet
   states. A ramp whose slope tracks its load would widen this.
 - Mix-fall lead. The ``mix_fall_lead`` row (at least 30 ps) holds at tt_27C_1v80 (40.2 ps) and
-  ff_n40C_1v89 (101.3 ps) but not at ss_105C_1v71 (1.9 ps) or ss_n40C_1v71 (-12.0 ps, a fall
-  after the other slice's rise, which the chain's hold device rides out, since the high and low
-  rows hold). The short lead is that of ``mix_b``'s fall over the rise of ``mix_a``, because
+  ff_n40C_1v89 (101.3 ps, e44bfec) but not at ss_105C_1v71 (9.3 ps) or ss_n40C_1v71 (3.3 ps)
+  on the necked risers of 02e2b19, against 1.9 and -12.0 ps with the met3 risers. The chain's
+  hold device rides out a late fall, since the high and low rows hold. The short lead is that of ``mix_b``'s fall over the rise of ``mix_a``, because
   slice B lies 15 to 29 ps late. A
   wider ramp reset PMOS is the likely fix (``doc/failures.rst``, Early mix fall against the
   other slice's rise).
-- First pulse after a start from rest. It is 437.3 ps at ss_n40C_1v71 on the strapped layout,
-  below the 450 ps row (``doc/failures.rst``).
 - Slice skew. ``ck180`` lies 14 to 28 ps from ``ck0`` plus 500 ps on the extracted netlist. The
   transistor lane carries it and the bit-by-bit model does not.

@@ -579,15 +579,52 @@ Early mix fall against the other slice's rise
   ``signoff/pending`` with the drawn figures.
 
 First slicer-clock pulse after a start from rest at ss_n40C_1v71
-  On the strapped layout (e44bfec) the ``clock_gate`` bench at ss_n40C_1v71 gave a first ``ck0``
-  high time of 437.3 ps after the start from rest, against the 450 ps row (``signoff sim
-  signoff/sernap.toml clock_gate``, extracted). The clean-clone CI run of f75774d had 455 ps
-  there. The ``vddpi`` and ``vss`` risers of each mixer unit cross the ramp tracks and added 3 to
-  4 fF to each ramp (23.0 to 28.3 fF against 19.6 to 25.9 fF), which delays the interpolated edges
-  by 21 to 33 ps at code 0 and shortens the first pulse. The running clock still holds its high
-  and low times at every code and corner (``pi`` deck). Not fixed yet: narrower risers, or
-  risers that leave the ramp tracks alone, would take back most of the added load at a higher
-  strap resistance. The row is in ``signoff/pending`` with this figure.
+  On the strapped layout (e44bfec) the ``clock_gate`` bench at ss_n40C_1v71 gave a narrowest
+  pulse of 437.3 ps against the 450 ps row (``signoff sim signoff/sernap.toml clock_gate``,
+  extracted). It is the first high time of ``ck180`` after the start from rest. The clean-clone CI
+  run of f75774d had 455 ps there. The met3 ``vddpi`` and ``vss`` risers of each mixer unit crossed
+  the ramp tracks and added 3 to 4 fF to each ramp (23.0 to 28.3 fF against 19.6 to 25.9 fF) and
+  0.8 fF to each unit node (3.14 against 2.30 fF), which all load the active ramp at code 0.
+
+  Attempts. Capacitances are sums over the capacitance-only extraction (``signoff extract`` with
+  ``parasitics = "c"``). The pulse column is the ``clock_gate`` deck with the extracted clock path
+  run in ngspice to 9 ns outside the sign-off tool, which gives the same first pulse as the full
+  deck (437.3 ps on e44bfec, 455.2 ps on the layout of 4960d48), except where marked. The filter
+  columns are ``make filter_rc`` at tt_27C_1v80.
+
+  =================================================  ============  ==========  =========  ========  ======
+  layout                                             ramps, fF     unit node,  pulse, ps  filter,   strap,
+                                                     (even, odd)   fF                     dB        ohm
+  =================================================  ============  ==========  =========  ========  ======
+  no risers (4960d48)                                19.7, 25.9    2.30        455.2      5.30      157
+  met3 risers (e44bfec)                              23.1, 28.3    3.14        437.3      17.40     0.79
+  met4 risers, via3 pads 0.28 um high                21.0, 27.4    2.63        not run    7.47      73.6
+  met4 risers, full width                            20.9, 27.2    2.63        not run    21.48     1.61
+  supply tracks moved below the ramps                25.3, 28.4    3.23        not run    not run   not run
+  met4 necks of 0.5 um from -0.5 um, full pads       20.7, 27.2    2.62        450.8 (1)  not run   not run
+  as above, upper pads 1.0 um long                   20.5, 26.8    2.53        451.2      not run   not run
+  necks from -2.5 um, vss neck at the cell edge      20.4, 26.6    2.43        452.7      21.28     5.82
+  drawn: 1.0 um ``vddpi`` neck, full ``vddpi`` pad   20.6, 26.9    2.46        452.2      21.28     1.69
+  =================================================  ============  ==========  =========  ========  ======
+
+  (1) ``signoff sim signoff/sernap.toml clock_gate --corner ss_n40C_1v71`` on that layout, not
+  committed.
+
+  A via3 under 0.32 um is written to GDS without a cut, so the met4 risers with 0.28 um via pads
+  left the upper tracks unjoined. The met4 ``vss`` straps of e44bfec had 0.3 um via3 pads and
+  reached nothing either, so its 17.40 dB came from the met3 ``vss`` risers alone. Moving both
+  supply tracks below the ramps lengthened every ramp stub and put the ``vddpi`` riser beside the
+  even ramp, which was worse. Magic adds fringe from a met2 edge to any met3 or met4 within 8 um,
+  so the width of a neck matters little and the pads and wide parts near the ramps matter most.
+
+  Fix: each riser crosses the ramps as a met4 neck that widens only below the device row. The
+  ``vddpi`` riser is met3 from the bus to the lower ``vddpi`` track and met4 above it, with a
+  1.0 um neck from 2.5 um below the row to the upper track. The ``vss`` riser is met4 from the
+  capacitor's plane to both ``vss`` tracks, with a 0.5 um neck and a 1.0 um via pad on the upper
+  track. Every via3 pad is at least 0.32 um high. On the drawn layout (02e2b19) the row gives
+  452.2 ps at ss_n40C_1v71 and 472.8 ps at ss_105C_1v71 (``signoff sim
+  signoff/sernap.toml clock_gate``, extracted), and ``make filter_rc`` gives 21.28 dB at the
+  worst unit (tt_27C_1v80) with every unit within 1.69 ohm of the capacitor.
 
 Reference current below 0.9 times nominal
   ``make iref_sweep`` first ran at 16, 20 and 24 uA. At 16 uA the ``pi`` deck lost two clock edges

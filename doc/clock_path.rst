@@ -161,8 +161,8 @@ changes.
 
 Results from ``signoff sim signoff/clock_path.toml pi --corner C``, one run a corner, on the
 extracted clock path, on commit 02e2b19 (necked risers) at the two slow corners and on e44bfec
-(met3 risers) at tt_27C_1v80 and ff_n40C_1v89. ``signoff/sernap.toml`` runs the same deck on
-the same extracted netlist for its ``pi`` rows.
+(met3 risers) at tt_27C_1v80 and ff_n40C_1v89. The ``model`` and ``lane`` benches run the same
+deck for the model's code-to-phase table and skew, and judge none of its rows.
 
 ===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
 corner           step min,   step max,   code 0, ps  skew, ps   high time,   low time,  mix-fall   vddclk, mA  vddpi
@@ -183,8 +183,8 @@ The rows on the high and low times are at least 450 ps each.
 The phase rises monotonically over all 32 codes and the wrap at every corner. Skew is the largest
 deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 15
 to 29 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
-wiring differs from slice A's. The transistor lane carries the skew; the bit-by-bit model places
-the odd samples one UI after the even ones and does not include it. The wider slew stages and doubled tails raise
+wiring differs from slice A's. The transistor lane carries the skew, and the bit-by-bit model
+places the odd samples by the skew that this deck measures at each code. The wider slew stages and doubled tails raise
 the ``vddclk`` current from about 1.0 mA of the first design to 1.3 to 1.9 mA.
 
 The filter alone, with a 0.42 mA load, attenuates a ``vddclk`` ripple at 243 MHz by 12.8 dB at the

@@ -348,7 +348,8 @@ every corner, the logic timed at ss_100C_1v60 and the clock path extracted once 
        ss_105C_1v71, measured at two codes.
      - minor
      - The ``pi`` deck measures the least lead over all 32 codes.
-     - ``mix_fall_lead`` row of ``signoff/clock_path.toml`` at every corner
+     - ``mix_fall_lead`` row of ``signoff/clock_path.toml`` at every corner (pending at the
+       slow corners)
    * - R34
      - The interpolator steps hold for a tail current of 0.8 to 1.3 times nominal, which an
        untrimmed reference can reach.

@@ -279,7 +279,9 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 tree, and each was caught in the clean-clone CI of f75774d: in `sernap.toml`,
 `logic_odd_vote_sign` (the odd error slicer's 1,1,0 votes with the sign of the 0,1,1 votes,
 caught by the logic bench) and `ctle_degeneration_cap` (the CTLE degeneration capacitor 2 um wide
-instead of 20 um, caught on `pulse_h1_ratio`, the `pulse` bench being far shorter than the model); in `clock_path.toml`, `chain_hold_width` (the
+instead of 20 um, caught on `model_eye_width` in that run and now aimed at the far shorter
+`pulse` bench, whose h1/h0 it moves to 0.455 at tt_27C_1v80 in a one-corner run with the patch);
+in `clock_path.toml`, `chain_hold_width` (the
 hold device of each clock buffer chain drawn and specified at 0.42 um instead of 4 um, caught on
 `slicer_clock_high` with the clock path extracted, now judged there with the `pi` deck) and
 `filter_res_strap` (the filter resistor's lower head strapped to `vddclk`, caught by LVS).

@@ -32,14 +32,14 @@ with a standard is claimed.
 Results
 -------
 
-The last verdicts of the two configurations, from the clean-clone `.ci/run` of d792fe1, are
-given in the table below. Only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
+The table gives the last verdict of each configuration from a clean-clone `.ci/run` that ran to
+its end (f75774d), and the open binding rows of this tree with their best figures. Only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`.
 
 | configuration | verdict | open binding rows, best figures |
 |---|---|---|
-| `signoff/sernap.toml` | VERDICT_SERNAP | `setup_slack_slow` −18.65 ns and `setup_slack_fast` −0.070 ns (routed logic, clean-clone CI of f75774d; the logic is not yet pipelined) |
-| `signoff/clock_path.toml` | VERDICT_CLOCK | `mix_fall_lead` 9.3 ps at ss_105C_1v71 and 3.3 ps at ss_n40C_1v71 against 30 ps (`pi`, extracted, 02e2b19) |
+| `signoff/sernap.toml` | SIGNOFF OPEN | `setup_slack_slow` −18.65 ns and `setup_slack_fast` −0.070 ns (routed logic, clean-clone CI of f75774d; the logic is not yet pipelined) |
+| `signoff/clock_path.toml` | SIGNOFF PASS (before the `mix_fall_lead` row was added) | `mix_fall_lead` 9.3 ps at ss_105C_1v71 and 3.3 ps at ss_n40C_1v71 against 30 ps (`pi`, extracted, 02e2b19) |
 
 A figure is marked schematic when ngspice simulated the schematic netlists, extracted when it
 simulated the capacitance extracted from the drawn clock path, model when it comes from the

@@ -17,6 +17,14 @@ NETLISTS = ("schematic", "layout", "configured")
 # benches without corners simulate no transistors
 NO_CORNER_SOURCES = {"logic": "RTL", "flow": "routed"}
 
+# lane figures that do not come from its transistor transient
+FIGURE_SOURCES = {
+    "lane.ui_ps": "setting",
+    "lane.channel_loss_db": "channel model, .ac",
+    "lane.level_headroom": "schematic level DAC over schematic pulse",
+    "lane.latency_ui": "{base} and RTL",
+}
+
 FIGURE_LINE = re.compile(r"^(\w+) = (.*)$")
 EXTRACTED_CELL = re.compile(r"^\*\s*(\S+), extracted by ", re.MULTILINE)
 TRAINING_LINE = re.compile(r"^training (\d+): ([+-]?\d+) ppm .*checker (\d+) errors in (\d+) words")
@@ -364,6 +372,8 @@ def source(row, entry, spec_folder, netlists):
         base = NO_CORNER_SOURCES[row.bench]
     else:
         base = "extracted" if extracted_in(spec_folder / row.bench / entry.folder, netlists) else "schematic"
+    if row.figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[row.figure].format(base=base)
     return f"model against {base}" if row.measure.startswith("model_") else base
 
 

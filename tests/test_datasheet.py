@@ -378,3 +378,20 @@ def test_command_fails_on_a_missing_build(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "nothing"), "--run", "a run", "--out", str(output)]) == 1
     assert not output.exists()
     assert "is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("figure, expected", [
+    ("lane.ui_ps", "setting"),
+    ("lane.channel_loss_db", "channel model, .ac"),
+    ("lane.latency_ui", "extracted and RTL"),
+    ("lane.level_headroom", "schematic level DAC over schematic pulse"),
+    ("lane.errors", "extracted"),
+    ("lane.model_eye_width_error_ui", "model against extracted"),
+])
+def test_figures_carry_their_own_source(tmp_path, figure, expected):
+    root, build = make_run(tmp_path)
+    run = open_run(root, build)
+    row = next(row for row in run.configurations["demo"]["rows"] if row.name == "prbs_errors")
+    row.figure = figure
+    entry = datasheet.Entry("prbs_errors", "tt_27C_1v80", 0.0, "bits", "schematic")
+    assert datasheet.source(row, entry, run.configurations["demo"]["folder"], run.netlists) == expected

@@ -197,11 +197,12 @@ interpolator code, and the code moves by at most one step a word. Lock is declar
 ±64, after at least 128 words.
 
 Phase training moves the balance shift n, because an offset added to the code would be cancelled
-by the loop. For each n the loop settles, then a margin probe holds the votes and the level
-adaptation and searches for the highest level with no sample of a 1 below it over 64 words. The
-n kept is the middle of the widest run of offsets that come within one sixteenth of the best
-margin. ``phase_fail`` is set when the best margin is below 3 level codes. The step is skipped
-with ``force_level``.
+by the loop. It centres the lock on the eye's half-height contour. For each candidate n the loop
+settles, then the votes and the level adaptation are held while the accumulator advances by the
+measured frequency. A bisection of both taps finds the vertical opening V at the lock, both taps
+go to V/2, and the code is stepped away from the lock on the early and the late side in turn until
+a sample of a 1 falls below V/2. The late reach less the early reach drives a bisection of n.
+``phase_fail`` is set when V is below 3 level codes. The step is skipped with ``force_level``.
 
 In sync the PRBS7 checker seeds itself from the received data, and in run it counts words and
 bit errors in ``WORDS`` and ``ERRORS`` while the loop and the level keep tracking.
@@ -249,6 +250,8 @@ Each figure below is marked by what its bench simulated:
 * model: the bit-by-bit model of the lane, built at each corner from block simulations of the
   same run, or the analytic supply-induced jitter model,
 * model against extracted: an agreement figure between the two,
+* setting: a figure that the bench sets and reports, such as the bit rate,
+* channel model, .ac: the loss of the channel model at Nyquist, from its own AC run,
 * RTL: ``sernap_logic`` in Icarus, with its loops closed around the model,
 * routed: ``sernap_logic`` after the OpenROAD flow on sky130hd.
 
@@ -275,6 +278,10 @@ The project holds the blocks and the training to rows of its own.
 .. include:: datasheet_tables.rst
    :start-after: .. part: project
    :end-before: .. end: project
+
+The row ``level_headroom`` divides the level at code 127, the level DAC schematic's full scale
+referred to the slicer input by the lane's ``model_dac`` and ``model_levels`` decks, by the main
+cursor h0 of the lane's own front-end pulse run at the same corner.
 
 Lane at every corner
 ~~~~~~~~~~~~~~~~~~~~

@@ -1,15 +1,9 @@
 import argparse
-import contextlib
-import fcntl
-import hashlib
-import io
-import json
 import os
 import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -18,10 +12,10 @@ from bench import pulse as pulse_bench
 from bench.stimulus import (ROOT, TX_START, UI, LaneError, clock_lines, control_lines, corner, printed_figures,
                             receiver_instance, run_deck, signal, simulate, transmitter_lines)
 from model import blocks, channel, measure, prbs, psij, pulse, wake
-from model.link import CODES, LEVEL_CODES, SLICERS, Link, LinkParameters
+from model.link import CODES, LEVEL_CODES, SLICERS, Link
 
-SETTLE_TIME = 30e-9
-WORKERS = 3
+SETTLE_TIME = 20e-9
+WORKERS = 2
 
 # after the measured run the logic's idle stops the slicer clocks and the CTLE for 100 ns; the
 # words that follow the frozen ones must match the pattern at the run's own alignment
@@ -32,20 +26,13 @@ BYTE = 8 * UI
 FROZEN_WORDS = 8
 WAKE_WORDS = 4
 
-# the lane and model runs of one corner build the same model, so the first to start builds it and
-# the other waits for it; the key covers every file and setting that the block runs read
-STORE = ROOT / "build" / "model_store"
-KEYED_FOLDERS = ("bench", "model", "spice", "rtl")
-KEYED_SUFFIXES = {".py", ".sp", ".spice", ".sv", ".sh"}
-UNKEYED_SETTINGS = {"SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"}
-
 # supply-induced jitter of the clock path under the specified ripple, at the boundary code,
 # which was the worst of the psij bench's two codes at every corner it ran
 RIPPLE_MVPP = 50.0
 JITTER_CODES = (0,)
 
-# the first run starts where the transistor lane starts, so its codes go to the transistors, and
-# the lane trains that run alone because the model bench judges all three
+# the first run starts where the transistor lane starts, so its codes go to the transistors; the
+# lane trains that run alone on its quiet model, and the model bench judges all three
 TRAINING = ((0.0, 0.0, 1), (200.0, 0.3, 2), (-200.0, 0.7, 3))
 
 
@@ -100,20 +87,31 @@ def rtl_cycles():
     return int(figures["rtl_latency_cycles"])
 
 
-def build_model(setup, channel_netlist):
+def build_model(setup, channel_netlist, stage):
+    """The corner's model from its own block runs, and the slicer aperture delay.
+
+    The lane's transistor run has a clean supply and silent devices, so the lane trains on the
+    model without noise or jitter and leaves their runs to the model bench.
+    """
+    quiet = stage == "lane"
     with ThreadPoolExecutor(WORKERS) as pool:
+        # longest runs first, so that two workers end together
         jobs = {
-            "pi": pool.submit(pi_table, setup),
-            "aperture": pool.submit(aperture, setup),
             "levels": pool.submit(level_table, setup),
-            "slicer_noise": pool.submit(slicer_noise, setup),
-            "front": pool.submit(blocks.pulse_limits, setup, channel_netlist),
-            "front_noise": pool.submit(blocks.noise_mv, setup, channel_netlist),
-            "jitter": pool.submit(psij.lane_jitter_ui, setup["dir"], setup["header"], setup["netlist"],
-                                  dict(os.environ), JITTER_CODES, RIPPLE_MVPP),
+            "pi": pool.submit(pi_table, setup),
         }
+        if not quiet:
+            jobs["jitter"] = pool.submit(psij.lane_jitter_ui, setup["dir"], setup["header"], setup["netlist"],
+                                         dict(os.environ), JITTER_CODES, RIPPLE_MVPP)
+        jobs["front"] = pool.submit(blocks.pulse_limits, setup, channel_netlist)
+        jobs["aperture"] = pool.submit(aperture, setup)
+        if not quiet:
+            jobs["front_noise"] = pool.submit(blocks.noise_mv, setup, channel_netlist)
+            jobs["slicer_noise"] = pool.submit(slicer_noise, setup)
         results = {name: job.result() for name, job in jobs.items()}
 
+    if quiet:
+        results.update(slicer_noise=0.0, front_noise=0.0, jitter={"rj_rms_ui": 0.0, "dj_pp_ui": 0.0})
     phases_ps, skews_ps, pi_figures = results["pi"]
     levels, offsets, trim_step_mv = results["levels"]
     front = results["front"]
@@ -134,66 +132,12 @@ def build_model(setup, channel_netlist):
     print(f"slicer_offset_odd_mv = {offsets['do']:.2f}")
     print(f"level_full_scale_mv = {levels[-1]:.1f}")
     print(f"trim_step_mv = {trim_step_mv:.3f}")
-    print(f"slicer_noise_mv = {results['slicer_noise']:.3f}")
-    print(f"front_noise_mv = {results['front_noise']:.3f}")
-    print(f"rj_rms_ps = {results['jitter']['rj_rms_ui'] * UI * 1e12:.2f}")
-    print(f"dj_pp_ps = {results['jitter']['dj_pp_ps']:.2f}")
+    if not quiet:
+        print(f"slicer_noise_mv = {results['slicer_noise']:.3f}")
+        print(f"front_noise_mv = {results['front_noise']:.3f}")
+        print(f"rj_rms_ps = {results['jitter']['rj_rms_ui'] * UI * 1e12:.2f}")
+        print(f"dj_pp_ps = {results['jitter']['dj_pp_ps']:.2f}")
     return parameters, results["aperture"]
-
-
-def build_key(setup, channel_netlist, root=ROOT, environment=None):
-    environment = os.environ if environment is None else environment
-    digest = hashlib.sha256()
-    sources = sorted(path for folder in KEYED_FOLDERS for path in (Path(root) / folder).rglob("*")
-                     if path.is_file() and path.suffix in KEYED_SUFFIXES and "__pycache__" not in path.parts)
-    # signoff names the bench in a comment of the netlist it writes, so comment lines are left out
-    for path in [Path(setup["header"]), Path(setup["netlist"]), Path(channel_netlist)] + sources:
-        lines = [line for line in path.read_bytes().splitlines() if not line.lstrip().startswith(b"*")]
-        digest.update(path.name.encode() + b"\0" + b"\n".join(lines) + b"\0")
-    for name in sorted(environment):
-        if name.startswith("SIGNOFF_") and name not in UNKEYED_SETTINGS:
-            digest.update(f"{name}={environment[name]}\0".encode())
-    return digest.hexdigest()
-
-
-@contextlib.contextmanager
-def held(path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "a") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-def shared_model(setup, channel_netlist, store=STORE, build=build_model):
-    """The corner's model and aperture, built once for the lane and model runs that share its inputs."""
-    key = build_key(setup, channel_netlist)
-    entry = Path(store) / f"{key}.json"
-    with held(Path(store) / f"{key}.lock"):
-        if entry.exists():
-            origin = "taken from the run of this corner that built it"
-        else:
-            printed = io.StringIO()
-            with contextlib.redirect_stdout(printed):
-                parameters, aperture_s = build(setup, channel_netlist)
-            stored = {"corner": setup["name"], "parameters": asdict(parameters), "aperture_s": aperture_s,
-                      "printed": printed.getvalue()}
-            partial = entry.with_suffix(".partial")
-            partial.write_text(json.dumps(stored, indent=1) + "\n")
-            partial.replace(entry)
-            origin = "built in this run"
-    try:
-        stored = json.loads(entry.read_text())
-        parameters = LinkParameters(**stored["parameters"])
-        aperture_s = float(stored["aperture_s"])
-        printed = stored["printed"]
-    except (ValueError, KeyError, TypeError) as error:
-        raise LaneError(f"the stored model {entry} cannot be read: {error}") from error
-    print(f"model blocks {origin} (key {key[:12]})")
-    print(printed, end="")
-    return parameters, aperture_s
 
 
 def run_training(parameters, folder, runs):
@@ -237,12 +181,8 @@ def print_check(check):
 
 
 def model_stage(setup, channel_netlist, stage):
-    parameters, aperture_s = shared_model(setup, channel_netlist)
+    parameters, aperture_s = build_model(setup, channel_netlist, stage)
     parameters.save(setup["dir"] / "link.json")
-
-    # the lane checks the model on its own transistor run instead
-    if stage == "model":
-        print_check(blocks.check_transient(setup, channel_netlist, parameters))
 
     # the lane prints its transistor eye under the plain names
     eye = parameters.eye()
@@ -255,11 +195,10 @@ def model_stage(setup, channel_netlist, stage):
     print(f"model_centre_error_ui = {worst:.3f}")
 
     # idle and wake of the logic on this corner's model, with its restart delays from the decks
+    first, _ = trained[0]
     if stage == "model":
         wake.wake_words(parameters, setup["dir"], setup)
-
-    first, _ = trained[0]
-    print(f"error_rate_exponent = {error_rate_exponent(parameters, first['pi_code'], first['trims']):.2f}")
+        print(f"error_rate_exponent = {error_rate_exponent(parameters, first['pi_code'], first['trims']):.2f}")
     return parameters, first, eye, aperture_s
 
 
@@ -424,7 +363,7 @@ def run(args):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("stage", choices=("model", "lane"))
-    parser.add_argument("--bits", type=int, default=320)
+    parser.add_argument("--bits", type=int, default=300)
     args = parser.parse_args()
     try:
         run(args)

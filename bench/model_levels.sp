@@ -126,7 +126,10 @@ foreach point $points
       let negative = $vcm_value - middle / 2
       alter vip dc = $&positive
       alter vin dc = $&negative
-      tran 5p $stop
+      * a largest step of 10 ps gives the thresholds of the 5 ps print step, which ngspice takes as
+      * its largest otherwise, in about two thirds of the time. 20 ps moved the odd tap's threshold
+      * by one bisection step, and training on that model ended one code away.
+      tran 5p $stop 0 10p
       let difference = v($slicer) - v(xbank.{$slicer}_b)
       meas tran decision find difference at=$edge > /dev/null
       if decision > 0

@@ -39,12 +39,11 @@ act on the stage outputs, since a stage's output swing is bounded by its tail cu
 frequency. A model with the first limit alone read 46 mV rms high against the transient at
 ss_n40C_1v71 (27.5 mV with both).
 
-The ``model`` bench checks the model against a transient of PRBS7 (one period after 40 bits)
-through the channel and the front end with its four slicers, and the ``lane`` bench checks it on
-its own transistor run from the end of settling to the last bit sent. The rms and peak
-differences at the slicer inputs are printed as ``model_check_rms_mv`` and
-``model_check_peak_mv``, and the time by which the transistors lag the model at the best fit as
-``model_check_lag_ui``. The fit is only reported. The model is never corrected by it.
+The ``lane`` bench checks the model on its own transistor run, from the end of settling to the
+last bit sent. The rms and peak differences at the slicer inputs are printed as
+``model_check_rms_mv`` and ``model_check_peak_mv``, and the time by which the transistors lag the
+model at the best fit as ``model_check_lag_ui``. The fit is only reported. The model is never
+corrected by it.
 
 Slicers
 -------
@@ -141,19 +140,28 @@ it does not underflow.
 Benches
 -------
 
-As ``model``, ``bench/lane.py`` runs the block decks in parallel on three workers, builds the
-model, checks it on the transient, prints the model eye and trains the logic with
-``model.train.train`` three times with fixed seeds. The first training run starts at the
-transistor lane's own alignment with no frequency offset, so that its codes can be used on the
-transistors, and the others run at +200 ppm and -200 ppm from other start phases. Every run must
-end locked, with no calibration, level, phase or time-out flag and no checker error. The worst
-distance of a trained sampling instant from the model eye centre is printed as
-``model_centre_error_ui``.
+Each of the two benches builds its own model from block runs in its own run folder, and nothing
+is kept between runs or passed from one bench to the other. The block runs go to two workers,
+longest first.
 
-As ``lane`` it then runs the ``pulse`` bench's single-bit response, and the corner's whole
-transistor deck with the first run's code, levels and trims, and prints the lane rows. The lane
-prints the model eye as ``model_eye_height_mv`` and ``model_eye_width_ui``, so that its eye rows
-see the transistor eye alone.
+As ``model``, ``bench/lane.py`` runs every block deck of the parameter table, builds the model,
+prints the model eye and trains the logic with ``model.train.train`` three times with fixed
+seeds. The first training run starts at the transistor lane's own alignment with no frequency
+offset, and the others run at +200 ppm and -200 ppm from other start phases. Every run must end
+locked, with no calibration, level, phase or time-out flag and no checker error. The worst
+distance of a trained sampling instant from the model eye centre is printed as
+``model_centre_error_ui``. The bench then runs the wake cases and prints the error-rate estimate.
+
+As ``lane`` it runs the same decks except the slicer noise, the front-end noise and the jitter
+model, and leaves those parameters at zero, because the transistor run that follows has a clean
+supply and devices that are silent in transient. It trains the first run alone on that model, runs
+the ``pulse`` bench's single-bit response, and then the corner's whole transistor deck with the
+trained code, levels and trims. The transistor run settles for 20 ns after the transmitter starts,
+compares the words of the next 130 ns (32 or 33 words) and then idles for the 100 ns of the idle
+row, followed by the 8 frozen and 4 compared words. The lane prints the model eye as
+``model_eye_height_mv`` and ``model_eye_width_ui``, so that its eye rows see the transistor eye
+alone. Because the lane's model is quiet, its trained levels can differ from those of the model
+bench's first run by a few codes.
 
 ===================================  ===========================================================
 figure                               definition
@@ -173,46 +181,5 @@ edges.
 Results
 -------
 
-The figures below come from the ``lane`` command bench of the clean-clone CI run of this tree at
-each corner, with the clock path extracted from its layout and the other cells on their
-schematics. The model columns are from the same run's model stage, and the model's centre error
-is the magnitude for the training run whose codes were used on the transistors. Each transistor
-run compared 264 bits with no error.
-
-=============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
-corner         model eye    model eye   lane eye     lane eye    height  width     model     lane
-               (mV)         (UI)        (mV)         (UI)        error   error     centre    centre
-                                                                 (%)     (UI)      error     error
-=============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
-tt_27C_1v80    426.6        0.937       414.6        0.921       2.91    0.016     0.321     0.323
-ss_105C_1v71   549.6        0.915       528.6        0.908       3.98    0.007     0.071     0.085
-ss_n40C_1v71   548.4        0.934       528.9        0.923       3.69    0.012     0.174     0.179
-ff_n40C_1v89   303.1        0.886       300.9        0.872       0.73    0.014     0.227     0.213
-=============  ===========  ==========  ===========  ==========  ======  ========  ========  ========
-
-The model placed the trained sampling instant on the transistor eye within 0.014 UI at every
-corner. The centre error itself misses the 0.1 UI row at three corners, because the training
-lands 0.17 to 0.32 UI from the eye centre on the model as well, and the model bench's three
-training runs land up to 0.09 to 0.35 UI from it. With the schematic clock path the same
-training landed 0.066 to 0.349 UI from the centre: the balance is so flat that the point moves
-with the phase table. Over 0.2 UI either side of the centre, the model's eye height changed by
-only 6.2 mV at tt_27C_1v80 and by 14.0, 18.5 and 28.1 mV at ss_105C_1v71, ss_n40C_1v71 and
-ff_n40C_1v89 in the run with the schematic clock path, so a search for the largest vertical
-margin does not hold the phase to 0.1 UI.
-
-==============  ==================  ====================  =================  ===============
-corner          check rms (mV)      transistors lag       error rate         CPU (min)
-                                    (UI)                  exponent
-==============  ==================  ====================  =================  ===============
-tt_27C_1v80     12.90               0.015                 2796               8.85
-ss_105C_1v71    30.09               0.030                 8356               8.83
-ss_n40C_1v71    27.62               0.030                 11842              8.97
-ff_n40C_1v89    8.20                0.010                 2553               9.63
-==============  ==================  ====================  =================  ===============
-
-The check figures in this table come from the front-end transient of the ``model`` bench in the
-same run. The error-rate exponents assume 1 ps rms random jitter, the analytic model's
-deterministic jitter at the corner for the extracted clock path (6.09, 6.53, 11.08 and 5.37 ps)
-and the noise printed by each run (0.38 to 0.51 mV at each slicer, 1.04 to 1.27 mV from the front
-end). They
-show how far the eye lies from these noise and jitter figures, not a measured rate.
+The figures of every corner are in the datasheet's tables (``doc/datasheet_tables.rst``), which
+``bench/datasheet.py`` generates from the sign-off outputs of one named run.

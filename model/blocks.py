@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from bench.stimulus import (CLOCK_DELAY, CLOCK_EDGE, LEVELS, TX_EDGE, TX_START, UI, LaneError, front_end_lines,
-                            preamble, run_ngspice, signal, simulate, transmitter_lines)
+                            preamble, run_ngspice)
 from model import prbs, rawfile
 from model.link import CODES, LEVEL_CODES, PERIOD_UI, SLICERS, LinkParameters, limiter
 
@@ -12,7 +12,6 @@ WINDOW_UI = prbs.PERIOD
 TAPER_START = 12e9
 AC_STOP = 16e9
 DC_SPAN = 2.4
-CHECK_LEAD_BITS = 40
 
 
 def frequencies():
@@ -211,17 +210,6 @@ def compare(parameters, time, transistor_mv, start, stop):
     residuals = [np.sqrt(np.mean((transistor - parameters.slicer_input(positions + shift)) ** 2)) for shift in shifts]
     return {"rms_error_mv": float(np.sqrt(np.mean(error ** 2))), "peak_error_mv": float(np.max(np.abs(error))),
             "best_shift_ui": float(shifts[int(np.argmin(residuals))])}
-
-
-def check_transient(setup, channel_netlist, parameters, periods=1):
-    """PRBS7 through the channel and front end on transistors against the model, at the slicer inputs."""
-    period = prbs.prbs7(prbs.PERIOD)
-    bits = [period[k % prbs.PERIOD] for k in range(CHECK_LEAD_BITS + periods * prbs.PERIOD)]
-    stop = TX_START + len(bits) * UI
-    data = simulate(setup, "model_check", transmitter_lines(bits) + front_end_lines(setup), stop, ["sp", "sn"],
-                    LEVELS[:2], (channel_netlist,))
-    slicer = (signal(data, "sp") - signal(data, "sn")) * 1e3
-    return compare(parameters, data["time"], slicer, TX_START + CHECK_LEAD_BITS * UI, stop)
 
 
 def pi_phases(phase_ps, aperture_s):

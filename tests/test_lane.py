@@ -1,10 +1,9 @@
 import numpy as np
 import pytest
 
-from bench.lane import agreement, build_key, centre_error_ui, shared_model
+from bench.lane import agreement, centre_error_ui
 from bench.stimulus import SPICEINIT, UI, LaneError, pi_controls, run_ngspice, transmitter_pwl, write_spiceinit
 from model import measure, prbs
-from model.link import LinkParameters
 
 
 def weights(code):
@@ -129,64 +128,64 @@ def test_error_rate_takes_the_worse_data_slicer_in_both_orders():
         error_rate_exponent(clean, code, trims))
 
 
-def store_setup(tmp_path, netlist_text="* cells\n"):
-    (tmp_path / "root" / "bench").mkdir(parents=True, exist_ok=True)
-    (tmp_path / "root" / "bench" / "deck.sp").write_text("deck\n")
-    for name, text in (("header.spice", "* tt\n"), ("cells.spice", netlist_text), ("channel.spice", "* line\n")):
-        (tmp_path / name).write_text(text)
-    return {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path, "name": "tt"}
+def fake_blocks(monkeypatch, calls):
+    import bench.lane as lane
+    from model import blocks
+
+    def record(name, value):
+        def run(*args, **kwargs):
+            calls.append(name)
+            return value
+        return run
+
+    phases = np.linspace(0.0, 950.0, 32)
+    levels = np.linspace(0.0, 550.0, 128)
+    offsets = {"de": 0.4, "do": 0.4, "ee": -9.0, "eo": -9.9}
+    front = {"pulse_mid": [0.0, 0.1, 0.2, 0.1, 0.0], "taps": [1.0], "limit": 0.5, "sharpness": 5.0,
+             "output_limit": 0.5, "output_sharpness": 5.0, "cal_feedthrough": 0.01, "dc_gain": 0.9}
+    monkeypatch.setattr(lane, "pi_table", record("pi", (phases, np.zeros(32), {"skew_ps": 0.0})))
+    monkeypatch.setattr(lane, "aperture", record("aperture", 70e-12))
+    monkeypatch.setattr(lane, "level_table", record("levels", (levels, offsets, 3.0)))
+    monkeypatch.setattr(lane, "slicer_noise", record("slicer_noise", 0.5))
+    monkeypatch.setattr(blocks, "pulse_limits", record("front", front))
+    monkeypatch.setattr(blocks, "noise_mv", record("front_noise", 0.6))
+    monkeypatch.setattr(lane.psij, "lane_jitter_ui",
+                        record("jitter", {"rj_rms_ui": 0.002, "dj_pp_ui": 0.012, "dj_pp_ps": 6.0}))
 
 
-def test_build_key_follows_every_input(tmp_path):
-    setup = store_setup(tmp_path)
-    channel_netlist = tmp_path / "channel.spice"
-    root = tmp_path / "root"
-    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": "/one"}
-    first = build_key(setup, channel_netlist, root, environment)
+def test_the_lane_builds_its_model_without_noise_and_jitter(tmp_path, monkeypatch, capsys):
+    from bench.lane import build_model
 
-    # another run folder of the same corner shares the key
-    assert build_key(setup, channel_netlist, root, dict(environment, SIGNOFF_DIR="/two")) == first
-
-    assert build_key(setup, channel_netlist, root, dict(environment, SIGNOFF_CORNER="ff")) != first
-    (root / "bench" / "deck.sp").write_text("deck changed\n")
-    assert build_key(setup, channel_netlist, root, environment) != first
-    (root / "bench" / "deck.sp").write_text("deck\n")
-    assert build_key(setup, channel_netlist, root, environment) == first
-    setup["netlist"].write_text("* the cells of another bench\n")
-    assert build_key(setup, channel_netlist, root, environment) == first
-    setup["netlist"].write_text("* cells\nr1 a b 1k\n")
-    assert build_key(setup, channel_netlist, root, environment) != first
-
-
-def test_shared_model_builds_once(tmp_path, capsys):
-    setup = store_setup(tmp_path)
+    setup = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "name": "tt"}
     calls = []
+    fake_blocks(monkeypatch, calls)
+    quiet, aperture_s = build_model(setup, tmp_path / "channel.spice", "lane")
+    assert sorted(calls) == ["aperture", "front", "levels", "pi"]
+    assert (quiet.slicer_noise_mv, quiet.front_noise_mv, quiet.rj_rms_ui, quiet.dj_pp_ui) == (0.0, 0.0, 0.0, 0.0)
+    assert aperture_s == 70e-12
+    assert "slicer_noise_mv" not in capsys.readouterr().out
 
-    def build(setup, channel_netlist):
-        calls.append(channel_netlist)
-        print("aperture_ps = 100.0")
-        return LinkParameters.synthetic(h0_mv=250.0), 1.0e-10
+    calls.clear()
+    full, _ = build_model(setup, tmp_path / "channel.spice", "model")
+    assert sorted(calls) == ["aperture", "front", "front_noise", "jitter", "levels", "pi", "slicer_noise"]
+    assert (full.slicer_noise_mv, full.front_noise_mv, full.rj_rms_ui, full.dj_pp_ui) == (0.5, 0.6, 0.002, 0.012)
+    assert "dj_pp_ps = 6.00" in capsys.readouterr().out
 
-    store = tmp_path / "store"
-    first, aperture_first = shared_model(setup, tmp_path / "channel.spice", store, build)
-    second, aperture_second = shared_model(setup, tmp_path / "channel.spice", store, build)
-    assert len(calls) == 1
-    assert first == second
-    assert aperture_first == aperture_second == 1.0e-10
-    output = capsys.readouterr().out
-    assert output.count("aperture_ps = 100.0") == 2
-    assert "built in this run" in output and "taken from the run" in output
+    # both stages build the same signal path
+    assert quiet.pulse_mv == full.pulse_mv and quiet.level_mv == full.level_mv
+    assert quiet.pi_phase_ui == full.pi_phase_ui and quiet.offset_mv == full.offset_mv
 
 
-def test_a_garbled_stored_model_fails(tmp_path):
-    setup = store_setup(tmp_path)
+def test_a_failed_block_run_fails_the_build(tmp_path, monkeypatch):
+    import bench.lane as lane
+    from bench.lane import build_model
 
-    def build(setup, channel_netlist):
-        return LinkParameters.synthetic(), 1.0e-10
+    fake_blocks(monkeypatch, [])
 
-    store = tmp_path / "store"
-    shared_model(setup, tmp_path / "channel.spice", store, build)
-    for entry in store.glob("*.json"):
-        entry.write_text("{\"parameters\": 3}")
-    with pytest.raises(LaneError):
-        shared_model(setup, tmp_path / "channel.spice", store, build)
+    def broken(setup):
+        raise LaneError("the model_levels deck printed no threshold_o_c0")
+
+    monkeypatch.setattr(lane, "level_table", broken)
+    setup = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "name": "tt"}
+    with pytest.raises(LaneError, match="threshold_o_c0"):
+        build_model(setup, tmp_path / "channel.spice", "lane")

@@ -194,8 +194,9 @@ def model_stage(setup, channel_netlist, stage):
     worst = max(abs(error) for _, error in trained)
     print(f"model_centre_error_ui = {worst:.3f}")
 
-    # idle and wake of the logic on this corner's model, with its restart delays from the decks
     first, _ = trained[0]
+
+    # idle and wake of the logic on this corner's model, with its restart delays from the decks
     if stage == "model":
         wake.wake_words(parameters, setup["dir"], setup)
         print(f"error_rate_exponent = {error_rate_exponent(parameters, first['pi_code'], first['trims']):.2f}")

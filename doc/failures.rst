@@ -785,6 +785,39 @@ Model bench over its time limit on the CI machine
   idle and it waits for the shared model build, and psij 29.6, so their limits are now 100 and 90
   minutes.
 
+Lane CPU above 12 minutes (open)
+  At tt_27C_1v80 (one-corner runs, machine shared with other runs) the lane cost 29.6 CPU
+  minutes: 18.6 for the transistor transient and its operating point, 10.1 for the block runs of
+  its model (level bisection 3.7, interpolator table 3.4, jitter model 1.0), 0.4 for the pulse
+  response, 0.3 for training and 0.2 for the bench's Python. The model store that shared the
+  block runs with the model bench is gone, because benches share no results, so each lane pays
+  for its own model. These cuts were made, and none changed a row's verdict:
+
+  - The lane's model leaves out the jitter model and both noise runs (about 1.2 CPU minutes),
+    because its transistor run has a clean supply and silent devices. Training then ends at the
+    same code and trims with levels 45/53 instead of 46/56.
+  - The level bisection runs with a 10 ps largest step instead of the 5 ps print step, with the
+    same thresholds (224 s before, 141 s in a run where unchanged decks ran 1.1 to 1.6 times
+    slower under load). A 20 ps step took 78 s but moved the odd tap's threshold by one
+    bisection step (0.23 mV), and training on that model ended one code away (centre error
+    0.058 UI instead of 0.007), so it was not taken.
+  - The lane settles 20 ns instead of 30 ns and sends 300 bits instead of 320, which keeps
+    130 ns of compared words (264 bits) and saves 10 ns of the transient. The eye did not
+    change beyond 0.1 mV. A 10 ns settle lost 10 mV of eye height to the start-up.
+
+  Two more were tried and not taken. A 50 ps largest step in a 30 ns copy of the lane deck cut
+  the CPU a nanosecond from 3.35 to 3.07 s, but moved the slicer clock crossings (0.11 V at half
+  swing) and the slicer input by up to 3 mV. Vectorised decisions in the model's word loop took
+  it from 182 to 148 us a word, under 1 s of a 16 s training run.
+
+  The transient alone stays above 12 minutes. The whole receiver has 1761 transistors and
+  11227 equations, and the four bench clocks and the transmitter set a breakpoint every 50 to
+  200 ps, so ngspice takes a time point every 13 ps with about four iterations each, about 3 CPU
+  seconds a nanosecond. The rows fix about 358 ns (20 ns of settling, 130 ns of compared words,
+  the 100 ns idle and 12 words after it), which is about 18 CPU minutes at this rate. The after
+  run measured 31.8 CPU minutes, under a heavier load than the run before. At the load of the
+  first run the cuts come to about 3.5 CPU minutes, so about 26 minutes a corner.
+
 Odd samples placed without the CK180 skew
   The model placed every odd sample exactly one UI after the even one, while the extracted clock
   path puts CK180 −3 to +28 ps (ss_n40C_1v71) and +2 to +14 ps (ff_n40C_1v89) off CK0 plus

@@ -160,9 +160,12 @@ cload_ck180d ck180d 0 35f
 xroute ck0 ck180 ck0d ck180d 0 clock_route
 
 .control
-option klu
+* against a 5 ps step without bypass, times move by 1 ps at most, the vddclk current by 0.6%
+* and the vddpi drop by 0.5 mV
+option klu bypass=1
 set num_threads=1
-tran 5p 270n
+save cki ck0 ck180 xdut.mix_a xdut.mix_b vddclk xdut.vddpi i(vclk)
+tran 10p 270n
 
 let half = 0.5*v(vddclk)[0]
 let states = 65

@@ -25,11 +25,13 @@ RIPPLE_SOURCE_MVPP = 54.0
 PACKAGE_OHM = 0.2
 PACKAGE_HENRY = 0.2e-9
 
-SETTLE = 25e-9
-WINDOW = 150e-9
+# the phase still drifts by about 1 ps 8 ns after the clocks start, which the fitted line takes up,
+# and 33 edges sample the ripple at phases no more than 0.05 periods apart
+SETTLE = 8e-9
+WINDOW = 33e-9
 STEP = "1p"
 MAX_STEP = "2p"
-MIN_EDGES = 140
+MIN_EDGES = 31
 
 CLOCK_PATH = "clock_path"
 CLOCK_PATH_LEAVES = ("pi_slice", "pi_unit", "clk_chain", "clk_couple")
@@ -47,8 +49,12 @@ def rising_edges(time, wave, start, stop, threshold=THRESHOLD):
     return edges[(edges >= start) & (edges <= stop)]
 
 
-def grid_errors(edges, period=CLOCK_PERIOD, min_edges=MIN_EDGES):
-    """Edge times less an ideal grid fitted to them (mean period and offset removed)."""
+def grid_errors(edges, period=CLOCK_PERIOD, min_edges=MIN_EDGES, ripple_hz=RIPPLE_HZ):
+    """Edge times less an ideal grid fitted to them (mean period and offset removed).
+
+    The grid is fitted together with a sine and cosine at the ripple frequency, which are left in
+    the result: over a few ripple periods a line fitted alone takes up part of the ripple and reads
+    up to 5% high."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or len(edges) < min_edges:
         raise PsijError(f"{len(edges) if edges.ndim == 1 else 'no'} edges, at least {min_edges} needed")
@@ -60,8 +66,11 @@ def grid_errors(edges, period=CLOCK_PERIOD, min_edges=MIN_EDGES):
         raise PsijError(f"edge {where + 1} lies {gaps[where] * 1e12:.0f} ps after the one before, so an edge is "
                         "missing or extra")
     index = np.arange(len(edges), dtype=float)
-    slope, offset = np.polyfit(index, edges, 1)
-    return edges - (offset + slope * index)
+    phase = 2 * np.pi * ripple_hz * period * index
+    basis = np.column_stack([np.ones_like(index), index, np.sin(phase), np.cos(phase)])
+    (offset, slope, _, _), *_ = np.linalg.lstsq(basis, edges - edges[0], rcond=None)
+    errors = edges - edges[0] - (offset + slope * index)
+    return errors - np.mean(errors)
 
 
 def ripple_pp(time, wave, start, stop, frequency=RIPPLE_HZ, step=1e-12):

@@ -4,16 +4,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench.psij import (PsijError, clock_path_devices, grid_errors, model_error_pct, netlist_source, peak_to_peak,
-                        ripple_pp, rising_edges, subcircuits, worst)
+from bench.psij import (MIN_EDGES, WINDOW, PsijError, clock_path_devices, grid_errors, model_error_pct, netlist_source,
+                        peak_to_peak, ripple_pp, rising_edges, subcircuits, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1e-9
 
 
-def displaced_edges(pp, count=150, period=1.0003e-9, offset=0.37e-9, cycles_per_edge=0.243):
+def displaced_edges(pp, count=150, period=1.0003e-9, offset=0.37e-9, cycles_per_edge=0.243, phase=0.4):
     index = np.arange(count)
-    return offset + period * index + pp / 2 * np.sin(2 * np.pi * cycles_per_edge * index + 0.4)
+    return offset + period * index + pp / 2 * np.sin(2 * np.pi * cycles_per_edge * index + phase)
 
 
 def clock_wave(rises, falls, high=1.8, edge=50e-12, step=2e-12):
@@ -29,6 +29,25 @@ def test_sinusoidal_displacement_read_back():
     errors = grid_errors(displaced_edges(10e-12))
     assert peak_to_peak(errors) * 1e12 == pytest.approx(10.0, abs=0.5)
     assert abs(np.mean(errors)) < 1e-15
+
+
+def test_the_bench_window_reads_the_ripple_at_every_phase():
+    count = int(round(WINDOW / PERIOD))
+    for phase in np.linspace(0, 2 * np.pi, 24, endpoint=False):
+        edges = displaced_edges(10e-12, count=count, phase=phase)
+        assert 9.9 < peak_to_peak(grid_errors(edges)) * 1e12 < 10.05
+        assert 19.8 < peak_to_peak(grid_errors(displaced_edges(20e-12, count=count, phase=phase))) * 1e12 < 20.1
+
+
+def test_jitter_off_the_ripple_frequency_is_kept():
+    # the ripple terms only steady the fitted line, so a displacement at the word clock reads as it
+    # does against a line fitted alone
+    index = np.arange(int(round(WINDOW / PERIOD)))
+    edges = 2.5e-9 + 1.0002e-9 * index + 4e-12 * np.where(index % 8 < 4, 1.0, -1.0)
+    slope, offset = np.polyfit(index, edges, 1)
+    line_alone = peak_to_peak(edges - (offset + slope * index))
+    assert line_alone * 1e12 > 8.0
+    assert peak_to_peak(grid_errors(edges)) == pytest.approx(line_alone, abs=0.1e-12)
 
 
 def test_mean_period_and_offset_are_removed():
@@ -64,7 +83,8 @@ def test_missing_extra_or_too_few_edges_raise():
     with pytest.raises(PsijError):
         grid_errors(np.sort(np.append(edges, edges[70] + 0.3e-9)))
     with pytest.raises(PsijError):
-        grid_errors(edges[:100])
+        grid_errors(edges[:MIN_EDGES - 1])
+    assert len(grid_errors(edges[:MIN_EDGES])) == MIN_EDGES
     garbled = edges.copy()
     garbled[5] = np.nan
     with pytest.raises(PsijError):

@@ -227,10 +227,13 @@ slicer clocks, the deserialiser on ``ck0d`` and ``ck180d``, and ``vbn_pi`` from 
 20 uA. The bench clocks come through 50 ohm with 50 ps edges from a clean supply. ``vddclk`` is
 fed from a board supply through a package of 0.2 ohm and 0.2 nH, and the supply carries a
 243 MHz sine of 54 mVpp, so that the ripple at the pin is about 53.8 mVpp. Code 4 (mid-quadrant)
-and code 0 (a quadrant boundary) run side by side. From 25 ns after the clocks start, 150 rising
+and code 0 (a quadrant boundary) run side by side. From 8 ns after the clocks start, 33 rising
 edges of ``ck0`` and ``ck180`` are timed at a fixed 0.9 V, a line fitted to edge time against
 edge index is removed, and the jitter is the peak-to-peak of what remains, the worst of both
-codes and clocks. The ripple figure is the 243 MHz component fitted to the pin voltage, because
+codes and clocks. The line is fitted together with a sine and cosine at 243 MHz, which stay in
+the result, because over 8 ripple periods a line fitted alone takes up part of the ripple. A pure
+243 MHz displacement then reads 0.1 to 0.6% low over the 33 edges at any phase, against 0.2% low
+to 4.9% high with the line alone over 29 edges. The ripple figure is the 243 MHz component fitted to the pin voltage, because
 the raw peak-to-peak also holds the clock path's own switching current through the package
 (65 to 70 mVpp on the extracted clock path). The largest time step is 2 ps. On the schematic of
 the first design at ss_n40C_1v71 (code 0) it gave 11.98 ps, against 11.43 ps at 1 ps and
@@ -469,6 +472,87 @@ step rows at every corner until the slew stages were sized for the drawn loads
 (``doc/failures.rst``, Clock path layout).
 
 .. image:: clock_path_layout.png
+
+Simulation cost
+---------------
+
+The ``pi`` deck runs sixteen times in one CI run: at the four corners for the rows of
+``signoff/clock_path.toml``, at the four corners again for the ``chain_hold_width`` fault, and
+once in each ``lane`` and ``model`` run, which take the code-to-phase table from the rising half of
+the sweep (``PI_RISING_ONLY`` in ``bench/lane.py``). The ``psij`` bench runs at the two slow
+corners. Both were shortened by simulating less. Every row keeps its corners, the ``pi`` deck
+keeps all 32 codes, the wrap and both legs of the sweep, and ``psij`` keeps both codes and both
+clocks.
+
+=========  ====================================  ===============================================
+bench      before                                after
+=========  ====================================  ===============================================
+``pi``     5 ps largest step, every node saved   10 ps largest step, ``bypass``, the eight
+                                                 vectors that the measures read saved (1.3 GB
+                                                 of memory down to 0.45 GB)
+``psij``   25 ns settle, 150 edges, line         8 ns settle, 33 edges, line fitted with a
+           fitted alone (178 ns a code)          243 MHz sine and cosine (44 ns a code)
+=========  ====================================  ===============================================
+
+The CPU minutes below are user time from ``/usr/bin/time`` on ``signoff sim``, one bench at one
+corner, on an 8-core machine shared with other runs (load average 4 to 10), so one deck's time
+varies from run to run. Every figure is on the extracted clock path. The runs before are
+on commit 677f254, the runs after on the settings committed in 1630c1b.
+
+===========================  =========  =========  ==============================================
+run                          CPU, min   CPU, min   figures, before / after
+                             before     after
+===========================  =========  =========  ==============================================
+``pi``, tt_27C_1v80          5.40       4.28       step 22.7 to 44.44 / 22.6 to 44.6 ps, skew
+                                                   17.2 / 17.1 ps, high time 486.8 to 516.74 /
+                                                   486.8 to 516.61 ps, low time 483.27 / 483.4 ps,
+                                                   mix-fall lead 40.8 / 39.9 ps, vddclk 1.605 /
+                                                   1.615 mA, vddpi drop 36.78 / 37.30 mV
+``pi``, ss_n40C_1v71         5.74       4.05       step 19.1 to 43.36 / 18.9 to 43.31 ps, skew
+                                                   28.1 / 28.0 ps, high time 465.4 to 515.2 /
+                                                   465.4 to 515.0 ps, low time 484.8 / 485.0 ps,
+                                                   mix-fall lead 3.3 / 2.6 ps, vddclk 1.338 /
+                                                   1.345 mA, vddpi drop 32.17 / 32.58 mV
+``psij``, ss_n40C_1v71       48.24      13.89      jitter 13.95 / 14.00 ps, worst code 4 / 4
+                                                   (code 4 ``ck0`` 12.51 / 12.38, ``ck180`` 13.95
+                                                   / 14.00 ps, code 0 13.09 / 13.11 and 13.75 /
+                                                   13.64 ps), ripple 53.85 / 53.85 mVpp, on
+                                                   ``vddpi`` 9.31 to 9.49 / 9.43 to 9.64 mVpp,
+                                                   model 12.62 / 12.62 ps, model error 9.55 /
+                                                   9.83%, 148 / 148 devices
+===========================  =========  =========  ==============================================
+
+In the ``pi`` deck the phase of every code moved by at most 0.58 ps (code 16 at tt_27C_1v80) and
+the skew by at most 0.26 ps. The 10 ps step alone (5.03 and 5.52 CPU minutes at tt_27C_1v80 and
+ss_n40C_1v71) moved no printed figure by more than 0.2 ps at either corner. With ``bypass`` as
+well, the mix-fall lead moved by 0.7 and 0.9 ps, the phases by up to 0.58 ps and the ``vddclk``
+current by 0.6%. On the 205 ns trial deck below, run in ngspice on the same netlist, a 10 ps step
+took 25,617 time points against 46,117 at 5 ps, and 208 against 326 CPU seconds, and ``bypass``
+took about 30% from each point. A 20 ps step moved the longest high time by 0.8 ps and the
+shortest low time by 0.9 ps at ss_n40C_1v71, so it was not kept.
+
+Fewer cycles a code were tried at ss_n40C_1v71 and not kept. A state holds the code while the
+input edges behind its measured edges pass, which is 1.75 ns of input edges, 1 ns more for the
+position of the edge in the period, and a settling time after the step and before the next. With
+3 ns a code, measured 1 ns sooner after each step, the skew moved by up to 8.9 ps at codes 11 to
+15 and 6.5 ps at code 24. With 3 ns a code and the steps moved with each quadrant's input clock,
+so that only 275 ps were left between the last input edge of a state and the next step, the
+shortest low time fell from 484.8 to 478.5 ps. The deck keeps 4 ns a code.
+
+The rising half of the sweep that the ``lane`` and ``model`` runs take (142 ns) printed the same
+phase and skew at every code as the whole sweep at ss_n40C_1v71 and took 2.27 CPU minutes, run in
+ngspice on the same netlist. With the ``chain_hold_width`` fault applied, the deck still misses
+the ``slicer_clock_high`` row (357.36 ps at tt_27C_1v80, one ``signoff sim`` on a patched copy).
+
+In ``psij`` the two transients, run side by side, took about 12 of the 13.9 CPU minutes and the
+model's step run, sweeps and fits the rest, so the bench stays above the 12 minutes aimed at.
+Every printed figure moved by at most 0.15 ps of jitter, 0.15 mVpp of ripple on ``vddpi``,
+0.15 mV of raw peak-to-peak at the pin and 0.3 points of model error, and the 243 MHz ripple at
+the pin not at all. The phase still settles from the start of the clocks with a time constant of
+about 6 ns (0.5 to 0.8 ps left 10 ns after it, 0.1 ps 22 ns after it), which the fitted line
+takes up. A first cut to 10 ns and 29 edges with the line fitted alone gave 14.38 ps at code 0
+and a model error of 16.89%, because over 7 ripple periods the line takes up part of the ripple,
+which is why the ripple terms were added to the fit.
 
 Open points
 -----------

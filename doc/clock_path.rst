@@ -233,8 +233,9 @@ edge index is removed, and the jitter is the peak-to-peak of what remains, the w
 codes and clocks. The line is fitted together with a sine and cosine at 243 MHz, which stay in
 the result, because over 8 ripple periods a line fitted alone takes up part of the ripple. A pure
 243 MHz displacement then reads 0.1 to 0.6% low over the 33 edges at any phase, against 0.2% low
-to 4.9% high with the line alone over 29 edges. The ripple figure is the 243 MHz component fitted to the pin voltage, because
-the raw peak-to-peak also holds the clock path's own switching current through the package
+to 4.9% high with the line alone over 29 edges. The ripple figure is the 243 MHz component fitted
+to the pin voltage, because the raw peak-to-peak also holds the clock path's own switching
+current through the package
 (65 to 70 mVpp on the extracted clock path). The largest time step is 2 ps. On the schematic of
 the first design at ss_n40C_1v71 (code 0) it gave 11.98 ps, against 11.43 ps at 1 ps and
 13.14 ps at 4 ps; the check was not repeated on the extracted netlist.
@@ -543,6 +544,9 @@ The rising half of the sweep that the ``lane`` and ``model`` runs take (142 ns) 
 phase and skew at every code as the whole sweep at ss_n40C_1v71 and took 2.27 CPU minutes, run in
 ngspice on the same netlist. With the ``chain_hold_width`` fault applied, the deck still misses
 the ``slicer_clock_high`` row (357.36 ps at tt_27C_1v80, one ``signoff sim`` on a patched copy).
+The ``pi`` bench of ``signoff/clock_path.toml`` is given 45 minutes, against the 30 that the
+sign-off tool allows a bench by default, because the deck ran out of them at tt_27C_1v80 on a
+loaded CI machine before this change.
 
 In ``psij`` the two transients, run side by side, took about 12 of the 13.9 CPU minutes and the
 model's step run, sweeps and fits the rest, so the bench stays above the 12 minutes aimed at.

@@ -235,8 +235,8 @@ the result, because over 8 ripple periods a line fitted alone takes up part of t
 243 MHz displacement then reads 0.1 to 0.6% low over the 33 edges at any phase, against 0.2% low
 to 4.9% high with the line alone over 29 edges. The ripple figure is the 243 MHz component fitted
 to the pin voltage, because the raw peak-to-peak also holds the clock path's own switching
-current through the package
-(65 to 70 mVpp on the extracted clock path). The largest time step is 2 ps. On the schematic of
+current through the package (65 to 70 mVpp on the extracted clock path). The largest time step
+is 2 ps. On the schematic of
 the first design at ss_n40C_1v71 (code 0) it gave 11.98 ps, against 11.43 ps at 1 ps and
 13.14 ps at 4 ps; the check was not repeated on the extracted netlist.
 

@@ -26,10 +26,10 @@ BYTE = 8 * UI
 FROZEN_WORDS = 8
 WAKE_WORDS = 4
 
-# supply-induced jitter of the clock path under the specified ripple, at the boundary code,
-# which was the worst of the psij bench's two codes at every corner it ran
+# supply-induced jitter of the clock path under the specified ripple, the worse of the psij
+# bench's two codes, because the worse one changes with the corner
 RIPPLE_MVPP = 50.0
-JITTER_CODES = (0,)
+JITTER_CODES = (4, 0)
 
 # the first run starts where the transistor lane starts, so its codes go to the transistors; the
 # lane trains that run alone on its quiet model, and the model bench judges all three

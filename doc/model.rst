@@ -100,7 +100,7 @@ trim step                ``model_levels`` deck               even error slicer, 
 slicer noise             ``slicer_noise`` deck               rms, input-referred
 front-end noise          ``model_noise`` (``.noise``)        1 MHz to 20 GHz, at the slicers
 random jitter            assumed                             1 ps rms, Gaussian
-deterministic jitter     ``model/psij.py``                   50 mVpp at 243 MHz, code 0
+deterministic jitter     ``model/psij.py``                   50 mVpp at 243 MHz, codes 4, 0
 =======================  =================================  ================================
 
 The level at a code is the dac output referred to the slicer input piecewise through the
@@ -114,8 +114,8 @@ sparse solver, because KLU breaks ``.noise``.
 
 The deterministic jitter is the peak-to-peak jitter of the slicer clocks that the analytic
 supply-induced jitter model (``model/psij.py``, described in ``doc/clock_path.rst``) predicts at
-the same corner for the specified ripple of 50 mVpp at 243 MHz on ``vddclk``, at code 0, the
-worst code of the ``psij`` bench. The lane's own supply is clean, so this figure is the one the
+the same corner for the specified ripple of 50 mVpp at 243 MHz on ``vddclk``, the worse of the
+``psij`` bench's two codes (4 and 0), because the worse one changes with the corner. The lane's own supply is clean, so this figure is the one the
 specification allows for, not the jitter of the simulated lane. It enters the model as a
 dual Dirac at its peak-to-peak, which overstates a distribution that peaks at its ends only
 slightly. The random jitter of 1 ps rms is assumed and not taken from any simulation, because

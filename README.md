@@ -220,7 +220,7 @@ which is listed in `signoff/pending`.
 ### Clock path: supply-induced jitter and layout
 
 The `psij` bench runs the clock path loaded as in the lane, with 243 MHz ripple on `vddclk`
-through a package of 0.2 Ω and 0.2 nH, and times 150 rising edges of each slicer clock at 0.9 V
+through a package of 0.2 Ω and 0.2 nH, and times 33 rising edges of each slicer clock at 0.9 V (about eight ripple periods, the grid fitted together with the ripple)
 at a mid-quadrant code (4) and a boundary code (0).
 
 | corner (`psij`, clean-clone CI of f75774d, before the filter straps) | jitter, worst of codes and clocks (extracted) | ripple at the pin, 243 MHz | analytic model (model) | model error | devices |

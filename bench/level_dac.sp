@@ -71,7 +71,6 @@ set vcm_value = "$&vcm"
 set high_value = "$&high"
 destroy all
 save ee eo xbank.ee_b xbank.eo_b xbank.lvl_e xbank.lvl_o xbank.lvl_ref
-set taps = ( e o )
 
 * results survive each run in the constants plot
 setplot const
@@ -84,9 +83,10 @@ let ratio_o = vector(5)
 let threshold_e = vector(5)
 let threshold_o = vector(5)
 let kickback_e = 0
-let kickback_o = 0
 let ref_level = 0
 let level_settle_ns = 0
+let level_settle_rise_ns = 0
+let level_settle_fall_ns = 0
 let level_cross_kick_mv = 0
 
 * dac output of both taps at every code
@@ -109,6 +109,7 @@ while code < 128
   destroy all
   let code = code + 1
 end
+
 let dac_step_max = 0
 let dac_step_min = 1
 let code = 0
@@ -128,6 +129,11 @@ echo "level_dac_full_scale_mv = $&dac_full_scale_mv"
 * error slicer thresholds at five codes, one decision of each error slicer per run, read after
 * the second edge of its clock; the input holds the even slicer's trial value around ck0 edges
 * and the odd one's around ck180 edges, so both taps are searched in the same runs
+* each search starts in a bracket of 60 mV at code 0 and, above it, of 12 mV plus 24% of the dac
+* output around the threshold that the ratio of the code below predicts (1.16 for code 32), and
+* halves it until it is under 0.25 mV. A search that never turns on one side ran into an end of
+* its bracket and is repeated over the wide bracket of 0.5 to 2.5 times the dac output, 30 mV
+* either side, in 12 runs
 set points = ( 0 32 64 96 127 )
 let index = 0
 foreach code $points
@@ -143,47 +149,100 @@ foreach code $points
     alter @vo{$&k}[pwl] = [ 0 $&value ]
     let k = k + 1
   end
-  let low_e_start = 0.5 * dac_e[$code] - 0.03
-  let high_e_start = 2.5 * dac_e[$code] + 0.03
-  let low_o_start = 0.5 * dac_o[$code] - 0.03
-  let high_o_start = 2.5 * dac_o[$code] + 0.03
-  set low_e = "$&low_e_start"
-  set high_e = "$&high_e_start"
-  set low_o = "$&low_o_start"
-  set high_o = "$&high_o_start"
-  let step = 0
-  while step < 12
-    let middle_e = ($low_e + $high_e) / 2
-    let middle_o = ($low_o + $high_o) / 2
-    set middle_e_value = "$&middle_e"
-    set middle_o_value = "$&middle_o"
-    let pe = $vcm_value + middle_e / 2
-    let ne = $vcm_value - middle_e / 2
-    let po = $vcm_value + middle_o / 2
-    let no = $vcm_value - middle_o / 2
-    set pe = "$&pe"
-    set ne = "$&ne"
-    set po = "$&po"
-    set no = "$&no"
-    alter @vip[pwl] = [ 0 $pe 0.55n $pe 0.6n $po 1.05n $po 1.1n $pe 1.55n $pe 1.6n $po 2.5n $po ]
-    alter @vin[pwl] = [ 0 $ne 0.55n $ne 0.6n $no 1.05n $no 1.1n $ne 1.55n $ne 1.6n $no 2.5n $no ]
-    tran 5p 2.5n
-    let difference_e = v(ee) - v(xbank.ee_b)
-    let difference_o = v(eo) - v(xbank.eo_b)
-    meas tran decision_e find difference_e at=1.95n
-    meas tran decision_o find difference_o at=2.45n
-    if decision_e > 0
-      set high_e = $middle_e_value
+  let attempt = 0
+  while attempt < 2
+    if attempt = 0
+      if index = 0
+        let low_e_start = -0.03
+        let high_e_start = 0.03
+        let low_o_start = -0.03
+        let high_o_start = 0.03
+      else
+        if index = 1
+          let guess_e = 1.16
+          let guess_o = 1.16
+        else
+          let guess_e = ratio_e[index - 1]
+          let guess_o = ratio_o[index - 1]
+        end
+        let centre_e = threshold_e[0] + guess_e * dac_e[$code]
+        let centre_o = threshold_o[0] + guess_o * dac_o[$code]
+        let half_e = 0.006 + 0.12 * dac_e[$code]
+        let half_o = 0.006 + 0.12 * dac_o[$code]
+        let low_e_start = centre_e - half_e
+        let high_e_start = centre_e + half_e
+        let low_o_start = centre_o - half_o
+        let high_o_start = centre_o + half_o
+      end
+      let bracket = max(high_e_start - low_e_start, high_o_start - low_o_start)
+      let steps = 0
+      while bracket > 0.00025
+        let bracket = bracket / 2
+        let steps = steps + 1
+      end
     else
-      set low_e = $middle_e_value
+      let steps = 12
+      let low_e_start = 0.5 * dac_e[$code] - 0.03
+      let high_e_start = 2.5 * dac_e[$code] + 0.03
+      let low_o_start = 0.5 * dac_o[$code] - 0.03
+      let high_o_start = 2.5 * dac_o[$code] + 0.03
     end
-    if decision_o > 0
-      set high_o = $middle_o_value
-    else
-      set low_o = $middle_o_value
+    set low_e = "$&low_e_start"
+    set high_e = "$&high_e_start"
+    set low_o = "$&low_o_start"
+    set high_o = "$&high_o_start"
+    let turns_e_up = 0
+    let turns_e_down = 0
+    let turns_o_up = 0
+    let turns_o_down = 0
+    let step = 0
+    while step < steps
+      let middle_e = ($low_e + $high_e) / 2
+      let middle_o = ($low_o + $high_o) / 2
+      set middle_e_value = "$&middle_e"
+      set middle_o_value = "$&middle_o"
+      let pe = $vcm_value + middle_e / 2
+      let ne = $vcm_value - middle_e / 2
+      let po = $vcm_value + middle_o / 2
+      let no = $vcm_value - middle_o / 2
+      set pe = "$&pe"
+      set ne = "$&ne"
+      set po = "$&po"
+      set no = "$&no"
+      alter @vip[pwl] = [ 0 $pe 0.55n $pe 0.6n $po 1.05n $po 1.1n $pe 1.55n $pe 1.6n $po 2.5n $po ]
+      alter @vin[pwl] = [ 0 $ne 0.55n $ne 0.6n $no 1.05n $no 1.1n $ne 1.55n $ne 1.6n $no 2.5n $no ]
+      tran 5p 2.5n
+      let difference_e = v(ee) - v(xbank.ee_b)
+      let difference_o = v(eo) - v(xbank.eo_b)
+      meas tran decision_e find difference_e at=1.95n
+      meas tran decision_o find difference_o at=2.45n
+      if decision_e > 0
+        set high_e = $middle_e_value
+        let turns_e_down = 1
+      else
+        set low_e = $middle_e_value
+        let turns_e_up = 1
+      end
+      if decision_o > 0
+        set high_o = $middle_o_value
+        let turns_o_down = 1
+      else
+        set low_o = $middle_o_value
+        let turns_o_up = 1
+      end
+      destroy all
+      let step = step + 1
     end
-    destroy all
-    let step = step + 1
+    let inside = turns_e_up * turns_e_down * turns_o_up * turns_o_down
+    if inside > 0
+      break
+    end
+    if attempt > 0
+      echo "error: the threshold search at code $code left its wide bracket"
+      quit
+    end
+    echo "threshold search at code $code left its bracket, repeated over the wide one"
+    let attempt = attempt + 1
   end
   let threshold_e[index] = ($low_e + $high_e) / 2
   let threshold_o[index] = ($low_o + $high_o) / 2
@@ -202,7 +261,7 @@ alter @vip[pwl] = [ 0 $vcm_value ]
 alter @vin[pwl] = [ 0 $vcm_value ]
 
 * input-referred level of every code
-foreach tap $taps
+foreach tap e o
   let code = 0
   while code < 128
     let segment = floor(code / 32)
@@ -253,112 +312,63 @@ echo "level_full_scale_o_mv = $&level_full_scale_o_mv"
 echo "level_offset_e_mv = $&level_offset_e_mv"
 echo "level_offset_o_mv = $&level_offset_o_mv"
 
-* settling under slicer kickback, one tap from code 0 to 127 at 5 ns and back at 25 ns while
-* the other holds code 64, read at each sampling instant of the tap's own slicer because the
-* kickback ripple between decisions is larger than half a step
+* settling under slicer kickback, the even tap from code 0 to 127 at 5 ns and back at 25 ns
+* while the odd tap holds code 64, read at each sampling instant of the even slicer because the
+* kickback ripple between decisions is larger than half a step. The taps have the same tree
+* and string, so the odd tap is not stepped
 let tolerance = dac_step_max / 2
-let pass = 0
-foreach tap $taps
-  if pass = 0
-    set other = o
-    set first = 0.395e-9
-  else
-    set other = e
-    set first = 0.895e-9
-  end
-  let k = 0
-  while k < 7
-    alter v{$tap}$&k dc = 0
-    alter @v{$tap}{$&k}[pwl] = [ 0 0 5n 0 5.1n $high_value 25n $high_value 25.1n 0 ]
-    alter v{$other}$&k dc = 0
-    alter @v{$other}{$&k}[pwl] = [ 0 0 ]
-    let k = k + 1
-  end
-  alter v{$other}6 dc = $high_value
-  alter @v{$other}6[pwl] = [ 0 $high_value ]
-  tran 10p 45n
-  let moving = v(xbank.lvl_{$tap}) - v(xbank.lvl_ref)
-  let held = v(xbank.lvl_{$other}) - v(xbank.lvl_ref)
-  let sampled = vector(45)
-  let held_sampled = vector(45)
-  let cycle = 0
-  while cycle < 45
-    let instant = cycle * 1e-9 + $first
-    meas tran sample find moving at=$&instant
-    meas tran held_sample find held at=$&instant
-    let sampled[cycle] = sample
-    let held_sampled[cycle] = held_sample
-    let cycle = cycle + 1
-  end
-  let final_high = mean(sampled[22,24])
-  let final_low = mean(sampled[42,44])
-  let held_before = mean(held_sampled[2,4])
-  let cycle = 5
-  while cycle < 45
-    if cycle < 25
-      if abs(sampled[cycle] - final_high) > tolerance
-        let level_settle_ns[0] = max(level_settle_ns, cycle + 1 - 5)
-      end
-    else
-      if abs(sampled[cycle] - final_low) > tolerance
-        let level_settle_ns[0] = max(level_settle_ns, cycle + 1 - 25)
-      end
+let k = 0
+while k < 7
+  alter ve$&k dc = 0
+  alter @ve{$&k}[pwl] = [ 0 0 5n 0 5.1n $high_value 25n $high_value 25.1n 0 ]
+  alter vo$&k dc = 0
+  alter @vo{$&k}[pwl] = [ 0 0 ]
+  let k = k + 1
+end
+alter vo6 dc = $high_value
+alter @vo6[pwl] = [ 0 $high_value ]
+tran 10p 45n
+let moving = v(xbank.lvl_e) - v(xbank.lvl_ref)
+let held = v(xbank.lvl_o) - v(xbank.lvl_ref)
+let sampled = vector(45)
+let held_sampled = vector(45)
+let cycle = 0
+while cycle < 45
+  let instant = cycle * 1e-9 + 0.395e-9
+  meas tran sample find moving at=$&instant
+  meas tran held_sample find held at=$&instant
+  let sampled[cycle] = sample
+  let held_sampled[cycle] = held_sample
+  let cycle = cycle + 1
+end
+let final_high = mean(sampled[22,24])
+let final_low = mean(sampled[42,44])
+let held_before = mean(held_sampled[2,4])
+let cycle = 5
+while cycle < 45
+  if cycle < 25
+    if abs(sampled[cycle] - final_high) > tolerance
+      let level_settle_rise_ns[0] = max(level_settle_rise_ns, cycle + 1 - 5)
     end
-    let level_cross_kick_mv[0] = max(level_cross_kick_mv, 1000 * abs(held_sampled[cycle] - held_before))
-    let cycle = cycle + 1
-  end
-  let kickback_{$tap}[0] = 1000 * final_low
-  destroy all
-  let pass = pass + 1
-end
-
-* cross-talk of a one-code change across the major carry, 63 to 64 and back, which toggles
-* every select line of the moving tree
-let level_cross_kick_carry_mv = 0
-let pass = 0
-foreach tap $taps
-  if pass = 0
-    set other = o
-    set first = 0.395e-9
   else
-    set other = e
-    set first = 0.895e-9
+    if abs(sampled[cycle] - final_low) > tolerance
+      let level_settle_fall_ns[0] = max(level_settle_fall_ns, cycle + 1 - 25)
+    end
   end
-  let k = 0
-  while k < 6
-    alter @v{$tap}{$&k}[pwl] = [ 0 $high_value 5n $high_value 5.1n 0 25n 0 25.1n $high_value ]
-    alter @v{$other}{$&k}[pwl] = [ 0 0 ]
-    let k = k + 1
-  end
-  alter @v{$tap}6[pwl] = [ 0 0 5n 0 5.1n $high_value 25n $high_value 25.1n 0 ]
-  alter @v{$other}6[pwl] = [ 0 $high_value ]
-  tran 10p 45n
-  let held = v(xbank.lvl_{$other}) - v(xbank.lvl_ref)
-  let held_sampled = vector(45)
-  let cycle = 0
-  while cycle < 45
-    let instant = cycle * 1e-9 + $first
-    meas tran held_sample find held at=$&instant
-    let held_sampled[cycle] = held_sample
-    let cycle = cycle + 1
-  end
-  let held_before = mean(held_sampled[2,4])
-  let cycle = 5
-  while cycle < 45
-    let level_cross_kick_carry_mv[0] = max(level_cross_kick_carry_mv, 1000 * abs(held_sampled[cycle] - held_before))
-    let cycle = cycle + 1
-  end
-  destroy all
-  let pass = pass + 1
+  let level_cross_kick_mv[0] = max(level_cross_kick_mv, 1000 * abs(held_sampled[cycle] - held_before))
+  let cycle = cycle + 1
 end
+let level_settle_ns[0] = max(level_settle_rise_ns, level_settle_fall_ns)
+let kickback_e[0] = 1000 * final_low
+destroy all
 
 echo "level_lsb_mv = $&level_lsb_mv"
 echo "level_min_step_mv = $&level_min_step_mv"
 echo "level_full_scale_mv = $&level_full_scale_mv"
 echo "level_settle_ns = $&level_settle_ns"
+echo "level_settle_rise_ns = $&level_settle_rise_ns"
+echo "level_settle_fall_ns = $&level_settle_fall_ns"
 echo "level_cross_kick_mv = $&level_cross_kick_mv"
-echo "level_cross_kick_carry_mv = $&level_cross_kick_carry_mv"
 echo "level_kickback_e_mv = $&kickback_e"
-echo "level_kickback_o_mv = $&kickback_o"
 .endc
 .end

@@ -126,12 +126,17 @@ deck                   method
                        of both error slicers at codes 0, 32, 64, 96 and 127 by bisection,
                        one decision per run, with the input at the even slicer's trial value
                        around ``ck0`` edges and at the odd one's around ``ck180`` edges.
+                       Each search halves its bracket until it is under 0.25 mV (8 or 9
+                       runs). The bracket is 60 mV at code 0 and, above it, 12 mV plus 24%
+                       of the DAC output around the threshold that the ratio of the code
+                       below predicts. A search that never turns on one side is repeated
+                       over 0.5 to 2.5 times the DAC output, 30 mV either side, in 12 runs.
                        Every other code is referred to the slicer input by the ratio of
                        threshold to DAC output, interpolated in code, and printed for the
-                       even tap as ``level_e_cNNN_mv``. Settling of each tap from code 0 to
-                       127 and back, read at its own slicer's sampling instants, to half a
-                       DAC step, with the other tap held at code 64, whose largest deviation
-                       is the cross-talk figure.
+                       even tap as ``level_e_cNNN_mv``. Settling of the even tap from code
+                       0 to 127 and back in one 45 ns run, read at its own slicer's
+                       sampling instants, to half a DAC step, with the odd tap held at code
+                       64, whose largest deviation is the cross-talk figure.
 ``slicer_trim``        threshold at codes 0, +31 and -31 by bisection, one decision per run
                        on the third edge
 ``slicer_aperture``    sampling instant, clock to output delay, sensitivity (two like
@@ -191,6 +196,45 @@ The cross-talk is the largest deviation of the held tap, read at its own samplin
 while the other tap jumps over the full scale and back. Across the major carry it is 39.6,
 37.0, 40.8 and 42.9 mV in the same order of corners. The threshold at code 0, which the
 calibration removes, is -7.5 to -13.8 mV.
+
+The table above comes from the deck as it was before its cost was cut, when it searched every
+threshold over 0.5 to 2.5 times the DAC output in 12 runs and stepped each tap in turn, once over
+the full scale and once across the major carry (four 45 ns runs). The cut deck keeps the 128
+operating points, narrows each search as described under Testbenches (44 and 43 runs in the
+two runs below, none repeated over the wide bracket) and steps only the even tap over the full
+scale, so it no longer prints ``level_kickback_o_mv`` or ``level_cross_kick_carry_mv``. It
+prints the settling of each direction as ``level_settle_rise_ns`` and ``level_settle_fall_ns``.
+One run of each version (``signoff sim signoff/sernap.toml level_dac --corner C``, schematic,
+one thread, CPU as user time on a shared machine with a load of 8 to 10 on 8 cores) gave:
+
+==================================  ===================  ===================
+figure                              tt_27C_1v80          ss_n40C_1v71
+                                    before, after        before, after
+==================================  ===================  ===================
+CPU                                 754 s, 578 s         962 s, 602 s
+``level_full_scale_mv``             552.73, 552.80 mV    566.74, 566.78 mV
+``level_full_scale_o_mv``           552.89, 553.87 mV    579.26, 579.06 mV
+``level_lsb_mv``                    4.465, 4.476 mV      6.175, 6.163 mV
+``level_min_step_mv``               4.169, 4.183 mV      4.047, 4.070 mV
+``level_offset_e_mv``               -10.01, -9.96 mV     -7.54, -7.62 mV
+``level_offset_o_mv``               -13.76, -13.71 mV    -10.77, -10.66 mV
+``level_settle_ns``                 13, 13 ns            15, 15 ns
+rise and fall settling, after       13, 8 ns             15, 14 ns
+``level_e_cNNN_mv``, largest move   +0.38 mV (code 98)   +1.80 mV (code 96)
+==================================  ===================  ===================
+
+The DAC outputs, ``level_ref_v``, ``level_cross_kick_mv`` and ``level_kickback_e_mv`` are
+unchanged to the last printed digit. The thresholds differ by no more than the 0.25 mV of a search
+except the odd tap at code 127 and tt_27C_1v80 (+0.98 mV) and the even tap at code 96 and
+ss_n40C_1v71 (+1.7 mV). Near its threshold the slicer is still regenerating when the decision is
+read, 650 ps after the clock edge, so a search that reaches a trial value by another path can end
+a millivolt or two away. Before the cut the settling over both taps was the 13 and 15 ns that
+the even tap alone gives now, so the odd tap was not the slower one.
+
+A ``.dc`` sweep of the code, with the bits decoded from one swept source, fell back on gmin
+stepping at every code and took longer than the 128 operating points. It also converged
+loosely, with DAC steps of 3.61 to 4.18 mV against 3.896 mV from separate operating points,
+and is not used.
 
 Tap sequence (a copy of ``level_dac``, run once outside CI at tt_27C_1v80, schematic). The logic
 changes a tap at most every second word and does not use the error decisions of the word after

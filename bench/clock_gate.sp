@@ -63,14 +63,14 @@ xeo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 eo eo_b vdd 0 slicer
 vrst rst_source 0 pwl(0 0 5n 0 5.1n {vdd})
 rrst rst_source rst_n 1k
 
-* ck_en falls and rises in turn every 6.0625 ns, each edge 62.5 ps later in the ck0 period than
-* the one before. The last fall stops both slicer clocks, so no edge is cut off at the end
-ven enable_source 0 pwl(0 {vdd} 40.0000n {vdd} 40.0500n 0 46.0625n 0 46.1125n {vdd}
-+ 52.1250n {vdd} 52.1750n 0 58.1875n 0 58.2375n {vdd} 64.2500n {vdd} 64.3000n 0
-+ 70.3125n 0 70.3625n {vdd} 76.3750n {vdd} 76.4250n 0 82.4375n 0 82.4875n {vdd}
-+ 88.5000n {vdd} 88.5500n 0 94.5625n 0 94.6125n {vdd} 100.6250n {vdd} 100.6750n 0
-+ 106.6875n 0 106.7375n {vdd} 112.7500n {vdd} 112.8000n 0 118.8125n 0 118.8625n {vdd}
-+ 124.8750n {vdd} 124.9250n 0 130.9375n 0 130.9875n {vdd} 137.0000n {vdd} 137.0500n 0)
+* ck_en falls and rises in turn every 3.0625 ns from 24 ns, each edge 62.5 ps later in the ck0
+* period than the one before. The last fall stops both slicer clocks, so no edge is cut off at the end
+ven enable_source 0 pwl(0 {vdd} 24.0000n {vdd} 24.0500n 0 27.0625n 0 27.1125n {vdd}
++ 30.1250n {vdd} 30.1750n 0 33.1875n 0 33.2375n {vdd} 36.2500n {vdd} 36.3000n 0
++ 39.3125n 0 39.3625n {vdd} 42.3750n {vdd} 42.4250n 0 45.4375n 0 45.4875n {vdd}
++ 48.5000n {vdd} 48.5500n 0 51.5625n 0 51.6125n {vdd} 54.6250n {vdd} 54.6750n 0
++ 57.6875n 0 57.7375n {vdd} 60.7500n {vdd} 60.8000n 0 63.8125n 0 63.8625n {vdd}
++ 66.8750n {vdd} 66.9250n 0 69.9375n 0 69.9875n {vdd} 73.0000n {vdd} 73.0500n 0)
 ren enable_source ck_en 1k
 
 * deserialiser with its enable path
@@ -111,13 +111,13 @@ xload_clk125 clk125 vdd 0 logic_input
 .control
 set num_threads=1
 save cki ck0 ck180 ck0d ck180d ck_en ck_en0 ck_en180 xclock.mid_a xclock.mid_b ckib vddclk vdd
-tran 2p 141n 0 10p
+tran 2p 77n 0 20p
 linearize
 let points = length(time)
 let half = v(vddclk)[0]/2
 let lower_level = 0.25*v(vddclk)[0]
 let upper_level = 0.75*v(vddclk)[0]
-let toggles_from = 39.0n
+let toggles_from = 23.0n
 let missing = 0
 
 * first slicer clock edges after the first edge of their own bench clock

@@ -266,6 +266,40 @@ From the sampling edge of the first bit of a word, the first byte is centred on 
 7.58 ns and the word register holds the word 4 ns later, 11.58 ns (23.2 UI) in all at the
 typical corner.
 
+Enable toggles in the clock gating deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/clock_gate.sp`` toggles ``ck_en`` 16 times from 24 ns, every 3.0625 ns, so that its
+edges land 62.5 ps apart over a ``ck0`` period, and its run ends at 77 ns with a largest time
+step of 20 ps. Each stop lasts at least three clock periods, longer than the 2 ns from which
+``gated_stops`` counts a stop. The toggles begin 22 ns after the first bench clock edge, which
+leaves 10 ns for the drift check after the latest settling reported for any corner (5.05 ns at
+ff_n40C_1v89 in the clock path document). Before this change the toggles began at 40 ns and
+came every 6.0625 ns, and the run ended at 141 ns with a largest step of 10 ps.
+
+The table compares one run of each version at two corners (``signoff sim signoff/sernap.toml
+clock_gate --corner C``, clock path extracted with capacitance, the other blocks from their
+schematics). CPU is the user time of the whole command on one thread, on a shared machine with
+a load of 3 to 10 on its 8 cores.
+
+=============  ==========  ==========  ===================================================
+corner         CPU before  CPU after   figures that moved
+=============  ==========  ==========  ===================================================
+tt_27C_1v80    352 s       188 s       ``start_edge_ps`` +0.5 ps, ``narrowest_pulse_ps``
+                                       +0.3 ps, ``enable_margin_ps`` +0.9 ps,
+                                       ``settle_ns`` +0.0005 ns
+ss_n40C_1v71   432 s       184 s       ``narrowest_pulse_ps`` +0.1 ps (452.2 to 452.3),
+                                       ``enable_margin_ps`` +0.4 ps, ``start_edge_ps``
+                                       -0.05 ps
+=============  ==========  ==========  ===================================================
+
+``runt_crossings``, ``gated_stops`` and ``enable_edges`` are unchanged (0, 8 and 34). The phase
+drift before the toggles, which must stay under 2.5 ps, rose from 0.11 to 0.81 ps at
+tt_27C_1v80 and from 0.08 to 0.72 ps at ss_n40C_1v71, because the window now lies earlier.
+The narrowest pulse is still the first high time after the start from rest at both corners.
+One run of the new version at ff_n40C_1v89 (214 s) gave a drift of 1.2 ps, a settling of
+3.51 ns and every row met, with the narrowest pulse (486.3 ps) inside the toggles.
+
 Not yet done
 ------------
 

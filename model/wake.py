@@ -157,14 +157,14 @@ def delays(setup):
 # time from the rise of ck_en to the first edge of each slicer clock; the latch lets the enable
 # through only in part of a ck0 period, so a whole period is added for the phase of the toggle
 CLOCK_START_ONLY = (
-    ("""ven enable_source 0 pwl(0 {vdd} 40.0000n {vdd} 40.0500n 0 46.0625n 0 46.1125n {vdd}
-+ 52.1250n {vdd} 52.1750n 0 58.1875n 0 58.2375n {vdd} 64.2500n {vdd} 64.3000n 0
-+ 70.3125n 0 70.3625n {vdd} 76.3750n {vdd} 76.4250n 0 82.4375n 0 82.4875n {vdd}
-+ 88.5000n {vdd} 88.5500n 0 94.5625n 0 94.6125n {vdd} 100.6250n {vdd} 100.6750n 0
-+ 106.6875n 0 106.7375n {vdd} 112.7500n {vdd} 112.8000n 0 118.8125n 0 118.8625n {vdd}
-+ 124.8750n {vdd} 124.9250n 0 130.9375n 0 130.9875n {vdd} 137.0000n {vdd} 137.0500n 0)""",
+    ("""ven enable_source 0 pwl(0 {vdd} 24.0000n {vdd} 24.0500n 0 27.0625n 0 27.1125n {vdd}
++ 30.1250n {vdd} 30.1750n 0 33.1875n 0 33.2375n {vdd} 36.2500n {vdd} 36.3000n 0
++ 39.3125n 0 39.3625n {vdd} 42.3750n {vdd} 42.4250n 0 45.4375n 0 45.4875n {vdd}
++ 48.5000n {vdd} 48.5500n 0 51.5625n 0 51.6125n {vdd} 54.6250n {vdd} 54.6750n 0
++ 57.6875n 0 57.7375n {vdd} 60.7500n {vdd} 60.8000n 0 63.8125n 0 63.8625n {vdd}
++ 66.8750n {vdd} 66.9250n 0 69.9375n 0 69.9875n {vdd} 73.0000n {vdd} 73.0500n 0)""",
      "ven enable_source 0 pwl(0 {vdd} 14.0000n {vdd} 14.0500n 0 20.0625n 0 20.1125n {vdd})"),
-    ("tran 2p 141n 0 10p\nlinearize\n",
+    ("tran 2p 77n 0 20p\nlinearize\n",
      "tran 2p 26n 0 10p\nlinearize\n"
      "let enable_half = v(vdd)[0]/2\n"
      "let clock_half = v(vddclk)[0]/2\n"

@@ -1,5 +1,4 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,17 +8,27 @@ from model import channel, prbs
 
 BITS = 160
 SETTLE = 10e-9
+PRBS_UI = 127
+QUIET_UI = 16
 
 
-def calibration_run(setup, channel_netlist, name, bits, level_v):
-    stop = TX_START + SETTLE + 128 * UI
-    body = transmitter_lines(bits, level_v=level_v) + front_end_lines(setup, cal="cal")
+def calibration_run(setup, channel_netlist, bits):
+    """Slicer-input differential with cal asserted: peak and mean with PRBS7 at the pads, then at rest."""
+    # the pads stay at rest for eight whole clock periods of slicer kickback before the data starts,
+    # which stand for a run without data
+    quiet_start = TX_START + SETTLE
+    data_start = quiet_start + QUIET_UI * UI
+    window_start = data_start + SETTLE
+    stop = window_start + (PRBS_UI + 1) * UI
+    body = transmitter_lines(bits, start=data_start) + front_end_lines(setup, cal="cal")
     body.append(f"vcal cal 0 {setup['vdd']}")
-    data = simulate(setup, name, body, stop, ["sp", "sn"], levels=["spice/front_end.spice", "spice/slicer_bank.spice"],
-                    extra=(channel_netlist,))
+    data = simulate(setup, "cal_data", body, stop, ["sp", "sn"],
+                    levels=["spice/front_end.spice", "spice/slicer_bank.spice"], extra=(channel_netlist,))
     differential = signal(data, "sp") - signal(data, "sn")
+    quiet = window_stats(data["time"], differential, quiet_start, data_start)
     # one whole PRBS7 period, so the data itself averages to a known mean
-    return window_stats(data["time"], differential, TX_START + SETTLE, TX_START + SETTLE + 127 * UI)
+    with_data = window_stats(data["time"], differential, window_start, window_start + PRBS_UI * UI)
+    return with_data, quiet
 
 
 def window_stats(time, values, start, stop, step=1e-12):
@@ -42,12 +51,8 @@ def main():
         setup = corner()
         channel_netlist = Path(channel.write(setup["dir"]))
         period = prbs.prbs7(127)
-        data_bits = [period[k % 127] for k in range(BITS)]
-        with ThreadPoolExecutor(2) as pool:
-            with_data = pool.submit(calibration_run, setup, channel_netlist, "cal_data", data_bits, 1.0)
-            without = pool.submit(calibration_run, setup, channel_netlist, "cal_quiet", data_bits, 0.0)
-            peak, mean = with_data.result()
-            quiet_peak, quiet_mean = without.result()
+        data_bits = [period[k % PRBS_UI] for k in range(BITS)]
+        (peak, mean), (quiet_peak, quiet_mean) = calibration_run(setup, channel_netlist, data_bits)
     except (LaneError, OSError, ValueError, KeyError) as error:
         print(f"cal failed: {error}", file=sys.stderr)
         return 1

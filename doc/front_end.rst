@@ -398,6 +398,40 @@ h1/h0 of 0.052, 0.001, -0.001 and 0.142.
      - 0.25 mV
      - 0.00 mV
 
+Calibration feedthrough run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/cal.py`` runs the front end and the slicer bank behind the channel with ``cal``
+asserted, in one transient. The pads stay at rest from 15 ns to 23 ns, eight whole clock periods
+of slicer kickback, which give the peak and mean without data (``quiet_peak_mv``,
+``quiet_mean_mv``). PRBS7 starts at 23 ns, and after a 10 ns settle one whole period of 127 UI
+gives ``feedthrough_peak_mv`` and ``feedthrough_mean_mv``. ``mean_shift_mv`` is the difference of
+the two means. Until this change a second run with the transmitter at rest stood for the run
+without data and was averaged over the same 127 UI as the data.
+
+One run of each version (``signoff sim signoff/sernap.toml cal --corner C``, schematic, CPU as
+the user time of the command on a shared machine with a load of 8 to 10 on 8 cores):
+
+=============  ==========  ==========  ==============================================
+corner         CPU before  CPU after   figures before and after, mV
+=============  ==========  ==========  ==============================================
+tt_27C_1v80    215 s       156 s       ``mean_shift_mv`` 0.020, 0.019;
+                                       ``quiet_peak_mv`` 0.424, 0.413;
+                                       ``quiet_mean_mv`` 0.007, 0.006;
+                                       ``feedthrough_peak_mv`` 4.45, 4.43;
+                                       ``feedthrough_mean_mv`` 0.026, 0.025
+ss_n40C_1v71   231 s       161 s       ``mean_shift_mv`` 0.011, 0.020;
+                                       ``quiet_peak_mv`` 0.548, 0.392;
+                                       ``quiet_mean_mv`` -0.010, -0.017;
+                                       ``feedthrough_peak_mv`` 5.840, 5.843;
+                                       ``feedthrough_mean_mv`` 0.001, 0.003
+=============  ==========  ==========  ==============================================
+
+The quiet peak at ss_n40C_1v71 is lower because the eight periods at rest miss a larger
+excursion that the 127 UI of the earlier run without data caught. The mean shift stays under a
+fiftieth of its 1 mV limit at both corners. The earlier version ran its two transients in
+parallel, so its wall time was about that of one run.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 

@@ -428,8 +428,8 @@ ss_n40C_1v71   231 s       161 s       ``mean_shift_mv`` 0.011, 0.020;
 =============  ==========  ==========  ==============================================
 
 The quiet peak at ss_n40C_1v71 is lower because the eight periods at rest miss a larger
-excursion that the 127 UI of the earlier run without data caught. The mean shift stays under a
-fiftieth of its 1 mV limit at both corners. The earlier version ran its two transients in
+excursion that the 127 UI of the earlier run without data caught. The mean shift is 0.02 mV or
+less at both corners, against the 1 mV limit. The earlier version ran its two transients in
 parallel, so its wall time was about that of one run.
 
 Crossed corners

@@ -211,7 +211,7 @@ foreach code $points
       set no = "$&no"
       alter @vip[pwl] = [ 0 $pe 0.55n $pe 0.6n $po 1.05n $po 1.1n $pe 1.55n $pe 1.6n $po 2.5n $po ]
       alter @vin[pwl] = [ 0 $ne 0.55n $ne 0.6n $no 1.05n $no 1.1n $ne 1.55n $ne 1.6n $no 2.5n $no ]
-      tran 5p 2.5n
+      tran 10p 2.5n
       let difference_e = v(ee) - v(xbank.ee_b)
       let difference_o = v(eo) - v(xbank.eo_b)
       meas tran decision_e find difference_e at=1.95n

@@ -204,6 +204,9 @@ operating points, narrows each search as described under Testbenches (44 and 43 
 two runs below, none repeated over the wide bracket) and steps only the even tap over the full
 scale, so it no longer prints ``level_kickback_o_mv`` or ``level_cross_kick_carry_mv``. It
 prints the settling of each direction as ``level_settle_rise_ns`` and ``level_settle_fall_ns``.
+The search runs take a largest time step of 10 ps in place of 5 ps. Over the wide bracket at
+tt_27C_1v80 this cut the CPU of a search run by 40%, left the thresholds at code 127 as they
+were and moved those at code 0 by 0.06 mV.
 One run of each version (``signoff sim signoff/sernap.toml level_dac --corner C``, schematic,
 one thread, CPU as user time on a shared machine with a load of 8 to 10 on 8 cores) gave:
 
@@ -211,25 +214,27 @@ one thread, CPU as user time on a shared machine with a load of 8 to 10 on 8 cor
 figure                              tt_27C_1v80          ss_n40C_1v71
                                     before, after        before, after
 ==================================  ===================  ===================
-CPU                                 754 s, 578 s         962 s, 602 s
-``level_full_scale_mv``             552.73, 552.80 mV    566.74, 566.78 mV
-``level_full_scale_o_mv``           552.89, 553.87 mV    579.26, 579.06 mV
-``level_lsb_mv``                    4.465, 4.476 mV      6.175, 6.163 mV
+CPU                                 754 s, 370 s         962 s, 353 s
+``level_full_scale_mv``             552.73, 552.68 mV    566.74, 566.29 mV
+``level_full_scale_o_mv``           552.89, 553.87 mV    579.26, 579.88 mV
+``level_lsb_mv``                    4.465, 4.476 mV      6.175, 6.193 mV
 ``level_min_step_mv``               4.169, 4.183 mV      4.047, 4.070 mV
 ``level_offset_e_mv``               -10.01, -9.96 mV     -7.54, -7.62 mV
 ``level_offset_o_mv``               -13.76, -13.71 mV    -10.77, -10.66 mV
 ``level_settle_ns``                 13, 13 ns            15, 15 ns
 rise and fall settling, after       13, 8 ns             15, 14 ns
-``level_e_cNNN_mv``, largest move   +0.38 mV (code 98)   +1.80 mV (code 96)
+``level_e_cNNN_mv``, largest move   +0.38 mV (code 96)   +1.80 mV (code 96)
 ==================================  ===================  ===================
 
 The DAC outputs, ``level_ref_v``, ``level_cross_kick_mv`` and ``level_kickback_e_mv`` are
-unchanged to the last printed digit. The thresholds differ by no more than the 0.25 mV of a search
-except the odd tap at code 127 and tt_27C_1v80 (+0.98 mV) and the even tap at code 96 and
-ss_n40C_1v71 (+1.7 mV). Near its threshold the slicer is still regenerating when the decision is
-read, 650 ps after the clock edge, so a search that reaches a trial value by another path can end
-a millivolt or two away. Before the cut the settling over both taps was the 13 and 15 ns that
-the even tap alone gives now, so the odd tap was not the slower one.
+unchanged to the last printed digit. Of the 20 thresholds (five codes, two taps, two corners), 16
+moved by 0.45 mV or less, which two searches that each stop within 0.25 mV can differ by. The
+others are the odd tap at code 127 (+1.03 mV at tt_27C_1v80, +0.73 mV at ss_n40C_1v71) and the
+even tap at codes 127 (-0.53 mV) and 96 (+1.71 mV) at ss_n40C_1v71. Near its threshold the slicer
+is still regenerating when the decision is read, 650 ps after the clock edge, so a search that
+reaches a trial value by another path can end a millivolt or two away. Before the cut the settling
+over both taps was the 13 and 15 ns that the even tap alone gives now, so the odd tap was not the
+slower one.
 
 A ``.dc`` sweep of the code, with the bits decoded from one swept source, fell back on gmin
 stepping at every code and took longer than the 128 operating points. It also converged

@@ -126,7 +126,7 @@ foreach point $points
       let negative = $vcm_value - middle / 2
       alter vip dc = $&positive
       alter vin dc = $&negative
-      tran 5p $stop
+      tran 10p $stop
       let difference = v($slicer) - v(xbank.{$slicer}_b)
       meas tran decision find difference at=$edge > /dev/null
       if decision > 0

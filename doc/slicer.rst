@@ -236,6 +236,12 @@ reaches a trial value by another path can end a millivolt or two away. Before th
 over both taps was the 13 and 15 ns that the even tap alone gives now, so the odd tap was not the
 slower one.
 
+``bench/model_levels.sp``, which hands the lane's model its thresholds, takes the same 10 ps
+largest step in its search runs. Run once each way in ngspice outside the sign-off tool, on the
+deck and netlists that ``signoff sim`` wrote for ``level_dac`` (schematic), it took 235 s and
+164 s at tt_27C_1v80 and 271 s and 150 s at ss_n40C_1v71, and printed the same six figures to
+the last digit.
+
 A ``.dc`` sweep of the code, with the bits decoded from one swept source, fell back on gmin
 stepping at every code and took longer than the 128 operating points. It also converged
 loosely, with DAC steps of 3.61 to 4.18 mV against 3.896 mV from separate operating points,

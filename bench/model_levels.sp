@@ -64,6 +64,7 @@ let threshold_e = vector(3)
 let threshold_o = 0
 let threshold_trim = 0
 let threshold_data = 0
+let pinned = 0
 destroy all
 
 * even tap thresholds at three codes, the odd tap's and the even data slicer's at code 0, and
@@ -86,10 +87,11 @@ foreach point $points
   let level = v(xbank.lvl_e) - v(xbank.lvl_ref)
   set level_value = "$&level"
   destroy all
+  * the bank's gain on a level is 1.1 to 1.23 over the corners, so the bracket reaches 1.4
   let runs = 1
-  let steps = 6
-  let low_start = 0.9 * $level_value
-  let high_start = 1.1 * $level_value
+  let steps = 7
+  let low_start = 0.95 * $level_value
+  let high_start = 1.4 * $level_value
   if $point = 0
     let runs = 3
     let steps = 7
@@ -117,6 +119,8 @@ foreach point $points
     end
     set low = "$&low_start"
     set high = "$&high_start"
+    set low_start_value = "$&low_start"
+    set high_start_value = "$&high_start"
     set tap_value = "$&tap"
     let step = 0
     while step < steps
@@ -139,6 +143,12 @@ foreach point $points
       let step = step + 1
     end
     let found = ($low + $high) / 2
+    if $low = $low_start_value
+      let pinned = 1
+    end
+    if $high = $high_start_value
+      let pinned = 1
+    end
     if $tap_value = 2
       let threshold_data = found
     end
@@ -155,6 +165,12 @@ foreach point $points
     let tap = $tap_value + 1
   end
   let index = index + 1
+end
+
+* a search that never turned on one side has no threshold to print
+if pinned > 0
+  echo "model_levels failed: a threshold search ended at the edge of its bracket"
+  quit
 end
 
 let index = 0

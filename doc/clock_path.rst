@@ -294,8 +294,8 @@ Start and gating
 cells on the slicer clocks, and biases ``vbn_pi`` from ``rx_bias`` with 20 uA, as in the lane. The
 four bench clocks are low until they start at 2 ns. ``ck_en`` comes from a source through 1 kohm
 and is high from the start, and the enable latches are preset to the enabled state with ``.ic``,
-which is the state they hold when the bench clocks stop with ``ck_en`` high. From 40 ns ``ck_en``
-falls and rises in turn every 6.0625 ns, so its 16 edges land 62.5 ps apart over a ``ck0``
+which is the state they hold when the bench clocks stop with ``ck_en`` high. From 24 ns ``ck_en``
+falls and rises in turn every 3.0625 ns, so its 16 edges land 62.5 ps apart over a ``ck0``
 period, eight falling and eight rising. A last fall leaves both slicer clocks stopped at the end
 of the run.
 
@@ -305,7 +305,7 @@ figure                   definition
 ``start_edge_ps``        first rising edge of ``ck0`` after the first rising edge of ``cki``,
                          or of ``ck180`` after ``ckib``, the later of the two
 ``settle_ns``            first ``cki`` edge to the ``ck0`` or ``ck180`` rising edge from which
-                         every edge up to 40 ns lies within 5 ps of the last one, the later of
+                         every edge up to 23 ns lies within 5 ps of the last one, the later of
                          the two. No figure is printed when the phase still moves by more than
                          2.5 ps over the last 10 ns before the toggles
 ``narrowest_pulse_ps``   shortest high or low time at 50% of ``ck0`` or ``ck180`` from 0.2 ns

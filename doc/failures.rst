@@ -825,3 +825,11 @@ Odd samples placed without the CK180 skew
   adds it to the odd instants. At ss_n40C_1v71 (one-corner lane run, outside CI) training moved
   from code 2 to code 1, the transistor centre error from 0.179 to 0.256 UI, and the model's
   own centre error (0.260 UI) now matches the transistor one within 0.004 UI.
+
+Level thresholds pinned at their bracket
+  The ``model_levels`` deck bracketed each level threshold at 0.9 to 1.1 times the DAC output,
+  but the slicer bank's gain on a level reaches 1.23 at ss_n40C_1v71 (``level_dac`` deck), so
+  the search at code 127 ended at the top of its bracket, 516.3 mV against about 559 mV, and the
+  model's top level was 43 mV low there. The bracket now runs from 0.95 to 1.4 times the DAC
+  output with one more bisection step, and a search that never turns on one side prints no
+  threshold, so the bench fails instead of carrying a pinned figure.

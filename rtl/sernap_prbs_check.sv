@@ -20,6 +20,11 @@ module sernap_prbs_check #(
     logic [15:0] expected;
     logic [15:0] mismatch;
     logic [4:0] error_bits;
+    logic [15:0] mismatch_held;
+    logic counting;
+    logic [4:0] word_errors;
+    logic word_counted;
+    logic clean;
     logic [6:0] seed;
     logic [2:0] good;
 
@@ -30,9 +35,11 @@ module sernap_prbs_check #(
             state_next = {state_next[5:0], expected[bit_index]};
         end
         mismatch = expected ^ data_word;
-        error_bits = '0;
-        for (int bit_index = 0; bit_index < 16; bit_index++)
-            error_bits += 5'(mismatch[bit_index]);
+        clean = mismatch == 16'd0;
+        error_bits = ((5'(mismatch_held[0]) + 5'(mismatch_held[1])) + (5'(mismatch_held[2]) + 5'(mismatch_held[3])))
+                   + ((5'(mismatch_held[4]) + 5'(mismatch_held[5])) + (5'(mismatch_held[6]) + 5'(mismatch_held[7])))
+                   + ((5'(mismatch_held[8]) + 5'(mismatch_held[9])) + (5'(mismatch_held[10]) + 5'(mismatch_held[11])))
+                   + ((5'(mismatch_held[12]) + 5'(mismatch_held[13])) + (5'(mismatch_held[14]) + 5'(mismatch_held[15])));
         for (int bit_index = 0; bit_index < 7; bit_index++)
             seed[bit_index] = data_word[15 - bit_index];
     end
@@ -47,7 +54,7 @@ module sernap_prbs_check #(
             good <= '0;
             synced <= 1'b0;
         end else if (!synced) begin
-            if (error_bits == 5'd0 && state != 7'h00) begin
+            if (clean && state != 7'h00) begin
                 state <= state_next;
                 good <= good + 3'd1;
                 if (good == 3'(GOOD_WORDS - 1))
@@ -61,6 +68,24 @@ module sernap_prbs_check #(
         end
     end
 
+    // a word's differences are counted in the word after it, and added in the word after that
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mismatch_held <= '0;
+            counting <= 1'b0;
+            word_errors <= '0;
+            word_counted <= 1'b0;
+        end else begin
+            mismatch_held <= mismatch;
+            counting <= count && synced && !clear;
+            word_errors <= error_bits;
+            word_counted <= counting && !clear;
+        end
+    end
+
+    logic [16:0] errors_sum;
+    assign errors_sum = 17'(errors) + 17'(word_errors);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             errors <= '0;
@@ -68,13 +93,10 @@ module sernap_prbs_check #(
         end else if (clear) begin
             errors <= '0;
             words <= '0;
-        end else if (count && synced) begin
+        end else if (word_counted) begin
             if (words != 16'hffff)
                 words <= words + 16'd1;
-            if (errors > 16'hffff - 16'(error_bits))
-                errors <= 16'hffff;
-            else
-                errors <= errors + 16'(error_bits);
+            errors <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
         end
     end
 

@@ -64,20 +64,19 @@ module sernap_mm_detector (
     always_comb begin
         // even slicer at L + delta votes on 0,1,1
         for (int pair = 0; pair < 8; pair++) begin
-            vote[pair] = !blank && !data_window[2 * pair + 1] && data_window[2 * pair + 2]
-                && data_window[2 * pair + 3];
+            vote[pair] = !data_window[2 * pair + 1] && data_window[2 * pair + 2] && data_window[2 * pair + 3];
             vote_late[pair] = err_window[2 * pair + 1];
         end
 
         // odd slicer at L - delta votes on 1,1,0; bit 15 of the previous word closes here
         for (int bit_index = -1; bit_index < 15; bit_index += 2) begin
-            vote[8 + (bit_index + 1) / 2] = !(bit_index < 0 ? blank_15 : blank)
+            vote[8 + (bit_index + 1) / 2] = !(bit_index < 0 && blank_15)
                 && data_window[bit_index + 1] && data_window[bit_index + 2] && !data_window[bit_index + 3];
             vote_late[8 + (bit_index + 1) / 2] = !err_window[bit_index + 1];
         end
 
         for (int bit_index = 0; bit_index < 16; bit_index++)
-            used[bit_index] = !blank && data_word[bit_index];
+            used[bit_index] = data_word[bit_index];
 
         for (int group = 0; group < 4; group++) begin
             late_ones[group] = ones4(vote[4 * group +: 4] & vote_late[4 * group +: 4]);
@@ -89,6 +88,21 @@ module sernap_mm_detector (
             level_next[group] = $signed({1'b0, ones4(used[4 * group +: 4] & err_word[4 * group +: 4])})
                 - $signed({1'b0, ones4(used[4 * group +: 4] & ~err_word[4 * group +: 4])});
             below_next[group] = ones4(used[4 * group +: 4] & ~err_word[4 * group +: 4]);
+        end
+
+        // a blanked word keeps only the vote that closes the word before it (vote 8, in group 2);
+        // the blank selects the sums at the end, off the path through the counts
+        if (blank) begin
+            for (int group = 0; group < 4; group++) begin
+                late_next[group] = '0;
+                early_next[group] = '0;
+                triple_next[group] = '0;
+                level_next[group] = '0;
+                below_next[group] = '0;
+            end
+            late_next[2] = !vote[8] ? 4'sd0 : vote_late[8] ? 4'sd1 : -4'sd1;
+            early_next[2] = !vote[8] ? 4'sd0 : vote_late[8] ? -4'sd1 : 4'sd1;
+            triple_next[2] = !vote[8] ? 6'sd0 : vote_late[8] ? -6'sd3 : 6'sd3;
         end
     end
 

@@ -44,6 +44,10 @@ module sernap_cdr_loop #(
     localparam int RATE_LIMIT = 2 * FREQUENCY_LIMIT;
     localparam int STEP_LIMIT = ONE - 1 - RATE_LIMIT;
 
+    // the integrator's limit is compared on the bits of its sum, which this value keeps
+    if (FREQUENCY_LIMIT != 5120)
+        $error("FREQUENCY_LIMIT must be 5120");
+
     logic [WIDTH-1:0] phase;
     logic [WIDTH-1:0] stepped;
     logic [4:0] distance;
@@ -68,9 +72,7 @@ module sernap_cdr_loop #(
     logic signed [WIDE-1:0] owed_rest;
     logic signed [WIDE-1:0] pay_next;
 
-    logic signed [18:0] integrator_sum;
-    logic signed [18:0] above_sum;
-    logic signed [18:0] below_sum;
+    logic signed [15:0] integrator_sum;
     logic above_limit;
     logic below_limit;
     logic signed [WIDE-1:0] dither;
@@ -174,16 +176,23 @@ module sernap_cdr_loop #(
     end
 
     // one carry-save row and one carry-propagate add
-    assign stepped = phase + addend_rate[WIDTH-1:0] + addend_step[WIDTH-1:0];
+    logic [WIDTH-1:0] save_sum;
+    logic [WIDTH-1:0] save_carry;
+
+    assign save_sum = phase ^ addend_rate[WIDTH-1:0] ^ addend_step[WIDTH-1:0];
+    assign save_carry = (phase & addend_rate[WIDTH-1:0]) | (phase & addend_step[WIDTH-1:0])
+                      | (addend_rate[WIDTH-1:0] & addend_step[WIDTH-1:0]);
+    assign stepped = save_sum + {save_carry[WIDTH-2:0], 1'b0};
 
     // the integrator stops at about 305 ppm, so a loop that slips for a while cannot wind it up to a
     // rate from which the proportional term never pulls it back
-    // the limit is compared on sums of their own beside the sum, not on the sum
-    assign integrator_sum = 19'(integrator) + 19'(integral_step);
-    assign above_sum = 19'(integrator) + 19'(integral_step) - 19'(FREQUENCY_LIMIT + 1);
-    assign below_sum = 19'(integrator) + 19'(integral_step) + 19'(FREQUENCY_LIMIT);
-    assign above_limit = !above_sum[18];
-    assign below_limit = below_sum[18];
+    // the limit of 5120 LSB is 5 * 2^10, so the sum is compared on its sign and its bits from 10 up
+    // only; a sum that equals a limit is clamped to itself
+    assign integrator_sum = 16'(integrator) + 16'(integral_step);
+    assign above_limit = !integrator_sum[15] && (integrator_sum[14] || integrator_sum[13]
+                         || (integrator_sum[12] && (integrator_sum[11] || integrator_sum[10])));
+    assign below_limit = integrator_sum[15] && !(integrator_sum[14] && integrator_sum[13]
+                         && (integrator_sum[12] || (integrator_sum[11] && integrator_sum[10])));
 
     // proportional dither over a tracked window of 2^TRACK_SHIFT words
     always_ff @(posedge clk or negedge rst_n) begin

@@ -20,7 +20,8 @@ module sernap_prbs_check #(
     logic [15:0] expected;
     logic [15:0] mismatch;
     logic [4:0] error_bits;
-    logic [15:0] mismatch_held;
+    logic [2:0] group_errors [4];
+    logic [2:0] errors_held [4];
     logic counting;
     logic [4:0] word_errors;
     logic word_counted;
@@ -36,10 +37,10 @@ module sernap_prbs_check #(
         end
         mismatch = expected ^ data_word;
         clean = mismatch == 16'd0;
-        error_bits = ((5'(mismatch_held[0]) + 5'(mismatch_held[1])) + (5'(mismatch_held[2]) + 5'(mismatch_held[3])))
-                   + ((5'(mismatch_held[4]) + 5'(mismatch_held[5])) + (5'(mismatch_held[6]) + 5'(mismatch_held[7])))
-                   + ((5'(mismatch_held[8]) + 5'(mismatch_held[9])) + (5'(mismatch_held[10]) + 5'(mismatch_held[11])))
-                   + ((5'(mismatch_held[12]) + 5'(mismatch_held[13])) + (5'(mismatch_held[14]) + 5'(mismatch_held[15])));
+        for (int group = 0; group < 4; group++)
+            group_errors[group] = (3'(mismatch[4 * group]) + 3'(mismatch[4 * group + 1]))
+                                + (3'(mismatch[4 * group + 2]) + 3'(mismatch[4 * group + 3]));
+        error_bits = (5'(errors_held[0]) + 5'(errors_held[1])) + (5'(errors_held[2]) + 5'(errors_held[3]));
         for (int bit_index = 0; bit_index < 7; bit_index++)
             seed[bit_index] = data_word[15 - bit_index];
     end
@@ -68,15 +69,18 @@ module sernap_prbs_check #(
         end
     end
 
-    // a word's differences are counted in the word after it, and added in the word after that
+    // a word's differences are counted in four registered groups, the groups are added in the next
+    // word, and the counter takes the total in the word after that
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            mismatch_held <= '0;
+            for (int group = 0; group < 4; group++)
+                errors_held[group] <= '0;
             counting <= 1'b0;
             word_errors <= '0;
             word_counted <= 1'b0;
         end else begin
-            mismatch_held <= mismatch;
+            for (int group = 0; group < 4; group++)
+                errors_held[group] <= group_errors[group];
             counting <= count && synced && !clear;
             word_errors <= error_bits;
             word_counted <= counting && !clear;

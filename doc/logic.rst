@@ -462,6 +462,14 @@ band-limited eye            training at 0, +200 and -200 ppm and the wake as abo
 reset                       ``clk125`` stopped in reset, outputs known, code 0          1
 ==========================  =========================================================  ==========
 
+The ``flow`` bench takes the logic through the stock OpenROAD flow on sky130hd
+(``flow/config.mk``), repairing setup at ss_100C_1v60 and hold at ff_n40C_1v95, and times the
+routed design at those two corners with their worst and best RC and a 5% early and late derate
+(``flow/sernap_logic.sdc``, ``flow/timing.tcl``). It prints both slacks at both corners, the
+route violations, the ``clk125`` period, the cell and flop counts, and ``logic_power_mw``, the
+report_power of the routed logic at tt_025C_1v80 with nominal RC and every signal net at an
+activity of 0.1 of ``clk125`` with duty 0.5, as well as its own wall and CPU time.
+
 The bench's figures, and those of the flow and the model, are in the generated tables of
 ``doc/datasheet_tables.rst``, each with the run that made it.
 

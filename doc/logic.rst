@@ -223,7 +223,8 @@ Clock recovery loop
 The phase accumulator has 5 integer and 16 fraction bits, and its integer part is the code. One
 integrator LSB is 0.06 ppm. With v the sum of late votes of a word, each word
 
-* the proportional step is -v·2^(16-kp) LSB, limited to ±55295 LSB (one code less 10240 LSB),
+* the proportional step is -v·2^(16-kp) LSB, limited to ±55295 LSB (one code less one LSB and
+  10240 LSB),
 * the integrator adds -v·2^(10-ki) LSB and stops at ±5120 LSB (about 305 ppm),
 * the accumulator adds the rate and the proportional step. The rate is the integrator, or, while
   the integrator is held in training and after a wake, ``FREQ`` plus the training's drift, each

@@ -419,11 +419,10 @@ Word clock missed at the slow corner
   and the training's comparisons are registered. The loop latency rose from 7 to 9 words, so
   the wake's raised gain fell from 2 to 1.5 times the run gain. After global routing the
   integrator missed by 0.04 ns, where its limit was compared on two more sums, and it is now
-  compared on six bits of its own sum. Routed and timed by the flow bench's timing at
-  ss_100C_1v60 with max RC and at ff_n40C_1v95 with min RC and the 5% derate, setup slack is
-  +0.149 ns and +1.892 ns and hold slack +0.287 ns and +0.139 ns, with 0 route violations
-  (10635 cells, 1524 flops). The run was the flow of this logic to global routing, continued from
-  there with the stock detailed-routing arguments after the attempt below.
+  compared on six bits of its own sum. With that logic the flow bench (``python3 -m
+  bench.flow``, one run outside CI, routed logic) gave setup slack +0.149 ns at ss_100C_1v60 and
+  +1.892 ns at ff_n40C_1v95, hold slack +0.287 ns and +0.139 ns, 0 route and 0 antenna
+  violations, 10635 cells with 1524 flops, and 23.9 mW at tt_025C_1v80.
 
 Detailed routing on reused access points
   Global routing and detailed routing each computed the pin access of the whole design, about
@@ -440,10 +439,11 @@ Flow run time
   violations, most of them on met1 (2267 shorts and 826 spacing violations of 4421), and spends
   about 5 CPU minutes on each of its first three passes, with a core at 40% and a placement
   density of 0.60 (4840 violations) as at 35% and 0.45.
-  The flow to global routing took 13.2 CPU minutes, 9 of them in global routing, and the flow
-  from detailed routing on 43.0 CPU minutes (23 minutes wall on 2 cores), because pin access
-  ran three times, in global routing, in detailed routing and again after antenna repair. The
-  bench therefore still costs about 56 CPU minutes against its 20 planned.
+  In the run above the bench took 57.5 CPU minutes and 31.4 minutes wall on 2 cores, against
+  20 CPU minutes planned. The flow to global routing took 13.2 CPU minutes, 9 of them in global
+  routing, and the rest went to detailed routing, because pin access ran three times (in global
+  routing, in detailed routing and again after antenna repair) and the first three routing
+  passes cost about 5 CPU minutes each. This is still open.
 
 Supply-induced jitter
 ---------------------

@@ -32,7 +32,8 @@ RIPPLE_MVPP = 50.0
 JITTER_CODES = (4, 0)
 
 # the first run starts where the transistor lane starts, so its codes go to the transistors; the
-# lane trains that run alone on its quiet model, and the model bench judges all three
+# lane trains that run alone, on the same model with noise and jitter, because training on a
+# noiseless model lands up to 0.11 UI off the centre
 TRAINING = ((0.0, 0.0, 1), (200.0, 0.3, 2), (-200.0, 0.7, 3))
 
 
@@ -87,31 +88,22 @@ def rtl_cycles():
     return int(figures["rtl_latency_cycles"])
 
 
-def build_model(setup, channel_netlist, stage):
-    """The corner's model from its own block runs, and the slicer aperture delay.
-
-    The lane's transistor run has a clean supply and silent devices, so the lane trains on the
-    model without noise or jitter and leaves their runs to the model bench.
-    """
-    quiet = stage == "lane"
+def build_model(setup, channel_netlist):
+    """The corner's model from its own block runs, and the slicer aperture delay."""
     with ThreadPoolExecutor(WORKERS) as pool:
         # longest runs first, so that two workers end together
         jobs = {
             "levels": pool.submit(level_table, setup),
             "pi": pool.submit(pi_table, setup),
+            "jitter": pool.submit(psij.lane_jitter_ui, setup["dir"], setup["header"], setup["netlist"],
+                                  dict(os.environ), JITTER_CODES, RIPPLE_MVPP),
+            "front": pool.submit(blocks.pulse_limits, setup, channel_netlist),
+            "aperture": pool.submit(aperture, setup),
+            "front_noise": pool.submit(blocks.noise_mv, setup, channel_netlist),
+            "slicer_noise": pool.submit(slicer_noise, setup),
         }
-        if not quiet:
-            jobs["jitter"] = pool.submit(psij.lane_jitter_ui, setup["dir"], setup["header"], setup["netlist"],
-                                         dict(os.environ), JITTER_CODES, RIPPLE_MVPP)
-        jobs["front"] = pool.submit(blocks.pulse_limits, setup, channel_netlist)
-        jobs["aperture"] = pool.submit(aperture, setup)
-        if not quiet:
-            jobs["front_noise"] = pool.submit(blocks.noise_mv, setup, channel_netlist)
-            jobs["slicer_noise"] = pool.submit(slicer_noise, setup)
         results = {name: job.result() for name, job in jobs.items()}
 
-    if quiet:
-        results.update(slicer_noise=0.0, front_noise=0.0, jitter={"rj_rms_ui": 0.0, "dj_pp_ui": 0.0})
     phases_ps, skews_ps, pi_figures = results["pi"]
     levels, offsets, trim_step_mv = results["levels"]
     front = results["front"]
@@ -132,11 +124,10 @@ def build_model(setup, channel_netlist, stage):
     print(f"slicer_offset_odd_mv = {offsets['do']:.2f}")
     print(f"level_full_scale_mv = {levels[-1]:.1f}")
     print(f"trim_step_mv = {trim_step_mv:.3f}")
-    if not quiet:
-        print(f"slicer_noise_mv = {results['slicer_noise']:.3f}")
-        print(f"front_noise_mv = {results['front_noise']:.3f}")
-        print(f"rj_rms_ps = {results['jitter']['rj_rms_ui'] * UI * 1e12:.2f}")
-        print(f"dj_pp_ps = {results['jitter']['dj_pp_ps']:.2f}")
+    print(f"slicer_noise_mv = {results['slicer_noise']:.3f}")
+    print(f"front_noise_mv = {results['front_noise']:.3f}")
+    print(f"rj_rms_ps = {results['jitter']['rj_rms_ui'] * UI * 1e12:.2f}")
+    print(f"dj_pp_ps = {results['jitter']['dj_pp_ps']:.2f}")
     return parameters, results["aperture"]
 
 
@@ -181,7 +172,7 @@ def print_check(check):
 
 
 def model_stage(setup, channel_netlist, stage):
-    parameters, aperture_s = build_model(setup, channel_netlist, stage)
+    parameters, aperture_s = build_model(setup, channel_netlist)
     parameters.save(setup["dir"] / "link.json")
 
     # the lane prints its transistor eye under the plain names

@@ -152,16 +152,15 @@ locked, with no calibration, level, phase or time-out flag and no checker error.
 distance of a trained sampling instant from the model eye centre is printed as
 ``model_centre_error_ui``. The bench then runs the wake cases and prints the error-rate estimate.
 
-As ``lane`` it runs the same decks except the slicer noise, the front-end noise and the jitter
-model, and leaves those parameters at zero, because the transistor run that follows has a clean
-supply and devices that are silent in transient. It trains the first run alone on that model, runs
-the ``pulse`` bench's single-bit response, and then the corner's whole transistor deck with the
-trained code, levels and trims. The transistor run settles for 20 ns after the transmitter starts,
-compares the words of the next 130 ns (32 or 33 words) and then idles for the 100 ns of the idle
-row, followed by the 8 frozen and 4 compared words. The lane prints the model eye as
-``model_eye_height_mv`` and ``model_eye_width_ui``, so that its eye rows see the transistor eye
-alone. Because the lane's model is quiet, its trained levels can differ from those of the model
-bench's first run by a few codes.
+As ``lane`` it runs the same decks and builds the same model, with its noise and jitter,
+trains the first run alone on it, runs the ``pulse`` bench's single-bit response, and then the
+corner's whole transistor deck with the trained code, levels and trims. Training on the model
+without noise and jitter was tried and landed 0.104 to 0.109 UI from the centre at tt_27C_1v80
+and ss_105C_1v71 with the pipelined loop (clean-clone CI of adf2f5f).
+The transistor run settles for 20 ns after the transmitter starts, compares the words of the
+next 130 ns (32 or 33 words) and then idles for the 100 ns of the idle row, followed by the 8
+frozen and 4 compared words. The lane prints the model eye as ``model_eye_height_mv`` and
+``model_eye_width_ui``, so that its eye rows see the transistor eye alone.
 
 ===================================  ===========================================================
 figure                               definition

@@ -153,27 +153,17 @@ def fake_blocks(monkeypatch, calls):
                         record("jitter", {"rj_rms_ui": 0.002, "dj_pp_ui": 0.012, "dj_pp_ps": 6.0}))
 
 
-def test_the_lane_builds_its_model_without_noise_and_jitter(tmp_path, monkeypatch, capsys):
+def test_the_model_carries_noise_and_jitter_from_its_own_runs(tmp_path, monkeypatch, capsys):
     from bench.lane import build_model
 
     setup = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "name": "tt"}
     calls = []
     fake_blocks(monkeypatch, calls)
-    quiet, aperture_s = build_model(setup, tmp_path / "channel.spice", "lane")
-    assert sorted(calls) == ["aperture", "front", "levels", "pi"]
-    assert (quiet.slicer_noise_mv, quiet.front_noise_mv, quiet.rj_rms_ui, quiet.dj_pp_ui) == (0.0, 0.0, 0.0, 0.0)
-    assert aperture_s == 70e-12
-    assert "slicer_noise_mv" not in capsys.readouterr().out
-
-    calls.clear()
-    full, _ = build_model(setup, tmp_path / "channel.spice", "model")
+    full, aperture_s = build_model(setup, tmp_path / "channel.spice")
     assert sorted(calls) == ["aperture", "front", "front_noise", "jitter", "levels", "pi", "slicer_noise"]
     assert (full.slicer_noise_mv, full.front_noise_mv, full.rj_rms_ui, full.dj_pp_ui) == (0.5, 0.6, 0.002, 0.012)
+    assert aperture_s == 70e-12
     assert "dj_pp_ps = 6.00" in capsys.readouterr().out
-
-    # both stages build the same signal path
-    assert quiet.pulse_mv == full.pulse_mv and quiet.level_mv == full.level_mv
-    assert quiet.pi_phase_ui == full.pi_phase_ui and quiet.offset_mv == full.offset_mv
 
 
 def test_a_failed_block_run_fails_the_build(tmp_path, monkeypatch):
@@ -188,4 +178,4 @@ def test_a_failed_block_run_fails_the_build(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "level_table", broken)
     setup = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "name": "tt"}
     with pytest.raises(LaneError, match="threshold_o_c0"):
-        build_model(setup, tmp_path / "channel.spice", "lane")
+        build_model(setup, tmp_path / "channel.spice")

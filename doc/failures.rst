@@ -819,9 +819,13 @@ Lane CPU above 12 minutes (open)
   block runs with the model bench is gone, because benches share no results, so each lane pays
   for its own model. These cuts were made, and none changed a row's verdict:
 
-  - The lane's model leaves out the jitter model and both noise runs (about 1.2 CPU minutes),
-    because its transistor run has a clean supply and silent devices. Training then ends at the
-    same code and trims with levels 45/53 instead of 46/56.
+  - The lane's model left out the jitter model and both noise runs (about 1.2 CPU minutes),
+    because its transistor run has a clean supply and silent devices. Training then ended at the
+    same code and trims with levels 45/53 instead of 46/56. With the pipelined loop, training on
+    that noiseless model landed one code early, and the transistor centre error was 0.108 UI at
+    tt_27C_1v80 and ss_105C_1v71 against 0.1 (clean-clone CI of adf2f5f, stopped after the
+    lanes), while the model bench's first training on the full model ended at code 30 and 28
+    with model centre errors of 0.058 and 0.004 UI. The lane again trains on the full model.
   - The level bisection runs with a 10 ps largest step instead of the 5 ps print step, with the
     same thresholds (224 s before, 141 s in a run where unchanged decks ran 1.1 to 1.6 times
     slower under load). A 20 ps step took 78 s but moved the odd tap's threshold by one

@@ -94,9 +94,9 @@ foreach point $points
   let high_start = 1.4 * $level_value
   if $point = 0
     let runs = 3
-    let steps = 7
-    let low_start = -0.015
-    let high_start = 0.015
+    let steps = 8
+    let low_start = -0.04
+    let high_start = 0.04
   end
   if $point = 128
     let low_start = threshold_e[0] + 0.03

@@ -862,4 +862,7 @@ Level thresholds pinned at their bracket
   the search at code 127 ended at the top of its bracket, 516.3 mV against about 559 mV, and the
   model's top level was 43 mV low there. The bracket now runs from 0.95 to 1.4 times the DAC
   output with one more bisection step, and a search that never turns on one side prints no
-  threshold, so the bench fails instead of carrying a pinned figure.
+  threshold, so the bench fails instead of carrying a pinned figure. That check then stopped the
+  lane and model benches at ff_n40C_1v89 (clean-clone CI of c7608ed): the odd error slicer's
+  threshold at code 0 lay below the −15 mV end of its ±15 mV bracket, so every earlier model at
+  that corner carried −14.9 mV for it. The code-0 searches now span ±40 mV in 8 steps.

@@ -840,3 +840,19 @@ Level thresholds pinned at their bracket
   lane and model benches at ff_n40C_1v89 (clean-clone CI of c7608ed): the odd error slicer's
   threshold at code 0 lay below the −15 mV end of its ±15 mV bracket, so every earlier model at
   that corner carried −14.9 mV for it. The code-0 searches now span ±40 mV in 8 steps.
+
+Pipelined loop trains one code early
+  The loop was pipelined for the 125 MHz word clock: the detector's partial sums and totals in
+  two words, the proportional step in a third, the accumulator as one carry-save row and one add
+  in the fourth, the decoder in a fifth, so the loop latency became 9 words and the wake's
+  raised gain 1.5 times the run gain. Every off-loop sum was registered. The routed logic then
+  met setup by +0.149 ns at ss_100C_1v60 and +1.892 ns at ff_n40C_1v95, with hold +0.287 and
+  +0.139 ns and 0 route violations (flow bench, one run outside CI, 57.5 CPU minutes, of which
+  pin access, run three times, took about 20). The logic bench passed as before (51 cases, 0
+  failures, 4 listed misses) and the model's wake stayed at 13 words. But the contour training
+  on the lane's model at tt_27C_1v80 ended at code 29 or 30 where the unpipelined loop ends at
+  31, and the model's own centre errors were 0.058 and 0.109 UI on two models that differ only in
+  the bisection step of the slicer offsets. In the transistor lane code 29 gave 0.108 UI against
+  the 0.1 UI row, at tt_27C_1v80 and at ss_105C_1v71 (clean-clone CI runs of adf2f5f and
+  a05f31b, stopped after the lanes). The cause is not found yet. The pipelined logic is kept out
+  of this tree until its training holds the centre, and the slack rows stay pending.

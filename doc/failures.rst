@@ -853,6 +853,7 @@ Pipelined loop trains one code early
   on the lane's model at tt_27C_1v80 ended at code 29 or 30 where the unpipelined loop ends at
   31, and the model's own centre errors were 0.058 and 0.109 UI on two models that differ only in
   the bisection step of the slicer offsets. In the transistor lane code 29 gave 0.108 UI against
-  the 0.1 UI row, at tt_27C_1v80 and at ss_105C_1v71 (clean-clone CI runs of adf2f5f and
-  a05f31b, stopped after the lanes). The cause is not found yet. The pipelined logic is kept out
-  of this tree until its training holds the centre, and the slack rows stay pending.
+  the 0.1 UI row at tt_27C_1v80 (clean-clone CI of adf2f5f, stopped after the lanes), and the
+  clean-clone CI of a05f31b trained code 29 again there before it was stopped. The cause is not
+  found yet. The pipelined logic is kept out of this tree until its training holds the centre,
+  and the slack rows stay pending.

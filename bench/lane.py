@@ -32,8 +32,7 @@ RIPPLE_MVPP = 50.0
 JITTER_CODES = (4, 0)
 
 # the first run starts where the transistor lane starts, so its codes go to the transistors; the
-# lane trains that run alone, on the same model with noise and jitter, because training on a
-# noiseless model lands up to 0.11 UI off the centre
+# lane trains that run alone on the same model as the model bench, noise and jitter included
 TRAINING = ((0.0, 0.0, 1), (200.0, 0.3, 2), (-200.0, 0.7, 3))
 
 

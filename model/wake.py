@@ -1,4 +1,5 @@
 import json
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -145,7 +146,7 @@ def delays(setup):
 
     with ThreadPoolExecutor(2) as pool:
         ctle_job = pool.submit(run_deck, setup, "wake_ctle", "bench/ctle_pd.sp")
-        clock_job = pool.submit(run_deck, setup, "wake_clock", "bench/clock_gate.sp", CLOCK_START_ONLY)
+        clock_job = pool.submit(run_deck, setup, "wake_clock", "bench/clock_gate.sp", clock_start_only())
         ctle, clock = ctle_job.result(), clock_job.result()
     for figures, key, deck in ((ctle, "pd_settle_ns", "ctle_pd"), (clock, "wake_clock_ns", "clock_gate")):
         if key not in figures:
@@ -156,25 +157,27 @@ def delays(setup):
 # the clock_gate deck cut to one enable toggle at 14 ns, once the clocks have settled, and to the
 # time from the rise of ck_en to the first edge of each slicer clock; the latch lets the enable
 # through only in part of a ck0 period, so a whole period is added for the phase of the toggle
-CLOCK_START_ONLY = (
-    ("""ven enable_source 0 pwl(0 {vdd} 24.0000n {vdd} 24.0500n 0 27.0625n 0 27.1125n {vdd}
-+ 30.1250n {vdd} 30.1750n 0 33.1875n 0 33.2375n {vdd} 36.2500n {vdd} 36.3000n 0
-+ 39.3125n 0 39.3625n {vdd} 42.3750n {vdd} 42.4250n 0 45.4375n 0 45.4875n {vdd}
-+ 48.5000n {vdd} 48.5500n 0 51.5625n 0 51.6125n {vdd} 54.6250n {vdd} 54.6750n 0
-+ 57.6875n 0 57.7375n {vdd} 60.7500n {vdd} 60.8000n 0 63.8125n 0 63.8625n {vdd}
-+ 66.8750n {vdd} 66.9250n 0 69.9375n 0 69.9875n {vdd} 73.0000n {vdd} 73.0500n 0)""",
-     "ven enable_source 0 pwl(0 {vdd} 14.0000n {vdd} 14.0500n 0 20.0625n 0 20.1125n {vdd})"),
-    ("tran 2p 77n 0 20p\nlinearize\n",
-     "tran 2p 26n 0 10p\nlinearize\n"
-     "let enable_half = v(vdd)[0]/2\n"
-     "let clock_half = v(vddclk)[0]/2\n"
-     "meas tran enable_rise when v(ck_en)=$&enable_half rise=1 from=15n\n"
-     "meas tran ck0_start when v(ck0)=$&clock_half rise=1 from=$&enable_rise\n"
-     "meas tran ck180_start when v(ck180)=$&clock_half rise=1 from=$&enable_rise\n"
-     "let wake_clock_ns = (max(ck0_start, ck180_start) - enable_rise) * 1e9 + 1\n"
-     "echo \"wake_clock_ns = $&wake_clock_ns\"\n"
-     "quit\n"),
-)
+CLOCK_GATE_DECK = Path(__file__).resolve().parents[1] / "bench" / "clock_gate.sp"
+ONE_TOGGLE = "ven enable_source 0 pwl(0 {vdd} 14.0000n {vdd} 14.0500n 0 20.0625n 0 20.1125n {vdd})\n"
+START_ONLY = ("tran 2p 26n 0 10p\nlinearize\n"
+              "let enable_half = v(vdd)[0]/2\n"
+              "let clock_half = v(vddclk)[0]/2\n"
+              "meas tran enable_rise when v(ck_en)=$&enable_half rise=1 from=15n\n"
+              "meas tran ck0_start when v(ck0)=$&clock_half rise=1 from=$&enable_rise\n"
+              "meas tran ck180_start when v(ck180)=$&clock_half rise=1 from=$&enable_rise\n"
+              "let wake_clock_ns = (max(ck0_start, ck180_start) - enable_rise) * 1e9 + 1\n"
+              "echo \"wake_clock_ns = $&wake_clock_ns\"\n"
+              "quit\n")
+
+
+def clock_start_only(text=None):
+    """Substitutions that cut the clock_gate deck, found in the deck itself."""
+    text = CLOCK_GATE_DECK.read_text() if text is None else text
+    enable = re.search(r"^ven enable_source 0 pwl\(.*?\)\n", text, re.MULTILINE | re.DOTALL)
+    transient = re.search(r"^tran [^\n]*\nlinearize\n", text, re.MULTILINE)
+    if enable is None or transient is None:
+        raise ValueError("the clock_gate deck has no enable source or no transient to cut")
+    return ((enable.group(0), ONE_TOGGLE), (transient.group(0), START_ONLY))
 
 
 def run(parameters, folder, host_ppm, seed, start_phase_ui=0.3, settle_words=64, plan=None):

@@ -143,10 +143,17 @@ def test_summary_needs_the_held_frequency():
 
 def test_clock_deck_can_be_cut_to_one_toggle():
     text = (ROOT / "bench" / "clock_gate.sp").read_text()
-    for old, new in wake.CLOCK_START_ONLY:
+    for old, new in wake.clock_start_only(text):
         assert text.count(old) == 1
         text = text.replace(old, new)
-    assert "wake_clock_ns" in text and "tran 2p 26n" in text and "137.0500n" not in text
+    assert "wake_clock_ns" in text and "tran 2p 26n" in text
+    assert wake.ONE_TOGGLE in text and "27.0625n" not in text
+    assert text.count("\ntran ") == 1
+
+
+def test_clock_deck_without_enable_source_fails():
+    with pytest.raises(ValueError):
+        wake.clock_start_only("* clock_gate\ntran 2p 77n 0 20p\nlinearize\n.end\n")
 
 
 def test_missing_deck_figure_fails(monkeypatch):

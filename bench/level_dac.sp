@@ -83,6 +83,7 @@ let ratio_o = vector(5)
 let threshold_e = vector(5)
 let threshold_o = vector(5)
 let kickback_e = 0
+let kickback_o = 0
 let ref_level = 0
 let level_settle_ns = 0
 let level_settle_rise_ns = 0
@@ -312,55 +313,65 @@ echo "level_full_scale_o_mv = $&level_full_scale_o_mv"
 echo "level_offset_e_mv = $&level_offset_e_mv"
 echo "level_offset_o_mv = $&level_offset_o_mv"
 
-* settling under slicer kickback, the even tap from code 0 to 127 at 5 ns and back at 25 ns
-* while the odd tap holds code 64, read at each sampling instant of the even slicer because the
-* kickback ripple between decisions is larger than half a step. The taps have the same tree
-* and string, so the odd tap is not stepped
+* settling under slicer kickback, one tap from code 0 to 127 at 5 ns and back at 25 ns while
+* the other holds code 64, read at each sampling instant of the tap's own slicer because the
+* kickback ripple between decisions is larger than half a step
 let tolerance = dac_step_max / 2
-let k = 0
-while k < 7
-  alter ve$&k dc = 0
-  alter @ve{$&k}[pwl] = [ 0 0 5n 0 5.1n $high_value 25n $high_value 25.1n 0 ]
-  alter vo$&k dc = 0
-  alter @vo{$&k}[pwl] = [ 0 0 ]
-  let k = k + 1
-end
-alter vo6 dc = $high_value
-alter @vo6[pwl] = [ 0 $high_value ]
-tran 10p 45n
-let moving = v(xbank.lvl_e) - v(xbank.lvl_ref)
-let held = v(xbank.lvl_o) - v(xbank.lvl_ref)
-let sampled = vector(45)
-let held_sampled = vector(45)
-let cycle = 0
-while cycle < 45
-  let instant = cycle * 1e-9 + 0.395e-9
-  meas tran sample find moving at=$&instant
-  meas tran held_sample find held at=$&instant
-  let sampled[cycle] = sample
-  let held_sampled[cycle] = held_sample
-  let cycle = cycle + 1
-end
-let final_high = mean(sampled[22,24])
-let final_low = mean(sampled[42,44])
-let held_before = mean(held_sampled[2,4])
-let cycle = 5
-while cycle < 45
-  if cycle < 25
-    if abs(sampled[cycle] - final_high) > tolerance
-      let level_settle_rise_ns[0] = max(level_settle_rise_ns, cycle + 1 - 5)
-    end
+let pass = 0
+foreach tap e o
+  if pass = 0
+    set other = o
+    set first = 0.395e-9
   else
-    if abs(sampled[cycle] - final_low) > tolerance
-      let level_settle_fall_ns[0] = max(level_settle_fall_ns, cycle + 1 - 25)
-    end
+    set other = e
+    set first = 0.895e-9
   end
-  let level_cross_kick_mv[0] = max(level_cross_kick_mv, 1000 * abs(held_sampled[cycle] - held_before))
-  let cycle = cycle + 1
+  let k = 0
+  while k < 7
+    alter v{$tap}$&k dc = 0
+    alter @v{$tap}{$&k}[pwl] = [ 0 0 5n 0 5.1n $high_value 25n $high_value 25.1n 0 ]
+    alter v{$other}$&k dc = 0
+    alter @v{$other}{$&k}[pwl] = [ 0 0 ]
+    let k = k + 1
+  end
+  alter v{$other}6 dc = $high_value
+  alter @v{$other}6[pwl] = [ 0 $high_value ]
+  tran 10p 45n
+  let moving = v(xbank.lvl_{$tap}) - v(xbank.lvl_ref)
+  let held = v(xbank.lvl_{$other}) - v(xbank.lvl_ref)
+  let sampled = vector(45)
+  let held_sampled = vector(45)
+  let cycle = 0
+  while cycle < 45
+    let instant = cycle * 1e-9 + $first
+    meas tran sample find moving at=$&instant
+    meas tran held_sample find held at=$&instant
+    let sampled[cycle] = sample
+    let held_sampled[cycle] = held_sample
+    let cycle = cycle + 1
+  end
+  let final_high = mean(sampled[22,24])
+  let final_low = mean(sampled[42,44])
+  let held_before = mean(held_sampled[2,4])
+  let cycle = 5
+  while cycle < 45
+    if cycle < 25
+      if abs(sampled[cycle] - final_high) > tolerance
+        let level_settle_rise_ns[0] = max(level_settle_rise_ns, cycle + 1 - 5)
+      end
+    else
+      if abs(sampled[cycle] - final_low) > tolerance
+        let level_settle_fall_ns[0] = max(level_settle_fall_ns, cycle + 1 - 25)
+      end
+    end
+    let level_cross_kick_mv[0] = max(level_cross_kick_mv, 1000 * abs(held_sampled[cycle] - held_before))
+    let cycle = cycle + 1
+  end
+  let kickback_{$tap}[0] = 1000 * final_low
+  destroy all
+  let pass = pass + 1
 end
 let level_settle_ns[0] = max(level_settle_rise_ns, level_settle_fall_ns)
-let kickback_e[0] = 1000 * final_low
-destroy all
 
 echo "level_lsb_mv = $&level_lsb_mv"
 echo "level_min_step_mv = $&level_min_step_mv"
@@ -370,5 +381,6 @@ echo "level_settle_rise_ns = $&level_settle_rise_ns"
 echo "level_settle_fall_ns = $&level_settle_fall_ns"
 echo "level_cross_kick_mv = $&level_cross_kick_mv"
 echo "level_kickback_e_mv = $&kickback_e"
+echo "level_kickback_o_mv = $&kickback_o"
 .endc
 .end

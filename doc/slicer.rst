@@ -133,10 +133,10 @@ deck                   method
                        over 0.5 to 2.5 times the DAC output, 30 mV either side, in 12 runs.
                        Every other code is referred to the slicer input by the ratio of
                        threshold to DAC output, interpolated in code, and printed for the
-                       even tap as ``level_e_cNNN_mv``. Settling of the even tap from code
-                       0 to 127 and back in one 45 ns run, read at its own slicer's
-                       sampling instants, to half a DAC step, with the odd tap held at code
-                       64, whose largest deviation is the cross-talk figure.
+                       even tap as ``level_e_cNNN_mv``. Settling of each tap in turn from
+                       code 0 to 127 and back in a 45 ns run, read at its own slicer's
+                       sampling instants, to half a DAC step, with the other tap held at
+                       code 64, whose largest deviation is the cross-talk figure.
 ``slicer_trim``        threshold at codes 0, +31 and -31 by bisection, one decision per run
                        on the third edge
 ``slicer_aperture``    sampling instant, clock to output delay, sensitivity (two like
@@ -201,8 +201,8 @@ The table above comes from the deck as it was before its cost was cut, when it s
 threshold over 0.5 to 2.5 times the DAC output in 12 runs and stepped each tap in turn, once over
 the full scale and once across the major carry (four 45 ns runs). The cut deck keeps the 128
 operating points, narrows each search as described under Testbenches (44 and 43 runs in the
-two runs below, none repeated over the wide bracket) and steps only the even tap over the full
-scale, so it no longer prints ``level_kickback_o_mv`` or ``level_cross_kick_carry_mv``. It
+two runs below, none repeated over the wide bracket) and steps each tap over the full scale but
+no longer across the major carry, so it no longer prints ``level_cross_kick_carry_mv``. It
 prints the settling of each direction as ``level_settle_rise_ns`` and ``level_settle_fall_ns``.
 The search runs take a largest time step of 10 ps in place of 5 ps. Over the wide bracket at
 tt_27C_1v80 this cut the CPU of a search run by 40%, left the thresholds at code 127 as they
@@ -232,9 +232,10 @@ moved by 0.45 mV or less, which two searches that each stop within 0.25 mV can d
 others are the odd tap at code 127 (+1.03 mV at tt_27C_1v80, +0.73 mV at ss_n40C_1v71) and the
 even tap at codes 127 (-0.53 mV) and 96 (+1.71 mV) at ss_n40C_1v71. Near its threshold the slicer
 is still regenerating when the decision is read, 650 ps after the clock edge, so a search that
-reaches a trial value by another path can end a millivolt or two away. Before the cut the settling
-over both taps was the 13 and 15 ns that the even tap alone gives now, so the odd tap was not the
-slower one.
+reaches a trial value by another path can end a millivolt or two away. The runs in the table
+stepped the even tap alone. The odd tap's settling run was put back afterwards, because the row
+holds both taps, and a run at tt_27C_1v80 with it gave the same 13 ns, 41.2 mV of cross-talk and
+kickbacks of -5.25 and -5.22 mV, in 244 s of CPU on a lightly loaded machine.
 
 ``bench/model_levels.sp``, which hands the lane's model its thresholds, takes the same 10 ps
 largest step in its search runs. Run once each way in ngspice outside the sign-off tool, on the

@@ -306,7 +306,7 @@ def main(argv=None):
     print(f"flow: stock OpenROAD flow on {PLATFORM}, {options.cores} cores, work folder {work}")
     print("timing: routed odb, one corner a session, rc from the kit's calibre rules (slow max, fast min)")
     print("logic_power_mw comes from the flow: report_power of the routed logic at tt_025C_1v80, nominal rc, "
-          "default activity")
+          "activity 0.1 of clk125 and duty 0.5 on every signal net (flow/timing.tcl)")
     print(f"route_violations = {violations}")
     print(f"setup_slack_slow_ns = {slack['slow', 'max']:.4f}")
     print(f"hold_slack_slow_ns = {slack['slow', 'min']:.4f}")

@@ -405,19 +405,45 @@ Logic flow
 These were met in the stock OpenROAD flow on sky130hd, routed and timed at ss_100C_1v60 and
 ff_n40C_1v95 with a 5% derate.
 
-Word clock missed at the slow corner (open)
+Word clock missed at the slow corner
   Setup slack was -17.64 ns at ss_100C_1v60, so ``clk125`` would need about 26 ns, and -0.086 ns
   at ff_n40C_1v95. The detector sums its 16 votes as a chain of conditional +-1 steps, about 16
   full adders in series, and the loop, the level products, the calibration distances and the
   checker's error count have long single-cycle arithmetic as well. Synthesis options do not
   help (-19.3 ns at the floorplan as configured, -15.7 ns with the adder map off, -20.3 ns
-  without ``-noabc``). The arithmetic must become trees without a change of latency.
+  without ``-noabc``). A balanced vote tree alone still misses by about 3 ns, because the loop's
+  step runs through a variable shift, a 29-bit add, a clamp and a 21-bit add in one word.
+  The logic is now pipelined. The detector registers four partial sums and then their totals,
+  the loop registers its proportional step and both addends of the phase before one carry-save
+  row and one adder, and the level products, the calibration's comparisons, the checker's count
+  and the training's comparisons are registered. The loop latency rose from 7 to 9 words, so
+  the wake's raised gain fell from 2 to 1.5 times the run gain. After global routing the
+  integrator missed by 0.04 ns, where its limit was compared on two more sums, and it is now
+  compared on six bits of its own sum. With that logic the flow bench (``python3 -m
+  bench.flow``, one run outside CI, routed logic) gave setup slack +0.149 ns at ss_100C_1v60 and
+  +1.892 ns at ff_n40C_1v95, hold slack +0.287 ns and +0.139 ns, 0 route and 0 antenna
+  violations, 10635 cells with 1524 flops, and 23.9 mW at tt_025C_1v80.
+
+Detailed routing on reused access points
+  Global routing and detailed routing each computed the pin access of the whole design, about
+  6.5 CPU minutes each. Detailed routing with ``-no_pin_access`` gave the same first pass as
+  the stock arguments (4421 violations both ways on one routed design) and converged, but the
+  antenna repair that follows inserts diodes without access points, and the second routing pass
+  then aborted in ``GuideProcessor::coverPins``. The stock arguments are kept.
 
 Flow run time
   The flow took 35 minutes wall and 59 CPU minutes on 2 cores, against 6 CPU minutes planned,
   because repair ran to its end on a design 18 ns short and added 2640 buffers, and pin access
-  ran three times. With the clock relaxed to 32 ns it still took 27 minutes. The bench's limit
-  is 100 minutes.
+  ran three times. With the clock relaxed to 32 ns it still took 27 minutes. With the pipelined
+  logic repair takes under a minute, but the detailed router starts from about 4400
+  violations, most of them on met1 (2267 shorts and 826 spacing violations of 4421), and spends
+  about 5 CPU minutes on each of its first three passes, with a core at 40% and a placement
+  density of 0.60 (4840 violations) as at 35% and 0.45.
+  In the run above the bench took 57.5 CPU minutes and 31.4 minutes wall on 2 cores, against
+  20 CPU minutes planned. The flow to global routing took 13.2 CPU minutes, 9 of them in global
+  routing, and the rest went to detailed routing, because pin access ran three times (in global
+  routing, in detailed routing and again after antenna repair) and the first three routing
+  passes cost about 5 CPU minutes each. This is still open.
 
 Supply-induced jitter
 ---------------------

@@ -50,8 +50,10 @@ Reset
 -----
 
 ``rst_n`` clears every flop asynchronously, so the outputs are known even while ``clk125`` is
-stopped. Its release is passed through two flops on ``clk125``, and all other flops, the 8:16
-stage included, are reset by the released signal.
+stopped. Its release is passed through two flops on ``clk125``, and all other ``clk125`` flops,
+the word register of the 8:16 stage included, are reset by the released signal. The byte
+register on ``clk250`` has its own release through two flops on ``clk250``, because a release
+from ``clk125`` would leave it a recovery check of half a word.
 
 ====================================  ==========================================================
 output                                value in reset
@@ -157,7 +159,9 @@ quarter and three quarters of 512. Data that leaks through the calibration pair 
 count near half over a few codes, and the middle of that run is the offset. A count that jumps
 across half between two codes with no code in the band gives the code of the pair nearer to
 half. A slicer whose count never crosses half sets its ``cal_fail`` bit and keeps the end code
-on the side of its offset. The search takes 63 × 72 = 4536 words.
+on the side of its offset. The ones of a word are counted in the word after it, and each code's
+count is compared with half and with the codes before it in the first two flush words of the
+next code. The search takes 63 × 72 + 3 = 4539 words.
 
 Phase detector and level
 ------------------------
@@ -173,7 +177,11 @@ data d[k-1..k+1]   slicer          late vote
 =================  ==============  ============================================
 
 The votes of one word are summed, the last odd bit of a word closing with the first bit of the
-next. The loop locks where h-1 - h1 equals δ. δ is n·L/64 rounded, so one step of n is the same
+next. The 16 votes, the 16 level signs and the 16 below counts are each added in four groups of
+four into registered partial sums in the first word after the word register, and the four partial
+sums into their totals in the second, so the detector's outputs lag ``data_word`` by two words.
+The detector also gives the vote total negated and three times negated, which the loop's
+proportional step takes without an adder of its own. The loop locks where h-1 - h1 equals δ. δ is n·L/64 rounded, so one step of n is the same
 fraction of the pulse at every corner, and n runs from -16 to 15.
 
 L is adapted by sign-sign LMS on every d = 1 sample of both error slicers, with 5 fraction bits,
@@ -189,6 +197,10 @@ of the pattern's samples. The dither is w = round(3·r·L/256), where r steps th
 numbers from -31 to 31 and back, one step every second word, so w spans ±0.36 L and averages to
 zero over its 128 words. Being common to both taps, it moves the even and odd votes in opposite
 directions and leaves the balance point at h-1 - h1 = δ.
+
+The products n·L and r·L are formed on magnitudes in five registered steps and the clamped
+tap levels in a sixth, so a new L reaches the taps six words after it moves. The ramp is read
+from a count six words ahead of the sweep, so a tap load keeps the dither of its own word.
 
 A change of a level code kicks the other tap by up to 44 mV for one or two sampling instants,
 and a one-code step settles in about 5 ns of the 8 ns word, so the error decisions of the word
@@ -211,18 +223,45 @@ Clock recovery loop
 The phase accumulator has 5 integer and 16 fraction bits, and its integer part is the code. One
 integrator LSB is 0.06 ppm. With v the sum of late votes of a word, each word
 
-* the proportional term is -v·2^(16-kp) LSB,
+* the proportional step is -v·2^(16-kp) LSB, limited to ±55295 LSB (one code less one LSB and
+  10240 LSB),
 * the integrator adds -v·2^(10-ki) LSB and stops at ±5120 LSB (about 305 ppm),
-* the accumulator adds the integrator and the proportional term, limited to one code less one
-  LSB.
+* the accumulator adds the rate and the proportional step. The rate is the integrator, or, while
+  the integrator is held in training and after a wake, ``FREQ`` plus the training's drift, each
+  limited to ±5120 LSB.
+
+The rate stays within ±10240 LSB, so the sum of the two terms is always less than one code and
+the code moves at most one step a word without a limit on the sum.
+
+The loop is pipelined so that no path needs more than one word at ss_100C_1v60 with the 5%
+derate. Counted from the word in which a decision reaches ``data_word``:
+
+=====  ============================  =============================================================
+word   block                         registered
+=====  ============================  =============================================================
+1      detector                      partial sums of four votes, four level signs and four below
+                                     counts each
+2      detector                      totals: votes, negated votes and three times, level error,
+                                     below count
+3      loop                          proportional step shifted by kp, raised and saturated; integral
+                                     step; rate; the two addends of the accumulator
+4      loop                          accumulator plus rate plus step, as one carry-save row and one
+                                     carry-propagate add; integrator; ``PI_CODE``'s walk target
+                                     from the same sum
+5      decoder                       applied code, selects and thermometer
+=====  ============================  =============================================================
+
+The addends are chosen in word 3. Outside a hold they are the rate and the proportional step, in
+a hold the held rate and a part of what the hold owes, and for a training nudge nothing and
+exactly one code. The loop latency is 9 words, five in the logic and four in the lane and the
+deserialiser as the link model holds them. The integrator's contribution reaches
+the accumulator a word after the proportional step.
 
 With the reset gains (kp = 3, ki = 4) a vote moves the phase by 1/8 code and the frequency by
 64 LSB (3.8 ppm). Only every second word votes, and a voting word typically carries two votes,
-so the phase moves by about 1/8 code a word on average from the proportional term, as it did
-with kp = 4 and votes in every word. Over the loop latency of 7 words (two words in the logic
-from ``data_word`` to the code, one in the decoder, four in the lane and deserialiser as the
-link model holds them) that is 0.88 steps, below the 2-step bound. 200 ppm needs an integrator
-of 3355 LSB.
+so the phase moves by about 1/8 code a word on average from the proportional term. Over the
+9-word latency that is 1.13 steps, below the 2-step bound. 200 ppm needs an integrator of 3355
+LSB.
 
 ``FREQ`` is the held frequency. Until ``run`` it is the integrator averaged over 64 words, and
 from ``run`` on the integrator averaged with a time constant of 2048 words. While the votes are
@@ -238,6 +277,10 @@ ss_n40C_1v71 and tt_27C_1v80 models at 200 ppm, over about 48000 words of ``run`
 average of the integrator lay up to 83 ppm from the host's offset, a 1024-word time constant up to
 16 ppm and 2048 words up to 8 ppm.
 
+``FREQ`` is registered after its choice between the two averages, and the step of the long
+average is registered a word ahead of its update, so the average runs on the integrator of the
+word before.
+
 A host write to ``PI_CODE`` with ``force_pi`` set is a target. The code walks to it by one step
 a word, the short way round, and upward for a half turn. Until ``force_pi`` is set the target
 follows the code that the loop reaches on each edge, so the walk starts from the present code
@@ -252,7 +295,9 @@ units (q even) or 8 - f units (q odd) on the odd input. The decoder follows the 
 one step a word. A select may change only while its input carries no unit, that is at codes
 0, 8, 16 and 24, so a step that leaves such a code toward a quadrant that needs the other select
 first spends one word flipping it. The applied code therefore lags by at most one word at a
-quadrant boundary. ``pi_sel_b`` and ``pi_therm_b`` come from their own flops.
+quadrant boundary. Both neighbours of the applied code, with their units and the select
+flips they would need, are decoded beside the comparison with the loop's code, which then only
+picks one of them. ``pi_sel_b`` and ``pi_therm_b`` come from their own flops.
 
 Balance shift training
 ----------------------
@@ -293,7 +338,9 @@ words of settling with L + δ and L - δ restored. A candidate whose phase votes
 settling words sum beyond ±24 is still slipping. It skips the probes and counts as leaning
 toward zero, with the largest asymmetry. ``phase_fail`` is set when V of the chosen n is below 3
 level codes, which is at least 10 mV at the slicer input for every level LSB of 4 mV and above.
-Training takes 3100 to 7400 words on the synthetic eyes.
+The comparisons of both bisections and the walk's target are registered, so a walk out waits
+one word before its first step and a return waits three words at the lock before the next
+candidate is chosen.
 
 The contour is taken at V/2 and not at L/2, because an eye at the limit has an inner opening far
 below L/2, and the sign of the asymmetry is monotonic in n only where h-1 - h1 rises with phase
@@ -308,7 +355,9 @@ PRBS7 checker
 In ``sync`` the checker seeds a PRBS7 generator (x^7 + x^6 + 1) from the last seven bits of the
 received word and predicts the next words. Four words in a row without a difference make it
 synchronised, and a difference reseeds it. In ``run`` it compares every word against its own
-generator and counts words in ``WORDS`` and differing bits in ``ERRORS``.
+generator and counts words in ``WORDS`` and differing bits in ``ERRORS``. The differences of a
+word are registered, counted in the next word and added in the one after, so the counters lag
+the compared word by two words.
 
 Idle and wake
 -------------
@@ -332,15 +381,16 @@ words      action
 =========  ====================================================================================
 0          ``ck_en`` high and ``pd`` low in the same word
 0 to 7     votes, LMS and checker frozen, accumulator advances by ``FREQ``
-8 to 23    votes and LMS run, kp lowered by one (proportional gain doubled), checker seeds
+8 to 23    votes and LMS run, proportional gain raised to 1.5 times, checker seeds
            from the received data; 8 voting words
 24 on      ``sync`` until four words agree, then ``run``
 0 to 63    integrator paused, the loop runs on ``FREQ`` plus the proportional term
 0 to 255   long average of ``FREQ`` not updated
 =========  ====================================================================================
 
-With kp = 2 a vote moves the phase by 1/4 code, so two votes in every second word over the
-7-word latency are 1.75 steps, below the 2-step bound. The raised-gain window is counted in
+Raised by half at kp = 3, a vote moves the phase by 3/16 code, so two votes in every second
+word over the 9-word latency are 1.69 steps, below the 2-step bound. A doubled gain would be 2.25
+steps. The raised-gain window is counted in
 words, 16 of them, which hold 8 voting words. The pause keeps the phase left by the idle out of the
 integrator. Taken out through it at the reset gains, the 4 codes that 12.5 ppm leaves after
 10 us would move it by up to 2048 LSB (122 ppm) for a while, and the average is held longer
@@ -413,38 +463,16 @@ band-limited eye            training at 0, +200 and -200 ppm and the wake as abo
 reset                       ``clk125`` stopped in reset, outputs known, code 0          1
 ==========================  =========================================================  ==========
 
-Results of ``python3 -m bench.logic`` at commit 49e42c1 (model, synthetic eyes), the command of
-the ``logic`` bench:
+The ``flow`` bench takes the logic through the stock OpenROAD flow on sky130hd
+(``flow/config.mk``), repairing setup at ss_100C_1v60 and hold at ff_n40C_1v95, and times the
+routed design at those two corners with their worst and best RC and a 5% early and late derate
+(``flow/sernap_logic.sdc``, ``flow/timing.tcl``). It prints both slacks at both corners, the
+route violations, the ``clk125`` period, the cell and flop counts, and ``logic_power_mw``, the
+report_power of the routed logic at tt_025C_1v80 with nominal RC and every signal net at an
+activity of 0.1 of ``clk125`` with duty 0.5, as well as its own wall and CPU time.
 
-======================================  ===================================================
-figure                                  result
-======================================  ===================================================
-cases, failures, listed misses          51, 0, 4
-acquisition, words from acquire to      577 to 769 (±200 ppm), 641 (limit eye)
-lock
-training, words                         4185 to 7021 (±200 ppm), 3113 and 5515 (limit eyes),
-                                        4332 to 7315 (band-limited eye)
-trained n                               5 to 9 (+200 ppm), 4 to 7 (-200 ppm), -1 (limit eye),
-                                        -3 (long-tail eye), 7 (band-limited eye)
-opening V at the trained n              63 to 67 codes (open eye), 6 and 7 codes (eyes at
-                                        the limit), 57 codes (band-limited eye)
-``FREQ`` 1024 words into ``run``        -3557 to -3273 LSB (+200 ppm), 3267 to 3483 LSB
-                                        (-200 ppm), against 3355 LSB for 200 ppm
-mean phase error after training         -0.033 to +0.031 UI (+200 ppm), -0.046 to +0.007
-                                        UI (-200 ppm), -0.013 UI (open eye, 0 ppm),
-                                        +0.040 UI (limit eye), -0.001 UI (long-tail eye),
-                                        +0.018 to +0.049 UI (band-limited eye)
-largest phase error in the window       0.159 UI (acquisition at +200 ppm)
-narrow-lobe eye (listed misses)         trained at n = 11, +0.218 to +0.261 UI; both wakes
-                                        missed, one slipped 5 bits
-offset after calibration                0.5 mV at most
-``PI_CODE`` walk                        16 steps in 20 words, largest step 1
-idle, ``FREQ`` less the host offset     +0.15 ppm (held above and below), +0.33 and -0.03
-                                        ppm (open-eye wake), +1.11 and +2.66 ppm
-                                        (band-limited wake)
-wake, words from ``ck_en`` rising       13 in every idle case outside the listed misses
-unknown output bits in reset            0
-======================================  ===================================================
+The bench's figures, and those of the flow and the model, are in the generated tables of
+``doc/datasheet_tables.rst``, each with the run that made it.
 
 The wake row runs ``model.wake.wake_words`` on the link model of each corner. It takes the CTLE
 restart from the ``ctle_pd`` deck and the first slicer-clock edge after ``ck_en`` rises from the
@@ -454,22 +482,7 @@ idles it 16 times, for 156 to 1250 words (1.25 to 10 us) with the host 12.5 ppm 
 ``FREQ`` during the hold, each idle from a settled loop and each wake checked over 256 words.
 ``wake_words`` is the worst wake. A slip, a checker that never resynchronises, and an idle that
 starts with the checker still counting errors after a slip in the wake before count as the 256
-words. Results of the ``model`` bench (model) with this logic:
-
-============  =============  ==========  =======  =========  =====  ==========  ==========  ======================
-corner        front end      CTLE        first    wakes      slips  ``FREQ``    wake_words  trained point less
-                             restart ns  clock    within 32         less host,              model eye centre, UI
-                                         edge ns  words             ppm                     (0, +200, -200 ppm)
-============  =============  ==========  =======  =========  =====  ==========  ==========  ======================
-tt_27C_1v80   no band limit  2.05        4.04     31 of 32   1      3.25        256         +0.180, -0.108, +0.137
-tt_27C_1v80   band limit     2.28        4.04     32 of 32   0      1.46        13          -0.069, -0.065, +0.034
-ff_n40C_1v89  band limit     1.42        3.96     32 of 32   0      2.48        13          -0.037, +0.060, -0.021
-============  =============  ==========  =======  =========  =====  ==========  ==========  ======================
-
-Without the band limit the balance of the tt_27C_1v80 pulse is flat through the centre, so the
-trainings land 0.11 to 0.18 UI off and one wake slipped after a drift of -0.280 UI. That run used the logic of commit 2bdd676, which settled
-256 words a candidate, and the others the logic of 49e42c1 merged with the band limit (bb25ff2).
-The slow corners were not run with this logic.
+words.
 
 The unit tests (``tests/test_logic_units.py``) check each block against known answers: every
 code of the decoder against ``pi_controls`` in ``bench/stimulus.py``, the detector against a
@@ -480,7 +493,3 @@ flag, the blanked word and the vote that closes it, the training on a fake eye w
 lock are known (a centred eye, an eye whose contour middle is not its peak, and a shut eye that
 sets ``phase_fail``), calibration with and without a flat count, the checker's counts, the
 sequencer's steps, time-outs, idle and wake, and the register map.
-
-``yosys -p "read_slang rtl/*.sv --top sernap_logic; synth -top sernap_logic"`` gives 9969
-generic cells, 1016 of them flops. Mapped to the sky130_fd_sc_hd typical library
-(``dfflibmap`` and ``abc``) it is 8806 cells and 72799 um².

@@ -23,7 +23,10 @@ report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# power at the typical corner with every signal net toggling in one word clock period in ten
+# (activity 0.1 of clk125, duty 0.5); the clocks toggle at their own rates
 if { $corner eq "typical" } {
+    set_power_activity -global -activity 0.1 -duty 0.5 -clock [get_clocks clk125]
     report_power -digits 6
     report_design_area
 }

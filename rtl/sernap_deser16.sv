@@ -2,6 +2,7 @@
 
 module sernap_deser16 (
     input  logic        rst_n,
+    input  logic        rst250_n,
     input  logic        clk250,
     input  logic        clk125,
     input  logic [7:0]  data,
@@ -15,8 +16,8 @@ module sernap_deser16 (
 
     // byte register
     // reloaded on every clk250 edge, it holds the first byte at each clk125 edge
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk250 or negedge rst250_n) begin
+        if (!rst250_n) begin
             data_first <= '0;
             err_first <= '0;
         end else begin

@@ -34,16 +34,32 @@ module sernap_level #(
     logic pushed_in;
     logic [6:0] end_count;
 
-    logic signed [12:0] product;
     logic signed [8:0] delta;
+    logic [6:0] level_product;
+    logic [4:0] ramp_magnitude;
+    logic ramp_negative;
+    logic [4:0] offset_magnitude;
+    logic offset_negative;
+    logic [11:0] delta_product;
+    logic [9:0] dither_low;
+    logic [8:0] dither_high;
+    logic [9:0] delta_low;
+    logic [8:0] delta_high;
+    logic dither_sign;
+    logic delta_sign;
+    logic dither_negative;
+    logic delta_negative;
+    logic [13:0] dither_rounded;
+    logic [11:0] delta_rounded;
+    logic dither_last;
+    logic delta_last;
+    logic [6:0] even_clamped;
+    logic [6:0] odd_clamped;
     logic [6:0] sweep;
     logic [6:0] level_e_next;
     logic [6:0] level_o_next;
-    logic signed [6:0] ramp;
-    logic signed [15:0] dither_product;
+    logic [11:0] dither_product;
     logic signed [8:0] dither;
-    logic signed [9:0] even_level;
-    logic signed [9:0] odd_level;
 
     assign level = accumulator[WIDTH-1:FRACTION];
 
@@ -90,31 +106,6 @@ module sernap_level #(
         end
     end
 
-    // common dither of both taps, a triangle of 128 words in steps of two words
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            sweep <= '0;
-        else
-            sweep <= sweep + 7'd1;
-    end
-
-    // taps at L + delta + dither and L - delta + dither, delta = n L / 64 rounded
-    // the dither spans +-0.36 L. Samples of one vote pattern that split around their tap, as they do
-    // with a large h2, give sign votes without slope until the tap sweeps across the split. Being
-    // common to both taps, the dither moves the even and odd votes in opposite directions and leaves
-    // the balance point alone.
-    always_comb begin
-        product = $signed({1'b0, level}) * offset;
-        delta = 9'((product + 13'sd32) >>> 6);
-        ramp = 7'($signed({1'b0, sweep[5:1], 1'b0})) - 7'sd31;
-        if (sweep[6])
-            ramp = -ramp;
-        dither_product = 16'($signed({1'b0, level})) * 16'(ramp) * 16'(DITHER_SCALE);
-        dither = 9'((dither_product + (16'sd1 <<< (DITHER_SHIFT - 1))) >>> DITHER_SHIFT);
-        even_level = 10'($signed({1'b0, level})) + 10'(delta) + 10'(dither);
-        odd_level = 10'($signed({1'b0, level})) - 10'(delta) + 10'(dither);
-    end
-
     function automatic logic [6:0] clamp(input logic signed [9:0] value);
         if (value < 0)
             return 7'd0;
@@ -123,6 +114,94 @@ module sernap_level #(
         else
             return value[6:0];
     endfunction
+
+    // common dither of both taps, a triangle of 128 words in steps of two words; the ramp is taken
+    // from a count LEAD_WORDS ahead of the sweep, the words that the products and the sum take to
+    // reach the taps
+    localparam int LEAD_WORDS = 6;
+    logic [6:0] sweep_lead;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sweep <= '0;
+            sweep_lead <= 7'(LEAD_WORDS);
+        end else begin
+            sweep <= sweep + 7'd1;
+            sweep_lead <= sweep_lead + 7'd1;
+        end
+    end
+
+    // taps at L + delta + dither and L - delta + dither, delta = n L / 64 rounded
+    // the dither spans +-0.36 L. Samples of one vote pattern that split around their tap, as they do
+    // with a large h2, give sign votes without slope until the tap sweeps across the split. Being
+    // common to both taps, the dither moves the even and odd votes in opposite directions and leaves
+    // the balance point alone.
+    // Both products are formed on magnitudes in five registered steps (magnitude, two partial
+    // products, their sum, scaled and rounded, signed), rounding half up as a signed product would: a negative x rounds to
+    // -floor((|x| + half - 1) / 2^shift).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            level_product <= '0;
+            ramp_magnitude <= '0;
+            ramp_negative <= 1'b0;
+            offset_magnitude <= '0;
+            offset_negative <= 1'b0;
+            dither_low <= '0;
+            dither_high <= '0;
+            delta_low <= '0;
+            delta_high <= '0;
+            dither_product <= '0;
+            delta_product <= '0;
+            dither_sign <= 1'b0;
+            delta_sign <= 1'b0;
+            dither_negative <= 1'b0;
+            delta_negative <= 1'b0;
+            dither_rounded <= '0;
+            delta_rounded <= '0;
+            dither_last <= 1'b0;
+            delta_last <= 1'b0;
+            dither <= '0;
+            delta <= '0;
+        end else begin
+            level_product <= level;
+            ramp_magnitude <= sweep_lead[5] ? {sweep_lead[4:1], 1'b1} : {~sweep_lead[4:1], 1'b1};
+            ramp_negative <= !(sweep_lead[6] ^ sweep_lead[5]);
+            offset_magnitude <= offset < 0 ? 5'(-offset) : 5'(offset);
+            offset_negative <= offset < 0;
+
+            dither_low <= 10'(level_product) * 10'(ramp_magnitude[2:0]);
+            dither_high <= 9'(level_product) * 9'(ramp_magnitude[4:3]);
+            delta_low <= 10'(level_product) * 10'(offset_magnitude[2:0]);
+            delta_high <= 9'(level_product) * 9'(offset_magnitude[4:3]);
+            dither_sign <= ramp_negative;
+            delta_sign <= offset_negative;
+
+            dither_product <= 12'(dither_low) + (12'(dither_high) << 3);
+            delta_product <= 12'(delta_low) + (12'(delta_high) << 3);
+            dither_negative <= dither_sign;
+            delta_negative <= delta_sign;
+
+            dither_rounded <= 14'(dither_product) * 14'(DITHER_SCALE)
+                            + (dither_negative ? 14'((1 << (DITHER_SHIFT - 1)) - 1) : 14'(1 << (DITHER_SHIFT - 1)));
+            delta_rounded <= 12'(delta_product) + (delta_negative ? 12'd31 : 12'd32);
+            dither_last <= dither_negative;
+            delta_last <= delta_negative;
+
+            dither <= dither_last ? -9'(dither_rounded >> DITHER_SHIFT) : 9'(dither_rounded >> DITHER_SHIFT);
+            delta <= delta_last ? -9'(delta_rounded >> 6) : 9'(delta_rounded >> 6);
+        end
+    end
+
+    // sums, clamped, a word ahead of the load
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            even_clamped <= '0;
+            odd_clamped <= '0;
+        end else begin
+            even_clamped <= clamp(10'($signed({1'b0, level})) + 10'(delta) + 10'(dither));
+            odd_clamped <= clamp(10'($signed({1'b0, level})) - 10'(delta) + 10'(dither));
+        end
+    end
 
     // a tap change spoils the error decisions of the next word, so in tracking the taps move only
     // on every second word, the dither step and the lms result together
@@ -136,8 +215,8 @@ module sernap_level #(
             level_e_next = override_level;
             level_o_next = override_level;
         end else if (sweep[0]) begin
-            level_e_next = clamp(even_level);
-            level_o_next = clamp(odd_level);
+            level_e_next = even_clamped;
+            level_o_next = odd_clamped;
         end
     end
 

@@ -60,11 +60,27 @@ module sernap_logic #(
         end
     end
 
+    // the byte register has its own release on clk250, because clk125's release leaves a
+    // recovery check of half a word on the faster clock
+    logic reset250_meta;
+    logic reset250_n;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            reset250_meta <= 1'b0;
+            reset250_n <= 1'b0;
+        end else begin
+            reset250_meta <= 1'b1;
+            reset250_n <= reset250_meta;
+        end
+    end
+
     // 8:16 stage
     logic [15:0] err_word;
 
     sernap_deser16 deser16 (
         .rst_n(reset_n),
+        .rst250_n(reset250_n),
         .clk250(clk250),
         .clk125(clk125),
         .data(data),
@@ -149,6 +165,8 @@ module sernap_logic #(
     logic slow;
     logic slow_update;
     logic signed [5:0] late;
+    logic signed [5:0] early;
+    logic signed [7:0] early_triple;
     logic signed [5:0] level_error;
     logic [4:0] below;
 
@@ -210,6 +228,8 @@ module sernap_logic #(
         .data_word(data_word),
         .err_word(err_word),
         .late(late),
+        .early(early),
+        .early_triple(early_triple),
         .level_error(level_error),
         .below(below)
     );
@@ -238,6 +258,8 @@ module sernap_logic #(
         .slow(slow),
         .slow_update(slow_update),
         .late(late),
+        .early(early),
+        .early_triple(early_triple),
         .kp(kp),
         .ki(ki),
         .force_code(force_pi),

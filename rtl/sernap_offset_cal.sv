@@ -25,7 +25,14 @@ module sernap_offset_cal #(
     logic counting;
     logic [COUNT_BITS-1:0] ones [4];
     logic [3:0] ones_in_word [4];
-    logic [COUNT_BITS-1:0] total [4];
+    logic [3:0] ones_counted [4];
+    logic counted;
+    logic judge;
+    logic last_window;
+    logic signed [5:0] window_code;
+    logic [3:0] side_held;
+    logic [3:0] in_band_held;
+    logic [COUNT_BITS-1:0] distance_held [4];
     logic [COUNT_BITS-1:0] distance [4];
     logic [COUNT_BITS-1:0] best_distance [4];
     logic signed [5:0] best_code [4];
@@ -52,12 +59,23 @@ module sernap_offset_cal #(
             ones_in_word[3] += 4'(err_word[bit_index + 1]);
         end
         for (int slicer = 0; slicer < 4; slicer++) begin
-            total[slicer] = ones[slicer] + COUNT_BITS'(ones_in_word[slicer]);
-            side[slicer] = total[slicer] >= COUNT_BITS'(HALF);
-            distance[slicer] = side[slicer] ? total[slicer] - COUNT_BITS'(HALF)
-                                            : COUNT_BITS'(HALF) - total[slicer];
+            side[slicer] = ones[slicer] >= COUNT_BITS'(HALF);
+            distance[slicer] = side[slicer] ? ones[slicer] - COUNT_BITS'(HALF)
+                                            : COUNT_BITS'(HALF) - ones[slicer];
             in_band[slicer] = distance[slicer] <= COUNT_BITS'(HALF / 2);
             band_sum[slicer] = 7'(band_first[slicer]) + 7'(band_last[slicer]);
+        end
+    end
+
+    // ones of each word are counted in the word after it, and a window is judged in two words
+    // after its last one, while the next code flushes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int slicer = 0; slicer < 4; slicer++)
+                ones_counted[slicer] <= '0;
+        end else begin
+            for (int slicer = 0; slicer < 4; slicer++)
+                ones_counted[slicer] <= ones_in_word[slicer];
         end
     end
 
@@ -68,15 +86,22 @@ module sernap_offset_cal #(
             code <= '0;
             word_count <= '0;
             counting <= 1'b0;
+            counted <= 1'b0;
+            judge <= 1'b0;
+            last_window <= 1'b0;
+            window_code <= '0;
             finishing <= 1'b0;
             first_side <= '0;
             previous_side <= '0;
+            side_held <= '0;
+            in_band_held <= '0;
             crossed <= '0;
             band_seen <= '0;
             band_open <= '0;
             fail <= '0;
             for (int slicer = 0; slicer < 4; slicer++) begin
                 ones[slicer] <= '0;
+                distance_held[slicer] <= '0;
                 previous_distance[slicer] <= '0;
                 band_first[slicer] <= '0;
                 band_last[slicer] <= '0;
@@ -86,11 +111,14 @@ module sernap_offset_cal #(
             end
         end else begin
             done <= 1'b0;
+            counted <= 1'b0;
+            judge <= 1'b0;
             if (start) begin
                 busy <= 1'b1;
                 code <= -6'sd31;
                 word_count <= '0;
                 counting <= 1'b0;
+                last_window <= 1'b0;
                 crossed <= '0;
                 band_seen <= '0;
                 band_open <= '0;
@@ -109,54 +137,72 @@ module sernap_offset_cal #(
             end else if (busy) begin
                 word_count <= word_count + 7'd1;
                 for (int slicer = 0; slicer < 4; slicer++)
-                    ones[slicer] <= total[slicer];
+                    ones[slicer] <= ones[slicer] + COUNT_BITS'(ones_counted[slicer]);
                 if (word_count == 7'(COUNT_WORDS - 1)) begin
                     word_count <= '0;
                     counting <= 1'b0;
-                    for (int slicer = 0; slicer < 4; slicer++) begin
-                        ones[slicer] <= '0;
-                        previous_side[slicer] <= side[slicer];
-                        previous_distance[slicer] <= distance[slicer];
-
-                        // first run of codes whose count lies between a quarter and three quarters
-                        if (in_band[slicer] && !band_seen[slicer]) begin
-                            band_seen[slicer] <= 1'b1;
-                            band_open[slicer] <= 1'b1;
-                            band_first[slicer] <= code;
-                            band_last[slicer] <= code;
-                        end else if (in_band[slicer] && band_open[slicer]) begin
-                            band_last[slicer] <= code;
-                        end else if (!in_band[slicer]) begin
-                            band_open[slicer] <= 1'b0;
-                        end
-
-                        if (code == -6'sd31) begin
-                            first_side[slicer] <= side[slicer];
-                            best_distance[slicer] <= distance[slicer];
-                            best_code[slicer] <= code;
-                        end else if (!crossed[slicer] && side[slicer] != previous_side[slicer]) begin
-                            // a step that jumps over half picks the nearer of its two codes
-                            crossed[slicer] <= 1'b1;
-                            if (distance[slicer] <= previous_distance[slicer]
-                                && distance[slicer] <= best_distance[slicer]) begin
-                                best_distance[slicer] <= distance[slicer];
-                                best_code[slicer] <= code;
-                            end else if (previous_distance[slicer] <= best_distance[slicer]) begin
-                                best_distance[slicer] <= previous_distance[slicer];
-                                best_code[slicer] <= code - 6'sd1;
-                            end
-                        end else if (distance[slicer] < best_distance[slicer]) begin
-                            best_distance[slicer] <= distance[slicer];
-                            best_code[slicer] <= code;
-                        end
-                    end
+                    counted <= 1'b1;
+                    window_code <= code;
                     if (code == 6'sd31) begin
                         busy <= 1'b0;
-                        finishing <= 1'b1;
+                        last_window <= 1'b1;
                     end else begin
                         code <= code + 6'sd1;
                         for (int slicer = 0; slicer < 4; slicer++)
                             trim[slicer] <= code + 6'sd1;
+                    end
+                end
+            end
+
+            // first word after a window: its count against half
+            if (counted) begin
+                judge <= 1'b1;
+                side_held <= side;
+                in_band_held <= in_band;
+                for (int slicer = 0; slicer < 4; slicer++) begin
+                    distance_held[slicer] <= distance[slicer];
+                    ones[slicer] <= '0;
+                end
+            end
+
+            // second word: the window against the codes before it
+            if (judge) begin
+                finishing <= last_window;
+                last_window <= 1'b0;
+                for (int slicer = 0; slicer < 4; slicer++) begin
+                    previous_side[slicer] <= side_held[slicer];
+                    previous_distance[slicer] <= distance_held[slicer];
+
+                    // first run of codes whose count lies between a quarter and three quarters
+                    if (in_band_held[slicer] && !band_seen[slicer]) begin
+                        band_seen[slicer] <= 1'b1;
+                        band_open[slicer] <= 1'b1;
+                        band_first[slicer] <= window_code;
+                        band_last[slicer] <= window_code;
+                    end else if (in_band_held[slicer] && band_open[slicer]) begin
+                        band_last[slicer] <= window_code;
+                    end else if (!in_band_held[slicer]) begin
+                        band_open[slicer] <= 1'b0;
+                    end
+
+                    if (window_code == -6'sd31) begin
+                        first_side[slicer] <= side_held[slicer];
+                        best_distance[slicer] <= distance_held[slicer];
+                        best_code[slicer] <= window_code;
+                    end else if (!crossed[slicer] && side_held[slicer] != previous_side[slicer]) begin
+                        // a step that jumps over half picks the nearer of its two codes
+                        crossed[slicer] <= 1'b1;
+                        if (distance_held[slicer] <= previous_distance[slicer]
+                            && distance_held[slicer] <= best_distance[slicer]) begin
+                            best_distance[slicer] <= distance_held[slicer];
+                            best_code[slicer] <= window_code;
+                        end else if (previous_distance[slicer] <= best_distance[slicer]) begin
+                            best_distance[slicer] <= previous_distance[slicer];
+                            best_code[slicer] <= window_code - 6'sd1;
+                        end
+                    end else if (distance_held[slicer] < best_distance[slicer]) begin
+                        best_distance[slicer] <= distance_held[slicer];
+                        best_code[slicer] <= window_code;
                     end
                 end
             end

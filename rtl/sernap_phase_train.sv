@@ -75,6 +75,15 @@ module sernap_phase_train #(
     logic signed [6:0] candidate;
     logic signed [5:0] asymmetry_now;
     logic [5:0] distance;
+    logic signed [5:0] asymmetry;
+    logic [5:0] distance_held;
+    logic better;
+    logic narrow_high;
+    logic narrow_low;
+    logic top_reached;
+    logic bottom_reached;
+    logic signed [4:0] offset_up;
+    logic signed [4:0] offset_down;
     logic have_best;
     logic [5:0] best_distance;
     logic signed [4:0] best_offset;
@@ -84,11 +93,9 @@ module sernap_phase_train #(
 
     assign estimate = step == ESTIMATE;
     assign freeze = step == FLUSH || step == COUNT || step == STEP || step == RETURN;
-    assign target = late_side ? 6'(reach) : -6'(reach);
     assign track = step == SETTLE && words >= 9'(512 - TRACK_WORDS);
     assign override = freeze;
     assign override_level = contour ? opening >> 1 : probe[6:0];
-    assign probe = (low + high) >> 1;
     assign candidate = (lowest + highest) >>> 1;
 
     always_comb begin
@@ -116,6 +123,17 @@ module sernap_phase_train #(
             pass <= '0;
             slipping <= 1'b0;
             seen <= 1'b0;
+            target <= '0;
+            probe <= '0;
+            asymmetry <= '0;
+            distance_held <= '0;
+            better <= 1'b0;
+            narrow_high <= 1'b0;
+            narrow_low <= 1'b0;
+            top_reached <= 1'b0;
+            bottom_reached <= 1'b0;
+            offset_up <= '0;
+            offset_down <= '0;
             late_sum <= '0;
             low <= '0;
             high <= '0;
@@ -144,6 +162,19 @@ module sernap_phase_train #(
             centre <= 1'b0;
             nudge <= '0;
             words <= words + 9'd1;
+
+            // comparisons of the bisections, registered a word or more before they are used
+            probe <= (low + high) >> 1;
+            narrow_high <= high - probe <= 8'd1;
+            narrow_low <= probe - low <= 8'd1;
+            target <= late_side ? 6'(reach) : -6'(reach);
+            asymmetry <= asymmetry_now;
+            distance_held <= distance;
+            better <= !have_best || distance_held <= best_distance;
+            top_reached <= 7'(offset) + 7'sd1 > highest;
+            bottom_reached <= 7'(offset) - 7'sd1 < lowest;
+            offset_up <= 5'((7'(offset) + 7'sd1 + highest) >>> 1);
+            offset_down <= 5'((lowest + 7'(offset) - 7'sd1) >>> 1);
             case (step)
                 IDLE: begin
                     if (start) begin
@@ -207,8 +238,9 @@ module sernap_phase_train #(
                             if (slipping) begin
                                 opening <= '0;
                                 position <= '0;
+                                words <= '0;
                                 step <= RETURN;
-                            end else if ((feasible ? high - probe : probe - low) <= 8'd1) begin
+                            end else if (feasible ? narrow_high : narrow_low) begin
                                 opening <= feasible ? probe[6:0] : low[6:0];
                                 contour <= 1'b1;
                                 late_side <= first_late;
@@ -216,6 +248,7 @@ module sernap_phase_train #(
                                 late_open <= 1'b1;
                                 position <= '0;
                                 reach <= 5'd1;
+                                words <= '0;
                                 step <= STEP;
                             end
                         end else begin
@@ -227,6 +260,7 @@ module sernap_phase_train #(
                                 early_reach <= reach;
                             late_open <= late_still;
                             early_open <= early_still;
+                            words <= '0;
                             if (late_side == first_late && (late_side ? early_still : late_still)) begin
                                 late_side <= !late_side;
                                 step <= STEP;
@@ -241,9 +275,11 @@ module sernap_phase_train #(
                     end
                 end
 
-                // walk one code a word to the probe, then flush before it
+                // walk one code a word to the probe, then flush before it; the first word waits
+                // for the registered target
                 STEP: begin
-                    if (position != target) begin
+                    if (words == 9'd0) begin
+                    end else if (position != target) begin
                         nudge <= position < target ? 2'sd1 : -2'sd1;
                         position <= position < target ? position + 6'sd1 : position - 6'sd1;
                     end else begin
@@ -252,34 +288,35 @@ module sernap_phase_train #(
                     end
                 end
 
-                // back to the lock one code a word, then the next offset
+                // back to the lock one code a word, then the next offset once the registered
+                // comparisons have caught up
                 RETURN: begin
                     if (position != 6'sd0) begin
                         nudge <= position < 0 ? 2'sd1 : -2'sd1;
                         position <= position < 0 ? position + 6'sd1 : position - 6'sd1;
-                    end else begin
+                        words <= '0;
+                    end else if (words >= 9'd3) begin
                         pass <= pass + 3'd1;
                         first_late <= !first_late;
-                        if (!have_best || distance <= best_distance) begin
+                        if (better) begin
                             have_best <= 1'b1;
-                            best_distance <= distance;
+                            best_distance <= distance_held;
                             best_offset <= offset;
                             best_opening <= opening;
                         end
 
                         // bisection of n on the sign of the asymmetry
-                        if (asymmetry_now == 6'sd0 || pass == 3'(PASSES - 1)
-                            || (asymmetry_now > 0 ? 7'(offset) + 7'sd1 > highest
-                                                  : 7'(offset) - 7'sd1 < lowest)) begin
+                        if (asymmetry == 6'sd0 || pass == 3'(PASSES - 1)
+                            || (asymmetry > 0 ? top_reached : bottom_reached)) begin
                             words <= 9'(512 - FINAL_SETTLE_WORDS);
                             step <= FINAL;
                         end else begin
-                            if (asymmetry_now > 0) begin
+                            if (asymmetry > 0) begin
                                 lowest <= 7'(offset) + 7'sd1;
-                                offset <= 5'((7'(offset) + 7'sd1 + highest) >>> 1);
+                                offset <= offset_up;
                             end else begin
                                 highest <= 7'(offset) - 7'sd1;
-                                offset <= 5'((lowest + 7'(offset) - 7'sd1) >>> 1);
+                                offset <= offset_down;
                             end
                             words <= 9'(512 - SETTLE_WORDS);
                             step <= SETTLE;

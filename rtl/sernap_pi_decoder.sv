@@ -31,36 +31,49 @@ module sernap_pi_decoder (
         return word;
     endfunction
 
+    // a select may only change while its input carries no unit, so the step past a quadrant
+    // boundary waits one word for the select
+    function automatic logic [1:0] flips(input logic [4:0] value, input logic [1:0] select);
+        return {odd_units(value) != 4'd0 && select_odd(value) != select[1],
+                odd_units(value) != 4'd8 && select_even(value) != select[0]};
+    endfunction
+
     logic [4:0] difference;
-    logic [4:0] next_code;
-    logic [3:0] next_units;
+    logic [4:0] code_up;
+    logic [4:0] code_down;
+    logic [1:0] flip_up;
+    logic [1:0] flip_down;
+    logic [7:0] therm_up;
+    logic [7:0] therm_down;
     logic       move;
-    logic       flip_even;
-    logic       flip_odd;
+    logic       up;
+    logic [1:0] flip;
     logic [4:0] applied_next;
     logic [1:0] select_next;
+    logic [7:0] therm_next;
 
-    // one step toward the requested code, the short way round
+    // both neighbours of the applied code are decoded beside the comparison with the loop's code,
+    // so that the comparison only picks one of them
     always_comb begin
+        code_up = applied + 5'd1;
+        code_down = applied - 5'd1;
+        flip_up = flips(code_up, pi_sel);
+        flip_down = flips(code_down, pi_sel);
+        therm_up = thermometer(odd_units(code_up));
+        therm_down = thermometer(odd_units(code_down));
+
+        // one step toward the requested code, the short way round
         difference = code - applied;
-        move = difference != 5'd0;
-        next_code = difference[4] ? applied - 5'd1 : applied + 5'd1;
-        next_units = odd_units(next_code);
+        move = code != applied;
+        up = !difference[4];
 
-        // a select may only change while its input carries no unit, so the
-        // step past a quadrant boundary waits one word for the select
-        flip_even = move && next_units != 4'd8 && select_even(next_code) != pi_sel[0];
-        flip_odd = move && next_units != 4'd0 && select_odd(next_code) != pi_sel[1];
-
+        flip = !move ? 2'b00 : up ? flip_up : flip_down;
         applied_next = applied;
-        select_next = pi_sel;
-        if (flip_even || flip_odd) begin
-            if (flip_even)
-                select_next[0] = ~pi_sel[0];
-            if (flip_odd)
-                select_next[1] = ~pi_sel[1];
-        end else if (move) begin
-            applied_next = next_code;
+        select_next = pi_sel ^ flip;
+        therm_next = pi_therm;
+        if (move && flip == 2'b00) begin
+            applied_next = up ? code_up : code_down;
+            therm_next = up ? therm_up : therm_down;
         end
     end
 
@@ -75,8 +88,8 @@ module sernap_pi_decoder (
             applied <= applied_next;
             pi_sel <= select_next;
             pi_sel_b <= ~select_next;
-            pi_therm <= thermometer(odd_units(applied_next));
-            pi_therm_b <= ~thermometer(odd_units(applied_next));
+            pi_therm <= therm_next;
+            pi_therm_b <= ~therm_next;
         end
     end
 

@@ -10,7 +10,7 @@ UNITS = {
     "sernap_mm_detector": ({}, ["detector_votes_known_words", "detector_matches_reference",
                                                      "detector_blank_reaches_the_closing_vote"]),
     "sernap_cdr_loop": ({"SLOW_SHIFT": 10, "ESTIMATE_SHIFT": 4, "TRACK_SHIFT": 7}, ["loop_proportional_step", "loop_one_step_a_word", "loop_integrator_and_average",
-                             "loop_centres_on_hold", "loop_estimate_sets_the_hold_drift", "loop_nudge_moves_one_code", "loop_forced_walk", "loop_boost_doubles_the_proportional_step",
+                             "loop_centres_on_hold", "loop_estimate_sets_the_hold_drift", "loop_nudge_moves_one_code", "loop_forced_walk", "loop_boost_raises_the_proportional_step_by_half",
                              "loop_slow_average_and_recall"]),
     "sernap_level": ({}, ["level_lms_and_taps", "level_dither_is_common", "level_end_flag"]),
     "sernap_phase_train": ({"ESTIMATE_WORDS": 16, "SETTLE_WORDS": 40, "TRACK_WORDS": 32, "FINAL_SETTLE_WORDS": 40,

@@ -116,7 +116,11 @@ async def detector_votes_known_words(dut):
         dut.data_word.value = data
         dut.err_word.value = err
         await FallingEdge(dut.clk)
+        dut.data_word.value = 0
+        dut.err_word.value = 0
+        await FallingEdge(dut.clk)
         assert dut.late.value.to_signed() == late, f"data {data:016b} err {err:016b}"
+        assert dut.early.value.to_signed() == -late and dut.early_triple.value.to_signed() == -3 * late
 
 
 @cocotb.test()
@@ -129,6 +133,9 @@ async def detector_matches_reference(dut):
     generator = random.Random(5)
     previous = (0, 0, False)
     blanked = 0
+    expected = None
+
+    # the totals of a word come out two words after it
     for _ in range(300):
         data, err = generator.getrandbits(16), generator.getrandbits(16)
         blank = generator.random() < 0.3
@@ -136,17 +143,22 @@ async def detector_matches_reference(dut):
         dut.err_word.value = err
         dut.blank.value = int(blank)
         await FallingEdge(dut.clk)
-        late, level, below = detector_reference(previous[0], previous[1], data, err, previous[2], blank)
-        assert dut.late.value.to_signed() == late
-        assert dut.level_error.value.to_signed() == level
-        assert int(dut.below.value) == below
-        blanked += blank and (late, level, below) == (0, 0, 0)
+        if expected is not None:
+            late, level, below, was_blank = expected
+            assert dut.late.value.to_signed() == late
+            assert dut.early.value.to_signed() == -late
+            assert dut.early_triple.value.to_signed() == -3 * late
+            assert dut.level_error.value.to_signed() == level
+            assert int(dut.below.value) == below
+            blanked += was_blank and (late, level, below) == (0, 0, 0)
+        expected = detector_reference(previous[0], previous[1], data, err, previous[2], blank) + (blank,)
         previous = (data, err, blank)
     assert blanked > 50, "a blanked word neither votes nor adapts"
     dut.blank.value = 0
     dut.enable.value = 0
     await FallingEdge(dut.clk)
     assert dut.late.value.to_signed() == 0 and dut.level_error.value.to_signed() == 0
+    assert dut.early.value.to_signed() == 0 and dut.early_triple.value.to_signed() == 0
 
 
 @cocotb.test()
@@ -171,10 +183,17 @@ async def detector_blank_reaches_the_closing_vote(dut):
         dut.err_word.value = 0
         dut.blank.value = 0
         await FallingEdge(dut.clk)
+        await FallingEdge(dut.clk)
         assert dut.late.value.to_signed() == late, f"blank {blank}"
 
 
 # loop
+
+def votes(dut, late):
+    dut.late.value = late
+    dut.early.value = -late
+    dut.early_triple.value = -3 * late
+
 
 async def loop_start(dut, kp, ki):
     dut.run.value = 1
@@ -186,7 +205,7 @@ async def loop_start(dut, kp, ki):
     dut.train.value = 1
     dut.estimate.value = 0
     dut.nudge.value = 0
-    dut.late.value = 0
+    votes(dut, 0)
     dut.kp.value = kp
     dut.ki.value = ki
     dut.force_code.value = 0
@@ -201,11 +220,11 @@ async def loop_start(dut, kp, ki):
 @cocotb.test()
 async def loop_proportional_step(dut):
     await loop_start(dut, kp=4, ki=15)
-    dut.late.value = -1
-    await ClockCycles(dut.clk, 16)
+    votes(dut, -1)
+    await ClockCycles(dut.clk, 17)
     await FallingEdge(dut.clk)
-    assert int(dut.code.value) == 1, "16 early votes at kp 4 make one step up"
-    dut.late.value = 1
+    assert int(dut.code.value) == 1, "16 early votes at kp 4 make one step up, a word after the votes"
+    votes(dut, 1)
     await ClockCycles(dut.clk, 48)
     await FallingEdge(dut.clk)
     assert int(dut.code.value) == 30, "late votes move the code down through the wrap"
@@ -214,28 +233,29 @@ async def loop_proportional_step(dut):
 @cocotb.test()
 async def loop_one_step_a_word(dut):
     await loop_start(dut, kp=0, ki=0)
-    dut.late.value = -15
+    votes(dut, -15)
     codes = []
     for _ in range(40):
         await FallingEdge(dut.clk)
         codes.append(int(dut.code.value))
     steps = [(second - first) % 32 for first, second in zip(codes, codes[1:])]
-    assert set(steps) <= {0, 1} and sum(steps) >= 38
+    # 55295 LSB of proportional step and 5120 of integrator a word, 0.92 code
+    assert set(steps) <= {0, 1} and 33 <= sum(steps) <= 37, steps
 
 
 @cocotb.test()
 async def loop_integrator_and_average(dut):
     await loop_start(dut, kp=15, ki=0)
-    dut.late.value = -1
+    votes(dut, -1)
     await ClockCycles(dut.clk, 5)
     await FallingEdge(dut.clk)
-    assert dut.integrator.value.to_signed() in (5 * 1024, 6 * 1024)
+    assert dut.integrator.value.to_signed() == 4 * 1024, "a vote reaches the integrator two words later"
     await ClockCycles(dut.clk, 10)
     assert dut.integrator.value.to_signed() == 5120, "the integrator stops at about 305 ppm"
-    dut.late.value = 1
+    votes(dut, 1)
     await ClockCycles(dut.clk, 2)
     await FallingEdge(dut.clk)
-    dut.late.value = 0
+    votes(dut, 0)
     await ClockCycles(dut.clk, 140)
     held = dut.integrator.value.to_signed()
     assert dut.frequency.value.to_signed() == held
@@ -255,10 +275,10 @@ async def loop_centres_on_hold(dut):
     await FallingEdge(dut.clk)
     origin = int(dut.phase.value)
     dut.track.value = 1
-    dut.late.value = -1
+    votes(dut, -1)
     await ClockCycles(dut.clk, 16)
     await FallingEdge(dut.clk)
-    dut.late.value = 0
+    votes(dut, 0)
     await ClockCycles(dut.clk, 112)
     await FallingEdge(dut.clk)
     assert int(dut.phase.value) - origin == 65536, "sixteen votes at kp 4 make one code"
@@ -267,11 +287,13 @@ async def loop_centres_on_hold(dut):
     await FallingEdge(dut.clk)
     dut.centre.value = 0
     dut.track.value = 0
+    await ClockCycles(dut.clk, 4)
     await FallingEdge(dut.clk)
 
-    # the dither rose by 1/16 code a word for 16 words and then stood for 112 words
-    mean = (sum(range(1, 17)) * 4096 + 112 * 65536) // 128
-    assert int(dut.phase.value) - origin == mean
+    # the dither rose by 1/16 code a word for 16 words and then stood; the window sums the dither
+    # before each of its 128 words, the first two before any vote has reached it
+    mean = (sum(range(0, 17)) * 4096 + 110 * 65536) // 128
+    assert int(dut.phase.value) - origin == mean, (int(dut.phase.value) - origin, mean)
 
 
 @cocotb.test()
@@ -279,15 +301,15 @@ async def loop_estimate_sets_the_hold_drift(dut):
     await loop_start(dut, kp=4, ki=15)
     dut.integrate.value = 0
     dut.estimate.value = 1
-    dut.late.value = -1
+    votes(dut, -1)
     await ClockCycles(dut.clk, 4)
     await FallingEdge(dut.clk)
-    dut.late.value = 0
+    votes(dut, 0)
     await ClockCycles(dut.clk, 11)
     await FallingEdge(dut.clk)
     dut.estimate.value = 0
     dut.hold.value = 1
-    await ClockCycles(dut.clk, 2)
+    await ClockCycles(dut.clk, 4)
     await FallingEdge(dut.clk)
 
     # four votes of 4096 LSB over a 16-word estimate give 1024 LSB a word in the hold
@@ -296,7 +318,7 @@ async def loop_estimate_sets_the_hold_drift(dut):
     await FallingEdge(dut.clk)
     assert int(dut.phase.value) - before == 8 * 1024
     dut.train.value = 0
-    await ClockCycles(dut.clk, 2)
+    await ClockCycles(dut.clk, 4)
     before = int(dut.phase.value)
     await ClockCycles(dut.clk, 8)
     assert int(dut.phase.value) == before, "outside training a hold advances by the frequency alone"
@@ -305,22 +327,25 @@ async def loop_estimate_sets_the_hold_drift(dut):
 @cocotb.test()
 async def loop_nudge_moves_one_code(dut):
     await loop_start(dut, kp=4, ki=15)
-    dut.late.value = -4
+    votes(dut, -4)
     await ClockCycles(dut.clk, 3)
     await FallingEdge(dut.clk)
-    dut.late.value = 0
+    votes(dut, 0)
     dut.hold.value = 1
+    await ClockCycles(dut.clk, 3)
     await FallingEdge(dut.clk)
     origin = int(dut.phase.value)
     assert origin % 65536 != 0, "the test needs a fraction to keep"
+
+    # a nudge reaches the phase a word after it
     codes = []
-    for nudge in (1, 1, 0, -1, -1, -1, 0):
+    for nudge in (1, 1, 0, -1, -1, -1, 0, 0):
         dut.nudge.value = nudge & 3
         await FallingEdge(dut.clk)
         moved = (int(dut.phase.value) - origin) % 2 ** 21
         codes.append((moved - 2 ** 21 if moved >= 2 ** 20 else moved) / 65536)
     dut.nudge.value = 0
-    assert codes == [1, 2, 2, 1, 0, -1, -1], "one whole code a nudge, fraction kept"
+    assert codes == [0, 1, 2, 2, 1, 0, -1, -1], "one whole code a nudge, fraction kept"
     dut.hold.value = 0
     dut.nudge.value = 1
     before = int(dut.phase.value)
@@ -331,9 +356,9 @@ async def loop_nudge_moves_one_code(dut):
 @cocotb.test()
 async def loop_forced_walk(dut):
     await loop_start(dut, kp=4, ki=8)
-    dut.late.value = -3
+    votes(dut, -3)
     await ClockCycles(dut.clk, 30)
-    dut.late.value = 0
+    votes(dut, 0)
     dut.force_code.value = 1
     await FallingEdge(dut.clk)
     origin = int(dut.code.value)
@@ -350,25 +375,28 @@ async def loop_forced_walk(dut):
 
 
 @cocotb.test()
-async def loop_boost_doubles_the_proportional_step(dut):
+async def loop_boost_raises_the_proportional_step_by_half(dut):
     await loop_start(dut, kp=4, ki=15)
     dut.boost.value = 1
-    dut.late.value = -1
-    await ClockCycles(dut.clk, 8)
+    votes(dut, -1)
+
+    # 6144 LSB a vote: ten votes stay below a code, eleven pass it
+    await ClockCycles(dut.clk, 11)
     await FallingEdge(dut.clk)
-    assert int(dut.code.value) == 1, "eight early votes at kp 4 raised by one make one step up"
-    dut.kp.value = 0
-    dut.late.value = 0
-    await ClockCycles(dut.clk, 2)
-    assert int(dut.code.value) == 1, "kp 0 cannot be raised further and no vote moves nothing"
+    assert int(dut.code.value) == 0, "ten early votes at kp 4 raised by half stay below one step"
+    await FallingEdge(dut.clk)
+    assert int(dut.code.value) == 1, "eleven early votes at kp 4 raised by half make one step up"
+    votes(dut, 0)
+    await ClockCycles(dut.clk, 3)
+    assert int(dut.code.value) == 1, "no vote moves nothing"
 
 
 @cocotb.test()
 async def loop_slow_average_and_recall(dut):
     await loop_start(dut, kp=15, ki=0)
-    dut.late.value = -1
+    votes(dut, -1)
     await ClockCycles(dut.clk, 3)
-    dut.late.value = 0
+    votes(dut, 0)
     await ClockCycles(dut.clk, 140)
     await FallingEdge(dut.clk)
     first = dut.integrator.value.to_signed()
@@ -380,9 +408,10 @@ async def loop_slow_average_and_recall(dut):
     dut.slow_update.value = 1
     await ClockCycles(dut.clk, 2)
     await FallingEdge(dut.clk)
-    dut.late.value = -1
+    votes(dut, -1)
     await FallingEdge(dut.clk)
-    dut.late.value = 0
+    votes(dut, 0)
+    await FallingEdge(dut.clk)
     second = dut.integrator.value.to_signed()
     assert second == 4 * 1024
     await ClockCycles(dut.clk, 1023)
@@ -448,7 +477,7 @@ async def level_lms_and_taps(dut):
     dut.load.value = 0
     for offset, even, odd in ((8, 72, 56), (-8, 56, 72), (15, 79, 49), (0, 64, 64)):
         dut.offset.value = offset & 0x1F
-        await ClockCycles(dut.clk, 2)
+        await ClockCycles(dut.clk, 8)
         await FallingEdge(dut.clk)
         shift = level_dither(64, last_load(int(dut.sweep.value)))
         assert (int(dut.level_e.value), int(dut.level_o.value)) == (even + shift, odd + shift), offset
@@ -469,7 +498,9 @@ async def level_dither_is_common(dut):
     dut.offset.value = 8
     await FallingEdge(dut.clk)
     dut.load.value = 0
-    await ClockCycles(dut.clk, 2)
+
+    # the products take six words to reach the taps
+    await ClockCycles(dut.clk, 8)
     await FallingEdge(dut.clk)
     even, odd, changed = [], [], []
     for _ in range(128):

@@ -26,6 +26,7 @@ module tb_sernap_deser16;
 
     sernap_deser16 dut (
         .rst_n(rst_n),
+        .rst250_n(rst_n),
         .clk250(clk250),
         .clk125(clk125),
         .data(data),

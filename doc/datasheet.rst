@@ -192,7 +192,8 @@ Acquisition runs the Mueller-Muller loop and the sign-sign adaptation of the com
 The even error slicer runs at L + δ and votes on the data pattern 0, 1, 1, the odd one runs at
 L − δ and votes on 1, 1, 0, and the loop settles where h−1 − h1 equals δ = n·L/64. A
 second-order loop drives a phase accumulator with 16 fraction bits, whose integer part is the
-interpolator code, and the code moves by at most one step a word. Lock is declared when two
+interpolator code, and the code moves by at most one step a word. The loop is pipelined for the
+125 MHz word clock, with a latency of 9 words from a decision to the applied code. Lock is declared when two
 64-word windows in a row each hold a sum of phase votes within ±24 and a sum of level signs within
 ±64, after at least 128 words.
 
@@ -221,7 +222,7 @@ frequency, which is the loop integrator averaged over the last 64 words before i
 so that the sampling point follows a host whose frequency is offset.
 
 Clearing ``CTRL.idle`` wakes the lane (state 8). The CTLE and the slicer clocks restart, the 8
-frozen words pass, acquisition runs at twice the proportional gain for 16 words (8 of them
+frozen words pass, acquisition runs at 1.5 times the proportional gain for 16 words (8 of them
 voting), and the sequence returns through sync, where the checker resynchronises from the received
 data, to run. The specification's wake row counts the words from ``ck_en`` rising to a
 resynchronised, error-free checker after 10 us of idle with the host offset by ±200 ppm.

@@ -317,7 +317,8 @@ every corner, the logic timed at ss_100C_1v60 and the clock path extracted once 
      - serious
      - Adder trees and a loop pipelined over four words, with every sum off the loop
        registered.
-     - ``flow`` rows ``setup_slack_slow`` and ``setup_slack_fast`` (pending)
+     - ``flow`` rows ``setup_slack_slow`` and ``setup_slack_fast``; logic bench and ``model``
+       wake rows, because the pipelined loop is not cycle-exact
    * - R30
      - The vddpi filter capacitor hung behind about 76 ohm of thin met2, so the filter gave
        5.3 dB at 243 MHz at the interpolator instead of the 12.8 dB that the
@@ -343,7 +344,7 @@ every corner, the logic timed at ss_100C_1v60 and the clock path extracted once 
      - Each bench builds its own model in its own run folder, and the decks are made cheaper
        by simulating less (level DAC searches, ``clock_gate``, ``cal``, ``pi``, ``psij``).
      - clean-clone CI from an empty build folder, with its CPU in the README; pending
-       (``ci_time``, ``lane_cpu``)
+       (``ci_time``, ``lane_cpu``, ``flow``)
    * - R33
      - The non-interpolated fall of one slice led the other slice's rise by only 44 ps at
        ss_105C_1v71, measured at two codes.

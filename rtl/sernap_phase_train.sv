@@ -95,7 +95,11 @@ module sernap_phase_train #(
     assign freeze = step == FLUSH || step == COUNT || step == STEP || step == RETURN;
     assign track = step == SETTLE && words >= 9'(512 - TRACK_WORDS);
     assign override = freeze;
-    assign override_level = contour ? opening >> 1 : probe[6:0];
+
+    // the contour is taken at three quarters of the opening, where it spans the few codes around
+    // the lock and the interpolator's uneven steps bias its middle least
+    assign override_level = contour ? (opening >> 1) + (opening >> 2) : probe[6:0];
+
     assign candidate = (lowest + highest) >>> 1;
 
     always_comb begin

@@ -130,6 +130,19 @@ def build_model(setup, channel_netlist):
     return parameters, results["aperture"]
 
 
+def held_code(link, last_code, mean_error_ui):
+    """The code nearest the loop's mean sampling point, within a quarter turn of its last code."""
+    if mean_error_ui is None or not np.isfinite(mean_error_ui):
+        raise LaneError("the training gave no mean sampling point")
+    steps = sorted(range(-CODES // 4, CODES // 4 + 1), key=abs)
+
+    def distance(step):
+        error = link.phase_error_ui((last_code + step) % CODES)
+        return abs((error - mean_error_ui + 0.5) % 1.0 - 0.5)
+
+    return (last_code + min(steps, key=distance)) % CODES
+
+
 def run_training(parameters, folder, runs):
     from model.train import train
 
@@ -138,11 +151,17 @@ def run_training(parameters, folder, runs):
         result = train(parameters, folder / f"train_{seed}", ppm=ppm, start_phase_ui=start, seed=seed)
         link = Link(parameters, ppm=ppm, start_phase_ui=start, seed=seed)
         link.advance(result["words"])
+
+        # the loop dithers by a code or more about its lock, so the last word's code is one draw of
+        # that dither; the trained sampling point is the mean over the last 512 words
+        result["last_code"] = result["pi_code"]
+        result["pi_code"] = held_code(link, result["last_code"], result["phase_error_ui"])
         error = link.phase_error_ui(result["pi_code"])
         print(f"training {seed}: {ppm:+.0f} ppm from {start:.2f} UI, {result['words']} words, state {result['state']}, "
-              f"code {result['pi_code']}, levels {result['level_e']}/{result['level_o']}, n {result['phase_offset']}, "
+              f"last code {result['last_code']}, held code {result['pi_code']}, "
+              f"levels {result['level_e']}/{result['level_o']}, n {result['phase_offset']}, "
               f"trims {result['trims']}, checker {result['errors']} errors in {result['checked_words']} words, "
-              f"centre error {error:+.3f} UI")
+              f"mean sampling point {result['phase_error_ui']:+.3f} UI, centre error {error:+.3f} UI")
         # a raised flag is a figure of the design, not a failed simulation
         flags = [key for key in ("cal_fail", "level_at_end", "phase_fail", "timeout", "errors") if result[key]]
         if not result["locked"]:

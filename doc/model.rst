@@ -148,9 +148,11 @@ As ``model``, ``bench/lane.py`` runs every block deck of the parameter table, bu
 prints the model eye and trains the logic with ``model.train.train`` three times with fixed
 seeds. The first training run starts at the transistor lane's own alignment with no frequency
 offset, and the others run at +200 ppm and -200 ppm from other start phases. Every run must end
-locked, with no calibration, level, phase or time-out flag and no checker error. The worst
-distance of a trained sampling instant from the model eye centre is printed as
-``model_centre_error_ui``. The bench then runs the wake cases and prints the error-rate estimate.
+locked, with no calibration, level, phase or time-out flag and no checker error. The loop
+dithers by a code or more about its lock in ``run``, so the code of the last word is one draw of
+that dither. The trained code is the one nearest the mean sampling point of the last 512 words,
+searched within eight codes of the last one, and both are printed. The worst distance of a trained
+code's sampling instant from the model eye centre is printed as ``model_centre_error_ui``. The bench then runs the wake cases and prints the error-rate estimate.
 
 As ``lane`` it runs the same decks and builds the same model, with its noise and jitter,
 trains the first run alone on it, runs the ``pulse`` bench's single-bit response, and then the

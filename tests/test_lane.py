@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench.lane import agreement, centre_error_ui
+from bench.lane import agreement, centre_error_ui, held_code
 from bench.stimulus import SPICEINIT, UI, LaneError, pi_controls, run_ngspice, transmitter_pwl, write_spiceinit
 from model import measure, prbs
 
@@ -179,3 +179,33 @@ def test_a_failed_block_run_fails_the_build(tmp_path, monkeypatch):
     setup = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "name": "tt"}
     with pytest.raises(LaneError, match="threshold_o_c0"):
         build_model(setup, tmp_path / "channel.spice")
+
+
+class LinearLink:
+    """Sampling point 0.0625 UI a code from the eye centre at code 10."""
+
+    def phase_error_ui(self, code):
+        return ((code - 10) * 0.0625 + 0.5) % 1.0 - 0.5
+
+
+def test_held_code_is_nearest_the_mean_sampling_point():
+    link = LinearLink()
+    assert held_code(link, 12, 0.0) == 10
+    assert held_code(link, 8, 0.0) == 10
+    assert held_code(link, 12, 0.07) == 11
+    assert held_code(link, 12, -0.07) == 9
+
+
+def test_held_code_wraps_and_stays_within_a_quarter_turn():
+    link = LinearLink()
+    # codes 10 and 26 both sit on an eye centre, one UI apart
+    assert held_code(link, 30, 0.0) == 26
+    assert held_code(link, 1, 0.0) == 26
+    assert held_code(link, 4, 0.0) == 10
+
+
+def test_held_code_without_a_mean_fails():
+    with pytest.raises(LaneError):
+        held_code(LinearLink(), 12, None)
+    with pytest.raises(LaneError):
+        held_code(LinearLink(), 12, float("nan"))

@@ -452,6 +452,9 @@ async def idle_cycle(harness, control, idle_words, error_ppm, check_words, held=
     record["phase_at_fall"] = phase_now(harness)
     if held is not None:
         harness.link.last = {"even": tuple(held), "odd": tuple(held)}
+
+    # the frequency register takes the last update of the slow average a word after it
+    await harness.step()
     record["held_lsb"] = probe.held()
     harness.link.ppm = -record["held_lsb"] * PPM_PER_LSB + error_ppm
 

@@ -198,11 +198,13 @@ interpolator code, and the code moves by at most one step a word. The loop is pi
 ±64, after at least 128 words.
 
 Phase training moves the balance shift n, because an offset added to the code would be cancelled
-by the loop. It centres the lock on the eye's half-height contour. For each candidate n the loop
-settles, then the votes and the level adaptation are held while the accumulator advances by the
-measured frequency. A bisection of both taps finds the vertical opening V at the lock, both taps
-go to V/2, and the code is stepped away from the lock on the early and the late side in turn until
-a sample of a 1 falls below V/2. The late reach less the early reach drives a bisection of n.
+by the loop. It centres the lock on the eye's contour at three quarters of its opening. For each
+candidate n the loop settles, then the votes and the level adaptation are held while the
+accumulator advances by the measured frequency, from the mean of the codes that the loop used over
+its last 256 settling words. A bisection of both taps finds the vertical opening V at the lock,
+both taps go to 3V/4, and the code is stepped away from the lock on the early and the late side in
+turn until a sample of a 1 falls below 3V/4. The late reach less the early reach drives a bisection
+of n.
 ``phase_fail`` is set when V is below 3 level codes. The step is skipped with ``force_level``.
 
 In sync the PRBS7 checker seeds itself from the received data, and in run it counts words and

@@ -299,9 +299,10 @@ every corner, the logic timed at ss_100C_1v60 and the clock path extracted once 
      - The vertical margin is flat within 2 mV over 0.35 UI of these eyes, so a
        vertical-margin scan cannot choose n.
      - serious
-     - Training centres the lock on the eye's half-height contour. At each candidate lock
-       the opening V is found by bisection, the code is stepped out on both sides to V/2 in
-       alternating order, and n is bisected on the sign of the asymmetry.
+     - Training centres the lock on the eye's contour at three quarters of its opening. At
+       each candidate lock the opening V is found by bisection, the code is stepped out on
+       both sides to 3V/4 in alternating order, and n is bisected on the sign of the
+       asymmetry.
      - ``logic`` training cases, ``centre_error`` at every corner
    * - R28
      - The logic bench's synthetic eyes come from a kernel whose balance rises about

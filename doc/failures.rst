@@ -880,6 +880,20 @@ Pipelined loop trains one code early
   31, and the model's own centre errors were 0.058 and 0.109 UI on two models that differ only in
   the bisection step of the slicer offsets. In the transistor lane code 29 gave 0.108 UI against
   the 0.1 UI row at tt_27C_1v80 (clean-clone CI of adf2f5f, stopped after the lanes), and the
-  clean-clone CI of a05f31b trained code 29 again there before it was stopped. The cause is not
-  found yet. The pipelined logic is kept out of this tree until its training holds the centre,
-  and the slack rows stay pending.
+  clean-clone CI of a05f31b trained code 29 again there before it was stopped.
+
+  Three causes were found on the tt_27C_1v80 model of that CI, with the training traced word by
+  word. First, the hold started from the floor of the accumulator's mean over the tracked window.
+  A lock that hovers at a code boundary spends most words in one code while that mean sits on the
+  boundary, so the held code was a code below the one sampled most (mean code 30.8, held 30, in
+  the unpipelined loop) or above it, and which one depended on the loop's latency. The held point
+  is now the mean of the middles of the codes used. Second, the contour at V/2 spans about nine
+  codes, and the interpolator's steps on its late side are larger, so its middle in codes lay 0.27
+  to 1.07 codes early of the eye centre at the four corners (noiseless models). At 3V/4 it lies
+  0.06 to 0.53 codes early. Third, the loop dithers by a code or more in ``run``, so the code of
+  the last word was a random draw: at ss_n40C_1v71 the last word held code 24 where the mean of
+  the last 512 words gives 26. The lane and the model now take the code nearest that mean. With
+  the three changes the pipelined loop trained the models of the clean-clone CI of f866c47 to
+  -0.008, -0.021, +0.039 and -0.004 UI (tt, ff_n40C_1v89, ss_n40C_1v71, ss_105C_1v71, model,
+  first training), where the unpipelined loop with last-word codes gave -0.008, -0.089, +0.039 and
+  -0.056 UI, and the pipelined loop is back in the tree.

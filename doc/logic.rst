@@ -304,7 +304,8 @@ Balance shift training
 
 The Mueller-Muller balance point is not the eye centre, and an offset added to the code would be
 cancelled by the loop, so training moves the balance instead. It centres the lock on the eye's
-half-height contour and finds n by bisection on the side to which the lock leans.
+contour at three quarters of its opening and finds n by bisection on the side to which the lock
+leans.
 
 Training first measures the frequency. The 64-word average of the integrator that acquisition
 leaves can lie 90 ppm off (synthetic eyes, 0 ppm), and with the integrator held the lock then
@@ -318,13 +319,16 @@ by a code or two.
 Each pass then takes one candidate n. The loop and the LMS settle for 512 words at that n,
 because a jump of n can move the lock by 0.4 UI and the detector pulls weakly where h-1 - h1 is
 shallow. The votes and the LMS are then held, and the accumulator advances by the average plus
-the drift. As the hold starts, the accumulator is moved to the mean phase of the last 256
-settling words. A
+the drift. As the hold starts, the accumulator is moved to the mean of the middles of the codes
+that the loop used over the last 256 settling words. The mean of the accumulator itself is not
+used, because a lock that hovers at a code boundary spends most of its words in one code while
+the accumulator's mean sits on the boundary, and the floor of that mean then held the lock a code
+below the point the loop sampled at. A
 bisection of both taps finds the vertical opening V at the lock, the highest level with no
 d = 1 sample below it, each probe waiting 8 words and counting over 16 (two PRBS7 periods). With
-both taps at V/2, the code is stepped one code further out from the lock each round, on the
+both taps at 3V/4, the code is stepped one code further out from the lock each round, on the
 early and on the late side in turn, and each side stops at the first code where a d = 1 sample
-falls below V/2. The walk between probes moves one code a word. A step moves the code by exactly
+falls below 3V/4. The walk between probes moves one code a word. A step moves the code by exactly
 one, and the advance that it skips is added in the following words, so a walk of 30 steps at
 200 ppm does not leave the lock 1.5 codes behind. Taking the sides in turn, and the first side
 alternating from pass to pass, keeps a drift of the lock from favouring either side. The two
@@ -342,12 +346,26 @@ The comparisons of both bisections and the walk's target are registered, so a wa
 one word before its first step and a return waits three words at the lock before the next
 candidate is chosen.
 
-The contour is taken at V/2 and not at L/2, because an eye at the limit has an inner opening far
-below L/2, and the sign of the asymmetry is monotonic in n only where h-1 - h1 rises with phase
+The contour is taken on V and not on L, because an eye at the limit has an inner opening far
+below L, and the sign of the asymmetry is monotonic in n only where h-1 - h1 rises with phase
 through the centre. One step of n moves δ by L/64, about 4.7 mV on a 300 mV eye, so a balance
 slope of 60 mV/UI keeps a step of n within about 0.08 UI. The reaches are counted in codes, and
-the model carries the interpolator's measured code-to-phase table, so its centre error includes
-the uneven steps of the interpolator.
+the interpolator's steps are uneven (19.5 to 46.7 ps), so a wide contour spans steps of different
+size on its two sides and its middle in codes is not its middle in time. The table gives the
+middle of the contour less the eye centre, in codes, on the noiseless model of each corner with
+both slicers' sampling instants (models of the clean-clone CI of f866c47). The contour is taken at
+3V/4, where it spans about six codes around the lock and the steps are closer to even.
+
+==============  ======  ======
+corner          V/2     3V/4
+==============  ======  ======
+tt_27C_1v80     -1.07   -0.53
+ff_n40C_1v89    -0.65   -0.06
+ss_n40C_1v71    -0.27   -0.27
+ss_105C_1v71    -0.69   -0.37
+==============  ======  ======
+
+The model carries the measured code-to-phase table, so its centre error includes these steps.
 
 PRBS7 checker
 -------------

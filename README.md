@@ -77,7 +77,7 @@ taken over the run before idle, and the idle supply is the power of both supplie
 every corner (limit 0.1 UI). Two changes brought it there from 0.16 to 0.26 UI. The CTLE now
 carries a band limit, one MIM capacitor on each stage output, so the detector's balance
 h−1 − h1 rises through the eye centre (below). The logic now trains the detector's balance shift
-n on the eye's half-height contour instead of on the vertical margin (`doc/logic.rst`). The
+n on a contour of the eye at three quarters of its opening instead of on the vertical margin (`doc/logic.rst`). The
 lane's CPU minutes were taken with other runs sharing the machine, and include the model build
 that a lane and model run of one corner then shared. Each bench now builds its own model, and
 the lane sends 300 bits and compares from 20 ns after the pattern starts.

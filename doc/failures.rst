@@ -746,6 +746,14 @@ Two deck runners
   project's ``run_deck`` with a check that every shortening substitution still matches, while the
   original stayed unused. ``run_deck`` now carries that check and the lane uses it.
 
+Planted logic fault no longer applied
+  The detector's blank of the vote that closes the previous word was rewritten as
+  ``!(bit_index < 0 && blank_15)`` when the votes moved to partial sums, and the
+  ``logic_odd_vote_sign`` patch still carried the old line as context, so ``git apply --check``
+  refused it. Its context now follows the detector, and on a copy of this tree the logic bench
+  with the patch applied misses "checker counts words without errors" in 12 of the 16
+  ``acquire_p200`` cases.
+
 Channel
 -------
 

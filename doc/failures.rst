@@ -751,7 +751,7 @@ Planted logic fault no longer applied
   ``!(bit_index < 0 && blank_15)`` when the votes moved to partial sums, and the
   ``logic_odd_vote_sign`` patch still carried the old line as context, so ``git apply --check``
   refused it. Its context now follows the detector, and on a copy of this tree the logic bench
-  with the patch applied misses "checker counts words without errors" in 12 of the 16
+  with the patch applied misses "checker counts words without errors" in 13 of the 16
   ``acquire_p200`` cases.
 
 Channel

@@ -290,9 +290,10 @@ async def loop_centres_on_hold(dut):
     await ClockCycles(dut.clk, 4)
     await FallingEdge(dut.clk)
 
-    # the dither rose by 1/16 code a word for 16 words and then stood; the window sums the dither
-    # before each of its 128 words, the first two before any vote has reached it
-    mean = (sum(range(0, 17)) * 4096 + 110 * 65536) // 128
+    # the dither rose by 1/16 code a word for 16 words and then stood; the window sums the middle of
+    # the code in use before each of its 128 words, 17 words in the first code and 111 in the next
+    middle = 32768 - (origin & 0xFFFF)
+    mean = (17 * middle + 111 * (65536 + middle)) // 128
     assert int(dut.phase.value) - origin == mean, (int(dut.phase.value) - origin, mean)
 
 
@@ -573,10 +574,10 @@ async def training_centres_the_contour(dut):
     assert result["margin"] == 60 and result["phase_fail"] == 0, result
     assert result["offsets"][:3] == [-1, 7, 3], "n is bisected on the sign of the asymmetry"
 
-    # an early eye with a steep early side: the lock at -3 has an opening of 42 codes, and its
-    # contour at 21 codes reaches from -8 to +2, so -3 is the middle and not the peak at -5
+    # an early eye with a steep early side: the lock at -4 has an opening of 46 codes, and its
+    # contour at 34 codes reaches from -7 to -1, so -4 is the middle and not the peak at -5
     result = await train_on(dut, lambda p: 50 - (4 if p > -5 else 8) * abs(p + 5), lambda n: n)
-    assert result["offset"] == -3, result
+    assert result["offset"] == -4, result
 
 
 @cocotb.test()

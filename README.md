@@ -343,7 +343,9 @@ code-to-phase table), builds the bit-by-bit model from them, and brings the real
 up around the model in Icarus (settling, offset calibration, acquisition, training of the balance
 shift n, checker synchronisation). The `model` bench does this three times, at 0 ppm, +200 ppm
 and −200 ppm, and the `lane` bench once, at 0 ppm, whose interpolator code, levels and trims then
-drive the transistor lane. The model's deterministic jitter is the analytic supply-induced
+drive the transistor lane. The loop dithers by a code or more about its lock, so the code is the
+one nearest the loop's mean sampling point over the last 512 words of the training run, not the
+code of its last word; the training line prints both. The model's deterministic jitter is the analytic supply-induced
 jitter model's figure for the clock path at the same corner under the specified 50 mVpp of
 243 MHz ripple, the worse of codes 4 and 0 (dual-Dirac at its peak to peak), and its random
 jitter is an assumed 1 ps rms. Each bench builds its model from its own block runs in its own

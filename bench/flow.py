@@ -1,4 +1,5 @@
 import argparse
+import ctypes.util
 import json
 import os
 import re
@@ -17,6 +18,7 @@ PLATFORM = "sky130hd"
 WORD_CLOCK = "clk125"
 STAGES = ("logs", "objects", "reports", "results")
 TOOLS = ("make", "yosys", "openroad")
+ALLOCATOR = "jemalloc"
 PHYSICAL_ONLY = ("Fill cell", "Tap cell", "Antenna cell", "Decap cell", "Endcap cell")
 
 # liberty and rc rules for each timing session: slow with max rc, fast with min rc
@@ -170,6 +172,15 @@ def antenna_violations(metrics):
     return data[key]
 
 
+def stage_cpu_s(log):
+    """User and system CPU seconds of one flow stage, from the time line that ends its log."""
+    found = re.findall(rf"^Elapsed time: \S+ CPU time: user ({NUMBER}) sys ({NUMBER}) ", log, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"{len(found)} time lines in a stage log")
+    user, system = found[0]
+    return number(user, "user time") + number(system, "system time")
+
+
 def logic_cells(counts):
     return counts["Total"] - sum(counts.get(name, 0) for name in PHYSICAL_ONLY)
 
@@ -178,6 +189,9 @@ def environment():
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         raise FlowError(f"not on the PATH: {', '.join(missing)}")
+    allocator = ctypes.util.find_library(ALLOCATOR)
+    if not allocator:
+        raise FlowError(f"lib{ALLOCATOR} is not installed (Debian package libjemalloc2)")
     paths = {}
     for name in ("FLOW_HOME", "PDK_ROOT"):
         value = os.environ.get(name)
@@ -186,7 +200,13 @@ def environment():
         paths[name] = Path(value)
     if not (paths["FLOW_HOME"] / "Makefile").is_file():
         raise FlowError("FLOW_HOME has no Makefile")
-    return paths
+    return paths, allocator
+
+
+def tool_environment(allocator, **extra):
+    # the router spends much of its time in malloc and free, and jemalloc takes a quarter off
+    # pin access; idle OpenMP threads sleep rather than spin
+    return dict(os.environ, LD_PRELOAD=allocator, OMP_WAIT_POLICY="passive", **extra)
 
 
 def session_files(pdk_root):
@@ -215,11 +235,11 @@ def run(command, log, env, cwd, timeout_s):
     return text
 
 
-def flow(work, paths, cores, timeout_s):
+def flow(work, paths, allocator, cores, timeout_s):
     for stage in STAGES:
         shutil.rmtree(work / stage, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, NUM_CORES=str(cores), TMPDIR="/tmp", WORK_HOME=str(work))
+    env = tool_environment(allocator, NUM_CORES=str(cores), TMPDIR="/tmp", WORK_HOME=str(work))
     final_log = work / "logs" / PLATFORM / DESIGN / "base" / "6_report.log"
 
     # stop at the final report, before the gds is streamed
@@ -237,7 +257,7 @@ def session_errors(text, corner):
         raise FlowError(f"timing at {corner} did not reach its reports")
 
 
-def timing(work, odb, files, timeout_s):
+def timing(work, odb, files, allocator, timeout_s):
     folder = work / "timing"
     folder.mkdir(parents=True, exist_ok=True)
     reports = {}
@@ -246,9 +266,9 @@ def timing(work, odb, files, timeout_s):
 
         # extraction output stays outside the project tree
         with tempfile.TemporaryDirectory(prefix="sernap_flow_") as scratch:
-            env = dict(os.environ, SERNAP_CORNER=corner, SERNAP_OUT=str(folder), SERNAP_ODB=str(odb),
-                       SERNAP_LIBERTY=str(liberty), SERNAP_RCX=str(rules), SERNAP_SPEF=f"{scratch}/{corner}.spef",
-                       SERNAP_SDC=str(FLOW / "sernap_logic.sdc"))
+            env = tool_environment(allocator, SERNAP_CORNER=corner, SERNAP_OUT=str(folder), SERNAP_ODB=str(odb),
+                                   SERNAP_LIBERTY=str(liberty), SERNAP_RCX=str(rules),
+                                   SERNAP_SPEF=f"{scratch}/{corner}.spef", SERNAP_SDC=str(FLOW / "sernap_logic.sdc"))
             text = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "timing.tcl")], log, env, work,
                        timeout_s)
         session_errors(text, corner)
@@ -270,13 +290,13 @@ def main(argv=None):
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        paths = environment()
+        paths, allocator = environment()
         files = session_files(paths["PDK_ROOT"])
-        odb, final_log = flow(work, paths, options.cores, options.timeout)
+        odb, final_log = flow(work, paths, allocator, options.cores, options.timeout)
         flow_wall = time.monotonic() - start
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         flow_cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
-        reports = timing(work, odb, files, 900)
+        reports = timing(work, odb, files, allocator, 900)
         for spef in (work / "results").rglob("*.spef"):
             spef.unlink()
 
@@ -284,6 +304,7 @@ def main(argv=None):
         for path in (logs / "5_2_route.json", logs / "5_2_route.log"):
             if not path.is_file():
                 raise FlowError(f"missing {path}")
+        stages = {path.stem: stage_cpu_s(path.read_text(errors="replace")) for path in sorted(logs.glob("*.log"))}
         metrics = (logs / "5_2_route.json").read_text()
         violations = route_violations(metrics, (logs / "5_2_route.log").read_text(errors="replace"))
         antennas = antenna_violations(metrics)
@@ -307,6 +328,8 @@ def main(argv=None):
     print("timing: routed odb, one corner a session, rc from the kit's calibre rules (slow max, fast min)")
     print("logic_power_mw comes from the flow: report_power of the routed logic at tt_025C_1v80, nominal rc, "
           "activity 0.1 of clk125 and duty 0.5 on every signal net (flow/timing.tcl)")
+    for stage, seconds in stages.items():
+        print(f"cpu of {stage}: {seconds:.0f} s")
     print(f"route_violations = {violations}")
     print(f"setup_slack_slow_ns = {slack['slow', 'max']:.4f}")
     print(f"hold_slack_slow_ns = {slack['slow', 'min']:.4f}")

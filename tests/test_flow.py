@@ -224,3 +224,34 @@ def test_missing_kit_files_fail(tmp_path):
     (tmp_path / "sky130A").mkdir()
     with pytest.raises(FlowError):
         flow.session_files(tmp_path)
+
+
+STAGE_LOG = """[INFO DRT-0198] Complete detail routing.
+Elapsed time: 23:00.85[h:]min:sec. CPU time: user 2661.16 sys 2.36 (192%). Peak memory: 1160280KB.
+"""
+
+
+def test_stage_cpu_adds_user_and_system():
+    assert flow.stage_cpu_s(STAGE_LOG) == pytest.approx(2663.52)
+    assert flow.stage_cpu_s(STAGE_LOG.replace("user 2661.16 sys 2.36", "user 10.00 sys 5.00")) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("log", ["", STAGE_LOG + STAGE_LOG, STAGE_LOG.replace("user 2661.16", "user 26G1.16"),
+                                 STAGE_LOG.replace(" sys 2.36", "")])
+def test_stage_cpu_missing_or_garbled_fails(log):
+    with pytest.raises(FlowError):
+        flow.stage_cpu_s(log)
+
+
+def test_environment_needs_the_allocator(monkeypatch):
+    monkeypatch.setattr(flow.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(flow.ctypes.util, "find_library", lambda name: None)
+    with pytest.raises(FlowError, match="jemalloc"):
+        flow.environment()
+
+
+def test_tools_get_the_allocator():
+    env = flow.tool_environment("libjemalloc.so.2", NUM_CORES="2")
+    assert env["LD_PRELOAD"] == "libjemalloc.so.2"
+    assert env["OMP_WAIT_POLICY"] == "passive"
+    assert env["NUM_CORES"] == "2"

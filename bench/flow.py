@@ -204,8 +204,8 @@ def environment():
 
 
 def tool_environment(allocator, **extra):
-    # the router spends much of its time in malloc and free, and jemalloc takes a quarter off
-    # pin access; idle OpenMP threads sleep rather than spin
+    # the router spends much of its time in malloc and free, and jemalloc took a quarter off
+    # pin access, while idle OpenMP threads sleep instead of spinning on a core
     return dict(os.environ, LD_PRELOAD=allocator, OMP_WAIT_POLICY="passive", **extra)
 
 

@@ -22,10 +22,10 @@ export TNS_END_PERCENT = 100
 # routing
 export FASTROUTE_TCL = $(SERNAP_FLOW)/fastroute.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(SERNAP_FLOW)/global_route.tcl
-export POST_DETAIL_ROUTE_TCL = $(SERNAP_FLOW)/detail_route.tcl
+export PRE_DETAIL_ROUTE_TCL = $(SERNAP_FLOW)/pin_access.tcl
+export POST_DETAIL_ROUTE_TCL = $(SERNAP_FLOW)/antenna_repair.tcl
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
-export SERNAP_MIN_ACCESS_POINTS = 2
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.45

@@ -1,6 +1,4 @@
-# two access points a pin instead of three nearly halve pin access, and detailed
-# routing reuses them
+# pin access runs once, before detailed routing, where the antenna repair needs it, so
+# global routing takes its pin positions from the pin shapes
 rename pin_access stock_pin_access
-proc pin_access { args } {
-  stock_pin_access -min_access_points $::env(SERNAP_MIN_ACCESS_POINTS) {*}$args
-}
+proc pin_access { args } {}

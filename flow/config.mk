@@ -29,5 +29,6 @@ export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.45
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export OR_SEED = 7

@@ -429,21 +429,99 @@ Detailed routing on reused access points
   6.5 CPU minutes each. Detailed routing with ``-no_pin_access`` gave the same first pass as
   the stock arguments (4421 violations both ways on one routed design) and converged, but the
   antenna repair that follows inserts diodes without access points, and the second routing pass
-  then aborted in ``GuideProcessor::coverPins``. The stock arguments are kept.
+  then aborted in ``GuideProcessor::coverPins``. Incremental global routing around that repair
+  did not give the diodes access points either. Once ``pin_access`` has run in a session,
+  however, every diode that ``repair_antennas`` places later in that session gets its access
+  points, also after a routing pass. Pin access now runs once, ahead of detailed routing
+  (``flow/pin_access.tcl``), and global routing takes its pin positions from the pin shapes
+  (``flow/global_route.tcl``). Every routing pass, including those after an antenna repair
+  (``flow/antenna_repair.tcl``), runs with ``-no_pin_access``.
+
+Antenna violations after detailed routing
+  Detailed routing left 1 to 4 nets over the antenna limit in every run of the table below,
+  after global routing had repaired every net it found. Detailed routing connects the pins of a
+  net in another order than global routing, so a gate can hang on a metal piece that reaches no
+  diode or driver through the layers below it. The three nets of run 2 (side area on met1, met2
+  and met3) were at 0.08, 0.14 and 0.78 of the limit in a fresh global route of the same
+  design, so no margin at global routing would have caught them. A 20 % margin there, with
+  jumpers (run 1) or with diodes only (run 2), left as many nets as the stock repair (runs 3
+  to 8). Jumpers are not inserted after detailed routing (``repair_antennas -jumper_only``
+  found 3 violations and repaired none). Runs 1 to 4 needed a second repair pass. Repeated
+  outside the flow on the routed design of run 2, the reroute after the first repair pushed
+  another pin of the reset net ``decoder.rst_n`` from 0.63 to 1.12 of its limit. A 50 %
+  margin on the repair after detailed routing (run 3, 70 diodes) still left one net for a
+  second pass, so the stock repair is kept. Runs 5 to 8 needed one pass, which now costs about
+  70 CPU seconds, because pin access is not repeated.
 
 Flow run time
   The flow took 35 minutes wall and 59 CPU minutes on 2 cores, against 6 CPU minutes planned,
   because repair ran to its end on a design 18 ns short and added 2640 buffers, and pin access
   ran three times. With the clock relaxed to 32 ns it still took 27 minutes. With the pipelined
-  logic repair takes under a minute, but the detailed router starts from about 4400
-  violations, most of them on met1 (2267 shorts and 826 spacing violations of 4421), and spends
-  about 5 CPU minutes on each of its first three passes, with a core at 40% and a placement
-  density of 0.60 (4840 violations) as at 35% and 0.45.
-  In the run above the bench took 57.5 CPU minutes and 31.4 minutes wall on 2 cores, against
-  20 CPU minutes planned. The flow to global routing took 13.2 CPU minutes, 9 of them in global
-  routing, and the rest went to detailed routing, because pin access ran three times (in global
-  routing, in detailed routing and again after antenna repair) and the first three routing
-  passes cost about 5 CPU minutes each. This is still open.
+  logic the bench took 57.5 CPU minutes (run 0 below), against 20 CPU minutes planned. Pin
+  access ran three times at about 6.5 CPU minutes each (in global routing, in detailed routing
+  and after the antenna repair). The detailed router started from 4360 violations, most of them
+  met1 shorts (2221), and each of its first four passes and its stubborn-tile pass cost about
+  5 CPU minutes. A core at 40 % with a placement density of 0.60 started from as many
+  violations (4840) as 35 % and 0.45.
+
+  The bench now takes 11.4 to 13.0 CPU minutes and under 8 minutes wall (runs 6 and 8, the
+  same files and the same routed design). Pin access runs once, with two access points a pin
+  instead of three. Global routing leaves half of met1 free, because met1 carries the rails and
+  the landing of every pin. Detailed placement keeps one free site on each side of a cell,
+  which halved pin access (96 s to 46 s) and shortened the routing passes (373 s to 303 s).
+  The detailed router now starts from 3094 violations and reaches none in five passes. The tools run with jemalloc,
+  which took a quarter off pin access in a test on the global route of run 0 (240 s to 179 s
+  on one thread), and with sleeping OpenMP threads. One access point a pin stopped pin access
+  (DRT-0085, no valid access pattern for a ``sky130_fd_sc_hd__fa_2``), and two free sites a
+  side (run 7) cost as much as one, so neither is kept. The runs were made one after another,
+  outside CI, each with the flow bench at one corner. The machine was shared during run 1 (load
+  average about 16) and nearly idle from run 4 on. Runs 6 and 8 did the same work in 684 and
+  780 CPU seconds, so CPU time varies by about 15 % even on an idle machine, and it will be
+  higher in CI, where other benches share the cores.
+
+  ===  ===================================================  =====  =====  ======  ======  ======  ======
+  run  change from the run above                            CPU    wall   setup   setup   hold    hold
+                                                            (min)  (min)  ss      ff      ss      ff
+  ===  ===================================================  =====  =====  ======  ======  ======  ======
+  0    stock flow (6d6109a)                                 57.5   31.4   +0.149  +1.892  +0.287  +0.139
+  1    jemalloc, half of met1 left free, detailed routing   26.9   15.2   +0.274  +1.899  +0.280  +0.123
+       on the access points of global routing, antenna
+       margin of 20 % at global routing
+  2    two access points a pin, diodes only at global       17.7   10.5   +0.270  +1.899  +0.273  +0.121
+       routing (84bbbd2)
+  3    stock repair at global routing, 50 % margin after    18.1   10.4   +0.263  +1.899  +0.267  +0.115
+       detailed routing
+  4    stock repair after detailed routing, pin access      16.9   9.8    +0.290  +1.899  +0.273  +0.125
+       before its first pass (9fae395)
+  5    pin access once, ahead of detailed routing           13.6   8.2    +0.268  +1.899  +0.281  +0.122
+       (b9d3ae9)
+  6    one free site on each side of a cell (17eaf63)       11.4   7.0    +0.286  +1.900  +0.278  +0.115
+  7    two free sites on each side                          11.8   7.2    +0.260  +1.896  +0.293  +0.122
+  8    one free site again, comments only                   13.0   7.9    +0.286  +1.900  +0.278  +0.115
+  ===  ===================================================  =====  =====  ======  ======  ======  ======
+
+  Slacks are in ns at ss_100C_1v60 (ss) and ff_n40C_1v95 (ff) with the 5 % derate. Every run
+  ended with 0 route and 0 antenna violations and 1524 flops. Run 8 has 10647 logic cells and
+  23.90 mW at tt_025C_1v80. CPU time by stage, in seconds, as the stage logs and the bench
+  print it:
+
+  ========================  =====  =====
+  stage                     run 0  run 8
+  ========================  =====  =====
+  synthesis                 38     21
+  floorplan                 18     13
+  placement                 109    78
+  clock tree                35     21
+  global routing            494    56
+  detailed routing          2664   519
+  fill and final report     46     33
+  timing and bench          46     38
+  whole bench               3451   780
+  ========================  =====  =====
+
+  In run 8, detailed routing spent 56 s in pin access, 349 s in its five passes and 71 s in one
+  antenna repair pass. In run 0 it spent 363 s in pin access, 1623 s in eight passes, 440 s in
+  pin access again after the repair and 168 s in the reroute.
 
 Supply-induced jitter
 ---------------------

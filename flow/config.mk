@@ -19,16 +19,20 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
+# floorplan and placement
+# a free site on each side of a cell eases pin access on met1
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.45
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # routing
+# pin access runs once, and the stock antenna loop after detailed routing, which computes
+# it again for every pass, is replaced by flow/antenna_repair.tcl
 export FASTROUTE_TCL = $(SERNAP_FLOW)/fastroute.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(SERNAP_FLOW)/global_route.tcl
 export PRE_DETAIL_ROUTE_TCL = $(SERNAP_FLOW)/pin_access.tcl
 export POST_DETAIL_ROUTE_TCL = $(SERNAP_FLOW)/antenna_repair.tcl
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
-
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.45
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export OR_SEED = 7

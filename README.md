@@ -292,7 +292,8 @@ Set-up
 
 The tools come with the machine image: ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout,
 Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under
-`$PDK_ROOT`, and the sign-off command `signoff`, which the project needs. Only a last line of
+`$PDK_ROOT`, and the sign-off command `signoff`, which the project needs. The flow bench runs
+OpenROAD with jemalloc (Debian package `libjemalloc2`, which `.ci/run` installs). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on
 the list in `signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest and
 cocotb) come from `requirements.txt`.

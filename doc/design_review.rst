@@ -343,9 +343,11 @@ every corner, the logic timed at ss_100C_1v60 and the clock path extracted once 
        CI took 699 CPU minutes and 106.7 minutes wall on 8 cores.
      - serious
      - Each bench builds its own model in its own run folder, and the decks are made cheaper
-       by simulating less (level DAC searches, ``clock_gate``, ``cal``, ``pi``, ``psij``).
+       by simulating less (level DAC searches, ``clock_gate``, ``cal``, ``pi``, ``psij``). The
+       flow runs pin access once, on two access points a pin, with a free site beside every
+       cell and half of met1 left to the detailed router.
      - clean-clone CI from an empty build folder, with its CPU in the README; pending
-       (``ci_time``, ``lane_cpu``, ``flow``)
+       (``ci_time``, ``lane_cpu``)
    * - R33
      - The non-interpolated fall of one slice led the other slice's rise by only 44 ps at
        ss_105C_1v71, measured at two codes.

@@ -437,6 +437,17 @@ Detailed routing on reused access points
   (``flow/global_route.tcl``). Every routing pass, including those after an antenna repair
   (``flow/antenna_repair.tcl``), runs with ``-no_pin_access``.
 
+Hold centring sum on the word clock
+  The hold's mean over the middles of the codes in use was first added in the same word as the
+  dither it replaced, as the dither, a half code less the accumulator's fraction, and the running
+  sum: a three-operand add into a 37-bit register. The routed logic then missed setup by
+  3.21 ns at ss_100C_1v60 on ``loop.dither`` to ``loop.dither_sum`` (clean-clone CI of e813912,
+  whose other rows held). The word's middle is now registered before the sum, which leaves the
+  window's last word out of the mean. The flow bench then gave +0.310 and +1.856 ns of setup and
+  +0.311 and +0.142 ns of hold at ss_100C_1v60 and ff_n40C_1v95, 0 route violations and 12.5
+  CPU minutes (one run outside CI, with the CI run sharing the machine), and the trainings on the
+  four corners' models of that CI kept their codes.
+
 Antenna violations after detailed routing
   Detailed routing left 1 to 4 nets over the antenna limit in every run of the table below,
   after global routing had repaired every net it found. Detailed routing connects the pins of a

@@ -77,6 +77,7 @@ module sernap_cdr_loop #(
     logic below_limit;
     logic signed [WIDE-1:0] dither;
     logic signed [WIDE-1:0] sampled;
+    logic sampled_valid;
     logic signed [WIDE+TRACK_SHIFT:0] dither_sum;
     logic signed [15:0] drift;
     logic signed [WIDE+ESTIMATE_SHIFT:0] residual;
@@ -203,16 +204,28 @@ module sernap_cdr_loop #(
         end else if (!track) begin
             dither <= '0;
             dither_sum <= '0;
-        end else if (voted) begin
-            dither <= dither + addend_step;
-            dither_sum <= dither_sum + (WIDE + TRACK_SHIFT + 1)'(sampled);
+        end else begin
+            if (voted)
+                dither <= dither + addend_step;
+            if (sampled_valid)
+                dither_sum <= dither_sum + (WIDE + TRACK_SHIFT + 1)'(sampled);
         end
     end
 
     // the window is averaged over the middles of the codes in use rather than over the accumulator,
     // because a lock that hovers at a code boundary spends most words in one code while the
-    // accumulator's mean sits on the boundary
-    assign sampled = dither + WIDE'(ONE / 2) - WIDE'({1'b0, phase[FRACTION-1:0]});
+    // accumulator's mean sits on the boundary. Each word's middle is registered before the sum,
+    // so the window's last word is left out of the mean, which moves it by 1/256 of the lock's
+    // wander.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sampled <= '0;
+            sampled_valid <= 1'b0;
+        end else begin
+            sampled <= dither + WIDE'(ONE / 2) - WIDE'({1'b0, phase[FRACTION-1:0]});
+            sampled_valid <= voted && track;
+        end
+    end
 
     // as training ends the integrator takes the frequency that held the lock in training
     assign trained = training && !train;

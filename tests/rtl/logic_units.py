@@ -291,9 +291,10 @@ async def loop_centres_on_hold(dut):
     await FallingEdge(dut.clk)
 
     # the dither rose by 1/16 code a word for 16 words and then stood; the window sums the middle of
-    # the code in use before each of its 128 words, 17 words in the first code and 111 in the next
+    # the code in use before each of its first 127 words, 17 words in the first code and 110 in the
+    # next, and divides by 128
     middle = 32768 - (origin & 0xFFFF)
-    mean = (17 * middle + 111 * (65536 + middle)) // 128
+    mean = (17 * middle + 110 * (65536 + middle)) // 128
     assert int(dut.phase.value) - origin == mean, (int(dut.phase.value) - origin, mean)
 
 

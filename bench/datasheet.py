@@ -569,8 +569,8 @@ class Run:
         if "logic_power_mw" in flow:
             lane_ui = lane[self.corners[0]]["ui_ps"]
             lines += [f"The logic draws {number(flow['logic_power_mw'])} mW in the OpenROAD flow's power report "
-                      f"at its typical corner (routed, default activity), "
-                      f"{number(flow['logic_power_mw'] * lane_ui * 1e-3)} pJ/bit at the lane's bit rate. The default "
+                      f"at its typical corner (routed, activity 0.1 of the word clock on every signal net), "
+                      f"{number(flow['logic_power_mw'] * lane_ui * 1e-3)} pJ/bit at the lane's bit rate. That "
                       f"activity is not a simulated workload, so the figure is only indicative and is kept apart from "
                       f"the lane's energy.", ""]
         else:

@@ -346,8 +346,8 @@ every corner, the logic timed at ss_100C_1v60 and the clock path extracted once 
        by simulating less (level DAC searches, ``clock_gate``, ``cal``, ``pi``, ``psij``). The
        flow runs pin access once, on two access points a pin, with a free site beside every
        cell and half of met1 left to the detailed router.
-     - clean-clone CI from an empty build folder, with its CPU in the README; pending
-       (``ci_time``, ``lane_cpu``)
+     - clean-clone CI from an empty build folder, with its CPU in the README (37.0 minutes
+       and 263.2 CPU minutes for f207a0d); pending (``lane_cpu``)
    * - R33
      - The non-interpolated fall of one slice led the other slice's rise by only 44 ps at
        ss_105C_1v71, measured at two codes.

@@ -943,7 +943,8 @@ Lane CPU above 12 minutes (open)
   seconds a nanosecond. The rows fix about 358 ns (20 ns of settling, 130 ns of compared words,
   the 100 ns idle and 12 words after it), which is about 18 CPU minutes at this rate. The after
   run measured 31.8 CPU minutes, under a heavier load than the run before. At the load of the
-  first run the cuts come to about 3.5 CPU minutes, so about 26 minutes a corner.
+  first run the cuts come to about 3.5 CPU minutes, so about 26 minutes a corner. In the
+  clean-clone CI of f207a0d the lane cost 22.9 to 26.4 CPU minutes a corner.
 
 Odd samples placed without the CK180 skew
   The model placed every odd sample exactly one UI after the even one, while the extracted clock
@@ -993,4 +994,7 @@ Pipelined loop trains one code early
   the three changes the pipelined loop trained the models of the clean-clone CI of f866c47 to
   -0.008, -0.021, +0.039 and -0.004 UI (tt, ff_n40C_1v89, ss_n40C_1v71, ss_105C_1v71, model,
   first training), where the unpipelined loop with last-word codes gave -0.008, -0.089, +0.039 and
-  -0.056 UI, and the pipelined loop is back in the tree.
+  -0.056 UI, and the pipelined loop is back in the tree. In the clean-clone CI of f207a0d the
+  lane's transistor centre errors were 0.000, 0.010, 0.047 and 0.000 UI (tt, ss_105C_1v71,
+  ss_n40C_1v71, ff_n40C_1v89), with no bit error, and the flow met setup by +0.310 and
+  +1.856 ns.

@@ -323,7 +323,8 @@ the drift. As the hold starts, the accumulator is moved to the mean of the middl
 that the loop used over the last 256 settling words. The mean of the accumulator itself is not
 used, because a lock that hovers at a code boundary spends most of its words in one code while
 the accumulator's mean sits on the boundary, and the floor of that mean then held the lock a code
-below the point the loop sampled at. A
+below the point the loop sampled at. Each word's middle is registered before it is summed, so
+the window's last word is left out of the mean. A
 bisection of both taps finds the vertical opening V at the lock, the highest level with no
 d = 1 sample below it, each probe waiting 8 words and counting over 16 (two PRBS7 periods). With
 both taps at 3V/4, the code is stepped one code further out from the lock each round, on the

@@ -399,6 +399,15 @@ after the frozen ones (see the lane table).
    RTL in Icarus (``bench/plot_wake.py`` on the ``model`` bench's ``wake.json``), from the CI run
    named in its title.
 
+Sign-off
+--------
+
+``signoff run --release`` was run once on both configurations of f207a0d, outside CI and after
+its clean-clone CI. ``signoff/sernap.toml`` ended SIGNOFF PASS (60 of 60 rows met and both planted faults caught). ``signoff/clock_path.toml``
+ended SIGNOFF FAIL, because the release bars take no open row and ``mix_fall_lead`` is open (2.6 ps
+at ss_n40C_1v71 and 9.0 ps at ss_105C_1v71 against at least 30 ps). In the clean-clone CI of the
+same commit ``sernap.toml`` ended SIGNOFF PASS and ``clock_path.toml`` SIGNOFF OPEN.
+
 Open items
 ----------
 

@@ -403,9 +403,10 @@ Sign-off
 --------
 
 ``signoff run --release`` was run once on both configurations of f207a0d, outside CI and after
-its clean-clone CI. ``signoff/sernap.toml`` ended SIGNOFF PASS (60 of 60 rows met and both planted faults caught). ``signoff/clock_path.toml``
-ended SIGNOFF FAIL, because the release bars take no open row and ``mix_fall_lead`` is open (2.6 ps
-at ss_n40C_1v71 and 9.0 ps at ss_105C_1v71 against at least 30 ps). In the clean-clone CI of the
+its clean-clone CI. ``signoff/sernap.toml`` ended SIGNOFF PASS, with 60 of 60 rows met and both
+planted faults caught. ``signoff/clock_path.toml`` ended SIGNOFF FAIL, because the release bars
+take no open row and ``mix_fall_lead`` is open (2.6 ps at ss_n40C_1v71 and 9.0 ps at ss_105C_1v71
+against at least 30 ps). In the clean-clone CI of the
 same commit ``sernap.toml`` ended SIGNOFF PASS and ``clock_path.toml`` SIGNOFF OPEN.
 
 Open items

@@ -152,7 +152,8 @@ locked, with no calibration, level, phase or time-out flag and no checker error.
 dithers by a code or more about its lock in ``run``, so the code of the last word is one draw of
 that dither. The trained code is the one nearest the mean sampling point of the last 512 words,
 searched within eight codes of the last one, and both are printed. The worst distance of a trained
-code's sampling instant from the model eye centre is printed as ``model_centre_error_ui``. The bench then runs the wake cases and prints the error-rate estimate.
+code's sampling instant from the model eye centre is printed as ``model_centre_error_ui``. The
+bench then runs the wake cases and prints the error-rate estimate.
 
 As ``lane`` it runs the same decks and builds the same model, with its noise and jitter,
 trains the first run alone on it, runs the ``pulse`` bench's single-bit response, and then the

@@ -113,7 +113,7 @@ addr     register          bits    access  function
 5 .. 8   ``TRIM_DE`` ..    5:0     r, w    trims of de, do, ee and eo, sign and magnitude, written with
          ``TRIM_EO``                       ``force_trim``
 9        ``LOOP``          7:0     rw      kp in 3:0 and ki in 7:4, as shifts, reset 4 and 5
-10       ``FREQ``          15:0    r       loop integrator averaged over 64 words, signed
+10       ``FREQ``          15:0    r       held frequency, integrator averaged in run, signed
 11       ``ERRORS``        15:0    r       bit errors counted in run, saturating
 12       ``WORDS``         15:0    r       words checked in run, saturating
 =======  ================  ======  ======  ===========================================================
@@ -213,15 +213,18 @@ bit errors in ``WORDS`` and ``ERRORS`` while the loop and the level keep trackin
 Idle and wake
 ~~~~~~~~~~~~~
 
-Setting ``CTRL.idle`` in run enters idle once the current 64-word average of the loop integrator
-ends. Idle retimes ``ck_en`` low, which stops both slicer clocks without a runt, and
+Setting ``CTRL.idle`` in run enters idle once the held frequency has averaged the loop integrator
+for 8192 run words. Idle retimes ``ck_en`` low, which stops both slicer clocks without a runt, and
 raises ``pd``, which opens the CTLE drain switches. Bias, common mode, level DAC, clock path and
 logic keep running, and the interpolator code, levels, balance shift and trims are kept. From
 ``ck_en`` falling until 8 words after it rises, the phase votes, the level adaptation and the
 checker counters are frozen, because the SR latches of the stopped slicers hold stale decisions
 that the deserialiser keeps delivering. While idle, the phase accumulator advances by the held
-frequency, which is the loop integrator averaged over the last 64 words before idle (``FREQ``),
-so that the sampling point follows a host whose frequency is offset.
+frequency (``FREQ``), so that the sampling point follows a host whose frequency is offset.
+``FREQ`` holds the loop integrator averaged over 64 words until run, and in run the integrator
+averaged with a time constant of 2048 words. The 8192 words are four time constants, because a
+64-word average follows the interpolator's uneven steps around each turn of the code and lay up
+to 83 ppm off the host on the corner models.
 
 Clearing ``CTRL.idle`` wakes the lane (state 8). The CTLE and the slicer clocks restart, the 8
 frozen words pass, acquisition runs at 1.5 times the proportional gain for 16 words (8 of them

@@ -181,12 +181,24 @@ time).
 ### Blocks and clock path
 
 The block rows at every corner are in `doc/datasheet_tables.rst`, on the schematic except the
-interpolator and clock rows, which are on the extracted clock path. Each block bench was also
+interpolator and clock rows, which are on the extracted clock path. The block benches were also
 run once outside CI at the crossed corners that the specification's ranges allow (ff at 105 °C
 and 1.71 V, ss devices with low resistors and capacitors, ff devices with high resistors and
-capacitors), the `pi` and `clock_gate` decks on the extracted clock path and the others on the
-schematic. Every row held except the trim step at ff with high resistors and capacitors
-(3.51 mV against 3.5 mV), which is listed in `signoff/pending`.
+capacitors). Those runs reported these rows:
+
+- `pi` and `clock_gate` on the extracted clock path: interpolator steps, high and low times,
+  narrowest pulse, runts and clock start (`doc/clock_path.rst`);
+- `pulse`, `cal`, `ctle_pd`, `ctle` and `ctle_term` on the schematic: h0, h1/h0, balance slope,
+  data feedthrough, restart, peaking, termination and fast-charge time constant
+  (`doc/front_end.rst`);
+- `slicer_trim`, `level_dac`, `slicer_aperture` and `slicer_noise` on the schematic: trim step and
+  range, level full scale, LSB and settling, clock to output and noise (`doc/slicer.rst`);
+- `deser` and `divider` on the schematic: word errors, setup and hold margins and releases
+  (`doc/deser.rst`).
+
+Every row held except the trim step at ff with high resistors and capacitors (3.51 mV against
+3.5 mV), which is listed in `signoff/pending`. The lane, model and `psij` benches were not run at
+the crossed corners.
 
 The `psij` bench runs the clock path loaded as in the lane, with 243 MHz ripple on `vddclk`
 through a package of 0.2 Ω and 0.2 nH, and times 33 rising edges of each slicer clock at 0.9 V

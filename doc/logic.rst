@@ -355,7 +355,10 @@ the interpolator's steps are uneven (19.5 to 46.7 ps), so a wide contour spans s
 size on its two sides and its middle in codes is not its middle in time. The table gives the
 middle of the contour less the eye centre, in codes, on the noiseless model of each corner with
 both slicers' sampling instants (models of the clean-clone CI of f866c47). The contour is taken at
-3V/4, where it spans about six codes around the lock and the steps are closer to even.
+3V/4, where it spans about six codes around the lock and the steps are closer to even. The level
+3V/4 is rounded to the nearest code, (3V + 2) / 4 with the remainder dropped, because an eye at
+the 60 mV limit opens only about 7 codes, and V/2 + V/4 with each remainder dropped puts its
+contour at 4 codes, close to V/2.
 
 ==============  ======  ======
 corner          V/2     3V/4
@@ -509,6 +512,7 @@ reference over random words, loop steps, integrator and forced walk, the raised 
 of the 64-word average and the load of the integrator from ``FREQ``, the training's drift
 estimate and its one-code steps, level taps and their dither every second word with the change
 flag, the blanked word and the vote that closes it, the training on a fake eye whose contour and
-lock are known (a centred eye, an eye whose contour middle is not its peak, and a shut eye that
-sets ``phase_fail``), calibration with and without a flat count, the checker's counts, the
-sequencer's steps, time-outs, idle and wake, and the register map.
+lock are known (a centred eye, an eye whose contour middle is not its peak, openings of 3 to 7
+codes with their rounded contour levels, and a shut eye that sets ``phase_fail``), calibration
+with and without a flat count, the checker's counts, the sequencer's steps, time-outs, idle and
+wake, and the register map.

@@ -97,8 +97,9 @@ module sernap_phase_train #(
     assign override = freeze;
 
     // the contour is taken at three quarters of the opening, where it spans the few codes around
-    // the lock and the interpolator's uneven steps bias its middle least
-    assign override_level = contour ? (opening >> 1) + (opening >> 2) : probe[6:0];
+    // the lock and the interpolator's uneven steps bias its middle least; it is rounded to the
+    // nearest code, because a 60 mV eye opens only about 7 codes
+    assign override_level = contour ? 7'((9'(opening) * 9'd3 + 9'd2) >> 2) : probe[6:0];
 
     assign candidate = (lowest + highest) >>> 1;
 

@@ -551,6 +551,7 @@ async def train_on(dut, lowest_sample, lock, limit=6000):
     dut.start.value = 0
     walked = 0
     offsets = []
+    contours = set()
     for _ in range(limit):
         await FallingEdge(dut.clk)
         offset = dut.offset.value.to_signed()
@@ -559,10 +560,12 @@ async def train_on(dut, lowest_sample, lock, limit=6000):
         walked += dut.nudge.value.to_signed()
         position = lock(offset) + walked
         low = lowest_sample(position)
+        if dut.override.value and dut.contour.value:
+            contours.add((int(dut.opening.value), int(dut.override_level.value)))
         dut.below.value = 5 if dut.override.value and int(dut.override_level.value) > low else 0
         if dut.done.value:
             return {"offset": offset, "walked": walked, "margin": int(dut.margin.value),
-                    "phase_fail": int(dut.phase_fail.value), "offsets": offsets}
+                    "phase_fail": int(dut.phase_fail.value), "offsets": offsets, "contours": contours}
     raise AssertionError("training did not finish")
 
 
@@ -574,17 +577,30 @@ async def training_centres_the_contour(dut):
     assert result["walked"] == 0, "every walk returns to the lock"
     assert result["margin"] == 60 and result["phase_fail"] == 0, result
     assert result["offsets"][:3] == [-1, 7, 3], "n is bisected on the sign of the asymmetry"
+    assert (60, 45) in result["contours"]
 
     # an early eye with a steep early side: the lock at -4 has an opening of 46 codes, and its
-    # contour at 34 codes reaches from -7 to -1, so -4 is the middle and not the peak at -5
+    # contour at 35 codes reaches from -6 to -2, so -4 is the middle and not the peak at -5
     result = await train_on(dut, lambda p: 50 - (4 if p > -5 else 8) * abs(p + 5), lambda n: n)
     assert result["offset"] == -4, result
+    assert (46, 35) in result["contours"], "46 * 3/4 is 34.5, rounded up"
+
+
+@cocotb.test()
+async def training_rounds_the_contour(dut):
+    # small openings on a shallow eye centred on code 2, which loses one level code every 4 codes
+    for opening, contour in ((3, 2), (5, 4), (6, 5), (7, 5)):
+        result = await train_on(dut, lambda p: opening - abs(p - 2) / 4, lambda n: n, limit=20000)
+        assert result["offset"] == 2 and result["margin"] == opening, result
+        assert (opening, contour) in result["contours"], result
+        assert all(level == int(0.75 * width + 0.5) for width, level in result["contours"]), result
 
 
 @cocotb.test()
 async def training_flags_a_shut_eye(dut):
     result = await train_on(dut, lambda p: 2, lambda n: n)
     assert result["margin"] == 2 and result["phase_fail"] == 1, result
+    assert result["contours"] == {(2, 2)}, result
 
 
 # offset calibration

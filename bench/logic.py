@@ -39,9 +39,17 @@ NARROW_EYE = {"h0_mv": 300.0, "hm1_ratio": 0.02, "h1_ratio": -0.10, "h2_ratio": 
 # so the pulse starts 0.3 UI earlier to keep the eye inside the model's eye window.
 BAND_LIMITED_EYE = dict(NARROW_EYE, poles_ghz=(2.5, 2.5), delay_ui=2.2)
 
-# a listed miss is run and reported but does not count as a failure; it stays listed until the
-# design meets it
+# a listed miss is run and reported, and it is no failure while exactly its named checks fail; it
+# leaves the list once the design meets it
 NARROW_MISS = "the balance rises 10 mV/UI, so one step of n moves the lock by about 0.5 UI"
+CENTRE_CHECK = "sampling point within 0.1 UI of the eye centre"
+NARROW_MISSES = {
+    "train_narrow_lobe": (CENTRE_CHECK,),
+    "train_narrow_lobe_p200": (CENTRE_CHECK,),
+    "train_narrow_lobe_m200": (CENTRE_CHECK,),
+    "wake_narrow_lobe": ("idle 0: checker resynchronised error-free within 32 words of ck_en rising",
+                         "idle 0: no slipped bit"),
+}
 
 # the open eye with the restart delays at their limits: CTLE within one word, first slicer-clock
 # edge within 2 ns
@@ -86,7 +94,7 @@ def cases():
                   "idles": [[IDLE_WORDS, HELD_ERROR_PPM, None], [IDLE_WORDS, -HELD_ERROR_PPM, None]]})
 
     # training at 0 and +-200 ppm and wake on the corners' narrow lobe and on the band-limited pulse
-    for label, eye, listed in (("narrow_lobe", NARROW_EYE, NARROW_MISS), ("band_limited", BAND_LIMITED_EYE, None)):
+    for label, eye in (("narrow_lobe", NARROW_EYE), ("band_limited", BAND_LIMITED_EYE)):
         group = []
         for ppm, suffix, start, seed in ((0.0, "", 0.8, 31), (200.0, "_p200", 0.3, 32), (-200.0, "_m200", 0.6, 33)):
             group.append({"name": f"train_{label}{suffix}", "scenario": "acquire", "ppm": ppm,
@@ -95,11 +103,27 @@ def cases():
                       "eye": dict(eye, ctle_restart_ns=8.0, clock_start_ns=2.0), "run_words": RUN_WORDS,
                       "gap_words": 1024,
                       "idles": [[IDLE_WORDS, HELD_ERROR_PPM, None], [IDLE_WORDS, -HELD_ERROR_PPM, None]]})
-        if listed:
-            for case in group:
-                case["listed"] = listed
+        for case in group:
+            if case["name"] in NARROW_MISSES:
+                case["listed"] = {"reason": NARROW_MISS, "checks": NARROW_MISSES[case["name"]]}
         table += group
     return table
+
+
+def verdict(case, result):
+    """The case's verdict and its failing checks, each marked when its listing names it."""
+    failed = [item for item in result["checks"] if not item["ok"]]
+    listing = case.get("listed")
+    if not listing:
+        return ("pass" if not failed else "FAIL"), [(item, False) for item in failed], []
+    named = set(listing["checks"])
+    marked = [(item, item["check"] in named) for item in failed]
+    met = sorted(named - {item["check"] for item in failed})
+    if not failed:
+        return "FAIL, listed but passes", marked, met
+    if any(not expected for _, expected in marked) or met:
+        return "FAIL, misses other checks than those listed", marked, met
+    return f"listed miss, {listing['reason']}", marked, met
 
 
 def run_case(case, builds, folder):
@@ -166,21 +190,19 @@ def main(argv=None):
           f"controls not at code 0 {reset['reset_illegal_controls']})")
     failures += not reset_ok
     for case, result in zip(table, results):
-        if result["passed"]:
-            verdict = "pass"
-        elif case.get("listed"):
-            verdict = f"listed miss, {case['listed']}"
-            listed_misses += 1
-        else:
-            verdict = "FAIL"
+        outcome, missed, met = verdict(case, result)
+        if outcome.startswith("FAIL"):
             failures += 1
+        elif outcome != "pass":
+            listed_misses += 1
         if case["scenario"] == "unreachable":
             flagged = int(result["figures"]["flagged"])
         figures = ", ".join(f"{key} {value}" for key, value in result["figures"].items())
-        print(f"case {case['name']}: {verdict} ({result['words']} words; {figures})")
-        for item in result["checks"]:
-            if not item["ok"]:
-                print(f"    missed: {item['check']} ({item['detail']})")
+        print(f"case {case['name']}: {outcome} ({result['words']} words; {figures})")
+        for item, expected in missed:
+            print(f"    missed{' as listed' if expected else ''}: {item['check']} ({item['detail']})")
+        for name in met:
+            print(f"    listed but met: {name}")
 
     print(f"failures = {failures}")
     print(f"cases = {len(table) + 1}")

@@ -363,6 +363,12 @@ Training and wake on a narrow lobe (listed misses)
   (64 mV/UI, 468 mV and 0.961 UI), the shape of the CTLE with its band limit, and these must
   pass.
 
+  With the contour training of a3f6fe2 the 0 ppm training on this eye passed at -0.038 UI with
+  n = 8, although it was listed. With the contour rounded to the nearest code (c8f3b09) it lands
+  at +0.252 UI with n = 11, and the +200 and -200 ppm trainings at +0.229 and +0.206 UI. The first
+  idle of the wake case slips a bit and never resynchronises, and the second wakes in 13 words
+  (logic bench, model). All four cases stay listed, each now with the checks that it misses.
+
 Tap changes spoiled the votes
   The common dither moved both taps every word, and a level code change kicks the other tap by
   37 to 44 mV for one or two sampling instants and settles a one-code step in about 5 ns of the

@@ -448,9 +448,11 @@ bits a word as its alignment, so a checker that synchronises again on a slipped 
 The phase error is the model's sampling instant less its eye centre, averaged over 512 words
 that begin 512 words after the sequencer reaches ``run``. A case fails on any check, and the
 harness also fails it on an illegal interpolator pattern or a code step larger than one a word.
-A case that the design is known to miss is listed with its reason. It runs and prints its
-misses, but it counts in ``listed_misses`` and not in ``failures``, and it stays listed until
-the design meets it.
+A case that the design is known to miss is listed with its reason and the checks that it
+misses. It runs and prints its misses, and it counts in ``listed_misses`` and not in
+``failures`` as long as exactly the named checks fail. Any other failing check, a named check
+that passes and a listed case that passes each count as a failure, so a case leaves the list
+once the design meets it.
 
 ==========================  =========================================================  ==========
 case                        checks                                                     cases
@@ -480,7 +482,8 @@ wake, open eye              two idles of 10 us at +200 ppm with the host 12.5 pp
                             synchronised within 32 words of ``ck_en`` rising on the
                             alignment it had before idle, no error in 256 words
 narrow-lobe eye             training at 0, +200 and -200 ppm and the wake as above,     4
-                            listed misses
+                            listed misses: the trained phase of the three trainings,
+                            resynchronisation and slip of the wake's first idle
 band-limited eye            training at 0, +200 and -200 ppm and the wake as above      4
 reset                       ``clk125`` stopped in reset, outputs known, code 0          1
 ==========================  =========================================================  ==========

@@ -128,24 +128,84 @@ def test_strict_bench_fails_on_a_missed_case(tmp_path, monkeypatch, capsys):
 def test_listed_miss_is_reported_but_not_a_failure(tmp_path, monkeypatch, capsys):
     missed = {"name": "level_not_at_end", "scenario": "level_end", "ppm": 0.0, "start_phase_ui": 0.3, "seed": 5,
               "eye": logic.OPEN_EYE}
-    listed = dict(missed, name="level_not_at_end_listed", listed="a 300 mV eye keeps the level inside")
+    listing = {"reason": "a 300 mV eye keeps the level inside",
+               "checks": ("level pinned at its end code", "level_at_end flagged")}
+    listed = dict(missed, name="level_not_at_end_listed", listed=listing)
     monkeypatch.setattr(logic, "cases", lambda: [listed, missed])
     assert logic.main(["--folder", str(tmp_path), "--jobs", "2", "--strict"]) == 1
     out = capsys.readouterr().out
     assert "failures = 1" in out and "listed_misses = 1" in out
     assert "case level_not_at_end_listed: listed miss, a 300 mV eye keeps the level inside" in out
+    assert "    missed as listed: level_at_end flagged" in out
     assert "case level_not_at_end: FAIL" in out
+    assert "    missed: level_at_end flagged" in out
 
 
-def test_narrow_lobe_cases_are_listed_and_band_limited_cases_are_not():
+def result_of(*checks):
+    items = [{"check": name, "ok": ok, "detail": ""} for name, ok in checks]
+    return {"passed": all(ok for _, ok in checks), "checks": items, "figures": {}, "words": 1}
+
+
+def listed_case(*names):
+    return {"name": "case", "listed": {"reason": "known", "checks": names}}
+
+
+def test_listed_case_missing_exactly_its_named_checks_is_a_listed_miss():
+    result = result_of(("locked", True), ("centre", False), ("errors", False))
+    for names in (("centre", "errors"), ("errors", "centre")):
+        outcome, missed, met = logic.verdict(listed_case(*names), result)
+        assert outcome == "listed miss, known"
+        assert [(item["check"], expected) for item, expected in missed] == [("centre", True), ("errors", True)]
+        assert met == []
+
+
+def test_listed_case_missing_another_check_fails():
+    case = listed_case("centre")
+    for result in (result_of(("centre", False), ("errors", False)), result_of(("errors", False), ("centre", False))):
+        outcome, missed, _ = logic.verdict(case, result)
+        assert outcome.startswith("FAIL")
+        assert ("errors", False) in [(item["check"], expected) for item, expected in missed]
+
+
+def test_listed_case_meeting_a_named_check_fails():
+    outcome, _, met = logic.verdict(listed_case("centre", "errors"), result_of(("centre", False), ("errors", True)))
+    assert outcome.startswith("FAIL") and met == ["errors"]
+    outcome, _, met = logic.verdict(listed_case("centre", "no such check"), result_of(("centre", False)))
+    assert outcome.startswith("FAIL") and met == ["no such check"]
+
+
+def test_listed_case_that_passes_fails():
+    outcome, missed, met = logic.verdict(listed_case("centre"), result_of(("centre", True)))
+    assert outcome == "FAIL, listed but passes" and missed == [] and met == ["centre"]
+
+
+def test_unlisted_case_verdicts():
+    assert logic.verdict({"name": "case"}, result_of(("centre", True)))[0] == "pass"
+    assert logic.verdict({"name": "case"}, result_of(("centre", True), ("errors", False)))[0] == "FAIL"
+    with pytest.raises(KeyError):
+        logic.verdict({"name": "case", "listed": {"reason": "known"}}, result_of(("centre", False)))
+
+
+def test_listed_cases_name_checks_of_their_own_scenario():
+    table = {case["name"]: case for case in logic.cases()}
+    listed = {name: case["listed"] for name, case in table.items() if case.get("listed")}
+    assert sorted(listed) == ["train_narrow_lobe", "train_narrow_lobe_m200", "train_narrow_lobe_p200",
+                              "wake_narrow_lobe"]
+    for name, listing in listed.items():
+        assert listing["reason"] and listing["checks"], name
+        if table[name]["scenario"] == "acquire":
+            assert listing["checks"] == ("sampling point within 0.1 UI of the eye centre",), name
+        else:
+            assert all(check.startswith("idle ") for check in listing["checks"]), name
+
+
+def test_narrow_lobe_and_band_limited_cases_run_each_offset():
     table = {case["name"]: case for case in logic.cases()}
     for eye in ("narrow_lobe", "band_limited"):
         names = {f"train_{eye}", f"train_{eye}_p200", f"train_{eye}_m200", f"wake_{eye}"}
         assert names <= set(table)
         assert sorted(table[name]["ppm"] for name in names) == [-200.0, 0.0, 200.0, 200.0]
-        assert all(bool(table[name].get("listed")) == (eye == "narrow_lobe") for name in names)
-    assert [name for name, case in table.items() if case.get("listed")] == [
-        "train_narrow_lobe", "train_narrow_lobe_p200", "train_narrow_lobe_m200", "wake_narrow_lobe"]
+        assert not any(table[name].get("listed") for name in names if eye == "band_limited")
 
 
 def test_narrow_and_band_limited_eyes_have_the_corner_and_front_end_slopes():

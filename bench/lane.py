@@ -161,7 +161,7 @@ def run_training(parameters, folder, runs):
               f"last code {result['last_code']}, held code {result['pi_code']}, "
               f"levels {result['level_e']}/{result['level_o']}, n {result['phase_offset']}, "
               f"trims {result['trims']}, checker {result['errors']} errors in {result['checked_words']} words, "
-              f"mean sampling point {result['phase_error_ui']:+.3f} UI, centre error {error:+.3f} UI")
+              f"mean sampling point {result['phase_error_ui']:+.3f} UI, held code error {error:+.3f} UI")
         # a raised flag is a figure of the design, not a failed simulation
         flags = [key for key in ("cal_fail", "level_at_end", "phase_fail", "timeout", "errors") if result[key]]
         if not result["locked"]:
@@ -171,6 +171,17 @@ def run_training(parameters, folder, runs):
         results.append((result, error, len(flags)))
     print(f"training_flags = {sum(count for _, _, count in results)}")
     return [(result, error) for result, error, _ in results]
+
+
+def centre_errors(trained):
+    """Largest distance from the model eye centre of the trainings' mean sampling points, and of
+    their held codes, UI."""
+    if not trained:
+        raise LaneError("no training to judge")
+    means = [result["phase_error_ui"] for result, _ in trained]
+    if any(mean is None or not np.isfinite(mean) for mean in means):
+        raise LaneError("a training gave no mean sampling point")
+    return max(abs(mean) for mean in means), max(abs(error) for _, error in trained)
 
 
 def error_rate_exponent(parameters, code, trims):
@@ -200,8 +211,9 @@ def model_stage(setup, channel_netlist, stage):
     print(f"{prefix}eye_width_ui = {eye['width_ui']:.3f}")
 
     trained = run_training(parameters, setup["dir"], TRAINING if stage == "model" else TRAINING[:1])
-    worst = max(abs(error) for _, error in trained)
-    print(f"model_centre_error_ui = {worst:.3f}")
+    mean_error, held_error = centre_errors(trained)
+    print(f"model_centre_error_ui = {mean_error:.3f}")
+    print(f"model_held_code_error_ui = {held_error:.3f}")
 
     first, _ = trained[0]
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench.lane import agreement, centre_error_ui, held_code
+from bench.lane import agreement, centre_error_ui, centre_errors, held_code
 from bench.stimulus import SPICEINIT, UI, LaneError, pi_controls, run_ngspice, transmitter_pwl, write_spiceinit
 from model import measure, prbs
 
@@ -209,3 +209,18 @@ def test_held_code_without_a_mean_fails():
         held_code(LinearLink(), 12, None)
     with pytest.raises(LaneError):
         held_code(LinearLink(), 12, float("nan"))
+
+
+def test_centre_errors_take_the_worst_mean_and_the_worst_held_code():
+    first = ({"phase_error_ui": 0.02}, -0.115)
+    second = ({"phase_error_ui": -0.087}, 0.03)
+    assert centre_errors([first, second]) == pytest.approx((0.087, 0.115))
+    assert centre_errors([second, first]) == pytest.approx((0.087, 0.115))
+    assert centre_errors([first]) == pytest.approx((0.02, 0.115))
+
+
+@pytest.mark.parametrize("trained", [[], [({"phase_error_ui": None}, 0.01)], [({"phase_error_ui": float("nan")}, 0.01)],
+                                     [({}, 0.01)]])
+def test_centre_errors_fail_without_a_mean(trained):
+    with pytest.raises((LaneError, KeyError)):
+        centre_errors(trained)

@@ -369,6 +369,20 @@ Training and wake on a narrow lobe (listed misses)
   idle of the wake case slips a bit and never resynchronises, and the second wakes in 13 words
   (logic bench, model). All four cases stay listed, each now with the checks that it misses.
 
+Centre error seen at one training only
+  The model's centre figure was the worst trained code of the three trainings, and no row held it,
+  while the +200 ppm training at ss_105C_1v71 held a code 0.115 UI off its model's centre with the
+  mean of its last 512 words 0.087 UI off (clean-clone CI of f207a0d). The contour then took V/2 +
+  V/4 with each remainder dropped, which gives 4 codes for V = 7. The contour is now rounded to
+  the nearest code, and the row ``model_centre_error`` holds the worst mean sampling point of the
+  three trainings (at most 0.1 UI at every corner). The worst mean points were 0.064, 0.018, 0.023
+  and 0.030 UI and the worst trained codes 0.058, 0.049, 0.027 and 0.061 UI at tt_27C_1v80,
+  ss_105C_1v71, ss_n40C_1v71 and ff_n40C_1v89 (model bench, one corner a run, 3202ec4). The +200
+  ppm training at ss_105C_1v71 now lands at -0.018 UI with its code 0.049 UI off, with n = -1 in
+  all three trainings. That eye opens tens of codes (its level is about 72), where the rounding
+  moves the contour by at most one code, so the gain at this corner is not a measured bias of the
+  old rounding.
+
 Tap changes spoiled the votes
   The common dither moved both taps every word, and a level code change kicks the other tap by
   37 to 44 mV for one or two sampling instants and settles a one-code step in about 5 ns of the

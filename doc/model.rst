@@ -151,9 +151,11 @@ offset, and the others run at +200 ppm and -200 ppm from other start phases. Eve
 locked, with no calibration, level, phase or time-out flag and no checker error. The loop
 dithers by a code or more about its lock in ``run``, so the code of the last word is one draw of
 that dither. The trained code is the one nearest the mean sampling point of the last 512 words,
-searched within eight codes of the last one, and both are printed. The worst distance of a trained
-code's sampling instant from the model eye centre is printed as ``model_centre_error_ui``. The
-bench then runs the wake cases and prints the error-rate estimate.
+searched within eight codes of the last one, and both are printed. The largest distance of the
+three mean sampling points from the model eye centre is printed as ``model_centre_error_ui``, and
+the largest distance of a trained code's sampling instant from it as
+``model_held_code_error_ui``. The bench then runs the wake cases and prints the error-rate
+estimate.
 
 As ``lane`` it runs the same decks and builds the same model, with its noise and jitter,
 trains the first run alone on it, runs the ``pulse`` bench's single-bit response, and then the
@@ -171,6 +173,9 @@ figure                               definition
 ``model.eye_height_mv``              model eye height at the data slicer inputs
 ``model.eye_width_ui``               model eye width at zero threshold
 ``model.error_rate_exponent``        -log10 of the estimated error rate, noise and jitter stated
+``model.model_centre_error_ui``      largest distance of the three trainings' mean sampling
+                                     points over their last 512 words from the model eye centre
+``model.model_held_code_error_ui``   largest distance of the three trained codes from that centre
 ``lane.centre_error_ui``             trained sampling phase from the transistor eye centre
 ``lane.model_eye_height_error_pct``  model eye height error, in % of the transistor eye height
 ``lane.model_eye_width_error_ui``    model eye width error against the transistors

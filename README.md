@@ -99,11 +99,17 @@ model, because the loop dithers by a code or more about its lock.
 | ss_n40C_1v71 | 540.0 mV, 0.902 UI | 0 | 0.039 UI | 13 words, 0 | 1.10 ppm | 42114 | 11.1 min |
 | ff_n40C_1v89 | 267.5 mV, 0.810 UI | 0 | 0.043 UI | 13 words, 0 | 1.81 ppm | 6479 | 11.3 min |
 
-The model's centre error is the worst of its trainings at 0, +200 and −200 ppm against the
-model's own eye centre. At ±200 ppm the code saw-tooths by a code every 10 words, and the
-trained code of the +200 ppm run at ss_105C_1v71 lies 0.115 UI from the centre, where the mean
-of its last 512 words lies 0.087 UI off. No row holds this figure; the lane's `centre_error`
-row holds the transistor eye at the 0 ppm training's code. The error-rate estimate assumes Gaussian noise from the front end's
+The table's centre error is the worst trained code of the trainings at 0, +200 and −200 ppm
+against the model's own eye centre. At ±200 ppm the code saw-tooths by a code every 10 words, and
+the trained code of the +200 ppm run at ss_105C_1v71 lies 0.115 UI from the centre, where the
+mean of its last 512 words lies 0.087 UI off. The row `model_centre_error` (at most 0.1 UI at
+every corner) now holds the worst of the three mean sampling points, and the bench prints the
+worst trained code beside it as `model_held_code_error_ui`. With the training contour rounded
+to the nearest level code, one-corner model runs of 3202ec4 gave 0.064 and 0.058 UI at
+tt_27C_1v80, 0.018 and 0.049 UI at ss_105C_1v71, 0.023 and 0.027 UI at ss_n40C_1v71 and 0.030
+and 0.061 UI at ff_n40C_1v89 (mean point, then trained code), each with no training flag and
+wakes of 13 words. The lane's `centre_error` row holds the transistor eye at the 0 ppm
+training's code. The error-rate estimate assumes Gaussian noise from the front end's
 `.noise` run and each slicer's noise deck, the analytic jitter model's peak to peak for the
 clock path under the specified 50 mVpp of 243 MHz ripple at the same corner (dual-Dirac, the
 worse of codes 4 and 0), and an assumed 1 ps rms of random jitter. These eyes are so open that
@@ -144,8 +150,10 @@ not move), and two wakes on the open eye with the host 12.5 ppm either side of t
 frequency. Two more synthetic eyes carry training at 0 and ±200 ppm and a wake each. One has the
 band-limited pulse of the current front end (balance slope about 64 mV/UI), and its four cases
 pass. The other has the narrow main lobe of the front end without its band limit (about
-10 mV/UI), and its cases are listed misses except its training at 0 ppm, because no baud-rate
-criterion holds a point on that pulse (`doc/failures.rst`).
+10 mV/UI), and its four cases are listed misses, each with the checks that it misses, because
+no baud-rate criterion holds a point on that pulse (`doc/failures.rst`). Its training at 0 ppm
+passed in the run above and misses with the contour rounded to the nearest level code
+(logic bench of 3202ec4).
 
 The loop is pipelined for the 125 MHz word clock. The detector's partial sums and totals take
 two words, the proportional step a third, and the accumulator is one carry-save row and one add

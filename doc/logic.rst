@@ -355,7 +355,10 @@ the interpolator's steps are uneven (19.5 to 46.7 ps), so a wide contour spans s
 size on its two sides and its middle in codes is not its middle in time. The table gives the
 middle of the contour less the eye centre, in codes, on the noiseless model of each corner with
 both slicers' sampling instants (models of the clean-clone CI of f866c47). The contour is taken at
-3V/4, where it spans about six codes around the lock and the steps are closer to even.
+3V/4, where it spans about six codes around the lock and the steps are closer to even. The level
+3V/4 is rounded to the nearest code, (3V + 2) / 4 with the remainder dropped, because an eye at
+the 60 mV limit opens only about 7 codes, and V/2 + V/4 with each remainder dropped puts its
+contour at 4 codes, close to V/2.
 
 ==============  ======  ======
 corner          V/2     3V/4
@@ -445,9 +448,11 @@ bits a word as its alignment, so a checker that synchronises again on a slipped 
 The phase error is the model's sampling instant less its eye centre, averaged over 512 words
 that begin 512 words after the sequencer reaches ``run``. A case fails on any check, and the
 harness also fails it on an illegal interpolator pattern or a code step larger than one a word.
-A case that the design is known to miss is listed with its reason. It runs and prints its
-misses, but it counts in ``listed_misses`` and not in ``failures``, and it stays listed until
-the design meets it.
+A case that the design is known to miss is listed with its reason and the checks that it
+misses. It runs and prints its misses, and it counts in ``listed_misses`` and not in
+``failures`` as long as exactly the named checks fail. Any other failing check, a named check
+that passes and a listed case that passes each count as a failure, so a case leaves the list
+once the design meets it.
 
 ==========================  =========================================================  ==========
 case                        checks                                                     cases
@@ -477,7 +482,8 @@ wake, open eye              two idles of 10 us at +200 ppm with the host 12.5 pp
                             synchronised within 32 words of ``ck_en`` rising on the
                             alignment it had before idle, no error in 256 words
 narrow-lobe eye             training at 0, +200 and -200 ppm and the wake as above,     4
-                            listed misses
+                            listed misses: the trained phase of the three trainings,
+                            resynchronisation and slip of the wake's first idle
 band-limited eye            training at 0, +200 and -200 ppm and the wake as above      4
 reset                       ``clk125`` stopped in reset, outputs known, code 0          1
 ==========================  =========================================================  ==========
@@ -509,6 +515,7 @@ reference over random words, loop steps, integrator and forced walk, the raised 
 of the 64-word average and the load of the integrator from ``FREQ``, the training's drift
 estimate and its one-code steps, level taps and their dither every second word with the change
 flag, the blanked word and the vote that closes it, the training on a fake eye whose contour and
-lock are known (a centred eye, an eye whose contour middle is not its peak, and a shut eye that
-sets ``phase_fail``), calibration with and without a flat count, the checker's counts, the
-sequencer's steps, time-outs, idle and wake, and the register map.
+lock are known (a centred eye, an eye whose contour middle is not its peak, openings of 3 to 7
+codes with their rounded contour levels, and a shut eye that sets ``phase_fail``), calibration
+with and without a flat count, the checker's counts, the sequencer's steps, time-outs, idle and
+wake, and the register map.

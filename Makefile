@@ -6,6 +6,8 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt_27C_1v80
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# kit standard cells that the schematics instance, extracted from the kit's layouts
+KIT_CELLS := and2b_1 dfrbp_1 dfrtp_1 dfxtp_1 inv_2 nand2b_1 xor2_1
 
 .PHONY: all deps netlist channel rtl layout lane model logic flow pi psij filter_rc iref_sweep test signoff clean
 
@@ -24,7 +26,13 @@ netlist: deps $(NETLISTS)
 $(BUILD)/xschem/pi_slice.spice: xschem/pi_unit.sch xschem/pi_unit.sym
 $(BUILD)/xschem/level_dac.spice: xschem/level_dac_tree.sch xschem/level_dac_tree.sym xschem/level_dac_mux.sch xschem/level_dac_mux.sym
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+$(BUILD)/kit_cells/stamp: layout/kit_cells.tcl
+	@mkdir -p $(BUILD)/kit_cells
+	KIT_CELLS="$(KIT_CELLS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/kit_cells.tcl < /dev/null > $(BUILD)/kit_cells.log 2>&1 || { tail -20 $(BUILD)/kit_cells.log; exit 1; }
+	@for cell in $(KIT_CELLS); do test -s $(BUILD)/kit_cells/sky130_fd_sc_hd__$$cell.spice || { echo "no extracted netlist of $$cell"; exit 1; }; done
+	@touch $@
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(BUILD)/kit_cells/stamp
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../$(BUILD)/xschem $*.sch > ../$(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }

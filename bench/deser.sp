@@ -87,6 +87,7 @@ let half = v(vdd)[0]/2
 meas tran ck0d_first when v(ck0d)=$&half rise=1
 meas tran clk250_first when v(clk250)=$&half rise=1
 meas tran ck180d_first when v(ck180d)=$&half rise=1
+meas tran ck0b_first when v(xdut.ck0b)=$&half rise=1
 meas tran enable_on when v(ck_en0)=$&half rise=1 from=25n
 meas tran enable_off when v(ck_en0)=$&half fall=1 from=45n
 meas tran enable180_on when v(ck_en180)=$&half rise=1 from=25n
@@ -162,16 +163,45 @@ while offset < 10
   let offset = offset + 1
 end
 
+* load_next at 90% of vdd before the ck0b edge that opens the window, two ck0b periods before
+* the edge that launches clk250; a byte whose load_next gets there at no time within a period of
+* that edge counts as a whole period late
+let load_checked = 0
+let moment = time[0,points-2]
+let high = 0.9*v(vdd)[0]
+let load_lower = v(xdut.load_next)[0,points-2] - high
+let load_upper = v(xdut.load_next)[1,points-1] - high
+let load_rising = (load_lower lt 0)*(load_upper ge 0)
+let load_crossing = moment + step*(0 - load_lower)/(load_upper - load_lower + 1e-12)
+let load_checked = length(load_crossing) gt 0
+let load_margin_least = 1
+let word = 0
+while word < words
+  let launch = ck0b_first + 1n*floor((first_word + word*4n - ck0b_first)/1n)
+  let opening = launch - 2n
+  let near = load_rising*(moment gt (opening - 1n))*(moment lt (opening + 1n))
+  if vecmax(near) gt 0
+    let load_margin = opening - vecmax(load_crossing*near)
+  else
+    let load_margin = -1n
+  end
+  if load_margin lt load_margin_least
+    let load_margin_least = load_margin
+  end
+  let word = word + 1
+end
+
 * bus transitions against the clk250 rising edges
 let setup_gap_least = 1
 let hold_gap_least = 1
-let moment = time[0,points-2]
+let transitions = 0
 let phase = moment - clk250_first - 4n*floor((moment - clk250_first)/4n)
 let settled = moment gt (first_word - 3n)
 foreach node data0 data1 data2 data3 data4 data5 data6 data7 err0 err1 err2 err3 err4 err5 err6 err7
   let lower = v($node)[0,points-2] - half
   let upper = v($node)[1,points-1] - half
   let crossing = ((lower*upper) lt 0)*settled
+  let transitions = transitions + vecmax(crossing)
   let hold_gap = vecmin(phase*crossing + (1 - crossing))
   let setup_gap = vecmin((4n - phase)*crossing + (1 - crossing))
   if hold_gap lt hold_gap_least
@@ -188,8 +218,18 @@ let word_errors = best_errors
 let setup_margin_ps = setup_gap_least*1e12
 let hold_margin_ps = hold_gap_least*1e12
 let vdd_ma = -ivdd*1e3
+let load_margin_ps = load_margin_least*1e12
 let bus_words = words
-print bus_words word_errors clk_to_bus_ps setup_margin_ps hold_margin_ps vdd_ma enable_on_ps enable_off_ps enable180_on_ps enable180_off_ps
+* a bus that never moves has no setup or hold margin, and a missing load_next no load margin
+set figures = ( bus_words word_errors clk_to_bus_ps )
+if transitions gt 0
+  set figures = ( $figures setup_margin_ps hold_margin_ps )
+end
+if load_checked gt 0
+  set figures = ( $figures load_margin_ps )
+end
+set figures = ( $figures vdd_ma enable_on_ps enable_off_ps enable180_on_ps enable180_off_ps )
+print $figures
 .endc
 
 .end

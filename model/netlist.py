@@ -1,11 +1,13 @@
-"""Netlist helpers: kit standard cells appended to a leaf netlist."""
+"""Netlist helpers: kit standard cells, as extracted from their layouts, appended to a leaf netlist."""
 
 import os
 import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+EXTRACTED = ROOT / "build/kit_cells"
 PREFIX = "sky130_fd_sc_hd__"
 
 
@@ -56,6 +58,10 @@ def subcircuit_elements(text):
     return cells
 
 
+def kit_ports(block):
+    return [word.lower() for word in block.split("\n", 1)[0].split()[2:]]
+
+
 def used_cells(text):
     names = set()
     for line in text.splitlines():
@@ -66,7 +72,25 @@ def used_cells(text):
     return names
 
 
-def append_kit_cells(path, library=KIT_CELLS):
+def drawn_cell(name, kit_ports, folder=EXTRACTED):
+    """The extracted subcircuit of a kit cell, with its ports in the order of the kit's netlist."""
+    path = Path(folder) / f"{name}.spice"
+    if not path.is_file():
+        raise SystemExit(f"no extracted netlist of {name} in {folder}")
+    cells = subcircuit_elements(path.read_text())
+    if name not in cells:
+        raise SystemExit(f"{path}: no subcircuit {name}")
+    ports, elements = cells[name]
+    if sorted(ports) != sorted(kit_ports):
+        raise SystemExit(f"{path}: ports {' '.join(ports)} differ from the kit's {' '.join(kit_ports)}")
+    if not any(line[0].lower() == "x" for line in elements):
+        raise SystemExit(f"{path}: no devices")
+    # magic marks nets with no device terminal after a dollar sign, which ngspice reads as a comment
+    body = [line.split(" $ ")[0] for line in elements]
+    return "\n".join([f".subckt {name} {' '.join(kit_ports)}", *body, ".ends"])
+
+
+def append_kit_cells(path, library=KIT_CELLS, folder=EXTRACTED):
     path = Path(path)
     text = path.read_text()
     needed = used_cells(text)
@@ -78,10 +102,11 @@ def append_kit_cells(path, library=KIT_CELLS):
     if missing:
         raise SystemExit(f"{path}: no kit subcircuit for {', '.join(missing)}")
     added = sorted(needed - have)
+    blocks = [drawn_cell(name, kit_ports(kit[name]), folder) for name in added]
     with path.open("a") as out:
-        out.write("\n* kit standard cells, copied from the PDK by model.netlist\n")
-        for name in added:
-            out.write(kit[name] + "\n")
+        out.write("\n* kit standard cells, extracted from the kit's layouts by layout/kit_cells.tcl\n")
+        for block in blocks:
+            out.write(block + "\n")
     return added
 
 

@@ -7,7 +7,7 @@ XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt_27C_1v80
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # kit standard cells that the schematics instance, extracted from the kit's layouts
-KIT_CELLS := and2b_1 dfrbp_1 dfrtp_1 dfxtp_1 inv_2 nand2b_1 xor2_1
+KIT_CELLS := dfrtp_1 dfxtp_1 inv_2
 
 .PHONY: all deps netlist channel rtl layout lane model logic flow pi psij filter_rc iref_sweep test signoff clean
 

@@ -33,7 +33,9 @@ Block diagram
 
 The interpolator and clock buffers (``clock_path``) are drawn in Magic and simulated from the
 capacitance extracted from their layout. Every other cell is an xschem schematic simulated with
-junction areas and estimated wire loads.
+junction areas and estimated wire loads, and the kit standard cells in the schematics (the
+deserialiser's reset and enable flops, the level DAC's select inverters) are simulated as extracted
+from the kit's own layouts.
 
 Ports
 -----
@@ -253,7 +255,8 @@ Each figure below is marked by what its bench simulated:
 
 * extracted: the clock path from the capacitance extracted from its layout, every other cell from
   its schematic,
-* schematic: the xschem schematics of the cells, with junction areas and wire estimates,
+* schematic: the xschem schematics of the cells, with junction areas and wire estimates, and the
+  kit standard cells that they instance extracted from the kit's layouts,
 * model: the bit-by-bit model of the lane, built at each corner from block simulations of the
   same run, or the analytic supply-induced jitter model,
 * model against extracted: an agreement figure between the two,

@@ -5,8 +5,8 @@ The deserialiser turns the four slicer outputs into a 16-bit bus at 250 MHz (``d
 ``err[7:0]``) and divides the deserialiser clock into ``clk250`` and ``clk125``. It is one
 xschem leaf, ``deser``, running on ``vdd``. The data path is drawn in transistors, with dynamic
 flops that are clocked every ``ck0d`` cycle and static latches for the parallel register. The
-divider, the reset synchroniser and the first ``ck_en`` flop are sky130_fd_sc_hd static flops. The
-8:16 stage that pairs two bytes into a word is RTL (``rtl/sernap_deser16.sv``) and runs in the
+clock divider is drawn in the same dynamic flops. The reset synchroniser and the first ``ck_en``
+flop are sky130_fd_sc_hd static flops, simulated as extracted from the kit's layouts. The 8:16 stage that pairs two bytes into a word is RTL (``rtl/sernap_deser16.sv``) and runs in the
 logic.
 
 Data path
@@ -64,15 +64,26 @@ Divider and reset
 The divider is a two-flop Johnson counter on ``ck0b`` (``count_a``, ``count_b``), which steps
 through 00, 10, 11, 01. ``count_b`` is ``clk250``. A third flop (``word``) toggles whenever
 ``count_b`` is about to rise, which makes it ``clk250`` divided by 2 with its rising edges on the
-same ``ck0b`` edges. Both outputs leave through equal two-inverter buffers.
+same ``ck0b`` edges. Each of the three flops is a clocked NAND master, open while ``ck0b`` is low,
+and a clocked-inverter slave, open while it is high. The NAND's second input is ``run`` from the
+reset synchroniser, so the flop loads 0 while ``run`` is low. The ``word`` flop's input is a pair
+of transmission gates that pass ``word_b`` in state 10 and ``word`` in the other states. The three
+flops are equal and both outputs leave through equal two-inverter buffers, so ``clk125`` rises
+with ``clk250``.
 
-The load window is decoded from state 01 and held in a clocked-inverter latch that is
-transparent while ``ck0b`` is low. A NAND of ``ck0b`` and the held decode gives ``window_b``, and
-an inverter gives ``window``. The divider state changes during the ``ck0b`` high phase, so the
-decode must not reach the NAND directly.
+The load window is decoded from state 01 by a NAND of ``count_an`` and ``count_b`` and held in a
+clocked-inverter latch that is transparent while ``ck0b`` is low. A NAND of ``ck0b`` and the held
+decode (``load_next``) gives ``window_b``, and an inverter gives ``window``. The divider state
+changes during the ``ck0b`` high phase, so the decode must not reach the NAND directly. The path
+from a ``ck0b`` rising edge through a divider flop, the decode and the latch must bring
+``load_next`` to its level before the next rising edge, and the latch only opens at the falling
+edge between them. The hold latch (2/1 µm) therefore drives the 2 µm gates of the window NAND
+within about 200 ps of opening at the slow corners. A kit flop cannot serve in this path, because
+its clock to output is 560 to 600 ps at the slow corners when it is extracted from its layout.
 
-``rst_n`` clears the two synchroniser flops at once. They pass its release on to the divider
-flops after two ``ck0b`` edges, and until then the divider holds at 00 with both clocks low.
+``rst_n`` clears the two synchroniser flops at once, and their output ``run`` clears the divider
+at the next ``ck0b`` rising edge. The divider then holds at 00 with both clocks low for as long as
+``ck0d`` runs. The synchronisers pass the release on to the divider after two ``ck0b`` edges.
 After a release the first ``clk250`` and ``clk125`` rising edges come together. The first
 ``clk250`` edge after a release carries no load, so the first valid byte is centred on the
 second.
@@ -132,7 +143,8 @@ port                                   dir     meaning
 ``vdd vss``                            supply
 =====================================  ======  ===============================================
 
-The cell contains 366 drawn transistors and 9 standard cells (192 transistors), 558 in all. The
+The cell contains 416 drawn transistors and 3 standard cells (80 transistors as extracted), 496
+in all. The
 ``ck0d`` pin is loaded by the two retiming latches, the first ``ck0b`` inverter, the enable
 latches with their clock inverter and a 10 fF wire estimate. The ``ck180d`` pin is loaded by two
 TSPC flops, the ``ck_en180`` latches with their clock inverter and 10 fF. The ``cwire*``
@@ -177,7 +189,9 @@ Verification
 NAND in the clock path (W = 4 µm each side). After reset the deck samples the bus at 14
 ``clk250`` rising edges, compares all 16 bits of each word with the sequences sent and prints
 the words in error. Both decks run with ``.options klu bypass=1``, which left every figure of
-``bench/deser.sp`` unchanged at the typical corner. The figures are:
+``bench/deser.sp`` unchanged at the typical corner. The kit flops are simulated from their
+layouts, which ``layout/kit_cells.tcl`` extracts in Magic with junction areas and every
+capacitance, because the kit's own netlists of these cells carry neither. The figures are:
 
 ======================  ================================================================
 figure                  definition
@@ -188,6 +202,10 @@ figure                  definition
                         centred
 ``setup_margin_ps``     least time from a bus transition to the next ``clk250`` rising edge
 ``hold_margin_ps``      least time from a ``clk250`` rising edge to the next bus transition
+``load_margin_ps``      least time from ``load_next`` reaching 90% of ``vdd`` to the ``ck0b``
+                        rising edge that opens the load window, over the checked bytes; a
+                        byte whose ``load_next`` gets there at no time within one period of
+                        that edge counts as -1000 ps
 ``vdd_ma``              mean ``vdd`` current over the checked words
 ``enable_on_ps``        ``ck_en0`` rising edge after the ``ck0d`` rising edge
 ``enable_off_ps``       ``ck_en0`` falling edge after the ``ck0d`` rising edge
@@ -195,7 +213,8 @@ figure                  definition
 ``enable180_off_ps``    ``ck_en180`` falling edge after the ``ck180d`` rising edge
 ======================  ================================================================
 
-The setup and hold margins must both be at least 1500 ps. ``bench/divider.sp`` releases
+The setup and hold margins must both be at least 1500 ps, and the load margin at least 200 ps.
+A bus that never moves prints no setup or hold margin, so those rows fail. ``bench/divider.sp`` releases
 ``rst_n`` at eight instants 21.83 ns apart, which steps the release by 0.83 ns against ``ck0d``
 each time. After each release it counts the ``clk250`` and ``clk125`` rising edges at 30%, 50%
 and 70% of ``vdd`` over 18 ns and requires every ``clk125`` rising edge to lie within 100 ps of a
@@ -214,43 +233,48 @@ bit that must fail.
 Results
 -------
 
-The figures below come from ``signoff sim`` on the schematic netlist.
+The figures below come from ``signoff sim signoff/sernap.toml deser --corner C`` (and
+``divider``) on the schematic netlist, with the kit flops extracted from their layouts.
 
 ``bench/deser.sp`` (14 words, 224 bits each corner):
 
-===============  ======  ===========  =========  =========  =======  ===========  ===========
-corner           word    clk to bus,  setup,     hold, ps   vdd, mA  ``ck_en0``   ``ck_en180``
-                 errors  ps           ps                             on, off, ps  on, off, ps
-===============  ======  ===========  =========  =========  =======  ===========  ===========
-tt_27C_1v80      0       6579         2045       1905       0.574    128, 152     122, 146
-ss_n40C_1v71     0       6782         2038       1912       0.525    158, 188     153, 184
-ss_105C_1v71     0       6765         2051       1889       0.552    162, 197     157, 188
-ff_n40C_1v89     0       6469         2065       1895       0.598    102, 120     97, 114
-===============  ======  ===========  =========  =========  =======  ===========  ===========
+===============  ======  ===========  =========  =========  =======  =======  ===========  ===========
+corner           word    clk to bus,  setup,     hold, ps   load,    vdd, mA  ``ck_en0``   ``ck_en180``
+                 errors  ps           ps                    ps                on, off, ps  on, off, ps
+===============  ======  ===========  =========  =========  =======  =======  ===========  ===========
+tt_27C_1v80      0       6490         1956       1994       334      0.612    128, 152     122, 146
+ss_n40C_1v71     0       6634         1920       1990       292      0.562    159, 189     151, 183
+ss_105C_1v71     0       6609         1896       2024       296      0.588    164, 197     155, 188
+ff_n40C_1v89     0       6405         1991       1959       368      0.633    103, 120     97, 115
+===============  ======  ===========  =========  =========  =======  =======  ===========  ===========
 
-Each enable moves 100 to 200 ps after the rising edge of its own deserialiser clock, well inside
+Each enable moves 97 to 197 ps after the rising edge of its own deserialiser clock, well inside
 the 450 ps high phase of the deck's clocks. The first cut of the enable latches, with 0.84 um pass
 devices and a 2/1 um output inverter, moved them 245 to 293 ps after the edge at ss_105C_1v71.
 
-At the typical corner the deserialiser draws 1.03 mW from ``vdd`` with these sequences.
+At the typical corner the deserialiser draws 1.10 mW from ``vdd`` with these sequences.
 
-``bench/divider.sp`` gave ``releases = 8`` and ``misaligned_releases = 0`` at all four corners. At
-the crossed corners of the clock path document (ff at 105 C and 1.71 V, ss with low resistors and
-capacitors, ff with high ones), run once outside the sign-off tool, ``bench/deser.sp`` gave no word
-errors with setup margins of 2053 to 2066 ps and hold margins of 1887 to 1894 ps, the enables moved
-105 to 174 ps after their clock edges, and ``bench/divider.sp`` gave no misaligned release.
+``bench/divider.sp`` gave ``releases = 8`` and ``misaligned_releases = 0`` at all four corners.
+Both decks were also run once outside the sign-off tool, with the header of each run rewritten, at
+six crossed corners: ss at 27 C and 1.8 V and ss at 105 C and 1.71 V with low resistors and
+capacitors, sf and fs at -40 C and 1.71 V, ff at 105 C and 1.71 V (typical resistors and
+capacitors), and ff at -40 C and 1.89 V with high ones. ``bench/deser.sp`` gave no word errors,
+setup margins of 1894 to 1992 ps, hold margins of 1957 to 2026 ps and load margins of 296 to
+368 ps, the enables moved 97 to 197 ps after their clock edges, and ``bench/divider.sp`` gave no
+misaligned release.
 
 With the slicer outputs changing at the 50% point of their clocks instead of 80 ps after it,
-``bench/deser.sp`` gave no word errors at all four corners, with ``clk_to_bus_ps`` within 6 ps
-of the values above, so the retiming stages keep a hold margin of at least the
-80 ps of the deck. A retiming stage that captures the new decision moves ``clk_to_bus_ps`` by
+``bench/deser.sp`` gave no word errors at all four corners, with ``clk_to_bus_ps`` within 3 ps
+of the values above, so the retiming stages keep a hold margin of at least the 80 ps of the deck. A retiming stage that captures the new decision moves ``clk_to_bus_ps`` by
 1000 ps.
 
 Simulation cost was measured on the stimulus and loads of ``bench/deser.sp`` over 20 ns at
 tt_27C_1v80 with ``.options klu bypass=1`` and one thread, as the ``Total analysis time`` of
 ngspice's ``rusage``, which leaves out the model and netlist parsing. The previous
 standard-cell netlist of this cell (1216 transistors) was run with the same deck on the same
-machine. Run times on this shared machine varied by up to 30% between repeats.
+machine. Run times on this shared machine varied by up to 30% between repeats. The table was
+measured before the divider and the load decode were drawn in transistors, with the kit flops
+from the kit's own netlists, and has not been repeated since.
 
 =================  =================  ====================  ===================
 largest time step  ``deser``, s/ns    standard cells, s/ns  parsing, s (both)

@@ -368,3 +368,22 @@ every corner, the logic timed at ss_100C_1v60 and the clock path extracted once 
      - minor
      - The pulse bench takes its operating point as the other transistor runs do.
      - ``pulse`` rows at every corner
+
+Faults found after sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Kit flops were simulated without junction areas or internal capacitance. Extracted, the
+       divider left ``load_next`` no time at the slow corners, and the bus stayed all ones.
+     - serious
+     - Divider drawn in dynamic flops; kit cells simulated as extracted.
+     - ``deser_load_margin`` row

@@ -253,6 +253,26 @@ Slow load window
   A kit clock-gate cell and two inverters delayed the load window by about 300 ps after ``ck0b``,
   so it closed only 100 to 150 ps before the next edge. A custom hold latch and NAND replace them.
 
+Load window lost with the kit flops as drawn
+  The divider was three kit static flops (``dfrtp_1``, ``dfrbp_1``) with a kit ``nand2b_1``
+  decode, and every bench appended the kit's own netlists of these cells, which carry no junction
+  areas and no internal capacitance. Simulated as extracted from the kit's layouts, the flops
+  switched about 560 to 600 ps after their ``ck0b`` edge at ss_n40C_1v71 and ``load_next_b`` fell
+  836 ps after it, so the 0.42 um hold latch, open from the falling edge, had about 160 ps to drive
+  the 2 um gates of the window NAND. ``load_next`` peaked at 0.90 V, ``window`` never rose and the
+  bus stayed at all ones (``bench/deser.sp``: 14 words wrong in 14 at both slow corners). The
+  ``word`` toggle through ``and2b_1`` and ``xor2_1`` also missed its edge there
+  (``bench/divider.sp``: 8 misaligned releases in 8), and the lane lost 126 bits in 256 and 34 in
+  64 after idle at both slow corners. At tt_27C_1v80 the bus was right, but ``load_next`` peaked
+  at 1.58 V. The deser deck now prints the load margin (row ``deser_load_margin``, at least
+  200 ps), which was -1000 ps at tt_27C_1v80 and both slow corners and 104 ps at ff_n40C_1v89, and
+  the benches simulate the kit cells extracted by ``layout/kit_cells.tcl``. The three divider flops
+  are now clocked NAND masters with clocked-inverter slaves, which take ``run`` as a synchronous
+  clear and switch 80 to 200 ps after the edge at ss_n40C_1v71, the decode is a drawn NAND and the
+  hold latch is 2/1 um. The load margin is 292 to 368 ps at the four corners and 296 to 368 ps at
+  six crossed corners, with no word error or misaligned release, and the lane carries 256 bits
+  without error at both slow corners (``signoff sim`` runs, one corner each).
+
 Logic
 -----
 

@@ -52,7 +52,9 @@ logic in Icarus, and routed when it comes from the logic after the OpenROAD flow
 is the one drawn block: every bench of `sernap.toml` that holds it (`lane`, `model`,
 `clock_gate`, `psij`) simulates it extracted from its layout, with the other cells from their
 schematics, so a lane figure is marked extracted. `signoff` labels such rows "on the schematic"
-because the other cells are schematics.
+because the other cells are schematics. The kit standard cells that a schematic instances are
+always simulated as extracted from the kit's own layouts, with junction areas and every
+capacitance (`layout/kit_cells.tcl`).
 
 ### The lane at every corner
 
@@ -66,8 +68,8 @@ the logic's eight frozen words, at the alignment of the run before idle.
 | corner (extracted, `lane`) | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | centre error | energy | latency | after idle: bits, errors | CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | 31, 37/47, 0/0/3/3 | 264, 0 | 347.1 mV, 0.863 UI | 0.000 UI | 6.02 pJ/bit | 23.4 UI | 64, 0 | 23.9 min |
-| ss_105C_1v71 | 28, 70/72, -1/-1/2/5 | 264, 0 | 437.1 mV, 0.901 UI | 0.010 UI | 4.65 pJ/bit | 23.8 UI | 64, 0 | 22.9 min |
-| ss_n40C_1v71 | 26, 56/54, 0/0/3/4 | 264, 0 | 492.2 mV, 0.898 UI | 0.047 UI | 4.76 pJ/bit | 23.8 UI | 64, 0 | 23.1 min |
+| ss_105C_1v71 | 28, 70/72, -1/-1/2/5 | 256, 0 | 437.1 mV, 0.901 UI | 0.010 UI | 4.68 pJ/bit | 23.5 UI | 64, 0 | 22.1 min |
+| ss_n40C_1v71 | 25, 64/64, 0/0/3/4 | 256, 0 | 492.8 mV, 0.898 UI | 0.008 UI | 4.75 pJ/bit | 23.4 UI | 64, 0 | 23.4 min |
 | ff_n40C_1v89 | 0, 31/45, 0/0/3/6 | 256, 0 | 261.6 mV, 0.799 UI | 0.000 UI | 7.83 pJ/bit | 23.1 UI | 64, 0 | 26.4 min |
 
 | corner (`lane`) | h0 | h1/h0 | balance slope, transistor pulse | same, model pulse | level full scale over h0 | model eye height, width agreement |
@@ -77,8 +79,11 @@ the logic's eight frozen words, at the alignment of the run before idle.
 | ss_n40C_1v71 | 265.2 mV | +0.026 | 146.9 mV/UI | 148.0 mV/UI | 2.24 | 9.7%, 0.004 UI |
 | ff_n40C_1v89 | 199.0 mV | +0.136 | 74.9 mV/UI | 78.8 mV/UI | 2.95 | 2.3%, 0.011 UI |
 
-The eye is measured at the data slicer inputs, and the centre error is the distance of the
-sampling instant (slicer clock plus aperture) from the middle of the eye's width. The latency
+The two slow-corner rows come from one `signoff sim signoff/sernap.toml lane --corner C` run
+each, after the divider of the deserialiser was drawn in transistors and the kit cells were
+simulated as extracted from their layouts. The eye is measured at the data slicer inputs, and the
+centre error is the distance of the sampling instant (slicer clock plus aperture) from the middle
+of the eye's width. The latency
 runs from a word's first bit at the pads to the registered word (transistors plus 8 UI of the
 8:16 stage). The balance slope is the least-squares slope of h−1 − h1 over ±0.1 UI of the eye
 centre of the lane's own front-end pulse (row `balance_slope` on the `pulse` bench, at least

@@ -6,8 +6,8 @@ The deserialiser turns the four slicer outputs into a 16-bit bus at 250 MHz (``d
 xschem leaf, ``deser``, running on ``vdd``. The data path is drawn in transistors, with dynamic
 flops that are clocked every ``ck0d`` cycle and static latches for the parallel register. The
 clock divider is drawn in the same dynamic flops. The reset synchroniser and the first ``ck_en``
-flop are sky130_fd_sc_hd static flops, simulated as extracted from the kit's layouts. The 8:16 stage that pairs two bytes into a word is RTL (``rtl/sernap_deser16.sv``) and runs in the
-logic.
+flop are sky130_fd_sc_hd static flops. The 8:16 stage that pairs two bytes into a word is RTL
+(``rtl/sernap_deser16.sv``) and runs in the logic.
 
 Data path
 ---------
@@ -66,7 +66,9 @@ through 00, 10, 11, 01. ``count_b`` is ``clk250``. A third flop (``word``) toggl
 ``count_b`` is about to rise, which makes it ``clk250`` divided by 2 with its rising edges on the
 same ``ck0b`` edges. Each of the three flops is a clocked NAND master, open while ``ck0b`` is low,
 and a clocked-inverter slave, open while it is high. The NAND's second input is ``run`` from the
-reset synchroniser, so the flop loads 0 while ``run`` is low. The ``word`` flop's input is a pair
+reset synchroniser, so the flop loads 0 while ``run`` is low, and two clear devices hold the
+master node high and the output low while ``run`` is low, at either clock phase and with the clocks
+stopped. The ``word`` flop's input is a pair
 of transmission gates that pass ``word_b`` in state 10 and ``word`` in the other states. The three
 flops are equal and both outputs leave through equal two-inverter buffers, so ``clk125`` rises
 with ``clk250``.
@@ -81,10 +83,9 @@ edge between them. The hold latch (2/1 µm) therefore drives the 2 µm gates of 
 within about 200 ps of opening at the slow corners. A kit flop cannot serve in this path, because
 its clock to output is 560 to 600 ps at the slow corners when it is extracted from its layout.
 
-``rst_n`` clears the two synchroniser flops at once, and their output ``run`` clears the divider
-at the next ``ck0b`` rising edge. The divider then holds at 00 with both clocks low for as long as
-``ck0d`` runs. The synchronisers pass the release on to the divider after two ``ck0b`` edges.
-After a release the first ``clk250`` and ``clk125`` rising edges come together. The first
+``rst_n`` clears the two synchroniser flops at once, and their output ``run`` clears the divider,
+which holds at 00 with both clocks low. The synchronisers pass the release on to the divider after
+two ``ck0b`` edges. After a release the first ``clk250`` and ``clk125`` rising edges come together. The first
 ``clk250`` edge after a release carries no load, so the first valid byte is centred on the
 second.
 
@@ -143,7 +144,7 @@ port                                   dir     meaning
 ``vdd vss``                            supply
 =====================================  ======  ===============================================
 
-The cell contains 416 drawn transistors and 3 standard cells (80 transistors as extracted), 496
+The cell contains 424 drawn transistors and 3 standard cells (80 transistors as extracted), 504
 in all. The
 ``ck0d`` pin is loaded by the two retiming latches, the first ``ck0b`` inverter, the enable
 latches with their clock inverter and a 10 fF wire estimate. The ``ck180d`` pin is loaded by two
@@ -242,10 +243,10 @@ The figures below come from ``signoff sim signoff/sernap.toml deser --corner C``
 corner           word    clk to bus,  setup,     hold, ps   load,    vdd, mA  ``ck_en0``   ``ck_en180``
                  errors  ps           ps                    ps                on, off, ps  on, off, ps
 ===============  ======  ===========  =========  =========  =======  =======  ===========  ===========
-tt_27C_1v80      0       6490         1956       1994       334      0.612    128, 152     122, 146
-ss_n40C_1v71     0       6634         1920       1990       292      0.562    159, 189     151, 183
-ss_105C_1v71     0       6609         1896       2024       296      0.588    164, 197     155, 188
-ff_n40C_1v89     0       6405         1991       1959       368      0.633    103, 120     97, 115
+tt_27C_1v80      0       6492         1958       1992       335      0.613    127, 152     122, 147
+ss_n40C_1v71     0       6639         1925       1985       293      0.562    159, 189     152, 183
+ss_105C_1v71     0       6614         1900       2020       296      0.589    163, 197     155, 188
+ff_n40C_1v89     0       6407         1993       1957       368      0.634    103, 119     97, 115
 ===============  ======  ===========  =========  =========  =======  =======  ===========  ===========
 
 Each enable moves 97 to 197 ps after the rising edge of its own deserialiser clock, well inside
@@ -259,12 +260,12 @@ Both decks were also run once outside the sign-off tool, with the header of each
 six crossed corners: ss at 27 C and 1.8 V and ss at 105 C and 1.71 V with low resistors and
 capacitors, sf and fs at -40 C and 1.71 V, ff at 105 C and 1.71 V (typical resistors and
 capacitors), and ff at -40 C and 1.89 V with high ones. ``bench/deser.sp`` gave no word errors,
-setup margins of 1894 to 1992 ps, hold margins of 1957 to 2026 ps and load margins of 296 to
-368 ps, the enables moved 97 to 197 ps after their clock edges, and ``bench/divider.sp`` gave no
+setup margins of 1899 to 1994 ps, hold margins of 1951 to 2021 ps and load margins of 296 to
+367 ps, the enables moved 97 to 197 ps after their clock edges, and ``bench/divider.sp`` gave no
 misaligned release.
 
 With the slicer outputs changing at the 50% point of their clocks instead of 80 ps after it,
-``bench/deser.sp`` gave no word errors at all four corners, with ``clk_to_bus_ps`` within 3 ps
+``bench/deser.sp`` gave no word errors at all four corners, with ``clk_to_bus_ps`` within 4 ps
 of the values above, so the retiming stages keep a hold margin of at least the 80 ps of the deck. A retiming stage that captures the new decision moves ``clk_to_bus_ps`` by
 1000 ps.
 

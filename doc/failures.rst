@@ -269,9 +269,17 @@ Load window lost with the kit flops as drawn
   the benches simulate the kit cells extracted by ``layout/kit_cells.tcl``. The three divider flops
   are now clocked NAND masters with clocked-inverter slaves, which take ``run`` as a synchronous
   clear and switch 80 to 200 ps after the edge at ss_n40C_1v71, the decode is a drawn NAND and the
-  hold latch is 2/1 um. The load margin is 292 to 368 ps at the four corners and 296 to 368 ps at
-  six crossed corners, with no word error or misaligned release, and the lane carries 256 bits
-  without error at both slow corners (``signoff sim`` runs, one corner each).
+  hold latch is 2/1 um. With only the synchronous clear, the flop outputs floated at about 1.0 V in
+  the lane's operating point with ``rst_n`` low and the clocks at rest, and the transient at
+  ff_n40C_1v89 started from another operating point (-380 mA of ``vdd`` against -5.8 mA), so the
+  lane bench stopped (clean-clone CI of ff8f434). Each flop now has two clear devices on ``run``,
+  which hold the divider at 00 at either clock phase. The lane at ff_n40C_1v89 still started from
+  the false point (-382 mA), because the extracted cells' generated net names end in ``#``, which
+  the lane leaves out of its nodesets, so KLU's gmin stepping failed on them. The netlist step now
+  renames those nets, and a transient on that operating point then started at -5.75 mA. The load
+  margin is 293 to 368 ps at the four corners and 296 to 367 ps at six crossed corners, with no
+  word error or misaligned release, and the lane carried 256 bits and 64 bits after idle without
+  error at tt_27C_1v80 and both slow corners (``signoff sim`` runs, one corner each).
 
 Logic
 -----

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 EXTRACTED = ROOT / "build/kit_cells"
 PREFIX = "sky130_fd_sc_hd__"
+GENERATED = re.compile(r"^([A-Za-z0-9_]+)#$")
 
 
 def subcircuits(text):
@@ -87,6 +88,13 @@ def drawn_cell(name, kit_ports, folder=EXTRACTED):
         raise SystemExit(f"{path}: no devices")
     # magic marks nets with no device terminal after a dollar sign, which ngspice reads as a comment
     body = [line.split(" $ ")[0] for line in elements]
+    # magic's generated net names end in '#', which no .nodeset can name, and a transient whose
+    # operating point leaves such nets free can start from a false point of the whole receiver
+    nets = {word for line in body for word in line.split()[1:] if "=" not in word}
+    renamed = {net: GENERATED.sub(r"\1_net", net) for net in nets}
+    if len(set(renamed.values())) != len(nets):
+        raise SystemExit(f"{path}: renaming the generated nets of {name} merges two of them")
+    body = [" ".join(renamed.get(word, word) for word in line.split()) for line in body]
     return "\n".join([f".subckt {name} {' '.join(kit_ports)}", *body, ".ends"])
 
 

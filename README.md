@@ -68,8 +68,8 @@ the logic's eight frozen words, at the alignment of the run before idle.
 | corner (extracted, `lane`) | code, levels e/o, trims de/do/ee/eo | bits, errors | eye height, width | centre error | energy | latency | after idle: bits, errors | CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | 31, 37/47, 0/0/3/3 | 264, 0 | 347.1 mV, 0.863 UI | 0.000 UI | 6.02 pJ/bit | 23.4 UI | 64, 0 | 23.9 min |
-| ss_105C_1v71 | 28, 70/72, -1/-1/2/5 | 256, 0 | 437.1 mV, 0.901 UI | 0.010 UI | 4.68 pJ/bit | 23.5 UI | 64, 0 | 22.1 min |
-| ss_n40C_1v71 | 25, 64/64, 0/0/3/4 | 256, 0 | 492.8 mV, 0.898 UI | 0.008 UI | 4.75 pJ/bit | 23.4 UI | 64, 0 | 23.4 min |
+| ss_105C_1v71 | 28, 70/72, -1/-1/2/5 | 256, 0 | 437.0 mV, 0.901 UI | 0.010 UI | 4.68 pJ/bit | 23.5 UI | 64, 0 | 20.5 min |
+| ss_n40C_1v71 | 25, 64/64, 0/0/3/4 | 256, 0 | 492.7 mV, 0.898 UI | 0.008 UI | 4.75 pJ/bit | 23.5 UI | 64, 0 | 21.1 min |
 | ff_n40C_1v89 | 0, 31/45, 0/0/3/6 | 256, 0 | 261.6 mV, 0.799 UI | 0.000 UI | 7.83 pJ/bit | 23.1 UI | 64, 0 | 26.4 min |
 
 | corner (`lane`) | h0 | h1/h0 | balance slope, transistor pulse | same, model pulse | level full scale over h0 | model eye height, width agreement |

@@ -105,7 +105,7 @@ xload_clk250 clk250 vdd 0 logic_input
 xload_clk125 clk125 vdd 0 logic_input
 
 * the enable was high before the bench clocks stopped, so its latches hold it
-.ic v(xdeser.xenable1.a_891_413#)={vdd} v(xdeser.enable0_open_high_s)=0 v(xdeser.enable180_open_high_s)=0
+.ic v(xdeser.xenable1.a_891_413_net)={vdd} v(xdeser.enable0_open_high_s)=0 v(xdeser.enable180_open_high_s)=0
 
 .options klu
 .control

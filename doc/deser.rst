@@ -66,12 +66,11 @@ through 00, 10, 11, 01. ``count_b`` is ``clk250``. A third flop (``word``) toggl
 ``count_b`` is about to rise, which makes it ``clk250`` divided by 2 with its rising edges on the
 same ``ck0b`` edges. Each of the three flops is a clocked NAND master, open while ``ck0b`` is low,
 and a clocked-inverter slave, open while it is high. The NAND's second input is ``run`` from the
-reset synchroniser, so the flop loads 0 while ``run`` is low, and two clear devices hold the
-master node high and the output low while ``run`` is low, at either clock phase and with the clocks
-stopped. The ``word`` flop's input is a pair
-of transmission gates that pass ``word_b`` in state 10 and ``word`` in the other states. The three
-flops are equal and both outputs leave through equal two-inverter buffers, so ``clk125`` rises
-with ``clk250``.
+reset synchroniser, so the flop loads 0 while ``run`` is low, and two clear devices hold the master
+node high and the output low while ``run`` is low, at either clock phase and with the clocks
+stopped. The ``word`` flop's input is a pair of transmission gates that pass ``word_b`` in state 10
+and ``word`` in the other states. The three flops are equal and both outputs leave through equal
+two-inverter buffers, so ``clk125`` rises with ``clk250``.
 
 The load window is decoded from state 01 by a NAND of ``count_an`` and ``count_b`` and held in a
 clocked-inverter latch that is transparent while ``ck0b`` is low. A NAND of ``ck0b`` and the held
@@ -85,9 +84,9 @@ its clock to output is 560 to 600 ps at the slow corners when it is extracted fr
 
 ``rst_n`` clears the two synchroniser flops at once, and their output ``run`` clears the divider,
 which holds at 00 with both clocks low. The synchronisers pass the release on to the divider after
-two ``ck0b`` edges. After a release the first ``clk250`` and ``clk125`` rising edges come together. The first
-``clk250`` edge after a release carries no load, so the first valid byte is centred on the
-second.
+two ``ck0b`` edges. After a release the first ``clk250`` and ``clk125`` rising edges come together.
+The first ``clk250`` edge after a release carries no load, so the first valid byte is centred on
+the second.
 
 Slicer clock enable
 -------------------
@@ -144,13 +143,12 @@ port                                   dir     meaning
 ``vdd vss``                            supply
 =====================================  ======  ===============================================
 
-The cell contains 424 drawn transistors and 3 standard cells (80 transistors as extracted), 504
-in all. The
-``ck0d`` pin is loaded by the two retiming latches, the first ``ck0b`` inverter, the enable
-latches with their clock inverter and a 10 fF wire estimate. The ``ck180d`` pin is loaded by two
-TSPC flops, the ``ck_en180`` latches with their clock inverter and 10 fF. The ``cwire*``
-estimates are 30 fF on ``ck0b``, 20 fF on ``ck0bn``, 15 fF on ``window`` and ``window_b``, and
-20 fF on ``clk250``, ``clk125``, ``ck_en0`` and ``ck_en180``.
+The cell contains 424 drawn transistors and 3 standard cells (80 transistors as extracted), 504 in
+all. The ``ck0d`` pin is loaded by the two retiming latches, the first ``ck0b`` inverter, the
+enable latches with their clock inverter and a 10 fF wire estimate. The ``ck180d`` pin is loaded by
+two TSPC flops, the ``ck_en180`` latches with their clock inverter and 10 fF. The ``cwire*``
+estimates are 30 fF on ``ck0b``, 20 fF on ``ck0bn``, 15 fF on ``window`` and ``window_b``, and 20
+fF on ``clk250``, ``clk125``, ``ck_en0`` and ``ck_en180``.
 
 8:16 stage
 ----------
@@ -214,12 +212,12 @@ figure                  definition
 ``enable180_off_ps``    ``ck_en180`` falling edge after the ``ck180d`` rising edge
 ======================  ================================================================
 
-The setup and hold margins must both be at least 1500 ps, and the load margin at least 200 ps.
-A bus that never moves prints no setup or hold margin, so those rows fail. ``bench/divider.sp`` releases
-``rst_n`` at eight instants 21.83 ns apart, which steps the release by 0.83 ns against ``ck0d``
-each time. After each release it counts the ``clk250`` and ``clk125`` rising edges at 30%, 50%
-and 70% of ``vdd`` over 18 ns and requires every ``clk125`` rising edge to lie within 100 ps of a
-``clk250`` rising edge, the counts at the three levels to agree and the counts to match periods
+The setup and hold margins must both be at least 1500 ps, and the load margin at least 200 ps. A
+bus that never moves prints no setup or hold margin, so those rows fail. ``bench/divider.sp``
+releases ``rst_n`` at eight instants 21.83 ns apart, which steps the release by 0.83 ns against
+``ck0d`` each time. After each release it counts the ``clk250`` and ``clk125`` rising edges at 30%,
+50% and 70% of ``vdd`` over 18 ns and requires every ``clk125`` rising edge to lie within 100 ps of
+a ``clk250`` rising edge, the counts at the three levels to agree and the counts to match periods
 of 4 ns and 8 ns. A release that fails any of these counts as misaligned.
 
 ``tests/rtl/run_deser16.sh`` runs ``tests/rtl/tb_sernap_deser16.sv`` in Icarus. The testbench
@@ -266,8 +264,8 @@ misaligned release.
 
 With the slicer outputs changing at the 50% point of their clocks instead of 80 ps after it,
 ``bench/deser.sp`` gave no word errors at all four corners, with ``clk_to_bus_ps`` within 4 ps
-of the values above, so the retiming stages keep a hold margin of at least the 80 ps of the deck. A retiming stage that captures the new decision moves ``clk_to_bus_ps`` by
-1000 ps.
+of the values above, so the retiming stages keep a hold margin of at least the 80 ps of the deck.
+A retiming stage that captures the new decision moves ``clk_to_bus_ps`` by 1000 ps.
 
 Simulation cost was measured on the stimulus and loads of ``bench/deser.sp`` over 20 ns at
 tt_27C_1v80 with ``.options klu bypass=1`` and one thread, as the ``Total analysis time`` of

@@ -232,8 +232,8 @@ bit that must fail.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sernap.toml deser --corner C`` (and
-``divider``) on the schematic netlist, with the kit flops extracted from their layouts.
+The figures below come from the ``deser`` and ``divider`` benches of the clean-clone CI of
+33521ae, on the schematic netlist with the kit flops extracted from their layouts.
 
 ``bench/deser.sp`` (14 words, 224 bits each corner):
 
@@ -243,8 +243,8 @@ corner           word    clk to bus,  setup,     hold, ps   load,    vdd, mA  ``
 ===============  ======  ===========  =========  =========  =======  =======  ===========  ===========
 tt_27C_1v80      0       6492         1958       1992       335      0.613    127, 152     122, 147
 ss_n40C_1v71     0       6639         1925       1985       293      0.562    159, 189     152, 183
-ss_105C_1v71     0       6614         1900       2020       296      0.589    163, 197     155, 188
-ff_n40C_1v89     0       6407         1993       1957       368      0.634    103, 119     97, 115
+ss_105C_1v71     0       6614         1900       2020       298      0.589    163, 196     155, 189
+ff_n40C_1v89     0       6407         1993       1957       366      0.634    103, 119     97, 115
 ===============  ======  ===========  =========  =========  =======  =======  ===========  ===========
 
 Each enable moves 97 to 197 ps after the rising edge of its own deserialiser clock, well inside

@@ -277,7 +277,7 @@ Load window lost with the kit flops as drawn
   the false point (-382 mA), because the extracted cells' generated net names end in ``#``, which
   the lane leaves out of its nodesets, so KLU's gmin stepping failed on them. The netlist step now
   renames those nets, and a transient on that operating point then started at -5.75 mA. The load
-  margin is 293 to 368 ps at the four corners and 296 to 367 ps at six crossed corners, with no
+  margin is 293 to 366 ps at the four corners (clean-clone CI of 33521ae) and 296 to 367 ps at six crossed corners, with no
   word error or misaligned release, and the lane carried 256 bits and 64 bits after idle without
   error at tt_27C_1v80 and both slow corners (``signoff sim`` runs, one corner each).
 

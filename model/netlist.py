@@ -59,10 +59,6 @@ def subcircuit_elements(text):
     return cells
 
 
-def kit_ports(block):
-    return [word.lower() for word in block.split("\n", 1)[0].split()[2:]]
-
-
 def used_cells(text):
     names = set()
     for line in text.splitlines():
@@ -110,7 +106,7 @@ def append_kit_cells(path, library=KIT_CELLS, folder=EXTRACTED):
     if missing:
         raise SystemExit(f"{path}: no kit subcircuit for {', '.join(missing)}")
     added = sorted(needed - have)
-    blocks = [drawn_cell(name, kit_ports(kit[name]), folder) for name in added]
+    blocks = [drawn_cell(name, subcircuit_elements(kit[name])[name][0], folder) for name in added]
     with path.open("a") as out:
         out.write("\n* kit standard cells, extracted from the kit's layouts by layout/kit_cells.tcl\n")
         for block in blocks:

@@ -280,6 +280,9 @@ Load window lost with the kit flops as drawn
   margin is 293 to 366 ps at the four corners (clean-clone CI of 33521ae) and 296 to 367 ps at six crossed corners, with no
   word error or misaligned release, and the lane carried 256 bits and 64 bits after idle without
   error at tt_27C_1v80 and both slow corners (``signoff sim`` runs, one corner each).
+  The renaming left ``bench/clock_gate.sp`` setting its held enable on ``a_891_413#`` of the
+  extracted enable flop, which ngspice rejected, so ``clock_gate`` and the model bench's wake-clock
+  run stopped in the clean-clone CI of bcf8de7. The deck now names ``a_891_413_net``.
 
 Logic
 -----

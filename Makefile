@@ -7,7 +7,7 @@ XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt_27C_1v80
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # kit standard cells that the schematics instance, extracted from the kit's layouts
-KIT_CELLS := dfrtp_1 dfxtp_1 inv_2
+KIT_CELLS := clkinv_2 dfrtp_1 dfxbp_1 dfxtp_1 inv_2
 
 .PHONY: all deps netlist channel rtl layout lane model logic flow pi psij filter_rc iref_sweep test signoff clean
 
@@ -26,7 +26,7 @@ netlist: deps $(NETLISTS)
 $(BUILD)/xschem/pi_slice.spice: xschem/pi_unit.sch xschem/pi_unit.sym
 $(BUILD)/xschem/level_dac.spice: xschem/level_dac_tree.sch xschem/level_dac_tree.sym xschem/level_dac_mux.sch xschem/level_dac_mux.sym
 
-$(BUILD)/kit_cells/stamp: layout/kit_cells.tcl
+$(BUILD)/kit_cells/stamp: layout/kit_cells.tcl Makefile
 	@mkdir -p $(BUILD)/kit_cells
 	KIT_CELLS="$(KIT_CELLS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/kit_cells.tcl < /dev/null > $(BUILD)/kit_cells.log 2>&1 || { tail -20 $(BUILD)/kit_cells.log; exit 1; }
 	@for cell in $(KIT_CELLS); do test -s $(BUILD)/kit_cells/sky130_fd_sc_hd__$$cell.spice || { echo "no extracted netlist of $$cell"; exit 1; }; done

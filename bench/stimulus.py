@@ -154,7 +154,7 @@ def sign_magnitude(value, width=6):
 
 
 def control_lines(setup, code, level_e, level_o, trims=None, pd=0, cal=0, ck_en=1, vcm_fast=0, idle=None):
-    vdd, vddclk = setup["vdd"], setup["vddclk"]
+    vdd = setup["vdd"]
     controls = pi_controls(code)
     trims = trims or {}
     lines = []
@@ -163,11 +163,9 @@ def control_lines(setup, code, level_e, level_o, trims=None, pd=0, cal=0, ck_en=
         lines.append(f"v_{node.replace('[', '_').replace(']', '')} {node} 0 {high if bit else 0}")
 
     for i, bit in zip((1, 0), controls["pi_sel"]):
-        drive(f"pi_sel[{i}]", bit, vddclk)
-        drive(f"pi_sel_b[{i}]", 1 - bit, vddclk)
+        drive(f"pi_sel[{i}]", bit, vdd)
     for k, bit in enumerate(controls["therm"]):
-        drive(f"pi_therm[{k}]", bit, vddclk)
-        drive(f"pi_therm_b[{k}]", 1 - bit, vddclk)
+        drive(f"pi_therm[{k}]", bit, vdd)
     for name, level in (("level_e", level_e), ("level_o", level_o)):
         if not 0 <= level < 128:
             raise LaneError(f"{name} code {level} is outside 0 to 127")
@@ -236,8 +234,7 @@ def clock_path_lines(setup, code):
 def receiver_instance():
     return [
         "xrx inp inn cki ckq ckib ckqb iref vdd vddclk 0",
-        "+ " + bus("pi_sel", 2) + " " + bus("pi_sel_b", 2),
-        "+ " + bus("pi_therm", 8) + " " + bus("pi_therm_b", 8),
+        "+ " + bus("pi_sel", 2) + " " + bus("pi_therm", 8),
         "+ " + bus("level_e", 7) + " " + bus("level_o", 7),
         "+ " + bus("trim_de", 6) + " " + bus("trim_do", 6),
         "+ " + bus("trim_ee", 6) + " " + bus("trim_eo", 6),

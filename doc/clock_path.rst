@@ -60,8 +60,10 @@ the other chain. While the other slice is in its low phase, this device holds ``
 the inverter's PMOS (W = 4 um, against an NMOS of 1.5 um, so that the threshold is high and the
 ``mix`` pulse it passes on is short) when ``mix`` falls early, and ``mid`` rises only when the other
 slice's ``mix`` rises and its ``mid`` falls. Both edges of a slicer clock therefore follow
-interpolated rising edges of ``mix``, one from each slice, and the high time stays within 501 to
-514 ps over every code at the four corners. The hold device conducts against the PMOS between the
+interpolated rising edges of ``mix``, one from each slice. At a settled code the high time lies
+within 465 to 523 ps at the four corners (Results). A code step that lands while an edge is
+forming shortens the next pulse, which sets where in the period the controls may change (Code
+steps). The hold device conducts against the PMOS between the
 early fall of ``mix`` and the other slice's edge (84 ps at ss_n40C_1v71, with ``mid`` below 0.2 V),
 which adds about 0.1 mA to the ``vddclk`` current at the typical corner. The first stage of one
 chain loads the ``mid`` of the other with 3 um of gate only, so the phase at code 0 moved by 15 ps
@@ -152,7 +154,8 @@ clock a 35 fF capacitor, which sets no phase because the ungated branch does not
 and each clock a 20 fF route estimate. A
 step is the move of the ``ck0`` rising edge (50% of vddclk) from code c to c + 1, taken on both
 legs of the sweep. The high and low times are taken at 50% on both slicer clocks at every code,
-so the low time includes the cycle in which the code steps. The mix-fall lead is taken at every
+from 2.5 ns after the step, so they are settled values. The pulses across a step are taken by the
+``pi_step`` testbench (Code steps). The mix-fall lead is taken at every
 state as well, for both slices: from the fall of ``mix_a`` that follows the rise behind a ``ck0``
 edge to the rise of ``mix_b`` behind the next ``ck180`` edge, and from the fall of ``mix_b`` to the
 rise of ``mix_a`` behind the next ``ck0`` edge, at 50% of vddclk. The least of them is
@@ -219,12 +222,88 @@ reached the ``vss`` port only through both ``vss`` tracks end to end (about 125 
 too small to get a cut, and its return ran through the met3 ``vss`` risers alone. In the last row
 the straps reach the capacitor's plane.
 
+Code steps
+----------
+
+In run the loop moves the code by one step at most once a word, and at 200 ppm about once every
+20 words. The logic's controls change at a delay after ``clk125`` that depends on the routed clock
+tree, the decoder flops and the corner, so they can reach the clock path at any instant of the
+period. A falling step (a unit moved from the odd input to the even one) that lands while the
+ramps of the other slice are forming its edge delays that edge and cuts the next high phase of
+the other slicer clock. ``sernap_rx`` therefore passes the controls through ``pi_retime`` before
+the clock path. Its first rank of ten ``dfxtp_1`` flops takes the logic's ``pi_sel`` and
+``pi_therm`` on every ``ck0d`` rising edge and has a full period to settle if an input changed at
+the edge. The second rank (``dfxbp_1``) gives both rails of each control from one flop, and an
+equal ``clkinv_2`` drives each rail, so a control and its complement cross together and every
+control moves at one delay after a ``ck0d`` edge. The decoder changes one control and its
+complement in a word, so no step is split between two periods. The interpolator takes a code 2.0
+to 3.0 ns after the logic's controls change, inside the same word. The flops start from whatever
+state they power up in. Any state is a valid mix of quadrature inputs, so the clock path runs, and
+at ss_n40C_1v71 the controls held the bench's code 2.7 ns after the bench clocks started. The 20 clock pins add about 36 fF to
+``ck0d``, which sets no phase of the slicer clocks.
+
+``pi_retime`` ports, in order: ``ck0d pi_sel[1:0] pi_therm[7:0] sel[1:0] sel_b[1:0] therm[7:0]
+therm_b[7:0] vdd vss``. The outputs drive the clock path's ``pi_sel``, ``pi_sel_b``, ``pi_therm``
+and ``pi_therm_b`` inputs.
+
+The ``pi_step`` testbench (``bench/pi_step.py``) runs the extracted clock path loaded as in
+``sernap_rx``: ``pi_retime``, two ``slicer`` cells on each slicer clock, ``deser`` on ``ck0d`` and
+``ck180d``, ``clock_route`` and ``vbn_pi`` from ``rx_bias`` at 20 uA, with the bench clocks through
+50 ohm and 50 ps edges. The slicer inputs carry ±250 mV that toggle once a period, a quarter period
+from the sampling instants found in a short run at the first code, so that every decision differs
+from the one before. Each of four pairs (0 and 1, 4 and 5, 7 and 8 with the selects of 7 as the
+decoder leaves them, 20 and 21) steps up and back down four times, every 4 ns, with the logic's
+controls changing through 1 kohm at 0, 250, 500 and 750 ps into the bench clock period. A decision
+is wrong when the latch output read at the next edge differs from the eye at the settled sampling
+instant, and lost for every slicer on a clock when no edge lies within a quarter period of that
+instant. The row ``pi_step_decisions`` takes no wrong or lost decision at both slow corners.
+
+==============  ===========  ===============  ==============  ===============
+corner          decisions,   narrowest high,  narrowest low,  controls move,
+                wrong/lost   ps               ps              ps after ck0
+==============  ===========  ===============  ==============  ===============
+tt_27C_1v80     554, 0       456.3            454.3           543 to 614
+ss_105C_1v71    554, 0       452.3            448.9           735 to 879
+ss_n40C_1v71    554, 0       425.8            456.0           803 to 895
+ff_n40C_1v89    558, 0       442.4            446.5           421 to 455
+==============  ===========  ===============  ==============  ===============
+
+These are ``signoff sim signoff/sernap.toml pi_step``, one run a corner, extracted clock path and
+``pi_retime`` on its schematic with the kit cells extracted. The narrowest pulses follow falling
+steps. After a rising step the narrowest pulse is 485, 470, 439 and 485 ps in the order of the
+table. The spread of the instant is between rising
+and falling controls and between the four pairs, and the instant does not move with the offset at
+which the logic changed its controls.
+
+Without ``pi_retime``, with both rails of the controls driven from ideal sources (50 ps edges,
+1 kohm) straight into the clock path at eight instants 125 ps apart (``pi_step`` with ``--direct``
+and those offsets, on a copy of the configuration), the falling steps cut pulses as follows. At
+the slow corners the worst instant lies within about 100 ps after a rising edge of either slicer
+clock and the best about 50 to 150 ps before one.
+
+==============  ===========  ===============================================================
+corner          wrong/lost   narrowest pulse over the eight instants, ps
+==============  ===========  ===============================================================
+tt_27C_1v80     0            444.7, step 224 ps after a ``ck0`` edge
+ss_105C_1v71    2            423.0 (step 82 ps after ``ck0``), errors on the step 72 ps after
+                             ``ck180`` at codes 20 and 21, whose pulse was 438 ps
+ss_n40C_1v71    4            356.1 (step 24 ps after ``ck0``, codes 4 and 5), and 373 ps at
+                             codes 20 and 21 for the step 7 ps after ``ck180``
+ff_n40C_1v89    0            441.2, step 294 ps after ``ck0``
+==============  ===========  ===============================================================
+
+The same steps with 200 ps control edges gave 14 wrong or lost decisions and a 245 ps pulse at
+ss_n40C_1v71, so slow controls alone do not help. The instant that ``pi_retime`` gives at the slow
+corners lies in the best part of that map. At tt_27C_1v80 and ff_n40C_1v89 no instant cost a
+decision.
+
 Supply-induced jitter
 ---------------------
 
-``bench/psij.py`` runs the clock path as the lane loads it, with four ``slicer`` cells on the
+``bench/psij.py`` runs the clock path with four ``slicer`` cells on the
 slicer clocks, the deserialiser on ``ck0d`` and ``ck180d``, and ``vbn_pi`` from ``rx_bias`` at
-20 uA. The bench clocks come through 50 ohm with 50 ps edges from a clean supply. ``vddclk`` is
+20 uA. It holds a fixed code, so it leaves out ``pi_retime``, whose flops run on ``vdd`` and add
+about 36 fF to ``ck0d``. The bench clocks come through 50 ohm with 50 ps edges from a clean supply. ``vddclk`` is
 fed from a board supply through a package of 0.2 ohm and 0.2 nH, and the supply carries a
 243 MHz sine of 54 mVpp, so that the ripple at the pin is about 53.8 mVpp. Code 4 (mid-quadrant)
 and code 0 (a quadrant boundary) run side by side. From 8 ns after the clocks start, 33 rising

@@ -51,9 +51,9 @@ port                                   dir      function
 ``vdd``                                supply   analog, slicers, level DAC and deserialiser
 ``vddclk``                             supply   interpolator and clock buffers
 ``vss``                                supply   ground
-``pi_sel[1:0]``, ``pi_sel_b[1:0]``     in       interpolator inputs: even input I (0) or IB (1), odd input Q (0)
-                                                or QB (1), and their complements
-``pi_therm[7:0]``, ``pi_therm_b``      in       interpolator units on the odd input, thermometer, and complement
+``pi_sel[1:0]``                        in       interpolator inputs: even input I (0) or IB (1), odd input Q (0)
+                                                or QB (1), retimed on ``ck0d`` with their complements made there
+``pi_therm[7:0]``                      in       interpolator units on the odd input, thermometer, retimed alike
 ``level_e[6:0]``, ``level_o[6:0]``     in       levels of the even and odd error slicers
 ``trim_de`` .. ``trim_eo`` [5:0]       in       slicer offset trims, sign and magnitude, bit 5 set is negative
 ``pd``                                 in       CTLE power-down, 1 opens the CTLE drain switches
@@ -83,8 +83,9 @@ port                                   dir      function
 ``we``                                 in       register write, sampled on the ``clk125`` rising edge
 ``rdata[15:0]``                        out      read data of the address of the previous ``clk125`` edge
 ``data_word[15:0]``                    out      received word, bit 0 earliest
-``pi_sel``, ``pi_sel_b``               out      interpolator input selects, to ``sernap_rx``
-``pi_therm``, ``pi_therm_b``           out      interpolator units, to ``sernap_rx``
+``pi_sel``, ``pi_therm``               out      interpolator input selects and units, to ``sernap_rx``
+``pi_sel_b``, ``pi_therm_b``           out      their complements, left open, because ``sernap_rx`` makes its
+                                                own from one flop a control
 ``level_e``, ``level_o``               out      error slicer levels, to ``sernap_rx``
 ``trim_de`` .. ``trim_eo``             out      slicer trims, to ``sernap_rx``
 ``pd``, ``cal``                        out      CTLE power-down and calibration pair, to ``sernap_rx``

@@ -387,3 +387,9 @@ Faults found after sign-off
      - serious
      - Divider drawn in dynamic flops; kit cells simulated as extracted.
      - ``deser_load_margin`` row
+   * - F2
+     - At the slow corners a falling code step landing just after a slicer-clock edge cut the other
+       clock's pulse to 356 ps, and its slicers kept their last decision.
+     - serious
+     - Controls retimed on ``ck0d`` in ``pi_retime``, equal rail drivers.
+     - ``pi_step_decisions`` row

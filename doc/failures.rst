@@ -801,6 +801,48 @@ Reference current below 0.9 times nominal
   run that wrote no log, and its points are 18, 20 and 22 uA, which all held at both corners, so
   the datasheet states ±10%.
 
+Code steps cut a slicer-clock pulse at the slow corners
+  With the controls driven straight into the extracted clock path, a falling code step that
+  landed within about 100 ps after a rising edge of either slicer clock cut the next high phase
+  of the other clock to 356 ps (codes 5 to 4, 24 ps after ``ck0``) and 373 ps (codes 21 to 20,
+  7 ps after ``ck180``) at ss_n40C_1v71. Both slicers on the cut clock kept their previous
+  decision, 4 wrong in 1068 over eight instants 125 ps apart. At ss_105C_1v71 the step 72 ps after
+  ``ck180`` at codes 21 to 20 cut ``ck0`` to 438 ps and cost 2 decisions (``pi_step`` with
+  ``--direct``). The waveforms at ss_n40C_1v71 showed the moved unit leaving the falling odd ramp
+  of slice B for the even ramp just before that ramp resets, so ``mix_b`` rose 38 ps late and
+  only to 1.44 V. The first stage of chain B, whose threshold is high, let ``mid_b`` fall 17 ps
+  late, ``ck180`` rose 41 ps late, and the edge of ``ck0`` that ends its high phase came a step
+  early. The logic's controls change at a delay after ``clk125`` that no bench tied to the clock
+  path, so on the chip they could land at any instant. The same steps with 200 ps control edges
+  gave 14 wrong or lost decisions and a 245 ps pulse, so slow controls are no fix.
+
+  Attempts, all at ss_n40C_1v71 with the controls retimed on ``ck0d`` (``signoff sim
+  signoff/sernap.toml pi_step``, extracted):
+
+  ========================================================  ===========  =========  ==========
+  retime                                                    controls     wrong or   narrowest
+                                                            move after   lost       pulse, ps
+                                                            ``ck0``, ps
+  ========================================================  ===========  =========  ==========
+  two flop ranks behind a ``clkbuf_4``, ``buf_2`` drivers   54 to 103    74         361
+  both ranks on ``ck0d``, ``clkbuf_2`` drivers              803 to 876   14         337
+  second rank on a ``clkbuf_2``, ``clkinv_2`` drivers       24 to 114    0          399
+  both ranks on ``ck0d``, ``clkinv_2`` drivers              803 to 895   0          426
+  ========================================================  ===========  =========  ==========
+
+  The first attempt's ``clkbuf_4`` took 257 ps and its drivers 290 to 380 ps, which put the step
+  just after a ``ck0`` edge. In the second a rail lagged its complement by 238 ps, because the
+  flop's ``q`` is weaker than its ``q_n`` and a ``clkbuf_2`` rises slower than it falls, and for
+  that time both transmission gates of the moved unit were half on. Without drivers the lag was
+  330 ps. The third was clean but left 399 ps, 26 ps above the cut that failed.
+
+  Fix: ``pi_retime`` in ``sernap_rx``, two flop ranks on ``ck0d`` and an equal inverter on each
+  rail, which moves the controls 105 to 265 ps before a ``ck0`` edge at the slow corners. At the
+  four corners ``pi_step`` counted no wrong or lost decision and a narrowest pulse of 426 to
+  456 ps (``doc/clock_path.rst``, Code steps). The row ``pi_step_decisions`` holds it at both slow
+  corners, and the ``pi_retime_rails`` fault takes the rails straight from the flop (34 wrong or
+  lost at ss_n40C_1v71).
+
 Model
 -----
 

@@ -297,7 +297,10 @@ one step a word. A select may change only while its input carries no unit, that 
 first spends one word flipping it. The applied code therefore lags by at most one word at a
 quadrant boundary. Both neighbours of the applied code, with their units and the select
 flips they would need, are decoded beside the comparison with the loop's code, which then only
-picks one of them. ``pi_sel_b`` and ``pi_therm_b`` come from their own flops.
+picks one of them. ``pi_sel_b`` and ``pi_therm_b`` come from their own flops and are left open
+in ``sernap_rx``, which retimes ``pi_sel`` and ``pi_therm`` on ``ck0d`` and makes the complements
+itself (``doc/clock_path.rst``, Code steps). The decoder changes one control a word, so the
+controls may reach ``sernap_rx`` at any instant of the word.
 
 Balance shift training
 ----------------------

@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from bench import pi_step
+from bench.pi_step import (APERTURE, StepError, applied_after, count_errors, decisions, eye_margin, moving_unit,
+                           pulse_widths, settled_phase, step_controls)
+
+PERIOD = 1e-9
+
+
+def edges_from(phase, count, moved=None):
+    edges = phase + PERIOD * np.arange(count)
+    for index, shift in (moved or {}).items():
+        edges[index] += shift
+    return edges
+
+
+def eye_wave(time, first_transition):
+    """An eye of +-0.25 V that toggles every period, positive before its first transition."""
+    periods = np.floor((time - first_transition) / PERIOD) + 1
+    return np.where(periods % 2 == 0, 0.25, -0.25)
+
+
+def slicer_outputs(time, edges, eye, keep=()):
+    """Latch outputs that take the sign of the eye at each edge plus the aperture, and keep the
+    previous decision at the edges listed in keep."""
+    decision = np.zeros_like(time)
+    state = 1.0
+    for index, edge in enumerate(edges):
+        if index not in keep:
+            state = float(np.sign(np.interp(edge + APERTURE, time, eye)))
+        decision[time >= edge + 100e-12] = state
+    return 0.9 + 0.8 * decision, 0.9 - 0.8 * decision
+
+
+def scene(keep=(), drop=(), count=20, phase=0.3e-9):
+    time = np.arange(0, (count + 2) * PERIOD, 1e-12)
+    edges = edges_from(phase, count)
+    eye = eye_wave(time, phase + APERTURE + PERIOD / 4)
+    positive, negative = slicer_outputs(time, edges, eye, keep)
+    edges = np.delete(edges, list(drop))
+    return time, edges, [(positive, negative)], eye
+
+
+def test_settled_phase_is_the_median_position():
+    edges = edges_from(0.3e-9, 8, {5: 4e-12})
+    assert settled_phase(edges, 10e-9) == pytest.approx(4.3e-9, abs=1e-15)
+
+
+def test_settled_phase_refuses_a_moving_clock_and_too_few_edges():
+    with pytest.raises(StepError, match="settled"):
+        settled_phase(edges_from(0.3e-9, 8, {7: 60e-12}), 10e-9)
+    with pytest.raises(StepError, match="needed"):
+        settled_phase(edges_from(0.3e-9, 3), 10e-9)
+
+
+def test_clean_slicers_make_no_error():
+    time, edges, outputs, eye = scene()
+    counts = count_errors(time, edges, outputs, eye, 2e-9, 18e-9, 8e-9)
+    assert counts["wrong"] == 0 and counts["lost"] == 0
+    assert counts["decisions"] == counts["slots"] == 16
+
+
+def test_a_kept_decision_after_the_step_is_one_wrong_decision():
+    time, edges, outputs, eye = scene(keep=(12,))
+    counts = count_errors(time, edges, outputs, eye, 2e-9, 18e-9, 8e-9)
+    assert counts["wrong"] == 1 and counts["lost"] == 0
+
+
+def test_a_missing_edge_loses_the_decision_of_every_slicer_on_the_clock():
+    time, edges, outputs, eye = scene(drop=(13,))
+    counts = count_errors(time, edges, outputs * 2, eye, 2e-9, 18e-9, 8e-9)
+    assert counts["lost"] == 2
+
+
+def test_swapped_slicer_outputs_fail_before_the_step():
+    time, edges, outputs, eye = scene()
+    swapped = [(negative, positive) for positive, negative in outputs]
+    with pytest.raises(StepError, match="do not follow the eye"):
+        count_errors(time, edges, swapped, eye, 2e-9, 18e-9, 8e-9)
+
+
+def test_two_edges_at_one_slot_fail():
+    with pytest.raises(StepError, match="clock edges within"):
+        decisions(np.array([1.0e-9, 1.1e-9, 2.0e-9]), [1.05e-9], 10e-12)
+
+
+def test_eye_margin_is_taken_from_the_sampling_instant():
+    assert eye_margin([0.3e-9], [0.3e-9 + APERTURE + 0.2e-9]) == pytest.approx(0.2e-9)
+    assert eye_margin([0.3e-9], [0.3e-9 + APERTURE + 0.45e-9]) == pytest.approx(0.05e-9)
+
+
+def test_applied_instant_is_taken_from_the_last_edge_before_the_change():
+    after = applied_after([2.3e-9, 3.9e-9], [1.0e-9, 2.0e-9, 3.0e-9, 4.0e-9])
+    assert after == pytest.approx([0.3e-9, 0.9e-9])
+    with pytest.raises(StepError, match="before the first clock edge"):
+        applied_after([0.5e-9], [1.0e-9])
+
+
+def test_pulse_widths_tell_high_from_low():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = np.where((time % PERIOD) < 0.4e-9, 1.8, 0.0)
+    high, low = pulse_widths(time, wave, 0.9, 1e-9, 9e-9)
+    assert high == pytest.approx(0.4e-9, abs=2e-12) and low == pytest.approx(0.6e-9, abs=2e-12)
+    high, low = pulse_widths(time, 1.8 - wave, 0.9, 1e-9, 9e-9)
+    assert high == pytest.approx(0.6e-9, abs=2e-12) and low == pytest.approx(0.4e-9, abs=2e-12)
+    with pytest.raises(StepError, match="no complete"):
+        pulse_widths(time, np.zeros_like(time), 0.9, 1e-9, 9e-9)
+
+
+def test_a_step_moves_one_unit_and_keeps_the_selects():
+    low, high = step_controls((4, 5))
+    assert low["therm"] == [1, 1, 1, 1, 0, 0, 0, 0] and high["therm"] == [1, 1, 1, 1, 1, 0, 0, 0]
+    low, high = step_controls((7, 8))
+    assert high["therm"] == [1] * 8 and high["pi_sel"] == low["pi_sel"] == [0, 0]
+    low, high = step_controls((12, 13))
+    assert low["therm"].count(1) - high["therm"].count(1) == 1
+    assert moving_unit((20, 21)) == 4 and moving_unit((0, 1)) == 0
+
+
+def test_steps_of_more_than_one_code_are_refused():
+    for pair in ((4, 6), (5, 4), (31, 32)):
+        with pytest.raises(StepError):
+            step_controls(pair)
+
+
+def test_every_offset_steps_away_and_back():
+    times = pi_step.step_times([0, 250], start=10e-9, period=4e-9)
+    assert times == pytest.approx([10e-9, 14e-9, 18.25e-9, 22.25e-9])

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bench.stimulus import (CLOCK_DELAY, CLOCK_LEVELS, CLOCK_PERIOD, LaneError, bus, clock_lines, corner,
-                            pi_controls, signal, simulate)
+                            pi_controls, signal, simulate, slicer_load_lines)
 from model import measure, rawfile
 
 # one-code steps across a quadrant and in the opposite quadrant
@@ -124,13 +124,10 @@ def pulse_widths(time, wave, level, start, stop):
 # deck
 
 def step_times(offsets_ps, start=None, period=STEP_PERIOD):
-    """Each offset twice, a step away from the first code and one back, each in its own period."""
+    """One step a period at each offset in turn, away from the first code and back, so that each
+    direction meets every second offset."""
     start = CLOCK_DELAY + SETTLE if start is None else start
-    times = []
-    for index, offset in enumerate(offsets_ps):
-        for leg in range(2):
-            times.append(start + (2 * index + leg) * period + offset * 1e-12)
-    return times
+    return [start + index * period + offset * 1e-12 for index, offset in enumerate(offsets_ps)]
 
 
 def step_controls(pair):
@@ -217,13 +214,7 @@ def deck_body(setup, pair, times, transitions, direct=False):
         "+ ck_en0 ck_en180 vbn_pi ck0 ck180 ck0d ck180d vddclk 0 clock_path",
         "xroute ck0 ck180 ck0d ck180d 0 clock_route",
         "",
-        f"vref ref_source 0 {vdd * 334 / 462:.4f}",
-        "rref ref_source lvl_ref 3.5k",
-        "cref lvl_ref 0 220f",
-        "xde ck0 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 de de_b vdd 0 slicer",
-        "xee ck0 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 ee ee_b vdd 0 slicer",
-        "xdo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 do do_b vdd 0 slicer",
-        "xeo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 eo eo_b vdd 0 slicer",
+    ] + slicer_load_lines(vdd) + [
         "",
         f"vrst rst_source 0 pwl(0 0 {CLOCK_DELAY + 3e-9:.4e} 0 {CLOCK_DELAY + 3.1e-9:.4e} {vdd})",
         "rrst rst_source rst_n 1k",
@@ -247,7 +238,7 @@ def simulate_pair(setup, pair, offsets_ps, direct=False):
     # phase of the first code, with the controls held and an eye that never moves
     still = deck_body(setup, pair, [], [], direct)
     data = simulate(setup, f"{name}_phase", still, CLOCK_DELAY + PHASE_RUN, vectors, levels=CLOCK_LEVELS,
-                    step="5p", max_step="10p")
+                    step="5p", max_step="20p")
     level = THRESHOLD * float(signal(data, "vddclk")[0])
     phase = settled_phase(measure.crossings(data["time"], signal(data, "ck0"), level, "rise"),
                           CLOCK_DELAY + PHASE_RUN)
@@ -257,7 +248,7 @@ def simulate_pair(setup, pair, offsets_ps, direct=False):
     transitions = eye_transitions(phase, stop)
     vectors += [f"{output}{suffix}" for outputs in CLOCKS.values() for output in outputs for suffix in ("", "_b")]
     data = simulate(setup, name, deck_body(setup, pair, times, transitions, direct), stop, vectors,
-                    levels=CLOCK_LEVELS, step="5p", max_step="10p")
+                    levels=CLOCK_LEVELS, step="5p", max_step="20p")
     return data, pair, times, transitions, stop
 
 
@@ -321,7 +312,8 @@ def run(args):
             print(f"{clock}_high_{name}_ps = {result[f'{clock}_high'] * 1e12:.1f}")
             print(f"{clock}_low_{name}_ps = {result[f'{clock}_low'] * 1e12:.1f}")
         print(f"eye_margin_{name}_ps = {result['eye_margin'] * 1e12:.1f}")
-        print(f"applied_{name}_after_ck0_ps = {min(result['steps']) * 1e12:.1f} to {max(result['steps']) * 1e12:.1f}")
+        print(f"applied_{name}_after_ck0_min_ps = {min(result['steps']) * 1e12:.1f}")
+        print(f"applied_{name}_after_ck0_max_ps = {max(result['steps']) * 1e12:.1f}")
     applied = [after for result in results.values() for after in result["steps"]]
     print(f"applied_after_ck0_min_ps = {min(applied) * 1e12:.1f}")
     print(f"applied_after_ck0_max_ps = {max(applied) * 1e12:.1f}")

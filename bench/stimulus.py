@@ -220,6 +220,12 @@ def clock_path_lines(setup, code):
         "* slicers at the ctle output common mode",
         f"vinp inp 0 {vdd - 0.35 + 0.05:.4f}",
         f"vinn inn 0 {vdd - 0.35 - 0.05:.4f}",
+    ] + slicer_load_lines(vdd) + [""]
+
+
+def slicer_load_lines(vdd):
+    """Two slicers on each slicer clock, their levels at the level DAC's reference."""
+    return [
         f"vref ref_source 0 {vdd * 334 / 462:.4f}",
         "rref ref_source lvl_ref 3.5k",
         "cref lvl_ref 0 220f",
@@ -227,7 +233,6 @@ def clock_path_lines(setup, code):
         "xee ck0 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 ee ee_b vdd 0 slicer",
         "xdo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 do do_b vdd 0 slicer",
         "xeo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 eo eo_b vdd 0 slicer",
-        "",
     ]
 
 

@@ -228,9 +228,9 @@ Code steps
 In run the loop moves the code by one step at most once a word, and at 200 ppm about once every
 20 words. The logic's controls change at a delay after ``clk125`` that depends on the routed clock
 tree, the decoder flops and the corner, so they can reach the clock path at any instant of the
-period. A falling step (a unit moved from the odd input to the even one) that lands while the
-ramps of the other slice are forming its edge delays that edge and cuts the next high phase of
-the other slicer clock. ``sernap_rx`` therefore passes the controls through ``pi_retime`` before
+period. A falling step (a unit moved from the odd input to the even one) that lands just after a
+rising edge of one slicer clock, while the ramps of the other slice are forming that slice's next
+edge, delays that edge and cuts the next high phase of the other slicer clock. ``sernap_rx`` therefore passes the controls through ``pi_retime`` before
 the clock path. Its first rank of ten ``dfxtp_1`` flops takes the logic's ``pi_sel`` and
 ``pi_therm`` on every ``ck0d`` rising edge and has a full period to settle if an input changed at
 the edge. The second rank (``dfxbp_1``) gives both rails of each control from one flop, and an
@@ -239,8 +239,8 @@ control moves at one delay after a ``ck0d`` edge. The decoder changes one contro
 complement in a word, so no step is split between two periods. The interpolator takes a code 2.0
 to 3.0 ns after the logic's controls change, inside the same word. The flops start from whatever
 state they power up in. Any state is a valid mix of quadrature inputs, so the clock path runs, and
-at ss_n40C_1v71 the controls held the bench's code 2.7 ns after the bench clocks started. The 20 clock pins add about 36 fF to
-``ck0d``, which sets no phase of the slicer clocks.
+at ss_n40C_1v71 the controls held the bench's code 2.7 ns after the bench clocks started. The 20
+clock pins add about 36 fF to ``ck0d``, which sets no phase of the slicer clocks.
 
 ``pi_retime`` ports, in order: ``ck0d pi_sel[1:0] pi_therm[7:0] sel[1:0] sel_b[1:0] therm[7:0]
 therm_b[7:0] vdd vss``. The outputs drive the clock path's ``pi_sel``, ``pi_sel_b``, ``pi_therm``
@@ -252,32 +252,33 @@ The ``pi_step`` testbench (``bench/pi_step.py``) runs the extracted clock path l
 50 ohm and 50 ps edges. The slicer inputs carry ±250 mV that toggle once a period, a quarter period
 from the sampling instants found in a short run at the first code, so that every decision differs
 from the one before. Each of four pairs (0 and 1, 4 and 5, 7 and 8 with the selects of 7 as the
-decoder leaves them, 20 and 21) steps up and back down four times, every 4 ns, with the logic's
-controls changing through 1 kohm at 0, 250, 500 and 750 ps into the bench clock period. A decision
+decoder leaves them, 20 and 21) takes four steps, up and down in turn and 4 ns apart, with the
+logic's controls changing through 1 kohm at 0, 250, 500 and 750 ps into the bench clock period,
+so that each direction meets two of those instants. A decision
 is wrong when the latch output read at the next edge differs from the eye at the settled sampling
 instant, and lost for every slicer on a clock when no edge lies within a quarter period of that
-instant. The row ``pi_step_decisions`` takes no wrong or lost decision at both slow corners.
+instant. The row ``pi_step_decisions`` allows no wrong or lost decision, at both slow corners.
 
 ==============  ===========  ===============  ==============  ===============
 corner          decisions,   narrowest high,  narrowest low,  controls move,
                 wrong/lost   ps               ps              ps after ck0
 ==============  ===========  ===============  ==============  ===============
-tt_27C_1v80     554, 0       456.3            454.3           543 to 614
-ss_105C_1v71    554, 0       452.3            448.9           735 to 879
-ss_n40C_1v71    554, 0       425.8            456.0           803 to 895
-ff_n40C_1v89    558, 0       442.4            446.5           421 to 455
+tt_27C_1v80     298, 0       456.1            454.6           544 to 615
+ss_105C_1v71    298, 0       451.9            449.0           735 to 880
+ss_n40C_1v71    298, 0       425.1            455.8           804 to 896
+ff_n40C_1v89    302, 0       442.6            447.3           422 to 456
 ==============  ===========  ===============  ==============  ===============
 
 These are ``signoff sim signoff/sernap.toml pi_step``, one run a corner, extracted clock path and
 ``pi_retime`` on its schematic with the kit cells extracted. The narrowest pulses follow falling
-steps. After a rising step the narrowest pulse is 485, 470, 439 and 485 ps in the order of the
-table. The spread of the instant is between rising
-and falling controls and between the four pairs, and the instant does not move with the offset at
-which the logic changed its controls.
+steps. After a rising step the narrowest pulse is 484, 470, 438 and 485 ps in the order of the
+table. The spread of the instant is between rising and falling controls and between the four
+pairs, and the instant does not move with the offset at which the logic changed its controls.
 
 Without ``pi_retime``, with both rails of the controls driven from ideal sources (50 ps edges,
-1 kohm) straight into the clock path at eight instants 125 ps apart (``pi_step`` with ``--direct``
-and those offsets, on a copy of the configuration), the falling steps cut pulses as follows. At
+1 kohm) straight into the clock path at eight instants 125 ps apart, each stepped up and back
+down (the first form of ``pi_step``, with ``--direct`` and eight offsets, on a copy of the
+configuration), the falling steps cut pulses as follows. At
 the slow corners the worst instant lies within about 100 ps after a rising edge of either slicer
 clock and the best about 50 to 150 ps before one.
 
@@ -292,7 +293,7 @@ ss_n40C_1v71    4            356.1 (step 24 ps after ``ck0``, codes 4 and 5), an
 ff_n40C_1v89    0            441.2, step 294 ps after ``ck0``
 ==============  ===========  ===============================================================
 
-The same steps with 200 ps control edges gave 14 wrong or lost decisions and a 245 ps pulse at
+The same steps with 200 ps control edges (``CONTROL_EDGE`` in a copy of the bench) gave 14 wrong or lost decisions and a 245 ps pulse at
 ss_n40C_1v71, so slow controls alone do not help. The instant that ``pi_retime`` gives at the slow
 corners lies in the best part of that map. At tt_27C_1v80 and ff_n40C_1v89 no instant cost a
 decision.
@@ -300,11 +301,11 @@ decision.
 Supply-induced jitter
 ---------------------
 
-``bench/psij.py`` runs the clock path with four ``slicer`` cells on the
-slicer clocks, the deserialiser on ``ck0d`` and ``ck180d``, and ``vbn_pi`` from ``rx_bias`` at
-20 uA. It holds a fixed code, so it leaves out ``pi_retime``, whose flops run on ``vdd`` and add
-about 36 fF to ``ck0d``. The bench clocks come through 50 ohm with 50 ps edges from a clean supply. ``vddclk`` is
-fed from a board supply through a package of 0.2 ohm and 0.2 nH, and the supply carries a
+``bench/psij.py`` runs the clock path with four ``slicer`` cells on the slicer clocks, the
+deserialiser on ``ck0d`` and ``ck180d``, and ``vbn_pi`` from ``rx_bias`` at 20 uA. It holds a
+fixed code, so it leaves out ``pi_retime``, whose flops run on ``vdd`` and add about 36 fF to
+``ck0d``. The bench clocks come through 50 ohm with 50 ps edges from a clean supply. ``vddclk``
+is fed from a board supply through a package of 0.2 ohm and 0.2 nH, and the supply carries a
 243 MHz sine of 54 mVpp, so that the ripple at the pin is about 53.8 mVpp. Code 4 (mid-quadrant)
 and code 0 (a quadrant boundary) run side by side. From 8 ns after the clocks start, 33 rising
 edges of ``ck0`` and ``ck180`` are timed at a fixed 0.9 V, a line fitted to edge time against

@@ -817,7 +817,8 @@ Code steps cut a slicer-clock pulse at the slow corners
   gave 14 wrong or lost decisions and a 245 ps pulse, so slow controls are no fix.
 
   Attempts, all at ss_n40C_1v71 with the controls retimed on ``ck0d`` (``signoff sim
-  signoff/sernap.toml pi_step``, extracted):
+  signoff/sernap.toml pi_step`` in its first form, which stepped up and back down at each of
+  four offsets, extracted):
 
   ========================================================  ===========  =========  ==========
   retime                                                    controls     wrong or   narrowest
@@ -838,9 +839,9 @@ Code steps cut a slicer-clock pulse at the slow corners
 
   Fix: ``pi_retime`` in ``sernap_rx``, two flop ranks on ``ck0d`` and an equal inverter on each
   rail, which moves the controls 105 to 265 ps before a ``ck0`` edge at the slow corners. At the
-  four corners ``pi_step`` counted no wrong or lost decision and a narrowest pulse of 426 to
+  four corners ``pi_step`` counted no wrong or lost decision and a narrowest pulse of 425 to
   456 ps (``doc/clock_path.rst``, Code steps). The row ``pi_step_decisions`` holds it at both slow
-  corners, and the ``pi_retime_rails`` fault takes the rails straight from the flop (34 wrong or
+  corners, and the ``pi_retime_rails`` fault takes the rails straight from the flop (16 wrong or
   lost at ss_n40C_1v71).
 
 Model

@@ -124,6 +124,6 @@ def test_steps_of_more_than_one_code_are_refused():
             step_controls(pair)
 
 
-def test_every_offset_steps_away_and_back():
-    times = pi_step.step_times([0, 250], start=10e-9, period=4e-9)
-    assert times == pytest.approx([10e-9, 14e-9, 18.25e-9, 22.25e-9])
+def test_steps_take_the_offsets_in_turn():
+    times = pi_step.step_times([0, 250, 500], start=10e-9, period=4e-9)
+    assert times == pytest.approx([10e-9, 14.25e-9, 18.5e-9])

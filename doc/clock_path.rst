@@ -270,7 +270,8 @@ ff_n40C_1v89    302, 0       442.6            447.3           422 to 456
 ==============  ===========  ===============  ==============  ===============
 
 These are ``signoff sim signoff/sernap.toml pi_step``, one run a corner, extracted clock path and
-``pi_retime`` on its schematic with the kit cells extracted. The narrowest pulses follow falling
+``pi_retime`` on its schematic with the kit cells extracted. The clean-clone CI of 6c8e34e gave
+the same figures at both slow corners. The narrowest pulses follow falling
 steps. After a rising step the narrowest pulse is 484, 470, 438 and 485 ps in the order of the
 table. The spread of the instant is between rising and falling controls and between the four
 pairs, and the instant does not move with the offset at which the logic changed its controls.

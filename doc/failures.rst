@@ -1040,6 +1040,17 @@ Lane CPU above 12 minutes (open)
   first run the cuts come to about 3.5 CPU minutes, so about 26 minutes a corner. In the
   clean-clone CI of f207a0d the lane cost 22.9 to 26.4 CPU minutes a corner.
 
+CI over 45 minutes (open)
+  With ``pi_retime`` in ``sernap_rx`` the clean-clone ``.ci/run`` of fccabf8 took 45.4 minutes wall
+  and 350 CPU minutes. Its 620 transistors, clocked every nanosecond, raised the lane from 20.9
+  to 22.4 CPU minutes a corner (5411fd3) to 30.1 to 33.6, and ``pi_step`` with its fault cost
+  about 64. ``pi_step`` then took one step an offset with a 20 ps largest time step (5.2 against
+  13.6 CPU minutes at ss_n40C_1v71, figures within 1 ps), but the clean-clone CI of 6c8e34e took
+  48.2 minutes and 369 CPU minutes, with lanes of 33.0 to 36.7 CPU minutes on a slower day. At
+  8 cores 369 CPU minutes cannot finish in 45 minutes, so the lanes' cost must come down. The
+  retime register costs the lane most because every flop switches every period. It stays in
+  ``signoff/pending`` (``ci_time``).
+
 Odd samples placed without the CK180 skew
   The model placed every odd sample exactly one UI after the even one, while the extracted clock
   path puts CK180 −3 to +28 ps (ss_n40C_1v71) and +2 to +14 ps (ff_n40C_1v89) off CK0 plus

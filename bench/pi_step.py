@@ -14,6 +14,9 @@ OFFSETS_PS = [0, 250, 500, 750]
 
 SETTLE = 10e-9
 STEP_PERIOD = 4e-9
+# the retime register moves the clock path's controls up to 3 ns after the logic's, so the run
+# goes on past the last step until that step's pulses have been judged
+RETIME_ALLOWANCE = 3e-9
 CONTROL_EDGE = 50e-12
 CONTROL_OHM = 1000
 
@@ -48,7 +51,7 @@ def settled_phase(edges, before, period=CLOCK_PERIOD, count=4):
     return early[0] + float(np.median(offsets))
 
 
-def decisions(edges, slots, read_at, window=None):
+def decisions(edges, slots, read_before, window=None):
     """For each nominal sampling slot, the index of the rising edge that samples it and the time at
     which its decision is read, or -1 where no edge lies within a quarter period of the slot."""
     edges = np.asarray(edges, dtype=float)
@@ -63,7 +66,7 @@ def decisions(edges, slots, read_at, window=None):
             continue
         index = int(near[0])
         later = edges[index + 1] if index + 1 < len(edges) else slot + CLOCK_PERIOD
-        found.append((index, min(later, slot + CLOCK_PERIOD) - read_at))
+        found.append((index, min(later, slot + CLOCK_PERIOD) - read_before))
     return found
 
 
@@ -244,7 +247,7 @@ def simulate_pair(setup, pair, offsets_ps, direct=False):
                           CLOCK_DELAY + PHASE_RUN)
 
     times = step_times(offsets_ps)
-    stop = times[-1] + STEP_PERIOD
+    stop = times[-1] + STEP_PERIOD + RETIME_ALLOWANCE
     transitions = eye_transitions(phase, stop)
     vectors += [f"{output}{suffix}" for outputs in CLOCKS.values() for output in outputs for suffix in ("", "_b")]
     data = simulate(setup, name, deck_body(setup, pair, times, transitions, direct), stop, vectors,
@@ -292,6 +295,8 @@ def measure_pair(data, pair, times, transitions, stop):
     changes = changes[changes > times[0]]
     if len(changes) != len(times):
         raise StepError(f"the moving unit's control changed {len(changes)} times for {len(times)} steps")
+    if changes[-1] + 2 * CLOCK_PERIOD > stop - CLOCK_PERIOD:
+        raise StepError("the last step reached the clock path too late for its pulses to be judged")
     result["steps"] = applied_after(changes, ck0_edges)
     return result
 

@@ -254,7 +254,10 @@ from the sampling instants found in a short run at the first code, so that every
 from the one before. Each of four pairs (0 and 1, 4 and 5, 7 and 8 with the selects of 7 as the
 decoder leaves them, 20 and 21) takes four steps, up and down in turn and 4 ns apart, with the
 logic's controls changing through 1 kohm at 0, 250, 500 and 750 ps into the bench clock period,
-so that each direction meets two of those instants. A decision
+so that each direction meets two of those instants. The run goes on 3 ns past the last step's
+4 ns, because the controls reach the clock path 2 to 3 ns after the logic's, and the bench fails
+if a step reaches the clock path less than two periods before the end of the judged window. A
+decision
 is wrong when the latch output read at the next edge differs from the eye at the settled sampling
 instant, and lost for every slicer on a clock when no edge lies within a quarter period of that
 instant. The row ``pi_step_decisions`` allows no wrong or lost decision, at both slow corners.
@@ -263,15 +266,16 @@ instant. The row ``pi_step_decisions`` allows no wrong or lost decision, at both
 corner          decisions,   narrowest high,  narrowest low,  controls move,
                 wrong/lost   ps               ps              ps after ck0
 ==============  ===========  ===============  ==============  ===============
-tt_27C_1v80     298, 0       456.1            454.6           544 to 615
-ss_105C_1v71    298, 0       451.9            449.0           735 to 880
-ss_n40C_1v71    298, 0       425.1            455.8           804 to 896
-ff_n40C_1v89    302, 0       442.6            447.3           422 to 456
+tt_27C_1v80     298, 0 (1)   456.1            454.6           544 to 615
+ss_105C_1v71    346, 0       451.9            449.0           735 to 880
+ss_n40C_1v71    346, 0       424.9            455.7           804 to 896
+ff_n40C_1v89    302, 0 (1)   442.6            447.3           422 to 456
 ==============  ===========  ===============  ==============  ===============
 
-These are ``signoff sim signoff/sernap.toml pi_step``, one run a corner, extracted clock path and
-``pi_retime`` on its schematic with the kit cells extracted. The clean-clone CI of 6c8e34e gave
-the same figures at both slow corners. The narrowest pulses follow falling
+The slow corners are from the clean-clone CI of 135b7d2, the others from one ``signoff sim
+signoff/sernap.toml pi_step`` each, all on the extracted clock path and ``pi_retime`` on its
+schematic with the kit cells extracted. (1) From the bench of 6c8e34e, which did not judge the last
+step of each pair (``doc/failures.rst``, Last code step left unjudged). The narrowest pulses follow falling
 steps. After a rising step the narrowest pulse is 484, 470, 438 and 485 ps in the order of the
 table. The spread of the instant is between rising and falling controls and between the four
 pairs, and the instant does not move with the offset at which the logic changed its controls.

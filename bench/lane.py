@@ -37,7 +37,7 @@ TRAINING = ((0.0, 0.0, 1), (200.0, 0.3, 2), (-200.0, 0.7, 3))
 
 
 # the model needs the rising sweep of the pi deck only, which halves its run
-PI_RISING_ONLY = (("tran 10p 270n", "tran 10p 142n"), ("let states = 65", "let states = 32"), ("to=270n", "to=142n"))
+PI_RISING_ONLY = (("let legs = 2", "let legs = 1"),)
 
 
 def need(figures, key, deck):

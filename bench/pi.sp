@@ -22,119 +22,9 @@ rsrc_ckib src_ckib ckib 50
 vsrc_ckqb src_ckqb 0 pulse({vddclk} 0 0.45n 50p 50p 450p 1n)
 rsrc_ckqb src_ckqb ckqb 50
 
-* interpolator code, one state every 4 ns
-vpi_sel1 pi_sel[1] 0 pwl(
-+ 0 0 73.9n 0 74n {vdd} 137.9n {vdd}
-+ 138n 0 141.9n 0 142n {vdd} 205.9n {vdd}
-+ 206n 0)
-vpi_sel_b1 pi_sel_b[1] 0 pwl(
-+ 0 {vdd} 73.9n {vdd} 74n 0 137.9n 0
-+ 138n {vdd} 141.9n {vdd} 142n 0 205.9n 0
-+ 206n {vdd})
-vpi_sel0 pi_sel[0] 0 pwl(
-+ 0 0 41.9n 0 42n {vdd} 105.9n {vdd}
-+ 106n 0 173.9n 0 174n {vdd} 237.9n {vdd}
-+ 238n 0)
-vpi_sel_b0 pi_sel_b[0] 0 pwl(
-+ 0 {vdd} 41.9n {vdd} 42n 0 105.9n 0
-+ 106n {vdd} 173.9n {vdd} 174n 0 237.9n 0
-+ 238n {vdd})
-vpi_therm7 pi_therm[7] 0 pwl(
-+ 0 0 41.9n 0 42n {vdd} 45.9n {vdd}
-+ 46n 0 105.9n 0 106n {vdd} 109.9n {vdd}
-+ 110n 0 169.9n 0 170n {vdd} 173.9n {vdd}
-+ 174n 0 233.9n 0 234n {vdd} 237.9n {vdd}
-+ 238n 0)
-vpi_therm_b7 pi_therm_b[7] 0 pwl(
-+ 0 {vdd} 41.9n {vdd} 42n 0 45.9n 0
-+ 46n {vdd} 105.9n {vdd} 106n 0 109.9n 0
-+ 110n {vdd} 169.9n {vdd} 170n 0 173.9n 0
-+ 174n {vdd} 233.9n {vdd} 234n 0 237.9n 0
-+ 238n {vdd})
-vpi_therm6 pi_therm[6] 0 pwl(
-+ 0 0 37.9n 0 38n {vdd} 49.9n {vdd}
-+ 50n 0 101.9n 0 102n {vdd} 113.9n {vdd}
-+ 114n 0 165.9n 0 166n {vdd} 177.9n {vdd}
-+ 178n 0 229.9n 0 230n {vdd} 241.9n {vdd}
-+ 242n 0)
-vpi_therm_b6 pi_therm_b[6] 0 pwl(
-+ 0 {vdd} 37.9n {vdd} 38n 0 49.9n 0
-+ 50n {vdd} 101.9n {vdd} 102n 0 113.9n 0
-+ 114n {vdd} 165.9n {vdd} 166n 0 177.9n 0
-+ 178n {vdd} 229.9n {vdd} 230n 0 241.9n 0
-+ 242n {vdd})
-vpi_therm5 pi_therm[5] 0 pwl(
-+ 0 0 33.9n 0 34n {vdd} 53.9n {vdd}
-+ 54n 0 97.9n 0 98n {vdd} 117.9n {vdd}
-+ 118n 0 161.9n 0 162n {vdd} 181.9n {vdd}
-+ 182n 0 225.9n 0 226n {vdd} 245.9n {vdd}
-+ 246n 0)
-vpi_therm_b5 pi_therm_b[5] 0 pwl(
-+ 0 {vdd} 33.9n {vdd} 34n 0 53.9n 0
-+ 54n {vdd} 97.9n {vdd} 98n 0 117.9n 0
-+ 118n {vdd} 161.9n {vdd} 162n 0 181.9n 0
-+ 182n {vdd} 225.9n {vdd} 226n 0 245.9n 0
-+ 246n {vdd})
-vpi_therm4 pi_therm[4] 0 pwl(
-+ 0 0 29.9n 0 30n {vdd} 57.9n {vdd}
-+ 58n 0 93.9n 0 94n {vdd} 121.9n {vdd}
-+ 122n 0 157.9n 0 158n {vdd} 185.9n {vdd}
-+ 186n 0 221.9n 0 222n {vdd} 249.9n {vdd}
-+ 250n 0)
-vpi_therm_b4 pi_therm_b[4] 0 pwl(
-+ 0 {vdd} 29.9n {vdd} 30n 0 57.9n 0
-+ 58n {vdd} 93.9n {vdd} 94n 0 121.9n 0
-+ 122n {vdd} 157.9n {vdd} 158n 0 185.9n 0
-+ 186n {vdd} 221.9n {vdd} 222n 0 249.9n 0
-+ 250n {vdd})
-vpi_therm3 pi_therm[3] 0 pwl(
-+ 0 0 25.9n 0 26n {vdd} 61.9n {vdd}
-+ 62n 0 89.9n 0 90n {vdd} 125.9n {vdd}
-+ 126n 0 153.9n 0 154n {vdd} 189.9n {vdd}
-+ 190n 0 217.9n 0 218n {vdd} 253.9n {vdd}
-+ 254n 0)
-vpi_therm_b3 pi_therm_b[3] 0 pwl(
-+ 0 {vdd} 25.9n {vdd} 26n 0 61.9n 0
-+ 62n {vdd} 89.9n {vdd} 90n 0 125.9n 0
-+ 126n {vdd} 153.9n {vdd} 154n 0 189.9n 0
-+ 190n {vdd} 217.9n {vdd} 218n 0 253.9n 0
-+ 254n {vdd})
-vpi_therm2 pi_therm[2] 0 pwl(
-+ 0 0 21.9n 0 22n {vdd} 65.9n {vdd}
-+ 66n 0 85.9n 0 86n {vdd} 129.9n {vdd}
-+ 130n 0 149.9n 0 150n {vdd} 193.9n {vdd}
-+ 194n 0 213.9n 0 214n {vdd} 257.9n {vdd}
-+ 258n 0)
-vpi_therm_b2 pi_therm_b[2] 0 pwl(
-+ 0 {vdd} 21.9n {vdd} 22n 0 65.9n 0
-+ 66n {vdd} 85.9n {vdd} 86n 0 129.9n 0
-+ 130n {vdd} 149.9n {vdd} 150n 0 193.9n 0
-+ 194n {vdd} 213.9n {vdd} 214n 0 257.9n 0
-+ 258n {vdd})
-vpi_therm1 pi_therm[1] 0 pwl(
-+ 0 0 17.9n 0 18n {vdd} 69.9n {vdd}
-+ 70n 0 81.9n 0 82n {vdd} 133.9n {vdd}
-+ 134n 0 145.9n 0 146n {vdd} 197.9n {vdd}
-+ 198n 0 209.9n 0 210n {vdd} 261.9n {vdd}
-+ 262n 0)
-vpi_therm_b1 pi_therm_b[1] 0 pwl(
-+ 0 {vdd} 17.9n {vdd} 18n 0 69.9n 0
-+ 70n {vdd} 81.9n {vdd} 82n 0 133.9n 0
-+ 134n {vdd} 145.9n {vdd} 146n 0 197.9n 0
-+ 198n {vdd} 209.9n {vdd} 210n 0 261.9n 0
-+ 262n {vdd})
-vpi_therm0 pi_therm[0] 0 pwl(
-+ 0 0 13.9n 0 14n {vdd} 73.9n {vdd}
-+ 74n 0 77.9n 0 78n {vdd} 137.9n {vdd}
-+ 138n 0 141.9n 0 142n {vdd} 201.9n {vdd}
-+ 202n 0 205.9n 0 206n {vdd} 265.9n {vdd}
-+ 266n 0)
-vpi_therm_b0 pi_therm_b[0] 0 pwl(
-+ 0 {vdd} 13.9n {vdd} 14n 0 73.9n 0
-+ 74n {vdd} 77.9n {vdd} 78n 0 137.9n 0
-+ 138n {vdd} 141.9n {vdd} 142n 0 201.9n 0
-+ 202n {vdd} 205.9n {vdd} 206n 0 265.9n 0
-+ 266n {vdd})
+* interpolator controls as the shipped decoder makes them, one word every 4 ns from 10 ns, walked
+* up across the wrap and down again (bench/pi_walk.inc, written by python3 -m bench.pi_walk)
+.include $ROOT/bench/pi_walk.inc
 ven ck_en 0 {vdd}
 
 xdut cki ckq ckib ckqb pi_sel[1] pi_sel[0] pi_sel_b[1] pi_sel_b[0]
@@ -165,10 +55,18 @@ xroute ck0 ck180 ck0d ck180d 0 clock_route
 option klu bypass=1
 set num_threads=1
 save cki ck0 ck180 xdut.mix_a xdut.mix_b vddclk xdut.vddpi i(vclk)
-tran 10p 270n
+
+* both legs of the walk, or the rising leg alone up to the first word of code 31
+let legs = 2
+if legs = 1
+  let states = walk_up_states
+else
+  let states = walk_states
+end
+let stop = 10n + (states + 1)*4n
+tran 10p $&stop
 
 let half = 0.5*v(vddclk)[0]
-let states = 65
 let phase = vector(states)
 let skew = vector(states)
 let high = vector(2*states)
@@ -285,22 +183,45 @@ while j < states
   let j = j + 1
 end
 
-* steps counted in the direction of rising code on both legs of the sweep
+* each word's move of the ck0 edge, counted in the direction of the walk. A word that changes the
+* code is a step, from the last word of one code to the first of the next; a word that only moves a
+* select keeps the code. Steps into or out of a quadrant boundary code (0, 8, 16, 24) are also
+* taken apart.
 let step = vector(states - 1)
-let j = 0
-while j < states - 1
-  if j < 32
-    let d = phase[j + 1] - phase[j]
-  else
-    let d = phase[j] - phase[j + 1]
-  end
+let boundary = vector(states - 1)
+let flip = vector(states - 1)
+let steps = 0
+let boundaries = 0
+let flips = 0
+let j = 1
+while j < states
+  let d = (phase[j] - phase[j - 1])*(1 - 2*walk_down[j])
   if d < -500
     let d = d + 1000
   end
   if d > 500
     let d = d - 1000
   end
-  let step[j] = d
+  let c = walk_code[j]
+  let b = walk_code[j - 1]
+  if c = b
+    let flip[flips] = d
+    let flips = flips + 1
+  else
+    let step[steps] = d
+    let steps = steps + 1
+    let edge = 0
+    if c - 8*floor(c/8) = 0
+      let edge = 1
+    end
+    if b - 8*floor(b/8) = 0
+      let edge = 1
+    end
+    if edge = 1
+      let boundary[boundaries] = d
+      let boundaries = boundaries + 1
+    end
+  end
   let j = j + 1
 end
 
@@ -308,18 +229,34 @@ end
 if missing > 0
   echo "error: $&missing clock edges not found"
 else
-  let step_min_ps = vecmin(step)
-  let step_max_ps = vecmax(step)
+  let step_min_ps = vecmin(step[0, steps - 1])
+  let step_max_ps = vecmax(step[0, steps - 1])
+  let boundary_step_min_ps = vecmin(boundary[0, boundaries - 1])
   let skew_ps = vecmax(abs(skew))
   echo "step_min_ps = $&step_min_ps"
   echo "step_max_ps = $&step_max_ps"
-  let c = 0
-  while c < 32
-    let p = phase[c]
-    let s = skew[c]
-    echo "phase_c$&c = $&p"
-    echo "skew_c$&c = $&s"
-    let c = c + 1
+  echo "boundary_step_min_ps = $&boundary_step_min_ps"
+  echo "flip_words = $&flips"
+  if flips > 0
+    let flip_max_ps = vecmax(abs(flip[0, flips - 1]))
+    echo "flip_max_ps = $&flip_max_ps"
+  end
+
+  * the code table of the first word of each code on the rising leg
+  let seen = vector(32)*0
+  let j = 0
+  while j < states
+    let c = walk_code[j]
+    if walk_down[j] = 0
+      if seen[c] = 0
+        let p = phase[j]
+        let s = skew[j]
+        echo "phase_c$&c = $&p"
+        echo "skew_c$&c = $&s"
+        let seen[c] = 1
+      end
+    end
+    let j = j + 1
   end
   echo "skew_ps = $&skew_ps"
   let high_min_ps = vecmin(high)
@@ -332,8 +269,8 @@ else
   echo "mix_fall_lead_ps = $&mix_fall_lead_ps"
 end
 
-meas tran iclk avg i(vclk) from=10n to=270n > /dev/null
-meas tran vpi avg v(xdut.vddpi) from=10n to=270n > /dev/null
+meas tran iclk avg i(vclk) from=10n to=$&stop > /dev/null
+meas tran vpi avg v(xdut.vddpi) from=10n to=$&stop > /dev/null
 let vddclk_ma = -iclk*1e3
 let vddpi_drop_mv = (v(vddclk)[0] - vpi)*1e3
 echo "vddclk_ma = $&vddclk_ma"

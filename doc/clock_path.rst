@@ -25,7 +25,7 @@ is fixed by the bias, the ramp takes longer when the supply rises, which partly 
 falling delay of the inverters that follow.
 
 The two ramps feed eight units, ``pi_unit`` instanced as the array ``xunit[7:0]``. Each unit is
-a transmission-gate 2:1 mux and an inverter (PMOS 0.84 um, NMOS 0.63 um) whose output joins the
+a transmission-gate 2:1 mux and an inverter (PMOS 1.05 um, NMOS 0.84 um) whose output joins the
 summing node ``mix``. Unit k takes the odd ramp when ``pi_therm[k]`` is
 asserted and the even ramp otherwise. The rising edge of ``mix`` follows the falling ramps, and it
 is this edge that sets the phase of the slicer clocks. The falling edge of ``mix`` follows the
@@ -49,7 +49,14 @@ quadrant q  inputs          ``pi_sel[0]``    ``pi_sel[1]``    units on odd input
 ==========  ==============  ===============  ===============  ====================
 
 A select changes only when its input carries no units, so every step, the wrap from 31 to 0
-included, moves one unit.
+included, moves one unit. The decoder therefore reaches a boundary code (0, 8, 16, 24) from the
+side that shares its selects with the old select of its empty input, and flips that select in a
+word of its own when the walk goes on. The empty input's ramp still reaches ``mix`` through the
+drawn wiring, so that word moves ``ck0``, by up to 8.8 ps at ff_n40C_1v89 and up to 20.6 ps at
+ss_n40C_1v71 (Results). Each boundary code therefore has two phases, and the step into it from the side that
+shares its selects is the smaller one. The unit inverters (pull-up 1.25 times the pull-down) and
+the chain's lower threshold on ``mix`` give a unit whose ramp fell early more weight in the edge,
+so the last steps into a boundary stay above 10 ps at every corner.
 
 Buffer chain
 ------------
@@ -57,11 +64,11 @@ Buffer chain
 Each ``clk_chain`` runs on ``vddclk``. Its first stage is an inverter on ``mix`` whose output
 ``mid`` drives two branches. An NMOS from ``mid`` to ground (W = 4 um) is gated by the ``mid`` of
 the other chain. While the other slice is in its low phase, this device holds ``mid`` low against
-the inverter's PMOS (W = 4 um, against an NMOS of 1.5 um, so that the threshold is high and the
+the inverter's PMOS (W = 4 um, against an NMOS of 2 um, so that the threshold is high and the
 ``mix`` pulse it passes on is short) when ``mix`` falls early, and ``mid`` rises only when the other
 slice's ``mix`` rises and its ``mid`` falls. Both edges of a slicer clock therefore follow
 interpolated rising edges of ``mix``, one from each slice. At a settled code the high time lies
-within 465 to 523 ps at the four corners (Results). A code step that lands while an edge is
+within 487 to 534 ps at the four corners (Results). A code step that lands while an edge is
 forming shortens the next pulse, which sets where in the period the controls may change (Code
 steps). The hold device conducts against the PMOS between the
 early fall of ``mix`` and the other slice's edge (84 ps at ss_n40C_1v71, with ``mid`` below 0.2 V),
@@ -148,12 +155,16 @@ Results
 
 The ``pi`` testbench (``bench/pi.sp``) drives the clock path from the bench clocks through 50 ohm
 with 50 ps edges, biases ``vbn_pi`` from a diode-connected ``nfet_01v8`` (W = 2 um, L = 1 um) at
-20 uA and steps the code up from 0 to 31 and across the wrap to 0, then down across the wrap to
-31 and on to 0, 4 ns a code. Each slicer clock drives two ``slicer`` cells, each deserialiser
-clock a 35 fF capacitor, which sets no phase because the ungated branch does not load ``mid``,
-and each clock a 20 fF route estimate. A
-step is the move of the ``ck0`` rising edge (50% of vddclk) from code c to c + 1, taken on both
-legs of the sweep. The high and low times are taken at 50% on both slicer clocks at every code,
+20 uA and applies the controls that the shipped decoder makes, word by word, 4 ns a word
+(``bench/pi_walk.inc``, written by ``python3 -m bench.pi_walk`` from the RTL; a test checks that
+the committed file matches it). The walk goes up from 0 across the wrap to 1, then down across the
+wrap to 0, and keeps the eight words in which only a select flips. Each slicer clock drives two
+``slicer`` cells, each deserialiser clock a 35 fF capacitor, which sets no phase because the
+ungated branch does not load ``mid``, and each clock a 20 fF route estimate. A step is the move
+of the ``ck0`` rising edge (50% of vddclk) from the last word of one code to the first word of
+the next, in the direction of the walk, on both legs. ``boundary_step_min_ps`` is the least step
+into or out of a boundary code (row ``pi_boundary_step``, at least 10 ps), and ``flip_max_ps`` the
+largest move in a word that only flips a select. The high and low times are taken at 50% on both slicer clocks at every code,
 from 2.5 ns after the step, so they are settled values. The pulses across a step are taken by the
 ``pi_step`` testbench (Code steps). The mix-fall lead is taken at every
 state as well, for both slices: from the fall of ``mix_a`` that follows the rise behind a ``ck0``
@@ -163,29 +174,30 @@ rise of ``mix_a`` behind the next ``ck0`` edge, at 50% of vddclk. The least of t
 changes.
 
 Results from ``signoff sim signoff/clock_path.toml pi --corner C``, one run a corner, on the
-extracted clock path, on commit 02e2b19 (necked risers) at the two slow corners and on e44bfec
-(met3 risers) at tt_27C_1v80 and ff_n40C_1v89. The ``model`` and ``lane`` benches run the same
-deck for the model's code-to-phase table and skew, and judge none of its rows.
+extracted clock path of the commit that sized the mixer units for the boundary steps. The
+``model`` and ``lane`` benches run the same deck for the model's code-to-phase table and skew,
+taking the first word of each code on the rising leg, and judge none of its rows.
 
-===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
-corner           step min,   step max,   code 0, ps  skew, ps   high time,   low time,  mix-fall   vddclk, mA  vddpi
-                 ps          ps                                 ps           least, ps  lead, ps               drop, mV
-===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
-tt_27C_1v80      21.4        39.7        598         17.1       486 to 517   483        40.2       1.62        37.7
-ss_105C_1v71     19.5        40.0        703         23.1       482 to 523   476        9.3        1.41        39.6
-ss_n40C_1v71     19.1        43.4        728         28.1       465 to 515   485        3.3        1.34        32.2
-ff_n40C_1v89     21.0        38.8        528         14.8       485 to 511   489        101.3      1.90        35.3
-===============  ==========  ==========  ==========  =========  ===========  =========  =========  ==========  ==========
+===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
+corner           step min,   step max,   boundary    select-     code 0,    skew, ps   high time,   low time,  mix-fall   vddclk, mA  vddpi
+                 ps          ps          step min,   only word,  ps                    ps           least, ps  lead, ps               drop, mV
+                                         ps          ps max
+===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
+tt_27C_1v80      23.2        47.2        23.2        13.4        548        16.5       497 to 526   474        34.4       1.65        39.8
+ss_105C_1v71     18.4        40.2        18.4        14.4        660        21.2       498 to 534   466        1.2        1.43        42.1
+ss_n40C_1v71     10.8        50.3        10.8        20.6        680        25.4       487 to 532   468        -40.8      1.35        34.3
+ff_n40C_1v89     23.1        46.8        26.3        8.8         487        14.2       493 to 518   482        89.6       1.91        36.6
+===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
 
-The clean-clone CI run of f75774d, before the filter straps, gave steps of 23.3 to 45.7, 19.5 to
-39.4, 19.7 to 43.2 and 25.1 to 46.7 ps at the same corners, with the phase at code 0 21 to 33 ps
-earlier.
+The smallest step is 10.8 ps, at ss_n40C_1v71. Static runs of each select state outside CI (same
+corner and netlist) place it from code 23 to code 24 as the decoder reaches 24 with the selects
+of 23. The deck prints the size of the select-only moves, not their sign.
 
 The rows on the high and low times are at least 450 ps each.
 
-The phase rises monotonically over all 32 codes and the wrap at every corner. Skew is the largest
-deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 15
-to 29 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
+Skew is the largest
+deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 14
+to 25 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
 wiring differs from slice A's. The transistor lane carries the skew, and the bit-by-bit model
 places the odd samples by the skew that this deck measures at each code. The wider slew stages and doubled tails raise
 the ``vddclk`` current from about 1.0 mA of the first design to 1.3 to 1.9 mA.

@@ -393,3 +393,9 @@ Faults found after sign-off
      - serious
      - Controls retimed on ``ck0d`` in ``pi_retime``, equal rail drivers.
      - ``pi_step_decisions`` row
+   * - F3
+     - The decoder's boundary codes have two phases, because the empty input's ramp reaches
+       ``mix``; entered with the old selects, the step was 6.5 ps at ss_n40C_1v71.
+     - serious
+     - Mixer units and chain input resized for linearity.
+     - ``pi_boundary_step`` row

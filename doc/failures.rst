@@ -1114,3 +1114,32 @@ Pipelined loop trains one code early
   lane's transistor centre errors were 0.000, 0.010, 0.047 and 0.000 UI (tt, ss_105C_1v71,
   ss_n40C_1v71, ff_n40C_1v89), with no bit error, and the flow met setup by +0.310 and
   +1.856 ns.
+
+Steps into a quadrant boundary as the decoder applies them
+  The ``pi`` deck set every code's selects from the code formula. The decoder reaches a boundary
+  code (0, 8, 16, 24) with the old select of its empty input and flips it a word later, and the
+  empty input's ramp reaches ``mix`` through the drawn wiring (2.2 fF to ``mix``, 3.6 fF to the
+  units, 1.8 fF to the other ramp in each slice), so that word moved ``ck0`` by up to 17.5 ps
+  at ss_n40C_1v71. With the deck walking the decoder's words (``bench/pi_walk.inc``) the
+  smallest step was 6.5 ps at ss_n40C_1v71 and 15.3 ps at ss_105C_1v71 (extracted, 263d8c3).
+  Static runs of each select state on the extracted netlist (outside CI) showed the cause
+  beneath: with those couplings moved to ground the select flip moved ``ck0`` by 0.3 ps, but
+  the step into code 24 fell to 0.5 ps and into code 8 to 2.8 ps. The coupled empty ramp had
+  been carrying those steps, and the quadrant's phase curve itself is crowded at its end, where
+  the last unit leaves a ramp that falls 250 ps early.
+
+  Attempts. Each code in its own quadrant's selects, the select moving in the word of the
+  unit that empties or first loads its input: steps of 18.9 ps or more, but ``pi_step`` counted
+  4 wrong decisions at codes 7 to 8 and 8 at codes 15 to 16 at ss_n40C_1v71, with a 147 ps
+  ``ck180`` pulse; the select-only word alone gave none. A unit PMOS of 1.26 um: smallest steps
+  15.5 to 20.6 ps at the four corners, but ``mix_fall_lead`` fell to 4.2 ps at tt_27C_1v80,
+  where the row was met. A 6 um ramp reset PMOS with it raised the lead to 66 ps but gave a
+  -1.6 ps step at ss_n40C_1v71. A 1.47 um PMOS cut the low time to 449 ps at ss_n40C_1v71. A
+  chain input PMOS of 3 um cut the low time to 435 ps.
+
+  Fix: unit PMOS 1.05 um and NMOS 0.84 um (from 0.84 and 0.63), and the chain's input NMOS 2 um
+  (from 1.5), so that a unit whose ramp fell early weighs more in the ``mix`` edge. The drawn
+  and extracted clock path gave smallest steps of 23.2, 18.4, 10.8 and 23.1 ps at tt_27C_1v80,
+  ss_105C_1v71, ss_n40C_1v71 and ff_n40C_1v89, and ``mix_fall_lead`` 34.4 and 89.6 ps at
+  tt_27C_1v80 and ff_n40C_1v89 (one ``signoff sim`` a corner). The lead at the slow corners,
+  already open, moved to 1.2 and -40.8 ps. The decoder is unchanged.

@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} -20 50 0 0 {name=l76 lab=therm_b}
 T {least width, light ramp load} -40 92 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5
 L=0.15
-W=0.84
+W=1.05
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -106,10 +106,10 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l77 lab=mix}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l78 lab=vddpi}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l79 lab=vddpi}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l80 lab=unit}
-T {pull-up, sets the mix rise} -40 242 0 0 0.2 0.2 {}
+T {pull-up, sets the mix rise; 1.25 times the pull-down, so that a unit whose ramp fell early still moves the edge and the last steps into a quadrant boundary stay above 10 ps} -40 242 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=M6
 L=0.15
-W=0.63
+W=0.84
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -125,4 +125,4 @@ C {devices/lab_pin.sym} 20 320 0 1 {name=l81 lab=mix}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l84 lab=unit}
-T {pull-down, mix falls ahead of the other slice's rise} -40 392 0 0 0.2 0.2 {}
+T {pull-down, mix falls ahead of the other slice's rise; 0.84 um keeps that lead at the typical corner against the wider pull-up} -40 392 0 0 0.2 0.2 {}

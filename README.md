@@ -237,14 +237,20 @@ RC-extracted, commit 02e2b19) gives 21.28 dB at the worst unit at 243 MHz. The i
 its step and clock rows for `iref` within ±10% of 20 µA at ss_n40C_1v71 and ff_n40C_1v89
 (`make iref_sweep`) and loses them at 16 µA.
 
+The `pi` deck applies the codes word by word as the shipped decoder makes them, with the words in
+which only a select flips (`doc/clock_path.rst`, Results). Figures from the clean-clone CI of
+e4224eb.
+
 | figure (extracted, `pi` of `clock_path.toml`) | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|---|
-| smallest step | 22.6 ps | 19.5 ps | 18.9 ps | 24.6 ps | at least 10 ps |
-| largest step | 44.6 ps | 39.9 ps | 43.3 ps | 44.9 ps | at most 55 ps |
-| slicer clock high, least over 32 codes | 486.8 ps | 482.3 ps | 465.4 ps | 485.3 ps | at least 450 ps |
-| slicer clock low, least over 32 codes | 483.4 ps | 475.7 ps | 485.0 ps | 489.0 ps | at least 450 ps |
-| ck180 skew from ck0 plus 500 ps | 17.1 ps | 23.1 ps | 28.0 ps | 14.4 ps |  |
-| mix-fall lead, least over 32 codes | 39.9 ps | 9.0 ps | 2.6 ps | 90.2 ps | at least 30 ps |
+| smallest step, codes as the decoder applies them | 23.2 ps | 18.4 ps | 10.8 ps | 23.1 ps | at least 10 ps |
+| largest step | 47.2 ps | 40.2 ps | 50.3 ps | 46.8 ps | at most 55 ps |
+| smallest step into or out of a quadrant boundary | 23.2 ps | 18.4 ps | 10.8 ps | 26.3 ps | at least 10 ps |
+| largest move in a word that only flips a select | 13.4 ps | 14.4 ps | 20.6 ps | 8.8 ps |  |
+| slicer clock high, least over the walk | 497.0 ps | 498.2 ps | 487.0 ps | 493.1 ps | at least 450 ps |
+| slicer clock low, least over the walk | 473.7 ps | 465.9 ps | 467.9 ps | 482.2 ps | at least 450 ps |
+| ck180 skew from ck0 plus 500 ps | 16.5 ps | 21.2 ps | 25.4 ps | 14.2 ps |  |
+| mix-fall lead, least over the walk | 34.4 ps | 1.2 ps | -40.8 ps | 89.6 ps | at least 30 ps |
 
 The least lead of each slice's early `mix` fall over the other slice's rise is below its 30 ps
 row at both slow corners and stays in `signoff/pending`. A wider ramp reset device gave 88 ps in

@@ -236,7 +236,8 @@ def moving_unit(pair):
 
 def simulate_pair(setup, pair, offsets_ps, direct=False):
     name = f"pi_step_c{pair[0]}_c{pair[1]}"
-    vectors = ["cki", "ck0", "ck180", "inp", "inn", "vddclk", f"ctl_therm[{moving_unit(pair)}]"]
+    unit = moving_unit(pair)
+    vectors = ["cki", "ck0", "ck180", "inp", "inn", "vddclk", f"ctl_therm[{unit}]", f"ctl_therm_b[{unit}]"]
 
     # phase of the first code, with the controls held and an eye that never moves
     still = deck_body(setup, pair, [], [], direct)
@@ -288,16 +289,23 @@ def measure_pair(data, pair, times, transitions, stop):
     result["eye_margin"] = eye_margin(phases, transitions)
     if result["eye_margin"] < MIN_EYE_MARGIN:
         raise StepError(f"a sampling edge lies {result['eye_margin'] * 1e12:.0f} ps from an eye transition")
-    ck0_edges = measure.crossings(time, signal(data, "ck0"), level, "rise")
-    control = signal(data, f"ctl_therm[{moving_unit(pair)}]")
-    changes = np.sort(np.concatenate([measure.crossings(time, control, level, edge) for edge in ("rise", "fall")]))
-    # the retime register starts from whatever state the operating point gave it
-    changes = changes[changes > times[0]]
-    if len(changes) != len(times):
-        raise StepError(f"the moving unit's control changed {len(changes)} times for {len(times)} steps")
-    if changes[-1] + 2 * CLOCK_PERIOD > stop - CLOCK_PERIOD:
-        raise StepError("the last step reached the clock path too late for its pulses to be judged")
-    result["steps"] = applied_after(changes, ck0_edges)
+    clock_edges = {clock: measure.crossings(time, signal(data, clock), level, "rise") for clock in CLOCKS}
+    unit = moving_unit(pair)
+    rails = {}
+    for rail in (f"ctl_therm[{unit}]", f"ctl_therm_b[{unit}]"):
+        control = signal(data, rail)
+        changes = np.sort(np.concatenate([measure.crossings(time, control, level, edge) for edge in ("rise", "fall")]))
+        # the retime register starts from whatever state the operating point gave it
+        changes = changes[changes > times[0]]
+        if len(changes) != len(times):
+            raise StepError(f"{rail} changed {len(changes)} times for {len(times)} steps")
+        if changes[-1] + 2 * CLOCK_PERIOD > stop - CLOCK_PERIOD:
+            raise StepError("the last step reached the clock path too late for its pulses to be judged")
+        rails[rail] = changes
+    result["steps"] = applied_after(rails[f"ctl_therm[{unit}]"], clock_edges["ck0"])
+    # both rails of the moving unit, from the last rising edge of either slicer clock
+    either = np.sort(np.concatenate(list(clock_edges.values())))
+    result["after_edge"] = [after for changes in rails.values() for after in applied_after(changes, either)]
     return result
 
 
@@ -322,6 +330,8 @@ def run(args):
     applied = [after for result in results.values() for after in result["steps"]]
     print(f"applied_after_ck0_min_ps = {min(applied) * 1e12:.1f}")
     print(f"applied_after_ck0_max_ps = {max(applied) * 1e12:.1f}")
+    after_edge = [after for result in results.values() for after in result["after_edge"]]
+    print(f"control_after_edge_min_ps = {min(after_edge) * 1e12:.1f}")
     print(f"step_wrong = {total_wrong}")
     print(f"step_lost = {total_lost}")
     print(f"step_errors = {total_wrong + total_lost}")

@@ -273,6 +273,10 @@ decision
 is wrong when the latch output read at the next edge differs from the eye at the settled sampling
 instant, and lost for every slicer on a clock when no edge lies within a quarter period of that
 instant. The row ``pi_step_decisions`` allows no wrong or lost decision, at both slow corners.
+The row ``pi_step_control_instant`` takes, for both rails of the moving unit's control, the time
+from the last rising edge of either slicer clock to each change, and asks for at least 100 ps at
+both slow corners, because without the retime the steps that cost decisions landed within about
+100 ps after an edge.
 
 ==============  ===========  ===============  ==============  ===============
 corner          decisions,   narrowest high,  narrowest low,  controls move,

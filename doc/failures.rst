@@ -1143,3 +1143,14 @@ Steps into a quadrant boundary as the decoder applies them
   ss_105C_1v71, ss_n40C_1v71 and ff_n40C_1v89, and ``mix_fall_lead`` 34.4 and 89.6 ps at
   tt_27C_1v80 and ff_n40C_1v89 (one ``signoff sim`` a corner). The lead at the slow corners,
   already open, moved to 1.2 and -40.8 ps. The decoder is unchanged.
+
+Planted rail fault no longer costs a decision
+  After the mixer units were resized (e4224eb), the planted fault ``pi_retime_rails`` (control
+  rails straight from the retime flop, 330 ps apart) cut a ``ck180`` pulse to 402.7 ps at
+  ss_n40C_1v71 but cost no slicer decision at either slow corner (clean-clone CI of e4224eb), so
+  the row it was aimed at, ``pi_step_decisions``, no longer caught it and the faults check failed.
+  The row judged a consequence that the resized clock path now tolerates, not the property that
+  ``pi_retime`` gives. Fix: ``pi_step`` now also prints the least time from the last rising edge of
+  either slicer clock to a change of either rail of the moving unit (row
+  ``pi_step_control_instant``, at least 100 ps at both slow corners), and the fault is aimed at it.
+  The fault's controls moved 38.4 ps after a ``ck0`` edge at ss_n40C_1v71 in that CI.

@@ -97,6 +97,17 @@ def test_applied_instant_is_taken_from_the_last_edge_before_the_change():
         applied_after([0.5e-9], [1.0e-9])
 
 
+def test_a_control_instant_is_taken_from_the_later_of_either_clock():
+    ck0 = [1.0e-9, 2.0e-9, 3.0e-9]
+    ck180 = [1.5e-9, 2.5e-9, 3.5e-9]
+    either = np.sort(np.concatenate([ck0, ck180]))
+    # 40 ps after a ck180 edge, although 540 ps after ck0, and in both orders of the edge lists
+    assert applied_after([2.54e-9], either) == pytest.approx([0.04e-9])
+    assert applied_after([2.54e-9], np.sort(np.concatenate([ck180, ck0]))) == pytest.approx([0.04e-9])
+    assert applied_after([2.54e-9], ck0) == pytest.approx([0.54e-9])
+    assert applied_after([3.04e-9], either) == pytest.approx([0.04e-9])
+
+
 def test_pulse_widths_tell_high_from_low():
     time = np.arange(0, 10e-9, 1e-12)
     wave = np.where((time % PERIOD) < 0.4e-9, 1.8, 0.0)

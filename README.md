@@ -262,10 +262,13 @@ flops on `ck0d` and an equal inverter on each rail, so every code step lands at 
 a `ck0d` edge (100 to 265 ps before the next `ck0` edge at the slow corners) whatever instant the
 logic changed it at. The `pi_step` bench counts slicer decisions over one-code steps on the
 extracted clock path. Without the retime a falling step just after a clock edge cut a pulse to
-356 ps and cost decisions at ss_n40C_1v71. With it, in the clean-clone CI of 135b7d2, row
-`pi_step_decisions` counted no wrong or lost decision in 346 at either slow corner, with
-narrowest pulses of 451.9 ps (ss_105C_1v71) and 424.9 ps (ss_n40C_1v71), extracted, and
-one-corner runs gave none at tt_27C_1v80 and ff_n40C_1v89 (`doc/clock_path.rst`, Code steps).
+356 ps and cost decisions at ss_n40C_1v71. With it, in the clean-clone CI of e4224eb (extracted),
+row `pi_step_decisions` counted no wrong or lost decision at either slow corner, with narrowest
+pulses of 470.9 ps high and 441.6 ps low at ss_105C_1v71 and 453.3 and 443.6 ps at ss_n40C_1v71.
+Row `pi_step_control_instant` takes where in the period a retimed control reaches the clock path:
+at least 100 ps after the last rising edge of either slicer clock, on both rails of the moving
+unit; one `signoff sim` at ss_n40C_1v71 on the commit that added it gave 210 ps, extracted
+(`doc/clock_path.rst`, Code steps).
 
 ![Clock path layout](doc/clock_path_layout.png)
 
@@ -276,7 +279,9 @@ tree. In `sernap.toml`, `logic_odd_vote_sign` gives the odd error slicer's 1,1,0
 the 0,1,1 votes and is caught by the logic bench, and `ctle_degeneration_cap` draws the CTLE
 degeneration capacitor 2 µm wide instead of 20 µm and is caught on `pulse_h1_ratio`, and
 `pi_retime_rails` takes the interpolator's control rails straight from the retime flops, whose
-rails then cross 330 ps apart, and is caught on `pi_step_decisions` (18 and 2 wrong decisions at ss_n40C_1v71 and ss_105C_1v71 in the run of 135b7d2). In
+rails then cross 330 ps apart, and is caught on `pi_step_control_instant`. With the mixer units of e4224eb it cuts a
+`ck180` pulse to 402.7 ps at ss_n40C_1v71 but costs no decision, so `pi_step_decisions` no longer catches it (clean-clone CI
+of e4224eb; with the earlier units it cost 18 and 2 decisions in that of 135b7d2). In
 `clock_path.toml`, `chain_hold_width` draws the hold device of each clock buffer chain at 0.42 µm
 instead of 4 µm and is caught on `slicer_clock_high`, and `filter_res_strap` straps the filter
 resistor's lower head to `vddclk` and is caught by LVS. All five were caught in the run above.

@@ -1062,6 +1062,13 @@ CI over 45 minutes
   of 29.7 to 32.5 CPU minutes), within the bounds but above the aim of 30 minutes and 240, so
   the same tree lands 6 minutes either side of the bound from one run to the next.
 
+  The clean-clone CI of e4224eb took 40.4 minutes and 303.5 CPU minutes. That of 37d68b8, which
+  changes only ``pi_step``'s saved vectors and one row from it, took 53.5 minutes and 405.0 CPU
+  minutes, over both bounds. Every bench ran 25 to 40% longer in it, the unchanged ``pi`` runs of
+  ``clock_path.toml`` included (596 against 428 s), and the lanes cost 36.5 to 40.4 CPU minutes.
+  Not mended: the lanes' cost stays the open item (``lane_cpu``, ``ci_time`` in
+  ``signoff/pending``).
+
 Odd samples placed without the CK180 skew
   The model placed every odd sample exactly one UI after the even one, while the extracted clock
   path puts CK180 −3 to +28 ps (ss_n40C_1v71) and +2 to +14 ps (ff_n40C_1v89) off CK0 plus

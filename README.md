@@ -238,8 +238,8 @@ its step and clock rows for `iref` within ±10% of 20 µA at ss_n40C_1v71 and ff
 (`make iref_sweep`) and loses them at 16 µA.
 
 The `pi` deck applies the codes word by word as the shipped decoder makes them, with the words in
-which only a select flips (`doc/clock_path.rst`, Results). Figures from the clean-clone CI of
-e4224eb.
+which only a select flips (`doc/clock_path.rst`, Results). Figures from the clean-clone CIs of
+e4224eb and of 37d68b8, which gave the same values; extracted.
 
 | figure (extracted, `pi` of `clock_path.toml`) | tt_27C_1v80 | ss_105C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|---|
@@ -262,12 +262,13 @@ flops on `ck0d` and an equal inverter on each rail, so every code step lands at 
 a `ck0d` edge (100 to 265 ps before the next `ck0` edge at the slow corners) whatever instant the
 logic changed it at. The `pi_step` bench counts slicer decisions over one-code steps on the
 extracted clock path. Without the retime a falling step just after a clock edge cut a pulse to
-356 ps and cost decisions at ss_n40C_1v71. With it, in the clean-clone CI of e4224eb (extracted),
+356 ps and cost decisions at ss_n40C_1v71. With it, in the clean-clone CI of 37d68b8 (extracted),
 row `pi_step_decisions` counted no wrong or lost decision at either slow corner, with narrowest
 pulses of 470.9 ps high and 441.6 ps low at ss_105C_1v71 and 453.3 and 443.6 ps at ss_n40C_1v71.
 Row `pi_step_control_instant` takes where in the period a retimed control reaches the clock path:
 at least 100 ps after the last rising edge of either slicer clock, on both rails of the moving
-unit; one `signoff sim` at ss_n40C_1v71 on the commit that added it gave 210 ps, extracted
+unit; the same CI gave 156.7 ps at ss_105C_1v71 and 210.0 ps at ss_n40C_1v71, extracted, and
+2.5 and 38.4 ps with the `pi_retime_rails` fault
 (`doc/clock_path.rst`, Code steps).
 
 ![Clock path layout](doc/clock_path_layout.png)
@@ -288,18 +289,22 @@ resistor's lower head to `vddclk` and is caught by LVS. All five were caught in 
 
 ### CI cost
 
-The clean-clone `.ci/run` of 135b7d2, beside a copy of `shared/` with an empty HOME on 8 cores,
-took real 2527 s (42.1 minutes wall), user 18817 s and sys 272 s (318.1 CPU minutes), within the 400 CPU minutes and 45 minutes wall of one run and the 120 minutes of CI.
-The aim is 30 minutes and 240 CPU minutes. The run of 6c8e34e took 48.2 minutes and 369.4 CPU
-minutes, that of fccabf8 45.4 and 350, and that of 5411fd3, before `pi_retime`, 32.9 and 233.5.
-The lane and model figures below are the benches' own CPU prints in the run of 135b7d2. The
-`pi_step` figure is `/usr/bin/time` on one `signoff sim`, and the others were measured that way on
-the run of f207a0d, on a machine shared with other runs.
+The clean-clone `.ci/run` of 37d68b8, beside a copy of `shared/` with an empty HOME on 8 cores,
+ended with exit 0 and took real 3209 s (53.5 minutes wall), user 23962 s and sys 336 s (405.0 CPU
+minutes). That is over both bounds of one run, 45 minutes wall and 400 CPU minutes, though within
+the 120 minutes of CI, and it stays in `signoff/pending` (`ci_time`). The clean-clone run of
+e4224eb, whose clock path and lane are the same, took 2421 s (40.4 minutes) and 303.5 CPU
+minutes: every bench ran 25 to 40% longer in the later run, `clock_path.toml`'s unchanged `pi`
+runs included (596 against 428 s). The aim is 30 minutes and 240 CPU minutes. Earlier runs: 135b7d2
+42.1 minutes and 318.1 CPU minutes, 6c8e34e 48.2 and 369.4, fccabf8 45.4 and 350, and 5411fd3,
+before `pi_retime`, 32.9 and 233.5. The lane and model figures below are the benches' own CPU
+prints in the run of 37d68b8. The `pi_step` figure is `/usr/bin/time` on one `signoff sim`, and
+the others were measured that way on the run of f207a0d, on a machine shared with other runs.
 
 | bench | runs in CI | CPU a run |
 |---|---|---|
-| `lane` | 4 | 29.7 to 32.5 min, of which about 11 build its own model |
-| `model` | 4 | 10.1 to 13.1 min |
+| `lane` | 4 | 36.5 to 40.4 min, of which about 14 build its own model |
+| `model` | 4 | 14.0 to 15.2 min |
 | `pi_step` (and again in the `pi_retime_rails` fault) | 4 | 8.2 min at ss_n40C_1v71 |
 | `flow` | 1 | 12.2 min (15.9 min wall on 2 cores) |
 | `psij` | 2 | 13.9 min at ss_n40C_1v71 |

@@ -281,6 +281,11 @@ project's pending list.
    :start-after: .. part: rows
    :end-before: .. end: rows
 
+The 0 of ``training_flags`` holds for the word at which the ``model`` bench writes ``enable``.
+That is its first bus write, taken on the fifth rising edge of ``clk125`` after ``rst_n`` rises.
+Because the level dither runs from reset, acquisition can end on its time-out with ``timeout``
+set when ``enable`` is written at other words, and the lane still reaches ``run``.
+
 Design rows
 ~~~~~~~~~~~
 

@@ -399,3 +399,9 @@ Faults found after sign-off
      - serious
      - Mixer units and chain input resized for linearity.
      - ``pi_boundary_step`` row
+   * - F4
+     - Whether acquisition locks depends on the level dither's phase when ``acquire`` is entered.
+       With ``enable`` written at some words it ends on ``timeout`` over an open eye.
+     - minor
+     - Stated in the logic and the datasheet.
+     - ``training_flags`` row

@@ -144,7 +144,10 @@ if the fast charge reaches 25 us, and it must rise to 26875 words (215 us) with 
 the first front end gives.
 
 Acquisition is locked when two 64-word windows in a row each hold a sum of phase votes within
-±24 and a sum of level signs within ±64, and at least 128 words have passed.
+±24 and a sum of level signs within ±64, and at least 128 words have passed. The level dither
+runs from reset, so on an open eye lock is found only for some of the words at which ``enable``
+can be written. Otherwise acquisition ends on its time-out with ``timeout`` set, and the lane
+still reaches ``run``.
 
 Offset calibration
 ------------------

@@ -1066,7 +1066,8 @@ CI over 45 minutes
   changes only ``pi_step``'s saved vectors and one row from it, took 53.5 minutes and 405.0 CPU
   minutes, over both bounds. Every bench ran 25 to 40% longer in it, the unchanged ``pi`` runs of
   ``clock_path.toml`` included (596 against 428 s), and the lanes cost 36.5 to 40.4 CPU minutes.
-  Not mended: the lanes' cost stays the open item (``lane_cpu``, ``ci_time`` in
+  That of 7429733, with documents changed only, took 49.1 minutes and 368.3 CPU minutes, with
+  lanes of 33.0 to 36.7 CPU minutes, so it stays over the wall bound alone. Not mended: the lanes' cost stays the open item (``lane_cpu``, ``ci_time`` in
   ``signoff/pending``).
 
 Odd samples placed without the CK180 skew

@@ -289,22 +289,22 @@ resistor's lower head to `vddclk` and is caught by LVS. All five were caught in 
 
 ### CI cost
 
-The clean-clone `.ci/run` of 37d68b8, beside a copy of `shared/` with an empty HOME on 8 cores,
-ended with exit 0 and took real 3209 s (53.5 minutes wall), user 23962 s and sys 336 s (405.0 CPU
-minutes). That is over both bounds of one run, 45 minutes wall and 400 CPU minutes, though within
-the 120 minutes of CI, and it stays in `signoff/pending` (`ci_time`). The clean-clone run of
-e4224eb, whose clock path and lane are the same, took 2421 s (40.4 minutes) and 303.5 CPU
-minutes: every bench ran 25 to 40% longer in the later run, `clock_path.toml`'s unchanged `pi`
-runs included (596 against 428 s). The aim is 30 minutes and 240 CPU minutes. Earlier runs: 135b7d2
-42.1 minutes and 318.1 CPU minutes, 6c8e34e 48.2 and 369.4, fccabf8 45.4 and 350, and 5411fd3,
-before `pi_retime`, 32.9 and 233.5. The lane and model figures below are the benches' own CPU
-prints in the run of 37d68b8. The `pi_step` figure is `/usr/bin/time` on one `signoff sim`, and
-the others were measured that way on the run of f207a0d, on a machine shared with other runs.
+The clean-clone `.ci/run` of 7429733, beside a copy of `shared/` with an empty HOME on 8 cores,
+ended with exit 0 and took real 2943 s (49.1 minutes wall), user 21798 s and sys 299 s (368.3 CPU
+minutes). That is within the 400 CPU minutes of one run but over its 45 minutes wall, though within
+the 120 minutes of CI, and it stays in `signoff/pending` (`ci_time`). The same clock path and lane
+took 40.4 minutes and 303.5 CPU minutes in the run of e4224eb and 53.5 and 405.0 in that of
+37d68b8, so the machine's load moves the same tree across both bounds. The aim is 30 minutes and
+240 CPU minutes. Earlier runs: 135b7d2 42.1 minutes and 318.1 CPU minutes, 6c8e34e 48.2 and 369.4,
+fccabf8 45.4 and 350, and 5411fd3, before `pi_retime`, 32.9 and 233.5. The lane and model figures
+below are the benches' own CPU prints in the run of 7429733. The `pi_step` figure is
+`/usr/bin/time` on one `signoff sim`, and the others were measured that way on the run of f207a0d,
+on a machine shared with other runs.
 
 | bench | runs in CI | CPU a run |
 |---|---|---|
-| `lane` | 4 | 36.5 to 40.4 min, of which about 14 build its own model |
-| `model` | 4 | 14.0 to 15.2 min |
+| `lane` | 4 | 33.0 to 36.7 min, of which about 12 build its own model |
+| `model` | 4 | 11.9 to 14.0 min |
 | `pi_step` (and again in the `pi_retime_rails` fault) | 4 | 8.2 min at ss_n40C_1v71 |
 | `flow` | 1 | 12.2 min (15.9 min wall on 2 cores) |
 | `psij` | 2 | 13.9 min at ss_n40C_1v71 |

@@ -264,8 +264,14 @@ def applied_after(control_edges, clock_edges):
         before = clock_edges[clock_edges <= when]
         if len(before) == 0:
             raise StepError(f"a control changes at {when * 1e9:.3f} ns, before the first clock edge")
-        after.append(when - before[-1])
+        after.append(when - before.max())
     return after
+
+
+def control_instants(rails, clock_edges):
+    """Time from the last rising edge of any of the clocks to each change of every rail."""
+    edges = np.concatenate([np.asarray(found, dtype=float) for found in clock_edges.values()])
+    return [after for changes in rails.values() for after in applied_after(changes, edges)]
 
 
 def measure_pair(data, pair, times, transitions, stop):
@@ -303,9 +309,7 @@ def measure_pair(data, pair, times, transitions, stop):
             raise StepError("the last step reached the clock path too late for its pulses to be judged")
         rails[rail] = changes
     result["steps"] = applied_after(rails[f"ctl_therm[{unit}]"], clock_edges["ck0"])
-    # both rails of the moving unit, from the last rising edge of either slicer clock
-    either = np.sort(np.concatenate(list(clock_edges.values())))
-    result["after_edge"] = [after for changes in rails.values() for after in applied_after(changes, either)]
+    result["after_edge"] = control_instants(rails, clock_edges)
     return result
 
 

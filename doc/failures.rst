@@ -1067,8 +1067,8 @@ CI over 45 minutes
   minutes, over both bounds. Every bench ran 25 to 40% longer in it, the unchanged ``pi`` runs of
   ``clock_path.toml`` included (596 against 428 s), and the lanes cost 36.5 to 40.4 CPU minutes.
   That of 7429733, with documents changed only, took 49.1 minutes and 368.3 CPU minutes, with
-  lanes of 33.0 to 36.7 CPU minutes, so it stays over the wall bound alone. Not mended: the lanes' cost stays the open item (``lane_cpu``, ``ci_time`` in
-  ``signoff/pending``).
+  lanes of 33.0 to 36.7 CPU minutes, so it stays over the wall bound alone. Not mended. The
+  lanes' cost stays the open item (``lane_cpu``, ``ci_time`` in ``signoff/pending``).
 
 Odd samples placed without the CK180 skew
   The model placed every odd sample exactly one UI after the even one, while the extracted clock
@@ -1161,4 +1161,5 @@ Planted rail fault no longer costs a decision
   ``pi_retime`` gives. Fix: ``pi_step`` now also prints the least time from the last rising edge of
   either slicer clock to a change of either rail of the moving unit (row
   ``pi_step_control_instant``, at least 100 ps at both slow corners), and the fault is aimed at it.
-  The fault's controls moved 38.4 ps after a ``ck0`` edge at ss_n40C_1v71 in that CI.
+  In the clean-clone CI of 37d68b8 the fault's rails changed 2.5 ps (ss_105C_1v71) and 38.4 ps
+  (ss_n40C_1v71) after a slicer-clock edge, against 156.7 and 210.0 ps without it.

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench import pi_step
-from bench.pi_step import (APERTURE, StepError, applied_after, count_errors, decisions, eye_margin, moving_unit,
+from bench.pi_step import (APERTURE, StepError, applied_after, control_instants, count_errors, decisions, eye_margin, moving_unit,
                            pulse_widths, settled_phase, step_controls)
 
 PERIOD = 1e-9
@@ -100,12 +100,22 @@ def test_applied_instant_is_taken_from_the_last_edge_before_the_change():
 def test_a_control_instant_is_taken_from_the_later_of_either_clock():
     ck0 = [1.0e-9, 2.0e-9, 3.0e-9]
     ck180 = [1.5e-9, 2.5e-9, 3.5e-9]
-    either = np.sort(np.concatenate([ck0, ck180]))
-    # 40 ps after a ck180 edge, although 540 ps after ck0, and in both orders of the edge lists
-    assert applied_after([2.54e-9], either) == pytest.approx([0.04e-9])
-    assert applied_after([2.54e-9], np.sort(np.concatenate([ck180, ck0]))) == pytest.approx([0.04e-9])
+
+    # 40 ps after a ck180 edge although 540 ps after ck0, with the clocks in both orders
+    for clocks in ({"ck0": ck0, "ck180": ck180}, {"ck180": ck180, "ck0": ck0}):
+        assert control_instants({"rail": [2.54e-9]}, clocks) == pytest.approx([0.04e-9])
     assert applied_after([2.54e-9], ck0) == pytest.approx([0.54e-9])
-    assert applied_after([3.04e-9], either) == pytest.approx([0.04e-9])
+
+    # every change of both rails, the nearer one on either rail
+    clocks = {"ck0": ck0, "ck180": ck180}
+    near_true = control_instants({"true": [2.03e-9], "bar": [2.30e-9]}, clocks)
+    near_bar = control_instants({"true": [2.30e-9], "bar": [2.03e-9]}, clocks)
+    assert min(near_true) == pytest.approx(0.03e-9)
+    assert min(near_bar) == pytest.approx(0.03e-9)
+    assert sorted(near_true) == pytest.approx([0.03e-9, 0.30e-9])
+
+    with pytest.raises(StepError, match="before the first clock edge"):
+        control_instants({"true": [2.3e-9], "bar": [0.9e-9]}, clocks)
 
 
 def test_pulse_widths_tell_high_from_low():

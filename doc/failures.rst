@@ -1067,7 +1067,8 @@ CI over 45 minutes
   minutes, over both bounds. Every bench ran 25 to 40% longer in it, the unchanged ``pi`` runs of
   ``clock_path.toml`` included (596 against 428 s), and the lanes cost 36.5 to 40.4 CPU minutes.
   That of 7429733, with documents changed only, took 49.1 minutes and 368.3 CPU minutes, with
-  lanes of 33.0 to 36.7 CPU minutes, so it stays over the wall bound alone. Not mended. The
+  lanes of 33.0 to 36.7 CPU minutes, so it stays over the wall bound alone, as does that of
+  eba9786 at 47.9 minutes and 361.4 CPU minutes (lanes of 31.5 to 35.1). Not mended. The
   lanes' cost stays the open item (``lane_cpu``, ``ci_time`` in ``signoff/pending``).
 
 Odd samples placed without the CK180 skew

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -9,16 +10,18 @@ from pathlib import Path
 import numpy as np
 
 from bench import pulse as pulse_bench
-from bench.stimulus import (ROOT, TX_START, UI, LaneError, clock_lines, control_lines, corner, printed_figures,
-                            receiver_instance, run_deck, signal, simulate, transmitter_lines)
+from bench.stimulus import (LEVELS, ROOT, TX_START, UI, LaneError, clock_lines, control_lines, corner,
+                            operating_point, preamble, printed_figures, receiver_instance, run_deck, signal,
+                            simulate, transmitter_lines)
 from model import blocks, channel, measure, prbs, psij, pulse, wake
 from model.link import CODES, LEVEL_CODES, SLICERS, Link
 
 SETTLE_TIME = 20e-9
 WORKERS = 2
 
-# after the measured run the logic's idle stops the slicer clocks and the CTLE for 100 ns; the
-# words that follow the frozen ones must match the pattern at the run's own alignment
+# idle and wake, in a transient of their own: the logic's idle stops the slicer clocks and the
+# CTLE for 100 ns, one word after the settling, and the words that follow the frozen ones must
+# match the pattern at the measured run's alignment
 IDLE_DELAY = 1e-9
 IDLE_TIME = 100e-9
 WORD = 16 * UI
@@ -39,6 +42,25 @@ TRAINING = ((0.0, 0.0, 1), (200.0, 0.3, 2), (-200.0, 0.7, 3))
 # the model needs the rising sweep of the pi deck only, which halves its run
 PI_RISING_ONLY = (("let legs = 2", "let legs = 1"),)
 
+# and takes the settled phase of each code, which the retime register's flops do not set, so its
+# run drives both rails of every control straight from the walk and measures each word from 2.5 ns,
+# as the rails move at the word's start: in static runs at ss_n40C_1v71 the retime register moved
+# the phases of codes 23 and 24 by 0.1 to 0.4 ps, and it costs more than half of the run
+PI_CONTROLS = [(f"pi_sel[{bit}]", f"sel{bit}", f"sel_b{bit}") for bit in (1, 0)] + \
+    [(f"pi_therm[{bit}]", f"therm{bit}", f"therm_b{bit}") for bit in range(7, -1, -1)]
+# each complement hangs from vdd: written as vdd minus the control against ground, the operating
+# point at ss_n40C_1v71 put vddpi at 0.63 V and vbn_pi 54 mV low, which took 40 ns to settle
+PI_DIRECT = "\n".join(f"e{rail} {rail} 0 {logic} 0 1\ne{rail_b} {rail_b} vdd {logic} 0 -1"
+                      for logic, rail, rail_b in PI_CONTROLS)
+
+
+def pi_model_substitutions(deck_file="bench/pi.sp"):
+    """The pi deck's shortenings for the model: the rising leg, direct rails, earlier edges."""
+    retime = re.search(r"^xretime .*?pi_retime$", (ROOT / deck_file).read_text(), re.M | re.S)
+    if retime is None:
+        raise LaneError(f"{deck_file} holds no pi_retime instance to replace")
+    return PI_RISING_ONLY + ((retime.group(0), PI_DIRECT), ("let tfrom0 = tword + 3.5n", "let tfrom0 = tword + 2.5n"))
+
 
 def need(figures, key, deck):
     if key not in figures:
@@ -48,7 +70,7 @@ def need(figures, key, deck):
 
 def pi_table(setup):
     """Phase of ck0 and the delay of ck180 past ck0 plus 500 ps at every code, ps."""
-    figures = run_deck(setup, "pi", "bench/pi.sp", PI_RISING_ONLY)
+    figures = run_deck(setup, "pi", "bench/pi.sp", pi_model_substitutions())
     phases = np.array([need(figures, f"phase_c{code}", "pi") for code in range(CODES)])
     skews = np.array([need(figures, f"skew_c{code}", "pi") for code in range(CODES)])
     return phases, skews, figures
@@ -90,7 +112,7 @@ def rtl_cycles():
 def build_model(setup, channel_netlist):
     """The corner's model from its own block runs, and the slicer aperture delay."""
     with ThreadPoolExecutor(WORKERS) as pool:
-        # longest runs first, so that two workers end together
+        # longest runs first
         jobs = {
             "levels": pool.submit(level_table, setup),
             "pi": pool.submit(pi_table, setup),
@@ -224,26 +246,40 @@ def model_stage(setup, channel_netlist, stage):
     return parameters, first, eye, aperture_s
 
 
-def lane_run(setup, channel_netlist, controls, bit_count):
-    """The measured run, then idle and wake with the host still sending."""
+def lane_runs(setup, channel_netlist, controls, bit_count):
+    """The measured run, and beside it idle and wake with the host still sending, from one operating
+    point: the transistor lane's two transients run at once, because each is a single-thread job."""
     period = prbs.prbs7(127)
     run_stop = TX_START + bit_count * UI + 3e-9
-    idle = (run_stop + IDLE_DELAY, run_stop + IDLE_DELAY + IDLE_TIME)
-    stop = idle[1] + (FROZEN_WORDS + WAKE_WORDS) * WORD + 3e-9
-    bits = [period[k % 127] for k in range(int(np.ceil((stop - TX_START) / UI)))]
+    idle_start = TX_START + SETTLE_TIME + WORD + IDLE_DELAY
+    idle = (idle_start, idle_start + IDLE_TIME)
+    wake_stop = idle[1] + (FROZEN_WORDS + WAKE_WORDS) * WORD + 3e-9
     data_nodes = [f"data[{i}]" for i in range(8)]
     vectors = ["inp", "inn", "xrx.sp", "xrx.sn", "xrx.ck0", "clk250", "clk125", "i(vvdd)", "i(vvddclk)"] + data_nodes
     trims = {f"trim_{name}": controls["trims"][name] for name in SLICERS}
-    body = (transmitter_lines(bits) + clock_lines(setup)
-            + control_lines(setup, controls["pi_code"], controls["level_e"], controls["level_o"], trims, idle=idle)
-            + receiver_instance())
-    data = simulate(setup, "lane", body, stop, vectors, extra=(channel_netlist,))
-    run = {name: values[data["time"] <= run_stop] for name, values in data.items()}
-    return bits[:bit_count], run, data, idle
+
+    def body(stop, idle_window):
+        bits = [period[k % 127] for k in range(int(np.ceil((stop - TX_START) / UI)))]
+        return (transmitter_lines(bits) + clock_lines(setup)
+                + control_lines(setup, controls["pi_code"], controls["level_e"], controls["level_o"], trims,
+                                idle=idle_window)
+                + receiver_instance())
+
+    extra = (channel_netlist,)
+    run_body, wake_body = body(run_stop, None), body(wake_stop, idle)
+    # both decks hold every source at its value of time zero, so they share one operating point
+    start = operating_point(setup, "lane", preamble(setup, "sernap lane", LEVELS, extra) + run_body)
+    with ThreadPoolExecutor(2) as pool:
+        run_job = pool.submit(simulate, setup, "lane", run_body, run_stop, vectors, extra=extra, start=start)
+        wake_job = pool.submit(simulate, setup, "lane_wake", wake_body, wake_stop,
+                               ["clk250", "i(vvdd)", "i(vvddclk)"] + data_nodes, extra=extra, start=start)
+        data, wake = run_job.result(), wake_job.result()
+    # the two decks are one deck until the idle starts, so they share the word alignment
+    return [period[k % 127] for k in range(bit_count)], data, wake, idle
 
 
 def wake_check(setup, data, idle, first_edge, offset):
-    """Errors of the words after the frozen ones, at the alignment of the run before idle."""
+    """Errors of the words after the frozen ones, at the measured run's alignment."""
     vdd = setup["vdd"]
     time = data["time"]
     clk250 = signal(data, "clk250")
@@ -302,7 +338,7 @@ def lane_stage(setup, channel_netlist, parameters, trained, model_eye, aperture_
     print(f"model_balance_slope_mv_per_ui = {model_slope * 1e3:.2f}")
     print(f"level_headroom = {parameters.level_mv[-1] / (cursors.main * 1e3):.3f}")
 
-    bits, data, whole, idle = lane_run(setup, channel_netlist, trained, args.bits)
+    bits, data, wake, idle = lane_runs(setup, channel_netlist, trained, args.bits)
     time = data["time"]
 
     pads = signal(data, "inp") - signal(data, "inn")
@@ -358,7 +394,7 @@ def lane_stage(setup, channel_netlist, parameters, trained, model_eye, aperture_
     print(f"rtl_latency_cycles = {cycles}")
     print(f"latency_ui = {transistor_ui + cycles * 8:.2f}")
 
-    wake_check(setup, whole, idle, edges[0], offset)
+    wake_check(setup, wake, idle, edges[0], offset)
 
     if asymmetry > 0.05:
         raise LaneError(f"pad levels are not symmetric about zero: {asymmetry * 100:.1f}% > 5%")

@@ -5,12 +5,12 @@ clock path phase against interpolator code
 
 * supplies
 vclk vddclk 0 {vddclk}
-vlogic vlogic 0 {vdd}
+vvdd vdd 0 {vdd}
 
-* interpolator bias as the front end makes it, iref swept by make iref_sweep
+* interpolator bias from rx_bias, as the front end makes it, iref swept by make iref_sweep
 .param iref = 20u
-ibias vlogic vbn_pi {iref}
-xbias vbn_pi vbn_pi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+ibias vdd iref {iref}
+xbias iref vbn_ctle vbn_pi vdd 0 rx_bias
 
 * quadrature clocks through 50 ohm
 vsrc_cki src_cki 0 pulse(0 {vddclk} 0.2n 50p 50p 450p 1n)
@@ -22,18 +22,24 @@ rsrc_ckib src_ckib ckib 50
 vsrc_ckqb src_ckqb 0 pulse({vddclk} 0 0.45n 50p 50p 450p 1n)
 rsrc_ckqb src_ckqb ckqb 50
 
-* interpolator controls as the shipped decoder makes them, one word every 4 ns from 10 ns, walked
-* up across the wrap and down again (bench/pi_walk.inc, written by python3 -m bench.pi_walk)
+* the logic's controls as the shipped decoder makes them, one word every 5 ns from 10 ns, walked
+* up across the wrap and down again (bench/pi_walk.inc, written by python3 -m bench.pi_walk), retimed
+* on ck0d by pi_retime as in sernap_rx, whose inverters drive both rails of every control
 .include $ROOT/bench/pi_walk.inc
+xretime ck0d pi_sel[1] pi_sel[0]
++ pi_therm[7] pi_therm[6] pi_therm[5] pi_therm[4] pi_therm[3] pi_therm[2] pi_therm[1] pi_therm[0]
++ sel1 sel0 sel_b1 sel_b0
++ therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ therm_b7 therm_b6 therm_b5 therm_b4 therm_b3 therm_b2 therm_b1 therm_b0
++ vdd 0 pi_retime
 ven ck_en 0 {vdd}
 
-xdut cki ckq ckib ckqb pi_sel[1] pi_sel[0] pi_sel_b[1] pi_sel_b[0]
-+ pi_therm[7] pi_therm[6] pi_therm[5] pi_therm[4] pi_therm[3] pi_therm[2] pi_therm[1] pi_therm[0]
-+ pi_therm_b[7] pi_therm_b[6] pi_therm_b[5] pi_therm_b[4] pi_therm_b[3] pi_therm_b[2] pi_therm_b[1] pi_therm_b[0]
+xdut cki ckq ckib ckqb sel1 sel0 sel_b1 sel_b0
++ therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ therm_b7 therm_b6 therm_b5 therm_b4 therm_b3 therm_b2 therm_b1 therm_b0
 + ck_en ck_en vbn_pi ck0 ck180 ck0d ck180d vddclk 0 clock_path
 
 * four slicers on the slicer clocks, inputs at the ctle output common mode
-vvdd vdd 0 {vdd}
 vinp inp 0 {vdd - 0.35 + 0.05}
 vinn inn 0 {vdd - 0.35 - 0.05}
 vref lvl_ref 0 {1.443 * vdd / 1.8}
@@ -42,8 +48,8 @@ xee ck0 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 ee ee_b vdd 0 slicer
 xdo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 do do_b vdd 0 slicer
 xeo ck180 inp inn lvl_ref lvl_ref 0 0 0 0 0 0 eo eo_b vdd 0 slicer
 
-* deserialiser clock pins, about 35 fF of gate each. The ungated branch does not load mid, so
-* these set no phase in the table.
+* deserialiser clock pins, about 35 fF of gate each, beside the retime register's on ck0d. The
+* ungated branch does not load mid, so these set no phase in the table.
 cload_ck0d ck0d 0 35f
 cload_ck180d ck180d 0 35f
 
@@ -54,7 +60,8 @@ xroute ck0 ck180 ck0d ck180d 0 clock_route
 * and the vddpi drop by 0.5 mV
 option klu bypass=1
 set num_threads=1
-save cki ck0 ck180 xdut.mix_a xdut.mix_b vddclk xdut.vddpi i(vclk)
+save cki ck0 ck180 xdut.mix_a xdut.mix_b vddclk xdut.vddpi i(vclk) vdd
++ sel1 sel0 sel_b1 sel_b0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 therm_b7 therm_b6 therm_b5 therm_b4 therm_b3 therm_b2 therm_b1 therm_b0
 
 * both legs of the walk, or the rising leg alone up to the first word of code 31
 let legs = 2
@@ -63,7 +70,7 @@ if legs = 1
 else
   let states = walk_states
 end
-let stop = 10n + (states + 1)*4n
+let stop = 10n + (states + 1)*5n
 tran 10p $&stop
 
 let half = 0.5*v(vddclk)[0]
@@ -74,28 +81,39 @@ let low = vector(2*states)
 let lead = vector(2*states)
 let missing = 0
 
-* each code's edge is sought within half a period of the last one, because the 32 phases cover
-* the whole period and a fixed window puts some code's edge on its boundary
+* the retime register applies a word two or three ck0d periods after the logic moves it, up to
+* 3.0 ns into the word, and the slicer-clock edges just after that may be forming while the controls
+* move. The first ck0 edge from 3.5 ns into the word is therefore settled, and every edge measured
+* with it lies after it or within the half period before it. Every state checks that no control
+* rail moves from a period before that edge to the last edge measured after it. The phase is the
+* delay of that edge after cki within one period, and the cki edge is sought within half a period
+* of where the last state's phase puts it, because the 32 phases cover the whole period and a fixed
+* window puts some code's edge on its boundary.
+let halfvdd = 0.5*v(vdd)[0]
 let expect = 500
 let j = 0
 while j < states
-  let tref = 10n + j*4n + 2.5n
+  let missed_before = missing
+  let tword = 10n + j*5n
+  let tfrom0 = tword + 3.5n
   let tcki = 0
   let tck0 = 0
   let tck180 = 0
   let tfall0 = 0
   let tnext0 = 0
+  let tlow180 = 0
   let tfall180 = 0
-  let tnext180 = 0
-  meas tran tcki when v(cki)=$&half rise=1 from=$&tref > /dev/null
-  let t0from = tcki - 1n + (expect - 500)*1e-12
-  meas tran tck0 when v(ck0)=$&half rise=1 from=$&t0from > /dev/null
-  let tfrom = tck0 - 750p
+  meas tran tck0 when v(ck0)=$&half rise=1 from=$&tfrom0 > /dev/null
+  let tckifrom = tck0 - (expect + 500)*1e-12
+  meas tran tcki when v(cki)=$&half rise=1 from=$&tckifrom > /dev/null
+  * ck180 rises half a period after ck0 and falls as ck0 rises
+  let tfrom = tck0 + 250p
   meas tran tck180 when v(ck180)=$&half rise=1 from=$&tfrom > /dev/null
+  let tfrom = tck0 - 250p
+  meas tran tlow180 when v(ck180)=$&half fall=1 from=$&tfrom > /dev/null
   meas tran tfall0 when v(ck0)=$&half fall=1 from=$&tck0 > /dev/null
   meas tran tnext0 when v(ck0)=$&half rise=1 from=$&tfall0 > /dev/null
   meas tran tfall180 when v(ck180)=$&half fall=1 from=$&tck180 > /dev/null
-  meas tran tnext180 when v(ck180)=$&half rise=1 from=$&tfall180 > /dev/null
   if tfall0 < tck0
     let missing = missing + 1
   end
@@ -105,34 +123,29 @@ while j < states
   if tfall180 < tck180
     let missing = missing + 1
   end
-  if tnext180 < tfall180
+  if tlow180 < tck0 - 250p
+    let missing = missing + 1
+  end
+  if tlow180 > tck180
     let missing = missing + 1
   end
 
   * each slice's early fall must come before the other slice's rise, which the chain takes as its
   * own next edge. The rise of each mix is the last one before its slicer clock edge, taken for
   * ck180 after ck0 and for ck0 a period later.
-  let tck180_next = 0
   let tmixa = 0
   let tmixb = 0
   let tmixa_next = 0
   let tfalla = 0
   let tfallb = 0
-  meas tran tck180_next when v(ck180)=$&half rise=1 from=$&tck0 > /dev/null
   let ta_from = tck0 - 500p
-  let tb_from = tck180_next - 500p
+  let tb_from = tck180 - 500p
   let tn_from = tnext0 - 500p
   meas tran tmixa when v(xdut.mix_a)=$&half rise=last from=$&ta_from to=$&tck0 > /dev/null
-  meas tran tmixb when v(xdut.mix_b)=$&half rise=last from=$&tb_from to=$&tck180_next > /dev/null
+  meas tran tmixb when v(xdut.mix_b)=$&half rise=last from=$&tb_from to=$&tck180 > /dev/null
   meas tran tmixa_next when v(xdut.mix_a)=$&half rise=last from=$&tn_from to=$&tnext0 > /dev/null
   meas tran tfalla when v(xdut.mix_a)=$&half fall=1 from=$&tmixa > /dev/null
   meas tran tfallb when v(xdut.mix_b)=$&half fall=1 from=$&tmixb > /dev/null
-  if tck180_next < tck0
-    let missing = missing + 1
-  end
-  if tck180_next > tnext0
-    let missing = missing + 1
-  end
   if tmixa < ta_from
     let missing = missing + 1
   end
@@ -151,26 +164,44 @@ while j < states
   let lead[2*j] = (tmixb - tfalla)*1e12
   let lead[2*j + 1] = (tmixa_next - tfallb)*1e12
 
+  let tsteady = tck0 - 1n
+  let tlast = tfall180
+  if tnext0 > tlast
+    let tlast = tnext0
+  end
+  foreach rail sel1 sel0 sel_b1 sel_b0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 therm_b7 therm_b6 therm_b5 therm_b4 therm_b3 therm_b2 therm_b1 therm_b0
+    meas tran railmax max v($rail) from=$&tsteady to=$&tlast > /dev/null
+    meas tran railmin min v($rail) from=$&tsteady to=$&tlast > /dev/null
+    if railmax > halfvdd
+      if railmin < halfvdd
+        let missing = missing + 1
+      end
+    end
+  end
+
   let high[2*j] = (tfall0 - tck0)*1e12
   let low[2*j] = (tnext0 - tfall0)*1e12
   let high[2*j + 1] = (tfall180 - tck180)*1e12
-  let low[2*j + 1] = (tnext180 - tfall180)*1e12
-  if tcki < tref
+  let low[2*j + 1] = (tck180 - tlow180)*1e12
+  if tck0 < tfrom0
     let missing = missing + 1
   end
-  if tck0 < t0from
+  if tck0 > tfrom0 + 1.1n
     let missing = missing + 1
   end
-  if tck0 > t0from + 1n
+  if tcki < tckifrom
     let missing = missing + 1
   end
-  if tck180 < tck0 - 750p
+  if tcki > tckifrom + 1n
     let missing = missing + 1
   end
-  if tck180 > tck0 + 250p
+  if tck180 < tck0 + 250p
     let missing = missing + 1
   end
-  let p = (tck0 - tcki)*1e12 + 1000
+  if tck180 > tck0 + 750p
+    let missing = missing + 1
+  end
+  let p = (tck0 - tcki)*1e12
   if p < 0
     let p = p + 1000
   end
@@ -179,7 +210,10 @@ while j < states
   end
   let phase[j] = p
   let expect = p
-  let skew[j] = (tck180 - tck0)*1e12 + 500
+  if missing > missed_before
+    echo "state $&j: a clock edge not found or a control rail moving, ck0 edge at $&tck0"
+  end
+  let skew[j] = (tck180 - tck0)*1e12 - 500
   let j = j + 1
 end
 
@@ -227,7 +261,7 @@ end
 
 * a missing edge leaves no figure, so the rows fail rather than read a stale value
 if missing > 0
-  echo "error: $&missing clock edges not found"
+  echo "error: $&missing clock edges not found or control rails moving while edges were measured"
 else
   let step_min_ps = vecmin(step[0, steps - 1])
   let step_max_ps = vecmax(step[0, steps - 1])

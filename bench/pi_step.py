@@ -200,6 +200,28 @@ def eye_lines(setup, transitions):
     return lines
 
 
+# the operating point can leave a latch of a retime flop metastable, which holds both rails of its
+# control high and can stop the ck0d edge that would resolve it (codes 4 and 5 at
+# ss_n40C_1v71), so both latches of both flops of every control start holding the code. These are
+# the latch nodes of the kit's extracted dfxtp_1 and dfxbp_1 that follow d, then those that invert it
+RETIME_TRUE_NODES = ("a_634_159_net", "a_891_413_net")
+RETIME_INVERTED_NODES = ("a_466_413_net", "a_1059_315_net")
+
+
+def retime_nodesets(vdd, controls):
+    """Nodesets that start both flops of every control in pi_retime holding the controls."""
+    bits = {9: controls["pi_sel"][0], 8: controls["pi_sel"][1]}
+    bits.update(enumerate(controls["therm"]))
+    lines = []
+    for index, bit in sorted(bits.items(), reverse=True):
+        values = [f"v(xretime.{flop}[{index}].{node})={vdd * level:g}"
+                  for flop in ("xfirst", "xsecond")
+                  for nodes, level in ((RETIME_TRUE_NODES, bit), (RETIME_INVERTED_NODES, 1 - bit))
+                  for node in nodes]
+        lines.append(".nodeset " + " ".join(values))
+    return lines
+
+
 def deck_body(setup, pair, times, transitions, direct=False):
     vdd = setup["vdd"]
     lines = ["vvdd vdd 0 {vdd}", "vvddclk vddclk 0 {vddclk}", "ibias 0 iref 20u",
@@ -208,7 +230,7 @@ def deck_body(setup, pair, times, transitions, direct=False):
     if not direct:
         lines += ["xretime ck0d " + bus("pi_sel", 2) + " " + bus("pi_therm", 8),
                   "+ " + bus("ctl_sel", 2) + " " + bus("ctl_sel_b", 2) + " " + bus("ctl_therm", 8) + " " + bus("ctl_therm_b", 8),
-                  "+ vdd 0 pi_retime", ""]
+                  "+ vdd 0 pi_retime"] + retime_nodesets(setup["vdd"], step_controls(pair)[0]) + [""]
     lines += eye_lines(setup, transitions) + [
         "",
         "xclock cki ckq ckib ckqb " + bus("ctl_sel", 2) + " " + bus("ctl_sel_b", 2),
@@ -244,6 +266,9 @@ def simulate_pair(setup, pair, offsets_ps, direct=False):
     data = simulate(setup, f"{name}_phase", still, CLOCK_DELAY + PHASE_RUN, vectors, levels=CLOCK_LEVELS,
                     step="5p", max_step="20p")
     level = THRESHOLD * float(signal(data, "vddclk")[0])
+    rails = [float(signal(data, rail)[0]) for rail in (f"ctl_therm[{unit}]", f"ctl_therm_b[{unit}]")]
+    if abs(rails[0] - rails[1]) < level:
+        raise StepError(f"the moving unit's control starts at {rails[0]:.2f} V and its complement at {rails[1]:.2f} V")
     phase = settled_phase(measure.crossings(data["time"], signal(data, "ck0"), level, "rise"),
                           CLOCK_DELAY + PHASE_RUN)
 
@@ -301,7 +326,7 @@ def measure_pair(data, pair, times, transitions, stop):
     for rail in (f"ctl_therm[{unit}]", f"ctl_therm_b[{unit}]"):
         control = signal(data, rail)
         changes = np.sort(np.concatenate([measure.crossings(time, control, level, edge) for edge in ("rise", "fall")]))
-        # the retime register starts from whatever state the operating point gave it
+        # only the steps count; the register starts holding the first code
         changes = changes[changes > times[0]]
         if len(changes) != len(times):
             raise StepError(f"{rail} changed {len(changes)} times for {len(times)} steps")

@@ -292,12 +292,14 @@ def operating_point(setup, name, head):
 
 
 def simulate(setup, name, body, stop, vectors, levels=LEVELS, extra=(), step="5p", max_step="20p",
-             supplies=("i(vvdd)", "i(vvddclk)")):
+             supplies=("i(vvdd)", "i(vvddclk)"), start=None):
+    """A transient from its own operating point, or from `start`, the nodesets and point that
+    operating_point found for a deck that starts alike."""
     folder = setup["dir"]
     raw = folder / f"{name}.raw"
     deck = folder / f"{name}.sp"
     head = preamble(setup, f"sernap {name}", levels, extra) + body
-    nodesets, point = operating_point(setup, name, head)
+    nodesets, point = start if start is not None else operating_point(setup, name, head)
     lines = head + nodesets + control_block(raw, stop, vectors, step=step, max_step=max_step)
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, folder / f"{name}.log")

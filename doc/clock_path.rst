@@ -52,7 +52,7 @@ A select changes only when its input carries no units, so every step, the wrap f
 included, moves one unit. The decoder therefore reaches a boundary code (0, 8, 16, 24) from the
 side that shares its selects with the old select of its empty input, and flips that select in a
 word of its own when the walk goes on. The empty input's ramp still reaches ``mix`` through the
-drawn wiring, so that word moves ``ck0``, by up to 8.8 ps at ff_n40C_1v89 and up to 20.6 ps at
+drawn wiring, so that word moves ``ck0``, by up to 10.4 ps at ff_n40C_1v89 and up to 22.9 ps at
 ss_n40C_1v71 (Results). Each boundary code therefore has two phases, and the step into it from the side that
 shares its selects is the smaller one. The unit inverters (pull-up 1.25 times the pull-down) and
 the chain's lower threshold on ``mix`` give a unit whose ramp fell early more weight in the edge,
@@ -68,7 +68,7 @@ the inverter's PMOS (W = 4 um, against an NMOS of 2 um, so that the threshold is
 ``mix`` pulse it passes on is short) when ``mix`` falls early, and ``mid`` rises only when the other
 slice's ``mix`` rises and its ``mid`` falls. Both edges of a slicer clock therefore follow
 interpolated rising edges of ``mix``, one from each slice. At a settled code the high time lies
-within 487 to 534 ps at the four corners (Results). A code step that lands while an edge is
+within 484 to 538 ps at the four corners (Results). A code step that lands while an edge is
 forming shortens the next pulse, which sets where in the period the controls may change (Code
 steps). The hold device conducts against the PMOS between the
 early fall of ``mix`` and the other slice's edge (84 ps at ss_n40C_1v71, with ``mid`` below 0.2 V),
@@ -153,54 +153,62 @@ devices.
 Results
 -------
 
-The ``pi`` testbench (``bench/pi.sp``) drives the clock path from the bench clocks through 50 ohm
-with 50 ps edges, biases ``vbn_pi`` from a diode-connected ``nfet_01v8`` (W = 2 um, L = 1 um) at
-20 uA and applies the controls that the shipped decoder makes, word by word, 4 ns a word
-(``bench/pi_walk.inc``, written by ``python3 -m bench.pi_walk`` from the RTL; a test checks that
-the committed file matches it). The walk goes up from 0 across the wrap to 1, then down across the
-wrap to 0, and keeps the eight words in which only a select flips. Each slicer clock drives two
-``slicer`` cells, each deserialiser clock a 35 fF capacitor, which sets no phase because the
-ungated branch does not load ``mid``, and each clock a 20 fF route estimate. A step is the move
-of the ``ck0`` rising edge (50% of vddclk) from the last word of one code to the first word of
-the next, in the direction of the walk, on both legs. ``boundary_step_min_ps`` is the least step
-into or out of a boundary code (row ``pi_boundary_step``, at least 10 ps), and ``flip_max_ps`` the
-largest move in a word that only flips a select. The high and low times are taken at 50% on both slicer clocks at every code,
-from 2.5 ns after the step, so they are settled values. The pulses across a step are taken by the
-``pi_step`` testbench (Code steps). The mix-fall lead is taken at every
-state as well, for both slices: from the fall of ``mix_a`` that follows the rise behind a ``ck0``
-edge to the rise of ``mix_b`` behind the next ``ck180`` edge, and from the fall of ``mix_b`` to the
-rise of ``mix_a`` behind the next ``ck0`` edge, at 50% of vddclk. The least of them is
-``mix_fall_lead_ps``. The bias current is the parameter ``iref`` (20 uA), which ``make iref_sweep``
-changes.
+The ``pi`` testbench (``bench/pi.sp``) biases, drives and loads the clock path as ``sernap_rx``
+does. The bench clocks come through 50 ohm with 50 ps edges. ``vbn_pi`` comes from ``rx_bias``
+with 20 uA into ``iref``. The logic's controls, as the shipped decoder makes them word by word,
+5 ns a word (``bench/pi_walk.inc``, written by ``python3 -m bench.pi_walk`` from the RTL; a test
+checks that the committed file matches it), pass through ``pi_retime`` on ``ck0d``, whose
+inverters drive both rails of every control. The walk goes up from 0 across the wrap to 1, then
+down across the wrap to 0, and keeps the eight words in which only a select flips. Each slicer
+clock drives two ``slicer`` cells, each deserialiser clock a 35 fF capacitor beside the retime
+register's clock pins on ``ck0d``, which set no phase because the ungated branch does not load
+``mid``, and each clock a 20 fF route estimate. The retime register applies a word 2 to 3 ns
+after the logic moves it, and the slicer-clock edges just after that may still be forming. Each
+word is therefore measured on the first ``ck0`` edge from 3.5 ns into it and on the edges within
+the period that follows, and the deck fails if any control rail moves from one period before that
+edge to the last edge measured. A step is the move of that ``ck0`` rising edge (50% of vddclk)
+from the last word of one code to the first word of the next, in the direction of the walk, on
+both legs. ``boundary_step_min_ps`` is the least step into or out of a boundary code (row
+``pi_boundary_step``, at least 10 ps), and ``flip_max_ps`` the largest move in a word that only
+flips a select. The high and low times are taken at 50% on both slicer clocks at every code, on
+the same settled edges. The pulses across a step are taken by the ``pi_step`` testbench (Code
+steps). The mix-fall lead is taken at every state as well, for both slices: from the fall of
+``mix_a`` that follows the rise behind a ``ck0`` edge to the rise of ``mix_b`` behind the next
+``ck180`` edge, and from the fall of ``mix_b`` to the rise of ``mix_a`` behind the next ``ck0``
+edge, at 50% of vddclk. The least of them is ``mix_fall_lead_ps``. The bias current is the
+parameter ``iref`` (20 uA), which ``make iref_sweep`` changes.
 
-Results from ``signoff sim signoff/clock_path.toml pi --corner C``, one run a corner, on the
-extracted clock path of the commit that sized the mixer units for the boundary steps. The
-``model`` and ``lane`` benches run the same deck for the model's code-to-phase table and skew,
-taking the first word of each code on the rising leg, and judge none of its rows.
+Results from the ``pi`` runs of ``signoff/clock_path.toml`` in the clean-clone CI of c09dc0c, on the
+extracted clock path. The ``model`` and ``lane`` benches run
+the same deck for the model's code-to-phase table and skew, taking the first word of each code on
+the rising leg, and judge none of its rows. Their run drives both rails of every control straight
+from the walk in place of ``pi_retime`` and measures each word from 2.5 ns, because the model
+takes settled phases, which the retime register moved by 0.1 to 0.4 ps at codes 23 and 24 in
+static runs at ss_n40C_1v71, and the register's flops cost more than half of the run.
 
 ===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
 corner           step min,   step max,   boundary    select-     code 0,    skew, ps   high time,   low time,  mix-fall   vddclk, mA  vddpi
                  ps          ps          step min,   only word,  ps                    ps           least, ps  lead, ps               drop, mV
                                          ps          ps max
 ===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
-tt_27C_1v80      23.2        47.2        23.2        13.4        548        16.5       497 to 526   474        34.4       1.65        39.8
-ss_105C_1v71     18.4        40.2        18.4        14.4        660        21.2       498 to 534   466        1.2        1.43        42.1
-ss_n40C_1v71     10.8        50.3        10.8        20.6        680        25.4       487 to 532   468        -40.8      1.35        34.3
-ff_n40C_1v89     23.1        46.8        26.3        8.8         487        14.2       493 to 518   482        89.6       1.91        36.6
+tt_27C_1v80      22.9        43.7        22.9        13.8        558        16.1       497 to 526   474        44.1       1.72        39.5
+ss_105C_1v71     18.9        41.4        18.9        18.3        665        24.2       497 to 538   466        7.4        1.50        42.0
+ss_n40C_1v71     10.7        50.8        10.7        21.1        697        28.2       484 to 535   461        -15.1      1.42        33.8
+ff_n40C_1v89     20.7        43.9        25.0        10.3        504        13.6       493 to 517   482        99.5       2.01        36.6
 ===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
 
-The smallest step is 10.8 ps, at ss_n40C_1v71. Static runs of each select state outside CI (same
-corner and netlist) place it from code 23 to code 24 as the decoder reaches 24 with the selects
-of 23. The deck prints the size of the select-only moves, not their sign.
+The smallest step is 10.7 ps, at ss_n40C_1v71, from code 23 to code 24 as the decoder reaches 24
+with the selects of 23 (the rising leg's phases of the two codes in the same run). The deck prints
+the size of the select-only moves, not their sign.
 
 The rows on the high and low times are at least 450 ps each.
 
 Skew is the largest
-deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 14
-to 25 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
+deviation of ``ck180`` from ``ck0`` plus 500 ps. It is zero by symmetry on the schematic, and 13
+to 28 ps on the extracted netlist, because slice B and its chain are drawn mirrored and their
 wiring differs from slice A's. The transistor lane carries the skew, and the bit-by-bit model
 places the odd samples by the skew that this deck measures at each code. The wider slew stages and doubled tails raise
-the ``vddclk`` current from about 1.0 mA of the first design to 1.3 to 1.9 mA.
+the ``vddclk`` current from about 1.0 mA of the first design to 1.4 to 2.0 mA.
 
 The filter alone, with a 0.42 mA load, attenuates a ``vddclk`` ripple at 243 MHz by 12.8 dB at the
 typical corner, 13.5 dB and 14.5 dB at the two slow corners and 11.2 dB at the fast corner.
@@ -578,11 +586,17 @@ step rows at every corner until the slew stages were sized for the drawn loads
 Simulation cost
 ---------------
 
-The ``pi`` deck runs sixteen times in one CI run: at the four corners for the rows of
-``signoff/clock_path.toml``, at the four corners again for the ``chain_hold_width`` fault, and
-once in each ``lane`` and ``model`` run, which take the code-to-phase table from the rising half of
-the sweep (``PI_RISING_ONLY`` in ``bench/lane.py``). The ``psij`` bench runs at the two slow
-corners. Both were shortened by simulating less. Every row keeps its corners, the ``pi`` deck
+The ``pi`` deck runs twelve times in one CI run: at the four corners for the rows of
+``signoff/clock_path.toml``, and once in each ``lane`` and ``model`` run, which take the code-to-phase table from the rising half of
+the sweep with the controls driven straight from the walk (``PI_MODEL`` in ``bench/lane.py``,
+Results). With ``pi_retime``, ``rx_bias`` and 5 ns words, one run of the deck at ss_n40C_1v71 took
+19.7 CPU minutes against 6.0 for the deck with ideal controls and 4 ns words (``signoff sim`` of
+each on the layout of f3d593f, side by side with other runs), because the retime register's 20
+flops switch every nanosecond. The ``chain_hold_width`` fault is therefore caught by the
+``clock_gate`` bench of ``signoff/sernap.toml`` (4.5 CPU minutes at tt_27C_1v80), which reads the
+fault's pulse as 428.3 ps, and no longer by a second run of the ``pi`` deck at every corner. The
+``psij`` bench runs at the two slow corners. Both were
+shortened by simulating less. Every row keeps its corners, the ``pi`` deck
 keeps all 32 codes, the wrap and both legs of the sweep, and ``psij`` keeps both codes and both
 clocks.
 
@@ -639,15 +653,15 @@ position of the edge in the period, and a settling time after the step and befor
 3 ns a code, measured 1 ns sooner after each step, the skew moved by up to 8.9 ps at codes 11 to
 15 and 6.5 ps at code 24. With 3 ns a code and the steps moved with each quadrant's input clock,
 so that only 275 ps were left between the last input edge of a state and the next step, the
-shortest low time fell from 484.8 to 478.5 ps. The deck keeps 4 ns a code.
+shortest low time fell from 484.8 to 478.5 ps. Those trials had no retime register. With it the
+deck takes 5 ns a word (Results).
 
 The rising half of the sweep that the ``lane`` and ``model`` runs take (142 ns) printed the same
 phase and skew at every code as the whole sweep at ss_n40C_1v71 and took 2.27 CPU minutes, run in
-ngspice on the same netlist. With the ``chain_hold_width`` fault applied, the deck still misses
-the ``slicer_clock_high`` row (357.36 ps at tt_27C_1v80, one ``signoff sim`` on a patched copy).
-The ``pi`` bench of ``signoff/clock_path.toml`` is given 45 minutes, against the 30 that the
-sign-off tool allows a bench by default, because the deck ran out of them at tt_27C_1v80 on a
-loaded CI machine before this change.
+ngspice on the same netlist, before the deck took the retime register. The ``pi`` bench of
+``signoff/clock_path.toml`` is given 120 minutes, against the 30 that the sign-off tool allows a
+bench by default, because with the retime register its run at ff_n40C_1v89 reached 60 minutes on
+a loaded CI machine.
 
 In ``psij`` the two transients, run side by side, took about 12 of the 13.9 CPU minutes and the
 model's step run, sweeps and fits the rest, so the bench stays above the 12 minutes aimed at.

@@ -65,11 +65,13 @@ port                                   dir      function
 ``clk250``, ``clk125``                 out      byte and word clocks, rising edges aligned
 =====================================  =======  ================================================================
 
-``iref`` must lie within ±10% of 20 uA (18 to 22 uA), because the interpolator's starved slew
-stages take their current from it. Over that range the interpolator steps stay between 10 and
-55 ps and rise at every code, and both slicer clocks stay high and low for at least 450 ps, at
-ss_n40C_1v71 and ff_n40C_1v89 (``make iref_sweep``, clock path extracted). At 16 uA the steps
-fail at both corners, so an untrimmed reference is not enough.
+``iref`` must lie between 20 and 22 uA, because the interpolator's starved slew stages take their
+current from it. At ss_n40C_1v71 at 20 and 22 uA the interpolator steps stay between 10 and 55 ps
+and rise at every code, and both slicer clocks stay high and low for at least 450 ps (``pi`` of
+``signoff/clock_path.toml``, clock path extracted, biased and driven as in ``sernap_rx``, on the
+tree of c09dc0c). At 18 uA the step from code 23 to code 24 there is 8.8 ps and the step from
+code 7 to code 8 is 9.6 ps, below their 10 ps row, so an untrimmed reference is not enough. At
+ff_n40C_1v89 only 20 uA was run on this clock path.
 
 Logic ``sernap_logic``:
 
@@ -402,8 +404,8 @@ idle and wake on the model of each corner.
 The held frequency error is the largest difference between the frequency that the logic held
 and the host's offset over the 32 wakes. The wake count runs from the rise of ``ck_en`` to a
 resynchronised, error-free checker at the alignment it had before idle, and a slip counts as
-256 words. On transistors the ``lane`` bench idles the slice for 100 ns and compares the words
-after the frozen ones (see the lane table).
+256 words. On transistors the ``lane`` bench idles the slice for 100 ns from 29 ns after the pattern
+starts, in a transient of its own, and compares the words after the frozen ones (see the lane table).
 
 .. figure:: wake_tt.png
 

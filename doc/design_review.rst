@@ -405,3 +405,9 @@ Faults found after sign-off
      - minor
      - Stated in the logic and the datasheet.
      - ``training_flags`` row
+   * - F5
+     - With a diode bias and ideal controls, the ``pi`` deck read 10.8 ps into code 24 at
+       ss_n40C_1v71; static runs as in ``sernap_rx`` gave 10.1 ps.
+     - minor
+     - Deck as in ``sernap_rx``; a wider chain NMOS misses ``model_centre_error``.
+     - ``pi_boundary_step`` row

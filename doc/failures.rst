@@ -1071,6 +1071,35 @@ CI over 45 minutes
   eba9786 at 47.9 minutes and 361.4 CPU minutes (lanes of 31.5 to 35.1). Not mended. The
   lanes' cost stays the open item (``lane_cpu``, ``ci_time`` in ``signoff/pending``).
 
+  The clean-clone CI of c09dc0c took 110.6 minutes and 799.9 CPU minutes, within the 120 minutes
+  of CI by less than 10. Every bench that it shares with the run of eba9786 took about twice the
+  CPU time, and the ``pi`` deck with ``pi_retime`` and ``rx_bias`` costs about three times its old
+  run. Not mended.
+
+  The CI of 94bcb46 on the project's CI machine did not finish within its 120 minutes: its
+  ``clock_path.toml`` log ended after 5269 s of ``pi`` runs, against 3216 s in the clean-clone run
+  of the same tree here, and ``sernap.toml`` had not ended. Each lane was its model's block runs
+  followed by one transient of 358 ns, which took 47.2 CPU minutes at tt_27C_1v80 here beside two
+  other runs (7.8 CPU seconds a nanosecond, 14156 equations, about four iterations a time point
+  of 13 ps). The idle and wake now run in a second transient of 233 ns, from the same operating
+  point, beside the measured run of 158 ns, and the jitter fit runs its two codes at once, each in
+  a folder of its own. ``signoff sim`` of the lane at tt_27C_1v80, with four model workers, took
+  33.2 minutes wall and 68.7 CPU minutes against 65.4 CPU minutes in that CI, every row met, the
+  eye 0.1 mV lower and the idle supply, energy and latency unchanged. This shortens a lane's own
+  length, not its work, so a run whose cores are all busy gains nothing from it. A clean-clone CI
+  of that tree (7988020) was stopped after 67 minutes, when its shell was restarted: the lanes were
+  in their transients and the four ``pi`` runs of ``clock_path.toml`` had not ended, against 54
+  minutes for them in the run of 94bcb46, so four model workers gained nothing under that load and
+  the builds are back at two. The clean-clone CI of 506f8d4, with two, still had its lanes in their
+  model builds 29 minutes into sign-off, ``model_levels`` taking 23 minutes there against 7.5 on
+  an idle machine. Tried and left out: ``rshunt=1e12`` in ``model_levels`` took its run
+  from 447 to 281 s, because each of its 50 operating points needs gmin stepping, but moved two
+  thresholds by one bisection step, and models that differ by one bisection step have trained
+  0.05 UI apart (Pipelined loop trains one code early). In ``level_dac`` it showed no gain over the
+  first 11 minutes of a run. Not mended: the lanes, the model builds and the ``pi`` runs of
+  ``clock_path.toml`` still need about 750 CPU minutes, so the run cannot end in less than about 95
+  minutes on 8 cores.
+
 Odd samples placed without the CK180 skew
   The model placed every odd sample exactly one UI after the even one, while the extracted clock
   path puts CK180 −3 to +28 ps (ss_n40C_1v71) and +2 to +14 ps (ff_n40C_1v89) off CK0 plus
@@ -1164,3 +1193,75 @@ Planted rail fault no longer costs a decision
   ``pi_step_control_instant``, at least 100 ps at both slow corners), and the fault is aimed at it.
   In the clean-clone CI of 37d68b8 the fault's rails changed 2.5 ps (ss_105C_1v71) and 38.4 ps
   (ss_n40C_1v71) after a slicer-clock edge, against 156.7 and 210.0 ps without it.
+
+Step into code 24 under the receiver's bias and drive
+  The ``pi`` deck biased ``vbn_pi`` with a bare diode-connected ``nfet_01v8`` fed by an ideal
+  20 uA and drove both rails of every control from ideal sources. ``sernap_rx`` takes ``vbn_pi``
+  from ``rx_bias``, whose capacitor holds it against the clocks' kickback, and drives the controls
+  from the ``clkinv_2`` of ``pi_retime``. In that deck the resized mixer left the step from code
+  23 to code 24, reached with the selects of 23, at 10.8 ps at ss_n40C_1v71, against at least
+  10 ps. Static runs of that state on the extracted clock path at ss_n40C_1v71 (outside CI, 5 ps
+  time step) gave 10.09 ps with the receiver's bias and drive, 10.19 ps with ``deser`` on
+  ``ck0d`` and ``ck180d``, 10.41 ps with ideal control sources, and 10.22 ps with a 10 ps step.
+  The deck now biases and drives the clock path as ``sernap_rx`` does, and on the layout of
+  f3d593f it gave 10.7 ps there, with ``mix_fall_lead`` at -15.2 ps (ss_n40C_1v71) and 6.6 ps
+  (ss_105C_1v71) against -40.8 and 1.2 ps in the old deck. The deck's first form measured ``ck180``
+  on the edge before ``ck0``, which can follow a control move, and missed a ``cki`` edge that lay
+  on its fixed window's boundary at ss_105C_1v71 and ff_n40C_1v89. It now takes ``ck180`` after
+  ``ck0``, seeks ``cki`` around the last phase and fails if a control rail moves while a word's
+  edges are measured.
+
+  Attempts, with widths edited in the extracted netlist and the deck run in ngspice outside the
+  sign-off tool, except where marked. Static runs hold each code with the retime register and
+  ``rx_bias``, 5 ps time step, at ss_n40C_1v71. Figures are at ss_n40C_1v71 unless a corner is
+  named:
+
+  =================================================  ==========  ==========  ==================
+  change                                             static      ``pi``      other rows
+                                                     step, ps    deck, ps
+  =================================================  ==========  ==========  ==================
+  none                                               10.09       10.7        low 460.9 ps
+  chain input NMOS 2 to 2.5 um (``signoff sim`` on   11.73       11.9        ``ck180`` low
+  the drawn layout)                                                          449.9 ps at code 24
+  chain input NMOS 2 to 3 um                         12.43       not run
+  chain input NMOS 2.5 um, ramp reset PMOS 4 to      not run     3.9         lead 62.8 ps,
+  5 um                                                                       58.3 ps at
+                                                                             ss_105C_1v71
+  chain input NMOS 2 to 2.25 um (clean-clone CI of   not run     11.5        ``model_centre_error``
+  0ce0a1d)                                                                   0.117 UI at
+                                                                             tt_27C_1v80
+  =================================================  ==========  ==========  ==================
+
+  A lower threshold on ``mix`` gives the unit whose ramp falls early more weight, but it also
+  holds ``mid`` down longer after the early fall of ``mix``. That cuts the low time of ``ck180``
+  at code 24 on the falling leg at ss_n40C_1v71. The wider reset PMOS brings the early fall of
+  ``mix`` forward and meets the lead row at both slow corners, but crowds the steps into a
+  boundary again.
+
+  The 2.25 um NMOS held every clock path row, with a least low time of 454.9 ps and
+  ``mix_fall_lead`` at 7.3 and -15.2 ps at the slow corners, but it made every phase of the
+  clock path about 8.5 ps later (model bench at tt_27C_1v80; the same deck run through
+  ``pi_retime`` in ngspice, outside CI, agreed within 0.6 ps). The +200 ppm training from 0.3 UI then ended with its mean sampling
+  point 0.117 UI from the model eye centre, against at most 0.1 UI, where the 2 um path gives
+  0.029 UI. A shift of the whole table is a shift of the start phase, so the training's result
+  depends on the start phase by that much at this corner. The NMOS stays at 2 um, the step into
+  code 24 at ss_n40C_1v71 stays at 10.7 ps in the deck, and the reference current has less room.
+  On the tree of c09dc0c that step is 8.8 ps at 18 uA and 11.6 ps at 22 uA (``signoff sim`` with
+  ``--at iref``), so ``iref`` must lie between 20 and 22 uA (``iref_tolerance`` in
+  ``signoff/pending``).
+
+Retime register started metastable
+  In the clean-clone CI of 0ce0a1d, ``pi_step`` stopped at ss_n40C_1v71 with no ``ck0`` edge in
+  the run of codes 4 and 5. Its operating point held the slave latches of six ``xsecond`` flops
+  of ``pi_retime`` at about 0.71 V, so both rails of those controls sat at ``vdd``, the mixer got
+  no edge and ``ck0d`` never clocked the flops out of that state. A real latch leaves its
+  balance point on noise within a few periods, but the transient keeps it. Fix: the deck sets
+  both latches of both flops of every control to the first code with nodesets (the slave latch
+  alone holds only while ``ck0d`` is low at the operating point), and fails with the rail voltages
+  if the moving unit's rails start alike. In the clean-clone CI of c09dc0c, with the slave
+  latches set, both slow corners counted no wrong or lost decision. The lane needs no such start.
+  Its operating point holds ``ck0d`` near 1.0 V (ff_n40C_1v89), so every latch of the register
+  sits near mid-rail, nodesets do not move it, and the register takes the code from the first
+  clock edges (operating point of the lane's deck of that CI, run again with the nodesets outside
+  CI). The ``pi`` deck starts its register from its own operating point, and it fails by name if
+  a clock edge is missing or a rail moves.

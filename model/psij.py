@@ -5,6 +5,7 @@ Sections 2.2 and 2.4. Equation and table numbers below are the thesis's own.
 
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -913,9 +914,16 @@ def lane_jitter_ui(folder, header, netlist, corner_env, codes=(0, 4), ripple_mvp
 
         jitter = lane_jitter_ui(setup["dir"], setup["header"], setup["netlist"], dict(os.environ))
         dj_pp_ui, rj_rms_ui = jitter["dj_pp_ui"], jitter["rj_rms_ui"]
+
+    Each code runs at once in a folder of its own, because their decks share names.
     """
-    results = {code: predict(folder, header, netlist, corner_env, code, ripple_mvpp, ripple_hz, sigma_ps)
-               for code in codes}
+    def one(code):
+        where = Path(folder) / f"jitter_c{code}"
+        where.mkdir(parents=True, exist_ok=True)
+        return code, predict(where, header, netlist, corner_env, code, ripple_mvpp, ripple_hz, sigma_ps)
+
+    with ThreadPoolExecutor(len(codes)) as pool:
+        results = dict(pool.map(one, codes))
     code = max(results, key=lambda key: results[key]["jitter_pp_ps"])
     return {"dj_pp_ui": results[code]["jitter_pp_ps"] * 1e-12 / unit_interval,
             "rj_rms_ui": sigma_ps * 1e-12 / unit_interval, "code": code,

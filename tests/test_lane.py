@@ -224,3 +224,35 @@ def test_centre_errors_take_the_worst_mean_and_the_worst_held_code():
 def test_centre_errors_fail_without_a_mean(trained):
     with pytest.raises((LaneError, KeyError)):
         centre_errors(trained)
+
+
+def test_the_model_run_of_the_pi_deck_drives_both_rails_from_the_walk():
+    import re
+
+    from bench.lane import pi_model_substitutions
+    from bench.stimulus import ROOT
+
+    deck = (ROOT / "bench" / "pi.sp").read_text()
+    for old, new in pi_model_substitutions():
+        assert deck.count(old) == 1
+        deck = deck.replace(old, new)
+    assert "xretime" not in deck and not re.search(r"^\+ .* pi_retime$", deck, re.M)
+    sources = {rail: (plus, minus, gain) for rail, plus, minus, gain in
+               re.findall(r"^e(\w+) \w+ (\w+) \S+ (\w+) (-?1)$", deck, re.M)}
+    rails = ["sel1", "sel0"] + [f"therm{bit}" for bit in range(8)]
+    assert set(sources) == set(rails) | {rail.replace("sel", "sel_b").replace("therm", "therm_b") for rail in rails}
+    for rail in rails:
+        assert sources[rail] == ("0", "0", "1")
+        # the complement is vdd less the control
+        complement = rail.replace("sel", "sel_b").replace("therm", "therm_b")
+        assert sources[complement] == ("vdd", "0", "-1")
+
+
+def test_the_model_run_of_a_pi_deck_without_the_retime_register_fails(tmp_path, monkeypatch):
+    import bench.lane as lane
+
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "pi.sp").write_text("nokit\nxbias iref vbn_ctle vbn_pi vdd 0 rx_bias\n.end\n")
+    monkeypatch.setattr(lane, "ROOT", tmp_path)
+    with pytest.raises(LaneError, match="no pi_retime"):
+        lane.pi_model_substitutions()

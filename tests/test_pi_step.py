@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from bench import pi_step
+from bench.stimulus import pi_controls
 from bench.pi_step import (APERTURE, StepError, applied_after, control_instants, count_errors, decisions, eye_margin, moving_unit,
-                           pulse_widths, settled_phase, step_controls)
+                           pulse_widths, retime_nodesets, settled_phase, step_controls)
 
 PERIOD = 1e-9
 
@@ -148,3 +149,17 @@ def test_steps_of_more_than_one_code_are_refused():
 def test_steps_take_the_offsets_in_turn():
     times = pi_step.step_times([0, 250, 500], start=10e-9, period=4e-9)
     assert times == pytest.approx([10e-9, 14.25e-9, 18.5e-9])
+
+
+def test_the_retime_register_starts_holding_the_code():
+    # code 24: selects 1 and 0, every unit on; a swapped select or an inverted latch node shows
+    lines = retime_nodesets(1.8, pi_controls(24))
+    values = dict(word.split("=") for line in lines for word in line.split()[1:])
+    assert len(lines) == 10 and len(values) == 80
+    for flop in ("xfirst", "xsecond"):
+        assert values[f"v(xretime.{flop}[9].a_634_159_net)"] == "1.8" and values[f"v(xretime.{flop}[9].a_891_413_net)"] == "1.8"
+        assert values[f"v(xretime.{flop}[9].a_466_413_net)"] == "0" and values[f"v(xretime.{flop}[9].a_1059_315_net)"] == "0"
+        assert values[f"v(xretime.{flop}[8].a_891_413_net)"] == "0" and values[f"v(xretime.{flop}[8].a_1059_315_net)"] == "1.8"
+        assert values[f"v(xretime.{flop}[3].a_891_413_net)"] == "1.8"
+    values = dict(word.split("=") for line in retime_nodesets(1.8, pi_controls(4)) for word in line.split()[1:])
+    assert values["v(xretime.xsecond[4].a_891_413_net)"] == "0" and values["v(xretime.xsecond[3].a_891_413_net)"] == "1.8"

@@ -76,14 +76,14 @@ def test_a_failed_run_fails():
 def test_sources_step_at_the_start_of_each_word():
     inc = include_text(formula_walk())
     lines = inc.splitlines()
-    # unit 0 goes to the odd input at code 1, the second word, which starts at 14 ns
+    # unit 0 goes to the odd input at code 1, the second word, which starts at 15 ns
     therm0 = lines[lines.index("vpi_therm0 pi_therm[0] 0 pwl(") + 1]
-    assert therm0.startswith("+ 0 0 13.9n 0 14n {vdd} ")
-    therm_b0 = lines[lines.index("vpi_therm_b0 pi_therm_b[0] 0 pwl(") + 1]
-    assert therm_b0.startswith("+ 0 {vdd} 13.9n {vdd} 14n 0 ")
-    # the odd select moves at code 16, the seventeenth word, 10 + 4 * 16 = 74 ns
+    assert therm0.startswith("+ 0 0 14.9n 0 15n {vdd} ")
+    # the odd select moves at code 16, the seventeenth word, 10 + 5 * 16 = 90 ns
     sel1 = lines[lines.index("vpi_sel1 pi_sel[1] 0 pwl(") + 1]
-    assert sel1.startswith("+ 0 0 73.9n 0 74n {vdd} ")
+    assert sel1.startswith("+ 0 0 89.9n 0 90n {vdd} ")
+    # the retime register makes the complements, so the walk drives none
+    assert not any("_b" in line.split()[0] for line in lines if line.startswith("vpi_"))
     assert "let walk_up_states = 32" in inc
     downs = next(line for line in lines if line.startswith("compose walk_down")).split()[3:]
     assert downs == ["0"] * 34 + ["1"] * 33

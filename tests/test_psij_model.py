@@ -317,9 +317,18 @@ def test_histogram_of_known_errors():
 # lane interface
 
 @pytest.mark.parametrize("figures, code", [({0: 12.0, 4: 9.0}, 0), ({0: 9.0, 4: 12.0}, 4)])
-def test_lane_jitter_takes_the_worst_code_in_ui(monkeypatch, figures, code):
-    monkeypatch.setattr(psij, "predict", lambda folder, header, netlist, env, which, *rest: {"jitter_pp_ps": figures[which]})
-    jitter = psij.lane_jitter_ui("run", "header", "netlist", {}, codes=(0, 4), sigma_ps=1.0)
+def test_lane_jitter_takes_the_worst_code_in_ui(monkeypatch, tmp_path, figures, code):
+    folders = {}
+
+    def predict(folder, header, netlist, env, which, *rest):
+        folders[which] = folder
+        return {"jitter_pp_ps": figures[which]}
+
+    monkeypatch.setattr(psij, "predict", predict)
+    jitter = psij.lane_jitter_ui(tmp_path, "header", "netlist", {}, codes=(0, 4), sigma_ps=1.0)
+    # each code in a folder of its own, since the two runs write decks of the same names
+    assert folders == {0: tmp_path / "jitter_c0", 4: tmp_path / "jitter_c4"}
+    assert all(folder.is_dir() for folder in folders.values())
     assert jitter["code"] == code
     assert jitter["dj_pp_ui"] == pytest.approx(12.0 / 500)
     assert jitter["rj_rms_ui"] == pytest.approx(1.0 / 500)

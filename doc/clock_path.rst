@@ -178,7 +178,7 @@ steps). The mix-fall lead is taken at every state as well, for both slices: from
 edge, at 50% of vddclk. The least of them is ``mix_fall_lead_ps``. The bias current is the
 parameter ``iref`` (20 uA), which ``make iref_sweep`` changes.
 
-Results from the ``pi`` runs of ``signoff/clock_path.toml`` in the clean-clone CI of c09dc0c, on the
+Results from the ``pi`` runs of ``signoff/clock_path.toml`` in the clean-clone CI of 2623de0, on the
 extracted clock path. The ``model`` and ``lane`` benches run
 the same deck for the model's code-to-phase table and skew, taking the first word of each code on
 the rising leg, and judge none of its rows. Their run drives both rails of every control straight
@@ -191,7 +191,7 @@ corner           step min,   step max,   boundary    select-     code 0,    skew
                  ps          ps          step min,   only word,  ps                    ps           least, ps  lead, ps               drop, mV
                                          ps          ps max
 ===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
-tt_27C_1v80      22.9        43.7        22.9        13.8        558        16.1       497 to 526   474        44.1       1.72        39.5
+tt_27C_1v80      22.9        43.6        22.9        13.7        558        16.1       497 to 526   474        44.1       1.72        39.5
 ss_105C_1v71     18.9        41.4        18.9        18.3        665        24.2       497 to 538   466        7.4        1.50        42.0
 ss_n40C_1v71     10.7        50.8        10.7        21.1        697        28.2       484 to 535   461        -15.1      1.42        33.8
 ff_n40C_1v89     20.7        43.9        25.0        10.3        504        13.6       493 to 517   482        99.5       2.01        36.6

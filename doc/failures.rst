@@ -1100,6 +1100,31 @@ CI over 45 minutes
   ``clock_path.toml`` still need about 750 CPU minutes, so the run cannot end in less than about 95
   minutes on 8 cores.
 
+
+  The CI of f5e0496 on the CI machine, with the lane split in two transients, also did not finish
+  within its 120 minutes: its ``clock_path.toml`` spec took 6149 s, and ``sernap.toml`` had not
+  ended. On 2026-12-25 the same work cost about twice what the CIs of 2026-12-23 printed:
+  ``signoff sim`` of the model bench at tt_27C_1v80 on an idle machine took 26.5 CPU minutes on
+  this tree and 27.3 on the tree of f3d593f, whose clean-clone CI of eba9786 printed 12.0 to 13.1.
+  Eight copies of one deck run at once took 13% more CPU each than one alone, and sixteen no more
+  than eight, so the load of a CI run does not inflate its CPU total: the work itself needs about
+  700 CPU minutes at that speed. The clean-clone CI of 2623de0, the same tree, took 107.9 minutes
+  and 771.3 CPU minutes with exit 0 (lanes of 61.4 to 69.8 and model benches of 30.3 to 32.6 CPU
+  minutes); its last 20 minutes ran the four ``level_dac`` runs and the faults on fewer than
+  eight cores. Tried and left out, on the ``model_levels`` deck of the model
+  build run alone in ngspice: ``noopiter``, which skips the direct Newton attempt before gmin
+  stepping, gave the same thresholds at tt_27C_1v80 and ss_n40C_1v71 but no gain (368 against 335
+  CPU seconds at ss_n40C_1v71, both beside other runs), because the gmin stepping itself costs
+  the 1 to 2 s of each operating point; ``bypass=1`` moved the thresholds by up to 9.9 mV (the top
+  code's at ss_n40C_1v71 at 577.94 against 587.86 mV), so it stays off there. In the first 20 ns of
+  the lane's measured transient at tt_27C_1v80, a 40 ps limit on the time step in place of 20 ps
+  cut the time points by 9% (1456 against 1545) and the CPU by 9%, because the truncation error at
+  the clock edges sets the steps, and device evaluation takes 68% of the run; not taken. Of the
+  2327 transistors of ``sernap_rx`` (counted in its netlist), the slicer bank has 936,
+  ``pi_retime`` 620, ``deser`` 504, the extracted clock path 222 and the front end 45, so the
+  retime register is about a quarter of the lane, half of the ``pi`` deck and a third of
+  ``pi_step``. Not mended.
+
 Odd samples placed without the CK180 skew
   The model placed every odd sample exactly one UI after the even one, while the extracted clock
   path puts CK180 −3 to +28 ps (ss_n40C_1v71) and +2 to +14 ps (ff_n40C_1v89) off CK0 plus

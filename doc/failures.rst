@@ -1111,7 +1111,8 @@ CI over 45 minutes
   700 CPU minutes at that speed. The clean-clone CI of 2623de0, the same tree, took 107.9 minutes
   and 771.3 CPU minutes with exit 0 (lanes of 61.4 to 69.8 and model benches of 30.3 to 32.6 CPU
   minutes); its last 20 minutes ran the four ``level_dac`` runs and the faults on fewer than
-  eight cores. Tried and left out, on the ``model_levels`` deck of the model
+  eight cores. The clean-clone CI of 46d8fcb, the same code, took 99.7 minutes and 725.0 CPU
+  minutes with exit 0. Tried and left out, on the ``model_levels`` deck of the model
   build run alone in ngspice: ``noopiter``, which skips the direct Newton attempt before gmin
   stepping, gave the same thresholds at tt_27C_1v80 and ss_n40C_1v71 but no gain (368 against 335
   CPU seconds at ss_n40C_1v71, both beside other runs), because the gmin stepping itself costs

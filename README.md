@@ -287,25 +287,29 @@ head to `vddclk` and is caught by LVS. All five were caught in the clean-clone C
 
 ### CI cost
 
-The clean-clone `.ci/run` of 2623de0, with an empty HOME on 8 cores, ended with exit 0 and took
-real 6476 s (107.9 minutes wall), user 45831 s and sys 449 s (771.3 CPU minutes), against 45
-minutes and 400 CPU minutes for one run, and within the 120 minutes of CI by 12 minutes. The CI
+The clean-clone `.ci/run` of 46d8fcb, with an empty HOME on 8 cores and `../shared` beside the
+clone, ended with exit 0 and took real 5981 s (99.7 minutes wall), user 43076 s and sys 422 s
+(725.0 CPU minutes), against 45 minutes and 400 CPU minutes for one run, and within the 120
+minutes of CI by 20 minutes. That of 2623de0, the same code, took 107.9 minutes and 771.3 CPU
+minutes; the results above are from that run, and the second run gave the same within 0.2 mV
+of eye height, 0.01 ps of jitter, 0.08 percentage point of model error and 0.02 mV of `cal`
+feedthrough. The CI
 of f5e0496, the same tree, did not finish within its 120 minutes on the CI machine. The same work
 cost about half as much on 2026-12-23: one `signoff sim` of the model bench at tt_27C_1v80 on
 2026-12-25 took 27.3 CPU minutes on the tree of f3d593f, whose clean-clone CI of eba9786 (47.9
 minutes and 361.4 CPU minutes) printed 12.0 to 13.1 for that bench. At this speed the run cannot
 end in much under 100 minutes on 8 cores. The aim is 30 minutes and 240 CPU minutes, and the
 cost stays in `signoff/pending` (`ci_time`, `lane_cpu`). The lane, model and flow figures below
-are the benches' own CPU prints in the run of 2623de0, the slicer figure `/usr/bin/time` on the
+are the benches' own CPU prints in the run of 46d8fcb, the slicer figure `/usr/bin/time` on the
 run of f207a0d, and the others `/usr/bin/time` of one `signoff sim` on 2026-12-25, beside at
 most seven other runs.
 
 | bench | runs in CI | CPU a run |
 |---|---|---|
-| `lane` | 4 | 61.4 to 69.8 min, of which its own model build and training take about 25 |
-| `model` | 4 | 30.3 to 32.6 min |
+| `lane` | 4 | 59.1 to 65.5 min, of which its own model build and training take about 25 |
+| `model` | 4 | 27.5 to 29.5 min |
 | `pi` (`clock_path.toml`) | 4 | 21.9 min at tt_27C_1v80, with `pi_retime` (the deck of f3d593f took 5.4 min at ss_n40C_1v71) |
-| `flow` | 1 | 27.1 min (40.5 min wall on 2 cores) |
+| `flow` | 1 | 30.8 min (47.8 min wall on 2 cores) |
 | `pi_step` (and again in the `pi_retime_rails` fault) | 4 | 13.3 min at ss_n40C_1v71 |
 | `psij` | 2 | 16.4 min at ss_n40C_1v71 |
 | `level_dac` | 4 | 10.8 min at tt_27C_1v80 |

@@ -12,7 +12,7 @@ set sizes {
     mux_w 1.0
     slew_p_w 4 slew_n_w 3 tail_w 20 tail_l 0.3
     gate_w 0.42 unit_p_w 1.05 unit_n_w 0.84
-    chain_in_p_w 4 chain_in_n_w 2 chain_p_w 4 chain_n_w 4 chain_d_p_w 6 chain_d_n_w 3 chain_hold_w 4
+    chain_in_p_w 4 chain_in_n_w 2.2 chain_p_w 4 chain_n_w 4 chain_d_p_w 6 chain_d_n_w 3 chain_hold_w 4
     couple_w 0.42 couple_l 1
     filter_res_w 5 filter_res_l 5
     cap_w 20 cap_l 5 cap_fingers 72

@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l4 lab=mix}
 T {4 um, a high threshold keeps the sensed mix pulse under half a period} -40 -158 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M2
 L=0.15
-W=2
+W=2.2
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 20 -80 0 1 {name=l5 lab=mid}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l8 lab=mix}
-T {shared stage, light load on mix; 2 um lowers the threshold on mix, so that the first units to switch count more and the steps into a quadrant boundary grow} -40 -8 0 0 0.2 0.2 {}
+T {shared stage, light load on mix; 2.2 um lowers the threshold on mix, so that the first units to switch count more and the settled step into a quadrant boundary stays above 10 ps at ss_n40C_1v71} -40 -8 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M3
 L=0.15
 W=4

@@ -86,8 +86,10 @@ def settled_steps(phases, period=CLOCK_PERIOD):
 
 def check_controls(changes, steps, windows):
     """Each step moves the unit's rail once, within APPLY_WITHIN after the logic, and never inside
-    a measured window."""
+    a measured window. A change before the first window is the retime register leaving its
+    operating point (at ff_n40C_1v89 its latches start near mid-rail) and is not a step."""
     changes = np.sort(np.asarray(changes, dtype=float))
+    changes = changes[changes >= windows[0][0]]
     if len(changes) != len(steps):
         raise SettleError(f"the moving unit's control changed {len(changes)} times for {len(steps)} steps")
     for change, step in zip(changes, steps):
@@ -119,6 +121,10 @@ def run(pair, hold):
         wave = signal(data, rail)
         changes = np.concatenate([measure.crossings(time, wave, level, edge) for edge in ("rise", "fall")])
         check_controls(changes, steps, windows)
+    for start, stop in windows:
+        levels = [np.interp(stop, time, signal(data, rail)) for rail in rails]
+        if abs(levels[0] - levels[1]) < level:
+            raise SettleError(f"the moving unit's rails are {levels[0]:.2f} and {levels[1]:.2f} V at {stop * 1e9:.1f} ns")
     reference = measure.crossings(time, signal(data, "cki"), level, "rise")
     edges = measure.crossings(time, signal(data, "ck0"), level, "rise")
     held = [hold_phase(reference, edges, start, end) for start, end in windows]

@@ -118,6 +118,13 @@ def test_controls_must_move_once_a_step_outside_the_windows():
         check_controls([steps[0] + 2.5 * NS, steps[1] + 9 * NS], steps, windows)
 
 
+def test_a_control_leaving_its_operating_point_is_no_step():
+    steps, windows, _ = hold_times()
+    check_controls([0.08 * NS, steps[0] + 2.5 * NS, steps[1] + 2.7 * NS], steps, windows)
+    with pytest.raises(SettleError):
+        check_controls([windows[0][0] + 1 * NS, steps[0] + 2.5 * NS, steps[1] + 2.7 * NS], steps, windows)
+
+
 def test_hold_times_end_each_window_at_its_step():
     steps, windows, stop = hold_times(60 * NS, 20 * NS, 2 * NS)
     assert steps == pytest.approx([62 * NS, 122 * NS])

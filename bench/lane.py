@@ -42,7 +42,7 @@ TRAINING = ((0.0, 0.0, 1), (200.0, 0.3, 2), (-200.0, 0.7, 3))
 # the model needs the rising sweep of the pi deck only, which halves its run
 PI_RISING_ONLY = (("let legs = 2", "let legs = 1"),)
 
-# and takes the settled phase of each code, which the retime register's flops do not set, so its
+# and takes each code's phase without the retime register, whose flops do not set it, so its
 # run drives both rails of every control straight from the walk and measures each word from 2.5 ns,
 # as the rails move at the word's start: in static runs at ss_n40C_1v71 the retime register moved
 # the phases of codes 23 and 24 by 0.1 to 0.4 ps, and it costs more than half of the run

@@ -83,8 +83,10 @@ let missing = 0
 
 * the retime register applies a word two or three ck0d periods after the logic moves it, up to
 * 3.0 ns into the word, and the slicer-clock edges just after that may be forming while the controls
-* move. The first ck0 edge from 3.5 ns into the word is therefore settled, and every edge measured
-* with it lies after it or within the half period before it. Every state checks that no control
+* move. The first ck0 edge from 3.5 ns into the word is therefore whole, and every edge measured
+* with it lies after it or within the half period before it. vddpi still moves for 10 to 20 ns
+* after a code change, so these phases are not settled; the pi_settle bench takes the settled step
+* into code 24. Every state checks that no control
 * rail moves from a period before that edge to the last edge measured after it. The phase is the
 * delay of that edge after cki within one period, and the cki edge is sought within half a period
 * of where the last state's phase puts it, because the 32 phases cover the whole period and a fixed

@@ -52,11 +52,12 @@ A select changes only when its input carries no units, so every step, the wrap f
 included, moves one unit. The decoder therefore reaches a boundary code (0, 8, 16, 24) from the
 side that shares its selects with the old select of its empty input, and flips that select in a
 word of its own when the walk goes on. The empty input's ramp still reaches ``mix`` through the
-drawn wiring, so that word moves ``ck0``, by up to 10.4 ps at ff_n40C_1v89 and up to 22.9 ps at
+drawn wiring, so that word moves ``ck0``, by up to 10.2 ps at ff_n40C_1v89 and up to 22.7 ps at
 ss_n40C_1v71 (Results). Each boundary code therefore has two phases, and the step into it from the side that
 shares its selects is the smaller one. The unit inverters (pull-up 1.25 times the pull-down) and
 the chain's lower threshold on ``mix`` give a unit whose ramp fell early more weight in the edge,
-so the last steps into a boundary stay above 10 ps at every corner.
+so the last steps into a boundary stay above 10 ps at every corner, with the phases settled
+(Results).
 
 Buffer chain
 ------------
@@ -64,11 +65,11 @@ Buffer chain
 Each ``clk_chain`` runs on ``vddclk``. Its first stage is an inverter on ``mix`` whose output
 ``mid`` drives two branches. An NMOS from ``mid`` to ground (W = 4 um) is gated by the ``mid`` of
 the other chain. While the other slice is in its low phase, this device holds ``mid`` low against
-the inverter's PMOS (W = 4 um, against an NMOS of 2 um, so that the threshold is high and the
+the inverter's PMOS (W = 4 um, against an NMOS of 2.2 um, so that the threshold is high and the
 ``mix`` pulse it passes on is short) when ``mix`` falls early, and ``mid`` rises only when the other
 slice's ``mix`` rises and its ``mid`` falls. Both edges of a slicer clock therefore follow
 interpolated rising edges of ``mix``, one from each slice. At a settled code the high time lies
-within 484 to 538 ps at the four corners (Results). A code step that lands while an edge is
+within 490 to 542 ps at the four corners (Results). A code step that lands while an edge is
 forming shortens the next pulse, which sets where in the period the controls may change (Code
 steps). The hold device conducts against the PMOS between the
 early fall of ``mix`` and the other slice's edge (84 ps at ss_n40C_1v71, with ``mid`` below 0.2 V),
@@ -171,35 +172,61 @@ from the last word of one code to the first word of the next, in the direction o
 both legs. ``boundary_step_min_ps`` is the least step into or out of a boundary code (row
 ``pi_boundary_step``, at least 10 ps), and ``flip_max_ps`` the largest move in a word that only
 flips a select. The high and low times are taken at 50% on both slicer clocks at every code, on
-the same settled edges. The pulses across a step are taken by the ``pi_step`` testbench (Code
+the same edges. The pulses across a step are taken by the ``pi_step`` testbench (Code
 steps). The mix-fall lead is taken at every state as well, for both slices: from the fall of
 ``mix_a`` that follows the rise behind a ``ck0`` edge to the rise of ``mix_b`` behind the next
 ``ck180`` edge, and from the fall of ``mix_b`` to the rise of ``mix_a`` behind the next ``ck0``
 edge, at 50% of vddclk. The least of them is ``mix_fall_lead_ps``. The bias current is the
 parameter ``iref`` (20 uA), which ``make iref_sweep`` changes.
 
-Results from the ``pi`` runs of ``signoff/clock_path.toml`` in the clean-clone CI of 2623de0, on the
+Results from the ``pi`` runs of ``signoff/clock_path.toml`` in the clean-clone CI of 7da98cf, on the
 extracted clock path. The ``model`` and ``lane`` benches run
 the same deck for the model's code-to-phase table and skew, taking the first word of each code on
 the rising leg, and judge none of its rows. Their run drives both rails of every control straight
-from the walk in place of ``pi_retime`` and measures each word from 2.5 ns, because the model
-takes settled phases, which the retime register moved by 0.1 to 0.4 ps at codes 23 and 24 in
-static runs at ss_n40C_1v71, and the register's flops cost more than half of the run.
+from the walk in place of ``pi_retime`` and measures each word from 2.5 ns, because the retime
+register moved the phases of codes 23 and 24 by only 0.1 to 0.4 ps in static runs at
+ss_n40C_1v71, and the register's flops cost more than half of the run.
 
 ===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
 corner           step min,   step max,   boundary    select-     code 0,    skew, ps   high time,   low time,  mix-fall   vddclk, mA  vddpi
                  ps          ps          step min,   only word,  ps                    ps           least, ps  lead, ps               drop, mV
                                          ps          ps max
 ===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
-tt_27C_1v80      22.9        43.6        22.9        13.7        558        16.1       497 to 526   474        44.1       1.72        39.5
-ss_105C_1v71     18.9        41.4        18.9        18.3        665        24.2       497 to 538   466        7.4        1.50        42.0
-ss_n40C_1v71     10.7        50.8        10.7        21.1        697        28.2       484 to 535   461        -15.1      1.42        33.8
-ff_n40C_1v89     20.7        43.9        25.0        10.3        504        13.6       493 to 517   482        99.5       2.01        36.6
+tt_27C_1v80      23.0        43.8        23.0        13.8        551        15.9       500 to 529   471        44.1       1.72        39.6
+ss_105C_1v71     19.3        41.3        19.3        18.4        656        23.8       502 to 542   462        7.2        1.49        42.0
+ss_n40C_1v71     11.2        51.0        11.2        22.7        689        27.8       490 to 540   456        -15.3      1.41        33.9
+ff_n40C_1v89     20.7        43.9        25.0        10.2        493        13.5       496 to 519   481        99.6       2.00        36.4
 ===============  ==========  ==========  ==========  ==========  =========  =========  ===========  =========  =========  ==========  ==========
 
-The smallest step is 10.7 ps, at ss_n40C_1v71, from code 23 to code 24 as the decoder reaches 24
+The deck's smallest step is 11.2 ps, at ss_n40C_1v71, from code 23 to code 24 as the decoder reaches 24
 with the selects of 23 (the rising leg's phases of the two codes in the same run). The deck prints
-the size of the select-only moves, not their sign.
+the size of the select-only moves, not their sign. The deck reads each word about 1 ns after the
+retime register moves the controls, while ``vddpi`` still moves by a few mV for 10 to 20 ns after
+a code change, so its phases are not settled.
+
+The ``pi_settle`` bench of ``signoff/sernap.toml`` (``bench/pi_settle.py``) takes that step
+settled. It holds code 23, then code 24 with the selects of 23, then code 23 again, 60 ns each,
+with the logic's controls through ``pi_retime`` on ``ck0d``, ``vbn_pi`` from ``rx_bias`` at
+20 uA, two slicers on each slicer clock, ``deser`` on ``ck0d`` and ``ck180d`` and the route
+estimates (the ``pi_step`` deck's circuit). The phase of a hold is the mean, over its last 20 ns,
+of the delay of every ``ck0`` rising edge after the last ``cki`` rising edge, both at 50% of
+vddclk. The bench fails if a hold's phase moves by more than 0.5 ps across that window, if a clock
+edge is missing, or if a control rail changes inside a window. Row ``pi_settled_step`` holds the
+smaller of the step up and the step back down to at least 10 ps at every corner.
+
+=============  ================  ==================  ================
+corner         step up, ps       step down, ps       drift, ps max
+=============  ================  ==================  ================
+tt_27C_1v80    26.66             26.49               0.161
+ss_105C_1v71   18.94             18.82               0.109
+ss_n40C_1v71   10.32             10.18               0.039
+ff_n40C_1v89   30.98             30.96               0.053
+=============  ================  ==================  ================
+
+The settled step from code 23 into code 24 at ss_n40C_1v71 is 10.18 ps, 0.18 ps above its row
+(clean-clone CI of 7da98cf, extracted). The chain's input NMOS is 2.2 um for it; at 2 um it was 9.50 ps
+(``doc/failures.rst``, Settled step into code 24). With 22 uA into ``iref`` the same deck, run
+outside CI on the tree of 5f12f1c, gives 11.16 ps up and 11.15 ps down.
 
 The rows on the high and low times are at least 450 ps each.
 

@@ -66,12 +66,16 @@ port                                   dir      function
 =====================================  =======  ================================================================
 
 ``iref`` must lie between 20 and 22 uA, because the interpolator's starved slew stages take their
-current from it. At ss_n40C_1v71 at 20 and 22 uA the interpolator steps stay between 10 and 55 ps
-and rise at every code, and both slicer clocks stay high and low for at least 450 ps (``pi`` of
-``signoff/clock_path.toml``, clock path extracted, biased and driven as in ``sernap_rx``, on the
-tree of c09dc0c). At 18 uA the step from code 23 to code 24 there is 8.8 ps and the step from
-code 7 to code 8 is 9.6 ps, below their 10 ps row, so an untrimmed reference is not enough. At
-ff_n40C_1v89 only 20 uA was run on this clock path.
+current from it. At ss_n40C_1v71 at 20 uA the settled step from code 23 to code 24, which the
+decoder reaches with the selects of 23, is 10.18 ps against its 10 ps row (``pi_settle`` of
+``signoff/sernap.toml``, clean-clone CI of 7da98cf), and 11.15 ps at 22 uA (the same deck, outside
+CI). At 20 and 22 uA the ``pi`` deck's steps stay between 10 and 55 ps and rise at every code, and
+both slicer clocks stay high and low for at least 450 ps (``pi`` of ``signoff/clock_path.toml``,
+clock path extracted, biased and driven as in ``sernap_rx``; 22 uA on the tree of 5f12f1c). At
+18 uA, on the tree of c09dc0c with the chain's input NMOS at 2 um, the ``pi`` deck read 8.8 ps
+for the step from code 23 to code 24 there and 9.6 ps from code 7 to code 8, below their 10 ps
+row, so an untrimmed reference is not enough. At ff_n40C_1v89 only 20 uA was run on this clock
+path.
 
 Logic ``sernap_logic``:
 

@@ -406,8 +406,8 @@ Faults found after sign-off
      - Stated in the logic and the datasheet.
      - ``training_flags`` row
    * - F5
-     - With a diode bias and ideal controls, the ``pi`` deck read 10.8 ps into code 24 at
-       ss_n40C_1v71; static runs as in ``sernap_rx`` gave 10.1 ps.
+     - The ``pi`` deck read the step into code 24 at ss_n40C_1v71 about 1 ns after the controls
+       moved; with ``vddpi`` settled it was 9.50 ps.
      - minor
-     - Deck as in ``sernap_rx``; a wider chain NMOS misses ``model_centre_error``.
-     - ``pi_boundary_step`` row
+     - Deck as in ``sernap_rx``; chain input NMOS 2.2 um, 10.16 ps settled.
+     - ``pi_boundary_step`` and ``pi_settled_step`` rows

@@ -937,6 +937,15 @@ Planted logic fault no longer applied
   with the patch applied misses "checker counts words without errors" in 13 of the 16
   ``acquire_p200`` cases.
 
+Retime start-up counted as a code step
+  In the clean-clone CI of 5f12f1c the ``pi_settle`` bench stopped at ff_n40C_1v89 with "the moving
+  unit's control changed 3 times for 2 steps". The retime register's latches start near
+  mid-rail there (1.11 V against a 0.945 V threshold), and the control crossed half of vddclk at
+  0.085 ns as they resolved, then once at each step. Fix: changes before the first measured window
+  are left out, a change inside a window still fails, and both rails must stand apart by half of
+  vddclk at the end of each window. The same run's waveforms then gave 30.92 ps up and 31.04 ps
+  down, and ``signoff sim`` at that corner 30.95 ps.
+
 Channel
 -------
 
@@ -1275,6 +1284,43 @@ Step into code 24 under the receiver's bias and drive
   On the tree of c09dc0c that step is 8.8 ps at 18 uA and 11.6 ps at 22 uA (``signoff sim`` with
   ``--at iref``), so ``iref`` must lie between 20 and 22 uA (``iref_tolerance`` in
   ``signoff/pending``).
+
+Settled step into code 24
+  The ``pi`` deck reads each word on the first ``ck0`` edge from 3.5 ns into a 5 ns word, about
+  1 ns after ``pi_retime`` moves the controls. A code change moves ``vddpi`` by a few mV, which
+  settles over 10 to 20 ns, so the deck's 10.6 to 10.7 ps for the step from code 23 into code 24
+  (with the selects of 23) at ss_n40C_1v71 was the difference of two unsettled phases. The
+  ``pi_settle`` bench (row ``pi_settled_step``) holds code 23, code 24 with the selects of 23 and
+  code 23 again for 60 ns each, through ``pi_retime`` and with the ``pi_step`` deck's loads, and
+  takes each phase over the last 20 ns of its hold. On the layout of 77b7f4a it read 9.50 ps up
+  and 9.59 ps down at ss_n40C_1v71, against at least 10 ps. The static runs of the entry above
+  (10.09 ps) held each code from the operating point with other loads.
+
+  Attempts at ss_n40C_1v71. The first three rows have the width edited in the extracted netlist
+  of 77b7f4a and the ``pi_settle`` deck run in ngspice outside the sign-off tool; the others are
+  ``signoff sim`` on the drawn and extracted layout (``pi_settle``, ``pi`` of
+  ``clock_path.toml``, and ``model`` at all four corners):
+
+  =========================  ==========  =========  ==========  ==========  ====================
+  chain input NMOS           settled     ``pi``     low time,   lead, ps    ``model_centre_``
+                             step, ps    step, ps   ps                      ``error``, UI
+  =========================  ==========  =========  ==========  ==========  ====================
+  2 um (77b7f4a, drawn)      9.50        10.6       460.8       -15.02      0.060 (CI)
+  2.1 um (edited)            9.83        not run    not run     not run     not run
+  2.2 um (edited)            10.22       not run    not run     not run     not run
+  2.3 um (edited)            10.51       not run    not run     not run     not run
+  2.2 um (drawn)             10.16       11.3       456.0       -15.17      0.047
+  2.3 um (drawn)             10.57       11.6       453.8       -15.25      0.084
+  =========================  ==========  =========  ==========  ==========  ====================
+
+  Fix: the chain's input NMOS is drawn at 2.2 um. The 2.3 um device gave more step but less low
+  time and a training 0.084 UI off its model's centre at tt_27C_1v80 (+200 ppm). With 2.2 um the
+  lead at ss_105C_1v71 is 7.2 ps (7.4 ps before) and the ``clock_gate`` narrowest pulse at
+  ss_n40C_1v71 464.3 ps. In the clean-clone CI of 7da98cf the row read 10.18 ps at 20 uA, 0.18 ps
+  above its limit.
+  In that run the narrowest ``ck0`` or ``ck180`` low pulse across a ``pi_step`` step at
+  ss_n40C_1v71, which no row holds, was 436.7 ps (443.6 ps in the CI of 2623de0), and no decision
+  was wrong or lost.
 
 Retime register started metastable
   In the clean-clone CI of 0ce0a1d, ``pi_step`` stopped at ss_n40C_1v71 with no ``ck0`` edge in

@@ -107,9 +107,9 @@ def hold_times(hold=HOLD, window=WINDOW, start=CLOCK_DELAY):
     return steps, [(end - window, end) for end in ends], ends[-1]
 
 
-def run(pair, hold):
+def run(pair):
     setup = corner()
-    steps, windows, stop = hold_times(hold)
+    steps, windows, stop = hold_times()
     unit = moving_unit(pair)
     rails = [f"ctl_therm[{unit}]", f"ctl_therm_b[{unit}]"]
     name = f"pi_settle_c{pair[0]}_c{pair[1]}"
@@ -143,10 +143,9 @@ def run(pair, hold):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pair", type=lambda text: tuple(int(v) for v in text.split(",")), default=PAIR)
-    parser.add_argument("--hold", type=float, default=HOLD * 1e9, help="ns")
     args = parser.parse_args()
     try:
-        run(args.pair, args.hold * 1e-9)
+        run(args.pair)
     except (SettleError, StepError, LaneError, rawfile.RawFileError, ValueError, KeyError, OSError) as error:
         print(f"pi_settle failed: {error}", file=sys.stderr)
         return 1
